@@ -1,0 +1,1 @@
+"""Variational clock-net models behind the sky130_fd_sc_hd lpflow clock cells."""
