@@ -1,0 +1,34 @@
+import numpy as np
+import scipy.sparse as sp
+import scipy.sparse.linalg as spla
+
+
+def ramp_response(G, C, outputs, driver_resistance, rise, stop, step):
+    """Trapezoidal transient of a net whose node 0 is driven through a resistor by a 0 to 1 ramp.
+
+    outputs is a matrix whose rows pick the observed voltages from the state. Returns the time
+    points and the observed waveforms, one row an output.
+    """
+    size = G.shape[0]
+    source = np.zeros(size)
+    source[0] = 1.0 / driver_resistance
+    if sp.issparse(G):
+        drive = sp.csr_matrix(([1.0 / driver_resistance], ([0], [0])), shape=(size, size))
+        G = sp.csc_matrix(G + drive)
+        C = sp.csc_matrix(C)
+        factor = spla.splu(sp.csc_matrix(G + 2.0 / step * C)).solve
+    else:
+        G = np.array(G, dtype=float)
+        G[0, 0] += 1.0 / driver_resistance
+        C = np.array(C, dtype=float)
+        lu = np.linalg.inv(G + 2.0 / step * C)
+        factor = lambda rhs: lu @ rhs
+    times = np.arange(0.0, stop + step / 2, step)
+    inputs = np.clip(times / rise, 0.0, 1.0)
+    state = np.zeros(size)
+    observed = np.zeros((outputs.shape[0], times.size))
+    for index in range(1, times.size):
+        rhs = source * (inputs[index] + inputs[index - 1]) - G @ state + (2.0 / step) * (C @ state)
+        state = factor(rhs)
+        observed[:, index] = outputs @ state
+    return times, observed
