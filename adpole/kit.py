@@ -1,0 +1,522 @@
+import functools
+import hashlib
+import os
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, WithUnit
+
+KIT = "sky130A"
+LAYERS = ("met2", "met3", "met4")
+CUTS = ("via2", "via3")
+
+TECH_LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+LIBERTY_DIR = "libs.ref/sky130_fd_sc_hd/lib"
+MODELS = "libs.tech/combined/sky130.lib.spice"
+PLAIN_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+TEMPERATURE_RANGE = (-40.0, 125.0)
+
+PICO = 1e-12
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    liberty: str
+
+
+CORNERS = {
+    corner.name: corner
+    for corner in (
+        Corner("tt", "tt", 1.80, 25.0, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        Corner("ss", "ss", 1.60, 100.0, "sky130_fd_sc_hd__ss_100C_1v60.lib"),
+        Corner("ff", "ff", 1.95, -40.0, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+    )
+}
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_root(kit: str = KIT, pdk_root: str | None = None) -> Path:
+    if kit != KIT:
+        raise KitError(f"kit {kit!r} is not supported, only {KIT} is")
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError(f"PDK_ROOT is not set, so kit {kit} cannot be found")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise KitError(f"kit {kit} not found: {root} is not a folder")
+    return root
+
+
+def _read_bytes(path) -> bytes:
+    try:
+        return Path(path).read_bytes()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror}") from None
+
+
+def _decode(data: bytes, path) -> str:
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise KitError(f"{path}: not UTF-8 text at byte {error.start}") from None
+
+
+def sha256(path) -> str:
+    return hashlib.sha256(_read_bytes(path)).hexdigest()
+
+
+@functools.lru_cache(maxsize=64)
+def _sha256_stamped(path: str, stamp: tuple) -> str:
+    return sha256(path)
+
+
+def _stamp(path: Path) -> tuple:
+    try:
+        status = path.stat()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror}") from None
+    return (status.st_mtime_ns, status.st_size)
+
+
+# technology LEF
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    rpersq: float
+    cap_area: float
+    cap_edge: float
+    width: float
+
+
+@dataclass(frozen=True)
+class Tech:
+    path: Path
+    sha256: str
+    layers: dict[str, Layer]
+    cuts: dict[str, float]
+
+
+def _lef_statements(lines, first, last):
+    """Split lines[first:last] into ;-terminated statements of (token, line number) pairs."""
+    statements = []
+    current = []
+    for index in range(first, last):
+        for token in lines[index].split("#", 1)[0].split():
+            if token != ";":
+                current.append((token.removesuffix(";"), index + 1))
+            if token.endswith(";") and current:
+                statements.append(current)
+                current = []
+    if current:
+        statements.append(current)
+    return statements
+
+
+def _lef_blocks(lines, path):
+    """Map each LAYER name to the (first, last) line indices of its body."""
+    blocks = {}
+    index = 0
+    while index < len(lines):
+        tokens = lines[index].split("#", 1)[0].split()
+        # a layer reference inside VIA or VIARULE ends in ';', a definition does not
+        if len(tokens) == 2 and tokens[0] == "LAYER":
+            name = tokens[1]
+            if name in blocks:
+                raise KitError(f"{path}:{index + 1}: layer {name} is defined twice")
+            end = index + 1
+            while end < len(lines) and lines[end].split("#", 1)[0].split() != ["END", name]:
+                end += 1
+            if end == len(lines):
+                raise KitError(f"{path}:{index + 1}: layer {name} has no END {name}")
+            blocks[name] = (index + 1, end)
+            index = end
+        index += 1
+    return blocks
+
+
+def _lef_value(statements, keys, layer, path):
+    """The single number of the statement that starts with keys, e.g. ("RESISTANCE", "RPERSQ")."""
+    attribute = " ".join(keys)
+    found = [s for s in statements if tuple(token for token, _ in s[:len(keys)]) == keys]
+    if not found:
+        raise KitError(f"{path}: layer {layer} has no {attribute}")
+    if len(found) > 1:
+        raise KitError(f"{path}:{found[1][0][1]}: layer {layer} has {attribute} more than once")
+    statement = found[0]
+    line = statement[0][1]
+    if len(statement) != len(keys) + 1:
+        raise KitError(f"{path}:{line}: layer {layer} {attribute} is not a single number")
+    text = statement[-1][0]
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{path}:{line}: layer {layer} {attribute} value {text!r} is not a number") from None
+
+
+def _lef_units(lines, path):
+    # values are read as pF and ohm, so a UNITS scale other than 1 is refused rather than applied
+    start = next((i for i, line in enumerate(lines) if line.split("#", 1)[0].split() == ["UNITS"]), None)
+    if start is None:
+        return
+    end = next((i for i in range(start, len(lines)) if lines[i].split("#", 1)[0].split() == ["END", "UNITS"]), None)
+    if end is None:
+        raise KitError(f"{path}:{start + 1}: UNITS has no END UNITS")
+    for statement in _lef_statements(lines, start + 1, end):
+        tokens = [token for token, _ in statement]
+        expected = {"CAPACITANCE": "PICOFARADS", "RESISTANCE": "OHMS"}.get(tokens[0])
+        if expected and tokens[1:] != [expected, "1"]:
+            raise KitError(f"{path}:{statement[0][1]}: UNITS {' '.join(tokens)} is not {tokens[0]} {expected} 1")
+
+
+def read_tech(path) -> Tech:
+    path = Path(path)
+    data = _read_bytes(path)
+    lines = _decode(data, path).splitlines()
+    _lef_units(lines, path)
+    blocks = _lef_blocks(lines, path)
+
+    def statements(name, kind):
+        if name not in blocks:
+            raise KitError(f"{path}: layer {name} not found")
+        found = _lef_statements(lines, *blocks[name])
+        types = [[token for token, _ in s] for s in found if s[0][0] == "TYPE"]
+        if types != [["TYPE", kind]]:
+            raise KitError(f"{path}: layer {name} TYPE is not {kind}")
+        return found
+
+    layers = {}
+    for name in LAYERS:
+        found = statements(name, "ROUTING")
+        layers[name] = Layer(
+            name=name,
+            rpersq=_lef_value(found, ("RESISTANCE", "RPERSQ"), name, path),
+            cap_area=_lef_value(found, ("CAPACITANCE", "CPERSQDIST"), name, path) * PICO,
+            cap_edge=_lef_value(found, ("EDGECAPACITANCE",), name, path) * PICO,
+            # the SPACINGTABLE rows also start with WIDTH but sit inside the SPACINGTABLE statement
+            width=_lef_value(found, ("WIDTH",), name, path),
+        )
+
+    cuts = {name: _lef_value(statements(name, "CUT"), ("RESISTANCE",), name, path) for name in CUTS}
+    return Tech(path=path, sha256=hashlib.sha256(data).hexdigest(), layers=layers, cuts=cuts)
+
+
+# Liberty
+
+@dataclass(frozen=True)
+class Library:
+    path: Path
+    sha256: str
+    time_unit: float
+    capacitive_load_unit: float
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    nom_process: float
+    nom_voltage: float
+    nom_temperature: float
+    operating_conditions: dict
+    voltage_map: dict[str, float]
+    pin_capacitance: dict[tuple[str, str], float]
+    pin_function: dict[tuple[str, str], str]
+
+
+HEADER_NUMBERS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "nom_process",
+    "nom_voltage",
+    "nom_temperature",
+)
+
+FIRST_CELL = re.compile(r"^[ \t]*cell[ \t]*\(", re.MULTILINE)
+
+
+def _group_end(text, start, path, what):
+    """Index just past the brace that closes the group opened at text[start] == '{'."""
+    depth = 0
+    index = start
+    size = len(text)
+    while index < size:
+        char = text[index]
+        if char == '"':
+            close = text.find('"', index + 1)
+            while close != -1 and text[close - 1] == "\\":
+                close = text.find('"', close + 1)
+            if close == -1:
+                break
+            index = close
+        elif char == "/" and text.startswith("/*", index):
+            close = text.find("*/", index + 2)
+            if close == -1:
+                break
+            index = close + 1
+        elif char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+        index += 1
+    raise KitError(f"{path}: {what} group is not closed")
+
+
+def _parse(text, path, first_line, what):
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        line = getattr(error, "line_num", None)
+        cause = getattr(error, "e", error)
+        where = f"{path}:{first_line + line}" if line is not None else f"{path}"
+        raise KitError(f"{where}: {what} does not parse: {cause!r}") from None
+
+
+def _single(group, name, path, where):
+    values = group.get_attributes(name)
+    if not values:
+        raise KitError(f"{path}: {where} has no {name}")
+    if len(values) > 1:
+        raise KitError(f"{path}: {where} has {name} more than once")
+    return values[0]
+
+
+def _number(value, name, path, where) -> float:
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return float(value)
+    raise KitError(f"{path}: {where} {name} value {value!s} is not a number")
+
+
+def _text(value, name, path, where) -> str:
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, WithUnit):
+        return f"{value.value}{value.unit}"
+    if isinstance(value, (str, int, float)):
+        return str(value)
+    raise KitError(f"{path}: {where} {name} value {value!s} is not a string")
+
+
+def _scaled(text, unit, name, path):
+    """Value in SI of a Liberty unit string such as "1ns" (unit "s") or "1pf" (unit "f")."""
+    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([fpnum]?)" + unit + r"\s*", text.lower())
+    try:
+        return float(match.group(1)) * PREFIXES[match.group(2)]
+    except (AttributeError, ValueError):
+        raise KitError(f"{path}: library {name} {text!r} does not parse as a number and unit") from None
+
+
+def _capacitive_load_unit(library, path):
+    value = _single(library, "capacitive_load_unit", path, "library")
+    if not isinstance(value, list) or len(value) != 2:
+        raise KitError(f"{path}: library capacitive_load_unit {value!s} is not (number, unit)")
+    number = _number(value[0], "capacitive_load_unit", path, "library")
+    unit = _text(value[1], "capacitive_load_unit", path, "library")
+    return number * _scaled("1" + unit, "f", "capacitive_load_unit", path)
+
+
+def _operating_conditions(library, path):
+    name = _text(_single(library, "default_operating_conditions", path, "library"),
+                 "default_operating_conditions", path, "library")
+    groups = library.get_groups("operating_conditions", name)
+    if len(groups) != 1:
+        raise KitError(f"{path}: operating_conditions ({name}) named by default_operating_conditions "
+                       f"is defined {len(groups)} times")
+    where = f"operating_conditions ({name})"
+    conditions = {"name": name}
+    for key in ("process", "voltage", "temperature"):
+        conditions[key] = _number(_single(groups[0], key, path, where), key, path, where)
+    return conditions
+
+
+def _voltage_map(library, path):
+    voltages = {}
+    for value in library.get_attributes("voltage_map"):
+        if not isinstance(value, list) or len(value) != 2:
+            raise KitError(f"{path}: library voltage_map {value!s} is not (name, voltage)")
+        name = _text(value[0], "voltage_map", path, "library")
+        if name in voltages:
+            raise KitError(f"{path}: library voltage_map {name} appears more than once")
+        voltages[name] = _number(value[1], f"voltage_map {name}", path, "library")
+    if not voltages:
+        raise KitError(f"{path}: library has no voltage_map")
+    return voltages
+
+
+def _cell_pins(cell, name, scale, voltages, path):
+    capacitance = {}
+    function = {}
+    for pg_pin in cell.get_groups("pg_pin"):
+        if not pg_pin.args:
+            raise KitError(f"{path}: cell {name} has a pg_pin group without a name")
+        where = f"cell {name} pg_pin {_text(pg_pin.args[0], 'pg_pin', path, f'cell {name}')}"
+        voltage_name = _text(_single(pg_pin, "voltage_name", path, where), "voltage_name", path, where)
+        if voltage_name not in voltages:
+            raise KitError(f"{path}: {where} voltage_name {voltage_name} has no voltage_map")
+    for pin in cell.get_groups("pin"):
+        if not pin.args:
+            raise KitError(f"{path}: cell {name} has a pin group without a name")
+        for pin_name in (_text(arg, "pin", path, f"cell {name}") for arg in pin.args):
+            where = f"cell {name} pin {pin_name}"
+            direction = _text(_single(pin, "direction", path, where), "direction", path, where)
+            if direction == "input":
+                value = _single(pin, "capacitance", path, where)
+                capacitance[(name, pin_name)] = _number(value, "capacitance", path, where) * scale
+            elif direction == "output":
+                function[(name, pin_name)] = _text(_single(pin, "function", path, where), "function", path, where)
+    if not capacitance and not function:
+        raise KitError(f"{path}: cell {name} has no input or output pin")
+    return capacitance, function
+
+
+@functools.lru_cache(maxsize=32)
+def _read_liberty(path: Path, cells: tuple[str, ...], stamp: tuple) -> Library:
+    data = _read_bytes(path)
+    text = _decode(data, path)
+
+    # cut out header and cells
+    first = FIRST_CELL.search(text)
+    header_end = first.start() if first else len(text)
+    cell_texts = {}
+    missing = []
+    for name in cells:
+        pattern = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?' + re.escape(name) + r'"?[ \t]*\)\s*\{', re.MULTILINE)
+        matches = list(pattern.finditer(text, header_end))
+        if not matches:
+            missing.append(name)
+            continue
+        if len(matches) > 1:
+            raise KitError(f"{path}: cell {name} is defined {len(matches)} times")
+        start = matches[0].start()
+        end = _group_end(text, matches[0].end() - 1, path, f"cell {name}")
+        cell_texts[name] = (text[start:end], text.count("\n", 0, start) + 1)
+    if missing:
+        raise KitError(f"{path}: cell {', '.join(missing)} not found")
+    if first is None:
+        raise KitError(f"{path}: no cell group found")
+
+    # header
+    library = _parse(text[:header_end] + "\n}\n", path, 1, "library header")
+    if library.group_name != "library":
+        raise KitError(f"{path}: top group is {library.group_name}, not library")
+    time_unit = _scaled(_text(_single(library, "time_unit", path, "library"), "time_unit", path, "library"),
+                        "s", "time_unit", path)
+    capacitive_load_unit = _capacitive_load_unit(library, path)
+    numbers = {name: _number(_single(library, name, path, "library"), name, path, "library")
+               for name in HEADER_NUMBERS}
+    operating_conditions = _operating_conditions(library, path)
+    voltage_map = _voltage_map(library, path)
+
+    # cells
+    pin_capacitance = {}
+    pin_function = {}
+    for name, (cell_text, first_line) in cell_texts.items():
+        cell = _parse(cell_text, path, first_line, f"cell {name}")
+        capacitance, function = _cell_pins(cell, name, capacitive_load_unit, voltage_map, path)
+        pin_capacitance.update(capacitance)
+        pin_function.update(function)
+
+    return Library(
+        path=path,
+        sha256=hashlib.sha256(data).hexdigest(),
+        time_unit=time_unit,
+        capacitive_load_unit=capacitive_load_unit,
+        operating_conditions=operating_conditions,
+        voltage_map=voltage_map,
+        pin_capacitance=pin_capacitance,
+        pin_function=pin_function,
+        **numbers,
+    )
+
+
+def read_liberty(path, cells: tuple[str, ...]) -> Library:
+    """Parse only the library header and the named cells. Results are cached per file, cell list and file stamp."""
+    path = Path(path)
+    library = _read_liberty(path, tuple(dict.fromkeys(cells)), _stamp(path))
+
+    # hand out copies so a caller cannot alter the cached tables
+    return replace(
+        library,
+        operating_conditions=dict(library.operating_conditions),
+        voltage_map=dict(library.voltage_map),
+        pin_capacitance=dict(library.pin_capacitance),
+        pin_function=dict(library.pin_function),
+    )
+
+
+# corner
+
+@dataclass(frozen=True)
+class KitCorner:
+    corner: Corner
+    tech: Tech
+    library: Library
+    models: Path
+    plain_netlist: Path
+
+    def files(self) -> list[tuple[str, str]]:
+        return [
+            (str(self.tech.path), self.tech.sha256),
+            (str(self.library.path), self.library.sha256),
+            (str(self.models), _sha256_stamped(str(self.models), _stamp(self.models))),
+            (str(self.plain_netlist), _sha256_stamped(str(self.plain_netlist), _stamp(self.plain_netlist))),
+        ]
+
+
+def _check_section(models: Path, section: str):
+    text = _decode(_read_bytes(models), models)
+    if not re.search(r"^\.lib\s+" + re.escape(section) + r"\s*$", text, re.MULTILINE | re.IGNORECASE):
+        raise KitError(f"{models}: models section {section} not found")
+
+
+def load_corner(name: str, cells: tuple[str, ...], kit: str = KIT, pdk_root: str | None = None) -> KitCorner:
+    if name not in CORNERS:
+        raise KitError(f"corner {name!r} is not one of {', '.join(CORNERS)}")
+    corner = CORNERS[name]
+    root = kit_root(kit, pdk_root)
+
+    models = root / MODELS
+    plain_netlist = root / PLAIN_NETLIST
+    if not plain_netlist.is_file():
+        raise KitError(f"plain cell netlist {plain_netlist} not found")
+    _check_section(models, corner.section)
+
+    tech = read_tech(root / TECH_LEF)
+    library = read_liberty(root / LIBERTY_DIR / corner.liberty, cells)
+
+    # the Liberty must describe the corner it is filed under
+    for attribute, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
+        found = getattr(library, attribute)
+        if abs(found - expected) > 1e-9 * max(1.0, abs(expected)):
+            raise KitError(f"{library.path}: {attribute} is {found:g}, corner {name} needs {expected:g}")
+
+    return KitCorner(corner=corner, tech=tech, library=library, models=models, plain_netlist=plain_netlist)
+
+
+def extrapolated(corner: Corner) -> bool:
+    low, high = TEMPERATURE_RANGE
+    return not low <= corner.temp <= high

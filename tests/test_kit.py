@@ -1,0 +1,235 @@
+import re
+import shutil
+
+import pytest
+
+from adpole import kit
+from adpole.kit import KitError
+
+TLEF = kit.kit_root() / kit.TECH_LEF
+TT_LIBERTY = kit.kit_root() / kit.LIBERTY_DIR / kit.CORNERS["tt"].liberty
+BUF = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
+INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+HEADER = """library ("hand") {
+    time_unit : "TIME";
+    capacitive_load_unit(1.0, "LOAD");
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8;
+        process : 1.0;
+        temperature : 25.0;
+    }
+    voltage_map("KAPWR", 1.8);
+    voltage_map("VGND", 0.0);
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : 50.0;
+    nom_process : 1.0;
+    nom_temperature : 25.0;
+    nom_voltage : 1.8;
+    output_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_derate_from_library : 1.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_upper_threshold_pct_rise : 80.0;
+"""
+
+CELL = """    cell ("CELL") {
+        pg_pin ("KAPWR") {
+            voltage_name : "KAPWR";
+        }
+        pg_pin ("VGND") {
+            voltage_name : "VGND";
+        }
+        pin ("A") {
+            capacitance : 0.0021;
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A)";
+        }
+    }
+"""
+
+
+def hand_liberty(tmp_path, cells=("cell_a",), time="1ns", load="pf", drop=None, replace=None):
+    text = HEADER.replace("TIME", time).replace("LOAD", load)
+    text += "".join(CELL.replace("CELL", cell) for cell in cells) + "}\n"
+    if drop:
+        text = "".join(line for line in text.splitlines(keepends=True) if drop not in line)
+    if replace:
+        text = text.replace(*replace)
+    path = tmp_path / "hand.lib"
+    path.write_text(text)
+    return path
+
+
+def edited_tlef(tmp_path, edit):
+    path = tmp_path / "edited.tlef"
+    path.write_text(edit(TLEF.read_text()))
+    return path
+
+
+def test_tech_values():
+    tech = kit.read_tech(TLEF)
+    met2 = tech.layers["met2"]
+    assert met2.rpersq == pytest.approx(0.125, rel=1e-9)
+    assert met2.cap_area == pytest.approx(16.9423e-18, rel=1e-9)
+    assert met2.cap_edge == pytest.approx(37.759e-18, rel=1e-9)
+    assert met2.width == pytest.approx(0.14, rel=1e-9)
+    assert tech.layers["met3"].cap_area == pytest.approx(12.3729e-18, rel=1e-9)
+    assert tech.layers["met4"].width == pytest.approx(0.3, rel=1e-9)
+    assert tech.cuts["via2"] == pytest.approx(3.41, rel=1e-9)
+    assert tech.cuts["via3"] == pytest.approx(3.41, rel=1e-9)
+    assert tech.sha256 == kit.sha256(TLEF)
+
+
+def test_tech_missing_layer(tmp_path):
+    path = edited_tlef(tmp_path, lambda text: re.sub(r"\nLAYER met3\n.*?\nEND met3\n", "\n", text, flags=re.S))
+    with pytest.raises(KitError, match=r"edited\.tlef.*layer met3 not found"):
+        kit.read_tech(path)
+
+
+def test_tech_missing_attribute(tmp_path):
+    path = edited_tlef(tmp_path, lambda text: text.replace("  EDGECAPACITANCE 36.676E-6 ;\n", ""))
+    with pytest.raises(KitError, match=r"edited\.tlef.*layer met4 has no EDGECAPACITANCE"):
+        kit.read_tech(path)
+
+
+def test_tech_garbled_number(tmp_path):
+    path = edited_tlef(tmp_path, lambda text: text.replace("CPERSQDIST 16.9423E-6", "CPERSQDIST 16.94x23E-6"))
+    line = path.read_text().splitlines().index("  CAPACITANCE CPERSQDIST 16.94x23E-6 ;") + 1
+    with pytest.raises(KitError, match=rf"edited\.tlef:{line}: layer met2 CAPACITANCE CPERSQDIST value '16.94x23E-6'"):
+        kit.read_tech(path)
+
+
+def test_tech_unit_scale(tmp_path):
+    path = edited_tlef(tmp_path, lambda text: text.replace("CAPACITANCE PICOFARADS 1 ;", "CAPACITANCE PICOFARADS 1000 ;"))
+    with pytest.raises(KitError, match=r"UNITS CAPACITANCE PICOFARADS 1000"):
+        kit.read_tech(path)
+
+
+def test_tech_missing_file(tmp_path):
+    with pytest.raises(KitError, match=re.escape(str(tmp_path / "absent.tlef"))):
+        kit.read_tech(tmp_path / "absent.tlef")
+
+
+def test_kit_root(tmp_path, monkeypatch):
+    with pytest.raises(KitError, match="nokit"):
+        kit.kit_root("nokit")
+    with pytest.raises(KitError, match=re.escape(str(tmp_path / "sky130A"))):
+        kit.kit_root(pdk_root=str(tmp_path))
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        kit.kit_root()
+
+
+def test_unknown_corner():
+    with pytest.raises(KitError, match="xx"):
+        kit.load_corner("xx", (BUF,))
+
+
+@pytest.fixture(scope="module")
+def tt_library():
+    return kit.read_liberty(TT_LIBERTY, (BUF, INV))
+
+
+def test_liberty_tt(tt_library):
+    library = tt_library
+    assert library.time_unit == pytest.approx(1e-9, rel=1e-12)
+    assert library.capacitive_load_unit == pytest.approx(1e-12, rel=1e-12)
+    assert library.input_threshold_pct_rise == library.output_threshold_pct_fall == 50.0
+    assert library.slew_lower_threshold_pct_rise == library.slew_lower_threshold_pct_fall == 20.0
+    assert library.slew_upper_threshold_pct_rise == library.slew_upper_threshold_pct_fall == 80.0
+    assert library.slew_derate_from_library == 1.0
+    assert library.voltage_map["KAPWR"] == pytest.approx(1.8)
+    assert library.pin_capacitance[(BUF, "A")] == pytest.approx(2.097e-15, rel=1e-9)
+    assert library.pin_function[(BUF, "X")] == "(A)"
+    assert library.pin_function[(INV, "Y")] == "(!A)"
+    assert library.operating_conditions["temperature"] == 25.0
+    assert library.operating_conditions["name"] == "tt_025C_1v80"
+
+
+def test_load_corner_tt(tt_library):
+    corner = kit.load_corner("tt", (BUF, INV))
+    assert corner.library.pin_capacitance == tt_library.pin_capacitance
+    files = dict(corner.files())
+    assert list(files) == [str(TLEF), str(TT_LIBERTY), str(corner.models), str(corner.plain_netlist)]
+    assert files[str(corner.models)] == kit.sha256(corner.models)
+
+
+def test_liberty_units(tmp_path):
+    library = kit.read_liberty(hand_liberty(tmp_path, time="10ps", load="ff"), ("cell_a",))
+    assert library.time_unit == pytest.approx(1e-11, rel=1e-12)
+    assert library.pin_capacitance[("cell_a", "A")] == pytest.approx(2.1e-18, rel=1e-9)
+
+
+def test_liberty_missing_attribute(tmp_path):
+    path = hand_liberty(tmp_path, drop="slew_derate_from_library")
+    with pytest.raises(KitError, match=r"hand\.lib.*slew_derate_from_library"):
+        kit.read_liberty(path, ("cell_a",))
+
+
+def test_liberty_missing_cell(tmp_path):
+    path = hand_liberty(tmp_path, cells=("cell_a", "cell_ab"))
+    with pytest.raises(KitError, match=r"hand\.lib: cell cell_b not found"):
+        kit.read_liberty(path, ("cell_a", "cell_b"))
+
+
+def test_liberty_missing_voltage_map(tmp_path):
+    path = hand_liberty(tmp_path, drop='voltage_map("KAPWR"')
+    with pytest.raises(KitError, match=r"hand\.lib: cell cell_a pg_pin KAPWR voltage_name KAPWR"):
+        kit.read_liberty(path, ("cell_a",))
+
+
+def test_liberty_garbled(tmp_path):
+    path = hand_liberty(tmp_path, replace=("nom_voltage : 1.8;", "nom_voltage : 1.8 {{;"))
+    with pytest.raises(KitError, match=r"hand\.lib:\d+: library header does not parse"):
+        kit.read_liberty(path, ("cell_a",))
+    path = hand_liberty(tmp_path, replace=("capacitance : 0.0021;", "capacitance : 0.00x21;"))
+    with pytest.raises(KitError, match=r"hand\.lib: cell cell_a pin A capacitance value 0.00x21 is not a number"):
+        kit.read_liberty(path, ("cell_a",))
+    path.write_text(path.read_text()[:-12])
+    with pytest.raises(KitError, match=r"hand\.lib: cell cell_a group is not closed"):
+        kit.read_liberty(path, ("cell_a",))
+    path = hand_liberty(tmp_path, time="1 nss")
+    with pytest.raises(KitError, match=r"hand\.lib: library time_unit '1 nss' does not parse"):
+        kit.read_liberty(path, ("cell_a",))
+
+
+def fake_kit(folder, liberty):
+    root = folder / "sky130A"
+    for name in (kit.TECH_LEF, kit.MODELS, kit.PLAIN_NETLIST, kit.LIBERTY_DIR + "/x"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(TLEF, root / kit.TECH_LEF)
+    (root / kit.MODELS).write_text("* models\n.lib tt\n.endl tt\n")
+    (root / kit.PLAIN_NETLIST).write_text("* cells\n")
+    for corner in ("tt", "ss"):
+        (root / kit.LIBERTY_DIR / kit.CORNERS[corner].liberty).write_text(liberty)
+    return str(folder)
+
+
+def test_load_corner_checks(tmp_path):
+    text = hand_liberty(tmp_path).read_text()
+    pdk_root = fake_kit(tmp_path / "good", text)
+    assert kit.load_corner("tt", ("cell_a",), pdk_root=pdk_root).corner.vdd == 1.80
+    with pytest.raises(KitError, match=r"models section ss not found"):
+        kit.load_corner("ss", ("cell_a",), pdk_root=pdk_root)
+
+    pdk_root = fake_kit(tmp_path / "low", text.replace("nom_voltage : 1.8;", "nom_voltage : 1.6;"))
+    with pytest.raises(KitError, match=r"nom_voltage is 1.6, corner tt needs 1.8"):
+        kit.load_corner("tt", ("cell_a",), pdk_root=pdk_root)
+
+
+def test_extrapolated():
+    def at(temp):
+        return kit.Corner("t", "tt", 1.8, temp, "x.lib")
+
+    assert kit.extrapolated(at(126.0))
+    assert kit.extrapolated(at(-41.0))
+    assert not kit.extrapolated(at(125.0))
+    assert not kit.extrapolated(at(-40.0))
+    assert [name for name, corner in kit.CORNERS.items() if kit.extrapolated(corner)] == []
