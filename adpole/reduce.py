@@ -13,6 +13,7 @@ SCALE_G = 1e3
 SCALE_C = 1e15
 DEFLATION = 1e-10
 COMPRESSION = 1e-6
+CLUSTER = 1e-10
 PASSIVITY = 1e-12
 BOX = 0.3
 METHODS = ("document", "moment")
@@ -25,6 +26,7 @@ class Triplet:
     u: np.ndarray
     v: np.ndarray
     residual: float
+    multiplicity: int = 1
 
 
 @dataclass
@@ -92,13 +94,6 @@ class Reducer:
             basis.append(kept)
         return raw, basis
 
-    def moments(self):
-        """The unnormalised moments m_j of the internal response to a unit driver voltage."""
-        vectors = [-self.solve(self.G0[1:, 0].toarray().ravel())]
-        for _ in range(1, self.q):
-            vectors.append(self.apply_A0(vectors[-1]))
-        return vectors
-
     def operators(self):
         """M_k = -G0^-1 [G_k] and N_k = -G0^-1 [C_k], from full node vectors to internal ones."""
         shape = (self.size, self.size + 1)
@@ -117,19 +112,44 @@ class Reducer:
                 ))
         return result
 
-    def rank_one(self, name, operator):
-        start = np.ones(min(operator.shape)) / math.sqrt(min(operator.shape))
-        u, s, vt = spla.svds(operator, k=1, v0=start, tol=0, solver="arpack")
-        sigma = float(s[0])
-        u = u[:, 0]
-        v = vt[0]
-        if not sigma > 0.0:
-            raise ValueError(f"{name}: the rank-one SVD returned sigma {sigma}")
-        residual = float(np.linalg.norm(operator.matvec(v) - sigma * u) / sigma)
-        return Triplet(name, sigma, u, v, residual)
+    def rank_one(self, name, operator, direction):
+        """The dominant singular triplet of one sensitivity operator.
 
-    def document_blocks(self):
-        triplets = [self.rank_one(name, operator) for name, operator in self.operators()]
+        Where the largest singular value is repeated (a met2 leg's operator has sqrt(5) once for
+        every leg of like shape), any unit vector of that left subspace is a dominant vector, and
+        svds returns one that depends on rounding. The vector of the subspace nearest the driver's
+        response R0 is taken instead, so the basis depends on the net alone.
+        """
+        size = min(operator.shape)
+        start = np.ones(size) / math.sqrt(size)
+        count = min(8, size - 1)
+        while True:
+            u, s, vt = spla.svds(operator, k=count, v0=start, tol=0, solver="arpack")
+            order = np.argsort(s)[::-1]
+            s, u, vt = s[order], u[:, order], vt[order]
+            if not s[0] > 0.0 or not np.all(np.isfinite(s)):
+                raise ValueError(f"{name}: the SVD returned singular values {s[:3]}")
+            cluster = s >= s[0] * (1.0 - CLUSTER)
+            if not cluster.all() or count == size - 1:
+                break
+            count = min(2 * count, size - 1)
+        sigma = float(s[0])
+        if cluster.sum() == 1:
+            u = u[:, 0]
+            v = vt[0]
+        else:
+            left = u[:, cluster]
+            u = left @ (left.T @ direction)
+            u /= np.linalg.norm(u)
+            v = operator.rmatvec(u) / sigma
+        return self.triplet(name, operator, sigma, u, v, int(cluster.sum()))
+
+    def triplet(self, name, operator, sigma, u, v, multiplicity):
+        residual = float(np.linalg.norm(operator.matvec(v) - sigma * u) / sigma)
+        return Triplet(name, sigma, u, v, residual, multiplicity)
+
+    def document_blocks(self, direction):
+        triplets = [self.rank_one(name, operator, direction) for name, operator in self.operators()]
         blocks = []
         for triplet in triplets:
             vector = triplet.u
@@ -139,25 +159,18 @@ class Reducer:
                 blocks.append(vector)
         return blocks, triplets
 
-    def moment_blocks(self):
-        """First-order parameter moments, compressed by an SVD at COMPRESSION of the largest."""
-        moments = self.moments()
-        full = [np.concatenate(([1.0], moments[0]))] + [np.concatenate(([0.0], m)) for m in moments[1:]]
+    def moment_blocks(self, krylov):
+        """M_k x and N_k x of every step 2 vector x, and M_k of the driver pin, compressed by an SVD."""
+        driver = np.zeros(self.size + 1)
+        driver[0] = 1.0
         candidates = []
-        operators = dict(self.operators())
-        for k, layer in enumerate(PARAMETERS):
-            conductance = operators[f"M_{layer}"]
-            capacitance = operators[f"N_{layer}"]
-            derivative = None
-            for j, vector in enumerate(full):
-                g_term = conductance.matvec(vector)
-                c_term = capacitance.matvec(full[j - 1]) if j else np.zeros(self.size)
-                candidates.extend([g_term, c_term])
-                # exact d m_j / d p_k = M_k m_j + N_k m_(j-1) + A0 d m_(j-1)
-                derivative = g_term + c_term + (self.apply_A0(derivative) if j else 0.0)
-                candidates.append(derivative)
-        matrix = np.column_stack([c / np.linalg.norm(c) for c in candidates if np.linalg.norm(c) > 0.0])
-        left, singular, _ = np.linalg.svd(matrix, full_matrices=False)
+        for name, operator in self.operators():
+            if name.startswith("M_"):
+                candidates.append(operator.matvec(driver))
+            for vector in krylov:
+                candidates.append(operator.matvec(np.concatenate(([0.0], vector))))
+        kept = [c / np.linalg.norm(c) for c in candidates if np.linalg.norm(c) > 0.0]
+        left, singular, _ = np.linalg.svd(np.column_stack(kept), full_matrices=False)
         keep = singular > COMPRESSION * singular[0]
         return [left[:, i] for i in np.flatnonzero(keep)]
 
@@ -224,9 +237,9 @@ def span_residual(V, generated):
 def passivity(G, C, tolerance=PASSIVITY):
     """True when G and C are both positive semidefinite to tolerance times the largest eigenvalue."""
     for matrix in (G, C):
-        values = np.linalg.eigvalsh((matrix + matrix.T) / 2.0)
-        if not np.all(np.isfinite(values)):
+        if not np.all(np.isfinite(matrix)):
             return False
+        values = np.linalg.eigvalsh((matrix + matrix.T) / 2.0)
         if values.min() < -tolerance * np.abs(values).max():
             return False
     return True
@@ -250,9 +263,9 @@ def reduce(netlist, scaled=True, q=4, r=2, methods=METHODS):
     triplets = []
     for method in methods:
         if method == "document":
-            blocks, triplets = reducer.document_blocks()
+            blocks, triplets = reducer.document_blocks(raw[0])
         elif method == "moment":
-            blocks = reducer.moment_blocks()
+            blocks = reducer.moment_blocks(krylov)
         elif method == "prima":
             blocks = []
         else:

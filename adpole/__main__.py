@@ -1,0 +1,5 @@
+import sys
+
+from adpole.cli import main
+
+sys.exit(main())

@@ -1,0 +1,173 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from adpole.stages import BUILT, SINK_CELL, SINK_PIN, STAGES
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER_NAMES = ("tt", "ss", "ff")
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def command_nets(args):
+    from adpole import kit, nets
+
+    kitcorner = kit.load_corner("tt", cells=(SINK_CELL,))
+    sink_cap = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
+    for path in nets.write_cases(ROOT, kitcorner.tech, sink_cap, args.stages or None):
+        print(f"wrote {path.relative_to(ROOT)}")
+    return 0
+
+
+def command_bench(args):
+    from adpole import bench
+
+    header, cells, run_dir, corner = bench.signoff_inputs()
+    corner = args.corner or corner
+    if corner is None:
+        print("adpole bench: no corner given (--corner or SIGNOFF_CORNER)", file=sys.stderr)
+        return 2
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    figures = bench.run_stage(args.stage, corner, header=header, cells=cells, run_dir=run_dir,
+                              use_cache=not args.no_cache, speed=args.speed)
+    bench.print_figures(figures)
+    return 0
+
+
+def command_time(args):
+    from adpole import bench
+
+    print(f"{bench.time_deck(args.deck):.6f}")
+    return 0
+
+
+def run_set(stages, corners, no_cache, speed=False):
+    """One `adpole bench` process a stage and corner, as many at once as there are cores."""
+    jobs = [(stage, corner) for corner in corners for stage in stages]
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        environment.pop(key, None)
+
+    def one(job):
+        stage, corner = job
+        command = [sys.executable, "-m", "adpole", "bench", stage, "--corner", corner]
+        if no_cache:
+            command.append("--no-cache")
+        if speed:
+            command.append("--speed")
+        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+        return job, done
+
+    failed = []
+    figures = {}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        for (stage, corner), done in pool.map(one, jobs):
+            if done.returncode != 0:
+                failed.append(f"{stage} at {corner}: exit {done.returncode}\n{done.stderr[-3000:]}")
+                continue
+            path = ROOT / "build" / "runs" / f"{stage}-{corner}" / "figures.json"
+            figures[(stage, corner)] = json.loads(path.read_text())
+    return figures, failed
+
+
+def command_run(args):
+    figures, failed = run_set(args.stages or list(BUILT), args.corners or ["tt"], args.no_cache, args.speed)
+    for (stage, corner), values in sorted(figures.items()):
+        print(f"# {stage} at {corner}")
+        for name in sorted(values):
+            print(f"{stage}.{corner}.{name} = {values[name]:.6g}")
+    for line in failed:
+        print(f"adpole run: bench failed for {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def command_select(args):
+    """Ship the document's method where it meets every gate at every corner, else the moment method."""
+    from adpole import playback
+    from adpole.bench import GATES
+
+    stages = args.stages or list(BUILT)
+    figures, failed = run_set(stages, CORNER_NAMES, args.no_cache)
+    if failed:
+        for line in failed:
+            print(f"adpole select: bench failed for {line}", file=sys.stderr)
+        return 1
+    rows = []
+    misses = []
+    for stage in stages:
+        worst = None
+        for corner in CORNER_NAMES:
+            values = figures[(stage, corner)]
+            for gate in GATES:
+                value = values.get(f"document_{gate}")
+                if value is None:
+                    value = float("inf")
+                if worst is None or value > worst[0]:
+                    worst = (value, corner, gate)
+        method = "document" if worst[0] <= 1.0 else "moment"
+        rows.append(f"{stage},{method},{worst[2]},{worst[1]},{worst[0]:.4f}")
+        if method == "moment":
+            misses.append(f"miss:document_method:{stage}  {worst[2]} {worst[0]:.3f} of its bound at {worst[1]}")
+    text = "# written by adpole select (adpole/cli.py) from own runs at tt, ss and ff\n"
+    text += "stage,method,document_worst_gate,corner,document_worst_ratio\n" + "\n".join(rows) + "\n"
+    if args.check:
+        committed = playback.SHIPPED.read_text() if playback.SHIPPED.exists() else ""
+        chosen = lambda body: [line.split(",")[:2] for line in body.splitlines()[2:] if line]
+        if chosen(committed) != chosen(text):
+            print(f"adpole select: {playback.SHIPPED} does not hold the choice of this run:\n{text}", file=sys.stderr)
+            return 1
+        print(f"{playback.SHIPPED.relative_to(ROOT)} holds the choice of this run")
+    else:
+        playback.SHIPPED.parent.mkdir(parents=True, exist_ok=True)
+        playback.SHIPPED.write_text(text)
+        print(f"wrote {playback.SHIPPED.relative_to(ROOT)}")
+    for line in misses:
+        print(line)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="adpole")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    nets = commands.add_parser("nets", help="write the net cases under tests/cases")
+    nets.add_argument("stages", nargs="*")
+    nets.set_defaults(handler=command_nets)
+
+    bench = commands.add_parser("bench", help="play one stage back at one corner and print its figures")
+    bench.add_argument("stage", choices=sorted(STAGES))
+    bench.add_argument("--corner", choices=CORNER_NAMES)
+    bench.add_argument("--no-cache", action="store_true")
+    bench.add_argument("--speed", action="store_true", help="also time each model alone")
+    bench.set_defaults(handler=command_bench)
+
+    timing = commands.add_parser("time", help="time one transient of a deck")
+    timing.add_argument("deck")
+    timing.set_defaults(handler=command_time)
+
+    run = commands.add_parser("run", help="play stages back at corners, one process each")
+    run.add_argument("--stages", nargs="*", choices=sorted(STAGES))
+    run.add_argument("--corners", nargs="*", choices=CORNER_NAMES)
+    run.add_argument("--no-cache", action="store_true")
+    run.add_argument("--speed", action="store_true", help="also time each model alone")
+    run.set_defaults(handler=command_run)
+
+    select = commands.add_parser("select", help="choose each stage's shipped method from all corners")
+    select.add_argument("--stages", nargs="*", choices=sorted(STAGES))
+    select.add_argument("--check", action="store_true", help="fail if the committed choice differs")
+    select.add_argument("--no-cache", action="store_true")
+    select.set_defaults(handler=command_select)
+
+    args = parser.parse_args(argv)
+    return args.handler(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

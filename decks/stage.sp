@@ -1,0 +1,23 @@
+* adpole stage @STAGE@, @CELL@ driving @CASE@, corner @CORNER@
+@HEADER@
+.include @CELLS@
+@MODELS@
+
+.param p_met2=0 p_met3=0 p_met4=0
+
+* supplies from the corner's voltage_map
+VKAPWR kapwr 0 @KAPWR@
+VVPWR vpwr 0 @VPWR@
+VVPB vpb 0 @VPB@
+VVGND vgnd 0 0
+VVNB vnb 0 0
+
+* input ramp, rising then falling, shared by every copy of the stage
+VIN in 0 PWL(0 0 @RISE_START@ 0 @RISE_END@ @SWING@ @FALL_START@ @SWING@ @FALL_END@ 0)
+
+@COPIES@
+
+.save @SAVE@
+.options klu method=gear reltol=1e-4
+.tran 1p @TSTOP@ 0 2p
+.end

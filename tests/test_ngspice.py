@@ -1,0 +1,238 @@
+import json
+import math
+import os
+import subprocess
+import sys
+import textwrap
+
+import pytest
+
+from adpole.ngspice import _is_error
+
+RC = 1e3 * 1e-12
+RC_DECK = [
+    "* one-section rc",
+    "VIN in 0 PWL(0 0 100p 0 101p 1 10n 1 10.001n 0)",
+    "R1 in out {r0/(1+p)}",
+    "C1 out 0 {c0*(1+q)}",
+    ".param r0=1k c0=1p p=0 q=0",
+    ".options klu method=gear reltol=1e-4",
+    ".end",
+]
+
+PRELUDE = """\
+import hashlib, json, os, sys
+from pathlib import Path
+from adpole import measure
+from adpole.ngspice import NgspiceError, Session
+
+RUN = Path(sys.argv[1])
+DECK = json.loads(sys.argv[2])
+
+
+def delay(session, rising, after):
+    time = session.vector("time")
+    source = measure.crossing(time, session.vector("v(in)"), 0.5, rising, after)
+    return measure.crossing(time, session.vector("v(out)"), 0.5, rising, after) - source
+
+
+def failure(call):
+    try:
+        call()
+    except NgspiceError as error:
+        return str(error)
+    return None
+
+
+def report(result):
+    print("RESULT " + json.dumps(result))
+
+"""
+
+
+def run_child(tmp_path, body, omp="1"):
+    """Run body in its own python process, so libngspice never enters the pytest process."""
+    script = tmp_path / "child.py"
+    script.write_text(PRELUDE + textwrap.dedent(body))
+    environment = {name: value for name, value in os.environ.items() if name != "OMP_NUM_THREADS"}
+    if omp is not None:
+        environment["OMP_NUM_THREADS"] = omp
+    completed = subprocess.run(
+        [sys.executable, str(script), str(tmp_path / "run"), json.dumps(RC_DECK)],
+        capture_output=True, text=True, timeout=300, cwd=tmp_path, env=environment,
+    )
+    assert completed.returncode == 0, completed.stderr
+    results = [line for line in completed.stdout.splitlines() if line.startswith("RESULT ")]
+    assert len(results) == 1, completed.stdout + completed.stderr
+    return json.loads(results[0][len("RESULT "):])
+
+
+# error lines
+@pytest.mark.parametrize("line", [
+    "stderr Error on line 4 or its substitute:",
+    "stderr doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21",
+    "stderr tran simulation(s) aborted",
+    "stderr nosuchcommand: no such command available in ngspice",
+    "stderr Error: circuit not parsed.",
+])
+def test_error_lines(line):
+    assert _is_error(line)
+
+
+@pytest.mark.parametrize("line", [
+    "stdout Note: No compatibility mode selected!",
+    "stderr Warning: singular matrix:  check node d",
+    "stderr Warning: vector nosuch not or not yet available!",
+    "stderr Note: Starting dynamic gmin stepping",
+    "stdout Using KLU as Direct Linear Solver",
+])
+def test_lines_that_are_not_errors(line):
+    assert not _is_error(line)
+
+
+# rc delay
+def test_rc_delay_rising_and_falling(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        session.load(DECK)
+        session.command("tran 1p 20n 0 2p")
+        report({
+            "rising": delay(session, True, 0.0),
+            "falling": delay(session, False, 5e-9),
+            "klu": any("Using KLU" in line for line in session.log),
+        })
+    """)
+    expected = RC * math.log(2)
+    assert abs(result["rising"] / expected - 1) < 0.005
+    assert abs(result["falling"] / expected - 1) < 0.005
+    assert result["klu"]
+
+
+def test_alterparam_reset_moves_delay(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        session.load(DECK)
+        session.command("op")
+        operating = session.vector("v(out)").tolist()
+        delays = []
+        for assignment in ("p=0", "p=1", "p=0", "q=1"):
+            session.command("alterparam " + assignment)
+            session.command("reset")
+            session.command("tran 1p 4n 0 2p")
+            delays.append(delay(session, True, 0.0))
+            same_case = (session.vector("V(OUT)") == session.vector("v(out)")).all()
+            session.command("destroy all")
+        report({
+            "operating": operating,
+            "delays": delays,
+            "same_case": bool(same_case),
+            "after_destroy": failure(lambda: session.vector("v(out)")),
+        })
+    """)
+    nominal, low_resistance, _, high_capacitance = result["delays"]
+    assert result["operating"] == [0.0]
+    assert abs(nominal / (RC * math.log(2)) - 1) < 0.005
+    assert abs(low_resistance / nominal / 0.5 - 1) < 0.005
+    assert abs(high_capacitance / nominal / 2.0 - 1) < 0.005
+    assert result["same_case"]
+    assert "v(out)" in result["after_destroy"]
+
+
+# deck errors
+def test_bad_decks_fail_at_load(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        unknown = failure(lambda: session.load(["* unknown element", "V1 a 0 1", "Z1 a 0 1p", ".end"]))
+        model = failure(lambda: session.load(["* undefined model", "V1 a 0 1", "Q1 a 0 0 nokit_npn", ".end"]))
+        session.load(DECK)
+        session.command("tran 1p 2n 0 2p")
+        report({"unknown": unknown, "model": model, "rerun": delay(session, True, 0.0)})
+    """)
+    assert "z1 a 0 1p" in result["unknown"]
+    assert "nokit_npn" in result["model"]
+    assert abs(result["rerun"] / (RC * math.log(2)) - 1) < 0.005
+
+
+def test_fatal_error_stops_session(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        session.load(DECK)
+        load = failure(lambda: session.load(["* bad expression", "V1 a 0 1", "R1 a 0 {nosuch*2}", ".end"]))
+        later = failure(lambda: session.command("op"))
+        report({"load": load, "later": later})
+    """)
+    assert "Undefined parameter [nosuch]" in result["load"]
+    assert "exit status" in result["later"]
+
+
+def test_unknown_command_and_parameter(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        session.load(DECK)
+        report({
+            "command": failure(lambda: session.command("nosuchcommand")),
+            "parameter": failure(lambda: session.command("alterparam nosuch=1")),
+            "background": failure(lambda: session.command("bg_run")),
+        })
+    """)
+    assert "nosuchcommand" in result["command"]
+    assert "nosuch" in result["parameter"]
+    assert "bg_run" in result["background"]
+
+
+def test_missing_vector(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        session.load(DECK)
+        session.command("tran 1p 1n 0 2p")
+        report({"missing": failure(lambda: session.vector("nosuch"))})
+    """)
+    assert "nosuch" in result["missing"]
+
+
+# process rules
+def test_second_session_in_process(tmp_path):
+    result = run_child(tmp_path, """
+        first = Session(RUN)
+        report({"second": failure(lambda: Session(RUN / "second"))})
+    """)
+    assert "already opened" in result["second"]
+
+
+def test_missing_library(tmp_path):
+    result = run_child(tmp_path, """
+        missing = failure(lambda: Session(RUN, library=str(RUN.parent / "libnokit.so")))
+        session = Session(RUN)
+        report({"missing": missing, "version": session.version})
+    """)
+    assert str(tmp_path / "libnokit.so") in result["missing"]
+    assert result["version"].startswith("ngspice-")
+
+
+def test_session_facts(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / ".spiceinit").write_text("echo adpole_spiceinit_marker\n")
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        report({
+            "version": session.version,
+            "sha256": session.library_sha256,
+            "file_sha256": hashlib.sha256(Path(session.library_path).read_bytes()).hexdigest(),
+            "spiceinit": session.spiceinit,
+            "marker": "stdout adpole_spiceinit_marker" in session.log,
+            "cwd": os.getcwd(),
+            "threads": os.environ.get("OMP_NUM_THREADS"),
+        })
+    """, omp=None)
+    assert result["version"].startswith("ngspice-")
+    assert result["version"][len("ngspice-"):].isdigit()
+    assert result["sha256"] == result["file_sha256"]
+    assert "echo adpole_spiceinit_marker" in result["spiceinit"]
+    assert result["marker"]
+    assert result["cwd"] == str((tmp_path / "run").resolve())
+    assert result["threads"] == "1"
+
+
+def test_pytest_process_has_no_libngspice():
+    with open("/proc/self/maps") as maps:
+        assert "libngspice" not in maps.read()

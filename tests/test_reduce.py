@@ -1,0 +1,231 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.sparse as sp
+
+from adpole import kit, linear
+from adpole.netlist import build
+from adpole.nets import read_case
+from adpole.reduce import (
+    Reducer,
+    Reduction,
+    Triplet,
+    orthogonalise,
+    passivity,
+    reduce,
+    span_residual,
+    union,
+    vertices,
+)
+from adpole.stages import SINK_CELL, SINK_PIN
+
+CASES = Path(__file__).parent / "cases"
+STAGE_CASES = ("ct_buf1", "ct_buf16")
+
+
+@pytest.fixture(scope="module")
+def nets():
+    tech = kit.read_tech(kit.kit_root() / kit.TECH_LEF)
+    liberty = kit.kit_root() / kit.LIBERTY_DIR / kit.CORNERS["tt"].liberty
+    sink_cap = kit.read_liberty(liberty, (SINK_CELL,)).pin_capacitance[(SINK_CELL, SINK_PIN)]
+    return {name: build(read_case(CASES / f"{name}.net"), tech, sink_cap) for name in STAGE_CASES}
+
+
+@pytest.fixture(scope="module")
+def reductions(nets):
+    return {name: reduce(netlist) for name, netlist in nets.items()}
+
+
+def orthonormal(rows, columns, seed=7):
+    matrix = np.random.default_rng(seed).standard_normal((rows, columns))
+    return np.linalg.qr(matrix)[0]
+
+
+def largest_angle_sine(V1, V2):
+    return np.linalg.svd(V2 - V1 @ (V1.T @ V2), compute_uv=False).max()
+
+
+# box
+
+def test_vertices_are_the_box_corners():
+    points = vertices()
+    assert len(points) == 8
+    assert len(set(points)) == 8
+    for point in points:
+        assert len(point) == 3
+        assert all(abs(value) == 0.3 for value in point)
+
+
+# both methods on the stage nets
+
+@pytest.mark.parametrize("name", STAGE_CASES)
+def test_models_of_stage_nets(reductions, name):
+    models = reductions[name].models
+    assert set(models) == {"document", "moment"}
+    for model in models.values():
+        assert model.nonpassive_vertices == 0, model.method
+        assert model.span_residual < 1e-8, model.method
+    # one port, four Krylov vectors, two per rank-one vector of six operators
+    assert models["document"].order == 1 + 4 + 12
+
+
+# svd identity
+
+def test_svd_identity_residual_of_buf1(reductions):
+    reduction = reductions["ct_buf1"]
+    assert len(reduction.triplets) == 6
+    for triplet in reduction.triplets:
+        assert triplet.residual < 1e-8, triplet.operator
+    assert reduction.svd_identity_residual < 1e-8
+
+
+def test_negated_singular_vector_is_caught(nets):
+    reducer = Reducer(nets["ct_buf1"])
+    name, operator = reducer.operators()[0]
+    triplet = reducer.rank_one(name, operator, reducer.krylov()[0][0])
+    residual = np.linalg.norm(operator.matvec(triplet.v) - triplet.sigma * -triplet.u) / triplet.sigma
+    assert residual == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("residuals", [(1e-12, 3e-8), (3e-8, 1e-12)])
+def test_svd_identity_residual_takes_largest(residuals):
+    triplets = [Triplet("M_met2", 1.0, np.ones(1), np.ones(1), value) for value in residuals]
+    assert Reduction({}, triplets, 4).svd_identity_residual == 3e-8
+
+
+# span residual and deflation
+
+def test_span_residual_limits():
+    V = orthonormal(20, 4)
+    inside = V @ np.array([1.0, -2.0, 0.5, 3.0])
+    outside = np.random.default_rng(3).standard_normal(20)
+    outside -= V @ (V.T @ outside)
+    outside -= V @ (V.T @ outside)
+    outside /= np.linalg.norm(outside)
+    unit = inside / np.linalg.norm(inside)
+
+    assert span_residual(V, [inside]) < 1e-12
+    assert span_residual(V, [outside]) == pytest.approx(1.0, rel=1e-12)
+    assert span_residual(V, [unit + 2e-8 * outside]) > 1e-8
+    assert span_residual(V, [unit + 0.5e-8 * outside]) < 1e-8
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_span_residual_takes_largest(order):
+    V = orthonormal(20, 4)
+    outside = np.random.default_rng(3).standard_normal(20)
+    outside -= V @ (V.T @ outside)
+    outside /= np.linalg.norm(outside)
+    vectors = [V[:, 0] + 1e-6 * outside, V[:, 1] + 1e-3 * outside]
+    if order:
+        vectors.reverse()
+    assert span_residual(V, vectors) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_span_residual_refuses_zero_vector():
+    with pytest.raises(ValueError, match="zero"):
+        span_residual(orthonormal(20, 4), [np.zeros(20)])
+
+
+def test_orthogonalise_deflation_limit():
+    V = orthonormal(20, 4)
+    basis = list(V.T)
+    outside = np.random.default_rng(5).standard_normal(20)
+    outside -= V @ (V.T @ outside)
+    outside -= V @ (V.T @ outside)
+    outside /= np.linalg.norm(outside)
+    unit = V @ np.array([0.5, 0.5, 0.5, 0.5])
+
+    assert orthogonalise(unit + 0.5e-10 * outside, basis) is None
+    for relative in (2e-10, 1e-9):
+        kept = orthogonalise(unit + relative * outside, basis)
+        assert kept is not None, relative
+        assert np.linalg.norm(kept) == pytest.approx(1.0, rel=1e-12)
+        assert np.abs(V.T @ kept).max() < 1e-6
+        assert abs(kept @ outside) == pytest.approx(1.0, abs=1e-4)
+    assert orthogonalise(np.zeros(20), basis) is None
+    assert len(union([unit, 2.0 * unit, outside])) == 2
+
+
+# passivity
+
+def symmetric(values, seed=11):
+    Q = orthonormal(len(values), len(values), seed)
+    matrix = Q @ np.diag(values) @ Q.T
+    return (matrix + matrix.T) / 2.0
+
+
+@pytest.mark.parametrize("least, passes", [
+    (-1e-9, False),
+    (-2e-12, False),
+    (-0.5e-12, True),
+    (-1e-13, True),
+    (0.0, True),
+])
+def test_passivity_limit(least, passes):
+    good = symmetric([1.0, 0.4, 0.2])
+    matrix = symmetric([1.0, 0.3, least])
+    assert passivity(matrix, good) is passes
+    assert passivity(good, matrix) is passes
+
+
+def test_passivity_refuses_non_finite():
+    good = symmetric([1.0, 0.4, 0.2])
+    bad = good.copy()
+    bad[0, 1] = bad[1, 0] = np.nan
+    assert passivity(bad, good) is False
+    assert passivity(good, bad) is False
+
+
+# si and scaled units
+
+@pytest.fixture(scope="module")
+def si_and_scaled(nets):
+    netlist = nets["ct_buf16"]
+    return reduce(netlist, scaled=False), reduce(netlist, scaled=True)
+
+
+def test_si_units_keep_order(si_and_scaled):
+    si, scaled = si_and_scaled
+    assert si.krylov_order == scaled.krylov_order == 4
+    assert si.models["document"].order == scaled.models["document"].order
+
+
+def test_si_units_span_same_document_basis(si_and_scaled):
+    si, scaled = si_and_scaled
+    V_si = si.models["document"].V
+    V_scaled = scaled.models["document"].V
+    assert V_si.shape == V_scaled.shape
+    sine = largest_angle_sine(V_scaled, V_si)
+    assert sine < 1e-6, f"largest principal angle sine {sine:.3g}"
+
+
+# width-frozen model
+
+def net_delays(measure, G, C, outputs, names):
+    time, waves = linear.ramp_response(G, C, outputs, 120.0, 100e-12, 3e-9, 0.5e-12)
+    driver = measure.crossing(time, waves[0], 0.5, True, 0.0)
+    return {name: measure.crossing(time, wave, 0.5, True, 0.0) - driver for name, wave in zip(names, waves[1:])}
+
+
+def test_width_frozen_model_misses_net_delay(nets):
+    from adpole import measure
+
+    netlist = nets["ct_buf16"]
+    model = reduce(netlist, methods=("moment",)).models["moment"]
+    vertex = (-0.3, -0.3, -0.3)
+    names = [name for name, _ in netlist.sinks]
+
+    rows = [0] + netlist.sink_nodes()
+    pick = sp.csr_matrix((np.ones(len(rows)), (range(len(rows)), rows)), shape=(len(rows), netlist.size))
+    full = net_delays(measure, netlist.G(vertex), netlist.C(vertex), pick, names)
+
+    readout = np.vstack([model.V[0], model.sink_rows])
+    scores = {}
+    for label, G, C in (("frozen", model.Gr0, model.Cr0), ("moment", model.G(vertex), model.C(vertex))):
+        reduced = net_delays(measure, G, C, readout, names)
+        scores[label] = measure.worst({name: measure.error_ratio(reduced[name], full[name]) for name in names})
+
+    assert scores["frozen"][1] > 1.0, scores
+    assert scores["moment"][1] < 1.0, scores
