@@ -236,3 +236,13 @@ def test_session_facts(tmp_path):
 def test_pytest_process_has_no_libngspice():
     with open("/proc/self/maps") as maps:
         assert "libngspice" not in maps.read()
+
+
+def test_session_runs_one_thread(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        start = len(session.log)
+        session.command("echo threads $num_threads")
+        report(session.log[start:])
+    """, omp="4")
+    assert "stdout threads 1" in result
