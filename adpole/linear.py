@@ -32,3 +32,25 @@ def ramp_response(G, C, outputs, driver_resistance, rise, stop, step):
         state = factor(rhs)
         observed[:, index] = outputs @ state
     return times, observed
+
+
+def forced_response(G, C, outputs, swing, rise, stop, step):
+    """Trapezoidal transient with node 0 forced to a 0 to swing ramp; outputs pick from [v0, rest]."""
+    dense = not sp.issparse(G)
+    G = sp.csc_matrix(G)
+    C = sp.csc_matrix(C)
+    G_rest, G_drive = G[1:, 1:], G[1:, 0].toarray().ravel()
+    C_rest, C_drive = C[1:, 1:], C[1:, 0].toarray().ravel()
+    system = G_rest + 2.0 / step * C_rest
+    solve = (lambda rhs, lu=np.linalg.inv(system.toarray()): lu @ rhs) if dense else spla.splu(sp.csc_matrix(system)).solve
+    times = np.arange(0.0, stop + step / 2, step)
+    drive = swing * np.clip(times / rise, 0.0, 1.0)
+    state = np.zeros(G.shape[0] - 1)
+    observed = np.zeros((outputs.shape[0], times.size))
+    for index in range(1, times.size):
+        now, before = drive[index], drive[index - 1]
+        rhs = (2.0 / step) * (C_rest @ state) - G_rest @ state - G_drive * (now + before) \
+            - C_drive * (2.0 / step) * (now - before)
+        state = solve(rhs)
+        observed[:, index] = outputs @ np.concatenate(([now], state))
+    return times, observed

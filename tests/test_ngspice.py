@@ -246,3 +246,19 @@ def test_session_runs_one_thread(tmp_path):
         report(session.log[start:])
     """, omp="4")
     assert "stdout threads 1" in result
+
+
+def test_rc_slew_rising_and_falling(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN)
+        session.load(DECK)
+        session.command("tran 1p 20n 0 2p")
+        time, out = session.vector("time"), session.vector("v(out)")
+        report({
+            "rising": measure.transition(time, out, 0.2, 0.8, True, 0.0, 1.0),
+            "falling": measure.transition(time, out, 0.2, 0.8, False, 5e-9, 1.0),
+        })
+    """)
+    expected = RC * math.log(4)
+    assert abs(result["rising"] / expected - 1) < 0.005
+    assert abs(result["falling"] / expected - 1) < 0.005
