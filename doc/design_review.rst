@@ -74,7 +74,7 @@ Findings on the plan
      - With every sink a port, buf16's model had order 111 and took 15 s a transient.
      - budget overrun
      - The driver pin is the only port, and sinks are read through the projection. Orders are 17 (document) and 29 (moment) on every case.
-     - Bench logs give each order. doc/speed.rst gives the time of each model alone.
+     - Bench logs give each order. doc/figures.rst gives the time of each model alone.
    * - C2
      - Faults on buf16 rows would take about an hour.
      - budget overrun

@@ -2,7 +2,7 @@
 
 Adpole is a regression bench for variational clock-net models behind the sky130_fd_sc_hd lpflow keep-alive clock cells. Each stage is one lpflow clock cell driving a generated clock-tree RC net on met2, met3 and met4. The net is written as a variational netlist in the relative width change of each layer (p_met2, p_met3, p_met4) and reduced by low-rank multi-parameter moment matching. The reduced models are realised as ngspice subcircuits and played back against the full net behind the same RC-extracted cell, at the tt, ss and ff corners, over seventeen width samples of the ±30% box. Every figure comes from the project's own ngspice and numerical runs.
 
-The method, its figures and the review of its design are described in doc/. The design review table is doc/design_review.rst.
+The figures of the built stages, with the run that made them, are in doc/figures.rst, and the findings of the design review with the tests that cover them are in doc/design_review.rst.
 
 ## Stages
 
