@@ -125,4 +125,4 @@ Each model was timed alone, in a fresh ngspice session, for one transient at the
      - 1.34 to 1.47
      - 1.86 to 1.96
 
-A paired transient of all three copies took 0.80 to 0.85 s a sample for buf1 and 5.9 s for buf16 at tt.
+A paired transient of all three copies, one ngspice thread, took 0.88 s a sample for buf1 and 5.36 s for buf16 at tt in ``adpole run --stages buf1 buf16 --corners tt --speed --no-cache``. The same run gave the tt error ratios above to the digits shown and model times within the ranges of the table.
