@@ -58,8 +58,12 @@ def crossing(time, value, level: float, rising: bool, after: float) -> float:
     raise MissingTime(f"no {what}")
 
 
-def transition(time, value, low: float, high: float, rising: bool, after: float, derate: float) -> float:
-    """Time between the slew thresholds, low then high when rising, high then low when falling, over derate."""
+def transition(time, value, low: float, high: float, rising: bool, after: float, derate: float,
+               before: float = float("inf")) -> float:
+    """Time between the slew thresholds, low then high when rising, high then low when falling, over derate.
+
+    Both crossings must lie at or after `after` and at or before `before`; a crossing past `before` is missing.
+    """
     _finite("low", low)
     _finite("high", high)
     _finite("derate", derate)
@@ -73,6 +77,8 @@ def transition(time, value, low: float, high: float, rising: bool, after: float,
     else:
         start = crossing(time, value, high, False, after)
         end = crossing(time, value, low, False, start)
+    if end > before:
+        raise MissingTime(f"slew ends at {end:.6g} s, past the window's end at {before:.6g} s")
     return (end - start) / derate
 
 

@@ -246,13 +246,11 @@ def measure_copy(vectors, deck, thresholds, copy):
         for sink in deck.sinks:
             wave = vectors[f"v({copy}_{sink})"]
             t_sink = timed(sink, lambda: measure.crossing(time, wave, output_level, output_rising, start))
-            slew = None
-            first, last = (low, high) if output_rising else (high, low)
-            t_first = timed(f"{sink} slew start", lambda: measure.crossing(time, wave, first, output_rising, start))
-            if t_first is not None:
-                t_last = timed(f"{sink} slew end", lambda: measure.crossing(time, wave, last, output_rising, t_first))
-                if t_last is not None:
-                    slew = measure.transition(time, wave, low, high, output_rising, start, thresholds.derate)
+            try:
+                slew = measure.transition(time, wave, low, high, output_rising, start, thresholds.derate, end)
+            except measure.MissingTime as error:
+                missing.append(f"{copy} {edge} {sink} slew: {error}")
+                slew = None
             result[f"{sink}/{edge}"] = {
                 "stage_delay": None if t_sink is None or t_input is None else t_sink - t_input,
                 "net_delay": None if t_sink is None or t_driver is None else t_sink - t_driver,

@@ -88,6 +88,22 @@ def test_transition_missing_high_threshold():
         transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, True, 0.0, 1.0)
 
 
+def test_transition_ends_just_inside_and_just_past_window():
+    ramp = SUPPLY * RAMP_TIME / NS
+    # the 80% crossing is at 0.8 ns
+    assert transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, True, 0.0, 1.0, before=0.8001 * NS) == \
+        pytest.approx(0.7 * NS, rel=1e-12)
+    with pytest.raises(MissingTime, match="past the window's end"):
+        transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, True, 0.0, 1.0, before=0.7999 * NS)
+
+
+def test_falling_transition_past_window():
+    ramp = SUPPLY * (1 - RAMP_TIME / NS)
+    # the 10% crossing of the falling ramp is at 0.9 ns
+    with pytest.raises(MissingTime, match="past the window's end"):
+        transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, False, 0.0, 1.0, before=0.8999 * NS)
+
+
 def test_transition_bad_thresholds_and_derate():
     ramp = SUPPLY * RAMP_TIME / NS
     with pytest.raises(ValueError, match="not below"):
