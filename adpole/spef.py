@@ -12,7 +12,6 @@ from adpole.netlist import PARAMETERS, assemble_exact
 ROOT = Path(__file__).resolve().parent.parent
 NET = "clk"
 PICO = 1e-12
-TOLERANCE = 1e-3
 
 C_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
 R_UNITS = {"OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6}
@@ -350,3 +349,15 @@ def readback_error(path, netlist, p, ends):
 
     where = max(errors, key=errors.get)
     return errors[where], where
+
+
+def readback_worst(paths, netlist, samples, ends):
+    """Largest readback_error in percent over the width samples, with the file and item where it occurred."""
+    worst = None
+    for sample in samples:
+        value, where = readback_error(paths[sample.name], netlist, sample.p, ends)
+        if worst is None or value > worst[0]:
+            worst = (value, where)
+    if worst is None:
+        raise SpefError("no SPEF was read back")
+    return worst[0] * 100.0, worst[1]
