@@ -118,13 +118,12 @@ def run(script, log_path, timeout=TIMEOUT_S):
         raise StaError(f"OpenSTA on {script} did not finish within {timeout} s") from None
     text = done.stdout + done.stderr
     log_path.write_text(f"# {' '.join(command)}\n{text}")
-    if done.returncode != 0:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise StaError(f"OpenSTA on {script} exited with {done.returncode}, log {log_path}:\n{tail}")
     found = problems(text)
-    if found:
-        shown = "\n".join(found[:20])
-        raise StaError(f"OpenSTA on {script} printed {len(found)} warning or error lines, log {log_path}:\n{shown}")
+    if done.returncode != 0 or found:
+        status = f"exited with {done.returncode}" if done.returncode != 0 else "exited with 0"
+        shown = "\n".join(found[:20] or text.splitlines()[-20:])
+        raise StaError(f"OpenSTA on {script} {status} and printed {len(found)} warning or error lines, "
+                       f"log {log_path}:\n{shown}")
     return done.stdout
 
 
@@ -215,7 +214,7 @@ def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta"):
 
 
 def lumped_arrivals(stage, ends, liberty, loads, run_dir, label="lumped"):
-    """Arrival at the driver output into each lumped load (name, farads), the table's cell delay."""
+    """Cell delay per input edge from the driver's tables into each lumped load (name, farads)."""
     liberty = _liberty(liberty)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -230,9 +229,10 @@ def lumped_arrivals(stage, ends, liberty, loads, run_dir, label="lumped"):
     result = {}
     for name, _ in loads:
         for edge in EDGES:
-            key = (name, SIGNOFF_CALCULATOR, pin, edge)
+            at_pin = sink_edge(edge, stage.inverting)
+            key = (name, SIGNOFF_CALCULATOR, pin, at_pin)
             if key not in arrivals:
-                raise StaError(f"OpenSTA reported no {edge} arrival at {pin} for load {name}")
+                raise StaError(f"OpenSTA reported no {at_pin} arrival at {pin} for load {name}")
             result[(name, edge)] = arrivals[key]
     return result
 
