@@ -5,13 +5,13 @@ import sys
 import time as clock
 from pathlib import Path
 
-from adpole import kit, nets, playback, realise
-from adpole.netlist import PARAMETERS, build, sensitivity_fd_error, taylor_errors
+from adpole import kit, nets, playback, realise, shipped
+from adpole.netlist import build, sensitivity_fd_error, taylor_errors
 from adpole.reduce import METHODS, reduce
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
 
 ROOT = playback.ROOT
-GATES = ("delay_error_ratio", "wire_delay_error_ratio", "slew_error_ratio")
+GATES = shipped.GATES
 QUANTITY = dict(zip(GATES, playback.QUANTITIES))
 
 
@@ -36,13 +36,6 @@ def own_header(kitcorner):
     ]
 
 
-def extracted_cell(cell):
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if not path.exists():
-        raise FileNotFoundError(f"{path} does not exist; run `signoff extract signoff/stages.toml` first")
-    return path
-
-
 def prepare(stage, corner, log):
     kitcorner = kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
     for path, digest in kitcorner.files():
@@ -58,33 +51,8 @@ def prepare(stage, corner, log):
     return kitcorner, netlist
 
 
-def write_models(stage, corner, netlist, reduction):
-    folder = ROOT / "build" / "models" / corner / stage.name
-    models = {}
-    pins = ["drv"] + [pin for pin, _ in netlist.sinks]
-    name = f"{stage.name}_{corner}_full"
-    path = realise.write(folder / "full.sp", realise.full_subcircuit(netlist, name, stage.case))
-    playback.register_model(name, path)
-    models["full"] = (name, pins)
-    for method, reduced in reduction.models.items():
-        name = f"{stage.name}_{corner}_{method}"
-        path = realise.write(folder / f"{method}.sp", realise.reduced_subcircuit(reduced, netlist, name, stage.case))
-        playback.register_model(name, path)
-        models[method] = (name, pins)
-    return models
-
-
-def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=True, speed=False):
-    """Every figure of one stage at one corner; the keys are the bench's printed names."""
-    stage = STAGES[name]
-    run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}-{corner}")
-    run_dir.mkdir(parents=True, exist_ok=True)
-    log = Log(run_dir / "bench.log")
-    kitcorner, netlist = prepare(stage, corner, log)
-    figures = {}
-
-    # method self-checks
-    figures["sensitivity_fd_error"] = sensitivity_fd_error(netlist)
+def self_checks(netlist, log):
+    figures = {"sensitivity_fd_error": sensitivity_fd_error(netlist), "full_nodes": netlist.size}
     for (layer, value), (conductance, resistance) in taylor_errors(netlist).items():
         log(f"taylor {layer} p={value:+.1f}: conductance form {conductance * 100:+.2e} %, "
             f"resistance form R0(1-p) {resistance * 100:+.2f} %")
@@ -99,16 +67,111 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
         log(f"{method} model: order {reduced.order}, span residual {reduced.span_residual:.3e}, "
             f"non-passive vertices {reduced.nonpassive_vertices}")
     figures["krylov_order"] = reduction.krylov_order
-    figures["full_nodes"] = netlist.size
+    return figures, reduction
+
+
+def write_models(stage, corner, netlist, reduction, root=ROOT):
+    folder = Path(root) / "build" / "models" / corner / stage.name
+    pins = tuple(realise.ports(netlist))
+    name = f"{stage.name}_{corner}_full"
+    path = realise.write(folder / "full.sp", realise.full_subcircuit(netlist, name, stage.case))
+    models = {"full": playback.Model(name, pins, path)}
+    for method, reduced in reduction.models.items():
+        name = f"{stage.name}_{corner}_{method}"
+        text = realise.reduced_subcircuit(reduced, netlist, name, stage.case)
+        models[method] = playback.Model(name, pins, realise.write(folder / f"{method}.sp", text))
+    return models
+
+
+def log_deck(deck, path, log):
+    log(f"deck {path}: {playback.ANALYSIS.format(tstop=f'{deck.tstop:.3g}')}, {playback.OPTIONS}")
+    for included, section in playback.deck_files(deck.text):
+        part = f" section {section}" if section else ""
+        log(f"deck reads {included}{part} sha256 {playback.file_digest(included)}")
+
+
+def operating_point(loaded_session, deck, thresholds, facts, cache_dir, use_cache):
+    """Voltages of every node that a supply port of the driver connects to, cached like a sample."""
+    connections = playback.supply_nodes(deck.text, deck.driver, deck.driver_ports)
+    nodes = sorted({node for _, _, node in connections})
+    key = playback.cache_key(deck.text, playback.Sample("operating_point", ()), thresholds, facts)
+    path = Path(cache_dir) / f"{key}.json"
+    if use_cache and path.exists():
+        try:
+            voltages = json.loads(path.read_text())["voltages"]
+            missing = [node for node in nodes if not isinstance(voltages.get(node), float)]
+            if missing:
+                raise KeyError(f"no voltage of {', '.join(missing)}")
+        except (ValueError, KeyError) as error:
+            raise playback.CacheError(f"cache file {path} is unreadable ({error}); delete it or run with --no-cache")
+    else:
+        session = loaded_session()
+        session.command("op")
+        voltages = {node: float(session.vector(f"v({node})")[0]) for node in nodes}
+        session.command("destroy all")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"voltages": voltages}))
+    return connections, voltages
+
+
+def score_models(results, copies, log):
+    figures = {}
+    for copy in copies:
+        if copy == "full":
+            continue
+        for gate in GATES:
+            result = playback.score(results, "full", copy, QUANTITY[gate])
+            if result.value is None:
+                for line in result.missing:
+                    log(f"{copy} {gate} not printed: missing {line}")
+                continue
+            figures[f"{copy}_{gate}"] = result.value
+            log(f"{copy} {gate} {result.value:.4f} at {result.where}")
+    return figures
+
+
+def shipped_figures(name, figures, log):
+    method = shipped.read_shipped().get(name)
+    if method is None:
+        log(f"{shipped.SHIPPED} names no method for {name}; the gated figures are not printed")
+        return {}
+    log(f"shipped model of {name}: {method}")
+    chosen = {gate: figures[f"{method}_{gate}"] for gate in GATES if f"{method}_{gate}" in figures}
+    chosen["span_residual"] = figures[f"{method}_span_residual"]
+    chosen["nonpassive_vertices"] = figures[f"{method}_nonpassive_vertices"]
+    return chosen
+
+
+def write_results(name, corner, figures, results, run_dir, root=ROOT):
+    (run_dir / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
+    results.to_csv(run_dir / "results.csv", index=False)
+    path = Path(root) / "build" / "results" / corner / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    records = json.loads(results.to_json(orient="records"))
+    path.write_text(json.dumps({"stage": name, "corner": corner, "figures": figures, "times": records}, indent=1))
+    return path
+
+
+def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=True, speed=False, sample_list=None):
+    """Every figure of one stage at one corner; the keys are the bench's printed names."""
+    stage = STAGES[name]
+    run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}-{corner}").resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cache_dir = ROOT / "build" / "cache"
+    log = Log(run_dir / "bench.log")
+    kitcorner, netlist = prepare(stage, corner, log)
+
+    # method self-checks
+    figures, reduction = self_checks(netlist, log)
 
     # deck
     models = write_models(stage, corner, netlist, reduction)
     header_lines = [f".include {header}"] if header else own_header(kitcorner)
-    cells = Path(cells) if cells else extracted_cell(stage.driver)
-    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models, stage.inverting)
+    cells = Path(cells) if cells else kitcorner.plain_netlist
+    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models)
     (run_dir / "stage.sp").write_text(deck.text)
+    log_deck(deck, run_dir / "stage.sp", log)
     thresholds = playback.Thresholds.from_library(kitcorner.library)
-    log(f"deck {run_dir / 'stage.sp'}: {playback.ANALYSIS.replace('TSTOP', f'{deck.tstop:.3g}')}, {playback.OPTIONS}")
 
     # session
     from adpole.ngspice import Session
@@ -124,37 +187,30 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
             loaded.append(True)
         return session
 
-    rails = rails_error(loaded_session, deck, thresholds, kitcorner.library, facts, run_dir, use_cache, log)
-    if rails is not None:
-        figures["rail_error_mv"] = rails
-    sample_list = playback.samples()
-    results, timing = playback.run_samples(
-        loaded_session, deck, thresholds, sample_list, facts, ROOT / "build" / "cache", use_cache, log)
+    # supplies at the operating point, where the cell's ports connect
+    connections, voltages = operating_point(loaded_session, deck, thresholds, facts, cache_dir, use_cache)
+    where, worst = playback.rail_error(voltages, connections, kitcorner.library.voltage_map)
+    figures["rail_error_mv"] = worst * 1e3
+    for node, value in sorted(voltages.items()):
+        log(f"supply node {node}: {value:.6f} V at the operating point")
+    log(f"rail error {worst * 1e3:.4f} mV at {where}")
+
+    # paired transients
+    sample_list = sample_list or playback.samples()
+    results, charges, timing = playback.run_samples(
+        loaded_session, deck, thresholds, sample_list, facts, cache_dir, use_cache, log)
     if timing:
         log(f"paired transient of {len(deck.copies)} copies: {sum(timing) / len(timing):.2f} s per sample")
+    nominal = charges[sample_list[0].name]
+    share = playback.kapwr_share(nominal)
+    figures["kapwr_charge_share"] = share
+    log(f"output rise at {sample_list[0].name}: supply charge " +
+        ", ".join(f"{rail} {charge * 1e15:.2f} fC" for rail, charge in nominal.items()) +
+        f", KAPWR share {share:.4f}")
 
     # errors of each reduced model against the full net
-    for method in METHODS:
-        for gate in GATES:
-            result = playback.score(results, "full", method, QUANTITY[gate])
-            if result.value is None:
-                for line in result.missing:
-                    log(f"{method} {gate} not printed: missing {line}")
-                continue
-            figures[f"{method}_{gate}"] = result.value
-            log(f"{method} {gate} {result.value:.4f} at {result.where}")
-
-    # shipped model
-    shipped = playback.read_shipped().get(name)
-    if shipped is None:
-        log(f"{playback.SHIPPED} names no method for {name}; the gated figures are not printed")
-    else:
-        log(f"shipped model of {name}: {shipped}")
-        for gate in GATES:
-            if f"{shipped}_{gate}" in figures:
-                figures[gate] = figures[f"{shipped}_{gate}"]
-        figures["span_residual"] = figures[f"{shipped}_span_residual"]
-        figures["nonpassive_vertices"] = figures[f"{shipped}_nonpassive_vertices"]
+    figures.update(score_models(results, deck.copies, log))
+    figures.update(shipped_figures(name, figures, log))
 
     # speed, each model alone at the nominal widths, each in a fresh process
     session.close()
@@ -165,34 +221,12 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
             figures[f"{copy}_seconds_per_sample"] = seconds
             log(f"{copy}: {seconds:.3f} s for one transient alone at the nominal widths")
 
-    (run_dir / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
-    (run_dir / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
+    write_results(name, corner, figures, results, run_dir)
     return figures
 
 
-def rails_error(loaded_session, deck, thresholds, library, facts, run_dir, use_cache, log):
-    sample = playback.Sample("operating_point", ())
-    key = playback.cache_key(deck.text, sample, thresholds, facts)
-    path = ROOT / "build" / "cache" / f"{key}.json"
-    if use_cache and path.exists():
-        voltages = json.loads(path.read_text())["rails"]
-    else:
-        session = loaded_session()
-        session.command("op")
-        voltages = {rail: float(session.vector(f"v({rail.lower()})")[0]) for rail in playback.RAILS}
-        session.command("destroy all")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({"rails": voltages}))
-    worst = 0.0
-    for rail, value in voltages.items():
-        target = library.voltage_map[rail]
-        log(f"rail {rail}: {value:.6f} V at the operating point, voltage_map {target} V")
-        worst = max(worst, abs(value - target) * 1e3)
-    return worst
-
-
 def time_model(stage, corner, kitcorner, header_lines, cells, models, run_dir):
-    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models, stage.inverting)
+    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models)
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / "stage.sp"
     path.write_text(deck.text)

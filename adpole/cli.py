@@ -6,10 +6,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from adpole.kit import CORNERS
 from adpole.stages import BUILT, SINK_CELL, SINK_PIN, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNER_NAMES = ("tt", "ss", "ff")
+CORNER_NAMES = tuple(CORNERS)
 
 
 def workers():
@@ -89,45 +90,29 @@ def command_run(args):
 
 
 def command_select(args):
-    """Ship the document's method where it meets every gate at every corner, else the moment method."""
-    from adpole import playback
-    from adpole.bench import GATES
+    from adpole import shipped
 
     stages = args.stages or list(BUILT)
-    figures, failed = run_set(stages, CORNER_NAMES, args.no_cache)
-    if failed:
-        for line in failed:
-            print(f"adpole select: bench failed for {line}", file=sys.stderr)
+    try:
+        chosen, misses = shipped.select(stages, CORNER_NAMES)
+    except (FileNotFoundError, ValueError) as error:
+        print(f"adpole select: {error}", file=sys.stderr)
         return 1
-    rows = []
-    misses = []
-    for stage in stages:
-        worst = None
-        for corner in CORNER_NAMES:
-            values = figures[(stage, corner)]
-            for gate in GATES:
-                value = values.get(f"document_{gate}")
-                if value is None:
-                    value = float("inf")
-                if worst is None or value > worst[0]:
-                    worst = (value, corner, gate)
-        method = "document" if worst[0] <= 1.0 else "moment"
-        rows.append(f"{stage},{method},{worst[2]},{worst[1]},{worst[0]:.4f}")
-        if method == "moment":
-            misses.append(f"miss:document_method:{stage}  {worst[2]} {worst[0]:.3f} of its bound at {worst[1]}")
-    text = "# written by adpole select (adpole/cli.py) from own runs at tt, ss and ff\n"
-    text += "stage,method,document_worst_gate,corner,document_worst_ratio\n" + "\n".join(rows) + "\n"
+    text = shipped.text(chosen)
     if args.check:
-        committed = playback.SHIPPED.read_text() if playback.SHIPPED.exists() else ""
-        chosen = lambda body: [line.split(",")[:2] for line in body.splitlines()[2:] if line]
-        if chosen(committed) != chosen(text):
-            print(f"adpole select: {playback.SHIPPED} does not hold the choice of this run:\n{text}", file=sys.stderr)
+        committed = shipped.read_shipped() if shipped.SHIPPED.exists() else {}
+        differ = {stage: (committed.get(stage), method) for stage, method in chosen.items()
+                  if committed.get(stage) != method}
+        if differ:
+            for stage, (was, now) in differ.items():
+                print(f"adpole select: {shipped.SHIPPED.name} ships {was} for {stage}, the results choose {now}",
+                      file=sys.stderr)
             return 1
-        print(f"{playback.SHIPPED.relative_to(ROOT)} holds the choice of this run")
+        print(f"{shipped.SHIPPED.relative_to(ROOT)} holds the choice of the bench results")
     else:
-        playback.SHIPPED.parent.mkdir(parents=True, exist_ok=True)
-        playback.SHIPPED.write_text(text)
-        print(f"wrote {playback.SHIPPED.relative_to(ROOT)}")
+        shipped.SHIPPED.parent.mkdir(parents=True, exist_ok=True)
+        shipped.SHIPPED.write_text(text)
+        print(f"wrote {shipped.SHIPPED.relative_to(ROOT)}")
     for line in misses:
         print(line)
     return 0
@@ -159,10 +144,9 @@ def main(argv=None):
     run.add_argument("--speed", action="store_true", help="also time each model alone")
     run.set_defaults(handler=command_run)
 
-    select = commands.add_parser("select", help="choose each stage's shipped method from all corners")
+    select = commands.add_parser("select", help="choose each stage's shipped method from the bench results")
     select.add_argument("--stages", nargs="*", choices=sorted(STAGES))
     select.add_argument("--check", action="store_true", help="fail if the committed choice differs")
-    select.add_argument("--no-cache", action="store_true")
     select.set_defaults(handler=command_select)
 
     args = parser.parse_args(argv)

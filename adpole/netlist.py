@@ -6,7 +6,8 @@ import scipy.linalg
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
-PARAMETERS = ("met2", "met3", "met4")
+from adpole.kit import LAYERS as PARAMETERS
+
 SEGMENT_UM = 10.0
 FD_STEP = 1e-3
 

@@ -5,11 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+from adpole.kit import CUTS, LAYERS
 from adpole.stages import STAGES
 
-
-LAYERS = ("met2", "met3", "met4")
-CUTS = ("via2", "via3")
 
 JITTER = (0.85, 1.15)
 

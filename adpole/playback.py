@@ -1,30 +1,39 @@
 import hashlib
 import json
 import math
+import os
 import re
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
 from adpole import measure
-from adpole.netlist import PARAMETERS
-from adpole.realise import ports
+from adpole.kit import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "decks" / "stage.sp"
-ANALYSIS = ".tran 1p TSTOP 0 2p"
+ANALYSIS = ".tran 1p {tstop} 0 2p"
 OPTIONS = ".options klu method=gear reltol=1e-4"
 INPUT_TRANSITION = 0.1224740e-9
 RISE_START = 0.1e-9
 HALF_PERIOD = 3.0e-9
 SAMPLE_SEED = 20261222
 RANDOM_SAMPLES = 8
+BOX = 0.3
 RAILS = ("KAPWR", "VPWR", "VPB", "VGND", "VNB")
+SOURCES = {"KAPWR": "vkapwr", "VPWR": "vvpwr", "VPB": "vvpb"}
 CELL_PORTS = {"KAPWR": "kapwr", "VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb", "A": "in"}
 EDGES = ("rise", "fall")
 QUANTITIES = ("stage_delay", "net_delay", "slew")
+COLUMNS = ("sample", *(f"p_{layer}" for layer in LAYERS), "copy", "sink", "edge", *QUANTITIES)
+SOURCE_FILES = ("measure.py", "playback.py", "ngspice.py")
+
+
+class CacheError(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -37,12 +46,12 @@ class Sample:
         return self.name != "nominal"
 
 
-def samples(box=0.3, seed=SAMPLE_SEED):
+def samples(box=BOX, seed=SAMPLE_SEED):
     from adpole.reduce import vertices
 
     result = [Sample("nominal", (0.0, 0.0, 0.0))]
     result += [Sample(f"vertex{index + 1}", p) for index, p in enumerate(vertices(box))]
-    draws = np.random.default_rng(seed).uniform(-box, box, size=(RANDOM_SAMPLES, len(PARAMETERS)))
+    draws = np.random.default_rng(seed).uniform(-box, box, size=(RANDOM_SAMPLES, len(LAYERS)))
     result += [Sample(f"random{index + 1}", tuple(float(x) for x in row)) for index, row in enumerate(draws)]
     return result
 
@@ -89,32 +98,41 @@ class Thresholds:
         return INPUT_TRANSITION * self.derate / rise, INPUT_TRANSITION * self.derate / fall
 
 
+@dataclass(frozen=True)
+class Model:
+    subcircuit: str
+    ports: tuple
+    path: Path
+
+
 @dataclass
 class Deck:
     text: str
     copies: list
     sinks: list
-    includes: list
     tstop: float
     windows: dict
     inverting: bool
+    driver: str
+    driver_ports: list
 
 
-def deck(stage, corner, library, header, cells, models, inverting):
-    """The stage deck with one copy of the stage for each model file, all on one input source."""
+def deck(stage, corner, library, header, cells, models):
+    """The stage deck with one copy of the stage for each model, all on one input source."""
     cells_text = Path(cells).read_text()
     order = cell_ports(cells_text, stage.driver)
     thresholds = Thresholds.from_library(library)
     rise, fall = thresholds.ramp(library)
     fall_start = RISE_START + HALF_PERIOD
     tstop = fall_start + HALF_PERIOD
-    copies = list(models)
     copy_lines = []
-    save = ["v(in)"] + [f"v({CELL_PORTS[rail]})" for rail in RAILS]
+    save = ["v(in)"] + [f"v({CELL_PORTS[rail]})" for rail in RAILS] + [f"i({source})" for source in SOURCES.values()]
     sinks = None
-    for copy, (subcircuit, netlist_ports) in models.items():
+    for copy, model in models.items():
         if sinks is None:
-            sinks = netlist_ports[1:]
+            sinks = list(model.ports[1:])
+        elif list(model.ports[1:]) != sinks:
+            raise ValueError(f"model {model.subcircuit} has sinks {model.ports[1:]}, the other copies {sinks}")
         connection = []
         for port in order:
             if port in CELL_PORTS:
@@ -123,11 +141,11 @@ def deck(stage, corner, library, header, cells, models, inverting):
                 connection.append(f"{copy}_drv")
             else:
                 raise ValueError(f"{stage.driver} has a port {port} the deck does not know")
-        net_nodes = [f"{copy}_drv"] + [f"{copy}_{name}" for name in netlist_ports[1:]]
-        params = " ".join(f"p_{layer}={{p_{layer}}}" for layer in PARAMETERS)
+        net_nodes = [f"{copy}_drv"] + [f"{copy}_{name}" for name in sinks]
+        params = " ".join(f"p_{layer}={{p_{layer}}}" for layer in LAYERS)
         copy_lines.append(f"* {copy}")
         copy_lines.append(f"X{copy}_cell {' '.join(connection)} {stage.driver}")
-        copy_lines.append(f"X{copy}_net {' '.join(net_nodes)} {subcircuit} {params}")
+        copy_lines.append(f"X{copy}_net {' '.join(net_nodes)} {model.subcircuit} {params}")
         save += [f"v({node})" for node in net_nodes]
     header_lines = header if isinstance(header, str) else "\n".join(header)
     substitutions = {
@@ -137,7 +155,7 @@ def deck(stage, corner, library, header, cells, models, inverting):
         "CORNER": corner,
         "HEADER": header_lines,
         "CELLS": str(cells),
-        "MODELS": "\n".join(f".include {path}" for path in models_paths(models)),
+        "MODELS": "\n".join(f".include {model.path}" for model in models.values()),
         "KAPWR": repr(library.voltage_map["KAPWR"]),
         "VPWR": repr(library.voltage_map["VPWR"]),
         "VPB": repr(library.voltage_map["VPB"]),
@@ -148,7 +166,8 @@ def deck(stage, corner, library, header, cells, models, inverting):
         "FALL_END": f"{fall_start + fall:.9g}",
         "COPIES": "\n".join(copy_lines),
         "SAVE": " ".join(save),
-        "TSTOP": f"{tstop:.9g}",
+        "OPTIONS": OPTIONS,
+        "ANALYSIS": ANALYSIS.format(tstop=f"{tstop:.9g}"),
     }
     text = TEMPLATE.read_text()
     for key, value in substitutions.items():
@@ -156,52 +175,91 @@ def deck(stage, corner, library, header, cells, models, inverting):
     leftover = re.findall(r"@[A-Z_]+@", text)
     if leftover:
         raise ValueError(f"{TEMPLATE}: no value for {', '.join(sorted(set(leftover)))}")
-    includes = [Path(cells)] + [Path(path) for path in models_paths(models)]
     windows = {"rise": (RISE_START, fall_start), "fall": (fall_start, tstop)}
-    return Deck(text, copies, sinks, includes, tstop, windows, inverting)
+    return Deck(text, list(models), sinks, tstop, windows, stage.inverting, stage.driver, order)
 
 
-_MODEL_PATHS = {}
+# files that ngspice reads
+
+def _include(words, base):
+    path = Path(words[1].strip("'\""))
+    return Path(os.path.normpath(path if path.is_absolute() else base / path))
 
 
-def models_paths(models):
-    return [_MODEL_PATHS[subcircuit] for subcircuit, _ in models.values()]
+def _section(text, name, path):
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if line.split()[:2] and [w.lower() for w in line.split()[:2]] == [".lib", name.lower()]), None)
+    if start is None:
+        raise FileNotFoundError(f"{path} has no section .lib {name}")
+    for end in range(start + 1, len(lines)):
+        words = lines[end].split()
+        if words and words[0].lower() == ".endl":
+            return "\n".join(lines[start + 1:end])
+    raise FileNotFoundError(f"{path}: section .lib {name} has no .endl")
 
 
-def register_model(subcircuit, path):
-    _MODEL_PATHS[subcircuit] = str(path)
+def deck_files(text, base=Path("."), found=None):
+    """Every file that .include, .inc and .lib pull in at any depth, in the order ngspice reads them.
 
-
-def included_files(text, base=None):
-    """Files named by .include and .lib lines, one level down into each."""
-    found = []
+    Each entry is (path, section), with section None for an .include. A .lib with a section reads only that
+    section of its file. A missing file raises FileNotFoundError naming it.
+    """
+    found = [] if found is None else found
     for line in text.splitlines():
         words = line.split()
-        if len(words) >= 2 and words[0].lower() in (".include", ".lib", ".inc"):
-            path = Path(words[1].strip("'\""))
-            if base is not None and not path.is_absolute():
-                path = base / path
-            found.append(path)
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword in (".include", ".inc") and len(words) >= 2:
+            path, section = _include(words, base), None
+        elif keyword == ".lib" and len(words) >= 3:
+            path, section = _include(words, base), words[2]
+        else:
+            continue
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}, named by '{line.strip()}', does not exist")
+        if (path, section) in found:
+            continue
+        found.append((path, section))
+        inner = path.read_text(errors="replace")
+        if section is not None:
+            inner = _section(inner, section, path)
+        deck_files(inner, path.parent, found)
     return found
 
 
+_DIGESTS = {}
+
+
 def file_digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    path = Path(path)
+    status = path.stat()
+    stamp = (str(path.resolve()), status.st_mtime_ns, status.st_size)
+    if stamp not in _DIGESTS:
+        _DIGESTS[stamp] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _DIGESTS[stamp]
 
 
-def cache_key(deck_text, sample, thresholds, session_facts):
+def _content_text(deck_text, base):
+    """The deck with each path of .include and .lib replaced by its file's sha256, so keys follow contents."""
+    lines = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc", ".lib") and len(words) >= 2 and \
+                not (words[0].lower() == ".lib" and len(words) == 2):
+            words[1] = "sha256:" + file_digest(_include(words, base))
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def cache_key(deck_text, sample, thresholds, session_facts, base=Path(".")):
     """sha256 over everything that decides a sample's measured times."""
-    files = {}
-    for path in included_files(deck_text):
-        if not path.exists():
-            raise FileNotFoundError(f"the deck includes {path}, which does not exist")
-        files[str(path)] = file_digest(path)
-        for inner in included_files(path.read_text(errors="replace"), base=path.parent):
-            if inner.exists():
-                files[str(inner)] = file_digest(inner)
-    source = {name: (ROOT / "adpole" / name).read_text() for name in ("measure.py", "playback.py")}
+    files = [(file_digest(path), section) for path, section in deck_files(deck_text, base)]
+    source = {name: (ROOT / "adpole" / name).read_text() for name in SOURCE_FILES}
     material = {
-        "deck": deck_text,
+        "deck": _content_text(deck_text, base),
         "files": files,
         "sample": list(sample.p),
         "analysis": ANALYSIS,
@@ -212,6 +270,8 @@ def cache_key(deck_text, sample, thresholds, session_facts):
     }
     return hashlib.sha256(json.dumps(material, sort_keys=True).encode()).hexdigest()
 
+
+# measurement
 
 def measure_copy(vectors, deck, thresholds, copy):
     """Stage delay, net delay and sink slew of every sink and edge of one copy; None where unmeasurable."""
@@ -259,6 +319,139 @@ def measure_copy(vectors, deck, thresholds, copy):
     return result, missing
 
 
+def supply_charge(vectors, window):
+    """Charge each supply source delivers inside the window, in coulombs."""
+    time = np.asarray(vectors["time"], dtype=float)
+    start, end = window
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two time points lie in the window {start:.4g} to {end:.4g} s")
+    charge = {}
+    for rail, source in SOURCES.items():
+        current = np.asarray(vectors[f"i({source})"], dtype=float)[inside]
+        if not np.all(np.isfinite(current)):
+            raise ValueError(f"i({source}) is not finite inside the window")
+        charge[rail] = float(-np.trapezoid(current, time[inside]))
+    return charge
+
+
+def kapwr_share(charge):
+    """Share of the delivered supply charge that came from KAPWR."""
+    total = sum(charge.values())
+    if not total > 0.0:
+        raise ValueError(f"the supplies delivered no charge: {charge}")
+    return charge["KAPWR"] / total
+
+
+def output_rise_window(deck):
+    return deck.windows["fall" if deck.inverting else "rise"]
+
+
+# supplies as the deck connects them
+
+def supply_nodes(deck_text, cell, ports):
+    """(instance, port, node) of every supply port of every instance of cell, as the deck's lines connect them."""
+    found = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or words[-1] != cell:
+            continue
+        nodes = words[1:-1]
+        if len(nodes) != len(ports):
+            raise ValueError(f"instance {words[0]} has {len(nodes)} nodes, {cell} has ports {' '.join(ports)}")
+        found += [(words[0], port, node) for port, node in zip(ports, nodes) if port in RAILS]
+    if not found:
+        raise ValueError(f"the deck has no instance of {cell}")
+    return found
+
+
+def rail_error(voltages, connections, voltage_map):
+    """Largest |v(node) - voltage_map[port]| in volts over the connections, with where it occurred."""
+    errors = {}
+    for instance, port, node in connections:
+        if node not in voltages:
+            raise KeyError(f"no operating-point voltage of node {node} ({instance} {port})")
+        if port not in voltage_map:
+            raise KeyError(f"voltage_map has no {port}")
+        errors[f"{instance} {port} at {node}"] = abs(voltages[node] - voltage_map[port])
+    return measure.worst(errors)
+
+
+# the sample loop
+
+def read_cached(path, deck):
+    """One sample's stored times; a file that does not parse or lacks a copy, sink or edge raises CacheError."""
+    try:
+        stored = json.loads(Path(path).read_text())
+        copies = stored["copies"]
+        charge = stored["supply_charge"]
+        for copy in deck.copies:
+            for sink in deck.sinks:
+                for edge in EDGES:
+                    times = copies[copy][f"{sink}/{edge}"]
+                    for quantity in QUANTITIES:
+                        value = times[quantity]
+                        if value is not None and not isinstance(value, float):
+                            raise TypeError(f"{copy} {sink}/{edge} {quantity} is {value!r}")
+        for rail in SOURCES:
+            if not isinstance(charge[rail], float):
+                raise TypeError(f"supply charge of {rail} is {charge[rail]!r}")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CacheError(f"cache file {path} is unreadable ({type(error).__name__}: {error}); "
+                         "delete it or run with --no-cache") from None
+    return copies, charge
+
+
+def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_cache, log):
+    """Loop the samples inside one loaded session, reading each from the cache where it can.
+
+    Returns the times as a frame of COLUMNS, the supply charge of each sample's output rise, and the
+    seconds of each transient simulated.
+    """
+    rows = []
+    charges = {}
+    timing = []
+    for sample in sample_list:
+        key = cache_key(deck.text, sample, thresholds, facts)
+        path = Path(cache_dir) / f"{key}.json"
+        if use_cache and path.exists():
+            copies, charge = read_cached(path, deck)
+            log(f"sample {sample.name} p={sample.p}: from cache {path.name}")
+        else:
+            session = session() if callable(session) else session
+            for layer, value in zip(LAYERS, sample.p):
+                session.command(f"alterparam p_{layer}={value!r}")
+            session.command("reset")
+            started = clock.perf_counter()
+            session.command("run")
+            elapsed = clock.perf_counter() - started
+            timing.append(elapsed)
+            names = ["time", "v(in)"] + [f"v({copy}_drv)" for copy in deck.copies]
+            names += [f"v({copy}_{sink})" for copy in deck.copies for sink in deck.sinks]
+            names += [f"i({source})" for source in SOURCES.values()]
+            vectors = {name: session.vector(name) for name in names}
+            copies = {}
+            for copy in deck.copies:
+                copies[copy], missing = measure_copy(vectors, deck, thresholds, copy)
+                for line in missing:
+                    log(f"sample {sample.name}: missing time, {line}")
+            charge = supply_charge(vectors, output_rise_window(deck))
+            session.command("destroy all")
+            Path(cache_dir).mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({"sample": sample.name, "p": sample.p, "copies": copies,
+                                        "supply_charge": charge}))
+            log(f"sample {sample.name} p={sample.p}: simulated in {elapsed:.2f} s")
+        charges[sample.name] = charge
+        for copy, items in copies.items():
+            for item, times in items.items():
+                sink, edge = item.split("/")
+                rows.append((sample.name, *sample.p, copy, sink, edge,
+                             *(math.nan if times[q] is None else times[q] for q in QUANTITIES)))
+    return pd.DataFrame(rows, columns=list(COLUMNS)), charges, timing
+
+
+# errors against the full net
+
 @dataclass
 class Score:
     value: float = None
@@ -266,86 +459,29 @@ class Score:
     missing: list = field(default_factory=list)
 
 
-def score(results, reference, copy, quantity):
+def score(frame, reference, copy, quantity):
     """Largest |t_copy - t_reference| / max(5% t_reference, 2 ps) over unseen samples, sinks and edges.
 
     Any time of either side that is missing or not finite leaves the figure out, with the reason.
     """
+    unseen = frame[frame["sample"] != "nominal"]
+    keys = ["sample", "sink", "edge"]
+    full = unseen[unseen["copy"] == reference].set_index(keys)[quantity]
+    other = unseen[unseen["copy"] == copy].set_index(keys)[quantity]
     ratios = {}
     missing = []
-    for sample, by_copy in results.items():
-        if sample == "nominal":
-            continue
-        for item, times in by_copy[reference].items():
-            full = times[quantity]
-            other = by_copy[copy][item][quantity]
-            if full is None or other is None or not math.isfinite(full) or not math.isfinite(other):
-                side = reference if full is None or not math.isfinite(full or 0.0) else copy
-                missing.append(f"{sample} {item} {quantity} of {side}")
-                continue
-            ratios[f"{sample} {item}"] = measure.error_ratio(other, full)
+    for (sample, sink, edge), value in full.items():
+        where = f"{sample} {sink}/{edge}"
+        theirs = other.get((sample, sink, edge), math.nan)
+        if not math.isfinite(value):
+            missing.append(f"{where} {quantity} of {reference}")
+        elif not math.isfinite(theirs):
+            missing.append(f"{where} {quantity} of {copy}")
+        else:
+            ratios[where] = measure.error_ratio(theirs, value)
     if missing:
         return Score(None, "", missing)
     if not ratios:
         return Score(None, "", ["no unseen sample was measured"])
     where, value = measure.worst(ratios)
     return Score(value, where, [])
-
-
-def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_cache, log):
-    """Loop the samples inside one loaded session, reading each from the cache where it can."""
-    results = {}
-    timing = []
-    for sample in sample_list:
-        key = cache_key(deck.text, sample, thresholds, facts)
-        path = Path(cache_dir) / f"{key}.json"
-        if use_cache and path.exists():
-            stored = json.loads(path.read_text())
-            results[sample.name] = stored["copies"]
-            log(f"sample {sample.name} p={sample.p}: from cache {path.name}")
-            continue
-        session = session() if callable(session) else session
-        for layer, value in zip(PARAMETERS, sample.p):
-            session.command(f"alterparam p_{layer}={value!r}")
-        session.command("reset")
-        started = clock.perf_counter()
-        session.command("run")
-        elapsed = clock.perf_counter() - started
-        timing.append(elapsed)
-        names = ["time", "v(in)"] + [f"v({copy}_drv)" for copy in deck.copies]
-        names += [f"v({copy}_{sink})" for copy in deck.copies for sink in deck.sinks]
-        vectors = {name: session.vector(name) for name in names}
-        copies = {}
-        for copy in deck.copies:
-            copies[copy], missing = measure_copy(vectors, deck, thresholds, copy)
-            for line in missing:
-                log(f"sample {sample.name}: missing time, {line}")
-        session.command("destroy all")
-        results[sample.name] = copies
-        Path(cache_dir).mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({"sample": sample.name, "p": sample.p, "copies": copies}))
-        log(f"sample {sample.name} p={sample.p}: simulated in {elapsed:.2f} s")
-    return results, timing
-
-
-def sample_ports(netlist):
-    return ports(netlist)
-
-
-SHIPPED = ROOT / "baselines" / "shipped.csv"
-
-
-def read_shipped(path=SHIPPED):
-    """The committed choice of shipped method per stage."""
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} does not exist; write it with `adpole select`")
-    choice = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#") or line.startswith("stage,"):
-            continue
-        fields = line.split(",")
-        if len(fields) < 2 or fields[1] not in ("document", "moment"):
-            raise ValueError(f"{path}:{number}: expected 'stage,method,...' with method document or moment")
-        choice[fields[0]] = fields[1]
-    return choice

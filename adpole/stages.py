@@ -29,5 +29,4 @@ STAGES = {
     )
 }
 
-# stages played back and signed off so far
-BUILT = ("buf1", "buf16")
+BUILT = tuple(STAGES)

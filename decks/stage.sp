@@ -18,6 +18,6 @@ VIN in 0 PWL(0 0 @RISE_START@ 0 @RISE_END@ @SWING@ @FALL_START@ @SWING@ @FALL_EN
 @COPIES@
 
 .save @SAVE@
-.options klu method=gear reltol=1e-4
-.tran 1p @TSTOP@ 0 2p
+@OPTIONS@
+@ANALYSIS@
 .end

@@ -73,7 +73,7 @@ def test_extracted_cell_rise_is_near_kit_table(tmp_path):
     assert cells.exists(), f"{cells} is missing; run `signoff extract signoff/stages.toml`"
     table = kit_cell_rise(kitcorner.library.path, CELL)
     extracted = simulated_rise(tmp_path, cells, kitcorner)
-    assert extracted == pytest.approx(table, rel=0.05)
+    assert extracted == pytest.approx(table, rel=0.05, abs=0)
 
 
 def test_plain_cell_rises_faster_than_kit_table(tmp_path):

@@ -62,7 +62,7 @@ def clean(tmp_path_factory):
 def test_negated_sensitivity_breaks_only_the_identity(tmp_path, clean):
     faulty = reduce_in(copy_with(tmp_path, ROOT / "tests/faults/negated_sensitivity.patch"))
     assert clean["svd"] < 1e-12
-    assert faulty["svd"] == pytest.approx(2.0, rel=1e-6)
+    assert faulty["svd"] == pytest.approx(2.0, rel=1e-6, abs=0)
     assert max(faulty["span"].values()) < 1e-12
 
 

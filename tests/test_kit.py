@@ -76,14 +76,14 @@ def edited_tlef(tmp_path, edit):
 def test_tech_values():
     tech = kit.read_tech(TLEF)
     met2 = tech.layers["met2"]
-    assert met2.rpersq == pytest.approx(0.125, rel=1e-9)
-    assert met2.cap_area == pytest.approx(16.9423e-18, rel=1e-9)
-    assert met2.cap_edge == pytest.approx(37.759e-18, rel=1e-9)
-    assert met2.width == pytest.approx(0.14, rel=1e-9)
-    assert tech.layers["met3"].cap_area == pytest.approx(12.3729e-18, rel=1e-9)
-    assert tech.layers["met4"].width == pytest.approx(0.3, rel=1e-9)
-    assert tech.cuts["via2"] == pytest.approx(3.41, rel=1e-9)
-    assert tech.cuts["via3"] == pytest.approx(3.41, rel=1e-9)
+    assert met2.rpersq == pytest.approx(0.125, rel=1e-9, abs=0)
+    assert met2.cap_area == pytest.approx(16.9423e-18, rel=1e-9, abs=0)
+    assert met2.cap_edge == pytest.approx(37.759e-18, rel=1e-9, abs=0)
+    assert met2.width == pytest.approx(0.14, rel=1e-9, abs=0)
+    assert tech.layers["met3"].cap_area == pytest.approx(12.3729e-18, rel=1e-9, abs=0)
+    assert tech.layers["met4"].width == pytest.approx(0.3, rel=1e-9, abs=0)
+    assert tech.cuts["via2"] == pytest.approx(3.41, rel=1e-9, abs=0)
+    assert tech.cuts["via3"] == pytest.approx(3.41, rel=1e-9, abs=0)
     assert tech.sha256 == kit.sha256(TLEF)
 
 
@@ -139,14 +139,14 @@ def tt_library():
 
 def test_liberty_tt(tt_library):
     library = tt_library
-    assert library.time_unit == pytest.approx(1e-9, rel=1e-12)
-    assert library.capacitive_load_unit == pytest.approx(1e-12, rel=1e-12)
+    assert library.time_unit == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert library.capacitive_load_unit == pytest.approx(1e-12, rel=1e-12, abs=0)
     assert library.input_threshold_pct_rise == library.output_threshold_pct_fall == 50.0
     assert library.slew_lower_threshold_pct_rise == library.slew_lower_threshold_pct_fall == 20.0
     assert library.slew_upper_threshold_pct_rise == library.slew_upper_threshold_pct_fall == 80.0
     assert library.slew_derate_from_library == 1.0
-    assert library.voltage_map["KAPWR"] == pytest.approx(1.8)
-    assert library.pin_capacitance[(BUF, "A")] == pytest.approx(2.097e-15, rel=1e-9)
+    assert library.voltage_map["KAPWR"] == pytest.approx(1.8, rel=1e-6, abs=0)
+    assert library.pin_capacitance[(BUF, "A")] == pytest.approx(2.097e-15, rel=1e-9, abs=0)
     assert library.pin_function[(BUF, "X")] == "(A)"
     assert library.pin_function[(INV, "Y")] == "(!A)"
     assert library.operating_conditions["temperature"] == 25.0
@@ -163,8 +163,8 @@ def test_load_corner_tt(tt_library):
 
 def test_liberty_units(tmp_path):
     library = kit.read_liberty(hand_liberty(tmp_path, time="10ps", load="ff"), ("cell_a",))
-    assert library.time_unit == pytest.approx(1e-11, rel=1e-12)
-    assert library.pin_capacitance[("cell_a", "A")] == pytest.approx(2.1e-18, rel=1e-9)
+    assert library.time_unit == pytest.approx(1e-11, rel=1e-12, abs=0)
+    assert library.pin_capacitance[("cell_a", "A")] == pytest.approx(2.1e-18, rel=1e-9, abs=0)
 
 
 def test_liberty_missing_attribute(tmp_path):
@@ -222,6 +222,15 @@ def test_load_corner_checks(tmp_path):
     pdk_root = fake_kit(tmp_path / "low", text.replace("nom_voltage : 1.8;", "nom_voltage : 1.6;"))
     with pytest.raises(KitError, match=r"nom_voltage is 1.6, corner tt needs 1.8"):
         kit.load_corner("tt", ("cell_a",), pdk_root=pdk_root)
+
+    pdk_root = fake_kit(tmp_path / "warm", text.replace("nom_temperature : 25.0;", "nom_temperature : 26.0;"))
+    with pytest.raises(KitError, match=r"nom_temperature is 26, corner tt needs 25"):
+        kit.load_corner("tt", ("cell_a",), pdk_root=pdk_root)
+
+
+def test_liberty_missing_file(tmp_path):
+    with pytest.raises(KitError, match=r"cannot read .*gone\.lib"):
+        kit.read_liberty(tmp_path / "gone.lib", ("cell_a",))
 
 
 def test_extrapolated():

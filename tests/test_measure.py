@@ -14,19 +14,19 @@ WAVE = np.array([0.0, 0.2, 1.0, 1.0, 0.1])
 
 # crossing
 def test_rising_crossing_is_interpolated():
-    assert crossing(TIME, WAVE, 0.4, True, 0.0) == pytest.approx(1.25 * NS, rel=1e-12)
+    assert crossing(TIME, WAVE, 0.4, True, 0.0) == pytest.approx(1.25 * NS, rel=1e-12, abs=0)
 
 
 def test_falling_crossing_is_interpolated():
-    assert crossing(TIME, WAVE, 0.4, False, 0.0) == pytest.approx((3 + 0.6 / 0.9) * NS, rel=1e-12)
+    assert crossing(TIME, WAVE, 0.4, False, 0.0) == pytest.approx((3 + 0.6 / 0.9) * NS, rel=1e-12, abs=0)
 
 
 def test_crossing_at_after_is_kept():
-    assert crossing(TIME, WAVE, 0.4, True, 1.25 * NS) == pytest.approx(1.25 * NS, rel=1e-12)
+    assert crossing(TIME, WAVE, 0.4, True, 1.25 * NS) == pytest.approx(1.25 * NS, rel=1e-12, abs=0)
 
 
 def test_crossing_inside_segment_holding_after():
-    assert crossing(TIME, WAVE, 0.4, False, 3.1 * NS) == pytest.approx((3 + 0.6 / 0.9) * NS, rel=1e-12)
+    assert crossing(TIME, WAVE, 0.4, False, 3.1 * NS) == pytest.approx((3 + 0.6 / 0.9) * NS, rel=1e-12, abs=0)
 
 
 def test_level_never_reached():
@@ -49,7 +49,7 @@ def test_nan_in_window():
 def test_nan_before_window_is_ignored():
     wave = WAVE.copy()
     wave[0] = math.nan
-    assert crossing(TIME, wave, 0.4, False, 2.5 * NS) == pytest.approx((3 + 0.6 / 0.9) * NS, rel=1e-12)
+    assert crossing(TIME, wave, 0.4, False, 2.5 * NS) == pytest.approx((3 + 0.6 / 0.9) * NS, rel=1e-12, abs=0)
 
 
 def test_garbled_vectors():
@@ -67,19 +67,19 @@ SUPPLY = 1.8
 def test_rising_transition():
     ramp = SUPPLY * RAMP_TIME / NS
     slew = transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, True, 0.0, 1.0)
-    assert slew == pytest.approx(0.7 * NS, rel=1e-12)
+    assert slew == pytest.approx(0.7 * NS, rel=1e-12, abs=0)
 
 
 def test_falling_transition():
     ramp = SUPPLY * (1 - RAMP_TIME / NS)
     slew = transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, False, 0.0, 1.0)
-    assert slew == pytest.approx(0.7 * NS, rel=1e-12)
+    assert slew == pytest.approx(0.7 * NS, rel=1e-12, abs=0)
 
 
 def test_transition_divides_by_derate():
     ramp = SUPPLY * RAMP_TIME / NS
     slew = transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, True, 0.0, 0.5)
-    assert slew == pytest.approx(1.4 * NS, rel=1e-12)
+    assert slew == pytest.approx(1.4 * NS, rel=1e-12, abs=0)
 
 
 def test_transition_missing_high_threshold():
@@ -92,7 +92,7 @@ def test_transition_ends_just_inside_and_just_past_window():
     ramp = SUPPLY * RAMP_TIME / NS
     # the 80% crossing is at 0.8 ns
     assert transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, True, 0.0, 1.0, before=0.8001 * NS) == \
-        pytest.approx(0.7 * NS, rel=1e-12)
+        pytest.approx(0.7 * NS, rel=1e-12, abs=0)
     with pytest.raises(MissingTime, match="past the window's end"):
         transition(RAMP_TIME, ramp, 0.1 * SUPPLY, 0.8 * SUPPLY, True, 0.0, 1.0, before=0.7999 * NS)
 
@@ -115,20 +115,20 @@ def test_transition_bad_thresholds_and_derate():
 # error ratio
 def test_error_ratio_just_past_bound():
     ratio = error_ratio(105.01 * PS, 100 * PS)
-    assert ratio == pytest.approx(1.002, rel=1e-9)
+    assert ratio == pytest.approx(1.002, rel=1e-9, abs=0)
     assert ratio > 1
 
 
 def test_error_ratio_just_inside_bound():
     ratio = error_ratio(104.99 * PS, 100 * PS)
-    assert ratio == pytest.approx(0.998, rel=1e-9)
+    assert ratio == pytest.approx(0.998, rel=1e-9, abs=0)
     assert ratio < 1
-    assert error_ratio(95.01 * PS, 100 * PS) == pytest.approx(0.998, rel=1e-9)
+    assert error_ratio(95.01 * PS, 100 * PS) == pytest.approx(0.998, rel=1e-9, abs=0)
 
 
 def test_error_ratio_floor():
-    assert error_ratio(21.9 * PS, 20 * PS) == pytest.approx(0.95, rel=1e-9)
-    assert error_ratio(22.1 * PS, 20 * PS) == pytest.approx(1.05, rel=1e-9)
+    assert error_ratio(21.9 * PS, 20 * PS) == pytest.approx(0.95, rel=1e-9, abs=0)
+    assert error_ratio(22.1 * PS, 20 * PS) == pytest.approx(1.05, rel=1e-9, abs=0)
 
 
 def test_error_ratio_non_finite():

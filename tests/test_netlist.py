@@ -53,11 +53,11 @@ def test_segment_against_lef_values(tmp_path, tech):
     G0 = netlist.G0.toarray()
     C0 = netlist.C0.toarray()
     assert G0.shape == (2, 2)
-    assert G0[0, 1] == pytest.approx(-conductance, rel=1e-12)
-    assert G0[1, 0] == pytest.approx(-conductance, rel=1e-12)
-    assert G0[0, 0] == pytest.approx(conductance, rel=1e-12)
-    assert C0[0, 0] == pytest.approx(half, rel=1e-12)
-    assert C0[1, 1] == pytest.approx(half, rel=1e-12)
+    assert G0[0, 1] == pytest.approx(-conductance, rel=1e-12, abs=0)
+    assert G0[1, 0] == pytest.approx(-conductance, rel=1e-12, abs=0)
+    assert G0[0, 0] == pytest.approx(conductance, rel=1e-12, abs=0)
+    assert C0[0, 0] == pytest.approx(half, rel=1e-12, abs=0)
+    assert C0[1, 1] == pytest.approx(half, rel=1e-12, abs=0)
     assert C0[0, 1] == 0.0
 
 
@@ -66,12 +66,12 @@ def test_long_wire_is_cut_into_equal_segments(tmp_path, tech):
     assert netlist.size == 4
     assert len(netlist.segments) == 3
     for segment in netlist.segments:
-        assert segment.length_um == pytest.approx(25.0 / 3.0, rel=1e-12)
+        assert segment.length_um == pytest.approx(25.0 / 3.0, rel=1e-12, abs=0)
 
     conductance = WIDTH / (RPERSQ * 25.0 / 3.0)
     G0 = netlist.G0.toarray()
     for segment in netlist.segments:
-        assert G0[segment.a, segment.b] == pytest.approx(-conductance, rel=1e-12)
+        assert G0[segment.a, segment.b] == pytest.approx(-conductance, rel=1e-12, abs=0)
 
 
 # dominant poles
@@ -83,11 +83,11 @@ def test_pole_of_one_section(tmp_path, tech):
     C = netlist.C0.toarray()
     conductance = -G[0, 1]
     sink_total = C[1, 1]
-    assert sink_total == pytest.approx((CAP_AREA * WIDTH + 2.0 * CAP_EDGE) * 5.0 + load, rel=1e-12)
+    assert sink_total == pytest.approx((CAP_AREA * WIDTH + 2.0 * CAP_EDGE) * 5.0 + load, rel=1e-12, abs=0)
 
     (pole,) = dominant_poles(netlist.G0, netlist.C0, count=1)
     resistance = 1.0 / conductance
-    assert pole == pytest.approx(-1.0 / (resistance * sink_total), rel=1e-12)
+    assert pole == pytest.approx(-1.0 / (resistance * sink_total), rel=1e-12, abs=0)
 
 
 def test_poles_of_two_node_path(tmp_path, tech):
@@ -104,15 +104,15 @@ def test_poles_of_two_node_path(tmp_path, tech):
     slow, fast = (-b + root) / (2.0 * a), (-b - root) / (2.0 * a)
 
     poles = dominant_poles(netlist.G0, netlist.C0, count=2)
-    assert poles[0] == pytest.approx(slow, rel=1e-9)
-    assert poles[1] == pytest.approx(fast, rel=1e-9)
+    assert poles[0] == pytest.approx(slow, rel=1e-9, abs=0)
+    assert poles[1] == pytest.approx(fast, rel=1e-9, abs=0)
 
 
 def test_sparse_poles_match_dense_solver(buf1):
     G = buf1.G0.toarray()[1:, 1:]
     C = buf1.C0.toarray()[1:, 1:]
     mu = np.sort(scipy.linalg.eigh(C, G, eigvals_only=True))[::-1][:3]
-    assert dominant_poles(buf1.G0, buf1.C0, count=3) == pytest.approx(-1.0 / mu, rel=1e-9)
+    assert dominant_poles(buf1.G0, buf1.C0, count=3) == pytest.approx(-1.0 / mu, rel=1e-9, abs=0)
 
 
 # sensitivity check

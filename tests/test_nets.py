@@ -210,7 +210,7 @@ def test_generated_case(tmp_path, name):
     # total load
     wire_cap = sum(capacitance_per_um(TECH, wire.layer) * wire.length_um for wire in case.wires)
     total_ff = (wire_cap + stage.sinks * SINK_CAP) * 1e15
-    assert total_ff == pytest.approx(stage.target_load_ff, rel=1e-3)
+    assert total_ff == pytest.approx(stage.target_load_ff, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("name", STAGES)

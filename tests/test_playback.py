@@ -1,11 +1,13 @@
+import json
 import math
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
+import pandas as pd
 import pytest
 
-from adpole import bench, cli, kit, nets, playback
+from adpole import bench, cli, kit, nets, playback, shipped
 from adpole.netlist import build
 from adpole.reduce import reduce
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
@@ -44,12 +46,12 @@ def ramp(time, points):
 
 def test_deck_windows():
     fall_start = playback.RISE_START + playback.HALF_PERIOD
-    assert fall_start == pytest.approx(3.1 * NS)
+    assert fall_start == pytest.approx(3.1 * NS, rel=1e-6, abs=0)
 
 
 def fake_deck(inverting, sinks=("s1",)):
     windows = {"rise": (0.1 * NS, 3.1 * NS), "fall": (3.1 * NS, 6.1 * NS)}
-    return playback.Deck("", ["full"], list(sinks), [], 6.1 * NS, windows, inverting)
+    return playback.Deck("", ["full"], list(sinks), 6.1 * NS, windows, inverting, "cell", [])
 
 
 def buffer_waves(time):
@@ -68,15 +70,15 @@ def test_buffer_times_by_hand():
 
     # input at 0.15 ns, driver at 0.4 ns, sink at 0.6 ns; 20-80% of a 0.4 ns ramp over derate 0.5
     rise = result["s1/rise"]
-    assert rise["stage_delay"] == pytest.approx(0.45 * NS, rel=1e-6)
-    assert rise["net_delay"] == pytest.approx(0.2 * NS, rel=1e-6)
-    assert rise["slew"] == pytest.approx(0.24 * NS / 0.5, rel=1e-6)
+    assert rise["stage_delay"] == pytest.approx(0.45 * NS, rel=1e-6, abs=0)
+    assert rise["net_delay"] == pytest.approx(0.2 * NS, rel=1e-6, abs=0)
+    assert rise["slew"] == pytest.approx(0.24 * NS / 0.5, rel=1e-6, abs=0)
 
     # 70-30% of the falling ramp
     fall = result["s1/fall"]
-    assert fall["stage_delay"] == pytest.approx(0.45 * NS, rel=1e-6)
-    assert fall["net_delay"] == pytest.approx(0.2 * NS, rel=1e-6)
-    assert fall["slew"] == pytest.approx(0.16 * NS / 0.5, rel=1e-6)
+    assert fall["stage_delay"] == pytest.approx(0.45 * NS, rel=1e-6, abs=0)
+    assert fall["net_delay"] == pytest.approx(0.2 * NS, rel=1e-6, abs=0)
+    assert fall["slew"] == pytest.approx(0.16 * NS / 0.5, rel=1e-6, abs=0)
 
 
 def test_inverter_times_by_hand():
@@ -87,9 +89,9 @@ def test_inverter_times_by_hand():
     assert missing == []
 
     # a rising input gives a falling output, measured on the fall thresholds
-    assert result["s1/rise"]["stage_delay"] == pytest.approx(0.45 * NS, rel=1e-6)
-    assert result["s1/rise"]["slew"] == pytest.approx(0.16 * NS / 0.5, rel=1e-6)
-    assert result["s1/fall"]["slew"] == pytest.approx(0.24 * NS / 0.5, rel=1e-6)
+    assert result["s1/rise"]["stage_delay"] == pytest.approx(0.45 * NS, rel=1e-6, abs=0)
+    assert result["s1/rise"]["slew"] == pytest.approx(0.16 * NS / 0.5, rel=1e-6, abs=0)
+    assert result["s1/fall"]["slew"] == pytest.approx(0.24 * NS / 0.5, rel=1e-6, abs=0)
 
 
 def test_buffer_read_as_inverter_is_missing():
@@ -138,11 +140,13 @@ def times(value):
 
 
 def results(pairs):
-    """pairs maps sample to (full, reduced) stage delay of sink s1, rising edge."""
-    return {
-        sample: {"full": {"s1/rise": times(full)}, "document": {"s1/rise": times(other)}}
-        for sample, (full, other) in pairs.items()
-    }
+    """pairs maps sample to (full, reduced) times of sink s1, rising edge, as the bench's frame holds them."""
+    rows = []
+    for sample, (full, other) in pairs.items():
+        for copy, value in (("full", full), ("document", other)):
+            value = math.nan if value is None else value
+            rows.append((sample, 0.0, 0.0, 0.0, copy, "s1", "rise", value, value, value))
+    return pd.DataFrame(rows, columns=list(playback.COLUMNS))
 
 
 def test_score_picks_largest_ratio_in_both_orders():
@@ -151,14 +155,14 @@ def test_score_picks_largest_ratio_in_both_orders():
     for pairs in (first, second):
         found = playback.score(results(pairs), "full", "document", "stage_delay")
         assert found.where == "random2 s1/rise"
-        assert found.value == pytest.approx(3e-12 / 5e-12)
+        assert found.value == pytest.approx(3e-12 / 5e-12, rel=1e-6, abs=0)
 
 
 def test_score_leaves_out_nominal():
     pairs = {"nominal": (100e-12, 200e-12), "vertex1": (100e-12, 100.5e-12)}
     found = playback.score(results(pairs), "full", "document", "stage_delay")
     assert found.where == "vertex1 s1/rise"
-    assert found.value == pytest.approx(0.5e-12 / 5e-12)
+    assert found.value == pytest.approx(0.5e-12 / 5e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("full, other, side", [
@@ -257,97 +261,231 @@ def test_cell_ports():
 def test_input_ramp_by_hand():
     # 0.1224740 ns between 20% and 80% at derate 0.5 is a full swing of 0.1224740 * 0.5 / 0.6 ns
     rise, fall = thresholds().ramp(library())
-    assert rise == pytest.approx(0.1224740 * NS * 0.5 / 0.6)
-    assert fall == pytest.approx(0.1224740 * NS * 0.5 / 0.4)
+    assert rise == pytest.approx(0.1224740 * NS * 0.5 / 0.6, rel=1e-6, abs=0)
+    assert fall == pytest.approx(0.1224740 * NS * 0.5 / 0.4, rel=1e-6, abs=0)
+
+
+def models_in(tmp_path, ports=("drv", "s1", "s2")):
+    model = tmp_path / "full.sp"
+    model.write_text(f".subckt buf1_tt_full {' '.join(ports)}\n.ends\n")
+    return model, {"full": playback.Model("buf1_tt_full", ports, model)}
 
 
 def test_deck_text(tmp_path):
     cells = tmp_path / "cells.sp"
     cells.write_text(CELLS)
-    model = tmp_path / "full.sp"
-    model.write_text(".subckt buf1_tt_full drv s1 s2\n.ends\n")
-    playback.register_model("buf1_tt_full", model)
-    models = {"full": ("buf1_tt_full", ["drv", "s1", "s2"])}
-    made = playback.deck(STAGES["buf1"], "tt", library(), ".lib models tt", cells, models, False)
+    model, models = models_in(tmp_path)
+    made = playback.deck(STAGES["buf1"], "tt", library(), ".lib models tt", cells, models)
     lines = made.text.splitlines()
     assert "@" not in made.text
     assert "VKAPWR kapwr 0 1.8" in lines and "VVPWR vpwr 0 1.7" in lines and "VVPB vpb 0 1.6" in lines
     assert "Xfull_cell in kapwr vgnd vnb vpb vpwr full_drv sky130_fd_sc_hd__lpflow_clkbufkapwr_1" in lines
     assert "Xfull_net full_drv full_s1 full_s2 buf1_tt_full p_met2={p_met2} p_met3={p_met3} p_met4={p_met4}" in lines
     assert f".include {model}" in lines
+    assert playback.OPTIONS in lines
+    assert ".tran 1p 6.1e-09 0 2p" in lines
     assert made.sinks == ["s1", "s2"]
-    assert made.tstop == pytest.approx(6.1 * NS)
+    assert made.tstop == pytest.approx(6.1 * NS, rel=1e-6, abs=0)
 
 
 def test_deck_of_an_unknown_port_fails(tmp_path):
     cells = tmp_path / "cells.sp"
     cells.write_text(CELLS.replace(" X w=1", " Z w=1"))
-    model = tmp_path / "full.sp"
-    model.write_text("")
-    playback.register_model("buf1_tt_full", model)
-    models = {"full": ("buf1_tt_full", ["drv", "s1"])}
+    _, models = models_in(tmp_path)
     with pytest.raises(ValueError, match="port Z"):
-        playback.deck(STAGES["buf1"], "tt", library(), "", cells, models, False)
+        playback.deck(STAGES["buf1"], "tt", library(), "", cells, models)
+
+
+def test_options_reach_deck_key_and_log(tmp_path, monkeypatch, keyed):
+    _, _, facts, sample = keyed
+    cells = tmp_path / "cells.sp"
+    cells.write_text(CELLS)
+    _, models = models_in(tmp_path)
+    logged = []
+
+    def state():
+        made = playback.deck(STAGES["buf1"], "tt", library(), "", cells, models)
+        logged.clear()
+        bench.log_deck(made, tmp_path / "stage.sp", logged.append)
+        return made.text, playback.cache_key(made.text, sample, thresholds(), facts), logged[0]
+
+    before = state()
+    monkeypatch.setattr(playback, "OPTIONS", ".options klu method=trap reltol=1e-4")
+    after = state()
+    assert ".options klu method=trap reltol=1e-4" in after[0] and "method=trap" not in before[0]
+    assert after[1] != before[1]
+    assert "method=trap" in after[2] and "method=gear" in before[2]
+
+
+# files at any depth
+
+def nested(tmp_path):
+    """A deck that reaches a model card three includes down, through a .lib section."""
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "top.spice").write_text(
+        ".lib tt\n.include corners/tt.spice\n.endl tt\n.lib ss\n.include corners/ss.spice\n.endl ss\n")
+    (tmp_path / "lib" / "corners").mkdir()
+    (tmp_path / "lib" / "corners" / "tt.spice").write_text('.include "../cards/nfet.spice"\n')
+    (tmp_path / "lib" / "corners" / "ss.spice").write_text("* ss\n")
+    (tmp_path / "lib" / "cards").mkdir()
+    card = tmp_path / "lib" / "cards" / "nfet.spice"
+    card.write_text(".model nfet nmos vth0=0.45\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {tmp_path / 'lib' / 'top.spice'} tt\n.temp 25\n")
+    return f"* deck\n.include {header}\n.end\n", card
+
+
+def test_deck_files_follow_every_depth_and_only_the_section(tmp_path):
+    text, card = nested(tmp_path)
+    found = [(path.name, section) for path, section in playback.deck_files(text)]
+    assert found == [("header.spice", None), ("top.spice", "tt"), ("tt.spice", None), ("nfet.spice", None)]
+
+
+def test_cache_key_follows_a_third_level_include(tmp_path, keyed):
+    _, _, facts, sample = keyed
+    text, card = nested(tmp_path)
+    before = playback.cache_key(text, sample, thresholds(), facts)
+    card.write_text(".model nfet nmos vth0=0.46\n")
+    assert playback.cache_key(text, sample, thresholds(), facts) != before
+
+
+def test_cache_key_follows_contents_not_paths(tmp_path, keyed):
+    _, _, facts, sample = keyed
+    for folder in ("one", "two"):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "header.spice").write_text(".temp 25\n")
+    key = [playback.cache_key(f".include {tmp_path / folder / 'header.spice'}\n", sample, thresholds(), facts)
+           for folder in ("one", "two")]
+    assert key[0] == key[1]
+    (tmp_path / "two" / "header.spice").write_text(".temp 26\n")
+    assert playback.cache_key(f".include {tmp_path / 'two' / 'header.spice'}\n", sample, thresholds(), facts) != key[0]
+
+
+def test_deck_files_name_a_missing_section(tmp_path):
+    text, _ = nested(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(header.read_text().replace("top.spice tt", "top.spice ff"))
+    with pytest.raises(FileNotFoundError, match="section .lib ff"):
+        playback.deck_files(text)
+    header.write_text(f".include {tmp_path / 'gone.spice'}\n")
+    with pytest.raises(FileNotFoundError, match="gone.spice"):
+        playback.deck_files(text)
+
+
+# supplies
+
+DECK_SUPPLIES = """* deck
+Xfull_cell in kapwr vgnd vnb vpb vpwr full_drv sky130_fd_sc_hd__lpflow_clkbufkapwr_1
+Xdoc_cell in vpwr vgnd vnb vpb vpwr doc_drv sky130_fd_sc_hd__lpflow_clkbufkapwr_1
+Xfull_net full_drv full_s1 buf1_tt_full
+"""
+PORTS = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+
+def test_supply_nodes_as_written():
+    found = playback.supply_nodes(DECK_SUPPLIES, "sky130_fd_sc_hd__lpflow_clkbufkapwr_1", PORTS)
+    assert ("Xfull_cell", "KAPWR", "kapwr") in found
+    assert ("Xdoc_cell", "KAPWR", "vpwr") in found
+    assert len(found) == 10
+    with pytest.raises(ValueError, match="no instance"):
+        playback.supply_nodes(DECK_SUPPLIES, "sky130_fd_sc_hd__lpflow_clkbufkapwr_16", PORTS)
+    with pytest.raises(ValueError, match="has 7 nodes"):
+        playback.supply_nodes(DECK_SUPPLIES, "sky130_fd_sc_hd__lpflow_clkbufkapwr_1", PORTS[:-1])
+
+
+def test_rail_error_picks_the_worst_in_both_orders():
+    voltage_map = {"KAPWR": 1.8, "VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
+    low_kapwr = {"kapwr": 1.3, "vpwr": 1.79, "vpb": 1.8, "vgnd": 0.0, "vnb": 0.002}
+    connections = playback.supply_nodes(DECK_SUPPLIES, "sky130_fd_sc_hd__lpflow_clkbufkapwr_1", PORTS)
+    for order in (connections, connections[::-1]):
+        where, worst = playback.rail_error(low_kapwr, order, voltage_map)
+        assert where == "Xfull_cell KAPWR at kapwr"
+        assert worst * 1e3 == pytest.approx(500.0, rel=1e-9, abs=0)
+    low_vnb = dict(low_kapwr, kapwr=1.8)
+    for order in (connections, connections[::-1]):
+        where, worst = playback.rail_error(low_vnb, order, voltage_map)
+        assert worst * 1e3 == pytest.approx(10.0, rel=1e-9, abs=0)
+        assert "VPWR at vpwr" in where
+
+
+def test_rail_error_without_a_node_fails():
+    connections = [("Xfull_cell", "KAPWR", "kapwr")]
+    with pytest.raises(KeyError, match="kapwr"):
+        playback.rail_error({}, connections, {"KAPWR": 1.8})
+    with pytest.raises(KeyError, match="KAPWR"):
+        playback.rail_error({"kapwr": 1.8}, connections, {})
+
+
+def test_supply_charge_by_hand():
+    time = np.linspace(0.0, 2 * NS, 201)
+    vectors = {"time": time, "i(vkapwr)": np.where(time < NS, -2e-3, 0.0), "i(vvpwr)": np.full(201, -1e-6),
+               "i(vvpb)": np.zeros(201)}
+    charge = playback.supply_charge(vectors, (0.0, 2 * NS))
+    assert charge["KAPWR"] * 1e15 == pytest.approx(2e-3 * 0.995 * NS * 1e15, rel=1e-9, abs=0)
+    assert charge["VPWR"] * 1e15 == pytest.approx(2e-6 * NS * 1e15, rel=1e-9, abs=0)
+    assert playback.kapwr_share(charge) == pytest.approx(1.99e-3 / (1.99e-3 + 2e-6), rel=1e-9, abs=0)
+    with pytest.raises(ValueError, match="no charge"):
+        playback.kapwr_share({"KAPWR": 0.0, "VPWR": 0.0, "VPB": 0.0})
 
 
 # shipped methods
 
 def test_read_shipped(tmp_path):
     path = tmp_path / "shipped.csv"
-    path.write_text("# note\nstage,method,gate\nbuf1,document,x\nbuf16,moment,y\n")
-    assert playback.read_shipped(path) == {"buf1": "document", "buf16": "moment"}
+    path.write_text("# note\nstage,method\nbuf1,document\nbuf16,moment\n")
+    assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "moment"}
 
 
 def test_read_shipped_committed():
-    assert set(playback.read_shipped()) == {"buf1", "buf16"}
+    assert set(shipped.read_shipped()) == set(STAGES)
 
 
 def test_read_shipped_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="gone.csv"):
-        playback.read_shipped(tmp_path / "gone.csv")
+        shipped.read_shipped(tmp_path / "gone.csv")
     path = tmp_path / "shipped.csv"
-    path.write_text("stage,method\nbuf1,document\nbuf16 moment\n")
-    with pytest.raises(ValueError, match="shipped.csv:3"):
-        playback.read_shipped(path)
-    path.write_text("stage,method\nbuf1,nokit\n")
-    with pytest.raises(ValueError, match="shipped.csv:2"):
-        playback.read_shipped(path)
+    for body, line in (("stage,method\nbuf1,document\nbuf16 moment\n", 3), ("stage,method\nbuf1,nokit\n", 2),
+                       ("stage,method\nbuf1,document\nbuf1,moment\n", 3)):
+        path.write_text(body)
+        with pytest.raises(ValueError, match=f"shipped.csv:{line}"):
+            shipped.read_shipped(path)
 
 
 # select
 
-def figures(document):
+def write_results(folder, document, stages=("buf1", "buf16")):
     """document maps (stage, corner) to its three gated ratios; the moment method meets every gate."""
-    result = {}
-    for stage in ("buf1", "buf16"):
+    for stage in stages:
         for corner in cli.CORNER_NAMES:
             values = document.get((stage, corner), (0.1, 0.1, 0.1))
             row = {f"moment_{gate}": 0.01 for gate in bench.GATES}
             row.update({f"document_{gate}": value for gate, value in zip(bench.GATES, values) if value is not None})
-            result[(stage, corner)] = row
-    return result
+            path = folder / corner / f"{stage}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({"figures": row}))
 
 
-def select(monkeypatch, tmp_path, document, check=False, failed=()):
-    shipped = tmp_path / "shipped.csv"
-    monkeypatch.setattr(playback, "SHIPPED", shipped)
+def select(monkeypatch, tmp_path, document, check=False):
+    path = tmp_path / "shipped.csv"
+    monkeypatch.setattr(shipped, "SHIPPED", path)
+    monkeypatch.setattr(shipped, "RESULTS", tmp_path / "results")
     monkeypatch.setattr(cli, "ROOT", tmp_path)
-    monkeypatch.setattr(cli, "run_set", lambda stages, corners, no_cache: (figures(document), list(failed)))
+    write_results(tmp_path / "results", document)
     argv = ["select", "--stages", "buf1", "buf16"] + (["--check"] if check else [])
-    return cli.main(argv), shipped
+    return cli.main(argv), path
 
 
 def test_select_ships_document_within_gates(monkeypatch, tmp_path, capsys):
-    code, shipped = select(monkeypatch, tmp_path, {("buf16", "ff"): (1.0, 1.0, 1.0)})
+    code, path = select(monkeypatch, tmp_path, {("buf16", "ff"): (1.0, 1.0, 1.0)})
     assert code == 0
-    assert playback.read_shipped(shipped) == {"buf1": "document", "buf16": "document"}
+    assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "document"}
     assert "miss:" not in capsys.readouterr().out
 
 
 def test_select_falls_back_just_past_the_bound(monkeypatch, tmp_path, capsys):
-    code, shipped = select(monkeypatch, tmp_path, {("buf16", "ss"): (0.2, 1.0001, 0.2)})
+    code, path = select(monkeypatch, tmp_path, {("buf16", "ss"): (0.2, 1.0001, 0.2)})
     assert code == 0
-    assert playback.read_shipped(shipped) == {"buf1": "document", "buf16": "moment"}
+    assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "moment"}
     out = capsys.readouterr().out
     assert "miss:document_method:buf16  wire_delay_error_ratio 1.000 of its bound at ss" in out
 
@@ -361,45 +499,168 @@ def test_select_names_the_worst_corner_in_both_orders(monkeypatch, tmp_path, cap
 
 
 def test_select_counts_a_missing_figure_as_a_miss(monkeypatch, tmp_path):
-    code, shipped = select(monkeypatch, tmp_path, {("buf1", "ff"): (0.1, None, 0.1)})
+    code, path = select(monkeypatch, tmp_path, {("buf1", "ff"): (0.1, None, 0.1)})
     assert code == 0
-    assert playback.read_shipped(shipped)["buf1"] == "moment"
+    assert shipped.read_shipped(path)["buf1"] == "moment"
 
 
-def test_select_fails_on_a_failed_bench(monkeypatch, tmp_path):
-    code, shipped = select(monkeypatch, tmp_path, {}, failed=["buf1 at ss: exit 1"])
-    assert code == 1
-    assert not shipped.exists()
+def test_select_fails_without_results(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(shipped, "SHIPPED", tmp_path / "shipped.csv")
+    monkeypatch.setattr(shipped, "RESULTS", tmp_path / "results")
+    assert cli.main(["select", "--stages", "buf1"]) == 1
+    assert "buf1.json does not exist" in capsys.readouterr().err
+    path = tmp_path / "results" / "tt" / "buf1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text("{ not json")
+    assert cli.main(["select", "--stages", "buf1"]) == 1
+    assert not (tmp_path / "shipped.csv").exists()
 
 
 def test_select_check(monkeypatch, tmp_path):
-    code, shipped = select(monkeypatch, tmp_path, {})
+    code, path = select(monkeypatch, tmp_path, {})
     assert code == 0
     assert select(monkeypatch, tmp_path, {}, check=True)[0] == 0
     assert select(monkeypatch, tmp_path, {("buf1", "tt"): (2.0, 0.1, 0.1)}, check=True)[0] == 1
-    shipped.unlink()
+    path.unlink()
     assert select(monkeypatch, tmp_path, {}, check=True)[0] == 1
 
 
 # model files per corner
 
-def test_model_paths_per_corner(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
+def test_model_paths_per_corner(tmp_path):
     stage = STAGES["buf1"]
     case = nets.read_case(ROOT / stage.case)
     written = {}
     for corner in ("tt", "ss"):
         kitcorner = kit.load_corner(corner, cells=(SINK_CELL,))
         netlist = build(case, kitcorner.tech, kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)])
-        written[corner] = bench.write_models(stage, corner, netlist, reduce(netlist))
+        written[corner] = bench.write_models(stage, corner, netlist, reduce(netlist), root=tmp_path)
     for corner, models in written.items():
-        for method, (name, _) in models.items():
-            path = Path(playback.models_paths({method: (name, None)})[0])
-            assert path == tmp_path / "build" / "models" / corner / "buf1" / f"{method}.sp"
-            assert name == f"buf1_{corner}_{method}"
-            assert f".subckt {name} " in path.read_text()
-    assert set(written["tt"]) == {"full", "document", "moment"}
-    for method in ("document", "moment"):
-        tt = (tmp_path / "build/models/tt/buf1" / f"{method}.sp").read_text().replace("buf1_tt_", "")
-        ss = (tmp_path / "build/models/ss/buf1" / f"{method}.sp").read_text().replace("buf1_ss_", "")
-        assert tt != ss
+        for method, model in models.items():
+            assert model.path == tmp_path / "build" / "models" / corner / "buf1" / f"{method}.sp"
+            assert model.subcircuit == f"buf1_{corner}_{method}"
+            assert f".subckt {model.subcircuit} " in model.path.read_text()
+
+
+# thresholds that all differ
+
+def library_apart():
+    """Input, output and slew thresholds that all differ, so reading one for another moves a time."""
+    return SimpleNamespace(
+        voltage_map={"KAPWR": SWING, "VPWR": SWING, "VPB": SWING},
+        input_threshold_pct_rise=40.0,
+        input_threshold_pct_fall=45.0,
+        output_threshold_pct_rise=60.0,
+        output_threshold_pct_fall=55.0,
+        slew_lower_threshold_pct_rise=10.0,
+        slew_upper_threshold_pct_rise=90.0,
+        slew_lower_threshold_pct_fall=20.0,
+        slew_upper_threshold_pct_fall=80.0,
+        slew_derate_from_library=1.0,
+    )
+
+
+@pytest.mark.parametrize("inverting", [False, True])
+def test_thresholds_apart_by_hand(inverting):
+    time = np.linspace(0, 6.1 * NS, 6101)
+    vin, driver, sink = buffer_waves(time)
+    if inverting:
+        driver, sink = SWING - driver, SWING - sink
+    vectors = {"time": time, "v(in)": vin, "v(full_drv)": driver, "v(full_s1)": sink}
+    found, missing = playback.measure_copy(vectors, fake_deck(inverting), playback.Thresholds.from_library(
+        library_apart()), "full")
+    assert missing == []
+
+    # input ramps over 0.1 ns, driver over 0.2 ns, sink over 0.4 ns, each edge starting at the times below
+    input_at = {"rise": 0.1 + 0.40 * 0.1, "fall": 3.1 + (1 - 0.45) * 0.1}
+    for edge, start_driver, start_sink in (("rise", 0.3, 0.4), ("fall", 3.3, 3.4)):
+        output_rising = (edge == "rise") != inverting
+        level = 0.60 if output_rising else 0.55
+        low, high = (0.10, 0.90) if output_rising else (0.20, 0.80)
+        share = level if output_rising else 1 - level
+        sink_at = start_sink + share * 0.4
+        driver_at = start_driver + share * 0.2
+        times = found[f"s1/{edge}"]
+        assert times["stage_delay"] / NS == pytest.approx(sink_at - input_at[edge], rel=1e-6, abs=0)
+        assert times["net_delay"] / NS == pytest.approx(sink_at - driver_at, rel=1e-6, abs=0)
+        assert times["slew"] / NS == pytest.approx((high - low) * 0.4, rel=1e-6, abs=0)
+
+
+# the sample loop
+
+class FakeSession:
+    """Answers every vector of a paired transient, with each copy's sink later by its own offset."""
+
+    def __init__(self, offsets):
+        self.offsets = offsets
+        self.commands = []
+        self.runs = 0
+
+    def command(self, text):
+        self.commands.append(text)
+        if text == "run":
+            self.runs += 1
+
+    def vector(self, name):
+        time = np.linspace(0, 6.1 * NS, 6101)
+        vin, driver, sink = buffer_waves(time)
+        if name == "time":
+            return time
+        if name == "v(in)":
+            return vin
+        if name.startswith("i("):
+            return np.interp(time, [0.0, 1 * NS, 2 * NS, 3 * NS], [0.0, 0.0, -2e-4, 0.0])
+        copy, node = name[2:-1].split("_", 1)
+        if node == "drv":
+            return driver
+        return np.interp(time - self.offsets[copy] * NS, time, sink)
+
+
+def loop(tmp_path, offsets, sample_list, use_cache=False):
+    made = playback.Deck("* deck", list(offsets), ["s1"], 6.1 * NS,
+                         {"rise": (0.1 * NS, 3.1 * NS), "fall": (3.1 * NS, 6.1 * NS)}, False, "cell", [])
+    session = FakeSession(offsets)
+    facts = {"version": "ngspice-45", "library": "a" * 64, "spiceinit": ""}
+    frame, charges, timing = playback.run_samples(session, made, thresholds(), sample_list, facts, tmp_path,
+                                                  use_cache, lambda text: None)
+    return frame, charges, session
+
+
+def test_each_copy_is_measured_on_its_own_waves(tmp_path):
+    sample_list = playback.samples()[:3]
+    for offsets in ({"full": 0.0, "document": 0.01}, {"document": 0.01, "full": 0.0}):
+        frame, _, session = loop(tmp_path, offsets, sample_list)
+        assert session.runs == 3
+        assert session.commands[:4] == ["alterparam p_met2=0.0", "alterparam p_met3=0.0", "alterparam p_met4=0.0",
+                                         "reset"]
+        delays = frame.set_index(["sample", "copy", "sink", "edge"])["stage_delay"]
+        assert (delays["vertex1", "document", "s1", "rise"] - delays["vertex1", "full", "s1", "rise"]) / NS == \
+            pytest.approx(0.01, rel=1e-6, abs=0)
+        found = playback.score(frame, "full", "document", "stage_delay")
+        assert found.value == pytest.approx(0.01 / (0.05 * 0.45), rel=1e-6, abs=0)
+        assert playback.score(frame, "document", "full", "stage_delay").value > 0
+
+
+def test_sample_loop_reads_back_its_cache(tmp_path):
+    sample_list = playback.samples()[:2]
+    first, charges, _ = loop(tmp_path, {"full": 0.0, "document": 0.02}, sample_list)
+    again, charges_again, session = loop(tmp_path, {"full": 0.0, "document": 0.02}, sample_list, use_cache=True)
+    assert session.runs == 0
+    pd.testing.assert_frame_equal(first, again)
+    assert charges == charges_again
+    assert charges["nominal"]["KAPWR"] * 1e15 == pytest.approx(200.0, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:-5],
+    lambda text: text.replace('"slew"', '"slow"'),
+    lambda text: text.replace('"supply_charge"', '"charge"'),
+    lambda text: "",
+])
+def test_garbled_cache_file_fails(tmp_path, garble):
+    sample_list = playback.samples()[:1]
+    loop(tmp_path, {"full": 0.0, "document": 0.02}, sample_list)
+    (path,) = tmp_path.glob("*.json")
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(playback.CacheError, match=path.name):
+        loop(tmp_path, {"full": 0.0, "document": 0.02}, sample_list, use_cache=True)
