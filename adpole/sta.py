@@ -382,6 +382,66 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
     return delays
 
 
+# figures of the stage bench
+
+def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log):
+    timing = time_stage(stage, ends, liberty, spef_paths, run_dir, label)
+    log(f"{label}: OpenSTA read {timing.liberty} sha256 {timing.liberty_sha256}, "
+        f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
+    worst = compare(frame, timing.arrivals, stage.inverting, pins)
+    figures = {}
+    for calculator in CALCULATORS:
+        name = f"{prefix}sta_path_error_pct" if calculator == SIGNOFF_CALCULATOR else \
+            f"{prefix}sta_path_error_{calculator}_pct"
+        figures[name] = worst[calculator].value
+        log(f"{label}: {name} {worst[calculator].value:.3f} with {calculator} at {worst[calculator].where}")
+    return figures
+
+
+def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir, header=None, cells=None,
+                  root=ROOT, log=print):
+    """SPEF, its readback and the OpenSTA figures of one stage and corner, each left out with its reason on failure.
+
+    library is the corner's kit Library (sink capacitance, output pin, the kit's Liberty path), frame the
+    playback times of the samples.
+    """
+    figures = {}
+    run_dir = Path(run_dir)
+    ends = stage_terminals(stage, case, library)
+    pins = sink_pins(netlist, ends)
+    paths = write_spef(stage, corner, case, netlist, ends, samples, root)
+    log(f"spef: {len(paths)} files under {spef.path_for(corner, stage.name, '', root).parent}")
+
+    # readback
+    try:
+        value, where = spef.readback_worst(paths, netlist, samples, ends)
+        figures["spef_readback_error_pct"] = value
+        log(f"spef: spef_readback_error_pct {value:.3g} at {where}")
+    except spef.SpefError as error:
+        log(f"spef: spef_readback_error_pct not printed: {error}")
+
+    # timed paths on the project's Liberty and on the kit's
+    for liberty, label, prefix in ((project_liberty(corner, root), "sta", ""),
+                                   (library.path, "kit_sta", "kit_")):
+        try:
+            figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
+                                          log))
+        except StaError as error:
+            log(f"{label}: {prefix}sta_path_error_pct not printed: {error}")
+
+    # the kit table at the lumped load
+    load = lumped_load(netlist)
+    try:
+        table = lumped_arrivals(stage, ends, library.path, [("lumped", load)], run_dir / "kit_cell")
+        played = lumped_ngspice(stage.name, corner, load, run_dir / "kit_cell", header, cells)
+        worst = cell_error({edge: table[("lumped", edge)] for edge in EDGES}, played)
+        figures["kit_cell_error_pct"] = worst.value
+        log(f"kit_cell: kit_cell_error_pct {worst.value:.3f} at {load / 1e-15:.3f} fF, {worst.where}")
+    except StaError as error:
+        log(f"kit_cell: kit_cell_error_pct not printed: {error}")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.sta")
     commands = parser.add_subparsers(dest="command", required=True)
