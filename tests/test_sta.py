@@ -258,3 +258,22 @@ def test_lumped_load_is_wire_and_sinks(buf1):
     _, _, _, netlist, _ = buf1
     expected = netlist.wire_capacitance() + 4 * netlist.sink_cap
     assert sta.lumped_load(netlist) / 1e-15 == pytest.approx(expected / 1e-15, rel=1e-12, abs=0)
+
+
+def test_stage_figures_leave_out_what_cannot_run(tmp_path, buf1):
+    stage, kitcorner, case, netlist, ends = buf1
+    samples = [Sample("nominal", (0.0, 0.0, 0.0)), Sample("vertex1", (-0.3, -0.3, -0.3))]
+    paths = sta.write_spef(stage, "tt", case, netlist, ends, samples, tmp_path / "first")
+    first = sta.time_stage(stage, ends, kitcorner.library.path, paths, tmp_path / "first")
+    pins = {pin: node for node, pin in sta.sink_pins(netlist, ends).items()}
+    rows = [(sample, pins[pin], edge, first.arrivals[(sample, "dmp_ceff_elmore", pin, edge)] / PS * 1.05)
+            for (sample, calculator, pin, edge) in first.arrivals if calculator == "dmp_ceff_elmore"]
+    lines = []
+    figures = sta.stage_figures(stage, "tt", case, netlist, kitcorner.library, frame(rows), samples,
+                                tmp_path / "run", root=tmp_path, log=lines.append)
+    assert "sta_path_error_pct" not in figures
+    assert any("sta_path_error_pct not printed: no Liberty at" in line for line in lines)
+    assert figures["kit_sta_path_error_pct"] == pytest.approx(5.0 / 1.05, rel=1e-6, abs=0)
+    assert figures["spef_readback_error_pct"] < 1e-6
+    assert 0.0 < figures["kit_cell_error_pct"] < 50.0
+    assert (tmp_path / "build" / "spef" / "tt" / "buf1" / "vertex1.spef").is_file()
