@@ -17,6 +17,14 @@ CLUSTER = 1e-10
 PASSIVITY = 1e-12
 BOX = 0.3
 METHODS = ("document", "moment")
+BASELINES = ("prima",)
+
+# orders of the document's method, chosen from the pole study (doc/pole_study.rst)
+DOCUMENT_Q = 4
+DOCUMENT_R = 2
+DOCUMENT_TRIPLETS = 1
+# the moment method keeps its own nominal block, whatever the document's orders
+MOMENT_Q = 4
 
 
 @dataclass
@@ -60,10 +68,11 @@ def vertices(box=BOX):
 class Reducer:
     """One LU of the nominal internal conductance, shared by every Krylov and SVD step."""
 
-    def __init__(self, netlist, scaled=True, q=4, r=2):
+    def __init__(self, netlist, scaled=True, q=DOCUMENT_Q, r=DOCUMENT_R, triplets=DOCUMENT_TRIPLETS):
         self.netlist = netlist
         self.q = q
         self.r = r
+        self.triplets = triplets
         g_scale, c_scale = (SCALE_G, SCALE_C) if scaled else (1.0, 1.0)
         self.G0 = sp.csr_matrix(netlist.G0 * g_scale)
         self.Gk = [sp.csr_matrix(matrix * g_scale) for matrix in netlist.Gk]
@@ -78,13 +87,16 @@ class Reducer:
     def apply_A0(self, vector):
         return -self.solve(self.C0[1:, 1:] @ vector)
 
-    def krylov(self):
+    def krylov(self, count=None):
         """Arnoldi block of A0 from R0 = -G0^-1 G_IP; returns the raw and the orthonormal vectors."""
+        count = self.q if count is None else count
+        if count < 1:
+            raise ValueError(f"a Krylov block needs at least one vector, {count} asked for")
         start = -self.solve(self.G0[1:, 0].toarray().ravel())
         raw = [start]
         basis = []
         vector = start
-        for step in range(self.q):
+        for step in range(count):
             if step:
                 vector = self.apply_A0(basis[-1])
                 raw.append(vector)
@@ -144,12 +156,74 @@ class Reducer:
             v = operator.rmatvec(u) / sigma
         return self.triplet(name, operator, sigma, u, v, int(cluster.sum()))
 
+    def leading(self, name, operator, count, directions):
+        """The count dominant singular triplets of one sensitivity operator.
+
+        Values above the cluster of equal values that holds the count-th are kept as svds returns
+        them. From that cluster as many vectors as are still needed are taken from the projections
+        of the driver's Krylov vectors onto it, so the choice depends on the net alone; a cluster
+        the projections cannot fill raises an error.
+        """
+        if count == 1:
+            return [self.rank_one(name, operator, directions[0])]
+        size = min(operator.shape)
+        if not 1 < count < size:
+            raise ValueError(f"{name}: {count} singular triplets asked for, the operator has {size}")
+        start = np.ones(size) / math.sqrt(size)
+        returned = min(max(8, count + 2), size - 1)
+        while True:
+            u, s, vt = spla.svds(operator, k=returned, v0=start, tol=0, solver="arpack")
+            order = np.argsort(s)[::-1]
+            s, u, vt = s[order], u[:, order], vt[order]
+            if not s[0] > 0.0 or not np.all(np.isfinite(s)):
+                raise ValueError(f"{name}: the SVD returned singular values {s[:3]}")
+            edge = s[count - 1]
+            cluster = np.abs(s - edge) <= CLUSTER * s[0]
+            if not cluster[-1] or returned == size - 1:
+                break
+            returned = min(2 * returned, size - 1)
+        result = [
+            self.triplet(name, operator, float(s[i]), u[:, i], vt[i], int(np.sum(np.abs(s - s[i]) <= CLUSTER * s[0])))
+            for i in np.flatnonzero(s > edge + CLUSTER * s[0])
+        ]
+        members = np.flatnonzero(cluster)
+        needed = count - len(result)
+        if needed == len(members):
+            chosen = [u[:, i] for i in members]
+        else:
+            left = u[:, members]
+            chosen = []
+            for direction in directions:
+                kept = orthogonalise(left @ (left.T @ direction), chosen)
+                if kept is not None:
+                    chosen.append(kept)
+                if len(chosen) == needed:
+                    break
+            if len(chosen) < needed:
+                raise ValueError(f"{name}: {needed} vectors are needed from a cluster of {len(members)} equal "
+                                 f"singular values and the driver's {len(directions)} Krylov vectors give "
+                                 f"{len(chosen)}")
+        sigma = float(edge)
+        for vector in chosen:
+            result.append(self.triplet(name, operator, sigma, vector, operator.rmatvec(vector) / sigma, len(members)))
+        return result
+
     def triplet(self, name, operator, sigma, u, v, multiplicity):
         residual = float(np.linalg.norm(operator.matvec(v) - sigma * u) / sigma)
         return Triplet(name, sigma, u, v, residual, multiplicity)
 
-    def document_blocks(self, direction):
-        triplets = [self.rank_one(name, operator, direction) for name, operator in self.operators()]
+    def triplet_counts(self):
+        names = [name for name, _ in self.operators()]
+        counts = (self.triplets,) * len(names) if np.isscalar(self.triplets) else tuple(self.triplets)
+        if len(counts) != len(names) or any(int(count) != count or count < 1 for count in counts):
+            raise ValueError(f"triplets must be a positive whole number or one for each of {', '.join(names)}, "
+                             f"got {self.triplets}")
+        return [int(count) for count in counts]
+
+    def document_blocks(self, directions):
+        triplets = []
+        for (name, operator), count in zip(self.operators(), self.triplet_counts()):
+            triplets += self.leading(name, operator, count, directions)
         blocks = []
         for triplet in triplets:
             vector = triplet.u
@@ -256,20 +330,29 @@ class Reduction:
         return max(triplet.residual for triplet in self.triplets)
 
 
-def reduce(netlist, scaled=True, q=4, r=2, methods=METHODS):
-    reducer = Reducer(netlist, scaled=scaled, q=q, r=r)
+def reduce(netlist, scaled=True, q=DOCUMENT_Q, r=DOCUMENT_R, triplets=DOCUMENT_TRIPLETS, methods=METHODS):
+    """Reduced models of the net by each method; q, r and triplets are the document method's orders.
+
+    PRIMA is given the document model's order, so the document's blocks are built whenever PRIMA
+    is asked for, and its model is returned only when asked for too.
+    """
+    unknown = [method for method in methods if method not in METHODS + BASELINES]
+    if unknown:
+        raise ValueError(f"unknown reduction method {unknown[0]}")
+    reducer = Reducer(netlist, scaled=scaled, q=q, r=r, triplets=triplets)
     raw, krylov = reducer.krylov()
-    models = {}
-    triplets = []
-    for method in methods:
-        if method == "document":
-            blocks, triplets = reducer.document_blocks(raw[0])
-        elif method == "moment":
-            blocks = reducer.moment_blocks(krylov)
-        elif method == "prima":
-            blocks = []
-        else:
-            raise ValueError(f"unknown reduction method {method}")
+    built = {}
+    found = []
+    if "document" in methods or "prima" in methods:
+        blocks, found = reducer.document_blocks(raw)
         basis = union(krylov + blocks)
-        models[method] = reducer.project(method, basis, raw + blocks)
-    return Reduction(models, triplets, len(krylov))
+        built["document"] = reducer.project("document", basis, raw + blocks)
+    if "moment" in methods:
+        moment_raw, moment_krylov = (raw, krylov) if reducer.q == MOMENT_Q else reducer.krylov(MOMENT_Q)
+        blocks = reducer.moment_blocks(moment_krylov)
+        basis = union(moment_krylov + blocks)
+        built["moment"] = reducer.project("moment", basis, moment_raw + blocks)
+    if "prima" in methods:
+        prima_raw, prima_krylov = reducer.krylov(built["document"].order - 1)
+        built["prima"] = reducer.project("prima", prima_krylov, prima_raw)
+    return Reduction({method: built[method] for method in methods}, found, len(krylov))

@@ -229,3 +229,83 @@ def test_width_frozen_model_misses_net_delay(nets):
 
     assert scores["frozen"][1] > 1.0, scores
     assert scores["moment"][1] < 1.0, scores
+
+
+# document orders
+
+def test_more_triplets_per_operator(nets):
+    reduction = reduce(nets["ct_buf1"], triplets=2, methods=("document",))
+    operators = [triplet.operator for triplet in reduction.triplets]
+    assert len(operators) == 12
+    assert all(operators.count(name) == 2 for name in set(operators))
+    assert reduction.svd_identity_residual < 1e-8
+    assert reduction.models["document"].order > 17
+
+
+def test_triplets_per_operator_in_operator_order(nets):
+    reduction = reduce(nets["ct_buf1"], triplets=(3, 1, 1, 1, 1, 2), methods=("document",))
+    operators = [triplet.operator for triplet in reduction.triplets]
+    assert operators == ["M_met2"] * 3 + ["M_met3", "M_met4", "N_met2", "N_met3"] + ["N_met4"] * 2
+    # buf1's M_met2 has two equal values and then two more, so the third triplet comes from a cluster
+    sigmas = [triplet.sigma for triplet in reduction.triplets[:3]]
+    assert sigmas[0] == pytest.approx(sigmas[1], rel=1e-9, abs=0)
+    assert sigmas[2] < sigmas[0] * 0.95
+    assert [triplet.multiplicity for triplet in reduction.triplets[:3]] == [2, 2, 2]
+    assert reduction.svd_identity_residual < 1e-8
+
+
+def test_triplets_from_a_large_cluster(nets):
+    reducer = Reducer(nets["ct_buf16"], triplets=2)
+    name, operator = reducer.operators()[0]
+    raw = reducer.krylov()[0]
+    triplets = reducer.leading(name, operator, 2, raw)
+    assert [triplet.multiplicity for triplet in triplets] == [17, 17]
+    assert triplets[0].sigma == triplets[1].sigma
+    assert abs(triplets[0].u @ triplets[1].u) < 1e-12
+    for triplet in triplets:
+        assert triplet.residual < 1e-8
+
+
+def test_cluster_the_driver_cannot_fill_fails(nets):
+    reducer = Reducer(nets["ct_buf16"], q=4)
+    name, operator = reducer.operators()[0]
+    with pytest.raises(ValueError, match="cluster of 17 equal singular values"):
+        reducer.leading(name, operator, 6, reducer.krylov()[0])
+
+
+@pytest.mark.parametrize("triplets", [0, 1.5, (1, 1, 1), (1, 1, 1, 1, 1, 0)])
+def test_bad_triplet_counts_fail(nets, triplets):
+    with pytest.raises(ValueError, match="triplets"):
+        reduce(nets["ct_buf1"], triplets=triplets, methods=("document",))
+
+
+def test_unknown_method_fails(nets):
+    with pytest.raises(ValueError, match="unknown reduction method"):
+        reduce(nets["ct_buf1"], methods=("document", "pvl"))
+
+
+def test_moment_method_keeps_its_own_block(nets, reductions):
+    netlist = nets["ct_buf1"]
+    other = reduce(netlist, q=6, r=3, triplets=2)
+    assert np.array_equal(other.models["moment"].V, reductions["ct_buf1"].models["moment"].V)
+    assert other.models["document"].order != reductions["ct_buf1"].models["document"].order
+
+
+# prima
+
+@pytest.mark.parametrize("orders", [{}, {"q": 6, "r": 3}])
+def test_prima_order_follows_document(nets, orders):
+    reduction = reduce(nets["ct_buf16"], methods=("document", "moment", "prima"), **orders)
+    prima = reduction.models["prima"]
+    assert prima.order == reduction.models["document"].order
+    assert prima.span_residual < 1e-8
+    assert prima.nonpassive_vertices == 0
+    # no parameter blocks, so the document's basis reaches well outside PRIMA's
+    assert largest_angle_sine(prima.V, reduction.models["document"].V) > 0.1
+
+
+def test_prima_alone(nets):
+    alone = reduce(nets["ct_buf1"], methods=("prima",))
+    assert list(alone.models) == ["prima"]
+    both = reduce(nets["ct_buf1"], methods=("document", "prima"))
+    assert np.array_equal(alone.models["prima"].V, both.models["prima"].V)

@@ -1,0 +1,564 @@
+import argparse
+import hashlib
+import json
+import sys
+import time as clock
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import scipy.linalg
+import scipy.sparse as sp
+import scipy.sparse.linalg as spla
+
+from adpole.netlist import PARAMETERS
+from adpole.reduce import BOX, SCALE_C, SCALE_G, vertices
+
+ROOT = Path(__file__).resolve().parent.parent
+POLES = 5
+SAMPLES = 1000
+SEED = 20261207
+STUDY_METHODS = ("document", "moment", "prima")
+EIGEN_RESIDUAL = 1e-8
+# below this many free nodes one dense solve is faster than Lanczos
+DENSE_NODES = 200
+# a reduced mu this far below the largest is a pole at infinity, not a pole of the model
+INFINITE = 1e-12
+PICOSECOND = 1e-12
+REFERENCE_TAIL_PCT = 0.12
+REFERENCE_VERTEX_PCT = 0.3
+STATISTICS = ("max", "vertex", "median", "p95", "nominal")
+
+# driver resistance of the linear net-delay estimate: buf16's 120 ohm scaled by drive strength
+ESTIMATE_DRIVER_OHMS = {"buf1": 1920.0, "buf4": 480.0, "buf16": 120.0, "inv2": 960.0, "inv8": 240.0}
+ESTIMATE_RISE = 100e-12
+ESTIMATE_STOP = 3e-9
+ESTIMATE_STEP = 0.5e-12
+
+
+class EigenError(Exception):
+    pass
+
+
+# eigen solves
+
+def _internal(G, C):
+    """The driver pin held: the blocks over every node but node 0, in kOhm and fF."""
+    if sp.issparse(G):
+        return sp.csc_matrix(G[1:, 1:] * SCALE_G), sp.csc_matrix(C[1:, 1:] * SCALE_C)
+    G = np.asarray(G, dtype=float)
+    C = np.asarray(C, dtype=float)
+    return G[1:, 1:] * SCALE_G, C[1:, 1:] * SCALE_C
+
+
+def _poles_of(mu):
+    return -1.0 / (np.asarray(mu) * PICOSECOND)
+
+
+def dominant_poles(G, C, count=POLES):
+    """The count poles of smallest magnitude of a full net, in 1/s, the dominant first.
+
+    They are -1/mu for the largest mu of C x = mu G x, found by Lanczos in G's inner product.
+    Each returned pair is checked by its residual, so a solve that stops short raises EigenError.
+    """
+    G_internal, C_internal = _internal(G, C)
+    size = G_internal.shape[0]
+    if size < count:
+        raise EigenError(f"the net has {size} free nodes, fewer than the {count} poles asked for")
+    if size <= max(2 * count + 1, DENSE_NODES):
+        return _dense_poles(G_internal.toarray(), C_internal.toarray(), count)
+    try:
+        mu, vectors = spla.eigsh(C_internal, k=count, M=G_internal, which="LA", v0=np.ones(size), tol=0)
+    except spla.ArpackNoConvergence as error:
+        raise EigenError(f"ARPACK did not converge: {error}") from None
+    except (spla.ArpackError, RuntimeError, ValueError) as error:
+        raise EigenError(f"ARPACK failed: {error}") from None
+    order = np.argsort(mu)[::-1]
+    mu, vectors = mu[order], vectors[:, order]
+    _check(mu, "ARPACK")
+    for value, vector in zip(mu, vectors.T):
+        stiffness = G_internal @ vector
+        residual = np.linalg.norm(C_internal @ vector - value * stiffness) / (value * np.linalg.norm(stiffness))
+        if not residual < EIGEN_RESIDUAL:
+            raise EigenError(f"ARPACK returned mu {value:.6g} ps with residual {residual:.3g}")
+    return _poles_of(mu)
+
+
+def _dense_poles(G_internal, C_internal, count):
+    try:
+        mu = scipy.linalg.eigh(C_internal, G_internal, eigvals_only=True)
+    except (np.linalg.LinAlgError, ValueError) as error:
+        raise EigenError(f"dense symmetric solve failed: {error}") from None
+    mu = np.sort(mu)[::-1][:count]
+    _check(mu, "the dense symmetric solve")
+    return _poles_of(mu)
+
+
+def _check(mu, solver):
+    if not np.all(np.isfinite(mu)):
+        raise EigenError(f"{solver} returned a non-finite eigenvalue")
+    if not mu[-1] > 0.0:
+        raise EigenError(f"{solver} returned mu {mu[-1]:.6g} ps, not a pole of a passive net")
+
+
+def model_poles(G, C):
+    """Every finite pole of a dense reduced model in 1/s, the dominant first."""
+    G_internal, C_internal = _internal(G, C)
+    if not (np.all(np.isfinite(G_internal)) and np.all(np.isfinite(C_internal))):
+        raise EigenError("the reduced matrices hold a non-finite entry")
+    try:
+        mu = scipy.linalg.eigh((C_internal + C_internal.T) / 2.0, (G_internal + G_internal.T) / 2.0,
+                               eigvals_only=True)
+    except (np.linalg.LinAlgError, ValueError) as error:
+        raise EigenError(f"dense symmetric solve failed: {error}") from None
+    if not np.all(np.isfinite(mu)):
+        raise EigenError("the dense symmetric solve returned a non-finite eigenvalue")
+    largest = np.abs(mu).max() if mu.size else 0.0
+    if not largest > 0.0:
+        raise EigenError("the reduced model has no finite pole")
+    mu = mu[np.abs(mu) > INFINITE * largest]
+    return _poles_of(mu[np.argsort(-np.abs(mu))])
+
+
+# pairing
+
+def pair(reference, candidates):
+    """Relative error of each reference pole against the candidate paired with it.
+
+    The closest remaining pair, by relative error, is paired first and each candidate serves one
+    reference pole. Every pairing of least total error on the real line keeps the poles in rank
+    order, so a pole the candidates lack would shift the pairing onto its neighbours; here it is
+    paired with a far candidate and shows as an error. A reference pole left over when there are
+    fewer candidates gets inf.
+    """
+    reference = np.asarray(reference, dtype=float)
+    candidates = np.asarray(candidates, dtype=float)
+    if reference.size == 0 or np.any(reference == 0.0) or not np.all(np.isfinite(reference)):
+        raise ValueError(f"reference poles must be finite and nonzero, got {reference}")
+    if not np.all(np.isfinite(candidates)):
+        raise ValueError(f"candidate poles must be finite, got {candidates}")
+    errors = np.full(reference.size, np.inf)
+    cost = np.abs(candidates[None, :] - reference[:, None]) / np.abs(reference)[:, None]
+    for _ in range(min(reference.size, candidates.size)):
+        row, column = np.unravel_index(np.argmin(cost), cost.shape)
+        errors[row] = cost[row, column]
+        cost[row, :] = np.inf
+        cost[:, column] = np.inf
+    return errors
+
+
+# width samples
+
+def sample_points(seed=SEED, count=SAMPLES, box=BOX):
+    """The nominal point, the eight vertices and count uniform draws from the box, with their group."""
+    points = [(0.0,) * len(PARAMETERS)] + vertices(box)
+    groups = ["nominal"] + ["vertex"] * (len(points) - 1)
+    draws = np.random.default_rng(seed).uniform(-box, box, size=(count, len(PARAMETERS)))
+    points += [tuple(float(x) for x in row) for row in draws]
+    groups += ["random"] * count
+    return np.array(points), np.array(groups)
+
+
+# study
+
+@dataclass
+class Study:
+    label: str
+    points: np.ndarray
+    groups: np.ndarray
+    full: np.ndarray
+    errors: dict
+    failures: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    key: str = ""
+    cached: bool = False
+
+    def figures(self):
+        """Per model, the dominant pole's error and the worst of the five, in percent.
+
+        max, median and p95 are over the random points, vertex is the worst vertex. A model whose
+        eigen solve failed at any point gets no figures; its cause is in failures.
+        """
+        result = {}
+        for method, errors in self.errors.items():
+            if method in self.failures:
+                continue
+            result[method] = {}
+            for name, column in (("dominant", errors[:, 0]), ("five", errors.max(axis=1))):
+                random = self.group(column, "random") * 100.0
+                values = {
+                    "max": float(random.max()),
+                    "vertex": float(self.group(column, "vertex").max() * 100.0),
+                    "median": float(np.median(random)),
+                    "p95": float(np.percentile(random, 95)),
+                    "nominal": float(self.group(column, "nominal").max() * 100.0),
+                }
+                for statistic in STATISTICS:
+                    result[method][f"{name}_{statistic}_pct"] = values[statistic]
+        return result
+
+    def group(self, column, name):
+        values = column[self.groups == name]
+        if values.size == 0:
+            raise ValueError(f"the pole study of {self.label} has no {name} point")
+        if np.any(np.isnan(values)):
+            raise ValueError(f"the pole study of {self.label} holds a missing error at a {name} point")
+        return values
+
+    def printed(self):
+        """Flat `name = value` figures for a bench log, one per model and statistic."""
+        lines = {}
+        for method, values in self.figures().items():
+            for name, value in values.items():
+                lines[f"{method}_pole_{name}"] = value
+        return lines
+
+
+def full_poles(netlist, points, groups):
+    """The dominant poles of the full net at every point; EigenError names the point that failed."""
+    result = np.full((len(points), POLES), np.nan)
+    for index, p in enumerate(points):
+        try:
+            result[index] = dominant_poles(netlist.G(p), netlist.C(p))
+        except EigenError as error:
+            raise EigenError(f"full net at {_where(groups, index, p)}: {error}") from None
+    return result
+
+
+def model_errors(method, model, points, groups, full):
+    errors = np.full((len(points), POLES), np.nan)
+    for index, p in enumerate(points):
+        try:
+            errors[index] = pair(full[index], model_poles(model.G(p), model.C(p)))
+        except EigenError as error:
+            raise EigenError(f"{method} model at {_where(groups, index, p)}: {error}") from None
+    return errors
+
+
+def run_study(netlist, models, points, groups, label=""):
+    """Pole errors of every model at every point against the full net."""
+    started = clock.perf_counter()
+    errors = {method: np.full((len(points), POLES), np.nan) for method in models}
+    try:
+        full = full_poles(netlist, points, groups)
+    except EigenError as error:
+        full = np.full((len(points), POLES), np.nan)
+        return Study(label, points, groups, full, errors, {method: str(error) for method in models},
+                     clock.perf_counter() - started)
+    failures = {}
+    for method, model in models.items():
+        try:
+            errors[method] = model_errors(method, model, points, groups, full)
+        except EigenError as error:
+            failures[method] = str(error)
+    return Study(label, points, groups, full, errors, failures, clock.perf_counter() - started)
+
+
+def _where(groups, index, p):
+    return f"point {index} ({groups[index]}, p = {', '.join(f'{x:+.4f}' for x in p)})"
+
+
+# cache
+
+def _digest_matrix(digest, matrix):
+    if sp.issparse(matrix):
+        matrix = sp.csr_matrix(matrix)
+        matrix.sum_duplicates()
+        matrix.sort_indices()
+        parts = (np.array(matrix.shape), matrix.indptr, matrix.indices, matrix.data)
+    else:
+        matrix = np.ascontiguousarray(matrix, dtype=float)
+        parts = (np.array(matrix.shape), matrix)
+    for part in parts:
+        digest.update(np.ascontiguousarray(part).tobytes())
+
+
+def study_key(netlist, models, seed, count, box=BOX):
+    digest = hashlib.sha256()
+    material = {
+        "sink_cap": repr(float(netlist.sink_cap)),
+        "sinks": netlist.sink_nodes(),
+        "seed": seed,
+        "count": count,
+        "box": box,
+        "poles": POLES,
+        "eigen_residual": EIGEN_RESIDUAL,
+        "dense_nodes": DENSE_NODES,
+        "infinite": INFINITE,
+        "methods": sorted(models),
+        "source": (Path(__file__).read_text()),
+    }
+    digest.update(json.dumps(material, sort_keys=True).encode())
+    for matrix in [netlist.G0, *netlist.Gk, netlist.C0, *netlist.Ck]:
+        _digest_matrix(digest, matrix)
+    for method in sorted(models):
+        model = models[method]
+        for matrix in [model.Gr0, *model.Grk, model.Cr0, *model.Crk]:
+            _digest_matrix(digest, matrix)
+    return digest.hexdigest()
+
+
+def cached_study(netlist, models, label="", seed=SEED, count=SAMPLES, cache_dir=None, use_cache=True):
+    cache_dir = Path(cache_dir or ROOT / "build" / "cache")
+    key = study_key(netlist, models, seed, count)
+    path = cache_dir / f"poles-{key}.json"
+    points, groups = sample_points(seed, count)
+    if use_cache and path.exists():
+        stored = json.loads(path.read_text())
+        errors = {method: np.array(values, dtype=float) for method, values in stored["errors"].items()}
+        return Study(label, points, groups, np.array(stored["full"], dtype=float), errors, stored["failures"],
+                     stored["seconds"], key, cached=True)
+    study = run_study(netlist, models, points, groups, label)
+    study.key = key
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    stored = {
+        "label": label,
+        "full": study.full.tolist(),
+        "errors": {method: values.tolist() for method, values in study.errors.items()},
+        "failures": study.failures,
+        "seconds": study.seconds,
+    }
+    path.write_text(json.dumps(stored))
+    return study
+
+
+def stage_net(stage_name, corner):
+    from adpole import kit, nets
+    from adpole.netlist import build
+    from adpole.stages import SINK_CELL, SINK_PIN, STAGES
+
+    stage = STAGES[stage_name]
+    kitcorner = kit.load_corner(corner, cells=(SINK_CELL,))
+    sink_cap = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
+    return build(nets.read_case(ROOT / stage.case), kitcorner.tech, sink_cap)
+
+
+def stage_study(stage_name, corner, seed=SEED, count=SAMPLES, cache_dir=None, use_cache=True, **orders):
+    """The pole study of one stage at one corner, every model, cached on the net, models and seed."""
+    from adpole.reduce import reduce
+
+    started = clock.perf_counter()
+    netlist = stage_net(stage_name, corner)
+    reduction = reduce(netlist, methods=STUDY_METHODS, **orders)
+    study = cached_study(netlist, reduction.models, f"{stage_name} at {corner}", seed, count, cache_dir, use_cache)
+    study.orders = {method: model.order for method, model in reduction.models.items()}
+    study.wall = clock.perf_counter() - started
+    return study
+
+
+# histogram
+
+def write_histogram(study, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figures = study.figures()
+    random = study.groups == "random"
+    vertex = study.groups == "vertex"
+    # log bins from the smallest error drawn, because the moment model sits decades below the others
+    drawn = [study.errors[method][:, 0] * 100.0 for method in figures]
+    positive = np.concatenate([values[values > 0.0] for values in drawn] + [np.array([REFERENCE_TAIL_PCT])])
+    floor = max(positive.min(), 1e-9)
+    bins = np.logspace(np.log10(floor) - 0.1, np.log10(positive.max()) + 0.1, 60)
+
+    figure, axis = plt.subplots(figsize=(8, 4.5))
+    colours = {"document": "tab:blue", "moment": "tab:green", "prima": "tab:red"}
+    for method in figures:
+        values = np.clip(study.errors[method][:, 0] * 100.0, floor, None)
+        axis.hist(values[random], bins=bins, histtype="step", linewidth=1.5, color=colours.get(method),
+                  label=f"{method}, worst {figures[method]['dominant_max_pct']:.3g} %")
+        axis.plot(values[vertex], np.full(vertex.sum(), 0.5), "v", color=colours.get(method), markersize=7,
+                  label=f"{method} vertices, worst {figures[method]['dominant_vertex_pct']:.3g} %")
+    axis.axvline(REFERENCE_TAIL_PCT, color="black", linestyle="--", label=f"{REFERENCE_TAIL_PCT} % (1000 random)")
+    axis.axvline(REFERENCE_VERTEX_PCT, color="black", linestyle=":", label=f"{REFERENCE_VERTEX_PCT} % (vertices)")
+    axis.set_xscale("log")
+    axis.set_xlabel("dominant-pole error (%)")
+    axis.set_ylabel(f"width samples of {int(random.sum())}")
+    axis.set_title(f"{study.label}: dominant pole, driver pin held, sinks loaded")
+    axis.legend(fontsize=7, loc="upper left")
+    for method, cause in study.failures.items():
+        axis.text(0.99, 0.95, f"{method}: no figure, {cause}", transform=axis.transAxes, ha="right", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
+def histogram_path(stage_name, corner):
+    return ROOT / "build" / "reports" / "poles" / f"{stage_name}-{corner}.png"
+
+
+# elmore
+
+def elmore_delays(netlist, p):
+    """First moment from the driver pin to each sink at widths p, in seconds, the driver pin held."""
+    G = sp.csc_matrix(netlist.G(p))
+    C = sp.csc_matrix(netlist.C(p))
+    lu = spla.splu(sp.csc_matrix(G[1:, 1:] * SCALE_G))
+    dc = -lu.solve(G[1:, 0].toarray().ravel() * SCALE_G)
+    first = lu.solve((C[1:, 1:] @ dc + C[1:, 0].toarray().ravel()) * SCALE_C)
+    if not np.all(np.isfinite(first)):
+        raise ValueError(f"the Elmore solve gave a non-finite moment at p = {tuple(p)}")
+    return {name: float(first[node - 1]) * PICOSECOND for name, node in netlist.sinks}
+
+
+# order sweep of the document's method
+
+def parse_orders(text):
+    """q/r/t, with t one count for every operator or six counts joined by commas."""
+    try:
+        q, r, triplets = text.split("/")
+        counts = tuple(int(count) for count in triplets.split(","))
+        return int(q), int(r), counts[0] if len(counts) == 1 else counts
+    except ValueError:
+        raise ValueError(f"orders {text!r} are not q/r/t, for example 4/2/1 or 4/2/3,1,1,1,1,1") from None
+
+
+def _net_delays(G, C, outputs, names, resistance):
+    from adpole import linear, measure
+
+    time, waves = linear.ramp_response(G, C, outputs, resistance, ESTIMATE_RISE, ESTIMATE_STOP, ESTIMATE_STEP)
+    driver = measure.crossing(time, waves[0], 0.5, True, 0.0)
+    return {name: measure.crossing(time, wave, 0.5, True, 0.0) - driver for name, wave in zip(names, waves[1:])}
+
+
+def delay_estimate(netlist, model, resistance, full=None):
+    """Worst net-delay error ratio of a model over the playback's unseen samples, by a linear driver.
+
+    The driver is a resistor behind a 0 to 1 V ramp, so the figure estimates, and does not replace,
+    the playback behind the cell. full holds the full net's delays when they are known already.
+    """
+    from adpole import measure, playback
+
+    names = [name for name, _ in netlist.sinks]
+    rows = [0] + netlist.sink_nodes()
+    pick = sp.csr_matrix((np.ones(len(rows)), (range(len(rows)), rows)), shape=(len(rows), netlist.size))
+    readout = np.vstack([model.V[0], model.sink_rows])
+    full = {} if full is None else full
+    worst = (0.0, None)
+    for sample in playback.samples():
+        if not sample.unseen:
+            continue
+        if sample.name not in full:
+            full[sample.name] = _net_delays(netlist.G(sample.p), netlist.C(sample.p), pick, names, resistance)
+        reduced = _net_delays(model.G(sample.p), model.C(sample.p), readout, names, resistance)
+        for name in names:
+            ratio = measure.error_ratio(reduced[name], full[sample.name][name])
+            if ratio > worst[0]:
+                worst = (ratio, f"{name} at {sample.name}")
+    return worst, full
+
+
+def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES):
+    """Dominant-pole tails and the net-delay estimate of the document model at each set of orders."""
+    from adpole.reduce import reduce
+
+    netlist = stage_net(stage_name, corner)
+    points, groups = sample_points(seed, count)
+    full = full_poles(netlist, points, groups)
+    delays = {}
+    rows = []
+    for q, r, triplets in orders:
+        model = reduce(netlist, q=q, r=r, triplets=triplets, methods=("document",)).models["document"]
+        study = Study(f"{stage_name} at {corner}", points, groups, full,
+                      {"document": model_errors("document", model, points, groups, full)})
+        (ratio, where), delays = delay_estimate(netlist, model, ESTIMATE_DRIVER_OHMS[stage_name], delays)
+        rows.append({"stage": stage_name, "corner": corner, "q": q, "r": r, "triplets": triplets,
+                     "order": model.order, "nonpassive_vertices": model.nonpassive_vertices,
+                     "net_delay_ratio": ratio, "net_delay_where": where, **study.figures()["document"]})
+    return rows
+
+
+def _sweep_one(job):
+    stage_name, corner, orders = job
+    return sweep(stage_name, corner, orders)
+
+
+# command
+
+def _one(job):
+    stage_name, corner, use_cache, histogram = job
+    study = stage_study(stage_name, corner, use_cache=use_cache)
+    written = write_histogram(study, histogram_path(stage_name, corner)) if histogram else None
+    return stage_name, corner, study, written
+
+
+def report(study, stream=sys.stdout):
+    print(f"# {study.label}: orders {study.orders}, {len(study.points)} points, seed {SEED}, "
+          f"{'cached' if study.cached else f'{study.seconds:.1f} s'}, key {study.key[:12]}", file=stream)
+    figures = study.figures()
+    for method in study.errors:
+        if method in study.failures:
+            print(f"{method}: pole figures withheld, {study.failures[method]}", file=stream)
+            continue
+        values = figures[method]
+        print(f"{method:9s}" + "".join(
+            f" {name}_{statistic} {values[f'{name}_{statistic}_pct']:.4g} %"
+            for name in ("dominant", "five") for statistic in STATISTICS), file=stream)
+
+
+def main(argv=None):
+    from adpole.stages import STAGES
+
+    parser = argparse.ArgumentParser(prog="python -m adpole.poles",
+                                     description="dominant-pole errors of every model over the width box")
+    parser.add_argument("--stages", nargs="+", choices=sorted(STAGES), default=sorted(STAGES))
+    parser.add_argument("--corners", nargs="+", choices=("tt", "ss", "ff"), default=["tt", "ss", "ff"])
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--no-cache", action="store_true")
+    parser.add_argument("--no-histogram", action="store_true")
+    parser.add_argument("--sweep", nargs="+", metavar="Q/R/T",
+                        help="sweep the document method's orders instead, for example 4/2/1 4/4/1")
+    args = parser.parse_args(argv)
+    if args.sweep:
+        return sweep_command(args)
+
+    jobs = [(stage, corner, not args.no_cache, not args.no_histogram) for corner in args.corners
+            for stage in args.stages]
+    started = clock.perf_counter()
+    failed = False
+    if args.jobs > 1:
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            done = list(pool.map(_one, jobs))
+    else:
+        done = [_one(job) for job in jobs]
+    for stage_name, corner, study, written in done:
+        report(study)
+        print(f"{study.label}: {study.wall:.1f} s with the reduction", file=sys.stdout)
+        if written is not None:
+            print(f"wrote {written.relative_to(ROOT)}")
+        failed = failed or bool(study.failures)
+    print(f"pole study of {len(jobs)} stage and corner pairs: {clock.perf_counter() - started:.1f} s "
+          f"on {min(args.jobs, len(jobs))} process(es)")
+    return 1 if failed else 0
+
+
+def sweep_command(args):
+    orders = [parse_orders(text) for text in args.sweep]
+    jobs = [(stage, corner, orders) for corner in args.corners for stage in args.stages]
+    started = clock.perf_counter()
+    if args.jobs > 1:
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            done = list(pool.map(_sweep_one, jobs))
+    else:
+        done = [_sweep_one(job) for job in jobs]
+    print("stage corner q r triplets order dominant_max_pct dominant_vertex_pct dominant_p95_pct five_max_pct "
+          "net_delay_ratio nonpassive_vertices")
+    for rows in done:
+        for row in rows:
+            triplets = row["triplets"] if np.isscalar(row["triplets"]) else ",".join(map(str, row["triplets"]))
+            print(f"{row['stage']} {row['corner']} {row['q']} {row['r']} {triplets} {row['order']} "
+                  f"{row['dominant_max_pct']:.4g} {row['dominant_vertex_pct']:.4g} {row['dominant_p95_pct']:.4g} "
+                  f"{row['five_max_pct']:.4g} {row['net_delay_ratio']:.4g} {row['nonpassive_vertices']}")
+    print(f"sweep of {len(orders)} order sets over {len(jobs)} stage and corner pairs: "
+          f"{clock.perf_counter() - started:.1f} s on {min(args.jobs, len(jobs))} process(es)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
