@@ -389,14 +389,51 @@ def write_histogram(study, path):
     return path
 
 
-def histogram_path(stage_name, corner):
-    return ROOT / "build" / "reports" / "poles" / f"{stage_name}-{corner}.png"
+def histogram_path(stage_name, corner, root=ROOT):
+    return Path(root) / "build" / "reports" / "poles" / f"{stage_name}-{corner}.png"
+
+
+# bench figures
+
+def stage_figures(stage_name, corner, netlist, reduction, shipped_method, log, cache_dir=None, use_cache=True,
+                  root=ROOT, seed=SEED, count=SAMPLES):
+    """The shipped model's dominant-pole tail and vertex worst, with every model's figures in the log.
+
+    A failed eigen solve of the shipped model, or of the full net, leaves both figures out.
+    """
+    if shipped_method not in reduction.models:
+        raise ValueError(f"the shipped method {shipped_method} of {stage_name} is not among the reduced models "
+                         f"{', '.join(reduction.models)}")
+    study = cached_study(netlist, reduction.models, f"{stage_name} at {corner}", seed, count, cache_dir, use_cache)
+    source = "from cache" if study.cached else f"in {study.seconds:.1f} s"
+    log(f"pole study {study.label}: {POLES} dominant poles at {len(study.points)} points, seed {seed}, "
+        f"{source}, key {study.key[:16]}")
+    figures = study.figures()
+    for method in reduction.models:
+        if method in study.failures:
+            log(f"{method} pole figures withheld: {study.failures[method]}")
+            continue
+        values = figures[method]
+        for name, title in (("dominant", "dominant pole"), ("five", f"worst of {POLES}")):
+            log(f"{method} {title} error: worst {values[f'{name}_max_pct']:.4g} %, median "
+                f"{values[f'{name}_median_pct']:.4g} %, 95th percentile {values[f'{name}_p95_pct']:.4g} % over "
+                f"{count} points, vertices {values[f'{name}_vertex_pct']:.4g} %, nominal "
+                f"{values[f'{name}_nominal_pct']:.4g} %")
+    path = write_histogram(study, histogram_path(stage_name, corner, root))
+    log(f"pole histogram {path}")
+    if shipped_method in study.failures:
+        log(f"pole_error_max_pct and pole_error_vertex_pct not printed: {study.failures[shipped_method]}")
+        return {}
+    return {
+        "pole_error_max_pct": figures[shipped_method]["dominant_max_pct"],
+        "pole_error_vertex_pct": figures[shipped_method]["dominant_vertex_pct"],
+    }
 
 
 # elmore
 
 def elmore_delays(netlist, p):
-    """First moment from the driver pin to each sink at widths p, in seconds, the driver pin held."""
+    """First moment from the driver pin to each sink port at widths p, in seconds, the driver pin held."""
     G = sp.csc_matrix(netlist.G(p))
     C = sp.csc_matrix(netlist.C(p))
     lu = spla.splu(sp.csc_matrix(G[1:, 1:] * SCALE_G))
@@ -404,7 +441,46 @@ def elmore_delays(netlist, p):
     first = lu.solve((C[1:, 1:] @ dc + C[1:, 0].toarray().ravel()) * SCALE_C)
     if not np.all(np.isfinite(first)):
         raise ValueError(f"the Elmore solve gave a non-finite moment at p = {tuple(p)}")
-    return {name: float(first[node - 1]) * PICOSECOND for name, node in netlist.sinks}
+    return {netlist.nodes[node]: float(first[node - 1]) * PICOSECOND for node in netlist.sink_nodes()}
+
+
+def elmore_figure(netlist, frame, reference="full"):
+    """Worst |t_Elmore - t_net| / max(5% t_net, 2 ps) over the unseen samples, sinks and edges.
+
+    t_net is the reference copy's measured net delay (driver pin to sink) of each edge, as in
+    playback.score, and t_Elmore is the first moment at the sample's own widths, the same for both
+    edges. A sink or time missing on either side leaves the figure out, with the reason.
+    """
+    from adpole import measure, playback
+
+    columns = [f"p_{layer}" for layer in PARAMETERS]
+    unseen = frame[(frame["sample"] != "nominal") & (frame["copy"] == reference)]
+    sinks = {netlist.nodes[node] for node in netlist.sink_nodes()}
+    ratios = {}
+    missing = []
+    for sample, rows in unseen.groupby("sample", sort=False):
+        widths = rows[columns].drop_duplicates()
+        if len(widths) != 1:
+            raise ValueError(f"sample {sample} of {reference} has {len(widths)} sets of widths")
+        delays = elmore_delays(netlist, tuple(float(x) for x in widths.iloc[0]))
+        for edge in sorted(set(rows["edge"])):
+            measured = dict(zip(rows[rows["edge"] == edge]["sink"], rows[rows["edge"] == edge]["net_delay"]))
+            for sink in sorted(sinks - set(measured)):
+                missing.append(f"{sample} {sink}/{edge} net_delay of {reference}")
+            for sink, value in measured.items():
+                where = f"{sample} {sink}/{edge}"
+                if sink not in delays:
+                    raise ValueError(f"{where}: the net has no sink {sink}")
+                if not np.isfinite(value):
+                    missing.append(f"{where} net_delay of {reference}")
+                else:
+                    ratios[where] = measure.error_ratio(delays[sink], float(value))
+    if missing:
+        return playback.Score(None, "", missing)
+    if not ratios:
+        return playback.Score(None, "", [f"no unseen sample of {reference} was measured"])
+    where, value = measure.worst(ratios)
+    return playback.Score(value, where, [])
 
 
 # order sweep of the document's method
@@ -454,8 +530,11 @@ def delay_estimate(netlist, model, resistance, full=None):
     return worst, full
 
 
-def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES):
-    """Dominant-pole tails and the net-delay estimate of the document model at each set of orders."""
+def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES, emit=None):
+    """Dominant-pole tails and the net-delay estimate of the document model at each set of orders.
+
+    A set whose reduction fails gives a row with its cause, so one set cannot stop the sweep.
+    """
     from adpole.reduce import reduce
 
     netlist = stage_net(stage_name, corner)
@@ -464,19 +543,39 @@ def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES):
     delays = {}
     rows = []
     for q, r, triplets in orders:
-        model = reduce(netlist, q=q, r=r, triplets=triplets, methods=("document",)).models["document"]
-        study = Study(f"{stage_name} at {corner}", points, groups, full,
-                      {"document": model_errors("document", model, points, groups, full)})
-        (ratio, where), delays = delay_estimate(netlist, model, ESTIMATE_DRIVER_OHMS[stage_name], delays)
-        rows.append({"stage": stage_name, "corner": corner, "q": q, "r": r, "triplets": triplets,
-                     "order": model.order, "nonpassive_vertices": model.nonpassive_vertices,
-                     "net_delay_ratio": ratio, "net_delay_where": where, **study.figures()["document"]})
+        row = {"stage": stage_name, "corner": corner, "q": q, "r": r, "triplets": triplets}
+        try:
+            model = reduce(netlist, q=q, r=r, triplets=triplets, methods=("document",)).models["document"]
+        except (ValueError, spla.ArpackNoConvergence, spla.ArpackError) as error:
+            row["failed"] = f"{type(error).__name__}: {error}"
+        else:
+            study = Study(f"{stage_name} at {corner}", points, groups, full,
+                          {"document": model_errors("document", model, points, groups, full)})
+            (ratio, where), delays = delay_estimate(netlist, model, ESTIMATE_DRIVER_OHMS[stage_name], delays)
+            row.update({"order": model.order, "nonpassive_vertices": model.nonpassive_vertices,
+                        "net_delay_ratio": ratio, "net_delay_where": where, **study.figures()["document"]})
+        rows.append(row)
+        if emit is not None:
+            emit(row)
     return rows
 
 
 def _sweep_one(job):
     stage_name, corner, orders = job
     return sweep(stage_name, corner, orders)
+
+
+SWEEP_COLUMNS = ("stage", "corner", "q", "r", "triplets", "order", "dominant_max_pct", "dominant_vertex_pct",
+                 "dominant_p95_pct", "five_max_pct", "net_delay_ratio", "nonpassive_vertices")
+
+
+def sweep_line(row):
+    triplets = row["triplets"] if np.isscalar(row["triplets"]) else ",".join(map(str, row["triplets"]))
+    head = f"{row['stage']} {row['corner']} {row['q']} {row['r']} {triplets}"
+    if "failed" in row:
+        return f"{head} failed {row['failed']}"
+    return head + "".join(f" {row[name]:.4g}" if isinstance(row[name], float) else f" {row[name]}"
+                          for name in SWEEP_COLUMNS[5:])
 
 
 # command
@@ -542,22 +641,22 @@ def sweep_command(args):
     orders = [parse_orders(text) for text in args.sweep]
     jobs = [(stage, corner, orders) for corner in args.corners for stage in args.stages]
     started = clock.perf_counter()
+    print(" ".join(SWEEP_COLUMNS), flush=True)
+    failed = 0
     if args.jobs > 1:
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            done = list(pool.map(_sweep_one, jobs))
+            for rows in pool.map(_sweep_one, jobs):
+                for row in rows:
+                    print(sweep_line(row), flush=True)
+                failed += sum("failed" in row for row in rows)
     else:
-        done = [_sweep_one(job) for job in jobs]
-    print("stage corner q r triplets order dominant_max_pct dominant_vertex_pct dominant_p95_pct five_max_pct "
-          "net_delay_ratio nonpassive_vertices")
-    for rows in done:
-        for row in rows:
-            triplets = row["triplets"] if np.isscalar(row["triplets"]) else ",".join(map(str, row["triplets"]))
-            print(f"{row['stage']} {row['corner']} {row['q']} {row['r']} {triplets} {row['order']} "
-                  f"{row['dominant_max_pct']:.4g} {row['dominant_vertex_pct']:.4g} {row['dominant_p95_pct']:.4g} "
-                  f"{row['five_max_pct']:.4g} {row['net_delay_ratio']:.4g} {row['nonpassive_vertices']}")
+        for stage_name, corner, _ in jobs:
+            rows = sweep(stage_name, corner, orders, emit=lambda row: print(sweep_line(row), flush=True))
+            failed += sum("failed" in row for row in rows)
     print(f"sweep of {len(orders)} order sets over {len(jobs)} stage and corner pairs: "
-          f"{clock.perf_counter() - started:.1f} s on {min(args.jobs, len(jobs))} process(es)")
-    return 0
+          f"{clock.perf_counter() - started:.1f} s on {min(args.jobs, len(jobs))} process(es), "
+          f"{failed} failed")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

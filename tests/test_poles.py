@@ -3,11 +3,12 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
+import pandas as pd
 import pytest
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
-from adpole import kit, poles
+from adpole import kit, playback, poles
 from adpole.netlist import build
 from adpole.nets import read_case
 from adpole.poles import EigenError, Study, pair
@@ -301,32 +302,141 @@ def test_histogram_is_written(buf1, tmp_path):
 
 # elmore
 
-def test_elmore_of_two_segment_line_by_hand(tech_and_cap, tmp_path):
+@pytest.fixture
+def line(tech_and_cap, tmp_path):
     tech, sink_cap = tech_and_cap
     path = tmp_path / "line.net"
     path.write_text("# two-segment line for the Elmore test\n"
                     "pin root n1 driver\npin near n2 sink\npin far n3 sink\n"
                     "wire n1 n2 met3 8\nwire n2 n3 met2 6\n")
     netlist = build(read_case(path), tech, sink_cap)
+
+    def by_hand(p):
+        def section(layer, length, change):
+            data = tech.layers[layer]
+            width = data.width * (1.0 + change)
+            return data.rpersq * length / width, (data.cap_area * width + 2.0 * data.cap_edge) * length
+
+        R1, C1 = section("met3", 8.0, p[1])
+        R2, C2 = section("met2", 6.0, p[0])
+        near_cap = C1 / 2.0 + C2 / 2.0 + sink_cap
+        far_cap = C2 / 2.0 + sink_cap
+        near = R1 * (near_cap + far_cap)
+        return {"n2": near, "n3": near + R2 * far_cap}
+
+    return netlist, by_hand
+
+
+def test_elmore_of_two_segment_line_by_hand(line):
+    netlist, by_hand = line
     p = (0.2, -0.1, 0.0)
-
-    def section(layer, length, change):
-        data = tech.layers[layer]
-        width = data.width * (1.0 + change)
-        return data.rpersq * length / width, (data.cap_area * width + 2.0 * data.cap_edge) * length
-
-    R1, C1 = section("met3", 8.0, p[1])
-    R2, C2 = section("met2", 6.0, p[0])
-    near_cap = C1 / 2.0 + C2 / 2.0 + sink_cap
-    far_cap = C2 / 2.0 + sink_cap
-    near = R1 * (near_cap + far_cap)
-    far = near + R2 * far_cap
-
+    expected = by_hand(p)
     delays = poles.elmore_delays(netlist, p)
-    assert set(delays) == {"near", "far"}
-    assert delays["near"] * 1e12 == pytest.approx(near * 1e12, rel=1e-10, abs=0)
-    assert delays["far"] * 1e12 == pytest.approx(far * 1e12, rel=1e-10, abs=0)
-    assert delays["far"] > delays["near"]
+    assert set(delays) == {"n2", "n3"}
+    assert delays["n2"] * 1e12 == pytest.approx(expected["n2"] * 1e12, rel=1e-10, abs=0)
+    assert delays["n3"] * 1e12 == pytest.approx(expected["n3"] * 1e12, rel=1e-10, abs=0)
+    assert delays["n3"] > delays["n2"]
+
+
+SAMPLES_OF_LINE = {"nominal": (0.0, 0.0, 0.0), "vertex1": (0.2, -0.1, 0.0), "random1": (-0.3, 0.3, 0.1)}
+
+
+def line_frame(net_delays, copies=("full",)):
+    """Rows of playback's frame for the line, net_delays[(sample, sink, edge)] in seconds."""
+    rows = []
+    for copy in copies:
+        for (sample, sink, edge), value in net_delays.items():
+            rows.append((sample, *SAMPLES_OF_LINE[sample], copy, sink, edge, 1e-10, value, 5e-11))
+    return pd.DataFrame(rows, columns=list(playback.COLUMNS))
+
+
+def full_line_delays():
+    return {
+        ("nominal", "n2", "rise"): 900e-12,
+        ("nominal", "n3", "rise"): 900e-12,
+        ("vertex1", "n2", "rise"): 1.0e-12,
+        ("vertex1", "n3", "rise"): 1.5e-12,
+        ("vertex1", "n2", "fall"): 1.0e-12,
+        ("vertex1", "n3", "fall"): 1.5e-12,
+        ("random1", "n2", "rise"): 100e-12,
+        ("random1", "n3", "rise"): 3.0e-12,
+        ("random1", "n2", "fall"): 1.0e-12,
+        ("random1", "n3", "fall"): 1.5e-12,
+    }
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_elmore_figure_by_hand(line, reverse):
+    netlist, by_hand = line
+    delays = full_line_delays()
+    frame = line_frame(delays, copies=("full", "document"))
+    frame.loc[frame["copy"] == "document", "net_delay"] = 500e-12
+    if reverse:
+        frame = frame.iloc[::-1].reset_index(drop=True)
+    result = poles.elmore_figure(netlist, frame)
+    assert result.missing == []
+
+    # random1 n2/rise: 100 ps against a few fs, 5% of 100 ps is above the 2 ps floor
+    elmore = by_hand(SAMPLES_OF_LINE["random1"])["n2"]
+    assert elmore < 1e-13
+    assert result.where == "random1 n2/rise"
+    assert result.value == pytest.approx((100e-12 - elmore) / 5e-12, rel=1e-9, abs=0)
+
+
+def test_elmore_figure_floor_and_definition_of_score(line):
+    netlist, by_hand = line
+    delays = {key: value for key, value in full_line_delays().items() if key[0] != "random1"}
+    frame = line_frame(delays)
+    result = poles.elmore_figure(netlist, frame)
+    elmore = by_hand(SAMPLES_OF_LINE["vertex1"])["n3"]
+    assert result.where in ("vertex1 n3/rise", "vertex1 n3/fall")
+    assert result.value == pytest.approx((1.5e-12 - elmore) / 2e-12, rel=1e-9, abs=0)
+
+    # the same figure as playback.score gives a copy whose net delays are the Elmore delays
+    elmore_copy = frame.copy()
+    elmore_copy["copy"] = "elmore"
+    for index, row in elmore_copy.iterrows():
+        p = tuple(row[f"p_{layer}"] for layer in ("met2", "met3", "met4"))
+        elmore_copy.loc[index, "net_delay"] = poles.elmore_delays(netlist, p)[row["sink"]]
+    scored = playback.score(pd.concat([frame, elmore_copy]), "full", "elmore", "net_delay")
+    assert scored.value == pytest.approx(result.value, rel=1e-12, abs=0)
+
+
+def test_elmore_figure_missing_time_withholds(line):
+    netlist, _ = line
+    delays = full_line_delays()
+    delays[("vertex1", "n3", "fall")] = math.nan
+    result = poles.elmore_figure(netlist, line_frame(delays))
+    assert result.value is None
+    assert result.missing == ["vertex1 n3/fall net_delay of full"]
+
+
+def test_elmore_figure_missing_sink_withholds(line):
+    netlist, _ = line
+    delays = full_line_delays()
+    del delays[("random1", "n2", "fall")]
+    result = poles.elmore_figure(netlist, line_frame(delays))
+    assert result.value is None
+    assert result.missing == ["random1 n2/fall net_delay of full"]
+
+
+def test_elmore_figure_without_full_copy_withholds(line):
+    netlist, _ = line
+    result = poles.elmore_figure(netlist, line_frame(full_line_delays(), copies=("document",)))
+    assert result.value is None
+    assert "no unseen sample of full" in result.missing[0]
+
+
+def test_elmore_figure_refuses_garbled_frame(line):
+    netlist, _ = line
+    frame = line_frame(full_line_delays())
+    frame.loc[(frame["sample"] == "vertex1") & (frame["sink"] == "n3"), "p_met2"] = 0.1
+    with pytest.raises(ValueError, match="vertex1 of full has 2 sets of widths"):
+        poles.elmore_figure(netlist, frame)
+    frame = line_frame(full_line_delays())
+    frame.loc[frame["sink"] == "n3", "sink"] = "n9"
+    with pytest.raises(ValueError, match="no sink n9"):
+        poles.elmore_figure(netlist, frame)
 
 
 # prima
@@ -355,5 +465,87 @@ def test_prima_moments_match_full_net_at_nominal(buf1):
         assert found == pytest.approx(expected, rel=1e-9, abs=0), f"moment {index}"
     # the first moment is the Elmore delay at the sinks
     elmore = poles.elmore_delays(buf1, (0.0, 0.0, 0.0))
-    names = [name for name, _ in buf1.sinks]
+    names = [buf1.nodes[node] for node in buf1.sink_nodes()]
     assert -reduced[1] == pytest.approx([elmore[name] * 1e12 for name in names], rel=1e-9, abs=0)
+
+
+# bench figures
+
+STUDY_COUNT = 40
+
+@pytest.fixture(scope="module")
+def buf1_reduction(buf1):
+    return reduce(buf1, methods=("document", "moment", "prima"))
+
+
+@pytest.mark.parametrize("shipped", ["document", "moment"])
+def test_stage_figures_of_shipped_model(buf1, buf1_reduction, tmp_path, shipped):
+    lines = []
+    figures = poles.stage_figures("buf1", "tt", buf1, buf1_reduction, shipped, lines.append,
+                                  cache_dir=tmp_path / "cache", root=tmp_path, count=STUDY_COUNT)
+    study = poles.cached_study(buf1, buf1_reduction.models, count=STUDY_COUNT, cache_dir=tmp_path / "cache")
+    assert study.cached
+    expected = study.figures()[shipped]
+    assert figures == {"pole_error_max_pct": expected["dominant_max_pct"],
+                       "pole_error_vertex_pct": expected["dominant_vertex_pct"]}
+    text = "\n".join(lines)
+    for method in ("document", "moment", "prima"):
+        assert f"{method} dominant pole error: worst" in text
+        assert f"{method} worst of 5 error: worst" in text
+    assert "median" in text and "95th percentile" in text
+    assert (tmp_path / "build" / "reports" / "poles" / "buf1-tt.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_stage_figures_differ_by_shipped_model(buf1, buf1_reduction, tmp_path):
+    document, moment = (poles.stage_figures("buf1", "tt", buf1, buf1_reduction, method, lambda line: None,
+                                            cache_dir=tmp_path, root=tmp_path, count=STUDY_COUNT)
+                        for method in ("document", "moment"))
+    assert moment["pole_error_max_pct"] < document["pole_error_max_pct"] / 10.0
+    assert moment["pole_error_vertex_pct"] < document["pole_error_vertex_pct"] / 10.0
+
+
+def test_stage_figure_against_a_second_solve(buf1, buf1_reduction, tmp_path):
+    study = poles.cached_study(buf1, buf1_reduction.models, cache_dir=tmp_path, count=20)
+    index = 5
+    p = study.points[index]
+    assert study.groups[index] == "vertex"
+
+    # nonsymmetric dense solve of the pencil, in 1/s
+    def dominant(G, C):
+        G = np.asarray(G.toarray() if sp.issparse(G) else G)[1:, 1:]
+        C = np.asarray(C.toarray() if sp.issparse(C) else C)[1:, 1:]
+        mu = np.linalg.eigvals(np.linalg.solve(G, C)).real
+        return -1.0 / mu.max()
+
+    model = buf1_reduction.models["document"]
+    full = dominant(buf1.G(p), buf1.C(p))
+    reduced = dominant(model.G(p), model.C(p))
+    assert study.full[index, 0] == pytest.approx(full, rel=1e-9, abs=0)
+    assert study.errors["document"][index, 0] == pytest.approx(abs(reduced - full) / abs(full), rel=1e-6, abs=0)
+    assert study.errors["document"][index, 0] > 1e-4
+
+
+def test_stage_figures_withheld_on_failed_solve(buf1, buf1_reduction, tmp_path, monkeypatch):
+    original = poles.model_poles
+    shipped_model = buf1_reduction.models["document"]
+
+    def fail_for_document(G, C):
+        if G.shape == shipped_model.Gr0.shape and np.array_equal(G, shipped_model.G((0.0, 0.0, 0.0))):
+            raise EigenError("dense symmetric solve failed: planted")
+        return original(G, C)
+
+    monkeypatch.setattr(poles, "model_poles", fail_for_document)
+    lines = []
+    figures = poles.stage_figures("buf1", "tt", buf1, buf1_reduction, "document", lines.append,
+                                  cache_dir=tmp_path, root=tmp_path, count=STUDY_COUNT)
+    assert figures == {}
+    text = "\n".join(lines)
+    assert "document pole figures withheld: document model at point 0 (nominal" in text
+    assert "pole_error_max_pct and pole_error_vertex_pct not printed" in text and "planted" in text
+    assert "moment dominant pole error: worst" in text
+
+
+def test_stage_figures_refuse_unknown_shipped_method(buf1, buf1_reduction, tmp_path):
+    with pytest.raises(ValueError, match="shipped method frozen"):
+        poles.stage_figures("buf1", "tt", buf1, buf1_reduction, "frozen", lambda line: None, cache_dir=tmp_path,
+                            root=tmp_path)
