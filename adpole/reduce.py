@@ -19,7 +19,9 @@ BOX = 0.3
 METHODS = ("document", "moment")
 BASELINES = ("prima",)
 
-# orders of the document's method, chosen from the pole study (doc/pole_study.rst)
+# document method orders
+# no set up to the moment method's order met the dominant-pole tails at tt on every stage, so the
+# default is kept and the measured tails are reported instead
 DOCUMENT_Q = 4
 DOCUMENT_R = 2
 DOCUMENT_TRIPLETS = 1
