@@ -142,13 +142,21 @@ def shipped_figures(name, figures, log):
     return chosen
 
 
+def run_command():
+    """The command whose run printed the figures, as the figure tables name it."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return f"signoff run, bench folder {os.environ['SIGNOFF_DIR']}"
+    return os.environ.get("ADPOLE_RUN") or "adpole " + " ".join(sys.argv[1:])
+
+
 def write_results(name, corner, figures, results, run_dir, root=ROOT):
     (run_dir / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
     results.to_csv(run_dir / "results.csv", index=False)
     path = Path(root) / "build" / "results" / corner / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     records = json.loads(results.to_json(orient="records"))
-    path.write_text(json.dumps({"stage": name, "corner": corner, "figures": figures, "times": records}, indent=1))
+    path.write_text(json.dumps({"stage": name, "corner": corner, "command": run_command(), "figures": figures,
+                                "times": records}, indent=1))
     return path
 
 

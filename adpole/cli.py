@@ -53,6 +53,8 @@ def run_set(stages, corners, no_cache, speed=False):
     """One `adpole bench` process a stage and corner, as many at once as there are cores."""
     jobs = [(stage, corner) for corner in corners for stage in stages]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment["ADPOLE_RUN"] = "adpole run --stages " + " ".join(stages) + " --corners " + " ".join(corners) + \
+        (" --no-cache" if no_cache else "") + (" --speed" if speed else "")
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         environment.pop(key, None)
 

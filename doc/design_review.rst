@@ -141,17 +141,17 @@ Findings while building
      - severity
      - fix, or reason for none
      - test or run
-   * - D1
+   * - W1
      - The largest singular value of M_met2 is repeated, √5 twice on buf1 and seventeen times on buf16, because the met2 legs are alike. svds then returns a dominant vector that depends on rounding, and the document basis built in SI units and in scaled units spanned different spaces (largest principal-angle sine 0.99).
      - wrong result
      - Where the top singular value is repeated to 1e-10, the vector of that left subspace nearest the driver's response R0 is taken, so the basis depends on the net alone.
      - ``tests/test_reduce.py``: test_si_units_span_same_document_basis.
-   * - D2
+   * - W2
      - libngspice built with OpenMP evaluates devices on two threads by default, whatever OMP_NUM_THREADS says.
      - budget overrun
      - Every session sets ``num_threads=1`` before a circuit is loaded.
      - ``tests/test_ngspice.py``, the thread setting test.
-   * - D3
+   * - W3
      - A passivity check on a matrix holding NaN raised in the eigenvalue solver instead of counting the vertex as failing.
      - wrong result
      - A non-finite matrix counts as a failing vertex.

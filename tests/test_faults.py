@@ -21,6 +21,9 @@ netlist = build(nets.read_case("tests/cases/ct_buf1.net"), kitcorner.tech,
                 kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)])
 reduction = reduce(netlist)
 print(json.dumps({"svd": reduction.svd_identity_residual,
+                  "residuals": [triplet.residual for triplet in reduction.triplets],
+                  "krylov": reduction.krylov_order,
+                  "order": {method: model.order for method, model in reduction.models.items()},
                   "span": {method: model.span_residual for method, model in reduction.models.items()}}))
 """
 
@@ -41,9 +44,10 @@ def reduce_in(copy):
     return json.loads(done.stdout)
 
 
-def test_three_faults():
+def test_four_faults():
     assert [path.name for path in FAULTS] == [
-        "dropped_parameter_blocks.patch", "kapwr_low_rail.patch", "negated_sensitivity.patch"]
+        "dropped_parameter_blocks.patch", "kapwr_low_rail.patch", "negated_sensitivity.patch",
+        "spef_met3_units.patch"]
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
@@ -59,18 +63,21 @@ def clean(tmp_path_factory):
     return reduce_in(copy_with(tmp_path_factory.mktemp("clean")))
 
 
-def test_negated_sensitivity_breaks_only_the_identity(tmp_path, clean):
+def test_negated_sensitivity_breaks_one_triplet(tmp_path, clean):
     faulty = reduce_in(copy_with(tmp_path, ROOT / "tests/faults/negated_sensitivity.patch"))
-    assert clean["svd"] < 1e-12
-    assert faulty["svd"] == pytest.approx(2.0, rel=1e-6, abs=0)
+    assert max(clean["residuals"]) < 1e-12
+    broken = [residual for residual in faulty["residuals"] if residual > 1e-12]
+    assert broken == [pytest.approx(2.0, rel=1e-6, abs=0)]
+    assert faulty["order"] == clean["order"]
     assert max(faulty["span"].values()) < 1e-12
 
 
-def test_dropped_parameter_blocks_break_the_span(tmp_path, clean):
+def test_dropped_parameter_blocks_leave_the_krylov_vectors(tmp_path, clean):
     faulty = reduce_in(copy_with(tmp_path, ROOT / "tests/faults/dropped_parameter_blocks.patch"))
-    assert max(clean["span"].values()) < 1e-12
-    assert faulty["span"]["document"] > 0.1
-    assert faulty["svd"] == pytest.approx(clean["svd"], abs=1e-12)
+    assert clean["order"]["document"] > clean["krylov"] + 1
+    assert faulty["order"]["document"] == clean["krylov"] + 1
+    assert faulty["order"]["moment"] == clean["order"]["moment"]
+    assert faulty["residuals"] == pytest.approx(clean["residuals"], rel=0, abs=1e-12)
 
 
 def test_kapwr_low_rail_lowers_the_source(tmp_path):

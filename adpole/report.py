@@ -1,0 +1,142 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from adpole.kit import CORNERS
+from adpole.shipped import RESULTS
+from adpole.stages import BUILT
+
+COLUMNS = {
+    "errors": [
+        ("document delay", "document_delay_error_ratio"),
+        ("document net delay", "document_wire_delay_error_ratio"),
+        ("document slew", "document_slew_error_ratio"),
+        ("moment delay", "moment_delay_error_ratio"),
+        ("moment net delay", "moment_wire_delay_error_ratio"),
+        ("moment slew", "moment_slew_error_ratio"),
+    ],
+    "baselines": [
+        ("PRIMA delay", "prima_delay_error_ratio"),
+        ("PRIMA net delay", "prima_wire_delay_error_ratio"),
+        ("PRIMA slew", "prima_slew_error_ratio"),
+        ("Elmore net delay", "elmore_wire_delay_error_ratio"),
+    ],
+    "poles": [
+        ("pole tail %", "pole_error_max_pct"),
+        ("pole vertex %", "pole_error_vertex_pct"),
+    ],
+    "timing": [
+        ("STA path % (project)", "sta_path_error_pct"),
+        ("STA path % arnoldi", "sta_path_error_arnoldi_pct"),
+        ("STA path % (kit)", "kit_sta_path_error_pct"),
+        ("kit cell %", "kit_cell_error_pct"),
+        ("SPEF readback %", "spef_readback_error_pct"),
+    ],
+    "checks": [
+        ("rails mV", "rail_error_mv"),
+        ("KAPWR share", "kapwr_charge_share"),
+        ("SVD identity", "svd_identity_residual"),
+        ("span", "span_residual"),
+        ("sensitivity", "sensitivity_fd_error"),
+        ("non-passive vertices", "nonpassive_vertices"),
+    ],
+    "orders": [
+        ("full nodes", "full_nodes"),
+        ("document order", "document_order"),
+        ("moment order", "moment_order"),
+        ("PRIMA order", "prima_order"),
+        ("full s", "full_seconds_per_sample"),
+        ("document s", "document_seconds_per_sample"),
+        ("moment s", "moment_seconds_per_sample"),
+    ],
+}
+
+TITLES = {
+    "errors": "Error ratios of the reduced models",
+    "baselines": "Baselines",
+    "poles": "Dominant-pole errors of the shipped model",
+    "timing": "SPEF and OpenSTA",
+    "checks": "Self-checks",
+    "orders": "Orders and time",
+}
+
+
+def number(value):
+    if value is None:
+        return "not printed"
+    if isinstance(value, int) or (isinstance(value, float) and value.is_integer() and abs(value) < 1e6):
+        return str(int(value))
+    if not math.isfinite(value):
+        return str(value)
+    return f"{value:.3g}"
+
+
+def read(stages, corners, results):
+    rows = []
+    commands = set()
+    for stage in stages:
+        for corner in corners:
+            path = Path(results) / corner / f"{stage}.json"
+            if not path.exists():
+                raise FileNotFoundError(f"{path} does not exist; the bench of {stage} at {corner} has not run")
+            data = json.loads(path.read_text())
+            if "figures" not in data or "command" not in data:
+                raise ValueError(f"{path} holds no figures or no command")
+            commands.add(data["command"])
+            rows.append((stage, corner, data["figures"]))
+    return rows, sorted(commands)
+
+
+def table(title, columns, rows):
+    lines = [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", ""]
+    heads = ["stage", "corner"] + [head for head, _ in columns]
+    lines.append(f"   * - {heads[0]}")
+    lines += [f"     - {head}" for head in heads[1:]]
+    for stage, corner, figures in rows:
+        lines.append(f"   * - {stage}")
+        lines.append(f"     - {corner}")
+        lines += [f"     - {number(figures.get(key))}" for _, key in columns]
+    return lines + [""]
+
+
+def text(rows, commands, groups=tuple(COLUMNS)):
+    lines = [
+        ".. written by python -m adpole.report from build/results; do not edit by hand",
+        "",
+        "Stage figures",
+        "=============",
+        "",
+        "The tables hold the figures of every stage and corner as the stage benches printed them in the runs "
+        "named below, on this machine (ngspice-45, one thread a run). Each error ratio is the worst over the "
+        "sixteen unseen width samples, every sink and both edges, as a share of max(5%, 2 ps), so a ratio of 1 "
+        "is the bound. A figure that a bench did not print is shown as not printed.",
+        "",
+        "Runs:",
+        "",
+    ]
+    lines += [f"- ``{command}``" for command in commands]
+    lines.append("")
+    for group in groups:
+        lines += table(TITLES[group], COLUMNS[group], rows)
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m adpole.report", description="tables of the bench figures")
+    parser.add_argument("--results", default=str(RESULTS))
+    parser.add_argument("--stages", nargs="*", default=list(BUILT))
+    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
+    args = parser.parse_args(argv)
+    try:
+        rows, commands = read(args.stages, args.corners, args.results)
+    except (OSError, ValueError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    print(text(rows, commands))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
