@@ -171,21 +171,26 @@ def check_log(text, liberty, log_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.synth",
-                                     description="map tests/cases/clock_tree.v with a corner's written Liberty")
-    parser.add_argument("--corner", required=True, choices=sorted(kit.CORNERS))
+                                     description="map tests/cases/clock_tree.v with each corner's written Liberty")
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=sorted(kit.CORNERS))
     parser.add_argument("--liberty", help="another Liberty to map with, instead of the corner's written one")
     args = parser.parse_args(argv)
-    liberty = Path(args.liberty) if args.liberty else project_liberty(args.corner)
-    try:
-        mapping = run(liberty, ROOT / "build" / "runs" / f"synth-{args.corner}")
-    except SynthError as error:
-        print(f"synth: {error}", file=sys.stderr)
-        return 1
-    for cell, (count, area) in sorted(mapping.counts.items()):
-        print(f"synth: {count} {cell}, {area:.4f} um2")
-    print(f"synth: {TOP} mapped with {mapping.liberty}, chip area {mapping.chip_area:.6f} um2 "
-          f"equals the Liberty's {mapping.expected_area:.6f} um2")
-    return 0
+    if args.liberty and len(args.corners) != 1:
+        parser.error("--liberty needs exactly one corner")
+    failed = 0
+    for corner in args.corners:
+        liberty = Path(args.liberty) if args.liberty else project_liberty(corner)
+        try:
+            mapping = run(liberty, ROOT / "build" / "runs" / f"synth-{corner}")
+        except SynthError as error:
+            print(f"synth: {corner}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        for cell, (count, area) in sorted(mapping.counts.items()):
+            print(f"synth: {corner}: {count} {cell}, {area:.4f} um2")
+        print(f"synth: {corner}: {TOP} mapped with {mapping.liberty}, chip area {mapping.chip_area:.6f} um2 "
+              f"equals the Liberty's {mapping.expected_area:.6f} um2")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

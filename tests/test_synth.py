@@ -108,3 +108,10 @@ def test_liberty_area_ignores_nested_groups(tmp_path):
     assert synth.liberty_areas(path, ["a"]) == {"a": 2.5}
     with pytest.raises(SynthError, match="cell b is defined 0 times"):
         synth.liberty_areas(path, ["b"])
+
+
+def test_command_fails_on_a_corner_without_its_library(tmp_path, capsys):
+    assert synth.main(["--corners", "tt", "--liberty", str(tmp_path / "absent.lib")]) == 1
+    assert "synth: tt: no Liberty at" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        synth.main(["--corners", "tt", "ss", "--liberty", str(tmp_path / "absent.lib")])
