@@ -2,6 +2,7 @@ import argparse
 import hashlib
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from pathlib import Path
 
 from adpole import spef
 from adpole.playback import EDGES, INPUT_TRANSITION
-from adpole.stages import SINK_CELL, SINK_PIN
+from adpole.stages import BUILT, SINK_CELL, SINK_PIN
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "stage.tcl"
@@ -384,7 +385,7 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
 
 # figures of the stage bench
 
-def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log):
+def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log, places):
     timing = time_stage(stage, ends, liberty, spef_paths, run_dir, label)
     log(f"{label}: OpenSTA read {timing.liberty} sha256 {timing.liberty_sha256}, "
         f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
@@ -394,18 +395,20 @@ def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label
         name = f"{prefix}sta_path_error_pct" if calculator == SIGNOFF_CALCULATOR else \
             f"{prefix}sta_path_error_{calculator}_pct"
         figures[name] = worst[calculator].value
+        places[name] = worst[calculator].where
         log(f"{label}: {name} {worst[calculator].value:.3f} with {calculator} at {worst[calculator].where}")
     return figures
 
 
 def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir, header=None, cells=None,
-                  root=ROOT, log=print):
+                  root=ROOT, log=print, places=None):
     """SPEF, its readback and the OpenSTA figures of one stage and corner, each left out with its reason on failure.
 
     library is the corner's kit Library (sink capacitance, output pin, the kit's Liberty path), frame the
-    playback times of the samples.
+    playback times of the samples. places, when given, receives where each figure's worst occurred.
     """
     figures = {}
+    places = {} if places is None else places
     run_dir = Path(run_dir)
     ends = stage_terminals(stage, case, library)
     pins = sink_pins(netlist, ends)
@@ -416,6 +419,7 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
     try:
         value, where = spef.readback_worst(paths, netlist, samples, ends)
         figures["spef_readback_error_pct"] = value
+        places["spef_readback_error_pct"] = where
         log(f"spef: spef_readback_error_pct {value:.3g} at {where}")
     except spef.SpefError as error:
         log(f"spef: spef_readback_error_pct not printed: {error}")
@@ -425,7 +429,7 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
                                    (library.path, "kit_sta", "kit_")):
         try:
             figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
-                                          log))
+                                          log, places))
         except StaError as error:
             log(f"{label}: {prefix}sta_path_error_pct not printed: {error}")
 
@@ -436,15 +440,182 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
         played = lumped_ngspice(stage.name, corner, load, run_dir / "kit_cell", header, cells)
         worst = cell_error({edge: table[("lumped", edge)] for edge in EDGES}, played)
         figures["kit_cell_error_pct"] = worst.value
+        places["kit_cell_error_pct"] = f"{load / 1e-15:.3f} fF, {worst.where}"
         log(f"kit_cell: kit_cell_error_pct {worst.value:.3f} at {load / 1e-15:.3f} fF, {worst.where}")
     except StaError as error:
         log(f"kit_cell: kit_cell_error_pct not printed: {error}")
     return figures
 
 
+# figures from a finished bench run
+
+def bench_inputs(stage_name, corner, root=ROOT):
+    """Stage, kit corner, case and netlist as the stage bench builds them."""
+    from adpole import kit, nets
+    from adpole.netlist import build
+    from adpole.stages import STAGES
+
+    stage = STAGES[stage_name]
+    kitcorner = kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
+    case = nets.read_case(Path(root) / stage.case)
+    netlist = build(case, kitcorner.tech, kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)])
+    return stage, kitcorner, case, netlist
+
+
+def figures_of_run(stage_name, corner, results, run_dir, root=ROOT):
+    """stage_figures on the results.csv of a finished `adpole bench`, logged to run_dir/sta.log."""
+    import pandas as pd
+
+    from adpole.playback import samples
+
+    stage, kitcorner, case, netlist = bench_inputs(stage_name, corner, root)
+    frame = pd.read_csv(results)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    with (run_dir / "sta.log").open("w") as handle:
+        def log(text):
+            handle.write(text + "\n")
+            handle.flush()
+
+        log(f"playback results {results}")
+        places = {}
+        figures = stage_figures(stage, corner, case, netlist, kitcorner.library, frame, samples(), run_dir,
+                                root=root, log=log, places=places)
+    (run_dir / "figures.json").write_text(json.dumps({"figures": figures, "where": places}, indent=1, sort_keys=True))
+    return figures
+
+
+TABLE_COLUMNS = (("sta_path_error_pct", "project, dmp_ceff_elmore"), ("sta_path_error_arnoldi_pct", "project, arnoldi"),
+                 ("kit_sta_path_error_pct", "kit, dmp_ceff_elmore"), ("kit_sta_path_error_arnoldi_pct", "kit, arnoldi"),
+                 ("kit_cell_error_pct", "kit table at the lumped load"), ("spef_readback_error_pct", "SPEF readback"))
+
+
+def _rst(header, rows):
+    widths = [max(len(text) for text in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [" ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in [header, *rows]]
+    return "\n".join([rule, lines[0], rule, *lines[1:], rule])
+
+
+def table(stages, corners, workers, root=ROOT):
+    """figures_of_run of every stage and corner, one process each, as two RST tables: figures and worst places."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    jobs = [(stage, corner) for stage in stages for corner in corners]
+
+    def one(job):
+        stage, corner = job
+        command = [sys.executable, "-m", "adpole.sta", "figures", stage, "--corner", corner]
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+        if done.returncode != 0:
+            raise StaError(f"{' '.join(command)} exited with {done.returncode}:\n{done.stderr[-2000:]}")
+        return json.loads((Path(root) / "build" / "sta" / f"{stage}-{corner}" / "figures.json").read_text())
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = dict(zip(jobs, pool.map(one, jobs)))
+    figure_rows = []
+    place_rows = []
+    for (stage, corner), result in found.items():
+        values = result["figures"]
+        figure_rows.append([stage, corner] + [f"{values[name]:.2f}" if name != "spef_readback_error_pct" and name in values
+                                              else f"{values[name]:.1e}" if name in values else "not printed"
+                                              for name, _ in TABLE_COLUMNS])
+        for name, _ in TABLE_COLUMNS[:5]:
+            if name in result["where"]:
+                place_rows.append([stage, corner, name, result["where"][name]])
+    return (_rst(["stage", "corner", *(label for _, label in TABLE_COLUMNS)], figure_rows),
+            _rst(["stage", "corner", "figure", "worst at"], place_rows))
+
+
+# the sink load of the two sides
+
+def with_sink_capacitance(source, target, farads, cell=SINK_CELL, pin=SINK_PIN):
+    """A copy of a Liberty whose sink pin has capacitance, rise_capacitance and fall_capacitance all at farads."""
+    from adpole import kit
+
+    source = Path(source)
+    unit = kit.read_liberty(source, (cell,)).capacitive_load_unit
+    text = source.read_text()
+    start = re.search(r'^[ \t]*cell[ \t]*\([ \t]*"?' + re.escape(cell) + r'"?[ \t]*\)\s*\{', text, re.MULTILINE)
+    if start is None:
+        raise StaError(f"{source}: no cell {cell}")
+    opening = re.compile(r'pin[ \t]*\([ \t]*"?' + re.escape(pin) + r'"?[ \t]*\)\s*\{').search(text, start.end())
+    if opening is None:
+        raise StaError(f"{source}: cell {cell} has no pin {pin}")
+    end = kit._group_end(text, opening.end() - 1, source, f"pin {pin} of {cell}")
+    body = text[opening.end():end]
+    value = f"{farads / unit:.10g}"
+    changed, count = re.subn(r"^(\s*(?:rise_|fall_)?capacitance\s*:\s*)[0-9.eE+-]+(\s*;)", rf"\g<1>{value}\g<2>",
+                             body, flags=re.MULTILINE)
+    if count != 3:
+        raise StaError(f"{source}: pin {pin} of {cell} has {count} of capacitance, rise_capacitance and "
+                       "fall_capacitance")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text[:opening.end()] + changed + text[end:])
+    return target
+
+
+def largest_change(first, second, calculator=SIGNOFF_CALCULATOR):
+    """Largest |t_second - t_first| over the arrivals of one calculator, in seconds, with where it occurred."""
+    keys = {key for key in first if key[1] == calculator}
+    if not keys or keys != {key for key in second if key[1] == calculator}:
+        raise StaError("the two runs do not time the same arrivals")
+    changes = {key: abs(second[key] - first[key]) for key in keys}
+    where = max(changes, key=changes.get)
+    return changes[where], where
+
+
+def sink_load(stage_name, corner, run_dir, root=ROOT):
+    """What the sink load of OpenSTA against that of ngspice is worth on both Liberties.
+
+    Each Liberty is timed as written and with its sink pin at the playback's sink capacitance (the kit
+    Liberty's average pin capacitance) for rise and fall alike, on the SPEF of every width sample.
+    """
+    import pandas as pd
+
+    from adpole.playback import samples
+
+    stage, kitcorner, case, netlist = bench_inputs(stage_name, corner, root)
+    ends = stage_terminals(stage, case, kitcorner.library)
+    pins = sink_pins(netlist, ends)
+    sample_list = samples()
+    paths = write_spef(stage, corner, case, netlist, ends, sample_list, root)
+    frame = pd.read_csv(Path(root) / "build" / "runs" / f"{stage_name}-{corner}" / "results.csv")
+    run_dir = Path(run_dir)
+    result = {}
+    for label, liberty in (("project", project_liberty(corner, root)), ("kit", kitcorner.library.path)):
+        written = time_stage(stage, ends, liberty, paths, run_dir / label, "written")
+        copy = with_sink_capacitance(liberty, run_dir / label / "average.lib", netlist.sink_cap)
+        matched = time_stage(stage, ends, copy, paths, run_dir / label, "matched")
+        change, where = largest_change(written.arrivals, matched.arrivals)
+        result[label] = {
+            "change_ps": change / 1e-12,
+            "change_pct": change / written.arrivals[where] * 100.0,
+            "where": " ".join(where),
+            "written_pct": compare(frame, written.arrivals, stage.inverting, pins)[SIGNOFF_CALCULATOR].value,
+            "matched_pct": compare(frame, matched.arrivals, stage.inverting, pins)[SIGNOFF_CALCULATOR].value,
+        }
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.sta")
     commands = parser.add_subparsers(dest="command", required=True)
+    figures = commands.add_parser("figures", help="the STA figures of a finished stage bench run")
+    figures.add_argument("stage")
+    figures.add_argument("--corner", required=True)
+    figures.add_argument("--results", help="default build/runs/STAGE-CORNER/results.csv")
+    figures.add_argument("--run-dir", help="default build/sta/STAGE-CORNER")
+    load = commands.add_parser("sinkload", help="what the sink load of OpenSTA against ngspice's is worth")
+    load.add_argument("--stages", nargs="*", default=list(BUILT))
+    load.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"])
+    load.add_argument("-j", "--jobs", type=int, default=1)
+    tables = commands.add_parser("table", help="figures of every finished stage bench run, as RST tables")
+    tables.add_argument("--stages", nargs="*", default=list(BUILT))
+    tables.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"])
+    tables.add_argument("-j", "--jobs", type=int, default=1)
     lumped = commands.add_parser("lumped", help="cell delays of a stage's driver into a lumped capacitor")
     lumped.add_argument("stage")
     lumped.add_argument("--corner", required=True)
@@ -453,6 +624,46 @@ def main(argv=None):
     lumped.add_argument("--header")
     lumped.add_argument("--cells")
     args = parser.parse_args(argv)
+    if args.command == "figures":
+        name = f"{args.stage}-{args.corner}"
+        results = Path(args.results or ROOT / "build" / "runs" / name / "results.csv")
+        if not results.is_file():
+            print(f"sta: no playback results at {results}; run `adpole bench {args.stage} --corner {args.corner}`",
+                  file=sys.stderr)
+            return 1
+        found = figures_of_run(args.stage, args.corner, results, args.run_dir or ROOT / "build" / "sta" / name)
+        for key in sorted(found):
+            print(f"{key} = {found[key]:.6g}")
+        return 0
+    if args.command == "sinkload":
+        from concurrent.futures import ThreadPoolExecutor
+
+        jobs = [(stage, corner) for stage in args.stages for corner in args.corners]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            found = list(pool.map(lambda job: sink_load(*job, ROOT / "build" / "sta" / "sinkload" / "-".join(job)),
+                                  jobs))
+        rows = []
+        for (stage, corner), result in zip(jobs, found):
+            rows.append([stage, corner] + [text for label in ("kit", "project") for text in (
+                f"{result[label]['change_ps']:.2f}", f"{result[label]['change_pct']:.2f}",
+                f"{result[label]['written_pct']:.2f}", f"{result[label]['matched_pct']:.2f}")])
+        print(_rst(["stage", "corner", "kit change (ps)", "kit change (%)", "kit error as written (%)",
+                    "kit error at the average (%)", "project change (ps)", "project change (%)",
+                    "project error as written (%)", "project error at the kit's average (%)"], rows))
+        for (stage, corner), result in zip(jobs, found):
+            print(f"{stage} {corner}: largest change on the kit's Liberty at {result['kit']['where']}, "
+                  f"on the project's at {result['project']['where']}")
+        return 0
+    if args.command == "table":
+        try:
+            figures_table, places_table = table(args.stages, args.corners, args.jobs)
+        except StaError as error:
+            print(f"sta: {error}", file=sys.stderr)
+            return 1
+        print(figures_table)
+        print()
+        print(places_table)
+        return 0
     delays = _lumped_run(args.stage, args.corner, args.load, args.run_dir, args.header, args.cells)
     print(json.dumps(delays))
     return 0

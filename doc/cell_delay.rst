@@ -64,3 +64,5 @@ Cross-check
 -----------
 
 At tt, 0.1224740 ns and 40 fF, the rising delay of the plain lpflow_clkbufkapwr_1 from this deck is 432.49 ps. The lumped-load run of the STA comparison, which plays the same cell back through the stage deck template into a capacitor of the same value, gives 432.49 ps as well.
+
+The project's own Liberty of the plain netlist, written by ``python -m adpole.characterise`` from a deck of its own, was read by OpenSTA into the same capacitor at the same transition. At the tt point of the table, lpflow_clkbufkapwr_1 gives 541.78 ps (cell_rise) and 312.88 ps (cell_fall) against 541.49 ps and 312.86 ps here, and lpflow_clkinvkapwr_8 gives 297.39 ps and 299.28 ps against 297.23 ps and 299.28 ps.

@@ -277,3 +277,62 @@ def test_stage_figures_leave_out_what_cannot_run(tmp_path, buf1):
     assert figures["spef_readback_error_pct"] < 1e-6
     assert 0.0 < figures["kit_cell_error_pct"] < 50.0
     assert (tmp_path / "build" / "spef" / "tt" / "buf1" / "vertex1.spef").is_file()
+
+
+# sink load of the two sides
+
+def test_sink_capacitance_copy_changes_the_sink_pin_alone(tmp_path, buf1):
+    _, kitcorner, _, netlist, _ = buf1
+    source = kitcorner.library.path
+    copy = sta.with_sink_capacitance(source, tmp_path / "average.lib", netlist.sink_cap)
+    before = source.read_text().splitlines()
+    after = copy.read_text().splitlines()
+    assert len(before) == len(after)
+    changed = [(old.strip(), new.strip()) for old, new in zip(before, after) if old != new]
+    assert changed == [("capacitance : 0.0020970000;", "capacitance : 0.002097;"),
+                       ("fall_capacitance : 0.0020100000;", "fall_capacitance : 0.002097;"),
+                       ("rise_capacitance : 0.0021850000;", "rise_capacitance : 0.002097;")]
+    library = kit.read_liberty(copy, (SINK_CELL,))
+    assert library.pin_capacitance[(SINK_CELL, SINK_PIN)] / 1e-15 == pytest.approx(2.097, rel=1e-9, abs=0)
+
+
+def test_sink_capacitance_copy_needs_all_three_values(tmp_path, buf1):
+    _, kitcorner, _, netlist, _ = buf1
+    text = kitcorner.library.path.read_text()
+    start = text.index(f'cell ("{SINK_CELL}")')
+    garbled = text[:start] + text[start:].replace("rise_capacitance : 0.0021850000;", "", 1)
+    source = tmp_path / "garbled.lib"
+    source.write_text(garbled)
+    with pytest.raises(StaError, match="has 2 of capacitance, rise_capacitance and fall_capacitance"):
+        sta.with_sink_capacitance(source, tmp_path / "average.lib", netlist.sink_cap)
+
+
+def test_average_sink_load_moves_each_edge_its_own_way(tmp_path, buf1):
+    # the kit gives the sink a rise_capacitance above its average and a fall_capacitance below it
+    stage, kitcorner, case, netlist, ends = buf1
+    paths = {"nominal": spef.write(tmp_path / "nominal.spef", case, netlist, (0.0, 0.0, 0.0), ends, "buf1")}
+    written = sta.time_stage(stage, ends, kitcorner.library.path, paths, tmp_path / "written")
+    copy = sta.with_sink_capacitance(kitcorner.library.path, tmp_path / "average.lib", netlist.sink_cap)
+    average = sta.time_stage(stage, ends, copy, paths, tmp_path / "average")
+    key = ("nominal", "dmp_ceff_elmore", "sink0/A")
+    assert average.arrivals[key + ("rise",)] < written.arrivals[key + ("rise",)]
+    assert average.arrivals[key + ("fall",)] > written.arrivals[key + ("fall",)]
+    change, where = sta.largest_change(written.arrivals, average.arrivals)
+    assert 0.5 < change / PS < 10.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_change_in_both_orders(order):
+    first = arrivals({("nominal", "sink0/A", "rise"): 400.0, ("nominal", "sink1/A", "rise"): 400.0})
+    values = [403.0, 398.0]
+    second = arrivals({("nominal", "sink0/A", "rise"): values[order], ("nominal", "sink1/A", "rise"): values[1 - order]})
+    change, where = sta.largest_change(first, second)
+    assert change / PS == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert where[2] == ("sink0/A" if order == 0 else "sink1/A")
+
+
+def test_largest_change_needs_the_same_arrivals():
+    first = arrivals({("nominal", "sink0/A", "rise"): 400.0, ("nominal", "sink1/A", "rise"): 400.0})
+    second = arrivals({("nominal", "sink0/A", "rise"): 400.0})
+    with pytest.raises(StaError, match="do not time the same arrivals"):
+        sta.largest_change(first, second)
