@@ -5,9 +5,9 @@ import sys
 import time as clock
 from pathlib import Path
 
-from adpole import kit, nets, playback, realise, shipped
+from adpole import kit, nets, playback, poles, realise, shipped, sta
 from adpole.netlist import build, sensitivity_fd_error, taylor_errors
-from adpole.reduce import METHODS, reduce
+from adpole.reduce import BASELINES, METHODS, reduce
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
 
 ROOT = playback.ROOT
@@ -56,7 +56,7 @@ def self_checks(netlist, log):
     for (layer, value), (conductance, resistance) in taylor_errors(netlist).items():
         log(f"taylor {layer} p={value:+.1f}: conductance form {conductance * 100:+.2e} %, "
             f"resistance form R0(1-p) {resistance * 100:+.2f} %")
-    reduction = reduce(netlist)
+    reduction = reduce(netlist, methods=METHODS + BASELINES)
     figures["svd_identity_residual"] = reduction.svd_identity_residual
     for triplet in reduction.triplets:
         log(f"svd {triplet.operator}: sigma {triplet.sigma:.6e}, residual {triplet.residual:.3e}")
@@ -219,9 +219,26 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
     # errors of each reduced model against the full net
     figures.update(score_models(results, deck.copies, log))
     figures.update(shipped_figures(name, figures, log))
+    elmore = poles.elmore_figure(netlist, results)
+    if elmore.value is None:
+        for line in elmore.missing:
+            log(f"elmore_wire_delay_error_ratio not printed: missing {line}")
+    else:
+        figures["elmore_wire_delay_error_ratio"] = elmore.value
+        log(f"elmore wire_delay_error_ratio {elmore.value:.4f} at {elmore.where}")
+
+    # dominant poles of every model, with the sinks loaded as in playback
+    method = shipped.read_shipped().get(name)
+    if method is not None:
+        figures.update(poles.stage_figures(name, corner, netlist, reduction, method, log, cache_dir, use_cache))
+
+    # SPEF of the full net and OpenSTA against its playback, on the project's Liberty and the kit's
+    session.close()
+    case = nets.read_case(ROOT / stage.case)
+    figures.update(sta.stage_figures(stage, corner, case, netlist, kitcorner.library, results, sample_list, run_dir,
+                                     header, cells, log=log))
 
     # speed, each model alone at the nominal widths, each in a fresh process
-    session.close()
     if speed:
         for copy in deck.copies:
             alone = {copy: models[copy]}
