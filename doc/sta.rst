@@ -12,7 +12,7 @@ The stage's Verilog has one input port ``in``, the driver instance ``root`` and 
 
 sta/stage.tcl reads one Liberty and the Verilog once, sets the input transition of 0.1224740 ns on ``in``, and then reads each sample's SPEF in turn. For every sample it reports the arrival of both edges at every sink pin with ``dmp_ceff_elmore`` and with ``arnoldi``. A log line with Warning or Error, a non-zero exit, a time-out and a report line that does not parse each fail the run, and a path that either side lacks fails the comparison with its name.
 
-The timed path runs from ``in`` through the driver to one sink. Its error is |t_OpenSTA − t_ngspice| / t_ngspice, where t_ngspice is the stage delay of the full net in playback for the same sample, sink and input edge. At an inverting stage the rising input is compared with the falling arrival at the sink.
+The timed path runs from ``in`` through the driver to one sink. Its error is ``|t_OpenSTA − t_ngspice| / t_ngspice``, where t_ngspice is the stage delay of the full net in playback for the same sample, sink and input edge. At an inverting stage the rising input is compared with the falling arrival at the sink.
 
 Figures
 -------
