@@ -18,8 +18,8 @@ Findings on the plan
    * - P1
      - The plain netlist of lpflow_clkbufkapwr_16 rises about 21% faster than the kit's cell_rise at tt (0.1224740 ns input, 29.5 fF load), so timing the kit's Liberty against plain cells measures the missing cell parasitics.
      - blocks a gate
-     - The stage decks use the Magic RC extraction from ``signoff extract signoff/stages.toml``. Measured at that point: kit 159.6 ps, extracted cell 160.7 ps (+0.7%), plain cell 126.1 ps (−21.0%).
-     - ``tests/test_cell_delay.py``: test_extracted_cell_rise_is_near_kit_table, test_plain_cell_rises_faster_than_kit_table. The STA comparison belongs to the SPEF and OpenSTA part, which is not built.
+     - The first landing played back the Magic RC extraction. Finding K1 moved every stage deck, the characterisation and the ngspice side of STA to the kit's plain netlist, so the project's own Liberty describes the netlist that ngspice simulates. The plain and RC-extracted cells are measured against the kit's tables at one point per driver and corner.
+     - doc/cell_delay.rst, made by ``python -m adpole.celldelay table``, and ``tests/test_cell_delay.py``.
    * - P2
      - The document's rank-one blocks were expected to miss the net-delay bound at a ±30% vertex on a large tree.
      - wrong result
@@ -33,12 +33,12 @@ Findings on the plan
    * - A2
      - The Elmore first moment was to be scored against the stage delay, which is mostly the cell's.
      - wrong result
-     - Elmore is compared with the net delay only. The Elmore and PRIMA baselines are not built yet.
-     - Pending as unbuilt:study:baseline_errors.
+     - Elmore is compared with the full net's measured net delay only, as elmore_wire_delay_error_ratio, which gates nothing.
+     - ``tests/test_poles.py``: test_elmore_of_two_segment_line_by_hand, test_elmore_figure_by_hand.
    * - A3
      - The locked limits held rows for two stages and no STA row, and accuracy rows cannot be pending.
      - blocks a gate
-     - The project's configuration adds the spec rows of a part in the change that builds it. This change adds no rows beyond the locked ones, because it builds buf1 and buf16 only.
+     - The project's configuration adds the spec rows of a part in the change that builds it: the eight rows of buf4, inv2 and inv8, the STAGE_sta rows, and the stretch rows STAGE_pole_tail and STAGE_pole_vertex. The locked file gains them at the next review.
      - ``signoff validate signoff/stages.toml``.
    * - A4
      - A reltol or method change moves buf1's delay by less than a bound, and a cached re-run shows zero drift by construction.
@@ -78,7 +78,7 @@ Findings on the plan
    * - C2
      - Faults on buf16 rows would take about an hour.
      - budget overrun
-     - Every fault aims at a buf1 row.
+     - Every fault aims at one row at one stage: three at buf1 rows and the dropped-blocks fault at buf16's wire-delay row (finding S5).
      - CI duration printed by .ci/run.
    * - C3
      - The watch tests were not budgeted.
@@ -121,13 +121,93 @@ Findings of the second review
    * - R3
      - The sink capacitance depends on the corner, but the model files had no corner in their path, so one corner's files could replace another's.
      - wrong result
-     - Models are written to build/models/CORNER/STAGE/METHOD.sp with the corner in the subcircuit name. The pole study is not built yet, and its pending row carries the rule that it runs per corner with the sink capacitances in its cache key.
-     - ``tests/test_playback.py``, the model path test. Pending as unbuilt:study:pole_histogram.
+     - Models are written to build/models/CORNER/STAGE/METHOD.sp with the corner in the subcircuit name. The pole study runs per corner, with the sink capacitances in its cache key.
+     - ``tests/test_playback.py``, the model path test. ``tests/test_poles.py``: test_cache_key_changes_with_sink_capacitance.
    * - R4
      - A baseline that holds only the nominal sample does not report drift in the variational part of a model.
      - wrong result
      - Not built yet. The pending row of the baseline carries the rule that delay and slew rows are kept at the nominal point and at the eight vertices.
      - Pending as unbuilt:watch:baseline.
+
+Findings after the first landing
+--------------------------------
+
+These findings were raised after buf1 and buf16 were first signed off. Each was fixed at its cause, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - K1
+     - lpflow_clkbufkapwr_1 at tt into 40 fF: OpenSTA on the kit's Liberty gave 400 ps at the sink against 488 ps from the RC-extracted playback, and at ff the extracted cells were up to 43% slower than the kit's tables, so a 10% timed-path gate on the kit's Liberty would fail for a reason the project cannot change.
+     - blocks a gate
+     - One netlist, the kit's plain SPICE, is used for playback, characterisation and the ngspice side of STA. The gated timed paths use the project's own Liberty of that netlist. The kit's Liberty is timed on the same SPEF, and a stage and corner whose paths miss 10% on it is listed as kit:sta:STAGE/CORNER with the kit table's own error.
+     - doc/cell_delay.rst (plain and RC-extracted cells against the kit's tables), the sta_path_error_pct and kit_sta_path_error_pct figures of every stage bench, doc/sta.rst.
+   * - T1
+     - buf1's net delays (0.93 to 1.35 ps) lie under the 2 ps floor, so a width-frozen buf1 model scores 0.13 of the bound, and every planted fault aimed at buf1. The dropped-blocks patch kept the dropped vectors in the list that span_residual reads, while the plain edit passed everything.
+     - check that cannot fail
+     - The dropped-blocks fault is now the plain edit (the document branch projects on the Krylov vectors alone) and is caught by spec:buf16_wire_delay, at 1.35 of the bound at every corner. The negated-sensitivity fault negates exactly one vector, the right singular vector of M_met2's repeated top value, and is caught by spec:buf1_svd_identity (residual 2). The KAPWR fault is caught by spec:buf1_rails (500 mV) and the SPEF unit fault by spec:buf1_sta. buf1's accuracy rows cannot fail from a width-model error, because its net delays are under the 2 ps floor, while finding A1 holds for buf16.
+     - The faults check of ``signoff run signoff/stages.toml``. ``tests/test_faults.py``: test_negated_sensitivity_breaks_one_triplet, test_dropped_parameter_blocks_leave_the_krylov_vectors.
+   * - T2
+     - pytest.approx(x, rel=r) keeps an absolute tolerance of 1e-12, so a capacitance in farads passed at any value. The segment capacitance at 10 times its value and a sink capacitance read from rise_capacitance both passed.
+     - check that cannot fail
+     - Every approx call on a physical value passes abs=0 or compares scaled units.
+     - Both mutants were re-run against the suite. The segment capacitance at 10 times its value fails ``tests/test_netlist.py``: test_segment_against_lef_values, and the sink capacitance read from rise_capacitance fails ``tests/test_kit.py``: test_liberty_tt (2.185 fF against 2.097 fF) and three more.
+   * - T3
+     - A mutant that reads every copy's sink waves from the full copy scored full against full with all tests green. The moment method without its C sensitivities, the input threshold used for an output crossing, and a Liberty whose nom_temperature differs from the corner also survived.
+     - check that cannot fail
+     - Tests on unequal copies in both orders, on thresholds that all differ (input 40 and 45%, output 60 and 55%, slew 10/90 and 20/80%) for a buffer and an inverter, on the reduced net's moments and their width derivatives, and on a nom_temperature mismatch.
+     - ``tests/test_playback.py``: test_each_copy_is_measured_on_its_own_waves, test_thresholds_apart_by_hand. ``tests/test_moments.py``: test_first_moments_match_at_every_sink, test_moment_method_matches_the_first_moments_width_derivative. ``tests/test_kit.py``: test_load_corner_checks.
+   * - T4
+     - The cache key hashed included files one level deep, while the device model cards sit three levels down, and the bench log named only the plain netlist.
+     - wrong result
+     - The deck's files are walked through every .include and .lib at any depth, with the section of each .lib. The key holds each file's sha256 and the source of measure.py, playback.py and ngspice.py, and the bench log names every file with its sha256.
+     - ``tests/test_playback.py``: test_deck_files_follow_every_depth_and_only_the_section, test_cache_key_follows_a_third_level_include, test_cache_key_follows_contents_not_paths, test_cache_key_of_a_missing_include_fails.
+   * - T5
+     - The analysis and options were held in the template and again as constants, so a changed template was logged and keyed as unchanged.
+     - wrong result
+     - playback.ANALYSIS and playback.OPTIONS are the one source. The deck template takes them through @ANALYSIS@ and @OPTIONS@, and the log and the key read the same constants.
+     - ``tests/test_playback.py``: test_options_reach_deck_key_and_log.
+   * - T6
+     - .ci/run's guard matched pending keys by their ending, so stages:spec and stages:spec:buf16_* passed.
+     - check that cannot fail
+     - ``python -m adpole.pending`` reads each key as NAME:CHECK:ITEM and fails on a spec, arcs or reference row that is not a project unbuilt row, and on a row that does not parse.
+     - ``tests/test_pending.py``: test_accuracy_rows_fail, test_garbled_rows_fail.
+   * - D3
+     - The shipped document model's dominant-pole error was 0.36% (buf1) and 0.91% (buf16) over 200 random samples, against the reference document's 0.12% and 0.3%.
+     - compared only
+     - The pole study reports every model over 1000 random points and the vertices, and the document method's orders, including the number of singular triplets per operator, were swept. No set up to the moment method's order met both figures on every stage, so the default q = 4, r = 2 and one triplet are kept and the tails stand as stretch rows and as a listed miss.
+     - doc/pole_study.rst, the STAGE_pole_tail and STAGE_pole_vertex rows of ``signoff run signoff/stages.toml``.
+   * - S1
+     - A separate STA bench started beside the stage benches inside signoff's run would find no playback results, or stale ones.
+     - blocks a gate
+     - The stage bench writes the SPEF and runs OpenSTA after its own playback, so each STAGE_sta row reads the figures of the same run. The SPEF unit fault aims at buf1, which has met3 wire.
+     - The spec and faults checks of ``signoff run signoff/stages.toml``.
+   * - S2
+     - A driver left out of the project's Liberty makes its stage's STA run fail to link, while its STA row cannot be pending.
+     - blocks a gate
+     - Liberty misses are cleared before the STA rows are judged. A driver missing from the library leaves its row without a value, so the row fails.
+     - ``signoff run signoff/lpflow.toml`` and the STAGE_sta rows.
+   * - S3
+     - kit:sta rows were keyed to no signoff configuration, so nothing failed when one was stale, missing or misquoted.
+     - check that cannot fail
+     - After signoff's run, ``python -m adpole.kitsta`` reads report.json and fails on a listed row that is not measured so, a measured miss that is not listed, or a quoted error that differs from the figure.
+     - ``tests/test_kitsta.py``, and ``make test``.
+   * - S4
+     - make test would play the stage set three times, because the cache key hashed header paths that differ under signoff.
+     - budget overrun
+     - signoff's run is the only playback of make test. Each bench writes build/results/CORNER/STAGE.json, which ``adpole select --check`` and ``python -m adpole.report`` read, and the cache is keyed on file contents rather than paths.
+     - ``tests/test_playback.py``: test_cache_key_follows_contents_not_paths. The CI duration printed by .ci/run.
+   * - S5
+     - On a linear stand-in the plain dropped-blocks edit scored 1.26 to 1.40 of the wire-delay bound on buf16 but only 1.07 on inv8.
+     - minor
+     - The fault aims at buf16 alone. Net-model faults are caught by accuracy rows, and SVD and supply faults by the self-check of what they break.
+     - The faults check of ``signoff run signoff/stages.toml``.
 
 Findings while building
 -----------------------
