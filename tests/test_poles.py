@@ -549,3 +549,25 @@ def test_stage_figures_refuse_unknown_shipped_method(buf1, buf1_reduction, tmp_p
     with pytest.raises(ValueError, match="shipped method frozen"):
         poles.stage_figures("buf1", "tt", buf1, buf1_reduction, "frozen", lambda line: None, cache_dir=tmp_path,
                             root=tmp_path)
+
+
+# order sweep
+
+def test_parse_orders():
+    assert poles.parse_orders("4/2/1") == (4, 2, 1)
+    assert poles.parse_orders("4/2/3,1,1,1,1,2") == (4, 2, (3, 1, 1, 1, 1, 2))
+    for text in ("4/2", "4/2/x", "4/2/1/1", ""):
+        with pytest.raises(ValueError, match="not q/r/t"):
+            poles.parse_orders(text)
+
+
+def test_sweep_keeps_going_past_a_failed_set():
+    rows = poles.sweep("buf1", "tt", [(4, 2, 1), (4, 2, (1, 1, 1)), (4, 3, 1)], count=20)
+    assert [row["r"] for row in rows] == [2, 2, 3]
+    assert "failed" in rows[1] and "triplets must be" in rows[1]["failed"]
+    assert poles.sweep_line(rows[1]).startswith("buf1 tt 4 2 1,1,1 failed ValueError")
+    first, last = rows[0], rows[2]
+    assert (first["order"], last["order"]) == (17, 23)
+    assert last["dominant_max_pct"] < first["dominant_max_pct"]
+    assert 0.0 < first["net_delay_ratio"] < 1.0
+    assert poles.sweep_line(first).split()[:6] == ["buf1", "tt", "4", "2", "1", "17"]
