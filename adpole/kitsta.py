@@ -27,7 +27,12 @@ def spec_name(stage, corner, kind):
 
 
 def spec_rows(stages, corners=tuple(CORNERS)):
-    """The [[spec]] rows, one a stage, corner and figure, whose values report.json keeps per corner."""
+    """The [[spec]] rows, one a stage, corner and figure, whose values report.json keeps per corner.
+
+    python -m adpole.kitsta --rows prints them for signoff/stages.toml.
+    """
+    about = {"sta": "worst timed-path error on the kit's Liberty with dmp_ceff_elmore, reported beside the project's",
+             "cell": "the kit's cell table against a plain-cell ngspice run into the stage's lumped load"}
     rows = []
     for stage in stages:
         for corner in corners:
@@ -35,7 +40,8 @@ def spec_rows(stages, corners=tuple(CORNERS)):
                 rows.append(
                     f'[[spec]]\nname = "{spec_name(stage, corner, kind)}"\nfigure = "stage_{stage}.{figure}"\n'
                     f'{bound}unit = "%"\nstretch = true\ncorners = ["{corner}"]\n'
-                    f'reason = "the kit\'s Liberty is judged per corner and listed as kit:sta rows"\n')
+                    f'reason = "the kit\'s Liberty is judged per corner and listed as kit:sta rows"\n'
+                    f'about = "{about[kind]}"\n')
     return "\n".join(rows)
 
 
@@ -139,11 +145,17 @@ def check(figures, rows, stages, corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.kitsta",
                                      description="check the kit:sta rows of a pending list against report.json")
-    parser.add_argument("report")
-    parser.add_argument("pending")
+    parser.add_argument("report", nargs="?")
+    parser.add_argument("pending", nargs="?")
     parser.add_argument("--stages", nargs="*", default=list(BUILT))
     parser.add_argument("--corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--rows", action="store_true", help="print the stretch rows that carry the kit figures")
     args = parser.parse_args(argv)
+    if args.rows:
+        print(spec_rows(args.stages, args.corners), end="")
+        return 0
+    if args.report is None or args.pending is None:
+        parser.error("the report and the pending list are both needed")
     try:
         figures = read_figures(args.report)
         rows = read_pending(args.pending)

@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -170,9 +172,12 @@ def path_for(corner, stage, sample, root=ROOT):
 
 
 def write(path, case, netlist, p, ends, design, note=""):
+    # written beside and renamed, because a bench and a table run may write the same file while OpenSTA reads it
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(case, netlist, p, ends, design, note))
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.part")
+    partial.write_text(text(case, netlist, p, ends, design, note))
+    os.replace(partial, path)
     return path
 
 

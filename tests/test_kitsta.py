@@ -138,3 +138,11 @@ def test_spec_rows_read_as_toml():
     assert rows[3]["figure"] == "stage_buf1.kit_cell_error_pct" and "max" not in rows[3]
     assert all(row["stretch"] for row in rows)
     assert [row["corners"] for row in rows] == [["tt"], ["tt"], ["ss"], ["ss"]]
+
+
+def test_rows_command_prints_valid_rows(capsys):
+    assert kitsta.main(["--rows", "--stages", "buf1", "--corners", "ff"]) == 0
+    rows = tomllib.loads(capsys.readouterr().out)["spec"]
+    assert [row["name"] for row in rows] == ["buf1_kit_sta_ff", "buf1_kit_cell_ff"]
+    with pytest.raises(SystemExit):
+        kitsta.main([])
