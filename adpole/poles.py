@@ -299,16 +299,34 @@ def study_key(netlist, models, seed, count, box=BOX):
     return digest.hexdigest()
 
 
+class CacheError(Exception):
+    pass
+
+
+def read_cached(path, models, count):
+    """The full net's poles, the errors, the failures and the seconds of a stored study."""
+    try:
+        stored = json.loads(Path(path).read_text())
+        full = np.array(stored["full"], dtype=float)
+        errors = {method: np.array(stored["errors"][method], dtype=float) for method in models}
+        failures = {method: str(cause) for method, cause in stored["failures"].items()}
+        seconds = float(stored["seconds"])
+        for name, array in [("full", full), *errors.items()]:
+            if array.shape != (count, POLES):
+                raise ValueError(f"{name} holds shape {array.shape}, not ({count}, {POLES})")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise CacheError(f"cache file {path} is unreadable ({type(error).__name__}: {error}); "
+                         "delete it or run with --no-cache") from None
+    return full, errors, failures, seconds
+
+
 def cached_study(netlist, models, label="", seed=SEED, count=SAMPLES, cache_dir=None, use_cache=True):
     cache_dir = Path(cache_dir or ROOT / "build" / "cache")
     key = study_key(netlist, models, seed, count)
     path = cache_dir / f"poles-{key}.json"
     points, groups = sample_points(seed, count)
     if use_cache and path.exists():
-        stored = json.loads(path.read_text())
-        errors = {method: np.array(values, dtype=float) for method, values in stored["errors"].items()}
-        return Study(label, points, groups, np.array(stored["full"], dtype=float), errors, stored["failures"],
-                     stored["seconds"], key, cached=True)
+        return Study(label, points, groups, *read_cached(path, models, len(points)), key, cached=True)
     study = run_study(netlist, models, points, groups, label)
     study.key = key
     cache_dir.mkdir(parents=True, exist_ok=True)
@@ -406,8 +424,9 @@ def stage_figures(stage_name, corner, netlist, reduction, shipped_method, log, c
                          f"{', '.join(reduction.models)}")
     study = cached_study(netlist, reduction.models, f"{stage_name} at {corner}", seed, count, cache_dir, use_cache)
     source = "from cache" if study.cached else f"in {study.seconds:.1f} s"
-    log(f"pole study {study.label}: {POLES} dominant poles at {len(study.points)} points, seed {seed}, "
-        f"{source}, key {study.key[:16]}")
+    log(f"pole study {study.label}: {POLES} dominant poles at {len(study.points)} points, seed {seed}, box "
+        f"{BOX:+.2f}, Lanczos above {DENSE_NODES} free nodes to residual {EIGEN_RESIDUAL:g}, {source}, "
+        f"key {study.key[:16]}")
     figures = study.figures()
     for method in reduction.models:
         if method in study.failures:

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -289,6 +290,21 @@ def test_cached_study_reads_back(buf1, tmp_path):
     assert len(list(tmp_path.glob("poles-*.json"))) == 1
     assert second.figures() == first.figures()
     assert np.array_equal(second.full, first.full)
+
+
+@pytest.mark.parametrize("garble", ["not json", '{"full": [], "errors": {}, "failures": {}, "seconds": 1}', "short"])
+def test_garbled_cache_fails(buf1, tmp_path, garble):
+    models = reduce(buf1, methods=("document",)).models
+    poles.cached_study(buf1, models, count=20, cache_dir=tmp_path)
+    (path,) = tmp_path.glob("poles-*.json")
+    if garble == "short":
+        stored = json.loads(path.read_text())
+        stored["errors"]["document"] = stored["errors"]["document"][:-1]
+        garble = json.dumps(stored)
+    path.write_text(garble)
+    with pytest.raises(poles.CacheError, match="unreadable"):
+        poles.cached_study(buf1, models, count=20, cache_dir=tmp_path)
+    assert not poles.cached_study(buf1, models, count=20, cache_dir=tmp_path, use_cache=False).cached
 
 
 # histogram
