@@ -1,34 +1,46 @@
 # Adpole
 
-Adpole is a regression bench for variational clock-net models behind the sky130_fd_sc_hd lpflow keep-alive clock cells. Each stage is one lpflow clock cell driving a generated clock-tree RC net on met2, met3 and met4. The net is written as a variational netlist in the relative width change of each layer (p_met2, p_met3, p_met4) and reduced by low-rank multi-parameter moment matching. The reduced models are realised as ngspice subcircuits and played back against the full net behind the same RC-extracted cell, at the tt, ss and ff corners, over seventeen width samples of the ±30% box. Every figure comes from the project's own ngspice and numerical runs.
+Adpole is a regression bench for variational clock-net models behind the sky130_fd_sc_hd lpflow keep-alive clock cells. Each stage is one lpflow clock cell driving a generated clock-tree RC net on met2, met3 and met4. The net is written as a variational netlist in the relative width change of each layer (p_met2, p_met3, p_met4) and reduced by low-rank multi-parameter moment matching. The reduced models are realised as ngspice subcircuits and played back against the full net behind the kit's plain cell netlist, at the tt, ss and ff corners, over seventeen width samples of the ±30% box. The full net of every sample is written as SPEF and timed by OpenSTA on the project's own Liberty, which is characterised from ngspice runs of the same plain netlists. Every figure comes from the project's own ngspice, OpenSTA and numerical runs.
 
-The figures of the built stages, with the run that made them, are in doc/figures.rst, and the findings of the design review with the tests that cover them are in doc/design_review.rst.
+The figures of every stage and corner, with the run that made them, are in doc/figures.rst. The pole study is in doc/pole_study.rst, the Liberty in doc/liberty.rst, the timing comparison in doc/sta.rst, the cell delays against the kit's tables in doc/cell_delay.rst, and the findings of the design reviews with the tests that cover them in doc/design_review.rst.
 
 ## Stages
 
 | stage | driver | sinks | net case | target load |
 | --- | --- | --- | --- | --- |
 | buf1 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 4 | tests/cases/ct_buf1.net | 40 fF |
+| buf4 | sky130_fd_sc_hd__lpflow_clkbufkapwr_4 | 8 | tests/cases/ct_buf4.net | 170 fF |
 | buf16 | sky130_fd_sc_hd__lpflow_clkbufkapwr_16 | 32 | tests/cases/ct_buf16.net | 580 fF |
+| inv2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | tests/cases/ct_inv2.net | 130 fF |
+| inv8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 16 | tests/cases/ct_inv8.net | 470 fF |
 
-The cases of buf4, inv2 and inv8 are generated and committed, but these stages are not played back yet. signoff/pending lists every part that is not built.
+Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting stage's output falls on the input's rise, and its crossings are measured at the thresholds of the output's own edge. The shipped method of each stage (document or moment) is committed in baselines/shipped.csv.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make run` | creates .venv, installs the package, extracts the cells, plays back buf1 and buf16 at tt and prints their figures |
-| `make test` | the same set-up, then pytest, every built stage at tt, ss and ff with a check of the committed choice of shipped model, and `signoff run signoff/stages.toml` |
+| `make run` | creates .venv, installs the package and plays back every stage at tt |
+| `make test` | the same set-up, then pytest, the Liberty of tt, ss and ff, both signoff configurations, the kit:sta check, the check of the committed shipped methods and the Yosys mapping |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
-| `adpole bench STAGE --corner C` | plays one stage back at one corner and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
+| `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
 | `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
-| `adpole select [--check]` | runs every built stage at every corner and writes, or with `--check` compares, baselines/shipped.csv |
+| `adpole select [--check]` | reads build/results and writes, or with `--check` compares, baselines/shipped.csv |
+| `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
+| `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
+| `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report |
+| `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
+| `python -m adpole.poles` | the pole study of every stage and corner and the sweep of the document method's orders |
+| `python -m adpole.celldelay table` | times each driver, plain and RC-extracted, against the kit's tables at one point |
+| `python -m adpole.pending signoff/pending` | fails on a pending row that names an accuracy check |
 
-Results are cached in build/cache, keyed by the deck, the files it includes, the sample, the analysis, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
+Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
+
+Playback loads each sink with the average pin capacitance of the kit's Liberty (2.097 fF at tt). OpenSTA loads it with the rise and fall capacitance of the Liberty it reads, 1.64 fF at tt on the project's Liberty, which lies closer to the plain netlist. That difference moves a sink arrival by up to 4.5% on buf1 and 2% on the other stages, and is most of the gated path error (doc/sta.rst, Sink load).
 
 ## Tools
 
-The project needs the tools of this machine image: ngspice 45 with libngspice, Magic (through `signoff extract`), and `signoff`, the project's sign-off command. `signoff run signoff/stages.toml` re-runs the stage benches at every corner, judges each spec row of signoff/stages.limits.toml and plants the faults of tests/faults. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the tools of this machine image: ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`, for the cell-delay table only), and `signoff`, the project's sign-off command. `signoff run signoff/stages.toml` re-runs the stage benches at every corner, judges each spec row and plants the faults of tests/faults, and `signoff run signoff/lpflow.toml` judges the project's Liberty. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which .ci/run prints.
 
 The Python package is pinned in pyproject.toml (numpy, scipy, pandas, matplotlib, liberty-parser, pytest) and installed from PyPI into .venv.
 
@@ -40,6 +52,5 @@ Every bench log names the files it read with their sha256.
 | --- | --- |
 | libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef | RPERSQ, CPERSQDIST, EDGECAPACITANCE and WIDTH of met2, met3 and met4, and RESISTANCE of via2 and via3 |
 | libs.tech/combined/sky130.lib.spice, sections tt, ss and ff | device models |
-| libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice | cell port order, plain netlists |
-| libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95}.lib | thresholds, slew derate, units, operating conditions, voltage_map and the sink pin capacitance |
-| build/extracted/CELL.spice, from `signoff extract signoff/stages.toml` | the RC-extracted cells of the stage decks |
+| libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice | cell port order and the plain netlists of every deck |
+| libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95}.lib | thresholds, slew derate, units, operating conditions, voltage_map, the index grids, the sink pin capacitance, and the kit's tables timed beside the project's Liberty |
