@@ -141,7 +141,7 @@ The results table was made on this machine on one core by::
 
     PYTHONPATH=. taskset -c 6 .venv/bin/python -m adpole.poles
 
-which studies all five stages at tt, ss and ff, writes the histograms and takes 90 s without the cache (2 to 10 s a stage and corner). With ``--jobs 2`` the pairs are shared over two processes. The sweep table was made on one core in 220 s by::
+which studies all five stages at tt, ss and ff and writes the histograms. It took 90 to 110 s without the cache (2 to 10 s a stage and corner) and 2 s from the cache. With ``--jobs 2`` the pairs are shared over two processes. The stage bench builds the same three models on the same net and reads the same cache files. The sweep table was made on one core in 220 s by::
 
     PYTHONPATH=. taskset -c 6 .venv/bin/python -m adpole.poles --corners tt --sweep 4/1/2 4/2/1 6/2/1 4/1/4,4,4,1,1,1 4/2/3,1,1,1,1,1 8/2/1 4/1/3 4/2/1,1,1,2,2,2 4/3/1 6/3/1 12/1/2 12/2/1 2/4/1 8/2/1,1,1,2,2,2 8/3/1 12/2/1,1,1,2,1,1 20/1/1 3/4/1 4/1/4 4/2/1,1,1,3,3,3 4/2/2 4/2/3,3,3,1,1,1 4/4/1 10/3/1 16/1/2 16/2/1 22/1/1
 
