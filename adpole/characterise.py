@@ -1,0 +1,630 @@
+import argparse
+import hashlib
+import json
+import math
+import multiprocessing
+import os
+import re
+import shlex
+import sys
+import time as clock
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from adpole import kit, liberty, measure, playback
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "decks" / "arc.sp"
+CACHE = ROOT / "build" / "cache"
+RUNS = ROOT / "build" / "runs" / "liberty"
+
+DRIVERS = (
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_4",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_16",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_8",
+)
+OTHERS = (
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_2",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_16",
+)
+CELLS = DRIVERS + OTHERS
+NODES = {"A": "a", "KAPWR": "kapwr", "VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr", "X": "out", "Y": "out"}
+SUPPLY_SOURCES = {"KAPWR": "vkapwr", "VPWR": "vvpwr", "VPB": "vvpb"}
+DC_VECTORS = ("v(out)", "i(vin)", *(f"i({source})" for source in SUPPLY_SOURCES.values()))
+
+START = 0.1e-9
+FIRST_SETTLE = 1e-9
+SETTLE_TRIES = 8
+SETTLED_SHARE = 0.005
+STEPS = 1000
+
+# gmin is lowered so that the DC leakage of both input states is the cell's own and not gmin's
+OPTIONS = ".options klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15 gmin=1e-15"
+ANALYSIS = (".dc VIN 0 {swing} {swing}", ".tran {tstop/%d} {tstop} 0 {10*tstop/%d}" % (STEPS, STEPS))
+CAPACITANCE_SLEW = 0.1224740e-9
+
+# the arcs check of signoff allows 5% or 2 ps between points; a center past 60% of that gains grid points,
+# so that signoff's own run, with its coarser tolerances, keeps a margin
+ARC_RELATIVE = 0.05
+ARC_FLOOR = 2e-12
+REFINE_SHARE = 0.6
+ROUNDS = 4
+MOST_POINTS = 16
+
+TABLE_KEYS = liberty.TIMING_TABLES
+
+
+class NotSettled(measure.MissingTime):
+    pass
+
+
+# settings and deck
+
+def settings(kitcorner) -> dict:
+    """Every number of the kit's Liberty and corner that the decks and their measurement use."""
+    library = kitcorner.library
+    used = {name: getattr(library, name) for name in liberty.THRESHOLDS + ("slew_derate_from_library",)}
+    used |= {f"voltage_map {name}": library.voltage_map[name] for name in liberty.SUPPLIES}
+    used["temperature"] = kitcorner.corner.temp
+    used["section"] = kitcorner.corner.section
+    return used
+
+
+def levels(used) -> dict:
+    """Thresholds in volts; input and output swing between VGND and KAPWR, the pins' related rails."""
+    swing = used["voltage_map KAPWR"] - used["voltage_map VGND"]
+    scaled = {name: used[name] / 100 * swing for name in liberty.THRESHOLDS}
+    scaled["swing"] = swing
+    return scaled
+
+
+def ramps(slew, used):
+    """Rail-to-rail time of a straight input ramp whose slew, between the slew thresholds over derate, is slew."""
+    derate = used["slew_derate_from_library"]
+    rise = (used["slew_upper_threshold_pct_rise"] - used["slew_lower_threshold_pct_rise"]) / 100
+    fall = (used["slew_upper_threshold_pct_fall"] - used["slew_lower_threshold_pct_fall"]) / 100
+    return slew * derate / rise, slew * derate / fall
+
+
+def connection(netlist_text, cell):
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", netlist_text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise kit.KitError(f"the cell netlist has no .subckt {cell}")
+    ports = [name for name in match.group(1).split() if "=" not in name]
+    unknown = [port for port in ports if port not in NODES]
+    if unknown:
+        raise kit.KitError(f"{cell} has ports {', '.join(unknown)} that the arc deck does not drive")
+    return " ".join(NODES[port] for port in ports)
+
+
+def expand(cell, kitcorner, used, slew, load, half, netlist_text=None):
+    """The arc deck of one grid point."""
+    if netlist_text is None:
+        netlist_text = kitcorner.plain_netlist.read_text()
+    ramp_rise, ramp_fall = ramps(slew, used)
+    tstop = START + 2 * half
+    values = {
+        "CELL": cell,
+        "CORNER": kitcorner.corner.name,
+        "OUTPUT": "Y" if inverting(cell) else "X",
+        "MODELS": str(kitcorner.models),
+        "SECTION": kitcorner.corner.section,
+        "TEMP": f"{used['temperature']:g}",
+        "CELLS": str(kitcorner.plain_netlist),
+        "KAPWR": repr(used["voltage_map KAPWR"]),
+        "VPWR": repr(used["voltage_map VPWR"]),
+        "VPB": repr(used["voltage_map VPB"]),
+        "SWING": repr(levels(used)["swing"]),
+        "RAMP_RISE": f"{ramp_rise:.9g}",
+        "RAMP_FALL": f"{ramp_fall:.9g}",
+        "LOAD": f"{load:.9g}",
+        "START": f"{START:.9g}",
+        "HALF": f"{half:.9g}",
+        "TSTOP": f"{tstop:.9g}",
+        "OPTIONS": OPTIONS,
+        "ANALYSIS": "\n".join(ANALYSIS),
+        "CONNECTION": connection(netlist_text, cell),
+    }
+    text = TEMPLATE.read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    leftover = sorted(set(re.findall(r"@[A-Z_0-9]+@", text)))
+    if leftover:
+        raise ValueError(f"{TEMPLATE}: no value for {', '.join(leftover)}")
+    return text
+
+
+def point_parameters(deck_text) -> dict:
+    """The .param values of an expanded deck, which the session alters from point to point."""
+    found = {}
+    for line in deck_text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                found[name] = value
+    return found
+
+
+def source_points(deck_text) -> list:
+    """Time and value pairs of the input source's PWL in an expanded deck, its expressions evaluated."""
+    parameters = {name: float(value) for name, value in point_parameters(deck_text).items()}
+    match = re.search(r"^VIN\s+\S+\s+\S+\s+PWL\((.*)\)\s*$", deck_text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError("the arc deck has no PWL source VIN")
+    values = []
+    for word in match.group(1).split():
+        if word.startswith("{"):
+            terms = word.strip("{}").split("+")
+            values.append(sum(parameters[term] if term in parameters else float(term) for term in terms))
+        else:
+            values.append(float(word))
+    return values
+
+
+def inverting(cell) -> bool:
+    return "clkinv" in cell
+
+
+def analysis_lines():
+    return [OPTIONS, *ANALYSIS]
+
+
+# cache key by contents
+
+def included_files(deck_text) -> dict:
+    """sha256 of every file and section that the deck reads, at any depth."""
+    try:
+        found = playback.deck_files(deck_text, ROOT)
+    except FileNotFoundError as error:
+        raise kit.KitError(f"the arc deck reads a file that is missing: {error}") from None
+    return {f"{path}" + (f" {section}" if section else ""): playback.file_digest(path) for path, section in found}
+
+
+def measuring_source() -> dict:
+    return {name: (ROOT / "adpole" / name).read_text() for name in ("characterise.py", "measure.py", "ngspice.py")}
+
+
+def cache_key(deck_text, files, used, facts) -> str:
+    material = {"deck": playback._content_text(deck_text, ROOT), "files": sorted(files.values()),
+                "settings": used, "analysis": analysis_lines(), "source": measuring_source(), "ngspice": facts}
+    return hashlib.sha256(json.dumps(material, sort_keys=True).encode()).hexdigest()
+
+
+# measurement
+
+def edge(time, vin, vout, thresholds, begin, end, input_rising, output_rising):
+    """Delay from the input's threshold crossing to the output's, and the output's slew, within [begin, end]."""
+    kind = "rise" if input_rising else "fall"
+    out = "rise" if output_rising else "fall"
+    t_input = measure.crossing(time, vin, thresholds[f"input_threshold_pct_{kind}"], input_rising, begin)
+    t_output = measure.crossing(time, vout, thresholds[f"output_threshold_pct_{out}"], output_rising, begin)
+    for name, value in (("input", t_input), ("output", t_output)):
+        if value > end:
+            raise measure.MissingTime(f"the {name} crosses at {value:.6g} s, after the half period ends at {end:.6g} s")
+    slew = measure.transition(time, vout, thresholds[f"slew_lower_threshold_pct_{out}"],
+                              thresholds[f"slew_upper_threshold_pct_{out}"], output_rising, begin,
+                              thresholds["slew_derate_from_library"], end)
+    target = thresholds["swing"] if output_rising else 0.0
+    left = abs(float(np.interp(end, time, vout)) - target)
+    if left > SETTLED_SHARE * thresholds["swing"]:
+        raise NotSettled(f"the output is {left:.4g} V from its rail at the end of the half period, {end:.6g} s")
+    return t_output - t_input, slew
+
+
+def charge(time, current, begin, end, settled) -> float:
+    """Integral of current less its settled value, over [begin, end], by trapezoids on the samples."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError(f"time and current must be one-dimensional of one length, got {time.shape} and {current.shape}")
+    if not (time[0] <= begin < end <= time[-1]):
+        raise ValueError(f"the window {begin:.6g} to {end:.6g} s is not inside the run, {time[0]:.6g} to {time[-1]:.6g} s")
+    if not (np.isfinite(current).all() and math.isfinite(settled)):
+        raise measure.MissingTime("the current holds a value that is not finite")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    values = np.interp(points, time, current) - settled
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
+
+
+def measure_point(vectors, dc, used, load, half, inverted):
+    """Delays, slews, input charge over swing and supply energy of both edges of one transient.
+
+    The settled current of each window is the DC current of the input level it ends at. The value at the
+    window's end is not used, because that instant is the start of the next ramp and a sample a rounding
+    error past it carries the next edge's current into the whole window.
+    """
+    thresholds = levels(used) | {"slew_derate_from_library": used["slew_derate_from_library"]}
+    swing = thresholds["swing"]
+    time = vectors["time"]
+    stop = START + 2 * half
+
+    # ngspice may end its last step a rounding error short of tstop, so the fall window ends where the run does
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise measure.MissingTime(f"the run ends at {time[-1]:.9g} s, not at {stop:.9g} s")
+    windows = {"rise": (START, START + half), "fall": (START + half, min(stop, float(time[-1])))}
+    result = {}
+    for input_edge, (begin, end) in windows.items():
+        input_rising = input_edge == "rise"
+        output_rising = input_rising != inverted
+        out = "rise" if output_rising else "fall"
+        level = 1 if input_rising else 0
+        delay, slew = edge(time, vectors["v(a)"], vectors["v(out)"], thresholds, begin, end, input_rising, output_rising)
+        result[f"cell_{out}"] = delay
+        result[f"{out}_transition"] = slew
+        result[f"{input_edge}_capacitance"] = abs(charge(time, vectors["i(vin)"], begin, end,
+                                                         float(dc["i(vin)"][level]))) / swing
+        energy = sum(-used[f"voltage_map {rail}"] * charge(time, vectors[f"i({source})"], begin, end,
+                                                           float(dc[f"i({source})"][level]))
+                     for rail, source in SUPPLY_SOURCES.items())
+        result[f"{out}_power"] = energy - (load * swing ** 2 if output_rising else 0.0)
+    return result
+
+
+def leakage(dc, used, inverted):
+    """Power drawn from the supplies at DC with A low and with A high, checking the output level of each."""
+    swing = levels(used)["swing"]
+    found = {}
+    for index, when in enumerate(("!A", "A")):
+        high = (when == "A") != inverted
+        level = float(dc["v(out)"][index])
+        if abs(level - (swing if high else 0.0)) > 0.1 * swing:
+            raise measure.MissingTime(f"the output is at {level:.4g} V at DC with {when}, not at its {'high' if high else 'low'} rail")
+        found[when] = sum(-used[f"voltage_map {rail}"] * float(dc[f"i({source})"][index])
+                          for rail, source in SUPPLY_SOURCES.items())
+    return found
+
+
+# one cell at one corner, in its own process
+
+class Runner:
+    def __init__(self, cell, corner, use_cache, run_dir, log):
+        self.cell, self.use_cache, self.log = cell, use_cache, log
+        self.kitcorner = kit.load_corner(corner, cells=(cell,))
+        self.used = settings(self.kitcorner)
+        self.inverted = inverting(cell)
+        self.netlist_text = self.kitcorner.plain_netlist.read_text()
+        self.files = None
+        self.session = None
+        self.loaded = None
+        self.run_dir = Path(run_dir)
+        self.simulated = 0
+        self.cached = 0
+        self.seconds = 0.0
+
+        from adpole.ngspice import Session
+
+        self.session = Session(self.run_dir)
+        self.facts = {"version": self.session.version, "library": self.session.library_sha256,
+                      "spiceinit": self.session.spiceinit}
+
+    def deck(self, slew, load, half):
+        return expand(self.cell, self.kitcorner, self.used, slew, load, half, self.netlist_text)
+
+    def run(self, slew, load, half):
+        """Measured values of one grid point, from the cache or from ngspice."""
+        text = self.deck(slew, load, half)
+        if self.files is None:
+            self.files = included_files(text)
+            for path, digest in sorted(self.files.items()):
+                self.log(f"deck reads {path} sha256 {digest}")
+        key = cache_key(text, self.files, self.used, self.facts)
+        path = CACHE / f"{key}.json"
+        if self.use_cache and path.exists():
+            self.cached += 1
+            return json.loads(path.read_text())
+
+        # the first point loads the deck, which takes seconds for the models, and later points change only
+        # what differs in theirs: the input source and the load are altered in place, and a new half period
+        # takes alterparam and a reset
+        session = self.session
+        parameters = point_parameters(text)
+        if self.loaded is None:
+            (self.run_dir / "arc.sp").write_text(text)
+            session.load(text.splitlines())
+        elif self.loaded != parameters["half"]:
+            for name, value in parameters.items():
+                session.command(f"alterparam {name}={value}")
+            session.command("reset")
+        self.loaded = parameters["half"]
+        session.command(f"alter @vin[pwl] = [ {' '.join(f'{value:.9g}' for value in source_points(text))} ]")
+        session.command(f"alter cload = {parameters['load']}")
+        started = clock.perf_counter()
+        session.command("run")
+        self.seconds += clock.perf_counter() - started
+        self.simulated += 1
+        names = ["time", "v(a)", "v(out)", "i(vin)"] + [f"i({source})" for source in SUPPLY_SOURCES.values()]
+        vectors = {name: session.vector(name) for name in names}
+        dc = {name: session.vector(f"dc1.{name}") for name in DC_VECTORS}
+        session.command("destroy all")
+        try:
+            result = {"values": measure_point(vectors, dc, self.used, load, half, self.inverted),
+                      "leakage": leakage(dc, self.used, self.inverted)}
+        except measure.MissingTime as error:
+            result = {"missing": str(error)}
+        result |= {"slew": slew, "load": load, "half": half, "deck_sha256": hashlib.sha256(text.encode()).hexdigest()}
+        CACHE.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".{os.getpid()}.partial")
+        temporary.write_text(json.dumps(result, sort_keys=True))
+        temporary.replace(path)
+        return result
+
+
+def settle_time(runner, slews, loads):
+    """Half period that lets the slowest point of the grid settle, doubled from FIRST_SETTLE until it does."""
+    slowest = max(ramps(max(slews), runner.used))
+    settle = FIRST_SETTLE
+    for _ in range(SETTLE_TRIES):
+        # the deck writes nine digits, so the measurement's windows take the same rounded value
+        half = float(f"{slowest + settle:.9g}")
+        result = runner.run(max(slews), max(loads), half)
+        if "values" in result:
+            return half
+        runner.log(f"half period {half:.4g} s is too short: {result['missing']}")
+        settle *= 2
+    raise measure.MissingTime(f"the slowest point did not settle within a half period of {half:.4g} s")
+
+
+def _ratio(interpolated, measured):
+    return abs(interpolated - measured) / max(ARC_RELATIVE * abs(measured), ARC_FLOOR)
+
+
+def between_ratios(index_1, index_2, grid, probe):
+    """{(i, j): (ratio, table)} of the bilinear table against the run at each rectangle's center."""
+    found = {}
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            x = (index_1[i] + index_1[i + 1]) / 2
+            y = (index_2[j] + index_2[j + 1]) / 2
+            measured = probe(x, y)
+            worst = (0.0, "")
+            for name in TABLE_KEYS:
+                table = [[grid[(a, b)][name] for b in index_2] for a in index_1]
+                ratio = _ratio(liberty.bilinear(index_1, index_2, table, x, y), measured[name])
+                worst = max(worst, (ratio, name))
+            found[(i, j)] = worst
+    return found
+
+
+def axis_ratio(first, second, middle):
+    """Worst ratio over the tables of the straight line between two points against the run at their middle."""
+    return max(_ratio((first[name] + second[name]) / 2, middle[name]) for name in TABLE_KEYS)
+
+
+def characterise_cell(cell, corner, use_cache=True, run_root=RUNS) -> dict:
+    run_dir = Path(run_root) / corner / cell
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lines = []
+    handle = (run_dir / "cell.log").open("w")
+
+    def log(text):
+        lines.append(text)
+        handle.write(text + "\n")
+        handle.flush()
+
+    started = clock.perf_counter()
+    runner = Runner(cell, corner, use_cache, run_dir, log)
+    log(f"ngspice {runner.facts['version']} sha256 {runner.facts['library']}")
+    header = liberty.read_header(runner.kitcorner.library.path)
+    index_1, index_2 = liberty.read_grid(runner.kitcorner.library.path, cell, header)
+    log(f"kit grid of {cell}: {len(index_1)} transitions by {len(index_2)} loads")
+    half = settle_time(runner, index_1, index_2)
+    log(f"half period {half:.6g} s")
+
+    points = {}
+
+    def probe(slew, load):
+        key = (slew, load)
+        if key not in points:
+            result = runner.run(slew, load, half)
+            if "missing" in result:
+                raise measure.MissingTime(f"at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF: {result['missing']}")
+            points[key] = result
+        return points[key]["values"]
+
+    # grid points, then centers, gaining points where a center misses
+    rounds = []
+    for number in range(ROUNDS + 1):
+        grid = {(x, y): probe(x, y) for x in index_1 for y in index_2}
+        ratios = between_ratios(index_1, index_2, grid, probe)
+        (i, j), (worst, table) = max(ratios.items(), key=lambda item: item[1][0])
+        where = (f"{table} between slews {index_1[i] * 1e12:.4g} and {index_1[i + 1] * 1e12:.4g} ps, "
+                 f"loads {index_2[j] * 1e15:.4g} and {index_2[j + 1] * 1e15:.4g} fF")
+        rounds.append({"round": number, "transitions": len(index_1), "loads": len(index_2), "worst": worst, "where": where})
+        log(f"round {number}: {len(index_1)} by {len(index_2)}, worst between-point error {worst:.3f} of the bound, {where}")
+        flagged = [key for key, (ratio, _) in ratios.items() if ratio > REFINE_SHARE]
+        if not flagged or number == ROUNDS:
+            break
+        new_1, new_2 = set(), set()
+        for i, j in flagged:
+            x = (index_1[i] + index_1[i + 1]) / 2
+            y = (index_2[j] + index_2[j + 1]) / 2
+            along_1 = max(axis_ratio(grid[(index_1[i], b)], grid[(index_1[i + 1], b)], probe(x, b))
+                          for b in (index_2[j], index_2[j + 1]))
+            along_2 = max(axis_ratio(grid[(a, index_2[j])], grid[(a, index_2[j + 1])], probe(a, y))
+                          for a in (index_1[i], index_1[i + 1]))
+            if (along_1 >= along_2 or along_1 > REFINE_SHARE) and len(index_1) + len(new_1) < MOST_POINTS:
+                new_1.add(x)
+            if (along_2 > along_1 or along_2 > REFINE_SHARE) and len(index_2) + len(new_2) < MOST_POINTS:
+                new_2.add(y)
+        if not new_1 and not new_2:
+            log(f"round {number}: the grid holds {MOST_POINTS} points an axis and gains no more")
+            break
+        index_1 = sorted(set(index_1) | new_1)
+        index_2 = sorted(set(index_2) | new_2)
+
+    # tables and pin figures
+    tables = {name: [[grid[(x, y)][name] for y in index_2] for x in index_1]
+              for name in TABLE_KEYS + liberty.POWER_TABLES}
+    slew = min(index_1, key=lambda value: abs(value - CAPACITANCE_SLEW))
+    light = probe(slew, index_2[0])
+    leak = points[(index_1[0], index_2[0])]["leakage"]
+    log(f"A capacitance at slew {slew * 1e12:.4g} ps, load {index_2[0] * 1e15:.4g} fF: "
+        f"rise {light['rise_capacitance'] * 1e15:.4f} fF, fall {light['fall_capacitance'] * 1e15:.4f} fF")
+    log(f"leakage: {leak['!A'] * 1e12:.4f} pW with !A, {leak['A'] * 1e12:.4f} pW with A")
+    log(f"{runner.simulated} transients run in {runner.seconds:.1f} s, {runner.cached} read from the cache, "
+        f"{clock.perf_counter() - started:.1f} s in all")
+    handle.close()
+    return {
+        "cell": cell,
+        "corner": corner,
+        "index_1": index_1,
+        "index_2": index_2,
+        "tables": tables,
+        "rise_capacitance": light["rise_capacitance"],
+        "fall_capacitance": light["fall_capacitance"],
+        "leakage": leak,
+        "settings": runner.used,
+        "between": rounds[-1],
+        "rounds": rounds,
+        "half": half,
+        "facts": runner.facts,
+        "simulated": runner.simulated,
+        "cached": runner.cached,
+        "seconds": clock.perf_counter() - started,
+        "log": lines,
+    }
+
+
+def _task(arguments):
+    cell, corner, use_cache = arguments
+    os.environ["OMP_NUM_THREADS"] = "1"
+    try:
+        return characterise_cell(cell, corner, use_cache)
+    except Exception as error:
+        return {"cell": cell, "corner": corner, "failed": f"{type(error).__name__}: {error}"}
+
+
+# the library of a corner
+
+def library_name(corner):
+    return f"adpole_lpflow_{corner}"
+
+
+def library_path(corner):
+    return ROOT / "build" / "lib" / corner / f"{library_name(corner)}.lib"
+
+
+def corner_lines(corner: kit.Corner) -> list:
+    lines = [f"corner {corner.name}: models section {corner.section}, {corner.vdd:g} V, {corner.temp:g} C"]
+    if kit.extrapolated(corner):
+        low, high = kit.TEMPERATURE_RANGE
+        lines.append(f"corner {corner.name}: temperature {corner.temp:g} C lies outside {low:g} to {high:g} C, extrapolated")
+    return lines
+
+
+def cell_model(result, kitcorner) -> liberty.CellModel:
+    cell = result["cell"]
+    area = liberty.read_area(kit.kit_root() / liberty.LEF, cell)
+    between = result["between"]
+    return liberty.CellModel(
+        name=cell,
+        inverting=inverting(cell),
+        area=area,
+        index_1=result["index_1"],
+        index_2=result["index_2"],
+        tables={name: np.asarray(values) for name, values in result["tables"].items()},
+        rise_capacitance=result["rise_capacitance"],
+        fall_capacitance=result["fall_capacitance"],
+        leakage=result["leakage"],
+        settings=result["settings"],
+        notes=[f"grid of {len(result['index_1'])} transitions by {len(result['index_2'])} loads; worst between-point "
+               f"error {between['worst']:.3f} of max(5%, 2 ps), {between['where']}"],
+    )
+
+
+def write_corner(corner, results, command, output=None, log=print):
+    """Write the library of one corner from the cells that were measured and met the between-point bound."""
+    kitcorner = kit.load_corner(corner, cells=tuple(result["cell"] for result in results))
+    header = liberty.kit_header(corner)
+    for line in corner_lines(kitcorner.corner):
+        log(line)
+    for path, digest in kitcorner.files():
+        log(f"read {path} sha256 {digest}")
+    log(f"read {header.path} header sha256 {header.sha256}")
+    log(f"read {TEMPLATE} sha256 {hashlib.sha256(TEMPLATE.read_bytes()).hexdigest()}")
+    for line in analysis_lines():
+        log(f"analysis: {line}")
+    written, left_out, failed = [], [], []
+    files_read = set()
+    for result in results:
+        cell = result["cell"]
+        if "failed" in result:
+            failed.append(f"{cell}/{corner}: {result['failed']}")
+            continue
+        for line in result["log"]:
+            if line.startswith("deck reads "):
+                if line in files_read:
+                    continue
+                files_read.add(line)
+            log(f"{cell}: {line}")
+        if result["between"]["worst"] > 1:
+            left_out.append(f"{cell}/{corner}: between-point error {result['between']['worst']:.3f} of the bound, "
+                            f"{result['between']['where']}")
+            continue
+        written.append(cell_model(result, kitcorner))
+    for line in left_out:
+        log(f"left out {line}")
+    for line in failed:
+        log(f"failed {line}")
+    path = Path(output) if output else library_path(corner)
+    if written:
+        liberty.write_library(path, library_name(corner), kitcorner.corner, header, written, command)
+        log(f"wrote {path} with {', '.join(cell.name for cell in written)}")
+    else:
+        log(f"no cell was written, so {path} is not written")
+    return path, written, left_out, failed
+
+
+def run(corners, cells, use_cache, jobs, output=None, command=None):
+    command = command or "python -m adpole.characterise " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    tasks = [(cell, corner, use_cache) for corner in corners for cell in cells]
+    context = multiprocessing.get_context("spawn")
+    # libngspice is not re-entrant and a session cannot be opened twice, so each task gets a fresh process
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
+        results = list(pool.map(_task, tasks))
+    status = 0
+    for corner in corners:
+        log_path = library_path(corner).parent / "characterise.log"
+        log_path.parent.mkdir(parents=True, exist_ok=True)
+        with log_path.open("w") as handle:
+            def log(text, handle=handle):
+                handle.write(text + "\n")
+                print(text, file=sys.stderr, flush=True)
+
+            log(f"command: {command}")
+            try:
+                _, _, _, failed = write_corner(corner, [result for result in results if result["corner"] == corner],
+                                               command, output, log)
+            except (kit.KitError, liberty.LibertyError) as error:
+                log(f"corner {corner}: {error}")
+                status = 1
+                continue
+        if failed:
+            status = 1
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m adpole.characterise")
+    parser.add_argument("--corners", nargs="+", required=True, choices=sorted(kit.CORNERS))
+    parser.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS))
+    parser.add_argument("--no-cache", action="store_true")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--output", help="write the library here instead of build/lib/CORNER (one corner only)")
+    args = parser.parse_args(argv)
+    if args.output and len(args.corners) != 1:
+        parser.error("--output takes exactly one corner")
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    return run(args.corners, args.cells, not args.no_cache, args.jobs, args.output)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+* adpole arc deck, @CELL@ at corner @CORNER@, input A into a load on @OUTPUT@
+.lib @MODELS@ @SECTION@
+.temp @TEMP@
+.include @CELLS@
+
+* supplies from the corner's voltage_map
+VKAPWR kapwr 0 @KAPWR@
+VVPWR vpwr 0 @VPWR@
+VVPB vpb 0 @VPB@
+VVGND vgnd 0 0
+VVNB vnb 0 0
+
+* grid point: rail-to-rail ramp times of each input edge and the output load
+.param ramp_rise=@RAMP_RISE@ ramp_fall=@RAMP_FALL@ load=@LOAD@
+.param start=@START@ half=@HALF@ tstop=@TSTOP@ swing=@SWING@
+
+* input A rises at start and falls one half period later
+VIN a 0 PWL(0 0 {start} 0 {start+ramp_rise} @SWING@ {start+half} @SWING@ {start+half+ramp_fall} 0)
+XDUT @CONNECTION@ @CELL@
+CLOAD out 0 {load}
+
+@OPTIONS@
+@ANALYSIS@
+.end

@@ -1,0 +1,271 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from adpole import characterise, kit, liberty
+
+CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return kit.load_corner("tt", cells=(CELL, INVERTER))
+
+
+@pytest.fixture(scope="module")
+def header(tt):
+    return liberty.read_header(tt.library.path)
+
+
+def small_kit_liberty(source, target, edits=()):
+    """A copy of the kit's Liberty with its header and one cell, after the given (pattern, replacement) edits."""
+    text = Path(source).read_text()
+    first = kit.FIRST_CELL.search(text).start()
+    start = text.index(f'cell ("{CELL}")')
+    end = text.index('cell ("', start + 10)
+    small = text[:first] + text[start:end] + "}\n"
+    for pattern, replacement in edits:
+        small, count = re.subn(pattern, replacement, small, flags=re.MULTILINE)
+        assert count > 0, pattern
+    Path(target).write_text(small)
+    return Path(target)
+
+
+def made_up_cell(settings, inverting=False):
+    index_1 = [0.01e-9, 0.05e-9, 0.3e-9]
+    index_2 = [1e-15, 5e-15, 20e-15, 80e-15]
+    base = np.add.outer(np.array(index_1) * 1.5, np.array(index_2) * 4e3) + 20e-12
+    tables = {
+        "cell_rise": base, "cell_fall": base * 0.9,
+        "rise_transition": base * 1.2, "fall_transition": base * 0.7,
+        "rise_power": np.full((3, 4), 4e-15), "fall_power": np.full((3, 4), -1e-15),
+    }
+    return liberty.CellModel(name=INVERTER if inverting else CELL, inverting=inverting, area=3.7536,
+                             index_1=index_1, index_2=index_2, tables=tables, rise_capacitance=1.7e-15,
+                             fall_capacitance=1.6e-15, leakage={"A": 3e-12, "!A": 2e-12}, settings=dict(settings))
+
+
+# header
+
+def test_header_reads_kit_statements(header):
+    assert header.operating_conditions == "tt_025C_1v80"
+    assert header.number("slew_upper_threshold_pct_rise") == 80.0
+    assert header.unit("time_unit", "s") == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert header.unit("leakage_power_unit", "w") == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert header.voltages["KAPWR"] == 1.8
+    assert header.temperature == 25.0
+
+
+def test_header_matches_characterisation_settings(tt, header):
+    liberty.match_header(header, characterise.settings(tt))
+
+
+def test_header_with_changed_threshold_fails(tt, tmp_path):
+    changed = small_kit_liberty(tt.library.path, tmp_path / "changed.lib",
+                                [(r"output_threshold_pct_rise : 50\.0+;", "output_threshold_pct_rise : 40.000000000;")])
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.match_header(liberty.read_header(changed), characterise.settings(tt))
+    message = str(error.value)
+    assert "output_threshold_pct_rise" in message
+    assert "the decks used 50" in message and "says 40" in message
+
+
+def test_header_with_changed_voltage_map_fails(tt, tmp_path):
+    changed = small_kit_liberty(tt.library.path, tmp_path / "changed.lib",
+                                [(r'voltage_map\("KAPWR", 1\.8+0*\);', 'voltage_map("KAPWR", 1.3);')])
+    with pytest.raises(liberty.LibertyError, match="voltage_map KAPWR: the decks used 1.8, .* says 1.3"):
+        liberty.match_header(liberty.read_header(changed), characterise.settings(tt))
+
+
+def test_header_with_other_temperature_fails(tt, tmp_path):
+    changed = small_kit_liberty(tt.library.path, tmp_path / "changed.lib",
+                                [(r"^(\s*)nom_temperature : 25\.0+;", r"\1nom_temperature : 27.000000000;")])
+    with pytest.raises(liberty.LibertyError, match="temperature: the decks used 25, .* says 27"):
+        liberty.match_header(liberty.read_header(changed), characterise.settings(tt))
+
+
+def test_header_of_kit_nokit_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        liberty.kit_header("tt", kit_name="nokit")
+
+
+def test_header_without_threshold_fails(tt, tmp_path):
+    broken = small_kit_liberty(tt.library.path, tmp_path / "broken.lib",
+                               [(r"^\s*slew_derate_from_library : .*$", "")])
+    with pytest.raises(liberty.LibertyError, match="0 slew_derate_from_library attributes"):
+        liberty.read_header(broken)
+
+
+def test_header_of_missing_file_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.read_header(tmp_path / "absent.lib")
+
+
+# grid and area
+
+def test_kit_grid_of_a_cell(tt, header):
+    index_1, index_2 = liberty.read_grid(tt.library.path, CELL, header)
+    assert len(index_1) == 7 and len(index_2) == 7
+    assert index_1[0] * 1e9 == pytest.approx(0.01, rel=1e-9)
+    assert index_1[-1] * 1e9 == pytest.approx(1.5, rel=1e-9)
+    assert index_2[-1] * 1e12 == pytest.approx(0.13093, rel=1e-9)
+
+
+def test_kit_grid_of_absent_cell_fails(tt, header):
+    with pytest.raises(liberty.LibertyError, match="defined 0 times"):
+        liberty.read_grid(tt.library.path, "sky130_fd_sc_hd__lpflow_clkbufkapwr_3", header)
+
+
+def test_area_from_lef():
+    area = liberty.read_area(kit.kit_root() / liberty.LEF, CELL)
+    assert area == pytest.approx(1.38 * 2.72, rel=1e-12)
+
+
+def test_area_of_absent_macro_fails():
+    with pytest.raises(liberty.LibertyError, match="MACRO nocell not found"):
+        liberty.read_area(kit.kit_root() / liberty.LEF, "nocell")
+
+
+# writer
+
+def parsed_tables(text):
+    library = parse_liberty(text)
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                for table in group.groups:
+                    index_1 = [float(x) for x in str(table.get_attributes("index_1")[0]).strip('"[]').split(",")]
+                    index_2 = [float(x) for x in str(table.get_attributes("index_2")[0]).strip('"[]').split(",")]
+                    values = table.get_array("values")
+                    found[(str(cell.args[0]).strip('"'), table.group_name)] = (index_1, index_2, values)
+    return library, found
+
+
+def test_written_library_reads_back(tt, header):
+    cells = [made_up_cell(characterise.settings(tt)), made_up_cell(characterise.settings(tt), inverting=True)]
+    text = liberty.library_text("adpole_lpflow_tt", tt.corner, header, cells, "python -m adpole.characterise --corners tt")
+    assert text.splitlines()[0].startswith("/* generated by python -m adpole.characterise --corners tt")
+    library, tables = parsed_tables(text)
+    assert len(tables) == 2 * 6
+    for (cell, kind), (index_1, index_2, values) in tables.items():
+        assert values.shape == (3, 4), (cell, kind)
+        assert np.isfinite(values).all()
+        if kind.endswith("transition"):
+            assert (values > 0).all()
+    index_1, index_2, values = tables[(CELL, "cell_rise")]
+    assert index_1 == pytest.approx([0.01, 0.05, 0.3], rel=1e-9)
+    assert index_2 == pytest.approx([0.001, 0.005, 0.02, 0.08], rel=1e-9)
+    assert values[2, 3] == pytest.approx(cells[0].tables["cell_rise"][2, 3] * 1e9, rel=1e-9)
+    assert tables[(CELL, "fall_power")][2][1, 1] == pytest.approx(-1e-3, rel=1e-9)
+    cell = library.get_groups("cell", CELL)[0]
+    pin = cell.get_groups("pin", "A")[0]
+    assert pin["rise_capacitance"] == pytest.approx(1.7e-3, rel=1e-6)
+    assert pin["fall_capacitance"] == pytest.approx(1.6e-3, rel=1e-6)
+    assert pin["capacitance"] == pytest.approx(1.65e-3, rel=1e-6)
+    output = library.get_groups("cell", INVERTER)[0].get_groups("pin", "Y")[0]
+    assert str(output["function"]).strip('"') == "(!A)"
+    assert str(output.get_groups("timing")[0]["timing_sense"]) == "negative_unate"
+    assert str(cell.get_groups("pin", "X")[0].get_groups("timing")[0]["timing_sense"]) == "positive_unate"
+    leakage = {str(group["when"]).strip('"'): group["value"] for group in cell.get_groups("leakage_power")}
+    assert leakage == {"A": pytest.approx(3e-3, rel=1e-6), "!A": pytest.approx(2e-3, rel=1e-6)}
+
+
+def test_written_header_is_the_kit_header(tt, header):
+    text = liberty.library_text("adpole_lpflow_tt", tt.corner, header, [made_up_cell(characterise.settings(tt))], "test")
+    for name in liberty.SIMPLE:
+        assert f"{name} : {header.simple[name]};" in text
+    for arguments in header.voltage_map:
+        assert f"voltage_map ({arguments});" in text
+    for line in header.operating_conditions_body:
+        assert line in text
+    assert "extrapolated" not in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda cell: cell.tables["cell_fall"].__setitem__((1, 2), np.nan), "missing or not finite"),
+    (lambda cell: cell.tables["rise_transition"].__setitem__((0, 0), -1e-12), "transition of zero or less"),
+    (lambda cell: cell.tables.pop("fall_power"), "no fall_power table"),
+    (lambda cell: cell.tables.__setitem__("cell_rise", np.zeros((4, 3))), "shape"),
+    (lambda cell: setattr(cell, "fall_capacitance", float("nan")), "fall_capacitance"),
+    (lambda cell: cell.leakage.pop("!A"), "leakage when !A"),
+    (lambda cell: cell.leakage.__setitem__("A", -1e-12), "leakage when A"),
+])
+def test_writer_refuses_bad_values(tt, header, damage, message):
+    cell = made_up_cell(characterise.settings(tt))
+    damage(cell)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.library_text("adpole_lpflow_tt", tt.corner, header, [cell], "test")
+
+
+def test_writer_refuses_settings_that_differ_from_header(tt, header):
+    settings = characterise.settings(tt) | {"slew_lower_threshold_pct_fall": 10.0}
+    with pytest.raises(liberty.LibertyError, match="slew_lower_threshold_pct_fall: the decks used 10, .* says 20"):
+        liberty.library_text("adpole_lpflow_tt", tt.corner, header, [made_up_cell(settings)], "test")
+
+
+def test_made_up_hot_corner_is_flagged(tt, tmp_path):
+    hot_kit = small_kit_liberty(tt.library.path, tmp_path / "hot.lib", [
+        (r"^(\s*)nom_temperature : 25\.0+;", r"\1nom_temperature : 150.00000000;"),
+        (r"^(\s*)temperature : 25\.0+;", r"\1temperature : 150.00000000;"),
+    ])
+    hot = kit.Corner("hot", "tt", 1.8, 150.0, "hot.lib")
+    settings = characterise.settings(tt) | {"temperature": 150.0}
+    text = liberty.library_text("adpole_lpflow_hot", hot, liberty.read_header(hot_kit), [made_up_cell(settings)], "test")
+    assert "extrapolated: temperature 150 C lies outside -40 to 125 C" in text.split("*/")[0]
+    lines = characterise.corner_lines(hot)
+    assert any("150 C lies outside -40 to 125 C, extrapolated" in line for line in lines)
+    assert not any("extrapolated" in line for line in characterise.corner_lines(tt.corner))
+
+
+# interpolation
+
+INDEX_1 = [1.0, 2.0, 4.0]
+INDEX_2 = [10.0, 30.0, 70.0, 150.0]
+
+
+def by_hand(x, y):
+    return 3.0 + 2.0 * x + 0.5 * y + 0.25 * x * y
+
+
+TABLE = [[by_hand(x, y) for y in INDEX_2] for x in INDEX_1]
+
+
+def test_table_corners_all_differ():
+    values = np.array(TABLE).ravel()
+    assert len(set(values)) == values.size
+
+
+@pytest.mark.parametrize("x, y", [
+    (1.5, 20.0),     # off the grid in both axes, first interval
+    (3.0, 110.0),    # last interval of both axes
+    (1.25, 131.0),   # first interval of one axis, last of the other
+    (2.0, 50.0),     # on a row of index_1, between columns
+])
+def test_bilinear_off_grid(x, y):
+    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, x, y) == pytest.approx(by_hand(x, y), rel=1e-12)
+
+
+def test_bilinear_on_grid_returns_entry():
+    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, 4.0, 150.0) == TABLE[2][3]
+    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, 1.0, 10.0) == TABLE[0][0]
+
+
+def test_bilinear_of_curved_table_is_the_straight_line():
+    curved = [[x * x + y for y in INDEX_2] for x in INDEX_1]
+    # halfway between 2 and 4 along index_1 the chord gives (4 + 16) / 2, not 9
+    assert liberty.bilinear(INDEX_1, INDEX_2, curved, 3.0, 30.0) == pytest.approx(10.0 + 30.0, rel=1e-12)
+
+
+def test_bilinear_extends_past_the_last_point():
+    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, 5.0, 200.0) == pytest.approx(by_hand(5.0, 200.0), rel=1e-12)
+
+
+def test_bilinear_refuses_misfit_table():
+    with pytest.raises(ValueError, match="does not fit"):
+        liberty.bilinear(INDEX_1, INDEX_2, np.zeros((4, 3)), 1.5, 20.0)
