@@ -42,7 +42,7 @@ A stage and corner whose kit paths miss 10% is listed in signoff/pending as ``ki
 Sink load
 ---------
 
-Playback loads each sink with the average pin capacitance (``capacitance``) of the sink cell's A pin in the corner's kit Liberty, 2.097 fF at tt. OpenSTA loads it with the A pin of the Liberty it reads, using rise_capacitance on a rising and fall_capacitance on a falling edge. On the kit's Liberty these are 2.185 fF and 2.010 fF at tt, and moving both to the average changes a sink arrival by at most 3.3 ps, or 0.77%. The project's Liberty has the pin capacitance of the plain netlist, 1.64 fF at tt, 1.68 fF at ff and 1.59 fF (fall) to 1.81 fF (rise) at ss, so OpenSTA sees a lighter load than ngspice. Moving that pin to the kit's average changes a sink arrival by up to 17 ps (4.5%) on buf1 and by 1.2 to 2.0% on the other stages. It accounts for most of the gated error, which falls from 1.2 to 4.3% to 0.02 to 2.6% with the playback's sink load.
+Playback loads each sink with the average pin capacitance (``capacitance``) of the sink cell's A pin in the corner's kit Liberty, 2.097 fF at tt. OpenSTA loads it with the A pin of the Liberty it reads, using rise_capacitance on a rising and fall_capacitance on a falling edge. On the kit's Liberty these are 2.185 fF and 2.010 fF at tt, and moving both to the average changes a sink arrival by at most 3.3 ps, or 0.77%. The project's Liberty has the pin capacitance of the plain netlist, 1.59 to 1.68 fF over the corners, so OpenSTA sees a lighter load than ngspice. Moving that pin to the kit's average changes a sink arrival by up to 24 ps, or 4.5%, on buf1 and by 1.2 to 2.0% on the other stages. It accounts for most of the gated error, which falls from 1.2 to 4.3% to 0.02 to 2.6% with the playback's sink load.
 
 The table below was made by::
 
@@ -54,52 +54,52 @@ Each Liberty is timed as written and with the sink pin's capacitance, rise_capac
 stage corner kit change (ps) kit change (%) kit error as written (%) kit error at the average (%) project change (ps) project change (%) project error as written (%) project error at the kit's average (%)
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
 buf1  tt     2.78            0.70           7.62                     8.25                         16.97               4.11               3.91                         0.04
-buf1  ss     3.32            0.51           26.56                    27.09                        12.69               2.14               3.46                         0.34
+buf1  ss     3.32            0.51           26.56                    27.09                        24.06               4.14               4.30                         0.34
 buf1  ff     2.17            0.77           19.39                    20.01                        14.91               4.47               4.27                         0.02
 buf4  tt     1.69            0.34           12.95                    12.62                        6.84                1.61               1.49                         0.16
-buf4  ss     1.64            0.21           29.67                    29.40                        7.98                1.42               1.37                         0.17
+buf4  ss     1.64            0.21           29.67                    29.40                        9.46                1.59               1.48                         0.17
 buf4  ff     1.13            0.32           4.67                     4.97                         6.67                1.81               1.79                         0.12
 buf16 tt     1.73            0.34           27.94                    27.51                        6.96                1.80               3.02                         1.66
-buf16 ss     1.97            0.25           43.85                    43.50                        8.11                1.57               2.10                         0.56
+buf16 ss     1.97            0.25           43.85                    43.50                        9.66                1.79               2.10                         0.56
 buf16 ff     1.39            0.37           19.97                    20.32                        6.81                2.03               3.66                         2.24
 inv2  tt     0.97            0.23           7.53                     7.77                         4.78                1.24               1.17                         0.20
 inv2  ss     1.30            0.18           18.12                    18.33                        7.96                1.29               1.22                         0.15
 inv2  ff     0.73            0.25           17.14                    17.32                        4.48                1.28               1.26                         0.13
 inv8  tt     1.06            0.25           14.69                    14.98                        4.81                1.33               2.43                         1.13
-inv8  ss     1.34            0.19           25.70                    25.46                        8.06                1.41               1.50                         0.28
+inv8  ss     1.34            0.19           25.70                    25.46                        8.06                1.41               1.62                         0.28
 inv8  ff     0.82            0.27           16.39                    16.70                        4.59                1.39               3.93                         2.62
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
 
 Results
 -------
 
-The figures below were computed from the playback results of ``adpole run --corners tt ss ff`` (build/runs/STAGE-CORNER/results.csv) and the Liberty written by ``python -m adpole.characterise --corners tt ss ff --jobs 2 --no-cache``, with sha256 504eb2e6… (tt), 6f5c57ed… (ss) and f48ef2ef… (ff), by::
+The figures below were computed from the playback results of ``adpole run --corners tt ss ff`` (build/runs/STAGE-CORNER/results.csv) and the Liberty written by ``python -m adpole.characterise --corners tt ss ff --jobs 2``, with sha256 4f0566da… (tt), 86ffce30… (ss) and 1ff44f91… (ff), by::
 
     PYTHONPATH=. taskset -c 0-3,7 .venv/bin/python -m adpole.sta table -j 5
 
-which runs ``python -m adpole.sta figures STAGE --corner C`` for every stage and corner, calls the same function as the stage bench and logs to build/sta/STAGE-CORNER/sta.log. It took 35 s on five cores with OpenSTA 3.1.0.
+which runs ``python -m adpole.sta figures STAGE --corner C`` for every stage and corner, calls the same function as the stage bench and logs to build/sta/STAGE-CORNER/sta.log. It took about a minute on five cores with OpenSTA 3.1.0.
 
 ===== ====== ======================== ================ ==================== ============ ============================ =============
 stage corner project, dmp_ceff_elmore project, arnoldi kit, dmp_ceff_elmore kit, arnoldi kit table at the lumped load SPEF readback
 ===== ====== ======================== ================ ==================== ============ ============================ =============
 buf1  tt     3.91                     3.95             7.62                 7.64         8.23                         2.1e-10
-buf1  ss     3.46                     3.34             26.56                26.49        27.07                        2.1e-10
+buf1  ss     4.30                     4.34             26.56                26.49        27.07                        2.1e-10
 buf1  ff     4.27                     4.32             19.39                19.42        20.01                        2.1e-10
 buf4  tt     1.49                     1.90             12.95                12.63        12.50                        3.1e-10
-buf4  ss     1.37                     1.07             29.67                29.45        29.39                        3.1e-10
+buf4  ss     1.48                     1.81             29.67                29.45        29.39                        3.1e-10
 buf4  ff     1.79                     2.28             4.67                 4.97         5.05                         3.1e-10
 buf16 tt     3.02                     6.67             27.94                27.20        27.86                        2.5e-10
 buf16 ss     2.10                     3.86             43.85                43.11        43.79                        2.5e-10
 buf16 ff     3.66                     8.56             19.97                20.07        20.26                        2.5e-10
 inv2  tt     1.17                     1.49             7.53                 8.67         7.70                         4.1e-10
-inv2  ss     1.22                     0.90             18.12                18.81        18.32                        4.1e-10
+inv2  ss     1.22                     1.48             18.12                18.81        18.32                        4.1e-10
 inv2  ff     1.26                     1.69             17.14                17.39        17.51                        4.1e-10
 inv8  tt     2.43                     7.27             14.69                12.09        14.72                        2.2e-10
-inv8  ss     1.50                     3.98             25.70                24.72        25.55                        2.2e-10
+inv8  ss     1.62                     3.98             25.70                24.72        25.55                        2.2e-10
 inv8  ff     3.93                     10.21            16.39                14.83        16.64                        2.2e-10
 ===== ====== ======================== ================ ==================== ============ ============================ =============
 
-Every path on the project's Liberty is within 10% with dmp_ceff_elmore, at most 4.27% (buf1 at ff). With arnoldi, inv8 at ff reaches 10.21%. That calculator is 7% slower than ngspice on inv8 at ff already at the nominal widths, where dmp_ceff_elmore is 2.8% faster, and it gates nothing. On the kit's Liberty, twelve of the fifteen stages and corners miss 10%, and kit_cell_error_pct lies within 0.7 points of kit_sta_path_error_pct everywhere, so the kit's misses are those of its cell tables at the stage's load.
+Every path on the project's Liberty is within 10% with dmp_ceff_elmore, at most 4.30% (buf1 at ss). With arnoldi, inv8 at ff reaches 10.21%. That calculator is 7% slower than ngspice on inv8 at ff already at the nominal widths, where dmp_ceff_elmore is 2.8% faster, and it gates nothing. On the kit's Liberty, twelve of the fifteen stages and corners miss 10%, and kit_cell_error_pct lies within 0.7 points of kit_sta_path_error_pct everywhere, so the kit's misses are those of its cell tables at the stage's load.
 
 The worst of each figure occurred at:
 
@@ -111,8 +111,8 @@ buf1  tt     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: O
 buf1  tt     kit_sta_path_error_pct         vertex8 in to sink0/A, rise input: OpenSTA 402.67 ps, ngspice 435.88 ps
 buf1  tt     kit_sta_path_error_arnoldi_pct vertex8 in to sink0/A, rise input: OpenSTA 402.57 ps, ngspice 435.88 ps
 buf1  tt     kit_cell_error_pct             40.000 fF, rise input: table 396.91 ps, ngspice 432.49 ps
-buf1  ss     sta_path_error_pct             vertex1 in to sink2/A, fall input: OpenSTA 366.40 ps, ngspice 379.53 ps
-buf1  ss     sta_path_error_arnoldi_pct     vertex2 in to sink2/A, fall input: OpenSTA 368.40 ps, ngspice 381.11 ps
+buf1  ss     sta_path_error_pct             vertex1 in to sink2/A, rise input: OpenSTA 581.24 ps, ngspice 607.36 ps
+buf1  ss     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 581.02 ps, ngspice 607.36 ps
 buf1  ss     kit_sta_path_error_pct         vertex1 in to sink0/A, fall input: OpenSTA 480.27 ps, ngspice 379.49 ps
 buf1  ss     kit_sta_path_error_arnoldi_pct vertex1 in to sink0/A, fall input: OpenSTA 480.01 ps, ngspice 379.49 ps
 buf1  ss     kit_cell_error_pct             39.832 fF, fall input: table 484.54 ps, ngspice 381.32 ps
@@ -126,8 +126,8 @@ buf4  tt     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: O
 buf4  tt     kit_sta_path_error_pct         vertex2 in to sink0/A, rise input: OpenSTA 487.31 ps, ngspice 431.44 ps
 buf4  tt     kit_sta_path_error_arnoldi_pct vertex2 in to sink0/A, rise input: OpenSTA 485.94 ps, ngspice 431.44 ps
 buf4  tt     kit_cell_error_pct             170.000 fF, rise input: table 484.42 ps, ngspice 430.59 ps
-buf4  ss     sta_path_error_pct             vertex1 in to sink7/A, fall input: OpenSTA 560.45 ps, ngspice 568.22 ps
-buf4  ss     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 596.86 ps, ngspice 603.32 ps
+buf4  ss     sta_path_error_pct             vertex2 in to sink2/A, rise input: OpenSTA 595.63 ps, ngspice 604.59 ps
+buf4  ss     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 592.42 ps, ngspice 603.32 ps
 buf4  ss     kit_sta_path_error_pct         vertex1 in to sink0/A, rise input: OpenSTA 782.17 ps, ngspice 603.20 ps
 buf4  ss     kit_sta_path_error_arnoldi_pct vertex2 in to sink0/A, rise input: OpenSTA 782.53 ps, ngspice 604.49 ps
 buf4  ss     kit_cell_error_pct             169.664 fF, rise input: table 782.16 ps, ngspice 604.47 ps
@@ -157,7 +157,7 @@ inv2  tt     kit_sta_path_error_pct         vertex7 in to sink1/A, rise input: O
 inv2  tt     kit_sta_path_error_arnoldi_pct vertex1 in to sink1/A, rise input: OpenSTA 423.57 ps, ngspice 389.78 ps
 inv2  tt     kit_cell_error_pct             130.000 fF, rise input: table 420.34 ps, ngspice 390.29 ps
 inv2  ss     sta_path_error_pct             vertex2 in to sink0/A, rise input: OpenSTA 618.93 ps, ngspice 626.54 ps
-inv2  ss     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, fall input: OpenSTA 506.41 ps, ngspice 511.03 ps
+inv2  ss     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, fall input: OpenSTA 503.45 ps, ngspice 511.03 ps
 inv2  ss     kit_sta_path_error_pct         vertex5 in to sink1/A, rise input: OpenSTA 738.06 ps, ngspice 624.83 ps
 inv2  ss     kit_sta_path_error_arnoldi_pct vertex5 in to sink1/A, rise input: OpenSTA 742.38 ps, ngspice 624.83 ps
 inv2  ss     kit_cell_error_pct             129.832 fF, rise input: table 739.71 ps, ngspice 625.18 ps
@@ -171,7 +171,7 @@ inv8  tt     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: O
 inv8  tt     kit_sta_path_error_pct         vertex8 in to sink3/A, rise input: OpenSTA 421.39 ps, ngspice 367.41 ps
 inv8  tt     kit_sta_path_error_arnoldi_pct vertex8 in to sink3/A, rise input: OpenSTA 411.81 ps, ngspice 367.41 ps
 inv8  tt     kit_cell_error_pct             470.000 fF, rise input: table 410.89 ps, ngspice 358.17 ps
-inv8  ss     sta_path_error_pct             vertex1 in to sink10/A, rise input: OpenSTA 571.46 ps, ngspice 580.19 ps
+inv8  ss     sta_path_error_pct             vertex1 in to sink10/A, fall input: OpenSTA 474.54 ps, ngspice 482.37 ps
 inv8  ss     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: OpenSTA 602.67 ps, ngspice 579.59 ps
 inv8  ss     kit_sta_path_error_pct         vertex8 in to sink3/A, fall input: OpenSTA 605.87 ps, ngspice 482.00 ps
 inv8  ss     kit_sta_path_error_arnoldi_pct vertex8 in to sink3/A, fall input: OpenSTA 601.16 ps, ngspice 482.00 ps
