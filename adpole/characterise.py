@@ -591,7 +591,7 @@ def run(corners, cells, use_cache, jobs, output=None, command=None):
         results = list(pool.map(_task, tasks))
     status = 0
     for corner in corners:
-        log_path = library_path(corner).parent / "characterise.log"
+        log_path = library_path(corner).parent / (f"{Path(output).stem}.log" if output else "characterise.log")
         log_path.parent.mkdir(parents=True, exist_ok=True)
         with log_path.open("w") as handle:
             def log(text, handle=handle):
