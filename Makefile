@@ -17,12 +17,18 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 run: $(VENV)/installed
+	$(PYTHON) -m adpole.characterise --corners tt --jobs 2
 	$(PYTHON) -m adpole run --corners tt
 
+# the stage benches time their paths on the project's Liberty, so it is written and signed off first
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m adpole.characterise --corners tt ss ff --jobs 2
+	signoff run signoff/lpflow.toml
 	signoff run signoff/stages.toml
+	$(PYTHON) -m adpole.kitsta build/signoff/stages/report.json signoff/pending
 	$(PYTHON) -m adpole select --check
+	$(PYTHON) -m adpole.synth
 
 clean:
 	rm -rf build

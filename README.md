@@ -20,7 +20,7 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 
 | command | what it does |
 | --- | --- |
-| `make run` | creates .venv, installs the package and plays back every stage at tt |
+| `make run` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt |
 | `make test` | the same set-up, then pytest, the Liberty of tt, ss and ff, both signoff configurations, the kit:sta check, the check of the committed shipped methods and the Yosys mapping |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
@@ -36,7 +36,7 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 
 Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
 
-Playback loads each sink with the average pin capacitance of the kit's Liberty (2.097 fF at tt). OpenSTA loads it with the rise and fall capacitance of the Liberty it reads, 1.64 fF at tt on the project's Liberty, which lies closer to the plain netlist. That difference moves a sink arrival by up to 4.5% on buf1 and 2% on the other stages, and is most of the gated path error (doc/sta.rst, Sink load).
+Playback loads each sink with the average pin capacitance of the kit's Liberty (2.097 fF at tt). OpenSTA loads it with the rise and fall capacitance of the Liberty it reads, 1.64 fF at tt on the project's Liberty, which lies closer to the plain netlist. OpenSTA's sign-off delay calculator is dmp_ceff_elmore, and the arnoldi figure is printed beside it and gates nothing. The sink-load difference moves a sink arrival by up to 4.5% on buf1 and 2% on the other stages, and is most of the gated path error (doc/sta.rst, Sink load).
 
 ## Tools
 
