@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from adpole import characterise, kit, liberty
+from adpole import characterise, kit, liberty, liberty_report
 
 CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -269,3 +270,108 @@ def test_bilinear_extends_past_the_last_point():
 def test_bilinear_refuses_misfit_table():
     with pytest.raises(ValueError, match="does not fit"):
         liberty.bilinear(INDEX_1, INDEX_2, np.zeros((4, 3)), 1.5, 20.0)
+
+
+# error report from signoff's run
+
+REFERENCE_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def write_reference(path, rows):
+    path.write_text(REFERENCE_HEADER + "".join(f"{cell},A-X,combinational,{table},{index},{own},{kit}\n"
+                                               for cell, table, index, own, kit in rows))
+    return path
+
+
+def test_reference_errors_by_hand(tmp_path):
+    path = write_reference(tmp_path / "reference.tt.csv", [
+        (CELL, "cell_rise", "0 0", 110.0, 100.0),
+        (CELL, "cell_fall", "0 1", 45.0, 50.0),
+        (CELL, "cell_rise", "9 0", -5.0, -10.0),
+    ])
+    errors = liberty_report.reference_errors(path)
+    assert [round(error, 9) for *_, error in errors] == [10.0, -10.0, 50.0]
+
+
+@pytest.mark.parametrize("text, message", [
+    (REFERENCE_HEADER + f"{CELL},A-X,combinational,cell_rise,0 0,abc,100\n", "is not a number"),
+    (REFERENCE_HEADER + f"{CELL},A-X,combinational,cell_rise,0 0,10,0\n", "kit_ps is zero"),
+    (REFERENCE_HEADER + f"{CELL},A-X,combinational,cell_rise,0 0,nan,100\n", "not a finite number"),
+    (REFERENCE_HEADER + f"{CELL},A-X,combinational,rise_power,0 0,10,100\n", "not a delay or slew table"),
+    ("cell,table,own_ps\n", "the header is not"),
+    (REFERENCE_HEADER, "holds no row"),
+])
+def test_garbled_reference_table_fails(tmp_path, text, message):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text(text)
+    with pytest.raises(liberty_report.ReportError, match=message):
+        liberty_report.reference_errors(path)
+
+
+def test_missing_reference_table_fails(tmp_path):
+    with pytest.raises(liberty_report.ReportError, match="cannot read"):
+        liberty_report.reference_errors(tmp_path / "reference.tt.csv")
+
+
+def arcs_report(path, items):
+    path.write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
+    return path
+
+
+def arc_item(name, table_ps, ngspice_ps):
+    return {"name": name, "status": "pass", "table_ps": table_ps, "ngspice_ps": ngspice_ps}
+
+
+def test_arc_errors_by_hand(tmp_path):
+    rise = arc_item(f"{CELL}/tt/delay/A-X/rise", 103.0, [100.0, 100.0])
+    rise["text"] = "the table gives 103 ps at slew 12.5 ps (a straight ramp), load 4.2 fF; ngspice 100 ps"
+    path = arcs_report(tmp_path / "report.json", [
+        rise,
+        arc_item(f"{CELL}/tt/slew/A-X/fall/between", 20.0, [21.0]),
+        {"name": f"{CELL}/tt/capacitance/A", "status": "pass", "text": "not a time"},
+    ])
+    errors = liberty_report.arc_errors(path)
+    assert [(table, round(error, 9), round(ratio, 9)) for _, _, table, _, error, ratio in errors] == [
+        ("cell_rise", 3.0, 0.6), ("fall_transition", round(-100 / 21, 9), 0.5)]
+    assert errors[0][3] == f"{CELL}/tt/delay/A-X/rise at slew 12.5 ps, load 4.2 fF"
+
+
+def test_arcs_item_without_times_fails(tmp_path):
+    path = arcs_report(tmp_path / "report.json", [{"name": f"{CELL}/tt/delay/A-X/rise", "status": "pass"}])
+    with pytest.raises(liberty_report.ReportError, match="no table_ps"):
+        liberty_report.arc_errors(path)
+
+
+def test_report_without_arcs_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"liberty": {"items": []}}}))
+    with pytest.raises(liberty_report.ReportError, match="cannot read the arcs items"):
+        liberty_report.arc_errors(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_median_and_worst_in_both_orders(tmp_path, order):
+    reference = {"tt": [(CELL, "cell_rise", str(index), error)
+                        for index, error in enumerate([-30.0, 10.0, 20.0, -5.0][::order])]}
+    arcs = [(CELL, "tt", "cell_rise", f"{CELL}/tt/delay/A-X/rise", 4.0, 0.8),
+            (CELL, "tt", "fall_transition", f"{CELL}/tt/slew/A-X/fall/between", -6.0, 1.2)][::order]
+    rows = liberty_report.summary(reference, arcs, ["tt"])
+    assert len(rows) == 1
+    assert rows[0]["reference_median_pct"] == pytest.approx(15.0, rel=1e-12)
+    assert rows[0]["arc_worst_ratio"] == 1.2
+    assert rows[0]["arc_worst_pct"] == -6.0
+    assert rows[0]["arc_worst_item"] == "slew/A-X/fall/between"
+
+
+def test_summary_of_a_cell_without_arcs_fails():
+    reference = {"tt": [(CELL, "cell_rise", "0 0", 10.0)]}
+    with pytest.raises(liberty_report.ReportError, match="0 arcs items"):
+        liberty_report.summary(reference, [(INVERTER, "tt", "cell_rise", "x", 1.0, 0.2)], ["tt"])
+
+
+def test_histograms_one_a_table_and_corner(tmp_path):
+    reference = {"tt": [(CELL, table, "0 0", 5.0) for table in liberty.TIMING_TABLES]}
+    arcs = [(CELL, "tt", table, f"{CELL}/tt/x", 1.0, 0.2) for table in liberty.TIMING_TABLES]
+    written = liberty_report.draw(reference, arcs, ["tt"], tmp_path)
+    assert sorted(path.name for path in written) == sorted(f"{table}_tt.png" for table in liberty.TIMING_TABLES)
+    assert all(path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for path in written)
