@@ -1,0 +1,322 @@
+Liberty of the lpflow clock cells
+=================================
+
+The project's Liberty describes the ten lpflow keep-alive clock cells of sky130_fd_sc_hd (clkbufkapwr_1, _2, _4, _8, _16 and clkinvkapwr_1, _2, _4, _8, _16, each under the prefix sky130_fd_sc_hd__lpflow\_) at the tt, ss and ff corners. Every number in it comes from ngspice runs of the kit's plain SPICE netlist, which is the netlist that the stage decks and the ngspice side of every timed path simulate. The header is copied from the kit's Liberty, so OpenSTA and Yosys read the project's library and the kit's under the same thresholds, units and operating conditions.
+
+Characterisation
+----------------
+
+Each cell is simulated at each corner in its own process, with one ngspice thread and a run folder under build/runs/liberty/CORNER/CELL. The deck, decks/arc.sp, loads the corner's section of libs.tech/combined/sky130.lib.spice and the plain cell netlist, supplies KAPWR, VPWR and VPB separately from the voltage_map of the kit's Liberty of that corner, and drives A with a straight ramp from VGND to KAPWR and back. One transient holds both input edges, half a period apart, so each run measures one rise and one fall at one input transition and one load. The ramp's rail-to-rail time is the index_1 transition times slew_derate_from_library over the span between the slew thresholds (a 0.1224740 ns transition is a 0.204 ns ramp with the kit's 20 and 80% and a derate of 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty value
+     - measurement
+   * - cell_rise, cell_fall
+     - input crossing at input_threshold_pct to output crossing at output_threshold_pct, in the window of the input edge
+   * - rise_transition, fall_transition
+     - time between the slew thresholds of the output, over slew_derate_from_library
+   * - rise_capacitance, fall_capacitance
+     - charge of the input source over its edge's window, over the swing, at the grid transition nearest 0.1224740 ns and the smallest load
+   * - leakage_power, when A and !A
+     - power of KAPWR, VPWR and VPB at DC with A at each rail
+   * - rise_power, fall_power
+     - energy of KAPWR, VPWR and VPB over the output edge's window, less the load's C V² where the output rises
+
+The charge and energy of a window are taken over the current less its settled DC value at the input level that the window ends at. The window ends exactly where the next ramp starts, so a current sampled there can carry part of the next edge, and over a window of several nanoseconds that part would outweigh the energy of a small cell. The analysis and options (.dc, .tran with a step of a thousandth of the run and gear integration at reltol 1e-4) are written once in adpole/characterise.py and reach the deck, the log and the cache key from there. gmin is 1e-15 so that the leakage is that of the cell and not of gmin.
+
+The half period is found before the grid is run. It starts at the longest ramp of the grid plus 1 ns and doubles that margin until the slowest point (largest transition into the largest load) crosses both slew thresholds inside its window and ends within 0.5% of the swing from its rail. Any other point that fails the same test makes the cell fail.
+
+Grid
+----
+
+The grid starts from the kit's index_1 and index_2 of the cell's delay tables at that corner. After each round, every rectangle of the grid is simulated at its center and the four timing tables are read there bilinearly, as signoff's arcs check reads a table between points. Where a center misses by more than 0.6 of max(5%, 2 ps), the midpoints of the rectangle's edges are simulated too, and the grid gains the rectangle's midpoint along the axis whose edge midpoints miss more, and along the other axis where its edge midpoints also miss by more than 0.6. The grid is refined at most four times, and no axis grows past 16 points. The margin of 0.4 leaves room for signoff's runs, which are coarser. A cell whose worst center still exceeds the bound after the last round is left out of the library and named in the log.
+
+Header and library
+------------------
+
+adpole/liberty.py copies the header statements from the kit's Liberty of the corner as they are written there, namely technology, delay_model, the units, the thresholds and slew derate, nom_process, nom_voltage, nom_temperature, the default operating_conditions group and every voltage_map. Before a cell is written, the thresholds, derate, supplies and temperature that its decks used are compared with the header, and any difference is an error that names the setting, the value used and the value in the header. A corner whose temperature lies outside −40 to 125 °C is flagged as extrapolated in the characterisation log and in the comment at the top of the library.
+
+Each cell has its area from the kit's LEF, both leakage states and their mean, the five pg_pins with KAPWR as backup_power, the A pin with its capacitances, and the output pin with its function, one combinational timing group (positive_unate for a buffer, negative_unate for an inverter) and one internal_power group. Every table holds its own index_1 and index_2, because the grids of the cells differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - result
+   * - ``python -m adpole.characterise --corners tt ss ff``
+     - build/lib/CORNER/adpole_lpflow_CORNER.lib and build/lib/CORNER/characterise.log, which names every file read with its sha256
+   * - ``signoff run signoff/lpflow.toml``
+     - logic, liberty, arcs and reference checks of the three libraries, in build/signoff/lpflow
+   * - ``python -m adpole.liberty_report``
+     - build/reports/liberty/TABLE_CORNER.png for cell_rise, cell_fall, rise_transition and fall_transition at each corner, and build/reports/liberty/summary.csv
+
+Measured results are cached in build/cache under a key of the deck with each included file replaced by its sha256, the settings read from the kit's Liberty, the analysis, the measuring code and the ngspice version and library. ``--no-cache`` runs every point again. doc/samples/adpole_lpflow_clkbufkapwr_1_tt.lib is one cell at tt, written by the command in its first line.
+
+Results
+-------
+
+All ten cells were written at all three corners and none was left out. ``signoff run signoff/lpflow.toml`` ended with SIGNOFF PASS: 390 of 390 arcs items, 30 logic items and 102 liberty items passed. The median error of the delay and slew tables against the kit's tables of the same corner was 12.99% at tt, 18.44% at ss and 9.96% at ff, against the bound of 25% for a plain netlist.
+
+In the table below, the grid is index_1 by index_2 points after refinement, and the between-point error is the worst center of the last round as a share of max(5%, 2 ps). The kit median is the median of |own − kit| / |kit| over the cell's entries in signoff's reference table. The worst arc is the delay or slew item of signoff's arcs check with the largest error as a share of max(5%, 2 ps), with its error in percent of ngspice (negative where the table is faster). Items marked between lie off the grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - grid
+     - between-point error
+     - kit median (%)
+     - worst arc (share of bound)
+     - worst arc (%)
+     - where
+   * - clkbufkapwr_1
+     - tt
+     - 9 × 7
+     - 0.46
+     - 12.3
+     - 0.13
+     - -0.64
+     - delay/A-X/rise/between at slew 38.09 ps, load 5.645 fF
+   * - clkbufkapwr_2
+     - tt
+     - 9 × 7
+     - 0.48
+     - 10.3
+     - 0.38
+     - -1.92
+     - delay/A-X/fall/between at slew 202.4 ps, load 2.784 fF
+   * - clkbufkapwr_4
+     - tt
+     - 8 × 7
+     - 0.58
+     - 13.3
+     - 0.57
+     - -2.83
+     - delay/A-X/rise/between at slew 466.5 ps, load 3.332 fF
+   * - clkbufkapwr_8
+     - tt
+     - 9 × 7
+     - 0.49
+     - 16.9
+     - 0.19
+     - -0.97
+     - delay/A-X/fall/between at slew 38.09 ps, load 49.26 fF
+   * - clkbufkapwr_16
+     - tt
+     - 9 × 7
+     - 0.53
+     - 23.2
+     - 0.20
+     - -1.01
+     - delay/A-X/fall/between at slew 558.6 ps, load 72.22 fF
+   * - clkinvkapwr_1
+     - tt
+     - 11 × 13
+     - 0.48
+     - 11.5
+     - 0.09
+     - -0.46
+     - delay/A-Y/rise at slew 87.8 ps, load 191.4 fF
+   * - clkinvkapwr_2
+     - tt
+     - 12 × 13
+     - 0.57
+     - 8.2
+     - 0.14
+     - -0.71
+     - slew/A-Y/fall/between at slew 756.9 ps, load 2.684 fF
+   * - clkinvkapwr_4
+     - tt
+     - 12 × 15
+     - 0.51
+     - 8.6
+     - 0.22
+     - -1.10
+     - delay/A-Y/fall/between at slew 70.47 ps, load 7.56 fF
+   * - clkinvkapwr_8
+     - tt
+     - 11 × 15
+     - 0.53
+     - 14.4
+     - 0.30
+     - -1.50
+     - slew/A-Y/fall/between at slew 1288 ps, load 308.9 fF
+   * - clkinvkapwr_16
+     - tt
+     - 11 × 15
+     - 0.56
+     - 20.0
+     - 0.25
+     - -1.26
+     - slew/A-Y/rise/between at slew 242.4 ps, load 74.05 fF
+   * - clkbufkapwr_1
+     - ss
+     - 11 × 7
+     - 0.50
+     - 20.8
+     - 0.15
+     - -0.74
+     - delay/A-X/fall/between at slew 2984 ps, load 7.917 fF
+   * - clkbufkapwr_2
+     - ss
+     - 10 × 8
+     - 0.50
+     - 16.8
+     - 0.14
+     - -0.69
+     - slew/A-X/rise at slew 3387 ps, load 614.2 fF
+   * - clkbufkapwr_4
+     - ss
+     - 10 × 7
+     - 0.57
+     - 20.1
+     - 0.26
+     - -1.28
+     - slew/A-X/rise/between at slew 528.4 ps, load 4.184 fF
+   * - clkbufkapwr_8
+     - ss
+     - 10 × 7
+     - 0.54
+     - 24.2
+     - 0.30
+     - -1.49
+     - delay/A-X/rise/between at slew 325.2 ps, load 5.012 fF
+   * - clkbufkapwr_16
+     - ss
+     - 10 × 8
+     - 0.58
+     - 27.4
+     - 0.32
+     - -1.60
+     - delay/A-X/rise/between at slew 1489 ps, load 119 fF
+   * - clkinvkapwr_1
+     - ss
+     - 13 × 12
+     - 0.57
+     - 14.7
+     - 0.32
+     - -1.61
+     - delay/A-Y/rise/between at slew 2984 ps, load 58.76 fF
+   * - clkinvkapwr_2
+     - ss
+     - 14 × 15
+     - 0.54
+     - 14.1
+     - 0.24
+     - -1.20
+     - delay/A-Y/rise/between at slew 133.5 ps, load 2.683 fF
+   * - clkinvkapwr_4
+     - ss
+     - 12 × 16
+     - 0.56
+     - 15.4
+     - 0.12
+     - -0.61
+     - delay/A-Y/fall/between at slew 1489 ps, load 213.6 fF
+   * - clkinvkapwr_8
+     - ss
+     - 13 × 16
+     - 0.53
+     - 19.2
+     - 0.24
+     - -1.21
+     - slew/A-Y/fall/between at slew 1059 ps, load 12.49 fF
+   * - clkinvkapwr_16
+     - ss
+     - 14 × 15
+     - 0.53
+     - 25.4
+     - 0.37
+     - -1.83
+     - slew/A-Y/fall/between at slew 4194 ps, load 1536 fF
+   * - clkbufkapwr_1
+     - ff
+     - 10 × 9
+     - 0.59
+     - 8.9
+     - 0.20
+     - +0.99
+     - slew/A-X/fall/between at slew 1288 ps, load 17.09 fF
+   * - clkbufkapwr_2
+     - ff
+     - 10 × 9
+     - 0.59
+     - 8.1
+     - 0.54
+     - +2.69
+     - slew/A-X/rise/between at slew 558.6 ps, load 80.82 fF
+   * - clkbufkapwr_4
+     - ff
+     - 9 × 8
+     - 0.58
+     - 8.9
+     - 0.45
+     - +2.27
+     - slew/A-X/fall/between at slew 202.4 ps, load 40.09 fF
+   * - clkbufkapwr_8
+     - ff
+     - 9 × 7
+     - 0.60
+     - 9.1
+     - 0.81
+     - +4.04
+     - slew/A-X/rise/between at slew 863.1 ps, load 58.32 fF
+   * - clkbufkapwr_16
+     - ff
+     - 10 × 8
+     - 0.55
+     - 15.0
+     - 0.49
+     - +2.45
+     - slew/A-X/rise at slew 122.5 ps, load 136.2 fF
+   * - clkinvkapwr_1
+     - ff
+     - 12 × 14
+     - 0.51
+     - 10.9
+     - 0.44
+     - -5.52
+     - delay/A-Y/fall/between at slew 374.4 ps, load 0.9682 fF
+   * - clkinvkapwr_2
+     - ff
+     - 12 × 15
+     - 0.53
+     - 8.8
+     - 0.52
+     - +2.59
+     - slew/A-Y/rise at slew 863.1 ps, load 0.5 fF
+   * - clkinvkapwr_4
+     - ff
+     - 12 × 16
+     - 0.56
+     - 9.0
+     - 0.52
+     - +2.59
+     - slew/A-Y/rise at slew 122.5 ps, load 186.5 fF
+   * - clkinvkapwr_8
+     - ff
+     - 12 × 16
+     - 0.53
+     - 8.6
+     - 0.50
+     - +2.52
+     - slew/A-Y/rise at slew 650.7 ps, load 1199 fF
+   * - clkinvkapwr_16
+     - ff
+     - 11 × 16
+     - 0.56
+     - 17.5
+     - 0.41
+     - -2.04
+     - delay/A-Y/rise/between at slew 374.4 ps, load 12.96 fF
+
+The figures come from these commands, run in this order on two cores (taskset -c 4,5) with an empty cache:
+
+- ``python -m adpole.characterise --corners tt ss ff --jobs 2`` (7 min 42 s)
+- ``signoff run signoff/lpflow.toml`` (27 s)
+- ``python -m adpole.liberty_report``
+
+Note that at grid points the arcs check's runs differ from the tables by up to 2.6% at ff, against at most 0.85% at tt and ss. At one such point (lpflow_clkbufkapwr_2 at ff, rise at 23.05 ps into 40.42 fF) the table gives 176.7 ps and the arcs check 172.9 ps. The project's deck at that point gives 176.6 ps at reltol 1e-5 with ten times the time points, and the arcs check's deck, run in ngspice for that point alone and measured by .meas, gives 176.9 ps. The difference therefore comes from the arcs check's session or its reading of the waveforms, not from the table.
