@@ -413,6 +413,9 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS) -> dict:
     log(f"ngspice {runner.facts['version']} sha256 {runner.facts['library']}")
     header = liberty.read_header(runner.kitcorner.library.path)
     index_1, index_2 = liberty.read_grid(runner.kitcorner.library.path, cell, header)
+    log(f"settings from {runner.kitcorner.library.path}: "
+        + ", ".join(f"{name} {value}" for name, value in runner.used.items()))
+    log(f"analysis: {' | '.join(analysis_lines())}")
     log(f"kit grid of {cell}: {len(index_1)} transitions by {len(index_2)} loads")
     half = settle_time(runner, index_1, index_2)
     log(f"half period {half:.6g} s")
