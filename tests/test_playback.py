@@ -589,10 +589,11 @@ def test_thresholds_apart_by_hand(inverting):
 # the sample loop
 
 class FakeSession:
-    """Answers every vector of a paired transient, with each copy's sink later by its own offset."""
+    """Answers every vector of a paired transient, with each copy's driver pin and sink later by offsets of its own."""
 
-    def __init__(self, offsets):
+    def __init__(self, offsets, driver_offsets=None):
         self.offsets = offsets
+        self.driver_offsets = driver_offsets or {}
         self.commands = []
         self.runs = 0
 
@@ -612,14 +613,14 @@ class FakeSession:
             return np.interp(time, [0.0, 1 * NS, 2 * NS, 3 * NS], [0.0, 0.0, -2e-4, 0.0])
         copy, node = name[2:-1].split("_", 1)
         if node == "drv":
-            return driver
+            return np.interp(time - self.driver_offsets.get(copy, 0.0) * NS, time, driver)
         return np.interp(time - self.offsets[copy] * NS, time, sink)
 
 
-def loop(tmp_path, offsets, sample_list, use_cache=False):
+def loop(tmp_path, offsets, sample_list, use_cache=False, driver_offsets=None):
     made = playback.Deck("* deck", list(offsets), ["s1"], 6.1 * NS,
                          {"rise": (0.1 * NS, 3.1 * NS), "fall": (3.1 * NS, 6.1 * NS)}, False, "cell", [])
-    session = FakeSession(offsets)
+    session = FakeSession(offsets, driver_offsets)
     facts = {"version": "ngspice-45", "library": "a" * 64, "spiceinit": ""}
     frame, charges, timing = playback.run_samples(session, made, thresholds(), sample_list, facts, tmp_path,
                                                   use_cache, lambda text: None)
@@ -629,13 +630,16 @@ def loop(tmp_path, offsets, sample_list, use_cache=False):
 def test_each_copy_is_measured_on_its_own_waves(tmp_path):
     sample_list = playback.samples()[:3]
     for offsets in ({"full": 0.0, "document": 0.01}, {"document": 0.01, "full": 0.0}):
-        frame, _, session = loop(tmp_path, offsets, sample_list)
+        frame, _, session = loop(tmp_path, offsets, sample_list, driver_offsets={"document": 0.004})
         assert session.runs == 3
         assert session.commands[:4] == ["alterparam p_met2=0.0", "alterparam p_met3=0.0", "alterparam p_met4=0.0",
                                          "reset"]
         delays = frame.set_index(["sample", "copy", "sink", "edge"])["stage_delay"]
         assert (delays["vertex1", "document", "s1", "rise"] - delays["vertex1", "full", "s1", "rise"]) / NS == \
             pytest.approx(0.01, rel=1e-6, abs=0)
+        net = frame.set_index(["sample", "copy", "sink", "edge"])["net_delay"]
+        assert (net["vertex1", "document", "s1", "fall"] - net["vertex1", "full", "s1", "fall"]) / NS == \
+            pytest.approx(0.006, rel=1e-6, abs=0)
         found = playback.score(frame, "full", "document", "stage_delay")
         assert found.value == pytest.approx(0.01 / (0.05 * 0.45), rel=1e-6, abs=0)
         assert playback.score(frame, "document", "full", "stage_delay").value > 0
