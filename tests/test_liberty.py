@@ -375,3 +375,11 @@ def test_histograms_one_a_table_and_corner(tmp_path):
     written = liberty_report.draw(reference, arcs, ["tt"], tmp_path)
     assert sorted(path.name for path in written) == sorted(f"{table}_tt.png" for table in liberty.TIMING_TABLES)
     assert all(path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for path in written)
+
+
+@pytest.mark.parametrize("measured", [[100.0, 98.0], [98.0, 100.0]])
+def test_arc_error_takes_the_further_side_state_in_both_orders(tmp_path, measured):
+    path = arcs_report(tmp_path / "report.json", [arc_item(f"{CELL}/tt/delay/A-X/rise", 103.0, measured)])
+    (_, _, _, _, error, ratio), = liberty_report.arc_errors(path)
+    assert error == pytest.approx(5 / 98 * 100, rel=1e-12)
+    assert ratio == pytest.approx(5 / 4.9, rel=1e-12)
