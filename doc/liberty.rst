@@ -313,10 +313,10 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
      - -2.04
      - delay/A-Y/rise/between at slew 374.4 ps, load 12.96 fF
 
-The figures come from these commands, run in this order on two cores (taskset -c 4,5) with an empty cache:
+The figures come from these commands, run in this order on two cores (taskset -c 4,5):
 
-- ``python -m adpole.characterise --corners tt ss ff --jobs 2`` (7 min 42 s)
-- ``signoff run signoff/lpflow.toml`` (27 s)
+- ``python -m adpole.characterise --corners tt ss ff --no-cache`` (6 min 50 s)
+- ``signoff run signoff/lpflow.toml`` (23 s)
 - ``python -m adpole.liberty_report``
 
 Note that at grid points the arcs check's runs differ from the tables by up to 2.6% at ff, against at most 0.85% at tt and ss. At one such point (lpflow_clkbufkapwr_2 at ff, rise at 23.05 ps into 40.42 fF) the table gives 176.7 ps and the arcs check 172.9 ps. The project's deck at that point gives 176.6 ps at reltol 1e-5 with ten times the time points, and the arcs check's deck, run in ngspice for that point alone and measured by .meas, gives 176.9 ps. The difference therefore comes from the arcs check's session or its reading of the waveforms, not from the table.
