@@ -25,6 +25,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m adpole.characterise --corners tt ss ff --jobs 2
 	signoff run signoff/lpflow.toml
+	$(PYTHON) -m adpole.liberty_report
 	signoff run signoff/stages.toml
 	$(PYTHON) -m adpole.kitsta build/signoff/stages/report.json signoff/pending
 	$(PYTHON) -m adpole select --check
