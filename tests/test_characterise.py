@@ -175,6 +175,31 @@ def test_measure_point_by_hand(used, inverted):
     assert values["fall_capacitance"] * 1e15 == pytest.approx(10.0, rel=1e-3)
 
 
+APART = {
+    "input_threshold_pct_rise": 40.0, "input_threshold_pct_fall": 45.0,
+    "output_threshold_pct_rise": 60.0, "output_threshold_pct_fall": 55.0,
+    "slew_lower_threshold_pct_rise": 10.0, "slew_upper_threshold_pct_rise": 90.0,
+    "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+}
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_measure_point_with_thresholds_apart(used, inverted):
+    vectors, dc = switch_waves(inverted, rise_tau=100e-12, fall_tau=40e-12)
+    values = characterise.measure_point(vectors, dc, used | APART, 1e-15, 2e-9, inverted)
+
+    # the output leaves its rail at the input ramp's midpoint, and the input crosses at its own threshold of the 1 ps ramp
+    rising_input = 0.5 - 0.40
+    falling_input = 0.5 - (1 - 0.45)
+    rise_shift, fall_shift = (falling_input, rising_input) if inverted else (rising_input, falling_input)
+    cell_rise = 100 * -math.log(1 - 0.60) + rise_shift
+    cell_fall = 40 * -math.log(0.55) + fall_shift
+    assert values["cell_rise"] * 1e12 == pytest.approx(cell_rise, rel=2e-3)
+    assert values["cell_fall"] * 1e12 == pytest.approx(cell_fall, rel=2e-3)
+    assert values["rise_transition"] * 1e12 == pytest.approx(100 * math.log(0.9 / 0.1), rel=2e-3)
+    assert values["fall_transition"] * 1e12 == pytest.approx(40 * math.log(0.8 / 0.2), rel=2e-3)
+
+
 def test_buffer_waves_read_as_inverter_are_missing(used):
     vectors, dc = switch_waves(False, rise_tau=100e-12, fall_tau=40e-12)
     with pytest.raises(measure.MissingTime):
