@@ -78,16 +78,16 @@ def switch_run(tmp_path_factory):
 def test_rc_delay_and_slew_by_hand(switch_run):
     values = switch_run["values"]
     total = LOAD + SWITCH["inside"]
-    assert values["cell_fall"] * 1e12 == pytest.approx(SWITCH["down"] * total * math.log(2) * 1e12, rel=3e-3)
-    assert values["cell_rise"] * 1e12 == pytest.approx(SWITCH["up"] * total * math.log(2) * 1e12, rel=3e-3)
-    assert values["fall_transition"] * 1e12 == pytest.approx(SWITCH["down"] * total * math.log(4) * 1e12, rel=3e-3)
-    assert values["rise_transition"] * 1e12 == pytest.approx(SWITCH["up"] * total * math.log(4) * 1e12, rel=3e-3)
+    assert values["cell_fall"] * 1e12 == pytest.approx(SWITCH["down"] * total * math.log(2) * 1e12, rel=3e-3, abs=0)
+    assert values["cell_rise"] * 1e12 == pytest.approx(SWITCH["up"] * total * math.log(2) * 1e12, rel=3e-3, abs=0)
+    assert values["fall_transition"] * 1e12 == pytest.approx(SWITCH["down"] * total * math.log(4) * 1e12, rel=3e-3, abs=0)
+    assert values["rise_transition"] * 1e12 == pytest.approx(SWITCH["up"] * total * math.log(4) * 1e12, rel=3e-3, abs=0)
 
 
 def test_pin_capacitance_of_known_capacitor(switch_run):
     values = switch_run["values"]
-    assert values["rise_capacitance"] * 1e15 == pytest.approx(SWITCH["input"] * 1e15, rel=0.01)
-    assert values["fall_capacitance"] * 1e15 == pytest.approx(SWITCH["input"] * 1e15, rel=0.01)
+    assert values["rise_capacitance"] * 1e15 == pytest.approx(SWITCH["input"] * 1e15, rel=0.01, abs=0)
+    assert values["fall_capacitance"] * 1e15 == pytest.approx(SWITCH["input"] * 1e15, rel=0.01, abs=0)
 
 
 def test_internal_energy_by_hand(switch_run):
@@ -95,7 +95,7 @@ def test_internal_energy_by_hand(switch_run):
     swing = 1.8
 
     # the pull-up charges the load and the inside capacitor from KAPWR, and the load's share is taken off
-    assert values["rise_power"] * 1e15 == pytest.approx(SWITCH["inside"] * swing ** 2 * 1e15, rel=0.01)
+    assert values["rise_power"] * 1e15 == pytest.approx(SWITCH["inside"] * swing ** 2 * 1e15, rel=0.01, abs=0)
     assert abs(values["fall_power"] * 1e15) < 0.2
 
 
@@ -104,8 +104,8 @@ def test_leakage_of_both_states_by_hand(switch_run):
     rail = swing ** 2 / SWITCH["rail"]
     high = swing ** 2 / (SWITCH["up"] + SWITCH["leak"])
     leakage = switch_run["leakage"]
-    assert leakage["!A"] * 1e9 == pytest.approx((high + rail) * 1e9, rel=1e-3)
-    assert leakage["A"] * 1e9 == pytest.approx(rail * 1e9, rel=1e-2)
+    assert leakage["!A"] * 1e9 == pytest.approx((high + rail) * 1e9, rel=1e-3, abs=0)
+    assert leakage["A"] * 1e9 == pytest.approx(rail * 1e9, rel=1e-2, abs=0)
 
 
 def test_unsettled_point_is_missing(tmp_path):
@@ -167,12 +167,12 @@ def used():
 def test_measure_point_by_hand(used, inverted):
     vectors, dc = switch_waves(inverted, rise_tau=100e-12, fall_tau=40e-12)
     values = characterise.measure_point(vectors, dc, used, 1e-15, 2e-9, inverted)
-    assert values["cell_rise"] * 1e12 == pytest.approx(100 * math.log(2), rel=2e-3)
-    assert values["cell_fall"] * 1e12 == pytest.approx(40 * math.log(2), rel=2e-3)
-    assert values["rise_transition"] * 1e12 == pytest.approx(100 * math.log(4), rel=2e-3)
-    assert values["fall_transition"] * 1e12 == pytest.approx(40 * math.log(4), rel=2e-3)
-    assert values["rise_capacitance"] * 1e15 == pytest.approx(10.0, rel=1e-3)
-    assert values["fall_capacitance"] * 1e15 == pytest.approx(10.0, rel=1e-3)
+    assert values["cell_rise"] * 1e12 == pytest.approx(100 * math.log(2), rel=2e-3, abs=0)
+    assert values["cell_fall"] * 1e12 == pytest.approx(40 * math.log(2), rel=2e-3, abs=0)
+    assert values["rise_transition"] * 1e12 == pytest.approx(100 * math.log(4), rel=2e-3, abs=0)
+    assert values["fall_transition"] * 1e12 == pytest.approx(40 * math.log(4), rel=2e-3, abs=0)
+    assert values["rise_capacitance"] * 1e15 == pytest.approx(10.0, rel=1e-3, abs=0)
+    assert values["fall_capacitance"] * 1e15 == pytest.approx(10.0, rel=1e-3, abs=0)
 
 
 APART = {
@@ -194,10 +194,10 @@ def test_measure_point_with_thresholds_apart(used, inverted):
     rise_shift, fall_shift = (falling_input, rising_input) if inverted else (rising_input, falling_input)
     cell_rise = 100 * -math.log(1 - 0.60) + rise_shift
     cell_fall = 40 * -math.log(0.55) + fall_shift
-    assert values["cell_rise"] * 1e12 == pytest.approx(cell_rise, rel=2e-3)
-    assert values["cell_fall"] * 1e12 == pytest.approx(cell_fall, rel=2e-3)
-    assert values["rise_transition"] * 1e12 == pytest.approx(100 * math.log(0.9 / 0.1), rel=2e-3)
-    assert values["fall_transition"] * 1e12 == pytest.approx(40 * math.log(0.8 / 0.2), rel=2e-3)
+    assert values["cell_rise"] * 1e12 == pytest.approx(cell_rise, rel=2e-3, abs=0)
+    assert values["cell_fall"] * 1e12 == pytest.approx(cell_fall, rel=2e-3, abs=0)
+    assert values["rise_transition"] * 1e12 == pytest.approx(100 * math.log(0.9 / 0.1), rel=2e-3, abs=0)
+    assert values["fall_transition"] * 1e12 == pytest.approx(40 * math.log(0.8 / 0.2), rel=2e-3, abs=0)
 
 
 def test_buffer_waves_read_as_inverter_are_missing(used):
@@ -225,7 +225,7 @@ def test_charge_takes_off_the_settled_current():
     time = np.linspace(0.0, 10e-9, 1001)
     pulse = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 10e-9], [0, 0, 1e-3, 0, 0])
     found = characterise.charge(time, pulse + 2e-9, 0.5e-9, 9e-9, 2e-9)
-    assert found * 1e15 == pytest.approx(1e-3 * 1e-9 * 1e15, rel=1e-9)
+    assert found * 1e15 == pytest.approx(1e-3 * 1e-9 * 1e15, rel=1e-9, abs=0)
 
 
 def test_charge_outside_the_run_fails():
@@ -247,8 +247,8 @@ def test_charge_of_a_current_that_is_not_finite_fails():
 def test_ramp_of_a_slew_by_hand(used):
     rise, fall = characterise.ramps(60e-12, used)
     # 20 to 80% of the swing with a derate of 1 takes 60 ps, so the whole ramp takes 100 ps
-    assert rise * 1e12 == pytest.approx(100.0, rel=1e-12)
-    assert fall * 1e12 == pytest.approx(100.0, rel=1e-12)
+    assert rise * 1e12 == pytest.approx(100.0, rel=1e-12, abs=0)
+    assert fall * 1e12 == pytest.approx(100.0, rel=1e-12, abs=0)
 
 
 def test_deck_holds_one_analysis_and_the_voltage_map():
@@ -263,8 +263,8 @@ def test_deck_holds_one_analysis_and_the_voltage_map():
     assert ".lib " + str(kitcorner.models) + " ss" in text
     assert "XDUT a kapwr vgnd vnb vpb vpwr out " + INVERTER in text
     points = characterise.source_points(text)
-    assert points[6] * 1e9 == pytest.approx(0.1 + 3.0, rel=1e-12)
-    assert (points[4] - points[2]) * 1e12 == pytest.approx(100 / 0.6, rel=1e-6)
+    assert points[6] * 1e9 == pytest.approx(0.1 + 3.0, rel=1e-12, abs=0)
+    assert (points[4] - points[2]) * 1e12 == pytest.approx(100 / 0.6, rel=1e-6, abs=0)
 
 
 def test_cache_key_follows_deck_settings_and_analysis(used, monkeypatch):
@@ -324,14 +324,14 @@ def test_between_ratios_find_the_bent_rectangle_and_table(bent_table):
     (i, j), (ratio, table) = max(ratios.items(), key=lambda item: item[1][0])
     assert (i, j) == (1, 1)
     assert table == bent_table
-    assert ratio == pytest.approx(0.08 / 1.08 / 0.05, rel=1e-9)
+    assert ratio == pytest.approx(0.08 / 1.08 / 0.05, rel=1e-9, abs=0)
     assert all(value[0] < 1e-9 for key, value in ratios.items() if key != (1, 1))
 
 
 def test_between_ratio_uses_the_floor_of_2_ps():
-    assert characterise._ratio(11e-12, 10e-12) == pytest.approx(0.5, rel=1e-12)
-    assert characterise._ratio(105e-12, 100e-12) == pytest.approx(1.0, rel=1e-12)
-    assert characterise._ratio(100e-12, 105e-12) == pytest.approx(5 / 5.25, rel=1e-12)
+    assert characterise._ratio(11e-12, 10e-12) == pytest.approx(0.5, rel=1e-12, abs=0)
+    assert characterise._ratio(105e-12, 100e-12) == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert characterise._ratio(100e-12, 105e-12) == pytest.approx(5 / 5.25, rel=1e-12, abs=0)
 
 
 # library of a corner

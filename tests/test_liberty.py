@@ -112,9 +112,9 @@ def test_header_of_missing_file_fails(tmp_path):
 def test_kit_grid_of_a_cell(tt, header):
     index_1, index_2 = liberty.read_grid(tt.library.path, CELL, header)
     assert len(index_1) == 7 and len(index_2) == 7
-    assert index_1[0] * 1e9 == pytest.approx(0.01, rel=1e-9)
-    assert index_1[-1] * 1e9 == pytest.approx(1.5, rel=1e-9)
-    assert index_2[-1] * 1e12 == pytest.approx(0.13093, rel=1e-9)
+    assert index_1[0] * 1e9 == pytest.approx(0.01, rel=1e-9, abs=0)
+    assert index_1[-1] * 1e9 == pytest.approx(1.5, rel=1e-9, abs=0)
+    assert index_2[-1] * 1e12 == pytest.approx(0.13093, rel=1e-9, abs=0)
 
 
 def test_kit_grid_of_absent_cell_fails(tt, header):
@@ -124,7 +124,7 @@ def test_kit_grid_of_absent_cell_fails(tt, header):
 
 def test_area_from_lef():
     area = liberty.read_area(kit.kit_root() / liberty.LEF, CELL)
-    assert area == pytest.approx(1.38 * 2.72, rel=1e-12)
+    assert area == pytest.approx(1.38 * 2.72, rel=1e-12, abs=0)
 
 
 def test_area_of_absent_macro_fails():
@@ -160,21 +160,21 @@ def test_written_library_reads_back(tt, header):
         if kind.endswith("transition"):
             assert (values > 0).all()
     index_1, index_2, values = tables[(CELL, "cell_rise")]
-    assert index_1 == pytest.approx([0.01, 0.05, 0.3], rel=1e-9)
-    assert index_2 == pytest.approx([0.001, 0.005, 0.02, 0.08], rel=1e-9)
-    assert values[2, 3] == pytest.approx(cells[0].tables["cell_rise"][2, 3] * 1e9, rel=1e-9)
-    assert tables[(CELL, "fall_power")][2][1, 1] == pytest.approx(-1e-3, rel=1e-9)
+    assert index_1 == pytest.approx([0.01, 0.05, 0.3], rel=1e-9, abs=0)
+    assert index_2 == pytest.approx([0.001, 0.005, 0.02, 0.08], rel=1e-9, abs=0)
+    assert values[2, 3] == pytest.approx(cells[0].tables["cell_rise"][2, 3] * 1e9, rel=1e-9, abs=0)
+    assert tables[(CELL, "fall_power")][2][1, 1] == pytest.approx(-1e-3, rel=1e-9, abs=0)
     cell = library.get_groups("cell", CELL)[0]
     pin = cell.get_groups("pin", "A")[0]
-    assert pin["rise_capacitance"] == pytest.approx(1.7e-3, rel=1e-6)
-    assert pin["fall_capacitance"] == pytest.approx(1.6e-3, rel=1e-6)
-    assert pin["capacitance"] == pytest.approx(1.65e-3, rel=1e-6)
+    assert pin["rise_capacitance"] == pytest.approx(1.7e-3, rel=1e-6, abs=0)
+    assert pin["fall_capacitance"] == pytest.approx(1.6e-3, rel=1e-6, abs=0)
+    assert pin["capacitance"] == pytest.approx(1.65e-3, rel=1e-6, abs=0)
     output = library.get_groups("cell", INVERTER)[0].get_groups("pin", "Y")[0]
     assert str(output["function"]).strip('"') == "(!A)"
     assert str(output.get_groups("timing")[0]["timing_sense"]) == "negative_unate"
     assert str(cell.get_groups("pin", "X")[0].get_groups("timing")[0]["timing_sense"]) == "positive_unate"
     leakage = {str(group["when"]).strip('"'): group["value"] for group in cell.get_groups("leakage_power")}
-    assert leakage == {"A": pytest.approx(3e-3, rel=1e-6), "!A": pytest.approx(2e-3, rel=1e-6)}
+    assert leakage == {"A": pytest.approx(3e-3, rel=1e-6, abs=0), "!A": pytest.approx(2e-3, rel=1e-6, abs=0)}
 
 
 def test_written_header_is_the_kit_header(tt, header):
@@ -249,7 +249,7 @@ def test_table_corners_all_differ():
     (2.0, 50.0),     # on a row of index_1, between columns
 ])
 def test_bilinear_off_grid(x, y):
-    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, x, y) == pytest.approx(by_hand(x, y), rel=1e-12)
+    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, x, y) == pytest.approx(by_hand(x, y), rel=1e-12, abs=0)
 
 
 def test_bilinear_on_grid_returns_entry():
@@ -260,11 +260,11 @@ def test_bilinear_on_grid_returns_entry():
 def test_bilinear_of_curved_table_is_the_straight_line():
     curved = [[x * x + y for y in INDEX_2] for x in INDEX_1]
     # halfway between 2 and 4 along index_1 the chord gives (4 + 16) / 2, not 9
-    assert liberty.bilinear(INDEX_1, INDEX_2, curved, 3.0, 30.0) == pytest.approx(10.0 + 30.0, rel=1e-12)
+    assert liberty.bilinear(INDEX_1, INDEX_2, curved, 3.0, 30.0) == pytest.approx(10.0 + 30.0, rel=1e-12, abs=0)
 
 
 def test_bilinear_extends_past_the_last_point():
-    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, 5.0, 200.0) == pytest.approx(by_hand(5.0, 200.0), rel=1e-12)
+    assert liberty.bilinear(INDEX_1, INDEX_2, TABLE, 5.0, 200.0) == pytest.approx(by_hand(5.0, 200.0), rel=1e-12, abs=0)
 
 
 def test_bilinear_refuses_misfit_table():
@@ -357,7 +357,7 @@ def test_summary_median_and_worst_in_both_orders(tmp_path, order):
             (CELL, "tt", "fall_transition", f"{CELL}/tt/slew/A-X/fall/between", -6.0, 1.2)][::order]
     rows = liberty_report.summary(reference, arcs, ["tt"])
     assert len(rows) == 1
-    assert rows[0]["reference_median_pct"] == pytest.approx(15.0, rel=1e-12)
+    assert rows[0]["reference_median_pct"] == pytest.approx(15.0, rel=1e-12, abs=0)
     assert rows[0]["arc_worst_ratio"] == 1.2
     assert rows[0]["arc_worst_pct"] == -6.0
     assert rows[0]["arc_worst_item"] == "slew/A-X/fall/between"
@@ -381,5 +381,5 @@ def test_histograms_one_a_table_and_corner(tmp_path):
 def test_arc_error_takes_the_further_side_state_in_both_orders(tmp_path, measured):
     path = arcs_report(tmp_path / "report.json", [arc_item(f"{CELL}/tt/delay/A-X/rise", 103.0, measured)])
     (_, _, _, _, error, ratio), = liberty_report.arc_errors(path)
-    assert error == pytest.approx(5 / 98 * 100, rel=1e-12)
-    assert ratio == pytest.approx(5 / 4.9, rel=1e-12)
+    assert error == pytest.approx(5 / 98 * 100, rel=1e-12, abs=0)
+    assert ratio == pytest.approx(5 / 4.9, rel=1e-12, abs=0)

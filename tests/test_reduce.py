@@ -106,7 +106,7 @@ def test_span_residual_limits():
     unit = inside / np.linalg.norm(inside)
 
     assert span_residual(V, [inside]) < 1e-12
-    assert span_residual(V, [outside]) == pytest.approx(1.0, rel=1e-12)
+    assert span_residual(V, [outside]) == pytest.approx(1.0, rel=1e-12, abs=0)
     assert span_residual(V, [unit + 2e-8 * outside]) > 1e-8
     assert span_residual(V, [unit + 0.5e-8 * outside]) < 1e-8
 
@@ -120,7 +120,7 @@ def test_span_residual_takes_largest(order):
     vectors = [V[:, 0] + 1e-6 * outside, V[:, 1] + 1e-3 * outside]
     if order:
         vectors.reverse()
-    assert span_residual(V, vectors) == pytest.approx(1e-3, rel=1e-6)
+    assert span_residual(V, vectors) == pytest.approx(1e-3, rel=1e-6, abs=0)
 
 
 def test_span_residual_refuses_zero_vector():
@@ -141,7 +141,7 @@ def test_orthogonalise_deflation_limit():
     for relative in (2e-10, 1e-9):
         kept = orthogonalise(unit + relative * outside, basis)
         assert kept is not None, relative
-        assert np.linalg.norm(kept) == pytest.approx(1.0, rel=1e-12)
+        assert np.linalg.norm(kept) == pytest.approx(1.0, rel=1e-12, abs=0)
         assert np.abs(V.T @ kept).max() < 1e-6
         assert abs(kept @ outside) == pytest.approx(1.0, abs=1e-4)
     assert orthogonalise(np.zeros(20), basis) is None
