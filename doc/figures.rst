@@ -340,8 +340,8 @@ SPEF and OpenSTA
      - 2.09e-10
    * - buf1
      - ss
-     - 3.46
-     - 3.34
+     - 4.3
+     - 4.34
      - 26.6
      - 27.1
      - 2.09e-10
@@ -361,8 +361,8 @@ SPEF and OpenSTA
      - 3.12e-10
    * - buf4
      - ss
-     - 1.37
-     - 1.07
+     - 1.48
+     - 1.81
      - 29.7
      - 29.4
      - 3.12e-10
@@ -404,7 +404,7 @@ SPEF and OpenSTA
    * - inv2
      - ss
      - 1.22
-     - 0.903
+     - 1.48
      - 18.1
      - 18.3
      - 4.08e-10
@@ -424,7 +424,7 @@ SPEF and OpenSTA
      - 2.17e-10
    * - inv8
      - ss
-     - 1.5
+     - 1.62
      - 3.98
      - 25.7
      - 25.5
@@ -593,133 +593,133 @@ Orders and time
      - 17
      - 29
      - 17
-     - 0.113
-     - 0.259
+     - 0.105
+     - 0.165
+     - 0.352
+   * - buf1
+     - ss
+     - 60
+     - 17
+     - 29
+     - 17
+     - 0.109
+     - 0.17
      - 0.387
    * - buf1
-     - ss
-     - 60
-     - 17
-     - 29
-     - 17
-     - 0.115
-     - 0.17
-     - 0.378
-   * - buf1
      - ff
      - 60
      - 17
      - 29
      - 17
-     - 0.132
-     - 0.164
-     - 0.381
+     - 0.104
+     - 0.154
+     - 0.357
    * - buf4
      - tt
      - 219
      - 17
      - 29
      - 17
-     - 0.351
-     - 0.27
-     - 0.532
+     - 0.33
+     - 0.29
+     - 0.489
    * - buf4
      - ss
      - 219
      - 17
      - 29
      - 17
-     - 0.358
-     - 0.27
-     - 0.52
+     - 0.617
+     - 0.285
+     - 0.522
    * - buf4
      - ff
      - 219
      - 17
      - 29
      - 17
-     - 0.598
-     - 0.296
-     - 0.507
+     - 0.338
+     - 0.273
+     - 0.509
    * - buf16
      - tt
+     - 741
+     - 17
+     - 29
+     - 17
+     - 1.28
+     - 0.986
+     - 1.25
+   * - buf16
+     - ss
      - 741
      - 17
      - 29
      - 17
      - 1.33
-     - 0.858
-     - 1.63
-   * - buf16
-     - ss
-     - 741
-     - 17
-     - 29
-     - 17
-     - 1.51
-     - 0.989
-     - 1.46
+     - 0.91
+     - 1.31
    * - buf16
      - ff
      - 741
      - 17
      - 29
      - 17
-     - 1.73
-     - 0.99
-     - 1.44
+     - 1.31
+     - 0.896
+     - 1.34
    * - inv2
      - tt
      - 173
      - 17
      - 29
      - 17
-     - 0.234
-     - 0.179
-     - 0.39
+     - 0.22
+     - 0.172
+     - 0.377
    * - inv2
      - ss
      - 173
      - 17
      - 29
      - 17
-     - 0.239
-     - 0.189
-     - 0.473
+     - 0.248
+     - 0.193
+     - 0.402
    * - inv2
      - ff
      - 173
      - 17
      - 29
      - 17
-     - 0.251
-     - 0.197
-     - 0.463
+     - 0.221
+     - 0.279
+     - 0.376
    * - inv8
      - tt
      - 620
      - 17
      - 29
      - 17
-     - 1.43
-     - 0.465
-     - 0.743
+     - 0.884
+     - 0.462
+     - 0.766
    * - inv8
      - ss
      - 620
      - 17
      - 29
      - 17
-     - 1.24
-     - 0.617
-     - 0.889
+     - 0.987
+     - 0.504
+     - 0.799
    * - inv8
      - ff
      - 620
      - 17
      - 29
      - 17
-     - 1.01
-     - 0.493
-     - 0.811
+     - 0.911
+     - 0.444
+     - 0.741
 
