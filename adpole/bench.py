@@ -1,11 +1,12 @@
 import json
+import math
 import os
 import subprocess
 import sys
 import time as clock
 from pathlib import Path
 
-from adpole import kit, nets, playback, poles, realise, shipped, sta
+from adpole import baseline, kit, nets, playback, poles, realise, shipped, sta
 from adpole.netlist import build, sensitivity_fd_error, taylor_errors
 from adpole.reduce import BASELINES, METHODS, reduce
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
@@ -27,10 +28,10 @@ class Log:
         print(text, file=sys.stderr, flush=True)
 
 
-def own_header(kitcorner):
+def own_header(kitcorner, models=None):
     corner = kitcorner.corner
     return [
-        f".lib {kitcorner.models} {corner.section}",
+        f".lib {models or kitcorner.models} {corner.section}",
         f".temp {corner.temp}",
         f".param vdd={corner.vdd}",
     ]
@@ -149,20 +150,32 @@ def run_command():
     return os.environ.get("ADPOLE_RUN") or "adpole " + " ".join(sys.argv[1:])
 
 
-def write_results(name, corner, figures, results, run_dir, root=ROOT):
+def write_results(name, corner, figures, results, run_dir, watch=None, results_dir=None, root=ROOT):
     (run_dir / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
     results.to_csv(run_dir / "results.csv", index=False)
-    path = Path(root) / "build" / "results" / corner / f"{name}.json"
+    path = Path(results_dir or Path(root) / "build" / "results") / corner / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    records = json.loads(results.to_json(orient="records"))
+
+    # to_json rounds to ten decimal places, which is nothing left of a time in seconds
+    records = [{key: None if isinstance(value, float) and math.isnan(value) else value for key, value in row.items()}
+               for row in results.to_dict(orient="records")]
     path.write_text(json.dumps({"stage": name, "corner": corner, "command": run_command(), "figures": figures,
-                                "times": records}, indent=1))
+                                "watch": watch or {}, "times": records}, indent=1))
     return path
 
 
-def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=True, speed=False, sample_list=None):
-    """Every figure of one stage at one corner; the keys are the bench's printed names."""
+def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=True, speed=False, sample_list=None,
+              options=None, models=None, out=None):
+    """Every figure of one stage at one corner; the keys are the bench's printed names.
+
+    options changes playback.OPTIONS for this process, models names a copy of the kit's combined model library,
+    and out is a folder of its own for the run folder and the results file.
+    """
     stage = STAGES[name]
+    if options:
+        playback.OPTIONS = baseline.options_line(options)
+    if out:
+        run_dir = Path(out) / "runs" / f"{name}-{corner}"
     run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}-{corner}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     cache_dir = ROOT / "build" / "cache"
@@ -173,10 +186,12 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
     figures, reduction = self_checks(netlist, log)
 
     # deck
-    models = write_models(stage, corner, netlist, reduction)
-    header_lines = [f".include {header}"] if header else own_header(kitcorner)
+    if models:
+        header = None
+    header_lines = [f".include {header}"] if header else own_header(kitcorner, models)
     cells = Path(cells) if cells else kitcorner.plain_netlist
-    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models)
+    subcircuits = write_models(stage, corner, netlist, reduction)
+    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, subcircuits)
     (run_dir / "stage.sp").write_text(deck.text)
     log_deck(deck, run_dir / "stage.sp", log)
     thresholds = playback.Thresholds.from_library(kitcorner.library)
@@ -232,6 +247,13 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
     if method is not None:
         figures.update(poles.stage_figures(name, corner, netlist, reduction, method, log, cache_dir, use_cache))
 
+    # facts of the baseline header and the nominal poles the watch keeps
+    watch = baseline.run_facts(deck.text, kitcorner.corner.section, session.version, method, name, run_dir, models)
+    watch["header_file"] = str(header) if header else None
+    watch["cells_file"] = str(cells)
+    if method is not None:
+        watch["poles"] = baseline.nominal_poles(netlist, reduction.models[method])
+
     # SPEF of the full net and OpenSTA against its playback, on the project's Liberty and the kit's
     session.close()
     case = nets.read_case(ROOT / stage.case)
@@ -241,12 +263,12 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
     # speed, each model alone at the nominal widths, each in a fresh process
     if speed:
         for copy in deck.copies:
-            alone = {copy: models[copy]}
+            alone = {copy: subcircuits[copy]}
             seconds = time_model(stage, corner, kitcorner, header_lines, cells, alone, run_dir / f"speed-{copy}")
             figures[f"{copy}_seconds_per_sample"] = seconds
             log(f"{copy}: {seconds:.3f} s for one transient alone at the nominal widths")
 
-    write_results(name, corner, figures, results, run_dir)
+    write_results(name, corner, figures, results, run_dir, watch, Path(out) / "results" if out else None)
     return figures
 
 

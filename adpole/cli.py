@@ -37,7 +37,8 @@ def command_bench(args):
         return 2
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     figures = bench.run_stage(args.stage, corner, header=header, cells=cells, run_dir=run_dir,
-                              use_cache=not args.no_cache, speed=args.speed)
+                              use_cache=not args.no_cache, speed=args.speed, options=args.options,
+                              models=args.models, out=args.out)
     bench.print_figures(figures)
     return 0
 
@@ -133,6 +134,9 @@ def main(argv=None):
     bench.add_argument("--corner", choices=CORNER_NAMES)
     bench.add_argument("--no-cache", action="store_true")
     bench.add_argument("--speed", action="store_true", help="also time each model alone")
+    bench.add_argument("--options", help="option changes, such as 'reltol=1e-2 method=trap'")
+    bench.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
+    bench.add_argument("--out", help="folder of the run folder and results, instead of build/runs and build/results")
     bench.set_defaults(handler=command_bench)
 
     timing = commands.add_parser("time", help="time one transient of a deck")
@@ -150,6 +154,12 @@ def main(argv=None):
     select.add_argument("--stages", nargs="*", choices=sorted(STAGES))
     select.add_argument("--check", action="store_true", help="fail if the committed choice differs")
     select.set_defaults(handler=command_select)
+
+    from adpole import baseline
+
+    watch = commands.add_parser("baseline", help="record the baseline of a corner or check a run against it")
+    baseline.add_arguments(watch)
+    watch.set_defaults(handler=baseline.run)
 
     args = parser.parse_args(argv)
     return args.handler(args)

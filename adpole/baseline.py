@@ -1,0 +1,661 @@
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from adpole import kit, playback
+from adpole.stages import BUILT
+
+ROOT = Path(__file__).resolve().parent.parent
+BASELINES = ROOT / "baselines"
+RESULTS = ROOT / "build" / "results"
+REPORTS = ROOT / "build" / "reports"
+WATCH = ROOT / "build" / "watch"
+
+NETS = ("full", "shipped")
+WHICH = ("earliest", "latest", "mean")
+POLES = 3
+ORDERS = ("document", "moment", "prima")
+COLUMNS = ("item", "sink", "value", "unit", "bound")
+PICOSECOND = 1e-12
+
+# relative part and absolute floor of each bound; an item is past its bound when |delta| exceeds the larger
+RULES = {
+    "stage_delay": (0.005, 0.5 * PICOSECOND),
+    "slew": (0.01, 0.5 * PICOSECOND),
+    "pole": (0.001, 0.0),
+    "order": (0.0, 0.0),
+}
+BOUND_TEXT = {"stage_delay": "0.5% or 0.5 ps", "slew": "1% or 0.5 ps", "pole": "0.1%", "order": "exact"}
+UNITS = {"stage_delay": "s", "slew": "s", "pole": "1/s", "order": "states"}
+HEADER_KEYS = ("corner", "ngspice", "analysis", "options", "models section")
+
+
+class BaselineError(Exception):
+    pass
+
+
+def watched_samples():
+    return [sample.name for sample in playback.samples() if not sample.unseen or sample.name.startswith("vertex")]
+
+
+# options
+
+def parse_options(line):
+    """Settings of one .options line, each NAME=VALUE as name: value and each bare flag as name: ''."""
+    words = line.split()
+    if not words or words[0].lower() not in (".options", ".option", ".opt"):
+        raise ValueError(f"{line!r} is not an .options line")
+    settings = {}
+    for word in words[1:]:
+        name, sign, value = word.partition("=")
+        if not name or (sign and not value):
+            raise ValueError(f"option {word!r} is not NAME or NAME=VALUE")
+        settings[name.lower()] = value
+    return settings
+
+
+def options_line(change, base=None):
+    """playback.OPTIONS with each NAME=VALUE or flag of change set, as one .options line."""
+    settings = parse_options(playback.OPTIONS if base is None else base)
+    words = change.split()
+    if words and words[0].lower() in (".options", ".option", ".opt"):
+        words = words[1:]
+    if not words:
+        raise ValueError("the option change is empty")
+    settings.update(parse_options(".options " + " ".join(words)))
+    return ".options " + " ".join(name if value == "" else f"{name}={value}" for name, value in settings.items())
+
+
+# facts a bench run records for the watch
+
+def file_name(path, stage, run_dir, models=None):
+    """Name of a file the deck read, the same on every machine and in every run folder."""
+    path = Path(os.path.normpath(path))
+    roots = [(f"bench/{stage}/", Path(run_dir)), ("", ROOT / "build")]
+    if models:
+        models = Path(os.path.normpath(models))
+        depth = len(Path(kit.MODELS).parts)
+        inside = models.parts[-depth:] == Path(kit.MODELS).parts and len(models.parts) > depth
+        roots.append(("", models.parents[depth - 1] if inside else models.parent))
+    try:
+        roots.append(("", kit.kit_root()))
+    except kit.KitError:
+        pass
+    for prefix, root in roots:
+        try:
+            return prefix + str(path.relative_to(Path(os.path.normpath(root))))
+        except ValueError:
+            continue
+    return str(path)
+
+
+def run_facts(deck_text, section, version, shipped, stage, run_dir, models=None):
+    files = {}
+    for path, _ in playback.deck_files(deck_text):
+        files[file_name(path, stage, run_dir, models)] = playback.file_digest(path)
+    return {
+        "ngspice": version,
+        "analysis": playback.ANALYSIS,
+        "options": playback.OPTIONS,
+        "models section": section,
+        "shipped": shipped,
+        "files": files,
+    }
+
+
+def nominal_poles(netlist, model):
+    """The dominant poles of the full net and of one reduced model at the nominal widths, in 1/s."""
+    from adpole import poles
+
+    nominal = (0.0,) * len(kit.LAYERS)
+    full = poles.dominant_poles(netlist.G(nominal), netlist.C(nominal), poles.POLES)[:POLES]
+    reduced = poles.model_poles(model.G(nominal), model.C(nominal))[:POLES]
+    return {"full": [float(value) for value in full], "shipped": [float(value) for value in reduced]}
+
+
+# items
+
+@dataclass
+class Item:
+    name: str
+    quantity: str
+    value: object
+    sink: str = ""
+    reason: str = ""
+
+    @property
+    def stage(self):
+        return self.name.split("/")[0]
+
+
+def bound(quantity, value):
+    relative, floor = RULES[quantity]
+    return max(relative * abs(value), floor)
+
+
+def past(quantity, baseline, new):
+    return abs(new - baseline) > bound(quantity, baseline)
+
+
+def earliest(values):
+    """(sink, value) of the least value, the first in sink order on a tie."""
+    return _pick(values, lambda value, best: value < best)
+
+
+def latest(values):
+    """(sink, value) of the greatest value, the first in sink order on a tie."""
+    return _pick(values, lambda value, best: value > best)
+
+
+def _pick(values, better):
+    if not values:
+        raise ValueError("no sink to choose from")
+    chosen = None
+    for sink, value in values.items():
+        if chosen is None or better(value, chosen[1]):
+            chosen = (sink, value)
+    return chosen
+
+
+def stage_items(result):
+    """Every watched item of one stage's results file, the unmeasured ones with value None and the reason."""
+    stage = result["stage"]
+    watch = result.get("watch") or {}
+    shipped = watch.get("shipped")
+    if not shipped:
+        raise BaselineError(f"the results of {stage} name no shipped method")
+    copies = {"full": "full", "shipped": shipped}
+    times = {}
+    for row in result["times"]:
+        times.setdefault((row["copy"], row["sample"], row["edge"]), {})[row["sink"]] = row
+    items = []
+    for net in NETS:
+        for sample in watched_samples():
+            for edge in playback.EDGES:
+                rows = times.get((copies[net], sample, edge))
+                prefix = f"{stage}/{net}/{sample}/{edge}"
+                if not rows:
+                    for quantity in ("stage_delay", "slew"):
+                        items += [Item(f"{prefix}/{quantity}/{which}", quantity, None, "",
+                                       f"no {copies[net]} times of {sample} {edge}") for which in WHICH]
+                    continue
+                items += _edge_items(prefix, rows)
+    poles = watch.get("poles")
+    for net in NETS:
+        values = (poles or {}).get(net) or []
+        for index in range(POLES):
+            name = f"{stage}/{net}/nominal/pole{index + 1}"
+            if index < len(values) and isinstance(values[index], float) and math.isfinite(values[index]):
+                items.append(Item(name, "pole", values[index]))
+            else:
+                items.append(Item(name, "pole", None, "", "no pole in the results"))
+    for method in ORDERS:
+        value = result["figures"].get(f"{method}_order")
+        name = f"{stage}/{method}/order"
+        if isinstance(value, int) and not isinstance(value, bool):
+            items.append(Item(name, "order", value))
+        else:
+            items.append(Item(name, "order", None, "", f"no {method}_order figure"))
+    return items
+
+
+def _edge_items(prefix, rows):
+    items = []
+    delays = {sink: row["stage_delay"] for sink, row in rows.items()}
+    slews = {sink: row["slew"] for sink, row in rows.items()}
+    unmeasured = [f"{sink} {quantity}" for sink, row in rows.items() for quantity in ("stage_delay", "slew")
+                  if not isinstance(row[quantity], float) or not math.isfinite(row[quantity])]
+    if unmeasured:
+        reason = "unmeasured " + ", ".join(unmeasured)
+        for quantity in ("stage_delay", "slew"):
+            items += [Item(f"{prefix}/{quantity}/{which}", quantity, None, "", reason) for which in WHICH]
+        return items
+    chosen = {"earliest": earliest(delays), "latest": latest(delays)}
+    for quantity, values in (("stage_delay", delays), ("slew", slews)):
+        for which in ("earliest", "latest"):
+            sink = chosen[which][0]
+            items.append(Item(f"{prefix}/{quantity}/{which}", quantity, values[sink], sink))
+        items.append(Item(f"{prefix}/{quantity}/mean", quantity, math.fsum(values.values()) / len(values)))
+    return items
+
+
+# results of a run
+
+def read_result(stage, corner, results=None):
+    path = Path(results or RESULTS) / corner / f"{stage}.json"
+    if not path.is_file():
+        raise BaselineError(f"{path} does not exist; the bench of {stage} at {corner} has not run")
+    try:
+        result = json.loads(path.read_text())
+        for key in ("stage", "corner", "figures", "times", "watch"):
+            result[key]
+        if result["stage"] != stage or result["corner"] != corner:
+            raise ValueError(f"it holds {result['stage']} at {result['corner']}")
+        for key in ("ngspice", "analysis", "options", "models section", "files"):
+            result["watch"][key]
+    except (ValueError, KeyError, TypeError) as error:
+        raise BaselineError(f"{path} is unreadable ({type(error).__name__}: {error}); run the bench again") from None
+    return result
+
+
+def run_header(results, corner):
+    """The header of a run from its stages' results: shared facts, shipped method and file hashes per stage."""
+    header = {"corner": corner}
+    shipped = {}
+    files = {}
+    for result in results:
+        watch = result["watch"]
+        for key in HEADER_KEYS[1:]:
+            if header.setdefault(key, watch[key]) != watch[key]:
+                raise BaselineError(f"{result['stage']} ran with {key} {watch[key]}, another stage with {header[key]}")
+        shipped[result["stage"]] = watch.get("shipped")
+        for name, digest in watch["files"].items():
+            files.setdefault((name, digest), []).append(result["stage"])
+    header["shipped"] = shipped
+    header["files"] = files
+    return header
+
+
+# the baseline file
+
+def baseline_path(corner, folder=None):
+    return Path(folder or BASELINES) / f"{corner}.csv"
+
+
+def write_baseline(path, header, items, command):
+    lines = [f"# written by {command} (adpole/baseline.py)"]
+    lines += [f"# {key} {header[key]}" for key in HEADER_KEYS]
+    lines += [f"# shipped {stage} {method}" for stage, method in header["shipped"].items()]
+    lines += [f"# file {','.join(stages)} {name} sha256 {digest}"
+              for (name, digest), stages in sorted(header["files"].items())]
+    lines.append(",".join(COLUMNS))
+    for item in items:
+        if item.value is None:
+            raise BaselineError(f"{item.name} has no value ({item.reason}); a baseline holds measured items only")
+        value = str(item.value) if item.quantity == "order" else repr(float(item.value))
+        lines.append(",".join((item.name, item.sink, value, UNITS[item.quantity], BOUND_TEXT[item.quantity])))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def quantity_of(name):
+    parts = name.split("/")
+    if len(parts) == 6 and parts[4] in ("stage_delay", "slew") and parts[5] in WHICH:
+        return parts[4]
+    if len(parts) == 4 and parts[3].startswith("pole") and parts[3][4:].isdigit():
+        return "pole"
+    if len(parts) == 3 and parts[1] in ORDERS and parts[2] == "order":
+        return "order"
+    raise ValueError(f"{name!r} is not an item name")
+
+
+def read_baseline(path):
+    """The header and items of a baseline file; a missing, garbled or incomplete file raises BaselineError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BaselineError(f"baseline {path} does not exist; write it with `adpole baseline record`")
+    header = {"shipped": {}, "files": {}}
+    items = {}
+    columns = None
+    try:
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            where = f"{path}:{number}"
+            if line.startswith("#"):
+                if number > 1:
+                    _header_line(line[1:].strip(), header, where)
+                continue
+            if columns is None:
+                if tuple(line.split(",")) != COLUMNS:
+                    raise BaselineError(f"{where}: expected the column line {','.join(COLUMNS)}")
+                columns = COLUMNS
+                continue
+            item = _item_line(line, where)
+            if item.name in items:
+                raise BaselineError(f"{where}: item {item.name} is named twice")
+            items[item.name] = item
+    except UnicodeDecodeError as error:
+        raise BaselineError(f"baseline {path} is not text ({error})") from None
+    missing = [key for key in HEADER_KEYS if key not in header]
+    if missing:
+        raise BaselineError(f"baseline {path} has no header line of {', '.join(missing)}")
+    if not items:
+        raise BaselineError(f"baseline {path} holds no item")
+    return header, items
+
+
+def _header_line(text, header, where):
+    for key in HEADER_KEYS:
+        if text.startswith(key + " "):
+            header[key] = text[len(key) + 1:]
+            return
+    words = text.split()
+    if words[:1] == ["shipped"] and len(words) == 3:
+        header["shipped"][words[1]] = words[2]
+    elif words[:1] == ["file"] and len(words) == 5 and words[3] == "sha256":
+        header["files"][(words[2], words[4])] = words[1].split(",")
+    else:
+        raise BaselineError(f"{where}: header line '# {text}' is not one the watch writes")
+
+
+def _item_line(line, where):
+    fields = line.split(",")
+    if len(fields) != len(COLUMNS):
+        raise BaselineError(f"{where}: expected {len(COLUMNS)} fields ({','.join(COLUMNS)}), found {len(fields)}")
+    name, sink, text, unit, bound_text = fields
+    try:
+        quantity = quantity_of(name)
+        value = int(text) if quantity == "order" else float(text)
+    except ValueError as error:
+        raise BaselineError(f"{where}: {error}") from None
+    if quantity != "order" and not math.isfinite(value):
+        raise BaselineError(f"{where}: the value of {name} is {text}")
+    if unit != UNITS[quantity]:
+        raise BaselineError(f"{where}: {name} is in {unit!r}, the watch keeps it in {UNITS[quantity]}")
+    if bound_text != BOUND_TEXT[quantity]:
+        raise BaselineError(f"{where}: the bound of {name} is {bound_text!r}, the rule is {BOUND_TEXT[quantity]!r}")
+    return Item(name, quantity, value, sink)
+
+
+# comparison
+
+@dataclass
+class Row:
+    item: str
+    quantity: str
+    baseline: object
+    new: object
+    sink: str
+    new_sink: str
+    status: str
+    reason: str = ""
+
+    @property
+    def delta(self):
+        return None if self.baseline is None or self.new is None else self.new - self.baseline
+
+    @property
+    def bound(self):
+        return None if self.baseline is None else bound(self.quantity, self.baseline)
+
+
+def compare(baseline_items, new_items):
+    """One row per item of either side; status within, past, unmeasured, not in the run or not in the baseline."""
+    rows = []
+    new = {item.name: item for item in new_items}
+    for name, old in baseline_items.items():
+        item = new.pop(name, None)
+        if item is None:
+            rows.append(Row(name, old.quantity, old.value, None, old.sink, "", "not in the run"))
+        elif item.value is None:
+            rows.append(Row(name, old.quantity, old.value, None, old.sink, "", "unmeasured", item.reason))
+        else:
+            status = "past" if past(old.quantity, old.value, item.value) else "within"
+            rows.append(Row(name, old.quantity, old.value, item.value, old.sink, item.sink, status))
+    for name, item in new.items():
+        rows.append(Row(name, item.quantity, None, item.value, "", item.sink, "not in the baseline", item.reason))
+    return rows
+
+
+def header_differences(old, new, stages):
+    """One line for every fact of the header that differs, restricted to the stages checked."""
+    lines = []
+    for key in HEADER_KEYS:
+        if key == "options":
+            continue
+        if old[key] != new[key]:
+            lines.append(f"{key} {old[key]} → {new[key]}")
+    try:
+        before, after = parse_options(old["options"]), parse_options(new["options"])
+        for name in list(before) + [name for name in after if name not in before]:
+            if before.get(name) != after.get(name):
+                lines.append(f"{name} {_setting(before, name)} → {_setting(after, name)}")
+    except ValueError:
+        lines.append(f"options {old['options']} → {new['options']}")
+    for stage in stages:
+        if old["shipped"].get(stage) != new["shipped"].get(stage):
+            lines.append(f"shipped method of {stage} {old['shipped'].get(stage)} → {new['shipped'].get(stage)}")
+    lines += _file_differences(old["files"], new["files"], stages)
+    return lines
+
+
+def _setting(settings, name):
+    if name not in settings:
+        return "(unset)"
+    return settings[name] or "(set)"
+
+
+def _file_differences(old, new, stages):
+    def per_stage(files):
+        table = {}
+        for (name, digest), readers in files.items():
+            for stage in readers:
+                if stage in stages:
+                    table.setdefault(name, {})[stage] = digest
+        return table
+
+    before, after = per_stage(old), per_stage(new)
+    lines = []
+    for name in sorted(set(before) | set(after)):
+        was, now = before.get(name, {}), after.get(name, {})
+        changed = sorted(stage for stage in set(was) & set(now) if was[stage] != now[stage])
+        if changed:
+            digests = sorted({(was[stage], now[stage]) for stage in changed})
+            for old_digest, new_digest in digests:
+                lines.append(f"{name} sha256 {old_digest[:12]} → {new_digest[:12]} ({', '.join(changed)})")
+        if sorted(set(was) - set(now)):
+            lines.append(f"{name} no longer read ({', '.join(sorted(set(was) - set(now)))})")
+        if sorted(set(now) - set(was)):
+            lines.append(f"{name} read only by the new run ({', '.join(sorted(set(now) - set(was)))})")
+    return lines
+
+
+# report
+
+def _shown(quantity, value):
+    if value is None:
+        return ""
+    if quantity == "order":
+        return str(value)
+    if quantity == "pole":
+        return f"{value:.7e}"
+    return f"{value / PICOSECOND:.4f}"
+
+
+def _shown_delta(row):
+    delta = row.delta
+    if delta is None:
+        return ""
+    if row.quantity == "order":
+        return f"{delta:+d}"
+    if row.quantity == "pole":
+        return f"{delta:+.3e}"
+    return f"{delta / PICOSECOND:+.4f}"
+
+
+def write_report(folder, corner, rows, differences, source, baseline_file, failure=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    flagged = [row for row in rows if row.status != "within"]
+    text = [f"# Drift of corner {corner}", "",
+            f"Baseline {baseline_file}, new values {source}.", ""]
+    if failure:
+        text += [f"The check could not run: {failure}", ""]
+    text += ["## Header differences", ""]
+    text += [f"- {line}" for line in differences] or ["None."]
+    text += ["", "## Items", "",
+             f"{len(rows)} items, {len(flagged)} past their bound or unmeasured. "
+             "Times are in ps, poles in 1/s and orders in states.", ""]
+    if flagged:
+        text += ["Flagged: " + ", ".join(row.item for row in flagged), ""]
+    text += ["| item | sink | baseline | new | delta | bound | status |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        sink = row.sink if row.sink == row.new_sink or not row.new_sink else f"{row.sink} → {row.new_sink}"
+        status = row.status.upper() if row.status == "past" else row.status
+        if row.reason:
+            status += f" ({row.reason})"
+        text.append(f"| {row.item} | {sink} | {_shown(row.quantity, row.baseline)} | {_shown(row.quantity, row.new)} "
+                    f"| {_shown_delta(row)} | {_shown(row.quantity, row.bound)} | {status} |")
+    markdown = folder / f"drift_{corner}.md"
+    markdown.write_text("\n".join(text) + "\n")
+
+    table = ["item,sink,new_sink,baseline,new,delta,bound,unit,status"]
+    for row in rows:
+        values = [row.baseline, row.new, row.delta, row.bound]
+        shown = ["" if value is None else repr(value) for value in values]
+        table.append(",".join([row.item, row.sink, row.new_sink, *shown, UNITS[row.quantity], row.status]))
+    (folder / f"drift_{corner}.csv").write_text("\n".join(table) + "\n")
+    return markdown
+
+
+# replay under a change
+
+def replay(stages, corner, out, options=None, models=None, use_cache=True, main_results=None, command=""):
+    """Play the stages again into a folder of their own; the main run's header and cells are kept unless
+    the models or the corner change."""
+    out = Path(out)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["OMP_NUM_THREADS"] = "1"
+    environment["ADPOLE_RUN"] = command
+
+    def one(stage):
+        extra = dict(environment)
+        if main_results is not None:
+            watch = main_results[stage]["watch"]
+            if watch.get("header_file") and not models:
+                extra["SIGNOFF_HEADER"] = watch["header_file"]
+            if watch.get("cells_file"):
+                extra["SIGNOFF_NETLIST"] = watch["cells_file"]
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+                if name in extra and not Path(extra[name]).is_file():
+                    return stage, f"{extra[name]}, read by the main run, no longer exists"
+        line = [sys.executable, "-m", "adpole", "bench", stage, "--corner", corner, "--out", str(out)]
+        if options:
+            line += ["--options", options]
+        if models:
+            line += ["--models", str(models)]
+        if not use_cache:
+            line.append("--no-cache")
+        done = subprocess.run(line, cwd=ROOT, env=extra, capture_output=True, text=True)
+        if done.returncode != 0:
+            return stage, f"exit {done.returncode}\n{done.stderr[-3000:]}"
+        return stage, None
+
+    workers = max(1, len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        failures = [f"{stage}: {error}" for stage, error in pool.map(one, stages) if error]
+    if failures:
+        raise BaselineError("the replay failed for " + "; ".join(failures))
+    return out / "results"
+
+
+# commands
+
+def record(corner, stages=None, results=None, folder=None, command=None):
+    stages = list(stages or BUILT)
+    found = [read_result(stage, corner, results) for stage in stages]
+    header = run_header(found, corner)
+    items = [item for result in found for item in stage_items(result)]
+    command = command or f"adpole baseline record --corner {corner}"
+    return write_baseline(baseline_path(corner, folder), header, items, command)
+
+
+def check(corner, stages=None, results=None, folder=None, reports=None, options=None, models=None, at=None,
+          out=None, use_cache=True, command=""):
+    """Rows and header differences of a run against the baseline, with the report written; raises
+    BaselineError when the baseline or a results file is missing or unreadable."""
+    path = baseline_path(corner, folder)
+    reports = reports or REPORTS
+    play = at or corner
+    source = f"from {Path(results or RESULTS) / play}"
+    try:
+        header, items = read_baseline(path)
+        baseline_stages = list(dict.fromkeys(item.stage for item in items.values()))
+        stages = list(stages or baseline_stages)
+        absent = [stage for stage in stages if stage not in baseline_stages]
+        if absent:
+            raise BaselineError(f"baseline {path} holds no item of {', '.join(absent)}")
+        items = {name: item for name, item in items.items() if item.stage in stages}
+        if options or models or play != corner:
+            main = None
+            if play == corner:
+                main = {stage: read_result(stage, corner, results) for stage in stages}
+            out = Path(out or WATCH / corner)
+            results = replay(stages, play, out, options, models, use_cache, main, command)
+            source = f"played again into {out}" + (f" with options {options}" if options else "") + \
+                (f" with models {models}" if models else "") + (f" at corner {play}" if play != corner else "")
+        found = [read_result(stage, play, results) for stage in stages]
+        new_header = run_header(found, corner)
+        new_header["corner"] = play
+        new_items = [item for result in found for item in stage_items(result)]
+    except BaselineError as error:
+        write_report(reports, corner, [], [], source, path, failure=str(error))
+        raise
+    rows = compare(items, new_items)
+    differences = header_differences(header, new_header, stages)
+    write_report(reports, corner, rows, differences, source, path)
+    return rows, differences
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="adpole baseline")
+    add_arguments(parser)
+    return run(parser.parse_args(argv))
+
+
+def add_arguments(parser):
+    from adpole.kit import CORNERS
+    from adpole.stages import STAGES
+
+    actions = parser.add_subparsers(dest="action", required=True)
+    recording = actions.add_parser("record", help="rewrite baselines/CORNER.csv from the bench results")
+    checking = actions.add_parser("check", help="report the drift of a run against baselines/CORNER.csv")
+    for sub in (recording, checking):
+        sub.add_argument("--corner", required=True, choices=sorted(CORNERS))
+        sub.add_argument("--stages", nargs="*", choices=sorted(STAGES))
+        sub.add_argument("--results", help="folder of CORNER/STAGE.json, default build/results")
+        sub.add_argument("--baselines", help="folder of CORNER.csv, default baselines")
+    checking.add_argument("--options", help="option changes for a replay, such as 'reltol=1e-2'")
+    checking.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice for a replay")
+    checking.add_argument("--at", choices=sorted(CORNERS), help="play the stages at this corner instead")
+    checking.add_argument("--out", help="folder of the replay, default build/watch/CORNER")
+    checking.add_argument("--reports", help="folder of drift_CORNER.md and .csv, default build/reports")
+    checking.add_argument("--no-cache", action="store_true")
+
+
+def run(args):
+    command = "adpole baseline " + " ".join(sys.argv[2:] if sys.argv[1:2] == ["baseline"] else sys.argv[1:])
+    if args.action == "record":
+        try:
+            path = record(args.corner, args.stages, args.results, args.baselines,
+                          f"adpole baseline record --corner {args.corner}")
+        except BaselineError as error:
+            print(f"adpole baseline record: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {path}")
+        return 0
+    try:
+        rows, differences = check(args.corner, args.stages, args.results, args.baselines, args.reports, args.options,
+                                  args.models, args.at, args.out, not args.no_cache, command)
+    except (BaselineError, ValueError) as error:
+        print(f"adpole baseline check: {error}", file=sys.stderr)
+        return 1
+    for line in differences:
+        print(f"header: {line}")
+    flagged = [row for row in rows if row.status != "within"]
+    for row in flagged:
+        print(f"{row.status}: {row.item} baseline {row.baseline!r} new {row.new!r} bound {row.bound!r} {row.reason}")
+    report = Path(args.reports or REPORTS) / f"drift_{args.corner}.md"
+    print(f"{len(rows)} items, {len(flagged)} past their bound or unmeasured; report {report}")
+    return 1 if flagged else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

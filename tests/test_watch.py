@@ -1,0 +1,337 @@
+import csv
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from adpole import baseline, kit, playback
+
+ROOT = Path(__file__).resolve().parent.parent
+PS = 1e-12
+
+# measured on buf1 at tt: gmin=1e-6 moves the rise stage delay by up to 3.9 ps (1.8 of its bound),
+# gmin=1e-7 by up to 0.39 ps (0.18 of its bound)
+OPTIONS_PAST = "gmin=1e-6"
+OPTIONS_WITHIN = "gmin=1e-7"
+# 2 mV on the delvto of the KAPWR pull-up moves the rise stage delay by up to 4.1 ps
+EDITED = "parameters_fet_tt.spice"
+EDIT = (".param sw_vth0_sky130_fd_pr__pfet_01v8_hvt = {0.0+", ".param sw_vth0_sky130_fd_pr__pfet_01v8_hvt = {0.002+")
+
+
+# bound rule
+
+@pytest.mark.parametrize("quantity, value_ps, bound_ps", [
+    ("stage_delay", 400.0, 2.0),
+    ("stage_delay", 100.0, 0.5),
+    ("stage_delay", 60.0, 0.5),
+    ("slew", 300.0, 3.0),
+    ("slew", 50.0, 0.5),
+    ("slew", 30.0, 0.5),
+])
+def test_bound_by_hand(quantity, value_ps, bound_ps):
+    assert baseline.bound(quantity, value_ps * PS) / PS == pytest.approx(bound_ps, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("quantity, value_ps, bound_ps", [
+    ("stage_delay", 400.0, 2.0),
+    ("stage_delay", 60.0, 0.5),
+    ("slew", 300.0, 3.0),
+    ("slew", 30.0, 0.5),
+])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_just_past_each_limit_in_both_directions(quantity, value_ps, bound_ps, sign):
+    value = value_ps * PS
+    assert baseline.past(quantity, value, value + sign * 1.01 * bound_ps * PS)
+    assert not baseline.past(quantity, value, value + sign * 0.99 * bound_ps * PS)
+
+
+@pytest.mark.parametrize("value_ps, delta_ps, flagged", [
+    (99.0, 0.52, True),
+    (99.0, 0.49, False),
+    (105.0, 0.52, False),
+    (105.0, 0.53, True),
+])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_crossover_of_relative_and_absolute_delay_bound(value_ps, delta_ps, flagged, sign):
+    # below 100 ps the 0.5 ps floor holds, at 105 ps the bound is 0.525 ps
+    value = value_ps * PS
+    assert baseline.past("stage_delay", value, value + sign * delta_ps * PS) == flagged
+
+
+def test_pole_and_order_bounds():
+    pole = -1.0e12
+    assert baseline.past("pole", pole, pole * 1.0011)
+    assert baseline.past("pole", pole, pole * 0.9989)
+    assert not baseline.past("pole", pole, pole * 1.0009)
+    assert not baseline.past("pole", pole, pole * 0.9991)
+    assert baseline.past("order", 17, 18) and baseline.past("order", 17, 16)
+    assert not baseline.past("order", 17, 17)
+
+
+# selections
+
+@pytest.mark.parametrize("values, sink", [({"s1": 3.0, "s2": 1.0, "s3": 2.0}, "s2"),
+                                          ({"s1": 1.0, "s2": 3.0, "s3": 2.0}, "s1")])
+def test_earliest_in_both_orders(values, sink):
+    assert baseline.earliest(values) == (sink, 1.0)
+
+
+@pytest.mark.parametrize("values, sink", [({"s1": 3.0, "s2": 1.0, "s3": 2.0}, "s1"),
+                                          ({"s1": 1.0, "s2": 3.0, "s3": 2.0}, "s2")])
+def test_latest_in_both_orders(values, sink):
+    assert baseline.latest(values) == (sink, 3.0)
+
+
+def result(delays, slews, shipped="document", poles=None, orders=(17, 29, 17)):
+    """One stage's results file with the given times of sinks s1 and s2 at every watched sample."""
+    times = []
+    for sample in playback.samples():
+        for copy in ("full", "document", "moment", "prima"):
+            for edge in playback.EDGES:
+                for sink in ("s1", "s2"):
+                    times.append({"sample": sample.name, "copy": copy, "sink": sink, "edge": edge,
+                                  "stage_delay": delays[sink], "net_delay": 1e-12, "slew": slews[sink]})
+    figures = {f"{method}_order": order for method, order in zip(baseline.ORDERS, orders)}
+    watch = {"ngspice": "ngspice-45", "analysis": playback.ANALYSIS, "options": playback.OPTIONS,
+             "models section": "tt", "shipped": shipped, "files": {"libs.tech/a.spice": "0" * 64},
+             "poles": poles or {"full": [-1e12, -4e12, -8e12], "shipped": [-1e12, -4e12, -8.1e12]}}
+    return {"stage": "buf1", "corner": "tt", "figures": figures, "times": times, "watch": watch}
+
+
+@pytest.mark.parametrize("first, second", [(400.0, 410.0), (410.0, 400.0)])
+def test_items_pick_earliest_and_latest_sink_in_both_orders(first, second):
+    items = {item.name: item for item in baseline.stage_items(
+        result({"s1": first * PS, "s2": second * PS}, {"s1": 300.0 * PS, "s2": 320.0 * PS}))}
+    early, late = ("s1", "s2") if first < second else ("s2", "s1")
+    slews = {"s1": 300.0, "s2": 320.0}
+    prefix = "buf1/shipped/vertex3/fall"
+    assert items[f"{prefix}/stage_delay/earliest"].sink == early
+    assert items[f"{prefix}/stage_delay/earliest"].value / PS == pytest.approx(400.0, rel=1e-12, abs=0)
+    assert items[f"{prefix}/stage_delay/latest"].sink == late
+    assert items[f"{prefix}/stage_delay/latest"].value / PS == pytest.approx(410.0, rel=1e-12, abs=0)
+    assert items[f"{prefix}/stage_delay/mean"].value / PS == pytest.approx(405.0, rel=1e-12, abs=0)
+
+    # the slew rows follow the sinks the delays picked
+    assert items[f"{prefix}/slew/earliest"].value / PS == pytest.approx(slews[early], rel=1e-12, abs=0)
+    assert items[f"{prefix}/slew/latest"].value / PS == pytest.approx(slews[late], rel=1e-12, abs=0)
+    assert items[f"{prefix}/slew/mean"].value / PS == pytest.approx(310.0, rel=1e-12, abs=0)
+
+
+def test_item_count_per_stage():
+    items = baseline.stage_items(result({"s1": 400 * PS, "s2": 401 * PS}, {"s1": 300 * PS, "s2": 301 * PS}))
+    counted = {}
+    for item in items:
+        counted[item.quantity] = counted.get(item.quantity, 0) + 1
+    assert counted == {"stage_delay": 108, "slew": 108, "pole": 6, "order": 3}
+    samples = {item.name.split("/")[2] for item in items if item.quantity == "stage_delay"}
+    assert samples == {"nominal", *(f"vertex{index}" for index in range(1, 9))}
+
+
+def test_unmeasured_time_leaves_the_item_without_value():
+    items = {item.name: item for item in baseline.stage_items(
+        result({"s1": 400 * PS, "s2": None}, {"s1": 300 * PS, "s2": 301 * PS}))}
+    item = items["buf1/full/nominal/rise/stage_delay/latest"]
+    assert item.value is None and "s2 stage_delay" in item.reason
+
+
+# the baseline file
+
+def recorded(tmp_path, **changes):
+    folder = tmp_path / "results" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "buf1.json").write_text(json.dumps(result({"s1": 400 * PS, "s2": 410 * PS},
+                                                        {"s1": 300 * PS, "s2": 320 * PS}, **changes)))
+    return baseline.record("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines")
+
+
+def test_record_then_check_the_same_results(tmp_path):
+    path = recorded(tmp_path)
+    assert path.read_text().splitlines()[0] == "# written by adpole baseline record --corner tt (adpole/baseline.py)"
+    rows, differences = baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines",
+                                       tmp_path / "reports")
+    assert len(rows) == 225 and differences == []
+    assert all(row.status == "within" and row.delta == 0 for row in rows)
+    assert (tmp_path / "reports" / "drift_tt.md").is_file() and (tmp_path / "reports" / "drift_tt.csv").is_file()
+
+
+def test_check_flags_by_name_and_names_the_header_change(tmp_path):
+    recorded(tmp_path)
+    changed = result({"s1": 400 * PS, "s2": 412.1 * PS}, {"s1": 300 * PS, "s2": 320 * PS}, orders=(18, 29, 17))
+    changed["watch"]["options"] = ".options klu method=gear reltol=1e-2"
+    (tmp_path / "results" / "tt" / "buf1.json").write_text(json.dumps(changed))
+    rows, differences = baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines",
+                                       tmp_path / "reports")
+    flagged = {row.item for row in rows if row.status == "past"}
+    assert "buf1/full/nominal/rise/stage_delay/latest" in flagged
+    assert "buf1/document/order" in flagged
+    assert "buf1/full/nominal/rise/stage_delay/earliest" not in flagged
+    # 1.05 ps on a 405 ps mean is inside its 2.03 ps bound
+    assert "buf1/full/nominal/rise/stage_delay/mean" not in flagged
+    assert differences == ["reltol 1e-4 → 1e-2"]
+    report = (tmp_path / "reports" / "drift_tt.md").read_text()
+    assert "reltol 1e-4 → 1e-2" in report.split("## Items")[0]
+    assert "| buf1/full/nominal/rise/stage_delay/latest | s2 | 410.0000 | 412.1000 | +2.1000 | 2.0500 | PAST |" \
+        in report
+
+
+def test_missing_baseline_fails(tmp_path):
+    done = cli(["baseline", "check", "--corner", "tt", "--stages", "buf1", "--baselines", str(tmp_path / "none"),
+                "--results", str(tmp_path), "--reports", str(tmp_path / "reports")])
+    assert done.returncode != 0
+    assert "does not exist" in done.stderr
+
+
+def test_missing_results_file_fails(tmp_path):
+    recorded(tmp_path)
+    (tmp_path / "results" / "tt" / "buf1.json").unlink()
+    with pytest.raises(baseline.BaselineError, match="buf1.json does not exist"):
+        baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines", tmp_path / "reports")
+    assert "could not run" in (tmp_path / "reports" / "drift_tt.md").read_text()
+
+
+def first_item(text, edit):
+    lines = text.splitlines()
+    index = lines.index(",".join(baseline.COLUMNS)) + 1
+    lines[index] = ",".join(edit(lines[index].split(",")))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: first_item(text, lambda fields: fields[:2] + ["4.1e-1O"] + fields[3:]), "could not convert"),
+    (lambda text: first_item(text, lambda fields: fields[:2] + ["nan"] + fields[3:]), "the value of"),
+    (lambda text: first_item(text, lambda fields: fields[:4]), "expected 5 fields"),
+    (lambda text: text.replace("0.5% or 0.5 ps", "5% or 0.5 ps", 1), "the rule is"),
+    (lambda text: text.replace(",s,0.5%", ",ps,0.5%", 1), "the watch keeps it in s"),
+    (lambda text: text.replace("item,sink,value,unit,bound", "item,value,unit,bound"), "column line"),
+    (lambda text: text.replace("# options ", "# option ", 1), "is not one the watch writes"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("# ngspice")), "no header line"),
+    (lambda text: text.split("item,sink")[0] + "item,sink,value,unit,bound\n", "holds no item"),
+    (lambda text: text + text.splitlines()[-1] + "\n", "named twice"),
+    (lambda text: text.replace("buf1/prima/order", "buf1/prima/ordre"), "not an item name"),
+])
+def test_garbled_baseline_fails(tmp_path, garble, message):
+    path = recorded(tmp_path)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(baseline.BaselineError, match=message):
+        baseline.read_baseline(path)
+
+
+def test_baseline_of_another_stage_set_fails(tmp_path):
+    recorded(tmp_path)
+    with pytest.raises(baseline.BaselineError, match="no item of buf4"):
+        baseline.check("tt", ["buf4"], tmp_path / "results", tmp_path / "baselines", tmp_path / "reports")
+
+
+def test_item_missing_from_the_run_is_flagged(tmp_path):
+    path = recorded(tmp_path)
+    path.write_text(path.read_text() + "buf1/full/nominal/pole4,,-2e13,1/s,0.1%\n")
+    rows, _ = baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines", tmp_path / "reports")
+    assert [row.item for row in rows if row.status != "within"] == ["buf1/full/nominal/pole4"]
+
+
+def test_options_line():
+    assert baseline.options_line("reltol=1e-2 gmin=1e-7") == ".options klu method=gear reltol=1e-2 gmin=1e-7"
+    with pytest.raises(ValueError, match="not NAME or NAME=VALUE"):
+        baseline.options_line("reltol=")
+    assert baseline.header_differences(
+        {"corner": "tt", "ngspice": "n", "analysis": "a", "options": playback.OPTIONS, "models section": "tt",
+         "shipped": {}, "files": {}},
+        {"corner": "tt", "ngspice": "n", "analysis": "a", "options": ".options method=trap reltol=1e-4 gmin=1e-6",
+         "models section": "tt", "shipped": {}, "files": {}}, ["buf1"]) == \
+        ["klu (set) → (unset)", "method gear → trap", "gmin (unset) → 1e-6"]
+
+
+# buf1 played back at tt
+
+def cli(arguments, timeout=900):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
+    for name in [name for name in environment if name.startswith("SIGNOFF_")]:
+        environment.pop(name)
+    return subprocess.run([sys.executable, "-m", "adpole", *arguments], capture_output=True, text=True,
+                          env=environment, cwd=ROOT, timeout=timeout)
+
+
+def report_rows(folder):
+    with open(folder / "drift_tt.csv") as handle:
+        return {row["item"]: row for row in csv.DictReader(handle)}
+
+
+@pytest.fixture(scope="module")
+def played(tmp_path_factory):
+    """buf1 at tt played twice without the cache, and a baseline recorded from the first run."""
+    folder = tmp_path_factory.mktemp("watch")
+    for run in ("first", "second"):
+        done = cli(["bench", "buf1", "--corner", "tt", "--no-cache", "--out", str(folder / run)])
+        assert done.returncode == 0, done.stderr[-3000:]
+    done = cli(["baseline", "record", "--corner", "tt", "--stages", "buf1", "--results",
+                str(folder / "first" / "results"), "--baselines", str(folder / "baselines")])
+    assert done.returncode == 0, done.stderr[-3000:]
+    return folder
+
+
+def check(folder, name, *extra):
+    return cli(["baseline", "check", "--corner", "tt", "--stages", "buf1", "--baselines", str(folder / "baselines"),
+                "--results", str(folder / "first" / "results"), "--reports", str(folder / name),
+                "--out", str(folder / f"{name}-run"), *extra])
+
+
+def test_zero_drift_of_two_runs_without_cache(played):
+    done = cli(["baseline", "check", "--corner", "tt", "--stages", "buf1", "--baselines",
+                str(played / "baselines"), "--results", str(played / "second" / "results"),
+                "--reports", str(played / "zero")])
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = report_rows(played / "zero")
+    assert len(rows) == 225
+    assert all(row["delta"] in ("0", "0.0") and row["status"] == "within" for row in rows.values())
+    assert "None." in (played / "zero" / "drift_tt.md").read_text().split("## Items")[0]
+
+
+def test_option_change_past_a_bound_is_flagged_by_name(played):
+    main = played / "first" / "results" / "tt" / "buf1.json"
+    before = main.read_text()
+    done = check(played, "options_past", "--options", OPTIONS_PAST)
+    assert done.returncode == 1, done.stderr[-3000:]
+    assert "header: gmin (unset) → 1e-6" in done.stdout
+    rows = report_rows(played / "options_past")
+    for item in ("buf1/full/nominal/rise/stage_delay/mean", "buf1/shipped/vertex2/rise/stage_delay/earliest"):
+        assert rows[item]["status"] == "past", rows[item]
+        assert f"past: {item} " in done.stdout
+    assert all(rows[item]["status"] == "within" for item in rows if item.endswith("order") or "pole" in item)
+    assert main.read_text() == before
+    assert (played / "options_past-run" / "results" / "tt" / "buf1.json").is_file()
+
+
+def test_option_change_inside_every_bound_is_not_flagged(played):
+    done = check(played, "options_within", "--options", OPTIONS_WITHIN)
+    assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
+    assert "header: gmin (unset) → 1e-7" in done.stdout
+    rows = report_rows(played / "options_within")
+    assert all(row["status"] == "within" for row in rows.values())
+    # the change does reach the deck: the mean rise delay moves, by less than its bound
+    moved = abs(float(rows["buf1/full/nominal/rise/stage_delay/mean"]["delta"]))
+    assert 0.1 * PS < moved < float(rows["buf1/full/nominal/rise/stage_delay/mean"]["bound"])
+
+
+def test_model_edit_past_a_bound_is_flagged(played, tmp_path):
+    kit_root = kit.kit_root()
+    copy = tmp_path / "kit"
+    shutil.copytree(kit_root / "libs.tech" / "combined", copy / "libs.tech" / "combined")
+    (copy / "libs.ref").mkdir()
+    (copy / "libs.ref" / "sky130_fd_pr").symlink_to(kit_root / "libs.ref" / "sky130_fd_pr")
+    edited = copy / "libs.tech" / "combined" / "continuous" / EDITED
+    text = edited.read_text()
+    assert text.count(EDIT[0]) == 1
+    edited.write_text(text.replace(*EDIT))
+
+    done = check(played, "model_edit", "--models", str(copy / kit.MODELS))
+    assert done.returncode == 1, done.stderr[-3000:]
+    header = [line for line in done.stdout.splitlines() if line.startswith("header: ")]
+    assert len(header) == 1 and header[0].startswith(f"header: libs.tech/combined/continuous/{EDITED} sha256 ")
+    rows = report_rows(played / "model_edit")
+    assert rows["buf1/full/nominal/rise/stage_delay/mean"]["status"] == "past"
+    assert rows["buf1/shipped/vertex8/rise/stage_delay/earliest"]["status"] == "past"
+    assert float(rows["buf1/full/nominal/rise/stage_delay/mean"]["delta"]) < 0.0
