@@ -74,10 +74,13 @@ def options_line(change, base=None):
 
 # facts a bench run records for the watch
 
-def file_name(path, stage, run_dir, models=None):
-    """Name of a file the deck read, the same on every machine and in every run folder."""
+def file_name(path, stage, run_dir, models=None, bench_folders=()):
+    """Name of a file the deck read, the same on every machine and in every run folder.
+
+    bench_folders hold the header and cells that a signoff bench was given, which a replay reads again.
+    """
     path = Path(os.path.normpath(path))
-    roots = [(f"bench/{stage}/", Path(run_dir)), ("", ROOT / "build")]
+    roots = [(f"bench/{stage}/", Path(folder)) for folder in (run_dir, *bench_folders)] + [("", ROOT / "build")]
     if models:
         models = Path(os.path.normpath(models))
         depth = len(Path(kit.MODELS).parts)
@@ -95,10 +98,10 @@ def file_name(path, stage, run_dir, models=None):
     return str(path)
 
 
-def run_facts(deck_text, section, version, shipped, stage, run_dir, models=None):
+def run_facts(deck_text, section, version, shipped, stage, run_dir, models=None, bench_folders=()):
     files = {}
     for path, _ in playback.deck_files(deck_text):
-        files[file_name(path, stage, run_dir, models)] = playback.file_digest(path)
+        files[file_name(path, stage, run_dir, models, bench_folders)] = playback.file_digest(path)
     return {
         "ngspice": version,
         "analysis": playback.ANALYSIS,

@@ -248,7 +248,9 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
         figures.update(poles.stage_figures(name, corner, netlist, reduction, method, log, cache_dir, use_cache))
 
     # facts of the baseline header and the nominal poles the watch keeps
-    watch = baseline.run_facts(deck.text, kitcorner.corner.section, session.version, method, name, run_dir, models)
+    given = [Path(path).parent for path in (header, cells) if path and Path(path) != kitcorner.plain_netlist]
+    watch = baseline.run_facts(deck.text, kitcorner.corner.section, session.version, method, name, run_dir, models,
+                               given)
     watch["header_file"] = str(header) if header else None
     watch["cells_file"] = str(cells)
     if method is not None:
