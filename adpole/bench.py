@@ -254,7 +254,10 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
     watch["header_file"] = str(header) if header else None
     watch["cells_file"] = str(cells)
     if method is not None:
-        watch["poles"] = baseline.nominal_poles(netlist, reduction.models[method])
+        try:
+            watch["poles"] = baseline.nominal_poles(netlist, reduction.models[method])
+        except poles.EigenError as error:
+            log(f"nominal poles of the watch not kept: {error}")
 
     # SPEF of the full net and OpenSTA against its playback, on the project's Liberty and the kit's
     session.close()

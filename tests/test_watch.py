@@ -335,3 +335,39 @@ def test_model_edit_past_a_bound_is_flagged(played, tmp_path):
     assert rows["buf1/full/nominal/rise/stage_delay/mean"]["status"] == "past"
     assert rows["buf1/shipped/vertex8/rise/stage_delay/earliest"]["status"] == "past"
     assert float(rows["buf1/full/nominal/rise/stage_delay/mean"]["delta"]) < 0.0
+
+
+def test_garbled_results_file_fails(tmp_path):
+    recorded(tmp_path)
+    path = tmp_path / "results" / "tt" / "buf1.json"
+    path.write_text(path.read_text()[:-200])
+    with pytest.raises(baseline.BaselineError, match="buf1.json is unreadable"):
+        baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines", tmp_path / "reports")
+
+
+def test_nominal_poles_against_a_dense_eigen_solve():
+    import numpy as np
+
+    from adpole import poles
+    from adpole.reduce import reduce
+
+    netlist = poles.stage_net("buf1", "tt")
+    model = reduce(netlist, methods=("document",)).models["document"]
+    found = baseline.nominal_poles(netlist, model)
+
+    # eigenvalues of -G^-1 C over the free nodes, by a general dense solver
+    nominal = (0.0, 0.0, 0.0)
+    G = netlist.G(nominal).toarray()[1:, 1:]
+    C = netlist.C(nominal).toarray()[1:, 1:]
+    mu = np.sort(np.linalg.eigvals(np.linalg.solve(G, C)).real)[::-1][:3]
+    for value, reference in zip(found["full"], -1.0 / mu):
+        assert value / 1e9 == pytest.approx(reference / 1e9, rel=1e-9, abs=0)
+    assert found["full"][0] < 0.0 and abs(found["full"][0]) < abs(found["full"][1]) < abs(found["full"][2])
+    assert found["shipped"][0] / 1e9 == pytest.approx(found["full"][0] / 1e9, rel=1e-6, abs=0)
+
+
+def test_replay_that_cannot_run_fails(played, tmp_path):
+    done = check(played, "no_models", "--models", str(tmp_path / "nokit" / kit.MODELS))
+    assert done.returncode == 1
+    assert "the replay failed for buf1" in done.stderr
+    assert "could not run" in (played / "no_models" / "drift_tt.md").read_text()
