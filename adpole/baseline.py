@@ -209,22 +209,35 @@ def stage_items(result):
 
 
 def _edge_items(prefix, rows):
+    """Items of one net, sample and edge; an unmeasured delay leaves the sink choice, and so the picked slews,
+    undecided."""
+    def measured(quantity):
+        values = {sink: row[quantity] for sink, row in rows.items()}
+        missing = [f"{sink} {quantity}" for sink, value in values.items()
+                   if not isinstance(value, float) or not math.isfinite(value)]
+        return values, missing
+
+    delays, delays_missing = measured("stage_delay")
+    slews, slews_missing = measured("slew")
+    chosen = {}
+    if not delays_missing:
+        chosen = {"earliest": earliest(delays)[0], "latest": latest(delays)[0]}
     items = []
-    delays = {sink: row["stage_delay"] for sink, row in rows.items()}
-    slews = {sink: row["slew"] for sink, row in rows.items()}
-    unmeasured = [f"{sink} {quantity}" for sink, row in rows.items() for quantity in ("stage_delay", "slew")
-                  if not isinstance(row[quantity], float) or not math.isfinite(row[quantity])]
-    if unmeasured:
-        reason = "unmeasured " + ", ".join(unmeasured)
-        for quantity in ("stage_delay", "slew"):
-            items += [Item(f"{prefix}/{quantity}/{which}", quantity, None, "", reason) for which in WHICH]
-        return items
-    chosen = {"earliest": earliest(delays), "latest": latest(delays)}
-    for quantity, values in (("stage_delay", delays), ("slew", slews)):
+    for quantity, values, missing in (("stage_delay", delays, delays_missing), ("slew", slews, slews_missing)):
         for which in ("earliest", "latest"):
-            sink = chosen[which][0]
-            items.append(Item(f"{prefix}/{quantity}/{which}", quantity, values[sink], sink))
-        items.append(Item(f"{prefix}/{quantity}/mean", quantity, math.fsum(values.values()) / len(values)))
+            name = f"{prefix}/{quantity}/{which}"
+            sink = chosen.get(which)
+            if sink is None:
+                items.append(Item(name, quantity, None, "", "unmeasured " + ", ".join(delays_missing)))
+            elif f"{sink} {quantity}" in missing:
+                items.append(Item(name, quantity, None, sink, f"unmeasured {sink} {quantity}"))
+            else:
+                items.append(Item(name, quantity, values[sink], sink))
+        name = f"{prefix}/{quantity}/mean"
+        if missing:
+            items.append(Item(name, quantity, None, "", "unmeasured " + ", ".join(missing)))
+        else:
+            items.append(Item(name, quantity, math.fsum(values.values()) / len(values)))
     return items
 
 

@@ -131,11 +131,27 @@ def test_item_count_per_stage():
     assert samples == {"nominal", *(f"vertex{index}" for index in range(1, 9))}
 
 
-def test_unmeasured_time_leaves_the_item_without_value():
+def test_unmeasured_delay_leaves_the_sink_choice_undecided():
     items = {item.name: item for item in baseline.stage_items(
         result({"s1": 400 * PS, "s2": None}, {"s1": 300 * PS, "s2": 301 * PS}))}
-    item = items["buf1/full/nominal/rise/stage_delay/latest"]
-    assert item.value is None and "s2 stage_delay" in item.reason
+    prefix = "buf1/full/nominal/rise"
+    for name in ("stage_delay/earliest", "stage_delay/latest", "stage_delay/mean", "slew/earliest", "slew/latest"):
+        assert items[f"{prefix}/{name}"].value is None and "s2 stage_delay" in items[f"{prefix}/{name}"].reason
+    assert items[f"{prefix}/slew/mean"].value / PS == pytest.approx(300.5, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("late", ["s1", "s2"])
+def test_unmeasured_slew_leaves_only_its_own_items(late):
+    delays = {"s1": 400 * PS, "s2": 400 * PS}
+    delays[late] = 410 * PS
+    items = {item.name: item for item in baseline.stage_items(result(delays, {"s1": 300 * PS, "s2": None}))}
+    prefix = "buf1/full/nominal/rise"
+    for which in ("earliest", "latest", "mean"):
+        assert items[f"{prefix}/stage_delay/{which}"].value is not None
+    assert items[f"{prefix}/slew/mean"].value is None
+    picked = {"earliest": "s2" if late == "s1" else "s1", "latest": late}
+    for which, sink in picked.items():
+        assert (items[f"{prefix}/slew/{which}"].value is None) == (sink == "s2")
 
 
 # the baseline file
