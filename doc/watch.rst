@@ -8,17 +8,29 @@ Items
 
 Each row of the table is one item with its value at full precision, its unit and its bound. An item is past its bound when the magnitude of its change from the baseline exceeds the bound, and the bound is taken from the baseline value.
 
-======================================================= ============== ===================================== ======
-item                                                    rows per stage bound                                 unit
-======================================================= ============== ===================================== ======
-stage delay of the earliest sink, the latest sink and   108            0.5% or 0.5 ps, whichever is larger   s
-the mean over all sinks, each edge, full and shipped
-net, at the nominal point and the eight vertices
-sink slew of the same sinks, edges, nets and samples    108            1% or 0.5 ps, whichever is larger     s
-three dominant poles of the full and the shipped net    6              0.1%                                  1/s
-at the nominal point
-model order of the document, moment and PRIMA models    3              exact                                 states
-======================================================= ============== ===================================== ======
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - rows per stage
+     - bound
+     - unit
+   * - stage delay of the earliest sink, the latest sink and the mean over all sinks, each edge, full and shipped net, at the nominal point and the eight vertices
+     - 108
+     - 0.5% or 0.5 ps, whichever is larger
+     - s
+   * - sink slew of the same sinks, edges, nets and samples
+     - 108
+     - 1% or 0.5 ps, whichever is larger
+     - s
+   * - three dominant poles of the full and the shipped net at the nominal point
+     - 6
+     - 0.1%
+     - 1/s
+   * - model order of the document, moment and PRIMA models
+     - 3
+     - exact
+     - states
 
 An item is named STAGE/NET/SAMPLE/EDGE/QUANTITY/WHICH for times (for example buf1/shipped/vertex3/rise/stage_delay/latest), STAGE/NET/nominal/poleN for poles and STAGE/METHOD/order for orders. NET is full or shipped, where shipped is the method that baselines/shipped.csv names for the stage. The vertices are numbered as in playback. The earliest and latest sinks are those of least and greatest stage delay in that net, sample and edge, the first in case order on a tie, and their slew rows are taken at the same sinks. The sink column records which sink was picked, and the report shows a change of sink beside the item. The vertices are kept beside the nominal point because a change in the parameter blocks leaves the nominal response and the model order as they were while it moves a vertex delay.
 
