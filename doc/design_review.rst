@@ -43,8 +43,8 @@ Findings on the plan
    * - A4
      - A reltol or method change moves buf1's delay by less than a bound, and a cached re-run shows zero drift by construction.
      - check that cannot fail
-     - The analysis is fixed at ``.tran 1p TSTOP 0 2p`` with klu, gear and reltol 1e-4, and the bench has ``--no-cache``. The watch itself is not built yet.
-     - Pending as unbuilt:watch:options and unbuilt:watch:zero_drift.
+     - The analysis is fixed at ``.tran 1p TSTOP 0 2p`` with klu, gear and reltol 1e-4, and the bench has ``--no-cache``. Zero drift is shown by two runs without the cache. The flagged option change is gmin=1e-6, measured to move buf1's rise delay by 3.9 ps (1.8 of its bound), and gmin=1e-7 (0.18 of its bound) must not be flagged. reltol 1e-2 and method=trap move no delay by more than 0.013 ps.
+     - ``tests/test_watch.py``: test_zero_drift_of_two_runs_without_cache, test_option_change_past_a_bound_is_flagged_by_name, test_option_change_inside_every_bound_is_not_flagged. doc/watch.rst gives the measured changes.
    * - A5
      - With C in farads an absolute deflation would drop every moment after the first.
      - wrong result
@@ -83,8 +83,8 @@ Findings on the plan
    * - C3
      - The watch tests were not budgeted.
      - budget overrun
-     - The watch tests are to run buf1 at tt. The watch is not built yet.
-     - Pending as unbuilt:watch:baseline.
+     - The watch tests run buf1 at tt: five bench runs of about 32 s of CPU each without the cache.
+     - ``tests/test_watch.py``, and the CI duration printed by .ci/run.
    * - C4
      - The plan came to 63 minutes of CI.
      - blocks the CI gate
@@ -126,8 +126,8 @@ Findings of the second review
    * - R4
      - A baseline that holds only the nominal sample does not report drift in the variational part of a model.
      - wrong result
-     - Not built yet. The pending row of the baseline carries the rule that delay and slew rows are kept at the nominal point and at the eight vertices.
-     - Pending as unbuilt:watch:baseline.
+     - baselines/CORNER.csv keeps the delay and slew items at the nominal point and at the eight vertices, each item naming its sample.
+     - ``tests/test_watch.py``: test_item_count_per_stage, test_model_edit_past_a_bound_is_flagged.
 
 Findings after the first landing
 --------------------------------
@@ -201,7 +201,7 @@ These findings were raised after buf1 and buf16 were first signed off. Each was 
    * - S4
      - make test would play the stage set three times, because the cache key hashed header paths that differ under signoff.
      - budget overrun
-     - signoff's run is the only playback of make test. Each bench writes build/results/CORNER/STAGE.json, which ``adpole select --check`` and ``python -m adpole.report`` read, and the cache is keyed on file contents rather than paths.
+     - signoff's run is the only playback of make test. Each bench writes build/results/CORNER/STAGE.json, which ``adpole select --check``, ``python -m adpole.report`` and ``adpole baseline check`` read, and the cache is keyed on file contents rather than paths. The baseline check plays stages again only under an option, model or corner change.
      - ``tests/test_playback.py``: test_cache_key_follows_contents_not_paths. The CI duration printed by .ci/run.
    * - S5
      - On a linear stand-in the plain dropped-blocks edit scored 1.26 to 1.40 of the wire-delay bound on buf16 but only 1.07 on inv8.
