@@ -249,12 +249,13 @@ def read_result(stage, corner, results=None):
         raise BaselineError(f"{path} does not exist; the bench of {stage} at {corner} has not run")
     try:
         result = json.loads(path.read_text())
-        for key in ("stage", "corner", "figures", "times", "watch"):
-            result[key]
+        missing = [key for key in ("stage", "corner", "figures", "times", "watch") if key not in result]
+        missing += [f"watch {key}" for key in ("ngspice", "analysis", "options", "models section", "files")
+                    if key not in result.get("watch", {})]
+        if missing:
+            raise KeyError(", ".join(missing))
         if result["stage"] != stage or result["corner"] != corner:
             raise ValueError(f"it holds {result['stage']} at {result['corner']}")
-        for key in ("ngspice", "analysis", "options", "models section", "files"):
-            result["watch"][key]
     except (ValueError, KeyError, TypeError) as error:
         raise BaselineError(f"{path} is unreadable ({type(error).__name__}: {error}); run the bench again") from None
     return result

@@ -387,3 +387,13 @@ def test_replay_that_cannot_run_fails(played, tmp_path):
     assert done.returncode == 1
     assert "the replay failed for buf1" in done.stderr
     assert "could not run" in (played / "no_models" / "drift_tt.md").read_text()
+
+
+def test_results_file_of_an_older_bench_fails(tmp_path):
+    recorded(tmp_path)
+    path = tmp_path / "results" / "tt" / "buf1.json"
+    stored = json.loads(path.read_text())
+    del stored["watch"]
+    path.write_text(json.dumps(stored))
+    with pytest.raises(baseline.BaselineError, match="KeyError: 'watch, watch ngspice"):
+        baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines", tmp_path / "reports")
