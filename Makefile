@@ -29,6 +29,9 @@ test: $(VENV)/installed
 	signoff run signoff/stages.toml
 	$(PYTHON) -m adpole.kitsta build/signoff/stages/report.json signoff/pending
 	$(PYTHON) -m adpole select --check
+	$(PYTHON) -m adpole baseline check --corner tt
+	$(PYTHON) -m adpole baseline check --corner ss
+	$(PYTHON) -m adpole baseline check --corner ff
 	$(PYTHON) -m adpole.synth
 
 clean:

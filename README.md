@@ -21,11 +21,12 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 | command | what it does |
 | --- | --- |
 | `make run` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt |
-| `make test` | the same set-up, then pytest, the Liberty of tt, ss and ff, both signoff configurations, the kit:sta check, the check of the committed shipped methods and the Yosys mapping |
+| `make test` | the same set-up, then pytest, the Liberty of tt, ss and ff, both signoff configurations, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner and the Yosys mapping |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
 | `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
 | `adpole select [--check]` | reads build/results and writes, or with `--check` compares, baselines/shipped.csv |
+| `adpole baseline check --corner C` | compares the results of corner C with baselines/C.csv and writes build/reports/drift_C.md; `adpole baseline record` rewrites the baseline (doc/watch.rst) |
 | `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
 | `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report |
