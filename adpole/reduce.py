@@ -126,6 +126,25 @@ class Reducer:
                 ))
         return result
 
+    def dominant(self, name, operator, count):
+        """svds of one operator, in falling order, widened until the values equal to the count-th all lie inside.
+
+        Returns u, s, vt and the mask of the values equal to the count-th to CLUSTER of the largest.
+        """
+        size = min(operator.shape)
+        start = np.ones(size) / math.sqrt(size)
+        returned = min(max(8, count + 2), size - 1)
+        while True:
+            u, s, vt = spla.svds(operator, k=returned, v0=start, tol=0, solver="arpack")
+            order = np.argsort(s)[::-1]
+            s, u, vt = s[order], u[:, order], vt[order]
+            if not s[0] > 0.0 or not np.all(np.isfinite(s)):
+                raise ValueError(f"{name}: the SVD returned singular values {s[:3]}")
+            cluster = np.abs(s - s[count - 1]) <= CLUSTER * s[0]
+            if not cluster[-1] or returned == size - 1:
+                return u, s, vt, cluster
+            returned = min(2 * returned, size - 1)
+
     def rank_one(self, name, operator, direction):
         """The dominant singular triplet of one sensitivity operator.
 
@@ -134,19 +153,7 @@ class Reducer:
         svds returns one that depends on rounding. The vector of the subspace nearest the driver's
         response R0 is taken instead, so the basis depends on the net alone.
         """
-        size = min(operator.shape)
-        start = np.ones(size) / math.sqrt(size)
-        count = min(8, size - 1)
-        while True:
-            u, s, vt = spla.svds(operator, k=count, v0=start, tol=0, solver="arpack")
-            order = np.argsort(s)[::-1]
-            s, u, vt = s[order], u[:, order], vt[order]
-            if not s[0] > 0.0 or not np.all(np.isfinite(s)):
-                raise ValueError(f"{name}: the SVD returned singular values {s[:3]}")
-            cluster = s >= s[0] * (1.0 - CLUSTER)
-            if not cluster.all() or count == size - 1:
-                break
-            count = min(2 * count, size - 1)
+        u, s, vt, cluster = self.dominant(name, operator, 1)
         sigma = float(s[0])
         if cluster.sum() == 1:
             u = u[:, 0]
@@ -171,19 +178,8 @@ class Reducer:
         size = min(operator.shape)
         if not 1 < count < size:
             raise ValueError(f"{name}: {count} singular triplets asked for, the operator has {size}")
-        start = np.ones(size) / math.sqrt(size)
-        returned = min(max(8, count + 2), size - 1)
-        while True:
-            u, s, vt = spla.svds(operator, k=returned, v0=start, tol=0, solver="arpack")
-            order = np.argsort(s)[::-1]
-            s, u, vt = s[order], u[:, order], vt[order]
-            if not s[0] > 0.0 or not np.all(np.isfinite(s)):
-                raise ValueError(f"{name}: the SVD returned singular values {s[:3]}")
-            edge = s[count - 1]
-            cluster = np.abs(s - edge) <= CLUSTER * s[0]
-            if not cluster[-1] or returned == size - 1:
-                break
-            returned = min(2 * returned, size - 1)
+        u, s, vt, cluster = self.dominant(name, operator, count)
+        edge = s[count - 1]
         result = [
             self.triplet(name, operator, float(s[i]), u[:, i], vt[i], int(np.sum(np.abs(s - s[i]) <= CLUSTER * s[0])))
             for i in np.flatnonzero(s > edge + CLUSTER * s[0])
