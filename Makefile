@@ -16,9 +16,10 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
+# the verdict is printed after a failed bench as well, and counts its missing results as a fail
 run: $(VENV)/installed
 	$(PYTHON) -m adpole.characterise --corners tt --jobs 2
-	$(PYTHON) -m adpole run --corners tt
+	$(PYTHON) -m adpole run --corners tt; status=$$?; $(PYTHON) -m adpole verdict --corner tt && exit $$status
 
 # the stage benches time their paths on the project's Liberty, so it is written and signed off first
 test: $(VENV)/installed

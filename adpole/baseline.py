@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -44,7 +45,53 @@ def watched_samples():
     return [sample.name for sample in playback.samples() if not sample.unseen or sample.name.startswith("vertex")]
 
 
-# options
+# options and analysis
+
+@dataclass(frozen=True)
+class Setting:
+    kind: str
+    listed: str
+    low: float = 0.0
+    high: float = math.inf
+    words: tuple = ()
+    shown: str = "g"
+
+
+# every setting the watch may change, with its type and the line of ngspice's `option` listing that shows it;
+# temp is left out because the deck's own .temp line overrides it, and rshunt because the listing never shows it
+SETTINGS = {
+    "abstol": Setting("real", "abstol"),
+    "chgtol": Setting("real", "chgtol"),
+    "cshunt": Setting("real", "cshunt"),
+    "gmin": Setting("real", "gmin"),
+    "gshunt": Setting("real", "gshunt"),
+    "itl1": Setting("integer", "itl1", 1),
+    "itl2": Setting("integer", "itl2", 1),
+    "itl4": Setting("integer", "itl4", 1),
+    "klu": Setting("flag", "matrix solver", words=(("", "KLU"),)),
+    "maxord": Setting("integer", "maxorder", 1, 6),
+    "method": Setting("word", "integration method", words=(("gear", "GEAR"), ("trap", "TRAPEZOIDAL"))),
+    "pivrel": Setting("real", "pivrel", high=1.0),
+    "pivtol": Setting("real", "pivtol"),
+    "reltol": Setting("real", "reltol"),
+    "trtol": Setting("real", "trtol", shown="f"),
+    "vntol": Setting("real", "vntol"),
+    "xmu": Setting("real", "xmu", high=0.5),
+}
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+TSTOP = "TSTOP"
+
+
+def spice_number(text):
+    """The value of a SPICE number such as 1e-4, 20p or 1meg; anything else raises ValueError."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    value = float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not a finite number")
+    return value
+
 
 def parse_options(line):
     """Settings of one .options line, each NAME=VALUE as name: value and each bare flag as name: ''."""
@@ -60,16 +107,138 @@ def parse_options(line):
     return settings
 
 
+def check_setting(name, value):
+    """Refuse a setting the watch does not know or a value not of its type, naming the setting."""
+    shown = f"{name}={value}" if value else name
+    setting = SETTINGS.get(name)
+    if setting is None:
+        raise ValueError(f"option {shown}: {name} is not a setting the watch knows ({', '.join(SETTINGS)})")
+    if setting.kind == "flag":
+        if value:
+            raise ValueError(f"option {shown}: {name} is a flag and takes no value")
+        return
+    if setting.kind == "word":
+        if value.lower() not in dict(setting.words):
+            raise ValueError(f"option {shown}: {name} is {' or '.join(word for word, _ in setting.words)}")
+        return
+    try:
+        number = int(value) if setting.kind == "integer" else spice_number(value)
+    except ValueError:
+        number = None
+    bounded = math.isfinite(setting.high)
+    if setting.kind == "integer":
+        inside = number is not None and setting.low <= number <= setting.high
+        rule = f"an integer from {setting.low:g}" + (f" to {setting.high:g}" if bounded else " up")
+    else:
+        inside = number is not None and setting.low < number <= setting.high
+        rule = "a number above 0" + (f" and at most {setting.high:g}" if bounded else "")
+    if not inside:
+        raise ValueError(f"option {shown}: {name} takes {rule}")
+
+
 def options_line(change, base=None):
-    """playback.OPTIONS with each NAME=VALUE or flag of change set, as one .options line."""
+    """playback.OPTIONS with each NAME=VALUE or flag of change set, as one .options line; a setting the watch
+    does not know, or a value not of its type, raises ValueError."""
     settings = parse_options(playback.OPTIONS if base is None else base)
     words = change.split()
     if words and words[0].lower() in (".options", ".option", ".opt"):
         words = words[1:]
     if not words:
         raise ValueError("the option change is empty")
-    settings.update(parse_options(".options " + " ".join(words)))
+    changed = parse_options(".options " + " ".join(words))
+    for name, value in changed.items():
+        check_setting(name, value)
+    settings.update(changed)
     return ".options " + " ".join(name if value == "" else f"{name}={value}" for name, value in settings.items())
+
+
+def analysis_line(text):
+    """The analysis of a change such as '.tran 1p TSTOP 0 1n' as playback.ANALYSIS writes it, with {tstop}."""
+    words = text.split()
+    form = f".tran TSTEP {TSTOP} 0 [TMAX]"
+    if len(words) not in (4, 5) or words[0].lower() != ".tran" or words[2].upper() != TSTOP:
+        raise ValueError(f"analysis {text!r} is not of the form {form}")
+    for label, word in zip(("TSTEP", "TMAX"), words[1:2] + words[4:]):
+        try:
+            value = spice_number(word)
+        except ValueError:
+            value = 0.0
+        if value <= 0.0:
+            raise ValueError(f"analysis {text!r}: {label} {word!r} is not a time above 0")
+    if words[3] != "0":
+        raise ValueError(f"analysis {text!r}: the start time must be 0, the bench measures from the first edge")
+    return " ".join([".tran", words[1], "{tstop}", *words[3:]])
+
+
+def shown_analysis(analysis):
+    return analysis.replace("{tstop}", TSTOP)
+
+
+def parse_listing(lines):
+    """The settings in ngspice's `option` listing, keyed by the name left of '=' without its remark."""
+    listed = {}
+    solver = False
+    for line in lines:
+        text = line.removeprefix("stdout ").strip()
+        if solver:
+            listed["matrix solver"] = text.split()[0] if text else ""
+            solver = False
+        elif text == "Matrix solver:":
+            solver = True
+        else:
+            name, sign, value = text.partition("=")
+            if sign:
+                listed[re.sub(r"\(.*\)", "", name).strip().lower()] = value.strip()
+    if "integration method" not in listed:
+        raise BaselineError("the text is not ngspice's option listing (no Integration Method line)")
+    return listed
+
+
+def listing_differences(line, listed):
+    """One line for each setting of an .options line that ngspice's listing does not show as asked."""
+    differences = []
+    for name, value in parse_options(line).items():
+        setting = SETTINGS.get(name)
+        if setting is None:
+            differences.append(f"{name} is not a setting the watch knows, so its listing cannot be read")
+            continue
+        if setting.kind in ("flag", "word"):
+            expected = dict(setting.words).get(value.lower())
+        elif setting.kind == "integer":
+            expected = str(int(value))
+        else:
+            expected = format(spice_number(value), setting.shown)
+        found = listed.get(setting.listed)
+        if found is None:
+            differences.append(f"{name}: ngspice's option listing has no {setting.listed} line")
+        elif found != expected:
+            differences.append(f"{name}: {_setting({name: value}, name)} asked, ngspice's option listing shows "
+                               f"{setting.listed} = {found}")
+    return differences
+
+
+def option_listing(deck):
+    """ngspice's `option` listing of a deck, in a session of its own."""
+    from adpole.ngspice import Session
+
+    deck = Path(deck)
+    session = Session(deck.parent)
+    session.load(deck.read_text().splitlines())
+
+    # ngspice applies the .options line when an analysis starts, so the listing follows an operating point
+    session.command("op")
+    start = len(session.log)
+    session.command("option")
+    return session.log[start:]
+
+
+def deck_analysis(text):
+    """The .tran line of a deck with its stop time as {tstop}."""
+    lines = [line.split() for line in text.splitlines() if line.split()[:1] == [".tran"]]
+    if len(lines) != 1 or len(lines[0]) < 3:
+        raise BaselineError(f"the deck holds {len(lines)} .tran lines, not one")
+    words = lines[0]
+    return " ".join([words[0], words[1], "{tstop}", *words[3:]])
 
 
 # facts a bench run records for the watch
@@ -425,9 +594,9 @@ def header_differences(old, new, stages):
     """One line for every fact of the header that differs, restricted to the stages checked."""
     lines = []
     for key in HEADER_KEYS:
-        if key == "options":
-            continue
-        if old[key] != new[key]:
+        if key == "analysis" and old[key] != new[key]:
+            lines.append(f"analysis {shown_analysis(old[key])} → {shown_analysis(new[key])}")
+        elif key != "options" and old[key] != new[key]:
             lines.append(f"{key} {old[key]} → {new[key]}")
     try:
         before, after = parse_options(old["options"]), parse_options(new["options"])
@@ -534,36 +703,41 @@ def write_report(folder, corner, rows, differences, source, baseline_file, failu
 
 # replay under a change
 
-def replay(stages, corner, out, options=None, models=None, use_cache=True, main_results=None, command=""):
+def replay(stages, corner, out, options=None, models=None, use_cache=True, main_results=None, command="",
+           analysis=None):
     """Play the stages again into a folder of their own; the main run's header and cells are kept unless
-    the models or the corner change."""
+    the models or the corner change. Each deck must show ngspice's listing of the options and the analysis
+    as asked."""
     out = Path(out)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["OMP_NUM_THREADS"] = "1"
     environment["ADPOLE_RUN"] = command
+    asked_options = options_line(options) if options else playback.OPTIONS
+    asked_analysis = analysis_line(analysis) if analysis else playback.ANALYSIS
 
     def one(stage):
-        extra = dict(environment)
+        line = [sys.executable, "-m", "adpole", "baseline", "play", stage, "--corner", corner, "--out", str(out)]
         if main_results is not None:
             watch = main_results[stage]["watch"]
-            if watch.get("header_file") and not models:
-                extra["SIGNOFF_HEADER"] = watch["header_file"]
-            if watch.get("cells_file"):
-                extra["SIGNOFF_NETLIST"] = watch["cells_file"]
-            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-                if name in extra and not Path(extra[name]).is_file():
-                    return stage, f"{extra[name]}, read by the main run, no longer exists"
-        line = [sys.executable, "-m", "adpole", "bench", stage, "--corner", corner, "--out", str(out)]
+            given = {"--header": None if models else watch.get("header_file"), "--cells": watch.get("cells_file")}
+            for flag, path in given.items():
+                if path and not Path(path).is_file():
+                    return stage, f"{path}, read by the main run, no longer exists"
+                if path:
+                    line += [flag, path]
         if options:
             line += ["--options", options]
+        if analysis:
+            line += ["--tran", analysis]
         if models:
             line += ["--models", str(models)]
         if not use_cache:
             line.append("--no-cache")
-        done = subprocess.run(line, cwd=ROOT, env=extra, capture_output=True, text=True)
+        done = subprocess.run(line, cwd=ROOT, env=environment, capture_output=True, text=True)
         if done.returncode != 0:
             return stage, f"exit {done.returncode}\n{done.stderr[-3000:]}"
-        return stage, None
+        return stage, played_as_asked(out / "runs" / f"{stage}-{corner}" / "stage.sp", asked_options,
+                                      asked_analysis, environment)
 
     workers = max(1, len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -571,6 +745,23 @@ def replay(stages, corner, out, options=None, models=None, use_cache=True, main_
     if failures:
         raise BaselineError("the replay failed for " + "; ".join(failures))
     return out / "results"
+
+
+def played_as_asked(deck, options, analysis, environment):
+    """None when the deck ran the analysis asked and ngspice lists every setting of the options as asked,
+    otherwise what differs."""
+    played = deck_analysis(deck.read_text())
+    if played != analysis:
+        return f"{deck} plays {shown_analysis(played)}, not {shown_analysis(analysis)}"
+    done = subprocess.run([sys.executable, "-m", "adpole", "baseline", "listing", str(deck)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    if done.returncode != 0:
+        return f"ngspice's option listing of {deck} failed, exit {done.returncode}\n{done.stderr[-3000:]}"
+    try:
+        differences = listing_differences(options, parse_listing(done.stdout.splitlines()))
+    except BaselineError as error:
+        return f"the option listing of {deck}: {error}"
+    return "; ".join(differences) or None
 
 
 # commands
@@ -585,14 +776,22 @@ def record(corner, stages=None, results=None, folder=None, command=None):
 
 
 def check(corner, stages=None, results=None, folder=None, reports=None, options=None, models=None, at=None,
-          out=None, use_cache=True, command=""):
+          out=None, use_cache=True, command="", analysis=None):
     """Rows and header differences of a run against the baseline, with the report written; raises
-    BaselineError when the baseline or a results file is missing or unreadable."""
+    BaselineError when a change is refused, the baseline or a results file is missing or unreadable, or a
+    replay fails."""
     path = baseline_path(corner, folder)
     reports = reports or REPORTS
     play = at or corner
     source = f"from {Path(results or RESULTS) / play}"
     try:
+        try:
+            if options:
+                options_line(options)
+            if analysis:
+                analysis_line(analysis)
+        except ValueError as error:
+            raise BaselineError(str(error)) from None
         header, items = read_baseline(path)
         baseline_stages = list(dict.fromkeys(item.stage for item in items.values()))
         stages = list(stages or baseline_stages)
@@ -600,13 +799,14 @@ def check(corner, stages=None, results=None, folder=None, reports=None, options=
         if absent:
             raise BaselineError(f"baseline {path} holds no item of {', '.join(absent)}")
         items = {name: item for name, item in items.items() if item.stage in stages}
-        if options or models or play != corner:
+        if options or analysis or models or play != corner:
             main = None
             if play == corner:
                 main = {stage: read_result(stage, corner, results) for stage in stages}
             out = Path(out or WATCH / corner)
-            results = replay(stages, play, out, options, models, use_cache, main, command)
+            results = replay(stages, play, out, options, models, use_cache, main, command, analysis)
             source = f"played again into {out}" + (f" with options {options}" if options else "") + \
+                (f" with analysis {analysis}" if analysis else "") + \
                 (f" with models {models}" if models else "") + (f" at corner {play}" if play != corner else "")
         found = [read_result(stage, play, results) for stage in stages]
         new_header = run_header(found, corner)
@@ -619,6 +819,16 @@ def check(corner, stages=None, results=None, folder=None, reports=None, options=
     differences = header_differences(header, new_header, stages)
     write_report(reports, corner, rows, differences, source, path)
     return rows, differences
+
+
+def play(args):
+    from adpole import bench
+
+    watched = watched_samples()
+    bench.run_stage(args.stage, args.corner, header=args.header, cells=args.cells, use_cache=not args.no_cache,
+                    sample_list=[sample for sample in playback.samples() if sample.name in watched],
+                    options=args.options, analysis=args.tran, models=args.models, out=args.out)
+    return 0
 
 
 def main(argv=None):
@@ -640,11 +850,26 @@ def add_arguments(parser):
         sub.add_argument("--results", help="folder of CORNER/STAGE.json, default build/results")
         sub.add_argument("--baselines", help="folder of CORNER.csv, default baselines")
     checking.add_argument("--options", help="option changes for a replay, such as 'reltol=1e-2'")
+    checking.add_argument("--tran", help="analysis line for a replay, such as '.tran 1p TSTOP 0 1n'")
     checking.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice for a replay")
     checking.add_argument("--at", choices=sorted(CORNERS), help="play the stages at this corner instead")
     checking.add_argument("--out", help="folder of the replay, default build/watch/CORNER")
     checking.add_argument("--reports", help="folder of drift_CORNER.md and .csv, default build/reports")
     checking.add_argument("--no-cache", action="store_true")
+
+    playing = actions.add_parser("play", help="play one stage for the watch, the watched samples only")
+    playing.add_argument("stage", choices=sorted(STAGES))
+    playing.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    playing.add_argument("--out", required=True, help="folder of the run folder and the results")
+    playing.add_argument("--header", help="the header that signoff gave the main run")
+    playing.add_argument("--cells", help="the cell netlist that signoff gave the main run")
+    playing.add_argument("--options", help="option changes, such as 'reltol=1e-2 method=trap'")
+    playing.add_argument("--tran", help="analysis line, such as '.tran 1p TSTOP 0 1n'")
+    playing.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
+    playing.add_argument("--no-cache", action="store_true")
+
+    listing = actions.add_parser("listing", help="print ngspice's listing of the options in force for a deck")
+    listing.add_argument("deck")
 
 
 def run(args):
@@ -658,9 +883,15 @@ def run(args):
             return 1
         print(f"wrote {path}")
         return 0
+    if args.action == "play":
+        return play(args)
+    if args.action == "listing":
+        for line in option_listing(args.deck):
+            print(line.removeprefix("stdout "))
+        return 0
     try:
         rows, differences = check(args.corner, args.stages, args.results, args.baselines, args.reports, args.options,
-                                  args.models, args.at, args.out, not args.no_cache, command)
+                                  args.models, args.at, args.out, not args.no_cache, command, args.tran)
     except (BaselineError, ValueError) as error:
         print(f"adpole baseline check: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,8 @@ import sys
 import time as clock
 from pathlib import Path
 
-from adpole import baseline, kit, nets, playback, poles, realise, shipped, sta
-from adpole.netlist import build, sensitivity_fd_error, taylor_errors
+from adpole import baseline, characterise, kit, nets, playback, poles, realise, shipped, sta
+from adpole.netlist import absent_layers, build, sensitivity_fd_error, taylor_errors
 from adpole.reduce import BASELINES, METHODS, reduce
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
 
@@ -28,16 +28,23 @@ class Log:
         print(text, file=sys.stderr, flush=True)
 
 
-def own_header(kitcorner, models=None):
-    corner = kitcorner.corner
-    return [
-        f".lib {models or kitcorner.models} {corner.section}",
-        f".temp {corner.temp}",
-        f".param vdd={corner.vdd}",
-    ]
+def sink_load(corner, kitcorner, log, use_cache=True):
+    """The sink pin's capacitance by the characteriser's own run, the mean of its rise and fall figures."""
+    measured = characterise.sink_capacitance(SINK_CELL, corner, use_cache)
+    for line in measured["log"]:
+        if line.startswith("deck reads "):
+            log(f"sink pin run {line}")
+    log(f"sink pin {SINK_CELL} {SINK_PIN} at {corner}: rise {measured['rise_capacitance'] * 1e15:.6f} fF, "
+        f"fall {measured['fall_capacitance'] * 1e15:.6f} fF, mean {measured['capacitance'] * 1e15:.6f} fF, "
+        f"at slew {measured['slew'] * 1e12:.6g} ps into {measured['load'] * 1e15:.4g} fF "
+        f"({measured['simulated']} runs, {measured['cached']} from the cache)")
+    shipped_figure = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
+    log(f"sink pin {SINK_CELL} {SINK_PIN} in {kitcorner.library.path}: {shipped_figure * 1e15:.4f} fF, "
+        f"printed for comparison only")
+    return measured["capacitance"]
 
 
-def prepare(stage, corner, log):
+def prepare(stage, corner, log, use_cache=True):
     kitcorner = kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
     for path, digest in kitcorner.files():
         log(f"read {path} sha256 {digest}")
@@ -45,22 +52,30 @@ def prepare(stage, corner, log):
         log(f"corner {corner}: temperature {kitcorner.corner.temp} C lies outside -40 to 125 C, extrapolated")
     case = nets.read_case(ROOT / stage.case)
     log(f"read {stage.case}: {case.header}")
-    sink_cap = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
+    sink_cap = sink_load(corner, kitcorner, log, use_cache)
     netlist = build(case, kitcorner.tech, sink_cap)
     log(f"net {stage.case}: {netlist.size} nodes, {len(netlist.segments)} segments, {len(netlist.vias)} vias, "
-        f"wire capacitance {netlist.wire_capacitance() * 1e15:.3f} fF, sink capacitance {sink_cap * 1e15:.4f} fF")
+        f"wire capacitance {netlist.wire_capacitance() * 1e15:.3f} fF, sink capacitance {sink_cap * 1e15:.6f} fF")
     return kitcorner, netlist
 
 
 def self_checks(netlist, log):
     figures = {"sensitivity_fd_error": sensitivity_fd_error(netlist), "full_nodes": netlist.size}
-    for (layer, value), (conductance, resistance) in taylor_errors(netlist).items():
+    for layer in absent_layers(netlist):
+        log(f"layer {layer} absent: the net has no {layer} wire, its sensitivities are exactly zero")
+    for (layer, value), row in taylor_errors(netlist).items():
+        if row is None:
+            log(f"taylor {layer} p={value:+.1f}: layer absent, no {layer} wire")
+            continue
+        conductance, resistance = row
         log(f"taylor {layer} p={value:+.1f}: conductance form {conductance * 100:+.2e} %, "
             f"resistance form R0(1-p) {resistance * 100:+.2f} %")
     reduction = reduce(netlist, methods=METHODS + BASELINES)
     figures["svd_identity_residual"] = reduction.svd_identity_residual
     for triplet in reduction.triplets:
         log(f"svd {triplet.operator}: sigma {triplet.sigma:.6e}, residual {triplet.residual:.3e}")
+    for name in reduction.absent:
+        log(f"svd {name}: not taken, the operator is zero because its layer is absent")
     for method, reduced in reduction.models.items():
         figures[f"{method}_order"] = reduced.order
         figures[f"{method}_span_residual"] = reduced.span_residual
@@ -164,31 +179,55 @@ def write_results(name, corner, figures, results, run_dir, watch=None, results_d
     return path
 
 
-def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=True, speed=False, sample_list=None,
-              options=None, models=None, out=None):
-    """Every figure of one stage at one corner; the keys are the bench's printed names.
-
-    options changes playback.OPTIONS for this process, models names a copy of the kit's combined model library,
-    and out is a folder of its own for the run folder and the results file.
-    """
-    stage = STAGES[name]
-    if options:
-        playback.OPTIONS = baseline.options_line(options)
+def remove_results(name, corner, run_dir=None, out=None):
+    """Remove what an earlier bench of the stage and corner wrote, so a failed run leaves none of it; returns the run folder."""
     if out:
         run_dir = Path(out) / "runs" / f"{name}-{corner}"
     run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}-{corner}").resolve()
+    results_folder = Path(out) / "results" if out else ROOT / "build" / "results"
+    for path in (results_folder / corner / f"{name}.json", run_dir / "figures.json", run_dir / "results.csv",
+                 run_dir / "bench.log"):
+        path.unlink(missing_ok=True)
+    return run_dir
+
+
+def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=True, speed=False, sample_list=None,
+              options=None, models=None, out=None, analysis=None):
+    """Every figure of one stage at one corner; the keys are the bench's printed names.
+
+    options changes playback.OPTIONS and analysis playback.ANALYSIS for this process, models names a copy of the
+    kit's combined model library, and out is a folder of its own for the run folder and the results file.
+    """
+    run_dir = remove_results(name, corner, run_dir, out)
     run_dir.mkdir(parents=True, exist_ok=True)
-    cache_dir = ROOT / "build" / "cache"
     log = Log(run_dir / "bench.log")
-    kitcorner, netlist = prepare(stage, corner, log)
+    try:
+        return play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_list, options, models, out,
+                          analysis, log)
+    except BaseException as error:
+        log(f"bench stopped: {type(error).__name__}: {error}")
+        raise
+
+
+def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_list, options, models, out, analysis,
+               log):
+    stage = STAGES[name]
+    if options:
+        playback.OPTIONS = baseline.options_line(options)
+    if analysis:
+        playback.ANALYSIS = baseline.analysis_line(analysis)
+    cache_dir = ROOT / "build" / "cache"
+    kitcorner, netlist = prepare(stage, corner, log, use_cache)
 
     # method self-checks
     figures, reduction = self_checks(netlist, log)
+    figures["sink_capacitance_ff"] = netlist.sink_cap / 1e-15
+    figures["kit_sink_capacitance_ff"] = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)] / 1e-15
 
     # deck
     if models:
         header = None
-    header_lines = [f".include {header}"] if header else own_header(kitcorner, models)
+    header_lines = [f".include {header}"] if header else playback.own_header(kitcorner, models)
     cells = Path(cells) if cells else kitcorner.plain_netlist
     subcircuits = write_models(stage, corner, netlist, reduction)
     deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, subcircuits)

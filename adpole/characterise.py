@@ -48,7 +48,7 @@ STEPS = 1000
 # gmin is lowered so that the DC leakage of both input states is the cell's own and not gmin's
 OPTIONS = ".options klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15 gmin=1e-15"
 ANALYSIS = (".dc VIN 0 {swing} {swing}", ".tran {tstop/%d} {tstop} 0 {10*tstop/%d}" % (STEPS, STEPS))
-CAPACITANCE_SLEW = 0.1224740e-9
+CAPACITANCE_SLEW = playback.INPUT_TRANSITION
 
 # the arcs check of signoff allows 5% or 2 ps between points; a center past 60% of that gains grid points,
 # so that signoff's own run, with its coarser tolerances, keeps a margin
@@ -371,6 +371,57 @@ def settle_time(runner, slews, loads):
     raise measure.MissingTime(f"the slowest point did not settle within a half period of {half:.4g} s")
 
 
+def pin_capacitance(runner, kit_index_2, half) -> dict:
+    """Rise and fall capacitance of input A, from one run at the stage input's transition into the kit grid's lightest load."""
+    load = min(kit_index_2)
+    result = runner.run(CAPACITANCE_SLEW, load, half)
+    if "missing" in result:
+        raise measure.MissingTime(f"pin capacitance run of {runner.cell} at slew {CAPACITANCE_SLEW * 1e12:.6g} ps, "
+                                  f"load {load * 1e15:.4g} fF: {result['missing']}")
+    values = result["values"]
+    found = {"slew": CAPACITANCE_SLEW, "load": load, "half": half}
+    for name in ("rise_capacitance", "fall_capacitance"):
+        value = values[name]
+        if not (math.isfinite(value) and value > 0.0):
+            raise measure.MissingTime(f"pin capacitance run of {runner.cell}: {name} {value!r} F is not finite and positive")
+        found[name] = value
+    return found
+
+
+def measure_pin(cell, corner, use_cache=True, run_root=RUNS) -> dict:
+    """The pin capacitance of one cell at one corner, by the same run that its Liberty takes the figures from."""
+    run_dir = Path(run_root) / corner / f"{cell}-pin"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lines = []
+    runner = Runner(cell, corner, use_cache, run_dir, lines.append)
+    header = liberty.read_header(runner.kitcorner.library.path)
+    index_1, index_2 = liberty.read_grid(runner.kitcorner.library.path, cell, header)
+    half = settle_time(runner, index_1, index_2)
+    found = pin_capacitance(runner, index_2, half)
+    found |= {"cell": cell, "corner": corner, "simulated": runner.simulated, "cached": runner.cached, "log": lines}
+    return found
+
+
+def _pin_task(cell, corner, use_cache):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    return measure_pin(cell, corner, use_cache)
+
+
+_measured_pins = {}
+
+
+def sink_capacitance(cell, corner, use_cache=True) -> dict:
+    """measure_pin in a process of its own, because a process can hold only one libngspice session."""
+    key = (cell, corner, use_cache)
+    if key not in _measured_pins:
+        context = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+            found = pool.submit(_pin_task, cell, corner, use_cache).result()
+        found["capacitance"] = (found["rise_capacitance"] + found["fall_capacitance"]) / 2.0
+        _measured_pins[key] = found
+    return dict(_measured_pins[key])
+
+
 def _ratio(interpolated, measured):
     return abs(interpolated - measured) / max(ARC_RELATIVE * abs(measured), ARC_FLOOR)
 
@@ -417,6 +468,7 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS) -> dict:
         + ", ".join(f"{name} {value}" for name, value in runner.used.items()))
     log(f"analysis: {' | '.join(analysis_lines())}")
     log(f"kit grid of {cell}: {len(index_1)} transitions by {len(index_2)} loads")
+    kit_index_2 = list(index_2)
     half = settle_time(runner, index_1, index_2)
     log(f"half period {half:.6g} s")
 
@@ -465,10 +517,9 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS) -> dict:
     # tables and pin figures
     tables = {name: [[grid[(x, y)][name] for y in index_2] for x in index_1]
               for name in TABLE_KEYS + liberty.POWER_TABLES}
-    slew = min(index_1, key=lambda value: abs(value - CAPACITANCE_SLEW))
-    light = probe(slew, index_2[0])
+    light = pin_capacitance(runner, kit_index_2, half)
     leak = points[(index_1[0], index_2[0])]["leakage"]
-    log(f"A capacitance at slew {slew * 1e12:.4g} ps, load {index_2[0] * 1e15:.4g} fF: "
+    log(f"A capacitance at slew {light['slew'] * 1e12:.6g} ps, load {light['load'] * 1e15:.4g} fF: "
         f"rise {light['rise_capacitance'] * 1e15:.4f} fF, fall {light['fall_capacitance'] * 1e15:.4f} fF")
     log(f"leakage: {leak['!A'] * 1e12:.4f} pW with !A, {leak['A'] * 1e12:.4f} pW with A")
     log(f"{runner.simulated} transients run in {runner.seconds:.1f} s, {runner.cached} read from the cache, "

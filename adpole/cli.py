@@ -1,9 +1,9 @@
 import argparse
-import json
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time as clock
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from adpole.kit import CORNERS
@@ -13,18 +13,60 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER_NAMES = tuple(CORNERS)
 
 
+class Parser(argparse.ArgumentParser):
+    """Argument errors on one line, without the usage text."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def input_errors():
+    """The project's own error types and those its readers raise, which are reported in one line."""
+    from adpole import baseline, kit, nets, ngspice, playback, poles, spef, sta, verdict
+
+    return (kit.KitError, nets.CaseError, playback.CacheError, poles.CacheError, poles.EigenError,
+            ngspice.NgspiceError, baseline.BaselineError, sta.StaError, spef.SpefError, verdict.ResultsError,
+            ValueError, OSError)
+
+
+def one_line(error):
+    lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+    return " | ".join(lines) or type(error).__name__
+
+
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def command_nets(args):
-    from adpole import kit, nets
+def case_inputs():
+    """The technology and the sink capacitance that the committed cases are generated with."""
+    from adpole import kit
 
     kitcorner = kit.load_corner("tt", cells=(SINK_CELL,))
-    sink_cap = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
-    for path in nets.write_cases(ROOT, kitcorner.tech, sink_cap, args.stages or None):
+    return kitcorner.tech, kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
+
+
+def command_nets(args):
+    from adpole import nets
+
+    tech, sink_cap = case_inputs()
+    for path in nets.write_cases(ROOT, tech, sink_cap, args.stages or None):
         print(f"wrote {path.relative_to(ROOT)}")
     return 0
+
+
+def check_bench_inputs(stage, corner, header, cells, options, models):
+    """Read every input a bench needs before it runs, so that a bad one fails before any simulation."""
+    from adpole import baseline, kit, nets
+
+    kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
+    nets.read_case(ROOT / stage.case)
+    if options is not None:
+        baseline.options_line(options)
+    for what, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", cells), ("--models", models)):
+        if path is not None and not Path(path).is_file():
+            raise FileNotFoundError(f"{what} {path} is not a file")
 
 
 def command_bench(args):
@@ -35,6 +77,10 @@ def command_bench(args):
     if corner is None:
         print("adpole bench: no corner given (--corner or SIGNOFF_CORNER)", file=sys.stderr)
         return 2
+    if corner not in CORNERS:
+        raise ValueError(f"corner {corner!r} of SIGNOFF_CORNER is not one of {', '.join(CORNERS)}")
+    bench.remove_results(args.stage, corner, run_dir, args.out)
+    check_bench_inputs(STAGES[args.stage], corner, header, cells, args.options, args.models)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     figures = bench.run_stage(args.stage, corner, header=header, cells=cells, run_dir=run_dir,
                               use_cache=not args.no_cache, speed=args.speed, options=args.options,
@@ -50,8 +96,14 @@ def command_time(args):
     return 0
 
 
-def run_set(stages, corners, no_cache, speed=False):
-    """One `adpole bench` process a stage and corner, as many at once as there are cores."""
+def run_set(stages, corners, no_cache, speed=False, stream=None):
+    """One `adpole bench` process a stage and corner, as many at once as there are cores.
+
+    A line with the verdict of each stage and corner is printed as its bench finishes. Returns the failed benches.
+    """
+    from adpole import verdict
+
+    stream = stream or sys.stdout
     jobs = [(stage, corner) for corner in corners for stage in stages]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     environment["ADPOLE_RUN"] = "adpole run --stages " + " ".join(stages) + " --corners " + " ".join(corners) + \
@@ -66,30 +118,47 @@ def run_set(stages, corners, no_cache, speed=False):
             command.append("--no-cache")
         if speed:
             command.append("--speed")
+        started = clock.perf_counter()
         done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-        return job, done
+        return done, clock.perf_counter() - started
 
     failed = []
-    figures = {}
+    print(f"adpole run: {len(jobs)} benches, {min(workers(), len(jobs))} at a time", file=stream, flush=True)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        for (stage, corner), done in pool.map(one, jobs):
+        running = {pool.submit(one, job): job for job in jobs}
+        for future in as_completed(running):
+            stage, corner = running[future]
+            done, seconds = future.result()
             if done.returncode != 0:
-                failed.append(f"{stage} at {corner}: exit {done.returncode}\n{done.stderr[-3000:]}")
+                last = ([line for line in done.stderr.splitlines() if line.strip()] or ["no error printed"])[-1]
+                failed.append((stage, corner))
+                print(f"{stage} at {corner}: FAIL, bench exit {done.returncode} after {seconds:.0f} s: {last}",
+                      file=stream, flush=True)
                 continue
-            path = ROOT / "build" / "runs" / f"{stage}-{corner}" / "figures.json"
-            figures[(stage, corner)] = json.loads(path.read_text())
-    return figures, failed
+            try:
+                line = verdict.stage_line(stage, corner, verdict.judge(verdict.read_figures(stage, corner)))
+            except verdict.ResultsError as error:
+                failed.append((stage, corner))
+                line = f"{stage} at {corner}: FAIL, {error}"
+            print(f"{line} ({seconds:.0f} s)", file=stream, flush=True)
+    return failed
 
 
 def command_run(args):
-    figures, failed = run_set(args.stages or list(BUILT), args.corners or ["tt"], args.no_cache, args.speed)
-    for (stage, corner), values in sorted(figures.items()):
-        print(f"# {stage} at {corner}")
-        for name in sorted(values):
-            print(f"{stage}.{corner}.{name} = {values[name]:.6g}")
-    for line in failed:
-        print(f"adpole run: bench failed for {line}", file=sys.stderr)
+    failed = run_set(args.stages or list(BUILT), args.corners or ["tt"], args.no_cache, args.speed)
+    for stage, corner in failed:
+        print(f"adpole run: bench of {stage} at {corner} failed, see build/runs/{stage}-{corner}/bench.log",
+              file=sys.stderr)
     return 1 if failed else 0
+
+
+def command_verdict(args):
+    from adpole import verdict
+
+    passed, lines = verdict.verdict(args.stages or list(BUILT), args.corner, args.results, args.plots)
+    for line in lines:
+        print(line)
+    return 0 if passed else 1
 
 
 def command_select(args):
@@ -122,7 +191,7 @@ def command_select(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="adpole")
+    parser = Parser(prog="adpole")
     commands = parser.add_subparsers(dest="command", required=True)
 
     nets = commands.add_parser("nets", help="write the net cases under tests/cases")
@@ -150,6 +219,13 @@ def main(argv=None):
     run.add_argument("--speed", action="store_true", help="also time each model alone")
     run.set_defaults(handler=command_run)
 
+    judging = commands.add_parser("verdict", help="judge the gated figures of each stage's results at one corner")
+    judging.add_argument("--corner", required=True, choices=CORNER_NAMES)
+    judging.add_argument("--stages", nargs="*", choices=sorted(STAGES))
+    judging.add_argument("--results", help="folder of CORNER/STAGE.json, default build/results")
+    judging.add_argument("--plots", help="folder of the pole plots, default build/reports/poles")
+    judging.set_defaults(handler=command_verdict)
+
     select = commands.add_parser("select", help="choose each stage's shipped method from the bench results")
     select.add_argument("--stages", nargs="*", choices=sorted(STAGES))
     select.add_argument("--check", action="store_true", help="fail if the committed choice differs")
@@ -162,7 +238,14 @@ def main(argv=None):
     watch.set_defaults(handler=baseline.run)
 
     args = parser.parse_args(argv)
-    return args.handler(args)
+    try:
+        return args.handler(args)
+    except Exception as error:
+        # an error of another type is a bug and keeps its traceback
+        if not isinstance(error, input_errors()):
+            raise
+        print(f"adpole: {one_line(error)}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import functools
 import hashlib
+import math
 import os
 import re
 from dataclasses import dataclass, replace
@@ -147,23 +148,26 @@ def _lef_blocks(lines, path):
     return blocks
 
 
-def _lef_value(statements, keys, layer, path):
-    """The single number of the statement that starts with keys, e.g. ("RESISTANCE", "RPERSQ")."""
+def _lef_value(statements, keys, layer, path, kind="layer"):
+    """The single finite positive number of the statement that starts with keys, e.g. ("RESISTANCE", "RPERSQ")."""
     attribute = " ".join(keys)
     found = [s for s in statements if tuple(token for token, _ in s[:len(keys)]) == keys]
     if not found:
-        raise KitError(f"{path}: layer {layer} has no {attribute}")
+        raise KitError(f"{path}: {kind} {layer} has no {attribute}")
     if len(found) > 1:
-        raise KitError(f"{path}:{found[1][0][1]}: layer {layer} has {attribute} more than once")
+        raise KitError(f"{path}:{found[1][0][1]}: {kind} {layer} has {attribute} more than once")
     statement = found[0]
     line = statement[0][1]
     if len(statement) != len(keys) + 1:
-        raise KitError(f"{path}:{line}: layer {layer} {attribute} is not a single number")
+        raise KitError(f"{path}:{line}: {kind} {layer} {attribute} is not a single number")
     text = statement[-1][0]
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise KitError(f"{path}:{line}: layer {layer} {attribute} value {text!r} is not a number") from None
+        raise KitError(f"{path}:{line}: {kind} {layer} {attribute} value {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"{path}:{line}: {kind} {layer} {attribute} value {text!r} is not finite and positive")
+    return value
 
 
 def _lef_units(lines, path):
@@ -209,7 +213,7 @@ def read_tech(path) -> Tech:
             width=_lef_value(found, ("WIDTH",), name, path),
         )
 
-    cuts = {name: _lef_value(statements(name, "CUT"), ("RESISTANCE",), name, path) for name in CUTS}
+    cuts = {name: _lef_value(statements(name, "CUT"), ("RESISTANCE",), name, path, "cut") for name in CUTS}
     return Tech(path=path, sha256=hashlib.sha256(data).hexdigest(), layers=layers, cuts=cuts)
 
 
@@ -253,6 +257,14 @@ HEADER_NUMBERS = (
     "nom_voltage",
     "nom_temperature",
 )
+
+# rules of the Liberty numbers, positive unless named here
+POSITIVE = (lambda value: value > 0, "finite and positive")
+NOT_NEGATIVE = (lambda value: value >= 0, "finite and not negative")
+FINITE = (lambda value: True, "finite")
+PERCENT = (lambda value: 0 < value < 100, "between 0 and 100")
+HEADER_RULES = {name: PERCENT for name in HEADER_NUMBERS if "_pct_" in name}
+HEADER_RULES["nom_temperature"] = FINITE
 
 FIRST_CELL = re.compile(r"^[ \t]*cell[ \t]*\(", re.MULTILINE)
 
@@ -305,10 +317,13 @@ def _single(group, name, path, where):
     return values[0]
 
 
-def _number(value, name, path, where) -> float:
-    if isinstance(value, (int, float)) and not isinstance(value, bool):
-        return float(value)
-    raise KitError(f"{path}: {where} {name} value {value!s} is not a number")
+def _number(value, name, path, where, rule=POSITIVE) -> float:
+    test, wording = rule
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise KitError(f"{path}: {where} {name} value {value!s} is not a number")
+    if not math.isfinite(value) or not test(value):
+        raise KitError(f"{path}: {where} {name} value {value!s} is not {wording}")
+    return float(value)
 
 
 def _text(value, name, path, where) -> str:
@@ -325,9 +340,12 @@ def _scaled(text, unit, name, path):
     """Value in SI of a Liberty unit string such as "1ns" (unit "s") or "1pf" (unit "f")."""
     match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([fpnum]?)" + unit + r"\s*", text.lower())
     try:
-        return float(match.group(1)) * PREFIXES[match.group(2)]
+        value = float(match.group(1)) * PREFIXES[match.group(2)]
     except (AttributeError, ValueError):
         raise KitError(f"{path}: library {name} {text!r} does not parse as a number and unit") from None
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"{path}: library {name} {text!r} is not finite and positive")
+    return value
 
 
 def _capacitive_load_unit(library, path):
@@ -348,8 +366,8 @@ def _operating_conditions(library, path):
                        f"is defined {len(groups)} times")
     where = f"operating_conditions ({name})"
     conditions = {"name": name}
-    for key in ("process", "voltage", "temperature"):
-        conditions[key] = _number(_single(groups[0], key, path, where), key, path, where)
+    for key, rule in (("process", POSITIVE), ("voltage", POSITIVE), ("temperature", FINITE)):
+        conditions[key] = _number(_single(groups[0], key, path, where), key, path, where, rule)
     return conditions
 
 
@@ -361,7 +379,8 @@ def _voltage_map(library, path):
         name = _text(value[0], "voltage_map", path, "library")
         if name in voltages:
             raise KitError(f"{path}: library voltage_map {name} appears more than once")
-        voltages[name] = _number(value[1], f"voltage_map {name}", path, "library")
+        # ground nets are mapped to 0 V
+        voltages[name] = _number(value[1], f"voltage_map {name}", path, "library", NOT_NEGATIVE)
     if not voltages:
         raise KitError(f"{path}: library has no voltage_map")
     return voltages
@@ -426,7 +445,8 @@ def _read_liberty(path: Path, cells: tuple[str, ...], stamp: tuple) -> Library:
     time_unit = _scaled(_text(_single(library, "time_unit", path, "library"), "time_unit", path, "library"),
                         "s", "time_unit", path)
     capacitive_load_unit = _capacitive_load_unit(library, path)
-    numbers = {name: _number(_single(library, name, path, "library"), name, path, "library")
+    numbers = {name: _number(_single(library, name, path, "library"), name, path, "library",
+                             HEADER_RULES.get(name, POSITIVE))
                for name in HEADER_NUMBERS}
     operating_conditions = _operating_conditions(library, path)
     voltage_map = _voltage_map(library, path)

@@ -24,14 +24,15 @@ COMPLEX = ("technology", "capacitive_load_unit")
 THRESHOLDS = tuple(name for name in kit.HEADER_NUMBERS if name.endswith(("_rise", "_fall")))
 SUPPLIES = ("KAPWR", "VPWR", "VPB", "VGND", "VNB")
 
-# pg_type of each supply pin of the lpflow clock cells
+# supply pins of the lpflow clock cells with their pg_type and bias links
 PG_PINS = (
-    ("KAPWR", "backup_power"),
-    ("VGND", "primary_ground"),
-    ("VNB", "pwell"),
-    ("VPB", "nwell"),
-    ("VPWR", "primary_power"),
+    ("KAPWR", "backup_power", ()),
+    ("VGND", "primary_ground", (("related_bias_pin", "VNB"),)),
+    ("VNB", "pwell", (("physical_connection", "device_layer"),)),
+    ("VPB", "nwell", (("physical_connection", "device_layer"),)),
+    ("VPWR", "primary_power", (("related_bias_pin", "VPB"),)),
 )
+POWER_DOWN_FUNCTION = "(!KAPWR+VGND)"
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -270,6 +271,16 @@ class CellModel:
 
 def check_cell(cell: CellModel) -> None:
     """Shape and sign of every value that goes into the library."""
+    for axis in ("index_1", "index_2"):
+        values = getattr(cell, axis)
+        try:
+            values = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise LibertyError(f"{cell.name}: {axis} ({values!r}) is not a list of numbers") from None
+        if (values.ndim != 1 or values.size < 2 or not np.isfinite(values).all() or (values <= 0).any()
+                or (np.diff(values) <= 0).any()):
+            raise LibertyError(f"{cell.name}: {axis} ({values.tolist()}) is not a rising list of two or more "
+                               "positive numbers")
     shape = (len(cell.index_1), len(cell.index_2))
     for name in TIMING_TABLES + POWER_TABLES:
         if name not in cell.tables:
@@ -293,8 +304,23 @@ def check_cell(cell: CellModel) -> None:
         raise LibertyError(f"{cell.name}: area {cell.area} is not positive")
 
 
+def _number(value, scale):
+    return f"{value / scale:.10g}"
+
+
 def _numbers(values, scale):
-    return ", ".join(f"{value / scale:.10g}" for value in values)
+    return ", ".join(_number(value, scale) for value in values)
+
+
+def _exact(value, scale):
+    return f"{value / scale:.17g}"
+
+
+def default_max_transition(cells: list) -> float:
+    """The smallest of the cells' largest index_1, in seconds, so that no cell is timed past its own grid."""
+    if not cells:
+        raise LibertyError("no cell to take default_max_transition from")
+    return min(float(cell.index_1[-1]) for cell in cells)
 
 
 def _table(kind, template, index_1, index_2, values, time_unit, capacitance_unit, scale, indent):
@@ -337,6 +363,7 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
     lines.append(f"    capacitive_load_unit ({header.complex['capacitive_load_unit']});")
     for key in kit.HEADER_NUMBERS:
         lines.append(f"    {key} : {header.simple[key]};")
+    lines.append(f"    default_max_transition : {_number(default_max_transition(cells), time_unit)};")
     lines.append(f"    default_operating_conditions : {header.simple['default_operating_conditions']};")
     lines.append(f'    operating_conditions ("{header.operating_conditions}") {{')
     lines += [f"        {line}" for line in header.operating_conditions_body]
@@ -361,22 +388,33 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
         lines += ["", f'    cell ("{cell.name}") {{']
         lines += [f"        /* {note} */" for note in cell.notes]
         lines.append(f"        area : {cell.area:.10g};")
+        lines.append('        always_on : "true";')
         lines.append(f"        cell_leakage_power : {(leakage['A'] + leakage['!A']) / 2:.7g};")
         for when in ("A", "!A"):
             lines += ["        leakage_power () {", f'            when : "{when}";',
                       f"            value : {leakage[when]:.7g};", "        }"]
-        for pin, pg_type in PG_PINS:
+        for pin, pg_type, links in PG_PINS:
             lines += [f'        pg_pin ("{pin}") {{', f'            voltage_name : "{pin}";',
-                      f'            pg_type : "{pg_type}";', "        }"]
+                      f'            pg_type : "{pg_type}";']
+            lines += [f'            {attribute} : "{value}";' for attribute, value in links]
+            lines.append("        }")
+
+        # limits at the edge of the characterised grid
+        max_transition = _number(cell.index_1[-1], time_unit)
+        max_capacitance = _number(cell.index_2[-1], capacitance_unit)
         mean = (cell.rise_capacitance + cell.fall_capacitance) / 2
         lines += ['        pin ("A") {', '            direction : "input";',
-                  f"            capacitance : {mean / capacitance_unit:.7g};",
-                  f"            rise_capacitance : {cell.rise_capacitance / capacitance_unit:.7g};",
-                  f"            fall_capacitance : {cell.fall_capacitance / capacitance_unit:.7g};",
+                  f"            capacitance : {_exact(mean, capacitance_unit)};",
+                  f"            rise_capacitance : {_exact(cell.rise_capacitance, capacitance_unit)};",
+                  f"            fall_capacitance : {_exact(cell.fall_capacitance, capacitance_unit)};",
+                  f"            max_transition : {max_transition};",
                   '            related_power_pin : "KAPWR";', '            related_ground_pin : "VGND";', "        }"]
         function = "(!A)" if cell.inverting else "(A)"
         lines += [f'        pin ("{cell.output}") {{', '            direction : "output";',
                   f'            function : "{function}";',
+                  f'            power_down_function : "{POWER_DOWN_FUNCTION}";',
+                  f"            max_capacitance : {max_capacitance};",
+                  f"            max_transition : {max_transition};",
                   '            related_power_pin : "KAPWR";', '            related_ground_pin : "VGND";',
                   "            timing () {", '                related_pin : "A";',
                   f'                timing_sense : {"negative_unate" if cell.inverting else "positive_unate"};',

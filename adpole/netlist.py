@@ -185,35 +185,58 @@ def assemble_exact(netlist, p):
     return G.tocsr(), C.tocsr()
 
 
+def absent_layers(netlist):
+    """Layers that carry no wire in the net, whose sensitivities are exactly zero."""
+    used = {segment.layer for segment in netlist.segments}
+    return [layer for layer in PARAMETERS if layer not in used]
+
+
 def sensitivity_fd_error(netlist, step=FD_STEP):
-    """Largest relative Frobenius difference between G_k, C_k and central differences."""
+    """Largest relative Frobenius difference between G_k, C_k and central differences.
+
+    A sensitivity whose analytic and difference matrices are both exactly zero belongs to a layer without
+    wire and is left out. Where only one of the two is zero the check fails, naming the layer.
+    """
     worst = 0.0
-    for k in range(len(PARAMETERS)):
+    compared = 0
+    for k, layer in enumerate(PARAMETERS):
         plus = [0.0] * len(PARAMETERS)
         minus = [0.0] * len(PARAMETERS)
         plus[k] = step
         minus[k] = -step
         g_plus, c_plus = assemble_exact(netlist, plus)
         g_minus, c_minus = assemble_exact(netlist, minus)
-        for analytic, high, low in ((netlist.Gk[k], g_plus, g_minus), (netlist.Ck[k], c_plus, c_minus)):
-            difference = (high - low) / (2.0 * step)
-            scale = spla.norm(analytic)
-            if scale == 0.0:
-                raise ValueError(f"sensitivity of {PARAMETERS[k]} is zero, the net has no {PARAMETERS[k]} wire")
-            worst = max(worst, spla.norm(difference - analytic) / scale)
+        pairs = (("G", netlist.Gk[k], g_plus, g_minus), ("C", netlist.Ck[k], c_plus, c_minus))
+        for label, analytic, high, low in pairs:
+            difference = sp.csr_matrix((high - low) / (2.0 * step))
+            analytic_zero = not analytic.count_nonzero()
+            difference_zero = not difference.count_nonzero()
+            if analytic_zero != difference_zero:
+                zero, other = ("analytic", "difference") if analytic_zero else ("difference", "analytic")
+                raise ValueError(f"sensitivity {label} of {layer}: the {zero} matrix is zero and the {other} is not")
+            if analytic_zero:
+                continue
+            worst = max(worst, spla.norm(difference - analytic) / spla.norm(analytic))
+            compared += 1
+    if not compared:
+        raise ValueError("sensitivity check: the net has no wire on any layer")
     if not math.isfinite(worst):
         raise ValueError("sensitivity check gave a non-finite difference")
     return worst
 
 
 def taylor_errors(netlist, p=0.3):
-    """Per layer, the relative resistance error at +-p of the affine conductance and of R0 (1 - p)."""
+    """Per layer, the relative resistance error at +-p of the affine conductance and of R0 (1 - p).
+
+    A layer without wire has the row None.
+    """
     rows = {}
     for layer in PARAMETERS:
         segment = next((s for s in netlist.segments if s.layer == layer), None)
-        if segment is None:
-            raise ValueError(f"the net has no {layer} wire")
         for value in (-p, p):
+            if segment is None:
+                rows[(layer, value)] = None
+                continue
             exact = segment.resistance_exact(value)
             conductance_form = 1.0 / segment.conductance(value)
             resistance_form = segment.resistance_exact(0.0) * (1.0 - value)

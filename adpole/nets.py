@@ -99,14 +99,21 @@ def read_case(path) -> Case:
     vias = []
     pin_lines = {}
     first_mention = {}
+    end = None
 
     for number, raw in enumerate(lines, start=1):
         fields = raw.split()
         if not fields or fields[0].startswith("#"):
             continue
         statement = fields[0]
+        if end is not None:
+            raise CaseError(f"{path}:{number}: statement '{statement}' after the end statement of line {end}")
 
-        if statement == "pin":
+        if statement == "end":
+            _fields(path, number, "end", fields, (1,), "no fields")
+            end = number
+
+        elif statement == "pin":
             _fields(path, number, "pin", fields, (4,), "NAME NODE driver|sink")
             _, name, node, kind = fields
             if kind not in ("driver", "sink"):
@@ -148,8 +155,11 @@ def read_case(path) -> Case:
             first_mention.setdefault(node_b, number)
 
         else:
-            raise CaseError(f"{path}:{number}: unknown statement '{statement}', expected pin, wire or via")
+            raise CaseError(f"{path}:{number}: unknown statement '{statement}', expected pin, wire, via or end")
 
+    # a file cut short loses its end statement, and perhaps part of its last number
+    if end is None:
+        raise CaseError(f"{path}: no end statement, so the file may be cut short")
     if driver is None:
         raise CaseError(f"{path}: no driver pin")
     if not sinks:
@@ -277,22 +287,34 @@ def generate(stage, tech, sink_cap: float) -> str:
             lines.append(f"via {node_a} {node_b} {rest[0]}")
         else:
             lines.append(f"wire {node_a} {node_b} {rest[0]} {rest[1] * scale:.6g}")
+    lines.append("end")
     return "\n".join(lines) + "\n"
 
 
 def write_cases(root, tech, sink_cap: float, stages=None) -> list[Path]:
-    """Write and read back the case of each stage (all of STAGES by default) under root."""
-    if stages is None:
-        stages = STAGES.values()
+    """Write and read back the case of each stage (all of STAGES by default) under root.
+
+    Every name is checked and every text generated before the first file is written.
+    """
+    stages = list(STAGES.values() if stages is None else stages)
+    unknown = [stage for stage in stages if isinstance(stage, str) and stage not in STAGES]
+    if unknown:
+        names = ", ".join(repr(name) for name in unknown)
+        raise ValueError(f"unknown stage{'s' if len(unknown) > 1 else ''} {names}, expected one of {', '.join(STAGES)}")
+    chosen = [STAGES[stage] if isinstance(stage, str) else stage for stage in stages]
+    texts = [(Path(root) / stage.case, generate(stage, tech, sink_cap)) for stage in chosen]
+
+    # each file is read back under a temporary name before it replaces the committed case
     written = []
-    for stage in stages:
-        if isinstance(stage, str):
-            if stage not in STAGES:
-                raise ValueError(f"unknown stage '{stage}', expected one of {', '.join(STAGES)}")
-            stage = STAGES[stage]
-        path = Path(root) / stage.case
+    for path, text in texts:
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(generate(stage, tech, sink_cap), encoding="utf-8")
-        read_case(path)
+        fresh = path.with_name(path.name + ".new")
+        fresh.write_text(text, encoding="utf-8")
+        try:
+            read_case(fresh)
+        except CaseError:
+            fresh.unlink()
+            raise
+        fresh.replace(path)
         written.append(path)
     return written

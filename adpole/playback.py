@@ -117,6 +117,16 @@ class Deck:
     driver_ports: list
 
 
+def own_header(kitcorner, models=None):
+    """Header lines of a stage deck run outside signoff, which supplies its own."""
+    corner = kitcorner.corner
+    return [
+        f".lib {models or kitcorner.models} {corner.section}",
+        f".temp {corner.temp}",
+        f".param vdd={corner.vdd}",
+    ]
+
+
 def deck(stage, corner, library, header, cells, models):
     """The stage deck with one copy of the stage for each model, all on one input source."""
     cells_text = Path(cells).read_text()

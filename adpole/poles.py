@@ -342,13 +342,13 @@ def cached_study(netlist, models, label="", seed=SEED, count=SAMPLES, cache_dir=
 
 
 def stage_net(stage_name, corner):
-    from adpole import kit, nets
+    from adpole import characterise, kit, nets
     from adpole.netlist import build
-    from adpole.stages import SINK_CELL, SINK_PIN, STAGES
+    from adpole.stages import SINK_CELL, STAGES
 
     stage = STAGES[stage_name]
     kitcorner = kit.load_corner(corner, cells=(SINK_CELL,))
-    sink_cap = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
+    sink_cap = characterise.sink_capacitance(SINK_CELL, corner)["capacitance"]
     return build(nets.read_case(ROOT / stage.case), kitcorner.tech, sink_cap)
 
 

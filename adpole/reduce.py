@@ -16,6 +16,10 @@ COMPRESSION = 1e-6
 CLUSTER = 1e-10
 PASSIVITY = 1e-12
 BOX = 0.3
+# a layer of more elements goes to svds instead of the thin form
+THIN_ELEMENTS = 2000
+# a row sum of a sensitivity matrix below this share of the row's magnitude is rounding, not a grounded element
+ROUNDING = 1e-12
 METHODS = ("document", "moment")
 BASELINES = ("prima",)
 
@@ -63,6 +67,72 @@ class Reduced:
         return self.Cr0 + sum(value * matrix for value, matrix in zip(p, self.Crk))
 
 
+class Sensitivity(spla.LinearOperator):
+    """-G0^-1 times the internal rows of one sensitivity matrix, with the matrix's thin factors."""
+
+    def __init__(self, reducer, name, matrix):
+        self.reducer = reducer
+        self.rows = sp.csr_matrix(matrix[1:, :])
+        self.branches, self.weights = thin_factors(name, matrix)
+        super().__init__(float, (reducer.size, reducer.size + 1))
+
+    @property
+    def elements(self):
+        return self.branches.shape[1]
+
+    def _matvec(self, x):
+        return -self.reducer.solve(self.rows @ np.ravel(x))
+
+    def _rmatvec(self, y):
+        return -(self.rows.T @ self.reducer.solve(np.ravel(y), trans="T"))
+
+
+def thin_factors(name, matrix):
+    """B and d with matrix = B diag(d) B^T, for a symmetric sensitivity matrix.
+
+    Every off-diagonal pair i < j is a branch e_i - e_j of weight -m_ij, and every row that sums to more
+    than rounding is a grounded element e_i of weight equal to the sum.
+    """
+    matrix = sp.csr_matrix(matrix)
+    if (matrix != matrix.T).nnz:
+        raise ValueError(f"{name}: the sensitivity matrix is not symmetric")
+    size = matrix.shape[0]
+    upper = sp.triu(matrix, k=1).tocoo()
+    kept = upper.data != 0.0
+    rows, columns, values = upper.row[kept], upper.col[kept], upper.data[kept]
+    sums = np.asarray(matrix.sum(axis=1)).ravel()
+    magnitudes = np.asarray(abs(matrix).sum(axis=1)).ravel()
+    grounded = np.flatnonzero(np.abs(sums) > ROUNDING * magnitudes)
+
+    branch = np.arange(len(values))
+    ground = len(values) + np.arange(len(grounded))
+    entries = (
+        np.concatenate([np.ones(len(values)), -np.ones(len(values)), np.ones(len(grounded))]),
+        (np.concatenate([rows, columns, grounded]), np.concatenate([branch, branch, ground])),
+    )
+    B = sp.csr_matrix(entries, shape=(size, len(values) + len(grounded)))
+    return B, np.concatenate([-values, sums[grounded]])
+
+
+def check_values(name, s, count):
+    if not len(s) or not s[0] > 0.0 or not np.all(np.isfinite(s)):
+        raise ValueError(f"{name}: the SVD returned singular values {s[:3]}")
+    if count > len(s):
+        raise ValueError(f"{name}: {count} singular triplets asked for, the operator has {len(s)}")
+    if not s[count - 1] > 0.0:
+        raise ValueError(f"{name}: singular value {count} of the operator is zero")
+
+
+def nearest(name, left, direction):
+    """Weights over the orthonormal columns of left of the unit vector in their span nearest to direction."""
+    weights = left.T @ direction
+    norm = np.linalg.norm(weights)
+    if not norm > 0.0:
+        raise ValueError(f"{name}: the driver's response has no part in the cluster of {left.shape[1]} equal "
+                         f"top singular values")
+    return weights / norm
+
+
 def vertices(box=BOX):
     return [tuple(corner) for corner in itertools.product((-box, box), repeat=len(PARAMETERS))]
 
@@ -82,6 +152,7 @@ class Reducer:
         self.Ck = [sp.csr_matrix(matrix * c_scale) for matrix in netlist.Ck]
         self.lu = spla.splu(sp.csc_matrix(self.G0[1:, 1:]))
         self.size = netlist.size - 1
+        self._operators = None
 
     def solve(self, vector, trans="N"):
         return self.lu.solve(np.asarray(vector, dtype=float), trans=trans)
@@ -108,38 +179,56 @@ class Reducer:
             basis.append(kept)
         return raw, basis
 
+    def sensitivities(self):
+        return [(f"{label}_{layer}", matrix)
+                for label, matrices in (("M", self.Gk), ("N", self.Ck))
+                for layer, matrix in zip(PARAMETERS, matrices)]
+
     def operators(self):
-        """M_k = -G0^-1 [G_k] and N_k = -G0^-1 [C_k], from full node vectors to internal ones."""
-        shape = (self.size, self.size + 1)
-        result = []
-        for name, matrices in (("M", self.Gk), ("N", self.Ck)):
-            for k, matrix in enumerate(matrices):
-                rows = sp.csr_matrix(matrix[1:, :])
-                result.append((
-                    f"{name}_{PARAMETERS[k]}",
-                    spla.LinearOperator(
-                        shape,
-                        matvec=lambda x, rows=rows: -self.solve(rows @ np.ravel(x)),
-                        rmatvec=lambda y, rows=rows: -(rows.T @ self.solve(np.ravel(y), trans="T")),
-                        dtype=float,
-                    ),
-                ))
-        return result
+        """M_k = -G0^-1 [G_k] and N_k = -G0^-1 [C_k] of each layer with wire, from full node vectors to internal."""
+        if self._operators is None:
+            self._operators = [(name, Sensitivity(self, name, matrix))
+                               for name, matrix in self.sensitivities() if matrix.count_nonzero()]
+        return self._operators
+
+    def absent(self):
+        """Operators of the layers without wire, whose matrices are exactly zero and which get no SVD."""
+        return [name for name, matrix in self.sensitivities() if not matrix.count_nonzero()]
 
     def dominant(self, name, operator, count):
-        """svds of one operator, in falling order, widened until the values equal to the count-th all lie inside.
+        """Singular values of one operator in falling order with their vectors.
 
         Returns u, s, vt and the mask of the values equal to the count-th to CLUSTER of the largest.
         """
+        if operator.elements > THIN_ELEMENTS:
+            return self.iterative(name, operator, count)
+        u, s, vt = self.thin_svd(operator)
+        check_values(name, s, count)
+        return u, s, vt, np.abs(s - s[count - 1]) <= CLUSTER * s[0]
+
+    def thin_svd(self, operator):
+        """Every singular triplet of M = X Y^T, from a QR of each factor and a dense SVD of the core."""
+        X = -self.solve(operator.branches[1:, :].toarray())
+        Y = (operator.branches @ sp.diags(operator.weights)).toarray()
+        left, left_r = np.linalg.qr(X)
+        right, right_r = np.linalg.qr(Y)
+        core_u, s, core_vt = np.linalg.svd(left_r @ right_r.T)
+        return left @ core_u, s, core_vt @ right.T
+
+    def iterative(self, name, operator, count):
+        """svds of one operator, widened until the values equal to the count-th all lie inside."""
         size = min(operator.shape)
         start = np.ones(size) / math.sqrt(size)
         returned = min(max(8, count + 2), size - 1)
         while True:
-            u, s, vt = spla.svds(operator, k=returned, v0=start, tol=0, solver="arpack")
+            try:
+                u, s, vt = spla.svds(operator, k=returned, v0=start, tol=0, solver="arpack")
+            except spla.ArpackError as error:
+                raise RuntimeError(f"{name}: svds of a layer of {operator.elements} elements failed ({error})") \
+                    from error
             order = np.argsort(s)[::-1]
             s, u, vt = s[order], u[:, order], vt[order]
-            if not s[0] > 0.0 or not np.all(np.isfinite(s)):
-                raise ValueError(f"{name}: the SVD returned singular values {s[:3]}")
+            check_values(name, s, count)
             cluster = np.abs(s - s[count - 1]) <= CLUSTER * s[0]
             if not cluster[-1] or returned == size - 1:
                 return u, s, vt, cluster
@@ -150,7 +239,7 @@ class Reducer:
 
         Where the largest singular value is repeated (a met2 leg's operator has sqrt(5) once for
         every leg of like shape), any unit vector of that left subspace is a dominant vector, and
-        svds returns one that depends on rounding. The vector of the subspace nearest the driver's
+        the SVD returns one that depends on rounding. The vector of the subspace nearest the driver's
         response R0 is taken instead, so the basis depends on the net alone.
         """
         u, s, vt, cluster = self.dominant(name, operator, 1)
@@ -159,16 +248,15 @@ class Reducer:
             u = u[:, 0]
             v = vt[0]
         else:
-            left = u[:, cluster]
-            u = left @ (left.T @ direction)
-            u /= np.linalg.norm(u)
-            v = operator.rmatvec(u) / sigma
+            weights = nearest(name, u[:, cluster], direction)
+            u = u[:, cluster] @ weights
+            v = vt[cluster].T @ weights
         return self.triplet(name, operator, sigma, u, v, int(cluster.sum()))
 
     def leading(self, name, operator, count, directions):
         """The count dominant singular triplets of one sensitivity operator.
 
-        Values above the cluster of equal values that holds the count-th are kept as svds returns
+        Values above the cluster of equal values that holds the count-th are kept as the SVD returns
         them. From that cluster as many vectors as are still needed are taken from the projections
         of the driver's Krylov vectors onto it, so the choice depends on the net alone; a cluster
         the projections cannot fill raises an error.
@@ -186,10 +274,10 @@ class Reducer:
         ]
         members = np.flatnonzero(cluster)
         needed = count - len(result)
+        left = u[:, members]
         if needed == len(members):
-            chosen = [u[:, i] for i in members]
+            chosen = list(left.T)
         else:
-            left = u[:, members]
             chosen = []
             for direction in directions:
                 kept = orthogonalise(left @ (left.T @ direction), chosen)
@@ -203,7 +291,8 @@ class Reducer:
                                  f"{len(chosen)}")
         sigma = float(edge)
         for vector in chosen:
-            result.append(self.triplet(name, operator, sigma, vector, operator.rmatvec(vector) / sigma, len(members)))
+            v = vt[members].T @ (left.T @ vector)
+            result.append(self.triplet(name, operator, sigma, vector, v, len(members)))
         return result
 
     def triplet(self, name, operator, sigma, u, v, multiplicity):
@@ -211,17 +300,19 @@ class Reducer:
         return Triplet(name, sigma, u, v, residual, multiplicity)
 
     def triplet_counts(self):
-        names = [name for name, _ in self.operators()]
+        """Triplets of each operator by name, one count for every layer's M and N whether or not it has wire."""
+        names = [name for name, _ in self.sensitivities()]
         counts = (self.triplets,) * len(names) if np.isscalar(self.triplets) else tuple(self.triplets)
         if len(counts) != len(names) or any(int(count) != count or count < 1 for count in counts):
             raise ValueError(f"triplets must be a positive whole number or one for each of {', '.join(names)}, "
                              f"got {self.triplets}")
-        return [int(count) for count in counts]
+        return {name: int(count) for name, count in zip(names, counts)}
 
     def document_blocks(self, directions):
+        counts = self.triplet_counts()
         triplets = []
-        for (name, operator), count in zip(self.operators(), self.triplet_counts()):
-            triplets += self.leading(name, operator, count, directions)
+        for name, operator in self.operators():
+            triplets += self.leading(name, operator, counts[name], directions)
         blocks = []
         for triplet in triplets:
             vector = triplet.u
@@ -322,9 +413,12 @@ class Reduction:
     models: dict
     triplets: list
     krylov_order: int
+    absent: list = field(default_factory=list)
 
     @property
     def svd_identity_residual(self):
+        if not self.triplets:
+            raise ValueError("no singular triplet was taken, every sensitivity operator is zero")
         return max(triplet.residual for triplet in self.triplets)
 
 
@@ -353,4 +447,4 @@ def reduce(netlist, scaled=True, q=DOCUMENT_Q, r=DOCUMENT_R, triplets=DOCUMENT_T
     if "prima" in methods:
         prima_raw, prima_krylov = reducer.krylov(built["document"].order - 1)
         built["prima"] = reducer.project("prima", prima_krylov, prima_raw)
-    return Reduction({method: built[method] for method in methods}, found, len(krylov))
+    return Reduction({method: built[method] for method in methods}, found, len(krylov), reducer.absent())

@@ -35,6 +35,8 @@ COLUMNS = {
         ("SPEF readback %", "spef_readback_error_pct"),
     ],
     "checks": [
+        ("sink fF", "sink_capacitance_ff"),
+        ("kit's sink fF", "kit_sink_capacitance_ff"),
         ("rails mV", "rail_error_mv"),
         ("KAPWR share", "kapwr_charge_share"),
         ("SVD identity", "svd_identity_residual"),
@@ -58,7 +60,7 @@ TITLES = {
     "baselines": "Baselines",
     "poles": "Dominant-pole errors of the shipped model",
     "timing": "SPEF and OpenSTA",
-    "checks": "Self-checks",
+    "checks": "Sink load and self-checks",
     "orders": "Orders and time",
 }
 

@@ -344,7 +344,7 @@ def lumped_ngspice(stage_name, corner, load, run_dir, header=None, cells=None, t
 
 def _lumped_run(stage_name, corner, load, run_dir, header, cells):
     from adpole import kit, measure, playback
-    from adpole.bench import own_header
+    from adpole.playback import own_header
     from adpole.ngspice import Session
     from adpole.stages import STAGES
 
@@ -451,14 +451,14 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
 
 def bench_inputs(stage_name, corner, root=ROOT):
     """Stage, kit corner, case and netlist as the stage bench builds them."""
-    from adpole import kit, nets
+    from adpole import characterise, kit, nets
     from adpole.netlist import build
     from adpole.stages import STAGES
 
     stage = STAGES[stage_name]
     kitcorner = kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
     case = nets.read_case(Path(root) / stage.case)
-    netlist = build(case, kitcorner.tech, kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)])
+    netlist = build(case, kitcorner.tech, characterise.sink_capacitance(SINK_CELL, corner)["capacitance"])
     return stage, kitcorner, case, netlist
 
 

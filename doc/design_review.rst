@@ -236,3 +236,93 @@ Findings while building
      - wrong result
      - A non-finite matrix counts as a failing vertex.
      - ``tests/test_reduce.py``: test_passivity_refuses_non_finite.
+
+Findings of the review after the regression watch
+-------------------------------------------------
+
+These findings came from running the landed tree on nets it had not seen, on real leaf clock nets routed by the flow on this machine, with a new sample draw, planted mutants, an independent check of the written Liberty and a newcomer's run with bad inputs. Rows R6 to R10 belong to the thickness parameters, the second-order terms and the sg13g2 kit, which are not built yet and stand in signoff/pending as unbuilt:release rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - U1
+     - Playback loaded each sink with the kit Liberty's average pin capacitance (2.097 fF at tt), a shipped number inside the models, while OpenSTA loaded the project's 1.64 fF. The difference was most of the gated path error, up to 4.5% on buf1.
+     - wrong result
+     - The bench measures the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 at each corner with the characteriser's own run (characterise.pin_capacitance, the stage input's 0.1224740 ns transition into the kit grid's smallest load) and loads every sink with the mean of rise and fall, in the full and reduced nets and the pole study. The kit's figure is printed beside it. The written Liberty carries the same rise and fall figures to 17 digits.
+     - ``tests/test_sink_load.py``: test_bench_sink_load_is_the_mean_of_the_written_liberty and the pin-run tests. The figures tables (sink fF) and doc/sta.rst, Sink load.
+   * - U2
+     - On a net with a 1500 µm met4 trunk the widening svds search failed in 5 of 20 repeated reductions (ARPACK error 3 or −1).
+     - blocks a gate
+     - Each sensitivity operator is decomposed exactly from its thin form, a QR of each factor and a dense SVD of the core, with no iteration. svds stays for a layer of more than 2000 elements, where an ARPACK failure names the operator. The ARPACK failure did not recur on this machine with the old code on the committed long-trunk case (100 of 100 reductions passed), so the repeated-reduction test guards the new code and would not have failed on the old one here.
+     - ``tests/test_reduce.py``: test_long_trunk_reduces_alike_every_time, test_thin_form_agrees_with_a_dense_svd, test_thin_form_calls_no_svds, test_svds_only_past_the_element_limit, test_arpack_failure_names_the_operator.
+   * - U3
+     - A bench that failed on a bad case left its previous results, and the baseline check passed on them.
+     - check that cannot fail
+     - A bench removes its results file, figures, results table and log before it starts, and writes the error that stopped it into its log.
+     - ``tests/test_watch.py``: test_failed_bench_leaves_no_results_for_the_check. ``tests/test_cli.py``: test_bench_case_cut_short.
+   * - U4
+     - ``--options method=foo`` ran trapezoidal integration and ``tmax=20p`` changed nothing, while the report showed each as a changed setting.
+     - check that cannot fail
+     - Option names and values are checked against the settings the watch knows, with their types, before any replay. After a replay, ngspice's own option listing of the played deck, taken after an operating point because ngspice applies most options only when an analysis starts, must show every setting asked for.
+     - ``tests/test_watch.py``: test_options_outside_their_types_are_refused, test_option_refused_before_any_replay, test_listing_that_does_not_show_the_asked_value_fails.
+   * - U5
+     - At the shipped analysis no reltol or method change moves a delay past its bound, so only gmin had been shown to be flagged.
+     - acceptance not shown
+     - The watch takes a change of the analysis line (``--tran``). A baseline recorded with the step left to error control flags reltol 1e-4 → 1e-3 and gear → trap by name, and reltol 1e-2 at the shipped analysis stays inside every bound. doc/watch.rst gives both analyses.
+     - ``tests/test_watch.py``: test_option_change_at_error_control_is_flagged_by_name, test_option_change_inside_every_bound_is_not_flagged, test_analysis_change_is_named.
+   * - U6
+     - A negative RPERSQ in a copy of the tech LEF gave printed figures, CPERSQDIST 0 failed without naming a file, and a case cut inside its last number read as a shorter net.
+     - bad input accepted
+     - Every figure read from the kit must be finite and positive (a voltage_map entry not negative, a temperature finite), and the error names the file, line, layer and attribute. The case format ends with ``end``, and a file without it, or with a statement after it, fails naming the file.
+     - ``tests/test_kit.py``: test_tech_figure_not_positive, test_tech_garbled_number, test_liberty_figure_not_positive. ``tests/test_nets.py``: test_cut_inside_last_number, test_statement_after_end.
+   * - U7
+     - Every bench error was a traceback, ``adpole run`` was silent for minutes, and ``make run`` ended with no verdict.
+     - minor
+     - ``adpole bench`` and ``adpole nets`` print one line naming the input and check every input before a simulation or a written file. ``adpole run`` prints each stage and corner as it finishes, and ``make run`` ends with ``adpole verdict``, one line a stage with each gated figure against its bound.
+     - ``tests/test_cli.py``.
+   * - U8
+     - The written Liberty had no max_capacitance, max_transition or default_max_transition, so OpenSTA flagged nothing for lpflow_clkbufkapwr_1 into 1 pF. always_on, power_down_function and the bias links were missing.
+     - missing data
+     - The limits are the characterised range of each cell, and the power-aware attributes are written as the kit writes them. OpenSTA 3.1.0's ``report_check_types -violators`` leaves out a max_capacitance excess below 1 fF, which the full listing marks, so the limit tests read the full listing and the short one stands as an expected failure.
+     - ``tests/test_liberty.py``: test_one_picofarad_at_0p2_ns_breaks_both_limits, test_limits_just_past_and_just_inside, test_power_aware_attributes_as_the_kit_writes_them, test_violators_list_a_capacitance_just_past_the_limit (expected failure).
+   * - U9
+     - adpole/sta.py imported the deck header from adpole/bench.py, which imports sta.
+     - minor
+     - The header lines moved to adpole/playback.py, which builds the decks.
+     - The package imports with no cycle; ``tests/test_stage_deck.py``.
+   * - U10
+     - Real leaf clock nets use two of the three layers, and the bench stopped with "sensitivity of met4 is zero".
+     - blocks a gate
+     - A layer without wire has sensitivities that are exactly zero. The check requires the analytic and the difference matrix both to be zero, no SVD or block is taken for it, and the Taylor table and the log say that the layer is absent.
+     - ``tests/test_netlist.py``: test_sensitivity_of_two_layer_net, test_sensitivity_of_absent_layer_patched_nonzero_fails. ``tests/test_two_layer.py``, a met2 and met3 case played back at tt.
+   * - R6
+     - The three-point second difference of the edge term at ±10⁻² is off by 4.1e-5, past the 1e-6 bound of the second-order check.
+     - blocks a gate
+     - Part of the thickness parameters, not built yet. The t² terms are to be checked by the five-point formula and the cross terms by the four-point formula.
+     - unbuilt:release:thickness in signoff/pending.
+   * - R7
+     - The sg13g2 Liberty files have no voltage_map and no pg_pin.
+     - blocks a gate
+     - Part of the sg13g2 kit, not built yet. The supply pins are to come from the cell netlist and the rail from operating_conditions.
+     - unbuilt:release:sg13g2 in signoff/pending.
+   * - R8
+     - A third of max_capacitance gives the sg13g2 buf16 stage a 1.6 pF net whose edges overlap at a 3 ns half period.
+     - budget overrun
+     - Part of the sg13g2 kit, not built yet. The sg13g2 stages are to use the sky130 loads and a half period of at least seven times the all-minus Elmore delay.
+     - unbuilt:release:sg13g2 in signoff/pending.
+   * - R9
+     - A full net written with first-order (w, t) elements is 4.5 times the net-delay bound off the exact one on buf16 at the all-minus sample.
+     - wrong result
+     - Part of the second-order terms, not built yet. The shipped model is to be the second-order one, and the first-order copy a study baseline.
+     - unbuilt:release:second_order_taylor in signoff/pending.
+   * - R10
+     - The kit's min and max tech LEFs also change via2 and via3, so thickness points read from RPERSQ are not the kit's RC corners.
+     - wrong result
+     - Part of the thickness parameters, not built yet. The points are to be named t_rcmin and t_rcmax with vias and dielectric nominal, and the full net at each corner LEF reported beside them.
+     - unbuilt:release:thickness in signoff/pending.

@@ -25,124 +25,124 @@ Error ratios of the reduced models
      - moment slew
    * - buf1
      - tt
-     - 0.000302
-     - 0.00347
-     - 0.000181
-     - 4.59e-07
-     - 3.03e-06
-     - 5.5e-08
+     - 0.000283
+     - 0.00328
+     - 0.000172
+     - 4.75e-07
+     - 3.05e-06
+     - 4.79e-08
    * - buf1
      - ss
-     - 0.000206
-     - 0.00344
-     - 0.000125
-     - 3.18e-07
-     - 3.03e-06
-     - 2.15e-08
+     - 0.000197
+     - 0.00327
+     - 0.000121
+     - 3.31e-07
+     - 3.05e-06
+     - 1.9e-08
    * - buf1
      - ff
-     - 0.000426
-     - 0.00352
-     - 0.000252
-     - 6.2e-07
-     - 3.04e-06
-     - 1.1e-07
+     - 0.000387
+     - 0.0033
+     - 0.000241
+     - 6.41e-07
+     - 3.06e-06
+     - 9.73e-08
    * - buf4
      - tt
-     - 0.00546
-     - 0.0882
-     - 0.00252
-     - 2.21e-06
-     - 2.09e-05
-     - 9.48e-07
+     - 0.00504
+     - 0.0819
+     - 0.00246
+     - 2.29e-06
+     - 2.14e-05
+     - 9.03e-07
    * - buf4
      - ss
-     - 0.0036
-     - 0.0875
-     - 0.00166
-     - 1.46e-06
-     - 2.08e-05
-     - 3.05e-07
+     - 0.00332
+     - 0.0812
+     - 0.00162
+     - 1.52e-06
+     - 2.14e-05
+     - 2.9e-07
    * - buf4
      - ff
-     - 0.00736
-     - 0.0891
-     - 0.00368
-     - 2.89e-06
-     - 2.08e-05
-     - 2.17e-06
+     - 0.00677
+     - 0.0825
+     - 0.00358
+     - 3.01e-06
+     - 2.14e-05
+     - 2.06e-06
    * - buf16
      - tt
-     - 0.0253
-     - 0.334
-     - 0.0304
+     - 0.0231
+     - 0.322
+     - 0.0303
      - 1.93e-05
-     - 0.000171
-     - 0.000118
+     - 0.000173
+     - 0.000117
    * - buf16
      - ss
-     - 0.0171
-     - 0.331
+     - 0.0157
+     - 0.32
      - 0.0162
-     - 1.15e-05
-     - 0.000147
-     - 3.68e-05
+     - 1.16e-05
+     - 0.000149
+     - 3.63e-05
    * - buf16
      - ff
-     - 0.0342
-     - 0.335
-     - 0.0486
-     - 2.86e-05
-     - 0.000179
-     - 0.000262
+     - 0.0313
+     - 0.324
+     - 0.0478
+     - 2.83e-05
+     - 0.00018
+     - 0.000259
    * - inv2
      - tt
-     - 0.00991
-     - 0.105
-     - 0.00168
-     - 2.02e-06
-     - 1.96e-05
-     - 5.75e-07
+     - 0.00894
+     - 0.0944
+     - 0.00165
+     - 1.9e-06
+     - 1.82e-05
+     - 2.72e-07
    * - inv2
      - ss
-     - 0.00737
-     - 0.104
-     - 0.00117
-     - 1.51e-06
-     - 1.95e-05
-     - 2.38e-07
+     - 0.00663
+     - 0.0933
+     - 0.00115
+     - 1.35e-06
+     - 1.72e-05
+     - 1.09e-07
    * - inv2
      - ff
-     - 0.0138
-     - 0.107
-     - 0.00173
-     - 2.78e-06
-     - 1.96e-05
-     - 1.34e-06
+     - 0.0124
+     - 0.0953
+     - 0.00169
+     - 2.69e-06
+     - 1.87e-05
+     - 6.08e-07
    * - inv8
      - tt
-     - 0.0589
-     - 0.455
-     - 0.0161
-     - 1.51e-05
-     - 0.000126
-     - 1.4e-05
+     - 0.0576
+     - 0.449
+     - 0.016
+     - 1.55e-05
+     - 0.00013
+     - 1.34e-05
    * - inv8
      - ss
-     - 0.0442
-     - 0.456
-     - 0.0112
-     - 1.15e-05
-     - 0.000128
-     - 6.06e-06
+     - 0.0433
+     - 0.449
+     - 0.0111
+     - 1.18e-05
+     - 0.000131
+     - 5.79e-06
    * - inv8
      - ff
-     - 0.0792
-     - 0.455
-     - 0.0209
-     - 2.09e-05
-     - 0.000125
-     - 2.88e-05
+     - 0.0776
+     - 0.449
+     - 0.0207
+     - 2.15e-05
+     - 0.000129
+     - 2.76e-05
 
 Baselines
 ---------
@@ -158,94 +158,94 @@ Baselines
      - Elmore net delay
    * - buf1
      - tt
-     - 0.000435
-     - 0.00659
-     - 0.000319
+     - 0.000424
+     - 0.00608
+     - 0.000298
      - 0.000472
    * - buf1
      - ss
+     - 0.000289
+     - 0.00603
+     - 0.000207
      - 0.000296
-     - 0.00654
-     - 0.000218
-     - 0.00031
    * - buf1
      - ff
-     - 0.000631
-     - 0.00666
-     - 0.000434
-     - 0.00082
+     - 0.000611
+     - 0.00612
+     - 0.000426
+     - 0.000901
    * - buf4
      - tt
-     - 0.00829
-     - 0.13
-     - 0.00347
-     - 0.0312
+     - 0.00715
+     - 0.115
+     - 0.00329
+     - 0.0301
    * - buf4
      - ss
-     - 0.00544
-     - 0.129
-     - 0.00228
-     - 0.0205
-   * - buf4
-     - ff
-     - 0.0112
-     - 0.132
-     - 0.00505
-     - 0.0356
-   * - buf16
-     - tt
-     - 0.0228
-     - 0.47
-     - 0.0405
-     - 0.604
-   * - buf16
-     - ss
-     - 0.0155
-     - 0.467
-     - 0.0221
-     - 0.398
-   * - buf16
-     - ff
-     - 0.0299
-     - 0.471
-     - 0.0638
-     - 0.649
-   * - inv2
-     - tt
-     - 0.00333
-     - 0.0625
-     - 0.00208
+     - 0.00467
+     - 0.113
+     - 0.00217
      - 0.0198
+   * - buf4
+     - ff
+     - 0.00967
+     - 0.116
+     - 0.00476
+     - 0.0341
+   * - buf16
+     - tt
+     - 0.0247
+     - 0.469
+     - 0.04
+     - 0.602
+   * - buf16
+     - ss
+     - 0.017
+     - 0.466
+     - 0.0218
+     - 0.396
+   * - buf16
+     - ff
+     - 0.0324
+     - 0.47
+     - 0.0628
+     - 0.646
+   * - inv2
+     - tt
+     - 0.00334
+     - 0.0614
+     - 0.00202
+     - 0.0194
    * - inv2
      - ss
-     - 0.00243
-     - 0.0623
-     - 0.00145
-     - 0.0131
+     - 0.00244
+     - 0.0611
+     - 0.00142
+     - 0.0128
    * - inv2
      - ff
-     - 0.00426
-     - 0.0628
-     - 0.00212
-     - 0.0218
+     - 0.00428
+     - 0.0614
+     - 0.00209
+     - 0.0213
    * - inv8
      - tt
-     - 0.0485
-     - 0.622
-     - 0.0295
-     - 0.59
+     - 0.0498
+     - 0.628
+     - 0.0284
+     - 0.588
    * - inv8
      - ss
-     - 0.036
-     - 0.622
-     - 0.0205
-     - 0.392
+     - 0.0368
+     - 0.626
+     - 0.0197
+     - 0.391
    * - inv8
      - ff
-     - 0.0616
-     - 0.619
-     - 0.0371
+     - 0.0644
      - 0.629
+     - 0.0355
+     - 0.627
 
 Dominant-pole errors of the shipped model
 -----------------------------------------
@@ -259,28 +259,28 @@ Dominant-pole errors of the shipped model
      - pole vertex %
    * - buf1
      - tt
-     - 0.41
-     - 0.465
+     - 0.404
+     - 0.458
    * - buf1
      - ss
-     - 0.409
-     - 0.465
+     - 0.403
+     - 0.457
    * - buf1
      - ff
-     - 0.41
-     - 0.466
+     - 0.404
+     - 0.458
    * - buf4
      - tt
-     - 0.651
-     - 0.771
+     - 0.644
+     - 0.757
    * - buf4
      - ss
-     - 0.65
-     - 0.77
+     - 0.643
+     - 0.755
    * - buf4
      - ff
-     - 0.652
-     - 0.773
+     - 0.644
+     - 0.758
    * - buf16
      - tt
      - 1
@@ -295,28 +295,28 @@ Dominant-pole errors of the shipped model
      - 1.12
    * - inv2
      - tt
-     - 0.577
-     - 0.71
+     - 0.576
+     - 0.699
    * - inv2
      - ss
-     - 0.577
-     - 0.709
+     - 0.575
+     - 0.698
    * - inv2
      - ff
-     - 0.577
-     - 0.711
+     - 0.576
+     - 0.7
    * - inv8
      - tt
-     - 0.711
-     - 0.812
+     - 0.706
+     - 0.805
    * - inv8
      - ss
-     - 0.711
-     - 0.811
+     - 0.705
+     - 0.805
    * - inv8
      - ff
-     - 0.712
-     - 0.813
+     - 0.706
+     - 0.806
 
 SPEF and OpenSTA
 ----------------
@@ -333,118 +333,120 @@ SPEF and OpenSTA
      - SPEF readback %
    * - buf1
      - tt
-     - 3.91
-     - 3.95
-     - 7.62
-     - 8.23
+     - 0.0407
+     - 0.212
+     - 9.02
+     - 7.95
      - 2.09e-10
    * - buf1
      - ss
-     - 4.3
-     - 4.34
-     - 26.6
-     - 27.1
+     - 0.353
+     - 0.39
+     - 30.6
+     - 27.2
      - 2.09e-10
    * - buf1
      - ff
-     - 4.27
-     - 4.32
-     - 19.4
-     - 20
+     - 0.02
+     - 0.265
+     - 15.8
+     - 19.8
      - 2.09e-10
    * - buf4
      - tt
-     - 1.49
-     - 1.9
-     - 12.9
-     - 12.5
+     - 0.157
+     - 1.59
+     - 14.8
+     - 12.6
      - 3.12e-10
    * - buf4
      - ss
-     - 1.48
-     - 1.81
-     - 29.7
-     - 29.4
+     - 0.169
+     - 1.02
+     - 31.7
+     - 29.5
      - 3.12e-10
    * - buf4
      - ff
-     - 1.79
-     - 2.28
-     - 4.67
-     - 5.05
+     - 0.123
+     - 1.9
+     - 4.11
+     - 4.92
      - 3.12e-10
    * - buf16
      - tt
-     - 3.02
-     - 6.67
-     - 27.9
-     - 27.9
+     - 1.64
+     - 8.17
+     - 30.2
+     - 27.8
      - 2.54e-10
    * - buf16
      - ss
-     - 2.1
-     - 3.86
-     - 43.9
+     - 0.552
+     - 5.49
+     - 46.4
      - 43.8
      - 2.54e-10
    * - buf16
      - ff
-     - 3.66
-     - 8.56
-     - 20
-     - 20.3
+     - 2.25
+     - 10
+     - 21.6
+     - 20.1
      - 2.54e-10
    * - inv2
      - tt
-     - 1.17
-     - 1.49
-     - 7.53
-     - 7.7
+     - 0.198
+     - 1.27
+     - 8.85
+     - 7.71
      - 4.08e-10
    * - inv2
      - ss
-     - 1.22
-     - 1.48
-     - 18.1
+     - 0.146
+     - 0.804
+     - 19.6
      - 18.3
      - 4.08e-10
    * - inv2
      - ff
-     - 1.26
-     - 1.69
-     - 17.1
-     - 17.5
+     - 0.127
+     - 1.73
+     - 16.1
+     - 17.4
      - 4.08e-10
    * - inv8
      - tt
-     - 2.43
-     - 7.27
-     - 14.7
+     - 1.11
+     - 8.71
+     - 16.2
      - 14.7
      - 2.17e-10
    * - inv8
      - ss
-     - 1.62
-     - 3.98
-     - 25.7
+     - 0.282
+     - 5.45
+     - 27.4
      - 25.5
      - 2.17e-10
    * - inv8
      - ff
-     - 3.93
-     - 10.2
-     - 16.4
+     - 2.6
+     - 11.7
+     - 18
      - 16.6
      - 2.17e-10
 
-Self-checks
------------
+Sink load and self-checks
+-------------------------
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - corner
+     - sink fF
+     - kit's sink fF
      - rails mV
      - KAPWR share
      - SVD identity
@@ -453,122 +455,152 @@ Self-checks
      - non-passive vertices
    * - buf1
      - tt
+     - 1.64
+     - 2.1
      - 0
      - 1
-     - 3.4e-15
-     - 7.88e-16
-     - 2.77e-12
+     - 3.12e-15
+     - 8.55e-16
+     - 3.01e-12
      - 0
    * - buf1
      - ss
+     - 1.59
+     - 2.05
      - 0
      - 1
-     - 3.4e-15
-     - 7.64e-16
+     - 3.12e-15
+     - 8.56e-16
      - 3.01e-12
      - 0
    * - buf1
      - ff
+     - 1.68
+     - 2.16
      - 0
      - 1
-     - 3.4e-15
-     - 7.92e-16
+     - 3.12e-15
+     - 8.65e-16
      - 2.77e-12
      - 0
    * - buf4
      - tt
+     - 1.64
+     - 2.1
      - 0
      - 1
-     - 1.28e-14
-     - 1.05e-15
-     - 2.98e-12
+     - 3.26e-15
+     - 9.71e-16
+     - 2.85e-12
      - 0
    * - buf4
      - ss
+     - 1.59
+     - 2.05
      - 0
      - 1
-     - 1.28e-14
-     - 9.02e-16
+     - 3.26e-15
+     - 9.74e-16
      - 2.85e-12
      - 0
    * - buf4
      - ff
+     - 1.68
+     - 2.16
      - 0
      - 1
-     - 1.28e-14
-     - 8.95e-16
+     - 3.26e-15
+     - 9.67e-16
      - 2.98e-12
      - 0
    * - buf16
      - tt
+     - 1.64
+     - 2.1
      - 0
      - 1
-     - 5.13e-14
-     - 1.55e-15
-     - 2.6e-12
+     - 1.79e-14
+     - 1.23e-15
+     - 2.57e-12
      - 0
    * - buf16
      - ss
+     - 1.59
+     - 2.05
      - 0
      - 1
-     - 5.13e-14
-     - 1.22e-15
+     - 1.79e-14
+     - 1.13e-15
      - 2.57e-12
      - 0
    * - buf16
      - ff
+     - 1.68
+     - 2.16
      - 0
      - 1
-     - 5.13e-14
-     - 1.45e-15
+     - 1.79e-14
+     - 9.32e-16
      - 2.6e-12
      - 0
    * - inv2
      - tt
+     - 1.64
+     - 2.1
      - 0
      - 1
-     - 6.99e-15
-     - 5.55e-16
+     - 5.82e-15
+     - 6.14e-16
      - 1.37e-12
      - 0
    * - inv2
      - ss
+     - 1.59
+     - 2.05
      - 0
      - 1
-     - 6.99e-15
-     - 5.58e-16
+     - 5.82e-15
+     - 6.22e-16
      - 1.37e-12
      - 0
    * - inv2
      - ff
+     - 1.68
+     - 2.16
      - 0
      - 1
-     - 6.99e-15
-     - 5.23e-16
+     - 5.82e-15
+     - 5.95e-16
      - 1.37e-12
      - 0
    * - inv8
      - tt
+     - 1.64
+     - 2.1
      - 0
      - 1
-     - 4.66e-14
-     - 1.04e-15
-     - 1.45e-12
+     - 1.36e-14
+     - 7.99e-16
+     - 1.59e-12
      - 0
    * - inv8
      - ss
+     - 1.59
+     - 2.05
      - 0
      - 1
-     - 4.66e-14
-     - 1.07e-15
+     - 1.36e-14
+     - 8.13e-16
      - 1.59e-12
      - 0
    * - inv8
      - ff
+     - 1.68
+     - 2.16
      - 0
      - 1
-     - 4.66e-14
-     - 1.06e-15
+     - 1.36e-14
+     - 1.02e-15
      - 1.45e-12
      - 0
 
@@ -593,133 +625,133 @@ Orders and time
      - 17
      - 29
      - 17
-     - 0.105
-     - 0.165
-     - 0.352
-   * - buf1
-     - ss
-     - 60
-     - 17
-     - 29
-     - 17
-     - 0.109
-     - 0.17
-     - 0.387
-   * - buf1
-     - ff
-     - 60
-     - 17
-     - 29
-     - 17
-     - 0.104
-     - 0.154
-     - 0.357
-   * - buf4
-     - tt
-     - 219
-     - 17
-     - 29
-     - 17
-     - 0.33
-     - 0.29
-     - 0.489
-   * - buf4
-     - ss
-     - 219
-     - 17
-     - 29
-     - 17
-     - 0.617
-     - 0.285
-     - 0.522
-   * - buf4
-     - ff
-     - 219
-     - 17
-     - 29
-     - 17
-     - 0.338
-     - 0.273
-     - 0.509
-   * - buf16
-     - tt
-     - 741
-     - 17
-     - 29
-     - 17
-     - 1.28
-     - 0.986
-     - 1.25
-   * - buf16
-     - ss
-     - 741
-     - 17
-     - 29
-     - 17
-     - 1.33
-     - 0.91
-     - 1.31
-   * - buf16
-     - ff
-     - 741
-     - 17
-     - 29
-     - 17
-     - 1.31
-     - 0.896
-     - 1.34
-   * - inv2
-     - tt
-     - 173
-     - 17
-     - 29
-     - 17
-     - 0.22
-     - 0.172
-     - 0.377
-   * - inv2
-     - ss
-     - 173
-     - 17
-     - 29
-     - 17
-     - 0.248
-     - 0.193
-     - 0.402
-   * - inv2
-     - ff
-     - 173
-     - 17
-     - 29
-     - 17
-     - 0.221
-     - 0.279
-     - 0.376
-   * - inv8
-     - tt
-     - 620
-     - 17
-     - 29
-     - 17
-     - 0.884
-     - 0.462
-     - 0.766
-   * - inv8
-     - ss
-     - 620
-     - 17
-     - 29
-     - 17
-     - 0.987
-     - 0.504
-     - 0.799
-   * - inv8
-     - ff
-     - 620
-     - 17
-     - 29
-     - 17
-     - 0.911
+     - 0.192
+     - 0.171
      - 0.444
-     - 0.741
+   * - buf1
+     - ss
+     - 60
+     - 17
+     - 29
+     - 17
+     - 0.124
+     - 0.167
+     - 0.414
+   * - buf1
+     - ff
+     - 60
+     - 17
+     - 29
+     - 17
+     - 0.128
+     - 0.157
+     - 0.407
+   * - buf4
+     - tt
+     - 219
+     - 17
+     - 29
+     - 17
+     - 0.373
+     - 0.52
+     - 0.638
+   * - buf4
+     - ss
+     - 219
+     - 17
+     - 29
+     - 17
+     - 0.404
+     - 0.619
+     - 0.66
+   * - buf4
+     - ff
+     - 219
+     - 17
+     - 29
+     - 17
+     - 0.581
+     - 0.368
+     - 0.523
+   * - buf16
+     - tt
+     - 741
+     - 17
+     - 29
+     - 17
+     - 1.55
+     - 1.28
+     - 1.58
+   * - buf16
+     - ss
+     - 741
+     - 17
+     - 29
+     - 17
+     - 1.83
+     - 1.66
+     - 1.51
+   * - buf16
+     - ff
+     - 741
+     - 17
+     - 29
+     - 17
+     - 1.49
+     - 0.917
+     - 1.36
+   * - inv2
+     - tt
+     - 173
+     - 17
+     - 29
+     - 17
+     - 0.287
+     - 0.3
+     - 0.442
+   * - inv2
+     - ss
+     - 173
+     - 17
+     - 29
+     - 17
+     - 0.393
+     - 0.185
+     - 0.455
+   * - inv2
+     - ff
+     - 173
+     - 17
+     - 29
+     - 17
+     - 0.254
+     - 0.177
+     - 0.64
+   * - inv8
+     - tt
+     - 620
+     - 17
+     - 29
+     - 17
+     - 1.31
+     - 0.595
+     - 0.859
+   * - inv8
+     - ss
+     - 620
+     - 17
+     - 29
+     - 17
+     - 0.99
+     - 0.917
+     - 0.848
+   * - inv8
+     - ff
+     - 620
+     - 17
+     - 29
+     - 17
+     - 0.963
+     - 0.542
+     - 0.739
 

@@ -18,13 +18,13 @@ Each cell is simulated at each corner in its own process, with one ngspice threa
    * - rise_transition, fall_transition
      - time between the slew thresholds of the output, over slew_derate_from_library
    * - rise_capacitance, fall_capacitance
-     - charge of the input source over its edge's window, over the swing, at the grid transition nearest 0.1224740 ns and the smallest load
+     - charge drawn from the input source over the window of one input edge, less its settled DC current, divided by the swing, at the stage input's transition of 0.1224740 ns into the smallest load of the kit's grid
    * - leakage_power, when A and !A
      - power of KAPWR, VPWR and VPB at DC with A at each rail
    * - rise_power, fall_power
      - energy of KAPWR, VPWR and VPB over the output edge's window, less the load's C V² where the output rises
 
-The charge and energy of a window are taken over the current less its settled DC value at the input level that the window ends at. The window ends exactly where the next ramp starts, so a current sampled there can carry part of the next edge, and over a window of several nanoseconds that part would outweigh the energy of a small cell. The analysis and options (.dc, .tran with a step of a thousandth of the run and gear integration at reltol 1e-4) are written once in adpole/characterise.py and reach the deck, the log and the cache key from there. gmin is 1e-15 so that the leakage is that of the cell and not of gmin.
+rise_power and fall_power hold internal energy in Liberty's sense. On a rising output the supplies also deliver the load's C V², which is taken out of rise_power, so that a tool adding the switching energy of the load does not count it twice. The charge and energy of a window are taken over the current less its settled DC value at the input level that the window ends at. The window ends exactly where the next ramp starts, so a current sampled there can carry part of the next edge, and over a window of several nanoseconds that part would outweigh the energy of a small cell. The analysis and options (.dc, .tran with a step of a thousandth of the run and gear integration at reltol 1e-4) are written once in adpole/characterise.py and reach the deck, the log and the cache key from there. gmin is 1e-15 so that the leakage is that of the cell and not of gmin.
 
 The half period is found before the grid is run. It starts at the longest ramp of the grid plus 1 ns and doubles that margin until the slowest point (largest transition into the largest load) crosses both slew thresholds inside its window and ends within 0.5% of the swing from its rail. Any other point that fails the same test makes the cell fail.
 
@@ -38,7 +38,7 @@ Header and library
 
 adpole/liberty.py copies the header statements from the kit's Liberty of the corner as they are written there, namely technology, delay_model, the units, the thresholds and slew derate, nom_process, nom_voltage, nom_temperature, the default operating_conditions group and every voltage_map. Before a cell is written, the thresholds, derate, supplies and temperature that its decks used are compared with the header, and any difference is an error that names the setting, the value used and the value in the header. A corner whose temperature lies outside −40 to 125 °C is flagged as extrapolated in the characterisation log and in the comment at the top of the library.
 
-Each cell has its area from the kit's LEF, both leakage states and their mean, the five pg_pins with KAPWR as backup_power, the A pin with its capacitances, and the output pin with its function, one combinational timing group (positive_unate for a buffer, negative_unate for an inverter) and one internal_power group. Every table holds its own index_1 and index_2, because the grids of the cells differ.
+Each cell has its area from the kit's LEF, always_on, both leakage states and their mean, the five pg_pins, the A pin with its capacitances and max_transition, and the output pin with its function, power_down_function, limits, one combinational timing group (positive_unate for a buffer, negative_unate for an inverter) and one internal_power group. Every table holds its own index_1 and index_2, because the grids of the cells differ. Both pins have KAPWR as related_power_pin and VGND as related_ground_pin. The pin capacitances are written to 17 significant digits and the tables to 10. The stage testbench loads its sinks with the mean of the same rise and fall figures, and the two must agree to 1e-12 relative.
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +53,58 @@ Each cell has its area from the kit's LEF, both leakage states and their mean, t
      - build/reports/liberty/TABLE_CORNER.png for cell_rise, cell_fall, rise_transition and fall_transition at each corner, and build/reports/liberty/summary.csv
 
 Measured results are cached in build/cache under a key of the deck with each included file replaced by its sha256, the settings read from the kit's Liberty, the analysis, the measuring code and the ngspice version and library. ``--no-cache`` runs every point again. doc/samples/adpole_lpflow_clkbufkapwr_1_tt.lib is one cell at tt, written by the command in its first line.
+
+Power-aware attributes
+----------------------
+
+The power-aware attributes are those of the kit's Liberty for the lpflow cells. Every cell is always_on : "true", and its output pin has power_down_function : "(!KAPWR+VGND)", because the cell is supplied from KAPWR and stays powered while VPWR is switched off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pg_pin
+     - pg_type
+     - further attribute
+   * - KAPWR
+     - backup_power
+     - none
+   * - VPWR
+     - primary_power
+     - related_bias_pin : "VPB"
+   * - VGND
+     - primary_ground
+     - related_bias_pin : "VNB"
+   * - VPB
+     - nwell
+     - physical_connection : "device_layer"
+   * - VNB
+     - pwell
+     - physical_connection : "device_layer"
+
+Limits
+------
+
+Each cell is limited to the range it was characterised over, so that OpenSTA reports a pin driven or loaded past the grid instead of extrapolating a table. The limits are written in the library's units (ns and pF at every corner of sky130A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - group
+     - value
+   * - max_transition
+     - pin A and the output pin
+     - largest index_1 of the cell's tables
+   * - max_capacitance
+     - output pin
+     - largest index_2 of the cell's tables
+   * - default_max_transition
+     - library
+     - smallest of the cells' largest index_1
+
+The library's default is the smallest of the cells' limits, so that it lies inside every cell's grid. OpenSTA applies it only to an output pin without a max_transition of its own, and every pin here has one.
+
+With lpflow_clkbufkapwr_1 at tt driving 1 pF from a 0.2 ns input, report_check_types -max_slew -max_capacitance finds X past both limits on the project's library (a slew of 13.22 ns against 1.5 ns, and 1 pF against 0.13093 pF), as it does on the kit's (11.37 ns against 1.5048 ns). The tests run that case, and 0.1% past and 0.1% inside each limit, on libraries written from made-up tables. Note that report_check_types -violators of the OpenSTA installed here (3.1.0) leaves out a max_capacitance excess below 1 fF, which the same report without -violators marks VIOLATED, so the tests read the listing of every checked pin (-max_count).
 
 Results
 -------
@@ -318,5 +370,7 @@ The figures come from these commands, run in this order on two cores (taskset -c
 - ``python -m adpole.characterise --corners tt ss ff --no-cache`` (6 min 50 s)
 - ``signoff run signoff/lpflow.toml`` (23 s)
 - ``python -m adpole.liberty_report``
+
+The inverters' cell_fall is negative at the largest input transitions into the smallest loads at tt and ff. The plain netlist switches below half the swing, so on a slow rising input the output crosses 50% before the input does. A DC sweep of the plain netlist at each corner's supply puts the switching point of clkinvkapwr_2 to _16 at 46.6% of KAPWR at tt, 49.1% at ss and 45.4% at ff, and that of clkinvkapwr_1 half a point higher. At 1.5 ns into 0.5 fF, the corner entry of the tables, cell_fall is −68 ps (clkinvkapwr_1) to −100 ps (clkinvkapwr_16) at ff. At tt it is −10 ps to −26 ps for clkinvkapwr_2 to _16, while clkinvkapwr_1 stays at +17 ps. At ss, where the switching point lies within one point of half the swing, no entry is negative. Of the buffers only clkbufkapwr_1 has a negative delay, its cell_rise at ff (−43 ps at the same entry). These figures are read from the libraries written by ``python -m adpole.characterise --corners tt ss ff``.
 
 Note that at grid points the arcs check's runs differ from the tables by up to 2.6% at ff, against at most 0.85% at tt and ss. At one such point (lpflow_clkbufkapwr_2 at ff, rise at 23.05 ps into 40.42 fF) the table gives 176.7 ps and the arcs check 172.9 ps. The project's deck at that point gives 176.6 ps at reltol 1e-5 with ten times the time points, and the arcs check's deck, run in ngspice for that point alone and measured by .meas, gives 176.9 ps. The difference therefore comes from the arcs check's session or its reading of the waveforms, not from the table.

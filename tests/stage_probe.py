@@ -16,7 +16,7 @@ def stage_deck(folder, corner, wiring=None):
     kitcorner, netlist = bench.prepare(stage, corner, log)
     _, reduction = bench.self_checks(netlist, log)
     models = {"full": bench.write_models(stage, corner, netlist, reduction, root=folder)["full"]}
-    deck = playback.deck(stage, corner, kitcorner.library, bench.own_header(kitcorner), kitcorner.plain_netlist,
+    deck = playback.deck(stage, corner, kitcorner.library, playback.own_header(kitcorner), kitcorner.plain_netlist,
                          models)
     if wiring:
         deck.text = deck.text.replace(*wiring)
@@ -39,7 +39,7 @@ def reference_deck(folder, corner):
     swing = thresholds.swing
     fall_start = playback.RISE_START + playback.HALF_PERIOD
     G = netlist.G0.tocoo()
-    lines = [f"* second simulation of {stage.name} at {corner}", *bench.own_header(kitcorner),
+    lines = [f"* second simulation of {stage.name} at {corner}", *playback.own_header(kitcorner),
              f".include {kitcorner.plain_netlist}",
              f"VKAPWR kapwr 0 {library.voltage_map['KAPWR']}", f"VVPWR vpwr 0 {library.voltage_map['VPWR']}",
              f"VVPB vpb 0 {library.voltage_map['VPB']}",

@@ -73,6 +73,24 @@ def edited_tlef(tmp_path, edit):
     return path
 
 
+def edited_layer(tmp_path, layer, old, new):
+    """A copy of the LEF with old replaced by new inside LAYER layer only, and the line number of the edit."""
+    lines = TLEF.read_text().splitlines(keepends=True)
+    first = lines.index(f"LAYER {layer}\n")
+    last = lines.index(f"END {layer}\n", first)
+    (number,) = [index for index in range(first, last) if old in lines[index]]
+    lines[number] = lines[number].replace(old, new)
+    path = tmp_path / "edited.tlef"
+    path.write_text("".join(lines))
+    return path, number + 1
+
+
+def tech_error(path):
+    with pytest.raises(KitError) as caught:
+        kit.read_tech(path)
+    return str(caught.value)
+
+
 def test_tech_values():
     tech = kit.read_tech(TLEF)
     met2 = tech.layers["met2"]
@@ -106,6 +124,46 @@ def test_tech_garbled_number(tmp_path):
         kit.read_tech(path)
 
 
+@pytest.mark.parametrize(
+    "layer, old, new, named",
+    [
+        ("met3", "RPERSQ 0.047", "RPERSQ -0.047", "layer met3 RESISTANCE RPERSQ value '-0.047'"),
+        ("met2", "CPERSQDIST 16.9423E-6", "CPERSQDIST 0", "layer met2 CAPACITANCE CPERSQDIST value '0'"),
+        ("met4", "CPERSQDIST 8.41537E-6", "CPERSQDIST -0.0", "layer met4 CAPACITANCE CPERSQDIST value '-0.0'"),
+        ("met4", "EDGECAPACITANCE 36.676E-6", "EDGECAPACITANCE -36.676E-6",
+         "layer met4 EDGECAPACITANCE value '-36.676E-6'"),
+        ("met2", "WIDTH 0.14 ;", "WIDTH nan ;", "layer met2 WIDTH value 'nan'"),
+        ("met3", "RPERSQ 0.047", "RPERSQ inf", "layer met3 RESISTANCE RPERSQ value 'inf'"),
+        ("met2", "RPERSQ 0.125", "RPERSQ 1e999", "layer met2 RESISTANCE RPERSQ value '1e999'"),
+        ("via3", "RESISTANCE 3.41", "RESISTANCE 0", "cut via3 RESISTANCE value '0'"),
+        ("via2", "RESISTANCE 3.41", "RESISTANCE -3.41", "cut via2 RESISTANCE value '-3.41'"),
+    ],
+)
+def test_tech_figure_not_positive(tmp_path, layer, old, new, named):
+    path, line = edited_layer(tmp_path, layer, old, new)
+    assert tech_error(path) == f"{path}:{line}: {named} is not finite and positive"
+
+
+def test_tech_figure_just_positive(tmp_path):
+    path, _ = edited_layer(tmp_path, "met3", "RPERSQ 0.047", "RPERSQ 1e-300")
+    assert kit.read_tech(path).layers["met3"].rpersq == 1e-300
+
+
+def test_tech_missing_rpersq(tmp_path):
+    path, _ = edited_layer(tmp_path, "met3", "RESISTANCE RPERSQ 0.047 ;", "")
+    assert tech_error(path) == f"{path}: layer met3 has no RESISTANCE RPERSQ"
+
+
+def test_tech_missing_via_resistance(tmp_path):
+    path, _ = edited_layer(tmp_path, "via2", "RESISTANCE 3.41 ;", "")
+    assert tech_error(path) == f"{path}: cut via2 has no RESISTANCE"
+
+
+def test_tech_garbled_via_resistance(tmp_path):
+    path, line = edited_layer(tmp_path, "via3", "RESISTANCE 3.41", "RESISTANCE 3.4.1")
+    assert tech_error(path) == f"{path}:{line}: cut via3 RESISTANCE value '3.4.1' is not a number"
+
+
 def test_tech_unit_scale(tmp_path):
     path = edited_tlef(tmp_path, lambda text: text.replace("CAPACITANCE PICOFARADS 1 ;", "CAPACITANCE PICOFARADS 1000 ;"))
     with pytest.raises(KitError, match=r"UNITS CAPACITANCE PICOFARADS 1000"):
@@ -125,6 +183,11 @@ def test_kit_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(KitError, match="PDK_ROOT"):
         kit.kit_root()
+
+
+def test_wrong_kit_name():
+    with pytest.raises(KitError, match=r"^kit 'nokit' is not supported, only sky130A is$"):
+        kit.load_corner("tt", (BUF,), kit="nokit")
 
 
 def test_unknown_corner():
@@ -171,6 +234,53 @@ def test_liberty_missing_attribute(tmp_path):
     path = hand_liberty(tmp_path, drop="slew_derate_from_library")
     with pytest.raises(KitError, match=r"hand\.lib.*slew_derate_from_library"):
         kit.read_liberty(path, ("cell_a",))
+
+
+@pytest.mark.parametrize(
+    "old, new, named",
+    [
+        ("capacitance : 0.0021;", "capacitance : 0.0;",
+         "cell cell_a pin A capacitance value 0.0 is not finite and positive"),
+        ("capacitance : 0.0021;", "capacitance : -0.0021;",
+         "cell cell_a pin A capacitance value -0.0021 is not finite and positive"),
+        ("slew_derate_from_library : 1.0;", "slew_derate_from_library : 0.0;",
+         "library slew_derate_from_library value 0.0 is not finite and positive"),
+        ("nom_voltage : 1.8;", "nom_voltage : -1.8;", "library nom_voltage value -1.8 is not finite and positive"),
+        ("nom_process : 1.0;", "nom_process : 0;", "library nom_process value 0 is not finite and positive"),
+        ("slew_upper_threshold_pct_rise : 80.0;", "slew_upper_threshold_pct_rise : 100.0;",
+         "library slew_upper_threshold_pct_rise value 100.0 is not between 0 and 100"),
+        ("input_threshold_pct_fall : 50.0;", "input_threshold_pct_fall : 0.0;",
+         "library input_threshold_pct_fall value 0.0 is not between 0 and 100"),
+        ('voltage_map("VGND", 0.0);', 'voltage_map("VGND", -0.1);',
+         "library voltage_map VGND value -0.1 is not finite and not negative"),
+        ("{\n        voltage : 1.8;", "{\n        voltage : 0.0;",
+         "operating_conditions (tt_025C_1v80) voltage value 0.0 is not finite and positive"),
+        ('capacitive_load_unit(1.0, "pf")', 'capacitive_load_unit(-1.0, "pf")',
+         "library capacitive_load_unit value -1.0 is not finite and positive"),
+    ],
+)
+def test_liberty_figure_not_positive(tmp_path, old, new, named):
+    path = hand_liberty(tmp_path, replace=(old, new))
+    with pytest.raises(KitError) as caught:
+        kit.read_liberty(path, ("cell_a",))
+    assert str(caught.value) == f"{path}: {named}"
+
+
+def test_liberty_time_unit_not_positive(tmp_path):
+    path = hand_liberty(tmp_path, time="0ns")
+    with pytest.raises(KitError, match=r"hand\.lib: library time_unit '0ns' is not finite and positive"):
+        kit.read_liberty(path, ("cell_a",))
+
+
+def test_liberty_figures_just_inside(tmp_path):
+    path = hand_liberty(tmp_path, replace=("temperature : 25.0;", "temperature : -40.0;"))
+    path.write_text(path.read_text().replace("capacitance : 0.0021;", "capacitance : 1e-9;")
+                    .replace("slew_upper_threshold_pct_rise : 80.0;", "slew_upper_threshold_pct_rise : 99.9;"))
+    library = kit.read_liberty(path, ("cell_a",))
+    assert library.operating_conditions["temperature"] == -40.0
+    assert library.voltage_map["VGND"] == 0.0
+    assert library.pin_capacitance[("cell_a", "A")] == pytest.approx(1e-21, rel=1e-12, abs=0)
+    assert library.slew_upper_threshold_pct_rise == 99.9
 
 
 def test_liberty_missing_cell(tmp_path):

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from adpole import characterise, kit, liberty, liberty_report
+from adpole import characterise, kit, liberty, liberty_report, sta, synth
+from adpole.stages import SINK_CELL
 
 CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -196,6 +197,11 @@ def test_written_header_is_the_kit_header(tt, header):
     (lambda cell: setattr(cell, "fall_capacitance", float("nan")), "fall_capacitance"),
     (lambda cell: cell.leakage.pop("!A"), "leakage when !A"),
     (lambda cell: cell.leakage.__setitem__("A", -1e-12), "leakage when A"),
+    (lambda cell: setattr(cell, "index_1", [0.01e-9, 0.3e-9, 0.05e-9]), r"index_1 \(.*\) is not a rising list"),
+    (lambda cell: cell.index_2.__setitem__(3, float("nan")), r"index_2 \(.*\) is not a rising list"),
+    (lambda cell: cell.index_2.__setitem__(0, 0.0), r"index_2 \(.*\) is not a rising list"),
+    (lambda cell: setattr(cell, "index_1", ["0.01n", "0.05n", "0.3n"]), r"index_1 \(.*\) is not a list of numbers"),
+    (lambda cell: setattr(cell, "index_2", None), r"index_2 \(.*\) is not a rising list"),
 ])
 def test_writer_refuses_bad_values(tt, header, damage, message):
     cell = made_up_cell(characterise.settings(tt))
@@ -222,6 +228,252 @@ def test_made_up_hot_corner_is_flagged(tt, tmp_path):
     lines = characterise.corner_lines(hot)
     assert any("150 C lies outside -40 to 125 C, extrapolated" in line for line in lines)
     assert not any("extrapolated" in line for line in characterise.corner_lines(tt.corner))
+
+
+# limits and power-aware attributes
+
+LIMIT_INDEX_1 = [0.02e-9, 0.07e-9, 0.15e-9]
+LIMIT_INDEX_2 = [2e-15, 10e-15, 40e-15, 130e-15]
+BUFFER_4 = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
+
+
+def limit_cell(settings, name=CELL, inverting=False, index_1=LIMIT_INDEX_1, index_2=LIMIT_INDEX_2,
+               rise_per_farad=0.6e3):
+    """Made-up tables, linear in both axes. At the default slope the output transitions stay below the largest
+    index_1 over the whole grid."""
+    slew = np.asarray(index_1)[:, None]
+    load = np.asarray(index_2)[None, :]
+    tables = {
+        "cell_rise": 30e-12 + 0.40 * slew + 0.9e3 * load,
+        "cell_fall": 25e-12 + 0.35 * slew + 0.7e3 * load,
+        "rise_transition": 8e-12 + 0.15 * slew + rise_per_farad * load,
+        "fall_transition": 6e-12 + 0.10 * slew + 0.5e3 * load,
+        "rise_power": 3e-15 + 2e-6 * slew + 0.02 * load,
+        "fall_power": 2e-15 + 1e-6 * slew + 0.01 * load,
+    }
+    return liberty.CellModel(name=name, inverting=inverting, area=3.7536, index_1=list(index_1),
+                             index_2=list(index_2), tables=tables, rise_capacitance=1.7123456789012345e-15,
+                             fall_capacitance=1.6987654321098765e-15, leakage={"A": 3e-12, "!A": 2e-12},
+                             settings=dict(settings))
+
+
+def test_limit_tables_corners_all_differ(tt):
+    cell = limit_cell(characterise.settings(tt))
+    for name, values in cell.tables.items():
+        corners = [values[0, 0], values[0, -1], values[-1, 0], values[-1, -1]]
+        assert len(set(corners)) == 4, name
+    assert cell.tables["rise_transition"].max() < LIMIT_INDEX_1[-1]
+    assert cell.tables["fall_transition"].max() < LIMIT_INDEX_1[-1]
+
+
+CHECK_SECTIONS = {"max slew": "max_slew", "max capacitance": "max_capacitance"}
+CHECK_ROW = re.compile(r"(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+\((VIOLATED|MET)\)")
+
+
+def parse_check_types(text):
+    """Rows of each report_check_types part, {part: {check: {pin: (limit, value, status)}}}; any other line fails."""
+    parts = {}
+    part = check = None
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("== "):
+            part, check = stripped[3:], None
+            parts[part] = {}
+            continue
+        if part is not None and stripped in CHECK_SECTIONS:
+            check = CHECK_SECTIONS[stripped]
+            parts[part][check] = {}
+            continue
+        if check is not None and (stripped.startswith("Pin ") or set(stripped) == {"-"}):
+            continue
+        match = CHECK_ROW.fullmatch(stripped)
+        assert check is not None and match, f"OpenSTA output line {number} does not parse: {line!r}"
+        parts[part][check][match.group(1)] = (float(match.group(2)), float(match.group(3)), match.group(5))
+    assert set(parts) == {"violators", "listed"}, f"OpenSTA output has parts {sorted(parts)}"
+    return parts
+
+
+def check_types(tmp_path, header, cells, cell, transition, load, library_text=None):
+    """report_check_types of one cell driving a set_load from an input with a set_input_transition, SI inputs."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    library = tmp_path / "adpole_lpflow_tt.lib"
+    library.write_text(library_text or liberty.library_text("adpole_lpflow_tt", kit.CORNERS["tt"], header, cells,
+                                                            "test"))
+    pins = "(.A(in), .Y(out))" if cell.inverting else "(.A(in), .X(out))"
+    (tmp_path / "top.v").write_text("module top (in, out);\n  input in;\n  output out;\n"
+                                    f"  {cell.name} driver {pins};\nendmodule\n")
+    time_unit = header.unit("time_unit", "s")
+    report = "report_check_types -max_slew -max_capacitance -format end -digits 6"
+    (tmp_path / "check.tcl").write_text("\n".join([
+        f"read_liberty {library.name}", "read_verilog top.v", "link_design top",
+        f"set_input_transition {transition / time_unit:.9g} [get_ports in]",
+        f"set_load {load / header.capacitance_unit:.9g} [get_ports out]",
+        'puts "== violators"', f"{report} -violators",
+        'puts "== listed"', f"{report} -max_count 10", ""]))
+    return parse_check_types(sta.run(tmp_path / "check.tcl", tmp_path / "sta.log"))
+
+
+def violated(rows):
+    return {check: sorted(pin for pin, (_, _, status) in pins.items() if status == "VIOLATED")
+            for check, pins in rows.items() if any(status == "VIOLATED" for _, _, status in pins.values())}
+
+
+def assert_listed(parts, output, expected):
+    """Every pin with a limit is listed at the written limit, and exactly the expected ones are violated."""
+    listed = parts["listed"]
+    assert {check: sorted(pins) for check, pins in listed.items()} == {
+        "max_slew": sorted(["driver/A", output]), "max_capacitance": [output]}
+    assert all(limit == pytest.approx(0.15, rel=0, abs=1e-6) for limit, _, _ in listed["max_slew"].values())
+    assert listed["max_capacitance"][output][0] == pytest.approx(0.13, rel=0, abs=1e-6)
+    assert violated(listed) == expected
+
+
+@pytest.mark.parametrize("inverting", [False, True])
+def test_one_picofarad_at_0p2_ns_breaks_both_limits(tt, header, tmp_path, inverting):
+    cell = limit_cell(characterise.settings(tt), name=INVERTER if inverting else CELL, inverting=inverting)
+    parts = check_types(tmp_path, header, [cell], cell, 0.2e-9, 1e-12)
+    output = f"driver/{cell.output}"
+    expected = {"max_slew": sorted(["driver/A", output]), "max_capacitance": [output]}
+    assert_listed(parts, output, expected)
+    assert violated(parts["violators"]) == expected
+    assert parts["listed"]["max_capacitance"][output][1] == pytest.approx(1.0, rel=0, abs=1e-6)
+    assert parts["listed"]["max_slew"]["driver/A"][1] == pytest.approx(0.2, rel=0, abs=1e-6)
+
+
+@pytest.mark.parametrize("transition, load, expected", [
+    (LIMIT_INDEX_1[-1] * 1.001, LIMIT_INDEX_2[-1] / 2, {"max_slew": ["driver/A"]}),
+    (LIMIT_INDEX_1[-1] / 2, LIMIT_INDEX_2[-1] * 1.001, {"max_capacitance": ["driver/X"]}),
+    (LIMIT_INDEX_1[-1] * 0.999, LIMIT_INDEX_2[-1] * 0.999, {}),
+    (0.1e-9, 50e-15, {}),
+])
+def test_limits_just_past_and_just_inside(tt, header, tmp_path, transition, load, expected):
+    cell = limit_cell(characterise.settings(tt))
+    parts = check_types(tmp_path, header, [cell], cell, transition, load)
+    assert_listed(parts, "driver/X", expected)
+
+
+@pytest.mark.parametrize("factor, expected", [(1.001, {"max_slew": ["driver/X"]}), (0.999, {})])
+def test_output_transition_just_past_and_just_inside(tt, header, tmp_path, factor, expected):
+    # a steeper rise_transition reaches the largest index_1 at 50 ps into about 112 fF, inside max_capacitance
+    cell = limit_cell(characterise.settings(tt), rise_per_farad=1.2e3)
+    transition = 0.05e-9
+    load = (LIMIT_INDEX_1[-1] * factor - 8e-12 - 0.15 * transition) / 1.2e3
+    assert load < LIMIT_INDEX_2[-1]
+    parts = check_types(tmp_path, header, [cell], cell, transition, load)
+    assert_listed(parts, "driver/X", expected)
+    assert parts["listed"]["max_slew"]["driver/X"][1] == pytest.approx(0.15 * factor, rel=0, abs=2e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="report_check_types -violators of this OpenSTA leaves out a max_capacitance "
+                                       "excess below 1 fF, which the listed report shows as VIOLATED")
+def test_violators_list_a_capacitance_just_past_the_limit(tt, header, tmp_path):
+    cell = limit_cell(characterise.settings(tt))
+    parts = check_types(tmp_path, header, [cell], cell, LIMIT_INDEX_1[-1] / 2, LIMIT_INDEX_2[-1] * 1.001)
+    assert violated(parts["violators"]) == {"max_capacitance": ["driver/X"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_default_max_transition_is_the_least_largest_index_1_in_both_orders(tt, header, tmp_path, order):
+    settings = characterise.settings(tt)
+    wide = limit_cell(settings, index_1=[0.02e-9, 0.07e-9, 0.4e-9])
+    narrow = limit_cell(settings, name=INVERTER, inverting=True)
+    cells = [wide, narrow][::order]
+    assert liberty.default_max_transition(cells) == LIMIT_INDEX_1[-1]
+    text = liberty.library_text("adpole_lpflow_tt", tt.corner, header, cells, "test")
+    assert parse_liberty(text)["default_max_transition"] == pytest.approx(0.15, rel=0, abs=1e-12)
+
+    # without the pin limits OpenSTA falls back on the library's default, on output pins only
+    stripped, count = re.subn(r"^\s*max_transition : .*;\n", "", text, flags=re.MULTILINE)
+    assert count == 4
+    parts = check_types(tmp_path, header, cells, wide, 0.2e-9, 1e-12, library_text=stripped)
+    limit, slew, status = parts["listed"]["max_slew"].pop("driver/X")
+    assert parts["listed"]["max_slew"] == {}
+    assert (limit, status) == (pytest.approx(0.15, rel=0, abs=1e-6), "VIOLATED") and slew > 0.15
+
+
+def test_default_max_transition_of_no_cell_fails():
+    with pytest.raises(liberty.LibertyError, match="no cell"):
+        liberty.default_max_transition([])
+
+
+def test_written_limits_in_library_units(tt, header):
+    cell = limit_cell(characterise.settings(tt), name=INVERTER, inverting=True)
+    library = parse_liberty(liberty.library_text("adpole_lpflow_tt", tt.corner, header, [cell], "test"))
+    written = library.get_groups("cell", INVERTER)[0]
+    assert written.get_groups("pin", "A")[0]["max_transition"] == pytest.approx(0.15, rel=0, abs=1e-12)
+    output = written.get_groups("pin", "Y")[0]
+    assert output["max_transition"] == pytest.approx(0.15, rel=0, abs=1e-12)
+    assert output["max_capacitance"] == pytest.approx(0.13, rel=0, abs=1e-12)
+
+
+def kit_cell(tt, name):
+    text = Path(tt.library.path).read_text()
+    start = text.index(f'cell ("{name}")')
+    return parse_liberty(text[start:kit._group_end(text, text.index("{", start), tt.library.path, name)])
+
+
+def power_aware(cell, output):
+    """always_on, power_down_function and every pg_pin attribute but voltage_name, as plain strings."""
+    found = {"always_on": str(cell["always_on"]).strip('"'),
+             "power_down_function": str(cell.get_groups("pin", output)[0]["power_down_function"]).strip('"')}
+    for pg_pin in cell.get_groups("pg_pin"):
+        name = str(pg_pin.args[0]).strip('"')
+        for attribute in pg_pin.attributes:
+            if attribute.name != "voltage_name":
+                found[f"{name} {attribute.name}"] = str(attribute.value).strip('"')
+    return found
+
+
+@pytest.mark.parametrize("name, inverting", [(CELL, False), (INVERTER, True)])
+def test_power_aware_attributes_as_the_kit_writes_them(tt, header, name, inverting):
+    cell = limit_cell(characterise.settings(tt), name=name, inverting=inverting)
+    written = parse_liberty(liberty.library_text("adpole_lpflow_tt", tt.corner, header, [cell], "test"))
+    found = power_aware(written.get_groups("cell", name)[0], cell.output)
+    assert found == power_aware(kit_cell(tt, name), cell.output)
+    assert found["VPWR related_bias_pin"] == "VPB" and found["VGND related_bias_pin"] == "VNB"
+    assert found["VPB physical_connection"] == found["VNB physical_connection"] == "device_layer"
+    assert found["power_down_function"] == "(!KAPWR+VGND)" and found["always_on"] == "true"
+
+
+def test_pin_capacitance_at_full_precision(tt, header, tmp_path):
+    cell = limit_cell(characterise.settings(tt))
+    path = liberty.write_library(tmp_path / "adpole_lpflow_tt.lib", "adpole_lpflow_tt", tt.corner, header, [cell],
+                                 "test")
+    pin = parse_liberty(path.read_text()).get_groups("cell", CELL)[0].get_groups("pin", "A")[0]
+    mean = (cell.rise_capacitance + cell.fall_capacitance) / 2
+    scale = header.capacitance_unit
+    assert pin["rise_capacitance"] * scale == pytest.approx(cell.rise_capacitance, rel=1e-12, abs=0)
+    assert pin["fall_capacitance"] * scale == pytest.approx(cell.fall_capacitance, rel=1e-12, abs=0)
+    assert pin["capacitance"] * scale == pytest.approx(mean, rel=1e-12, abs=0)
+    read = kit.read_liberty(path, (CELL,))
+    assert read.pin_capacitance[(CELL, "A")] == pytest.approx(mean, rel=1e-12, abs=0)
+
+
+def test_opensta_reads_the_written_library_without_warning(tt, header, tmp_path):
+    settings = characterise.settings(tt)
+    cells = [limit_cell(settings), limit_cell(settings, name=INVERTER, inverting=True)]
+    library = liberty.write_library(tmp_path / "adpole_lpflow_tt.lib", "adpole_lpflow_tt", tt.corner, header, cells,
+                                    "test")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library.name}\n"
+                      f"puts [get_full_name [get_lib_cells */{CELL}]]\n"
+                      f"puts [get_full_name [get_lib_cells */{INVERTER}]]\n")
+    assert sta.run(script, tmp_path / "sta.log").split() == [f"adpole_lpflow_tt/{CELL}",
+                                                            f"adpole_lpflow_tt/{INVERTER}"]
+
+
+def test_yosys_maps_with_the_written_library_without_warning(tt, header, tmp_path):
+    settings = characterise.settings(tt)
+    cells = [limit_cell(settings, name=SINK_CELL), limit_cell(settings, name=BUFFER_4),
+             limit_cell(settings, name=INVERTER, inverting=True)]
+    cells[1].area, cells[2].area = 7.5072, 5.0048
+    library = liberty.write_library(tmp_path / "adpole_lpflow_tt.lib", "adpole_lpflow_tt", tt.corner, header, cells,
+                                    "test")
+    mapping = synth.run(library, tmp_path / "run")
+    assert mapping.chip_area == pytest.approx(mapping.expected_area, rel=1e-9, abs=0)
+    assert set(mapping.counts) == {SINK_CELL, BUFFER_4, INVERTER}
 
 
 # interpolation

@@ -7,7 +7,7 @@ import pytest
 import scipy.linalg
 
 from adpole import kit
-from adpole.netlist import PARAMETERS, build, dominant_poles, sensitivity_fd_error, taylor_errors
+from adpole.netlist import PARAMETERS, absent_layers, build, dominant_poles, sensitivity_fd_error, taylor_errors
 from adpole.nets import read_case
 from adpole.stages import SINK_CELL, SINK_PIN
 
@@ -36,9 +36,14 @@ def buf1(tech, sink_cap):
     return build(read_case(CASES / "ct_buf1.net"), tech, sink_cap)
 
 
+@pytest.fixture(scope="module")
+def two_layer(tech, sink_cap):
+    return build(read_case(CASES / "two_layer.net"), tech, sink_cap)
+
+
 def one_wire(tmp_path, tech, statements, sink_cap=0.0):
     path = tmp_path / "net.net"
-    path.write_text("# one wire\npin root a driver\npin s b sink\n" + statements + "\n")
+    path.write_text("# one wire\npin root a driver\npin s b sink\n" + statements + "\nend\n")
     return build(read_case(path), tech, sink_cap)
 
 
@@ -132,9 +137,49 @@ def test_sensitivity_fd_error_just_past_limit(buf1, name, k):
         assert bool(figure > 1e-6) is above, (name, PARAMETERS[k], relative, figure)
 
 
-def test_sensitivity_needs_every_layer(tmp_path, tech):
+def test_sensitivity_of_a_one_layer_net(tmp_path, tech):
     netlist = one_wire(tmp_path, tech, "wire a b met2 10")
-    with pytest.raises(ValueError, match="met3"):
+    assert absent_layers(netlist) == ["met3", "met4"]
+    assert sensitivity_fd_error(netlist) < 1e-6
+
+
+def test_sensitivity_of_a_net_without_wire_fails(tmp_path, tech):
+    netlist = one_wire(tmp_path, tech, "via a b via2")
+    with pytest.raises(ValueError, match="no wire on any layer"):
+        sensitivity_fd_error(netlist)
+
+
+def test_sensitivity_of_two_layer_net(two_layer):
+    met4 = PARAMETERS.index("met4")
+    assert absent_layers(two_layer) == ["met4"]
+    assert two_layer.Gk[met4].count_nonzero() == 0
+    assert two_layer.Ck[met4].count_nonzero() == 0
+    assert sensitivity_fd_error(two_layer) < 1e-6
+
+
+@pytest.mark.parametrize("name", ["Gk", "Ck"])
+@pytest.mark.parametrize("value", [1.0, 1e-300])
+def test_sensitivity_of_absent_layer_patched_nonzero_fails(two_layer, name, value):
+    netlist = copy.deepcopy(two_layer)
+    met4 = PARAMETERS.index("met4")
+    matrices = getattr(netlist, name)
+    patched = matrices[met4].tolil()
+    patched[1, 1] = value
+    matrices[met4] = patched.tocsr()
+    label = name[0]
+    with pytest.raises(ValueError, match=f"sensitivity {label} of met4: the difference matrix is zero"):
+        sensitivity_fd_error(netlist)
+
+
+@pytest.mark.parametrize("name", ["Gk", "Ck"])
+@pytest.mark.parametrize("layer", ["met2", "met3"])
+def test_sensitivity_of_present_layer_patched_zero_fails(two_layer, name, layer):
+    netlist = copy.deepcopy(two_layer)
+    k = PARAMETERS.index(layer)
+    matrices = getattr(netlist, name)
+    matrices[k] = matrices[k] * 0.0
+    label = name[0]
+    with pytest.raises(ValueError, match=f"sensitivity {label} of {layer}: the analytic matrix is zero"):
         sensitivity_fd_error(netlist)
 
 
@@ -148,7 +193,18 @@ def test_taylor_errors_at_box_edges(buf1):
         assert resistance_form == pytest.approx(-0.09, abs=1e-4), key
 
 
-def test_taylor_errors_needs_every_layer(tmp_path, tech):
-    netlist = one_wire(tmp_path, tech, "wire a b met3 10")
-    with pytest.raises(ValueError, match="met2"):
-        taylor_errors(netlist)
+def test_taylor_errors_of_absent_layers(tmp_path, tech):
+    rows = taylor_errors(one_wire(tmp_path, tech, "wire a b met3 10"), p=0.3)
+    for layer in ("met2", "met4"):
+        assert rows[(layer, -0.3)] is None and rows[(layer, 0.3)] is None
+    assert rows[("met3", 0.3)][1] == pytest.approx(-0.09, abs=1e-4)
+
+
+def test_taylor_errors_of_two_layer_net(two_layer):
+    rows = taylor_errors(two_layer, p=0.3)
+    assert rows[("met4", -0.3)] is None and rows[("met4", 0.3)] is None
+    for layer in ("met2", "met3"):
+        for value in (-0.3, 0.3):
+            conductance_form, resistance_form = rows[(layer, value)]
+            assert abs(conductance_form) <= 1e-12
+            assert resistance_form == pytest.approx(-0.09, abs=1e-4)

@@ -1,10 +1,14 @@
 import dataclasses
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
+from adpole.cli import case_inputs
 from adpole.nets import CaseError, Pin, Via, Wire, capacitance_per_um, generate, read_case, write_cases
 from adpole.stages import STAGES
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 SINK_CAP = 2.097e-15
 
@@ -26,15 +30,17 @@ wire a b met3 10
 via b c via2
 wire c d met2 5.5 0.28
 pin s1 d sink
+end
 """
 
-# five lines, so an appended statement is line 6
+# five lines, so an appended statement is line 6, and the end statement goes last
 BASE = """# base net
 pin root a driver
 pin s0 c sink
 wire a b met3 10
 via b c via2
 """
+END = "end\n"
 
 
 def write(tmp_path, text, name="net.net"):
@@ -93,12 +99,12 @@ def test_good_case(tmp_path):
     ],
 )
 def test_malformed_line(tmp_path, line, fragment):
-    message = error_of(write(tmp_path, BASE + line + "\n", "bad.net"))
+    message = error_of(write(tmp_path, BASE + line + "\n" + END, "bad.net"))
     assert f"bad.net:6: {fragment}" in message
 
 
 def test_number_just_inside_limit(tmp_path):
-    case = read_case(write(tmp_path, BASE + "wire c e met2 1e-9 1e-9\n"))
+    case = read_case(write(tmp_path, BASE + "wire c e met2 1e-9 1e-9\n" + END))
     assert case.wires[-1].length_um == 1e-9
     assert case.wires[-1].width_um == 1e-9
 
@@ -112,8 +118,10 @@ def test_first_line_not_comment(tmp_path):
     "text, fragment",
     [
         ("", "empty case file"),
-        ("# only a header\npin s0 a sink\n", "no driver pin"),
-        ("# only a header\npin root a driver\n", "no sink pin"),
+        ("# only a header\npin s0 a sink\nend\n", "no driver pin"),
+        ("# only a header\npin root a driver\nend\n", "no sink pin"),
+        (BASE, "no end statement, so the file may be cut short"),
+        ("# only a header\n", "no end statement"),
     ],
 )
 def test_whole_file_faults(tmp_path, text, fragment):
@@ -135,7 +143,7 @@ def test_garbled_file(tmp_path):
 
 @pytest.mark.parametrize("first, second", [("x", "y"), ("y", "x")])
 def test_unreachable_names_first_node(tmp_path, first, second):
-    text = BASE + "# island\n" + f"wire {first} {second} met2 3\n" + f"pin s1 {second} sink\n"
+    text = BASE + "# island\n" + f"wire {first} {second} met2 3\n" + f"pin s1 {second} sink\n" + END
     message = error_of(write(tmp_path, text, "bad.net"))
     assert message.startswith(str(tmp_path / "bad.net") + ": ")
     assert f"node '{first}', first named on line 7, cannot be reached" in message
@@ -143,8 +151,52 @@ def test_unreachable_names_first_node(tmp_path, first, second):
 
 
 def test_unreachable_sink_pin(tmp_path):
-    message = error_of(write(tmp_path, BASE + "pin s1 z sink\n", "bad.net"))
+    message = error_of(write(tmp_path, BASE + "pin s1 z sink\n" + END, "bad.net"))
     assert "node 'z', first named on line 6" in message
+
+
+# end statement
+
+def test_cut_inside_last_number(tmp_path):
+    text = BASE + "wire c e met2 12.75\npin s1 e sink\nwire e f met2 3.25\n" + END
+    assert read_case(write(tmp_path, text)).wires[-1].length_um == 3.25
+    cut = text[:text.rindex("3.25") + 2]
+    assert cut.endswith("wire e f met2 3.")
+    message = error_of(write(tmp_path, cut, "cut.net"))
+    assert message == f"{tmp_path / 'cut.net'}: no end statement, so the file may be cut short"
+
+
+@pytest.mark.parametrize("after", ["pin s1 c sink", "end", "wire c e met2 3"])
+def test_statement_after_end(tmp_path, after):
+    text = BASE + END + "\n# trailing comment\n" + after + "\n"
+    message = error_of(write(tmp_path, text, "bad.net"))
+    assert message.startswith(f"{tmp_path / 'bad.net'}:9: statement '{after.split()[0]}' after the end statement "
+                              "of line 6")
+
+
+def test_comments_and_blanks_after_end(tmp_path):
+    case = read_case(write(tmp_path, BASE + END + "\n# trailing comment\n   \n"))
+    assert [sink.name for sink in case.sinks] == ["s0"]
+
+
+def test_end_takes_no_fields(tmp_path):
+    message = error_of(write(tmp_path, BASE + "end now\n", "bad.net"))
+    assert "bad.net:6: end takes no fields, found 1 fields" in message
+
+
+@pytest.mark.parametrize("path", sorted(CASES.glob("*.net")), ids=lambda path: path.name)
+def test_committed_case_reads(path):
+    case = read_case(path)
+    assert case.sinks
+    last = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")][-1]
+    assert last == "end"
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_committed_case_is_generated(name):
+    tech, sink_cap = case_inputs()
+    stage = STAGES[name]
+    assert (CASES.parent.parent / stage.case).read_text() == generate(stage, tech, sink_cap)
 
 
 # generator
@@ -182,6 +234,7 @@ def test_generated_case(tmp_path, name):
     assert [sink.name for sink in case.sinks] == [f"sink{index}" for index in range(stage.sinks)]
     assert text.count(" driver\n") == 1
     assert len(case.nodes()) == len(set(case.nodes()))
+    assert text.endswith("\nend\n")
 
     # driver through via2 then via3 to the met4 trunk
     assert case.driver.node not in wires
@@ -261,3 +314,16 @@ def test_write_cases(tmp_path):
     assert write_cases(tmp_path / "one", TECH, SINK_CAP, ["inv2"]) == [tmp_path / "one" / STAGES["inv2"].case]
     with pytest.raises(ValueError, match="unknown stage 'nostage'"):
         write_cases(tmp_path, TECH, SINK_CAP, ["nostage"])
+
+
+def test_write_cases_checks_every_name_first(tmp_path):
+    with pytest.raises(ValueError, match="unknown stages 'foo', 'bar', expected one of buf1"):
+        write_cases(tmp_path, TECH, SINK_CAP, ["buf1", "foo", "inv2", "bar"])
+    assert list(tmp_path.rglob("*")) == []
+
+
+def test_write_cases_generates_every_text_first(tmp_path):
+    broken = dataclasses.replace(STAGES["inv2"], sinks=6)
+    with pytest.raises(ValueError, match="sink count 6"):
+        write_cases(tmp_path, TECH, SINK_CAP, ["buf1", broken])
+    assert list(tmp_path.rglob("*")) == []

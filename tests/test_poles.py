@@ -324,7 +324,7 @@ def line(tech_and_cap, tmp_path):
     path = tmp_path / "line.net"
     path.write_text("# two-segment line for the Elmore test\n"
                     "pin root n1 driver\npin near n2 sink\npin far n3 sink\n"
-                    "wire n1 n2 met3 8\nwire n2 n3 met2 6\n")
+                    "wire n1 n2 met3 8\nwire n2 n3 met2 6\nend\n")
     netlist = build(read_case(path), tech, sink_cap)
 
     def by_hand(p):

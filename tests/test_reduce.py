@@ -3,8 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 import scipy.sparse as sp
+import scipy.sparse.linalg as spla
 
 from adpole import kit, linear
+from adpole import reduce as reduce_module
 from adpole.netlist import build
 from adpole.nets import read_case
 from adpole.reduce import (
@@ -15,6 +17,7 @@ from adpole.reduce import (
     passivity,
     reduce,
     span_residual,
+    thin_factors,
     union,
     vertices,
 )
@@ -22,6 +25,7 @@ from adpole.stages import SINK_CELL, SINK_PIN
 
 CASES = Path(__file__).parent / "cases"
 STAGE_CASES = ("ct_buf1", "ct_buf16")
+OTHER_CASES = ("long_trunk", "two_layer")
 
 
 @pytest.fixture(scope="module")
@@ -29,12 +33,12 @@ def nets():
     tech = kit.read_tech(kit.kit_root() / kit.TECH_LEF)
     liberty = kit.kit_root() / kit.LIBERTY_DIR / kit.CORNERS["tt"].liberty
     sink_cap = kit.read_liberty(liberty, (SINK_CELL,)).pin_capacitance[(SINK_CELL, SINK_PIN)]
-    return {name: build(read_case(CASES / f"{name}.net"), tech, sink_cap) for name in STAGE_CASES}
+    return {name: build(read_case(CASES / f"{name}.net"), tech, sink_cap) for name in STAGE_CASES + OTHER_CASES}
 
 
 @pytest.fixture(scope="module")
 def reductions(nets):
-    return {name: reduce(netlist) for name, netlist in nets.items()}
+    return {name: reduce(nets[name]) for name in STAGE_CASES}
 
 
 def orthonormal(rows, columns, seed=7):
@@ -92,6 +96,176 @@ def test_negated_singular_vector_is_caught(nets):
 def test_svd_identity_residual_takes_largest(residuals):
     triplets = [Triplet("M_met2", 1.0, np.ones(1), np.ones(1), value) for value in residuals]
     assert Reduction({}, triplets, 4).svd_identity_residual == 3e-8
+
+
+# thin form
+
+def test_thin_factors_of_branches_and_grounded_elements():
+    matrix = sp.csr_matrix(np.array([[3.0, -1.0, 0.0], [-1.0, 1.0, 0.0], [0.0, 0.0, 2.0]]))
+    B, weights = thin_factors("M_met2", matrix)
+    assert B.toarray().tolist() == [[1.0, 1.0, 0.0], [-1.0, 0.0, 0.0], [0.0, 0.0, 1.0]]
+    assert weights.tolist() == [1.0, 2.0, 2.0]
+
+
+@pytest.mark.parametrize("share, grounded", [(2e-12, True), (0.5e-12, False)])
+def test_thin_factors_rounding_limit(share, grounded):
+    # the row of node 0 sums to share times its magnitude of 2
+    matrix = sp.csr_matrix(np.array([[1.0 + 2.0 * share, -1.0], [-1.0, 1.0]]))
+    B, weights = thin_factors("M_met2", matrix)
+    assert B.shape[1] == (2 if grounded else 1)
+    if grounded:
+        assert weights[1] == pytest.approx(2.0 * share, rel=1e-3, abs=0)
+
+
+def test_thin_factors_refuse_an_unsymmetric_matrix():
+    matrix = sp.csr_matrix(np.array([[1.0, -1.0], [-0.5, 1.0]]))
+    with pytest.raises(ValueError, match="N_met3: the sensitivity matrix is not symmetric"):
+        thin_factors("N_met3", matrix)
+
+
+def test_thin_factors_rebuild_every_sensitivity(nets):
+    netlist = nets["ct_buf1"]
+    reducer = Reducer(netlist)
+    for name, operator in reducer.operators():
+        layer = name.split("_", 1)[1]
+        matrix = operator.rows
+        rebuilt = (operator.branches @ sp.diags(operator.weights) @ operator.branches.T)[1:, :]
+        assert abs(rebuilt - matrix).max() <= 1e-14 * abs(matrix).max(), name
+        segments = sum(1 for segment in netlist.segments if segment.layer == layer)
+        columns = np.asarray(abs(operator.branches).sum(axis=0)).ravel()
+        if name.startswith("M_"):
+            # one branch a segment and no grounded element
+            assert operator.elements == segments, name
+            assert set(columns) == {2.0}, name
+        else:
+            assert set(columns) == {1.0}, name
+
+
+def test_thin_form_agrees_with_a_dense_svd(nets):
+    reducer = Reducer(nets["ct_buf1"])
+    G0 = reducer.G0.toarray()[1:, 1:]
+    start = reducer.krylov()[0][0]
+    for name, operator in reducer.operators():
+        dense = -np.linalg.solve(G0, operator.rows.toarray())
+        U, s, Vt = np.linalg.svd(dense, full_matrices=False)
+        _, thin, _, _ = reducer.dominant(name, operator, 1)
+        assert np.abs(thin - s[:len(thin)]).max() <= 1e-12 * s[0], name
+        assert np.all(s[len(thin):] <= 1e-12 * s[0]), name
+
+        triplet = reducer.rank_one(name, operator, start)
+        top = np.abs(s - s[0]) <= 1e-10 * s[0]
+        left, right = U[:, top], Vt[top].T
+        assert triplet.multiplicity == top.sum(), name
+        assert triplet.sigma == pytest.approx(s[0], rel=1e-12, abs=0), name
+        assert np.linalg.norm(triplet.u - left @ (left.T @ triplet.u)) < 1e-10, name
+        assert np.linalg.norm(triplet.v - right @ (right.T @ triplet.v)) < 1e-10, name
+        assert np.linalg.norm(dense @ triplet.v - triplet.sigma * triplet.u) < 1e-12 * triplet.sigma, name
+        if top.sum() > 1:
+            nearest = left @ (left.T @ start)
+            assert np.linalg.norm(triplet.u - nearest / np.linalg.norm(nearest)) < 1e-10, name
+
+
+def test_long_trunk_reduces_alike_every_time(nets):
+    netlist = nets["long_trunk"]
+    assert sum(1 for segment in netlist.segments if segment.layer == "met4") == 150
+    first = reduce(netlist)
+    for _ in range(19):
+        again = reduce(netlist)
+        assert [triplet.sigma for triplet in again.triplets] == [triplet.sigma for triplet in first.triplets]
+        for method, model in first.models.items():
+            other = again.models[method]
+            for matrix, same in [(model.V, other.V), (model.Gr0, other.Gr0), (model.Cr0, other.Cr0),
+                                 *zip(model.Grk, other.Grk), *zip(model.Crk, other.Crk)]:
+                assert np.array_equal(matrix, same), method
+    assert first.svd_identity_residual < 1e-8
+
+
+def test_thin_form_calls_no_svds(nets, monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("svds called")
+
+    monkeypatch.setattr(spla, "svds", refuse)
+    reduction = reduce(nets["ct_buf16"])
+    assert len(reduction.triplets) == 6
+
+
+def counted_svds(monkeypatch):
+    calls = []
+    original = spla.svds
+
+    def counted(*args, **kwargs):
+        calls.append(kwargs["k"])
+        return original(*args, **kwargs)
+
+    monkeypatch.setattr(spla, "svds", counted)
+    return calls
+
+
+def test_svds_only_past_the_element_limit(nets, monkeypatch):
+    reducer = Reducer(nets["ct_buf1"])
+    name, operator = reducer.operators()[0]
+    calls = counted_svds(monkeypatch)
+    for limit, iterative in ((operator.elements, False), (operator.elements - 1, True)):
+        monkeypatch.setattr(reduce_module, "THIN_ELEMENTS", limit)
+        calls.clear()
+        reducer.rank_one(name, operator, reducer.krylov()[0][0])
+        assert bool(calls) is iterative, limit
+
+
+def test_svds_fallback_gives_the_same_sigma(nets, monkeypatch):
+    thin = reduce(nets["ct_buf1"], methods=("document",))
+    calls = counted_svds(monkeypatch)
+    monkeypatch.setattr(reduce_module, "THIN_ELEMENTS", 0)
+    iterative = reduce(nets["ct_buf1"], methods=("document",))
+    assert len(calls) >= 6
+    assert [triplet.operator for triplet in iterative.triplets] == [triplet.operator for triplet in thin.triplets]
+    for ours, theirs in zip(thin.triplets, iterative.triplets):
+        assert theirs.sigma == pytest.approx(ours.sigma, rel=1e-10, abs=0), ours.operator
+        assert abs(theirs.u @ ours.u) == pytest.approx(1.0, rel=0, abs=1e-8), ours.operator
+    assert iterative.svd_identity_residual < 1e-8
+
+
+@pytest.mark.parametrize("error", [
+    spla.ArpackError(3),
+    spla.ArpackError(-1),
+    spla.ArpackNoConvergence("ARPACK error -1: No convergence", np.zeros(0), np.zeros((0, 0))),
+], ids=["error3", "error-1", "no_convergence"])
+def test_arpack_failure_names_the_operator(nets, monkeypatch, error):
+    def fail(*args, **kwargs):
+        raise error
+
+    monkeypatch.setattr(spla, "svds", fail)
+    monkeypatch.setattr(reduce_module, "THIN_ELEMENTS", 0)
+    with pytest.raises(RuntimeError, match=r"^M_met2: svds of a layer of 14 elements failed \(ARPACK"):
+        reduce(nets["ct_buf1"], methods=("document",))
+
+
+# a layer without wire
+
+def test_two_layer_net_skips_the_absent_layer(nets):
+    reduction = reduce(nets["two_layer"], methods=("document", "moment", "prima"))
+    assert reduction.absent == ["M_met4", "N_met4"]
+    assert [triplet.operator for triplet in reduction.triplets] == ["M_met2", "M_met3", "N_met2", "N_met3"]
+    assert reduction.svd_identity_residual < 1e-8
+    # one port, four Krylov vectors, two per rank-one vector of four operators
+    assert reduction.models["document"].order == 1 + 4 + 8
+    for model in reduction.models.values():
+        assert not np.any(model.Grk[2]) and not np.any(model.Crk[2]), model.method
+        assert np.any(model.Grk[0]) and np.any(model.Crk[1]), model.method
+        assert len(model.vertex_detail) == 8
+        assert model.nonpassive_vertices == 0, model.method
+        assert model.span_residual < 1e-8, model.method
+
+
+def test_two_layer_net_takes_counts_by_operator_name(nets):
+    reduction = reduce(nets["two_layer"], triplets=(1, 2, 3, 1, 1, 3), methods=("document",))
+    operators = [triplet.operator for triplet in reduction.triplets]
+    assert operators == ["M_met2", "M_met3", "M_met3", "N_met2", "N_met3"]
+
+
+def test_net_without_wire_has_no_svd_identity():
+    with pytest.raises(ValueError, match="no singular triplet"):
+        Reduction({}, [], 4, ["M_met2"]).svd_identity_residual
 
 
 # span residual and deflation

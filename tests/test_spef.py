@@ -29,7 +29,7 @@ def tech():
 def case_file(tmp_path, statements, sinks=("s",)):
     path = tmp_path / "net.net"
     pins = "".join(f"pin {name} n{10 + index} sink\n" for index, name in enumerate(sinks))
-    path.write_text("# test net\npin root n1 driver\n" + pins + statements + "\n")
+    path.write_text("# test net\npin root n1 driver\n" + pins + statements + "\nend\n")
     return read_case(path)
 
 

@@ -1,6 +1,8 @@
 import csv
+import dataclasses
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,16 +10,20 @@ from pathlib import Path
 
 import pytest
 
-from adpole import baseline, kit, playback
+from adpole import baseline, bench, kit, nets, playback
+from adpole.stages import STAGES
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
 
-# measured on buf1 at tt: gmin=1e-6 moves the rise stage delay by up to 3.9 ps (1.8 of its bound),
-# gmin=1e-7 by up to 0.39 ps (0.18 of its bound)
-OPTIONS_PAST = "gmin=1e-6"
-OPTIONS_WITHIN = "gmin=1e-7"
-# 2 mV on the delvto of the KAPWR pull-up moves the rise stage delay by up to 4.1 ps
+# with the step left to error control, reltol 1e-4 -> 1e-3 moved every delay of buf1 at tt past its bound (the
+# nominal mean fall delay by 9.6 bounds) and gear -> trap every fall delay (the nominal mean by 2.7 bounds); at the
+# shipped analysis reltol 1e-2 moved no delay by more than 0.0022 of its bound
+ERROR_CONTROLLED = ".tran 1p TSTOP 0 1n"
+RELTOL_PAST = "reltol=1e-3"
+METHOD_PAST = "method=trap"
+OPTIONS_WITHIN = "reltol=1e-2"
+# 2 mV on the delvto of the KAPWR pull-up moves the rise stage delay by up to 4.0 ps
 EDITED = "parameters_fet_tt.spice"
 EDIT = (".param sw_vth0_sky130_fd_pr__pfet_01v8_hvt = {0.0+", ".param sw_vth0_sky130_fd_pr__pfet_01v8_hvt = {0.002+")
 
@@ -261,6 +267,220 @@ def test_options_line():
         ["klu (set) → (unset)", "method gear → trap", "gmin (unset) → 1e-6"]
 
 
+# option and analysis changes
+
+# ngspice's `option` listing of buf1's deck at tt after an operating point, shipped settings
+LISTING = """******************************
+* Current simulation options *
+******************************
+Temperatures:
+temp = 298.150000
+tnom = 300.150000
+Integration method summary:
+Integration Method = GEAR
+MaxOrder = 2
+xmu = 0.5
+indverbosity = 2
+epsmin = 1e-28
+Matrix solver:
+KLU
+Tolerances (absolute):
+abstol      (current) = 1e-12
+chgtol      (charge)  = 1e-14
+vntol       (voltage) = 1e-06
+pivtol      (pivot)   = 1e-13
+Tolerances (relative):
+reltol      (current) = 0.0001
+pivrel      (pivot)   = 0.001
+Iteration limits:
+itl1 (DC iterations) = 100
+itl2 (DC transfer curve iterations) = 50
+itl4 (transient iterations) = 10
+gminsteps = 1
+srcsteps = 1
+Truncation error correction:
+trtol = 7.000000
+Conductances:
+gmin     (devices)  = 1e-12
+diaggmin (stepping) = 0
+gshunt = 0
+cshunt = -1
+delmin = 0
+Default parameters for MOS devices
+Default M: 1.000000
+"""
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1e-4", 1e-4), ("20p", 20e-12), ("1meg", 1e6), ("1m", 1e-3), ("2.5N", 2.5e-9), (".5u", 0.5e-6), ("7", 7.0),
+])
+def test_spice_number(text, value):
+    assert baseline.spice_number(text) == pytest.approx(value, rel=1e-15, abs=0)
+
+
+@pytest.mark.parametrize("text", ["", "p", "1x", "1e-4p5", "1,5", "inf", "nan"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        baseline.spice_number(text)
+
+
+@pytest.mark.parametrize("change", ["xmu=0.5", "pivrel=1", "maxord=6", "maxord=1", "itl4=1", "reltol=20m",
+                                    "method=TRAP", "klu"])
+def test_options_inside_their_types_are_taken(change):
+    name = change.split("=")[0]
+    assert name in baseline.parse_options(baseline.options_line(change))
+
+
+@pytest.mark.parametrize("change, message", [
+    ("method=foo", "option method=foo: method is gear or trap"),
+    ("tmax=20p", "option tmax=20p: tmax is not a setting the watch knows"),
+    ("temp=100", "option temp=100: temp is not a setting"),
+    ("rshunt=1e6", "option rshunt=1e6: rshunt is not a setting"),
+    ("reltol=abc", "option reltol=abc: reltol takes a number above 0"),
+    ("reltol=0", "option reltol=0: reltol takes a number above 0"),
+    ("reltol=-1e-3", "option reltol=-1e-3: reltol takes"),
+    ("xmu=0.51", "option xmu=0.51: xmu takes a number above 0 and at most 0.5"),
+    ("pivrel=1.01", "option pivrel=1.01: pivrel takes a number above 0 and at most 1"),
+    ("itl4=0", "option itl4=0: itl4 takes an integer from 1 up"),
+    ("maxord=7", "option maxord=7: maxord takes an integer from 1 to 6"),
+    ("maxord=0", "option maxord=0: maxord takes an integer from 1 to 6"),
+    ("maxord=2.5", "option maxord=2.5: maxord takes an integer"),
+    ("klu=1", "option klu=1: klu is a flag"),
+    ("method", "option method: method is gear or trap"),
+])
+def test_options_outside_their_types_are_refused(change, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        baseline.options_line(change)
+
+
+@pytest.mark.parametrize("change", ["method=foo", "tmax=20p"])
+def test_option_refused_before_any_replay(tmp_path, change):
+    recorded(tmp_path)
+    done = cli(["baseline", "check", "--corner", "tt", "--stages", "buf1", "--results", str(tmp_path / "results"),
+                "--baselines", str(tmp_path / "baselines"), "--reports", str(tmp_path / "reports"),
+                "--out", str(tmp_path / "replay"), "--options", change])
+    assert done.returncode == 1
+    assert f"option {change}: " in done.stderr
+    assert not (tmp_path / "replay").exists()
+    assert f"could not run: option {change}: " in (tmp_path / "reports" / "drift_tt.md").read_text()
+
+
+def test_bench_refuses_an_unknown_option(tmp_path):
+    with pytest.raises(ValueError, match="option tmax=20p: tmax is not a setting"):
+        bench.run_stage("buf1", "tt", options="tmax=20p", out=tmp_path)
+    assert "bench stopped: ValueError: option tmax=20p" in (tmp_path / "runs" / "buf1-tt" / "bench.log").read_text()
+
+
+def test_listing_of_the_shipped_options_shows_every_setting():
+    listed = baseline.parse_listing(LISTING.splitlines())
+    assert listed["integration method"] == "GEAR" and listed["matrix solver"] == "KLU"
+    assert listed["reltol"] == "0.0001" and listed["itl4"] == "10" and listed["trtol"] == "7.000000"
+    assert baseline.listing_differences(playback.OPTIONS, listed) == []
+    assert baseline.listing_differences(".options trtol=7 itl4=10 gmin=1e-12 vntol=1u", listed) == []
+
+
+@pytest.mark.parametrize("asked, difference", [
+    (".options klu method=trap reltol=1e-4", "method: trap asked, ngspice's option listing shows "
+                                              "integration method = GEAR"),
+    (".options klu method=gear reltol=1e-3", "reltol: 1e-3 asked, ngspice's option listing shows reltol = 0.0001"),
+    (".options klu method=gear reltol=1e-4 maxord=1", "maxord: 1 asked, ngspice's option listing shows "
+                                                       "maxorder = 2"),
+    (".options klu method=gear reltol=1e-4 trtol=7.5", "trtol: 7.5 asked, ngspice's option listing shows "
+                                                       "trtol = 7.000000"),
+])
+def test_listing_that_does_not_show_the_asked_value_fails(asked, difference):
+    assert baseline.listing_differences(asked, baseline.parse_listing(LISTING.splitlines())) == [difference]
+
+
+def test_listing_without_a_setting_or_garbled_fails():
+    lines = [line for line in LISTING.splitlines() if line not in ("Matrix solver:", "KLU")]
+    assert baseline.listing_differences(playback.OPTIONS, baseline.parse_listing(lines)) == \
+        ["klu: ngspice's option listing has no matrix solver line"]
+    with pytest.raises(baseline.BaselineError, match="not ngspice's option listing"):
+        baseline.parse_listing(LISTING.replace("Integration Method", "Integration").splitlines())
+    with pytest.raises(baseline.BaselineError, match="not ngspice's option listing"):
+        baseline.parse_listing([])
+
+
+@pytest.mark.parametrize("text, analysis", [
+    (ERROR_CONTROLLED, ".tran 1p {tstop} 0 1n"),
+    (".tran 1p TSTOP 0 2p", playback.ANALYSIS),
+    (".tran 0.5p tstop 0", ".tran 0.5p {tstop} 0"),
+])
+def test_analysis_line(text, analysis):
+    assert baseline.analysis_line(text) == analysis
+
+
+@pytest.mark.parametrize("text, message", [
+    (".tran 1p 6n 0 1n", "not of the form"),
+    (".ac dec 10 1 1g", "not of the form"),
+    (".tran 1p TSTOP", "not of the form"),
+    (".tran 1p TSTOP 0 1n uic", "not of the form"),
+    (".tran 1p TSTOP 1n 1n", "start time must be 0"),
+    (".tran 1q TSTOP 0 1n", "TSTEP '1q' is not a time above 0"),
+    (".tran 1p TSTOP 0 -1n", "TMAX '-1n' is not a time above 0"),
+])
+def test_analysis_outside_its_form_is_refused(text, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        baseline.analysis_line(text)
+
+
+def test_analysis_refused_before_any_replay(tmp_path):
+    recorded(tmp_path)
+    with pytest.raises(baseline.BaselineError, match="analysis '.tran 1p TSTOP 0 1q'"):
+        baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines", tmp_path / "reports",
+                       out=tmp_path / "replay", analysis=".tran 1p TSTOP 0 1q")
+    assert not (tmp_path / "replay").exists()
+
+
+def test_deck_analysis():
+    deck = "* title\n.options klu\n.tran 1p 6.1e-09 0 1n\n.end\n"
+    assert baseline.deck_analysis(deck) == ".tran 1p {tstop} 0 1n"
+    with pytest.raises(baseline.BaselineError, match="2 .tran lines"):
+        baseline.deck_analysis(deck + ".tran 1p 6.1e-09 0 2p\n")
+
+
+def test_header_names_the_analysis_and_each_option():
+    header = {"corner": "tt", "ngspice": "n", "analysis": playback.ANALYSIS, "options": playback.OPTIONS,
+              "models section": "tt", "shipped": {}, "files": {}}
+    changed = dict(header, analysis=baseline.analysis_line(ERROR_CONTROLLED),
+                   options=baseline.options_line("method=trap reltol=1e-3"))
+    assert baseline.header_differences(header, changed, ["buf1"]) == [
+        "analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n", "method gear → trap", "reltol 1e-4 → 1e-3"]
+
+
+# a bench that stops
+
+def test_failed_bench_leaves_no_results_for_the_check(tmp_path, monkeypatch):
+    recorded(tmp_path)
+    planted = tmp_path / "results" / "tt" / "buf1.json"
+    run_dir = tmp_path / "runs" / "buf1-tt"
+    run_dir.mkdir(parents=True)
+    for name in ("figures.json", "results.csv", "bench.log"):
+        (run_dir / name).write_text("from an earlier run\n")
+
+    # one wire length of the case garbled
+    case = (ROOT / STAGES["buf1"].case).read_text().splitlines()
+    index = next(number for number, line in enumerate(case) if line.startswith("wire "))
+    case[index] = case[index].rsplit(" ", 1)[0] + " 2O.5"
+    corrupt = tmp_path / "ct_buf1.net"
+    corrupt.write_text("\n".join(case) + "\n")
+    monkeypatch.setitem(STAGES, "buf1", dataclasses.replace(STAGES["buf1"], case=str(corrupt)))
+
+    with pytest.raises(nets.CaseError, match="2O.5"):
+        bench.run_stage("buf1", "tt", out=tmp_path)
+    assert not planted.exists()
+    assert not (run_dir / "figures.json").exists() and not (run_dir / "results.csv").exists()
+    log = (run_dir / "bench.log").read_text()
+    assert "from an earlier run" not in log
+    assert f"bench stopped: CaseError: {corrupt}" in log
+
+    done = cli(["baseline", "check", "--corner", "tt", "--stages", "buf1", "--results", str(tmp_path / "results"),
+                "--baselines", str(tmp_path / "baselines"), "--reports", str(tmp_path / "reports")])
+    assert done.returncode == 1
+    assert f"{planted} does not exist" in done.stderr
+
+
 # buf1 played back at tt
 
 def cli(arguments, timeout=900):
@@ -278,14 +498,30 @@ def report_rows(folder):
 
 @pytest.fixture(scope="module")
 def played(tmp_path_factory):
-    """buf1 at tt played twice without the cache, and a baseline recorded from the first run."""
+    """buf1 at tt played without the cache by the bench and as a replay plays it, and a baseline recorded from
+    the bench run."""
     folder = tmp_path_factory.mktemp("watch")
-    for run in ("first", "second"):
-        done = cli(["bench", "buf1", "--corner", "tt", "--no-cache", "--out", str(folder / run)])
-        assert done.returncode == 0, done.stderr[-3000:]
+    done = cli(["bench", "buf1", "--corner", "tt", "--no-cache", "--out", str(folder / "first")])
+    assert done.returncode == 0, done.stderr[-3000:]
+    done = cli(["baseline", "play", "buf1", "--corner", "tt", "--no-cache", "--out", str(folder / "second")])
+    assert done.returncode == 0, done.stderr[-3000:]
     done = cli(["baseline", "record", "--corner", "tt", "--stages", "buf1", "--results",
                 str(folder / "first" / "results"), "--baselines", str(folder / "baselines")])
     assert done.returncode == 0, done.stderr[-3000:]
+    return folder
+
+
+@pytest.fixture(scope="module")
+def error_controlled(tmp_path_factory):
+    """buf1 at tt played for the watch with the step left to error control, and a baseline recorded from it."""
+    folder = tmp_path_factory.mktemp("error_controlled")
+    done = cli(["baseline", "play", "buf1", "--corner", "tt", "--tran", ERROR_CONTROLLED, "--no-cache",
+                "--out", str(folder / "first")])
+    assert done.returncode == 0, done.stderr[-3000:]
+    done = cli(["baseline", "record", "--corner", "tt", "--stages", "buf1", "--results",
+                str(folder / "first" / "results"), "--baselines", str(folder / "baselines")])
+    assert done.returncode == 0, done.stderr[-3000:]
+    assert "# analysis .tran 1p {tstop} 0 1n\n" in (folder / "baselines" / "tt.csv").read_text()
     return folder
 
 
@@ -295,7 +531,11 @@ def check(folder, name, *extra):
                 "--out", str(folder / f"{name}-run"), *extra])
 
 
-def test_zero_drift_of_two_runs_without_cache(played):
+def header_lines(done):
+    return [line for line in done.stdout.splitlines() if line.startswith("header: ")]
+
+
+def test_zero_drift_of_a_replay_against_the_bench_without_cache(played):
     done = cli(["baseline", "check", "--corner", "tt", "--stages", "buf1", "--baselines",
                 str(played / "baselines"), "--results", str(played / "second" / "results"),
                 "--reports", str(played / "zero")])
@@ -306,33 +546,45 @@ def test_zero_drift_of_two_runs_without_cache(played):
     assert "None." in (played / "zero" / "drift_tt.md").read_text().split("## Items")[0]
 
 
-def test_option_change_past_a_bound_is_flagged_by_name(played):
-    main = played / "first" / "results" / "tt" / "buf1.json"
+@pytest.mark.parametrize("name, change, difference, items", [
+    ("reltol", RELTOL_PAST, "reltol 1e-4 → 1e-3",
+     ("buf1/full/nominal/fall/stage_delay/mean", "buf1/shipped/vertex8/rise/stage_delay/earliest")),
+    ("method", METHOD_PAST, "method gear → trap",
+     ("buf1/full/nominal/fall/stage_delay/mean", "buf1/shipped/nominal/fall/stage_delay/mean")),
+])
+def test_option_change_at_error_control_is_flagged_by_name(error_controlled, name, change, difference, items):
+    main = error_controlled / "first" / "results" / "tt" / "buf1.json"
     before = main.read_text()
-    done = check(played, "options_past", "--options", OPTIONS_PAST)
+    done = check(error_controlled, name, "--tran", ERROR_CONTROLLED, "--options", change)
     assert done.returncode == 1, done.stderr[-3000:]
-    assert "header: gmin (unset) → 1e-6" in done.stdout
-    rows = report_rows(played / "options_past")
-    for item in ("buf1/full/nominal/rise/stage_delay/mean", "buf1/shipped/vertex2/rise/stage_delay/earliest"):
+    assert header_lines(done) == [f"header: {difference}"]
+    assert f"- {difference}\n" in (error_controlled / name / "drift_tt.md").read_text().split("## Items")[0]
+    rows = report_rows(error_controlled / name)
+    for item in items:
         assert rows[item]["status"] == "past", rows[item]
         assert f"past: {item} " in done.stdout
     assert all(rows[item]["status"] == "within" for item in rows if item.endswith("order") or "pole" in item)
     assert main.read_text() == before
-    assert (played / "options_past-run" / "results" / "tt" / "buf1.json").is_file()
+    assert (error_controlled / f"{name}-run" / "results" / "tt" / "buf1.json").is_file()
 
 
 def test_option_change_inside_every_bound_is_not_flagged(played):
     done = check(played, "options_within", "--options", OPTIONS_WITHIN)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
-    assert "header: gmin (unset) → 1e-7" in done.stdout
+    assert header_lines(done) == ["header: reltol 1e-4 → 1e-2"]
     rows = report_rows(played / "options_within")
-    assert all(row["status"] == "within" for row in rows.values())
-    # the change does reach the deck: the mean rise delay moves, by less than its bound
-    moved = abs(float(rows["buf1/full/nominal/rise/stage_delay/mean"]["delta"]))
-    assert 0.1 * PS < moved < float(rows["buf1/full/nominal/rise/stage_delay/mean"]["bound"])
+    assert len(rows) == 225 and all(row["status"] == "within" for row in rows.values())
 
 
-def test_model_edit_past_a_bound_is_flagged(played, tmp_path):
+def test_analysis_change_is_named(played, error_controlled):
+    done = cli(["baseline", "check", "--corner", "tt", "--stages", "buf1", "--baselines", str(played / "baselines"),
+                "--results", str(error_controlled / "first" / "results"), "--reports", str(played / "analysis")])
+    assert header_lines(done) == ["header: analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n"]
+    assert "- analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n\n" in \
+        (played / "analysis" / "drift_tt.md").read_text().split("## Items")[0]
+
+
+def test_model_edit_past_a_bound_is_flagged(error_controlled, tmp_path):
     kit_root = kit.kit_root()
     copy = tmp_path / "kit"
     shutil.copytree(kit_root / "libs.tech" / "combined", copy / "libs.tech" / "combined")
@@ -343,11 +595,11 @@ def test_model_edit_past_a_bound_is_flagged(played, tmp_path):
     assert text.count(EDIT[0]) == 1
     edited.write_text(text.replace(*EDIT))
 
-    done = check(played, "model_edit", "--models", str(copy / kit.MODELS))
+    done = check(error_controlled, "model_edit", "--tran", ERROR_CONTROLLED, "--models", str(copy / kit.MODELS))
     assert done.returncode == 1, done.stderr[-3000:]
-    header = [line for line in done.stdout.splitlines() if line.startswith("header: ")]
+    header = header_lines(done)
     assert len(header) == 1 and header[0].startswith(f"header: libs.tech/combined/continuous/{EDITED} sha256 ")
-    rows = report_rows(played / "model_edit")
+    rows = report_rows(error_controlled / "model_edit")
     assert rows["buf1/full/nominal/rise/stage_delay/mean"]["status"] == "past"
     assert rows["buf1/shipped/vertex8/rise/stage_delay/earliest"]["status"] == "past"
     assert float(rows["buf1/full/nominal/rise/stage_delay/mean"]["delta"]) < 0.0
@@ -382,11 +634,12 @@ def test_nominal_poles_against_a_dense_eigen_solve():
     assert found["shipped"][0] / 1e9 == pytest.approx(found["full"][0] / 1e9, rel=1e-6, abs=0)
 
 
-def test_replay_that_cannot_run_fails(played, tmp_path):
-    done = check(played, "no_models", "--models", str(tmp_path / "nokit" / kit.MODELS))
+def test_replay_that_cannot_run_fails(error_controlled, tmp_path):
+    done = check(error_controlled, "no_models", "--tran", ERROR_CONTROLLED, "--models",
+                 str(tmp_path / "nokit" / kit.MODELS))
     assert done.returncode == 1
     assert "the replay failed for buf1" in done.stderr
-    assert "could not run" in (played / "no_models" / "drift_tt.md").read_text()
+    assert "could not run" in (error_controlled / "no_models" / "drift_tt.md").read_text()
 
 
 def test_results_file_of_an_older_bench_fails(tmp_path):

@@ -1,0 +1,317 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from adpole import cli, kit, verdict
+from adpole.stages import BUILT, STAGES
+
+ROOT = Path(__file__).resolve().parent.parent
+TLEF = kit.kit_root() / kit.TECH_LEF
+
+
+def project_copy(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("adpole", "decks", "tests/cases"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def adpole(copy, *args, **environment):
+    settings = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        settings.pop(key, None)
+    settings.update(environment)
+    return subprocess.run([sys.executable, "-m", "adpole", *args], cwd=copy, env=settings, capture_output=True,
+                          text=True, timeout=120)
+
+
+def one_error_line(done):
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr
+    return lines[0]
+
+
+def snapshot(folder):
+    return {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in sorted(Path(folder).rglob("*"))}
+
+
+def fake_pdk(tmp_path, layer, old, new):
+    """A kit folder of links to the real kit, with a copy of the tech LEF edited inside one layer."""
+    real = kit.kit_root()
+    root = tmp_path / "pdk" / kit.KIT
+    (root / "libs.ref" / "sky130_fd_sc_hd" / "techlef").mkdir(parents=True)
+    (root / "libs.tech").symlink_to(real / "libs.tech")
+    for folder in ("lib", "spice"):
+        (root / "libs.ref" / "sky130_fd_sc_hd" / folder).symlink_to(real / "libs.ref" / "sky130_fd_sc_hd" / folder)
+    lines = TLEF.read_text().splitlines(keepends=True)
+    first = lines.index(f"LAYER {layer}\n")
+    (number,) = [index for index in range(first, lines.index(f"END {layer}\n", first)) if old in lines[index]]
+    lines[number] = lines[number].replace(old, new)
+    (root / kit.TECH_LEF).write_text("".join(lines))
+    return tmp_path / "pdk", root / kit.TECH_LEF, number + 1
+
+
+# bench and nets on bad inputs
+
+def test_bench_case_cut_short(tmp_path):
+    copy = project_copy(tmp_path)
+    case = copy / STAGES["buf1"].case
+    text = case.read_text()
+    number = text.rstrip().rsplit("\n", 2)[-2].split()[-1]
+    case.write_text(text[:text.rindex(number) + len(number) - 1])
+    out = tmp_path / "out"
+    stale = out / "results" / "tt" / "buf1.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+
+    done = adpole(copy, "bench", "buf1", "--corner", "tt", "--out", str(out))
+    assert one_error_line(done) == f"adpole: {case}: no end statement, so the file may be cut short"
+    assert not stale.exists()
+    assert [path for path in out.rglob("*") if path.is_file()] == []
+
+
+def test_bench_wrong_corner(tmp_path):
+    copy = project_copy(tmp_path)
+    done = adpole(copy, "bench", "buf1", "--corner", "xx", "--out", str(tmp_path / "out"))
+    assert one_error_line(done).startswith("adpole bench: argument --corner: invalid choice: 'xx'")
+    assert done.returncode == 2
+
+    done = adpole(copy, "bench", "buf1", "--out", str(tmp_path / "out"), SIGNOFF_CORNER="xx")
+    assert one_error_line(done) == "adpole: corner 'xx' of SIGNOFF_CORNER is not one of tt, ss, ff"
+    assert not (tmp_path / "out").exists()
+
+
+def test_bench_negative_rpersq(tmp_path):
+    copy = project_copy(tmp_path)
+    pdk_root, lef, line = fake_pdk(tmp_path, "met3", "RPERSQ 0.047", "RPERSQ -0.047")
+    done = adpole(copy, "bench", "buf4", "--corner", "ss", "--out", str(tmp_path / "out"), PDK_ROOT=str(pdk_root))
+    assert one_error_line(done) == (f"adpole: {lef}:{line}: layer met3 RESISTANCE RPERSQ value '-0.047' "
+                                    "is not finite and positive")
+    assert not (tmp_path / "out").exists()
+
+
+def test_bench_kit_not_found(tmp_path):
+    copy = project_copy(tmp_path)
+    done = adpole(copy, "bench", "buf1", "--corner", "tt", "--out", str(tmp_path / "out"),
+                  PDK_ROOT=str(tmp_path / "empty"))
+    assert one_error_line(done) == f"adpole: kit sky130A not found: {tmp_path / 'empty' / 'sky130A'} is not a folder"
+
+
+@pytest.mark.parametrize(
+    "option, message",
+    [
+        (("--options", ""), "adpole: the option change is empty"),
+        (("--models", "/nonexistent/sky130.lib.spice"), "adpole: --models /nonexistent/sky130.lib.spice is not a file"),
+    ],
+)
+def test_bench_bad_option(tmp_path, option, message):
+    copy = project_copy(tmp_path)
+    done = adpole(copy, "bench", "inv2", "--corner", "tt", "--out", str(tmp_path / "out"), *option)
+    assert one_error_line(done) == message
+
+
+def test_bench_missing_header(tmp_path):
+    copy = project_copy(tmp_path)
+    header = tmp_path / "absent.spice"
+    done = adpole(copy, "bench", "buf1", SIGNOFF_CORNER="tt", SIGNOFF_HEADER=str(header),
+                  SIGNOFF_DIR=str(tmp_path / "bench"))
+    assert one_error_line(done) == f"adpole: SIGNOFF_HEADER {header} is not a file"
+
+
+def test_nets_checks_every_name_first(tmp_path):
+    copy = project_copy(tmp_path)
+    before = snapshot(copy / "tests" / "cases")
+    done = adpole(copy, "nets", "buf1", "foo", "inv2")
+    assert one_error_line(done) == "adpole: unknown stage 'foo', expected one of buf1, buf4, buf16, inv2, inv8"
+    assert snapshot(copy / "tests" / "cases") == before
+
+
+def test_nets_bad_lef(tmp_path):
+    copy = project_copy(tmp_path)
+    pdk_root, lef, line = fake_pdk(tmp_path, "met2", "CPERSQDIST 16.9423E-6", "CPERSQDIST 0")
+    before = snapshot(copy / "tests" / "cases")
+    done = adpole(copy, "nets", PDK_ROOT=str(pdk_root))
+    assert one_error_line(done) == (f"adpole: {lef}:{line}: layer met2 CAPACITANCE CPERSQDIST value '0' "
+                                    "is not finite and positive")
+    assert snapshot(copy / "tests" / "cases") == before
+
+
+def test_nets_rewrites_the_committed_cases(tmp_path):
+    copy = project_copy(tmp_path)
+    before = {path.name: path.read_text() for path in (copy / "tests" / "cases").glob("ct_*.net")}
+    done = adpole(copy, "nets")
+    assert done.returncode == 0, done.stderr
+    assert {path.name: path.read_text() for path in (copy / "tests" / "cases").glob("ct_*.net")} == before
+    assert list((copy / "tests" / "cases").glob("*.new")) == []
+
+
+def test_one_line_of_a_long_message():
+    assert cli.one_line(ValueError("first\n\n  second  \nthird")) == "first | second | third"
+    assert cli.one_line(ValueError("")) == "ValueError"
+
+
+# verdict
+
+PASSING = {"delay_error_ratio": 0.5, "wire_delay_error_ratio": 0.4, "slew_error_ratio": 0.3, "nonpassive_vertices": 0,
+           "sensitivity_fd_error": 2e-9, "svd_identity_residual": 3e-14, "span_residual": 1e-15,
+           "rail_error_mv": 0.01, "sta_path_error_pct": 3.5, "spef_readback_error_pct": 1e-4,
+           "pole_error_max_pct": 5.0}
+
+
+def write_results(folder, figures=PASSING, stages=BUILT, corner="tt"):
+    for stage in stages:
+        path = Path(folder) / corner / f"{stage}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"stage": stage, "corner": corner, "command": "adpole run --corners tt",
+                                    "figures": figures, "watch": {}, "times": []}))
+    return Path(folder)
+
+
+def test_gates_are_the_spec_rows():
+    rows = {}
+    for name in ("stages.toml", "stages.limits.toml"):
+        with open(ROOT / "signoff" / name, "rb") as handle:
+            rows.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
+    for stage in BUILT:
+        for gate in verdict.GATES:
+            row = rows[f"{stage}_{gate.name}"]
+            assert row["figure"] == f"stage_{stage}.{gate.figure}"
+            assert row["max"] == gate.bound
+            assert not row.get("stretch") and "corners" not in row
+
+
+@pytest.mark.parametrize("gate", verdict.GATES, ids=lambda gate: gate.name)
+def test_gate_just_past_and_just_inside(gate):
+    past = gate.bound * (1 + 1e-9) if gate.bound else 1
+    (judged,) = [j for j in verdict.judge(dict(PASSING, **{gate.figure: past})) if j.gate == gate]
+    assert not judged.passed
+    assert judged.text.startswith(f"{gate.name} {verdict.shown(past, gate.bound)} > {gate.bound:g}")
+    assert float(verdict.shown(past, gate.bound)) != gate.bound
+
+    for inside in (gate.bound, gate.bound * (1 - 1e-9)):
+        (judged,) = [j for j in verdict.judge(dict(PASSING, **{gate.figure: inside})) if j.gate == gate]
+        assert judged.passed
+        assert judged.text.startswith(f"{gate.name} {verdict.shown(inside, gate.bound)} <= {gate.bound:g}")
+
+
+@pytest.mark.parametrize("value", [None, "0.5", float("nan"), float("inf"), True])
+def test_garbled_figure_fails(value):
+    judged = verdict.judge(dict(PASSING, delay_error_ratio=value))
+    assert [j.passed for j in judged] == [False] + [True] * (len(verdict.GATES) - 1)
+    assert judged[0].text == f"delay {value!r} is not a number"
+
+
+def test_missing_figure_fails():
+    figures = {name: value for name, value in PASSING.items() if name != "span_residual"}
+    judged = verdict.judge(figures)
+    assert [j.text for j in judged if not j.passed] == ["span missing"]
+
+
+def test_verdict_passes(tmp_path):
+    results = write_results(tmp_path / "results")
+    plots = tmp_path / "plots"
+    plots.mkdir()
+    (plots / "buf1-tt.png").write_bytes(b"png")
+    passed, lines = verdict.verdict(BUILT, "tt", results, plots)
+    assert passed
+    assert len(lines) == len(BUILT) + 3
+    assert lines[0].startswith("buf1 at tt: pass, delay 0.5 <= 1 of bound, wire_delay 0.4 <= 1 of bound")
+    assert "passive 0 <= 0 vertices" in lines[0] and "rails 0.01 <= 1 mV" in lines[0]
+    assert lines[0].endswith("sta 3.5 <= 10 %, spef_readback 0.0001 <= 0.1 %")
+    assert lines[-3] == "results: " + " ".join(str(results / "tt" / f"{stage}.json") for stage in BUILT)
+    assert lines[-2] == f"pole plots: {plots / 'buf1-tt.png'} (none of buf4 buf16 inv2 inv8)"
+    assert lines[-1] == "verdict at tt: pass, 5 of 5 stages pass"
+
+
+def test_verdict_one_stage_past(tmp_path):
+    results = write_results(tmp_path / "results")
+    write_results(results, dict(PASSING, rail_error_mv=1.001), stages=("inv2",))
+    passed, lines = verdict.verdict(BUILT, "tt", results, tmp_path / "plots")
+    assert not passed
+    assert [line.split(",")[0] for line in lines[:len(BUILT)]] == [
+        "buf1 at tt: pass", "buf4 at tt: pass", "buf16 at tt: pass", "inv2 at tt: FAIL", "inv8 at tt: pass"]
+    assert "rails 1.001 > 1 mV" in lines[3]
+    assert lines[-2] == "pole plots: none"
+    assert lines[-1] == "verdict at tt: FAIL, 4 of 5 stages pass"
+
+
+@pytest.mark.parametrize(
+    "text, cause",
+    [
+        ('{"stage": "buf4", "corner": "tt", "figures": {"delay_error_ratio": 0.5', "results are not JSON"),
+        ('{"stage": "buf4", "corner": "tt"}', "results hold no figures table"),
+        ('[1, 2]', "results hold no figures table"),
+        ('{"stage": "buf1", "corner": "tt", "figures": {}}', "results are of stage 'buf1' at corner 'tt', not buf4"),
+    ],
+)
+def test_verdict_garbled_results(tmp_path, text, cause):
+    results = write_results(tmp_path / "results")
+    path = results / "tt" / "buf4.json"
+    path.write_text(text)
+    passed, lines = verdict.verdict(BUILT, "tt", results)
+    assert not passed
+    assert lines[1].startswith(f"buf4 at tt: FAIL, {path}: {cause}")
+    assert lines[-1] == "verdict at tt: FAIL, 4 of 5 stages pass"
+
+
+def test_verdict_missing_results(tmp_path):
+    results = write_results(tmp_path / "results", stages=("buf1",))
+    passed, lines = verdict.verdict(("buf1", "inv8"), "tt", results)
+    assert not passed
+    assert lines[1] == (f"inv8 at tt: FAIL, {results / 'tt' / 'inv8.json'} is missing, so the bench of inv8 at tt "
+                        "did not run or failed")
+    assert lines[2] == f"results: {results / 'tt' / 'buf1.json'}"
+
+
+def test_verdict_command(tmp_path):
+    results = write_results(tmp_path / "results")
+    done = adpole(ROOT, "verdict", "--corner", "tt", "--results", str(results), "--plots", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == "verdict at tt: pass, 5 of 5 stages pass"
+
+    (results / "tt" / "inv8.json").write_text("{garbled")
+    done = adpole(ROOT, "verdict", "--corner", "tt", "--results", str(results), "--plots", str(tmp_path))
+    assert done.returncode == 1
+    assert "Traceback" not in done.stderr + done.stdout
+    failed = [line for line in done.stdout.splitlines() if "FAIL" in line]
+    assert failed[0].startswith(f"inv8 at tt: FAIL, {results / 'tt' / 'inv8.json'}: results are not JSON")
+    assert failed[1] == "verdict at tt: FAIL, 4 of 5 stages pass"
+
+    done = adpole(ROOT, "verdict", "--corner", "xx")
+    assert one_error_line(done).startswith("adpole verdict: argument --corner: invalid choice: 'xx'")
+
+
+# progress of adpole run
+
+def test_run_prints_each_bench_as_it_finishes(tmp_path, monkeypatch):
+    results = write_results(tmp_path / "results", stages=("buf1",))
+    write_results(results, dict(PASSING, sta_path_error_pct=12.0), stages=("buf16",))
+    monkeypatch.setattr(verdict, "RESULTS", results)
+
+    def bench(command, **_):
+        stage = command[command.index("bench") + 1]
+        if stage == "buf4":
+            return subprocess.CompletedProcess(command, 1, "", "read kit\nadpole: ct_buf4.net: no end statement\n")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(cli.subprocess, "run", bench)
+    printed = []
+    stream = type("Stream", (), {"write": lambda self, text: printed.append(text), "flush": lambda self: None})()
+    failed = cli.run_set(["buf1", "buf4", "buf16"], ["tt"], no_cache=False, stream=stream)
+    lines = "".join(printed).splitlines()
+    assert sorted(failed) == [("buf4", "tt")]
+    assert lines[0].startswith("adpole run: 3 benches, ")
+    assert len(lines) == 4
+    by_stage = {line.split(" ")[0]: line for line in lines[1:]}
+    assert by_stage["buf1"].startswith("buf1 at tt: pass, delay 0.5 <= 1 of bound")
+    assert by_stage["buf4"].startswith("buf4 at tt: FAIL, bench exit 1 after ")
+    assert by_stage["buf4"].endswith(": adpole: ct_buf4.net: no end statement")
+    assert "sta 12 > 10 %" in by_stage["buf16"] and by_stage["buf16"].startswith("buf16 at tt: FAIL")

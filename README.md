@@ -27,6 +27,7 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 | `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
 | `adpole select [--check]` | reads build/results and writes, or with `--check` compares, baselines/shipped.csv |
 | `adpole baseline check --corner C` | compares the results of corner C with baselines/C.csv and writes build/reports/drift_C.md; `adpole baseline record` rewrites the baseline (doc/watch.rst) |
+| `adpole baseline check --corner C --options … --tran …` | replays the stages under a changed option or analysis line with `adpole baseline play` and reports the drift; `adpole baseline listing DECK` prints the options ngspice holds for a deck |
 | `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
 | `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report |
@@ -34,10 +35,17 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 | `python -m adpole.poles` | the pole study of every stage and corner and the sweep of the document method's orders |
 | `python -m adpole.celldelay table` | times each driver, plain and RC-extracted, against the kit's tables at one point |
 | `python -m adpole.pending signoff/pending` | fails on a pending row that names an accuracy check |
+| `adpole verdict --corner C` | one line a stage with each gated figure of build/results against its bound; `make run` ends with it |
 
 Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
 
-Playback loads each sink with the average pin capacitance of the kit's Liberty (2.097 fF at tt). OpenSTA loads it with the rise and fall capacitance of the Liberty it reads, 1.64 fF at tt on the project's Liberty, which lies closer to the plain netlist. OpenSTA's sign-off delay calculator is dmp_ceff_elmore, and the arnoldi figure is printed beside it and gates nothing. The sink-load difference moves a sink arrival by up to 4.5% on buf1 and 2% on the other stages, and is most of the gated path error (doc/sta.rst, Sink load).
+Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 that the project measures at each corner, with the characteriser's own run (the charge drawn from the input source over one ramp of the stage input's 0.1224740 ns transition, less the settled current, over the swing). The bench uses the mean of the rise and fall figures in the full and reduced nets and the pole study, and the project's Liberty carries the same rise and fall figures, so playback and OpenSTA load the sinks from one measurement. The kit Liberty's pin capacitance (2.097 fF at tt) is printed beside it and enters no model. The net generator sizes the wire of each case for its target load with the kit's figure, so the committed cases keep their geometry. OpenSTA's sign-off delay calculator is dmp_ceff_elmore, and the arnoldi figure is printed beside it and gates nothing.
+
+| corner | sink pin, project (fF) | sink pin, kit Liberty (fF) |
+| --- | --- | --- |
+| tt | 1.6403 | 2.0970 |
+| ss | 1.5942 | 2.0550 |
+| ff | 1.6755 | 2.1580 |
 
 ## Tools
 
