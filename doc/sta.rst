@@ -42,145 +42,145 @@ A stage and corner whose kit paths miss 10% is listed in signoff/pending as ``ki
 Sink load
 ---------
 
-Playback loads each sink with the average pin capacitance (``capacitance``) of the sink cell's A pin in the corner's kit Liberty, 2.097 fF at tt. OpenSTA loads it with the A pin of the Liberty it reads, using rise_capacitance on a rising and fall_capacitance on a falling edge. On the kit's Liberty these are 2.185 fF and 2.010 fF at tt, and moving both to the average changes a sink arrival by at most 3.3 ps, or 0.77%. The project's Liberty has the pin capacitance of the plain netlist, 1.59 to 1.68 fF over the corners, so OpenSTA sees a lighter load than ngspice. Moving that pin to the kit's average changes a sink arrival by up to 24 ps, or 4.5%, on buf1 and by 1.2 to 2.0% on the other stages. It accounts for most of the gated error, which falls from 1.2 to 4.3% to 0.02 to 2.6% with the playback's sink load.
+Every sink is loaded with the A-pin capacitance of the sink cell that the project measures at each corner, with the characteriser's own run (the stage input's 0.1224740 ns transition into the smallest load of the kit's grid), and playback takes the mean of the rise and fall figures. The project's Liberty carries the same rise and fall figures, 1.6405 and 1.6401 fF at tt, so OpenSTA loads a sink with a figure within 0.03% of playback's. The kit's Liberty loads it with its own pin capacitance, 2.185 fF on a rising and 2.010 fF on a falling edge at tt, against a playback mean of 1.6403 fF (1.5942 fF at ss and 1.6755 fF at ff).
 
 The table below was made by::
 
-    PYTHONPATH=. taskset -c 0-3,7 .venv/bin/python -m adpole.sta sinkload -j 5
+    PYTHONPATH=. .venv/bin/python -m adpole.sta sinkload -j 5
 
-Each Liberty is timed as written and with the sink pin's capacitance, rise_capacitance and fall_capacitance all at the playback's value, on the SPEF of every sample. The change is the largest over samples, sinks and edges with dmp_ceff_elmore, and the errors are sta_path_error_pct of each case.
+Each Liberty is timed as written and with the sink pin's capacitance, rise_capacitance and fall_capacitance all at the playback's value, on the SPEF of every sample. The change is the largest over samples, sinks and edges with dmp_ceff_elmore, and the errors are sta_path_error_pct of each case. On the project's Liberty no arrival moves by more than 0.01 ps. On the kit's Liberty the pin capacitance moves an arrival by up to 27 ps (4.8%, buf1), which is part of the kit's disagreement beside its cell tables.
 
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
 stage corner kit change (ps) kit change (%) kit error as written (%) kit error at the average (%) project change (ps) project change (%) project error as written (%) project error at the kit's average (%)
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
-buf1  tt     2.78            0.70           7.62                     8.25                         16.97               4.11               3.91                         0.04
-buf1  ss     3.32            0.51           26.56                    27.09                        24.06               4.14               4.30                         0.34
-buf1  ff     2.17            0.77           19.39                    20.01                        14.91               4.47               4.27                         0.02
-buf4  tt     1.69            0.34           12.95                    12.62                        6.84                1.61               1.49                         0.16
-buf4  ss     1.64            0.21           29.67                    29.40                        9.46                1.59               1.48                         0.17
-buf4  ff     1.13            0.32           4.67                     4.97                         6.67                1.81               1.79                         0.12
-buf16 tt     1.73            0.34           27.94                    27.51                        6.96                1.80               3.02                         1.66
-buf16 ss     1.97            0.25           43.85                    43.50                        9.66                1.79               2.10                         0.56
-buf16 ff     1.39            0.37           19.97                    20.32                        6.81                2.03               3.66                         2.24
-inv2  tt     0.97            0.23           7.53                     7.77                         4.78                1.24               1.17                         0.20
-inv2  ss     1.30            0.18           18.12                    18.33                        7.96                1.29               1.22                         0.15
-inv2  ff     0.73            0.25           17.14                    17.32                        4.48                1.28               1.26                         0.13
-inv8  tt     1.06            0.25           14.69                    14.98                        4.81                1.33               2.43                         1.13
-inv8  ss     1.34            0.19           25.70                    25.46                        8.06                1.41               1.62                         0.28
-inv8  ff     0.82            0.27           16.39                    16.70                        4.59                1.39               3.93                         2.62
+buf1  tt     17.18           4.32           9.02                     7.98                         0.01                0.00               0.04                         0.04
+buf1  ss     26.85           4.13           30.64                    27.21                        0.01                0.00               0.35                         0.35
+buf1  ff     13.42           4.78           15.84                    19.81                        0.00                0.00               0.02                         0.02
+buf4  tt     8.96            1.82           14.76                    12.71                        0.00                0.00               0.16                         0.16
+buf4  ss     13.28           1.70           31.73                    29.49                        0.01                0.00               0.17                         0.17
+buf4  ff     7.01            1.95           4.11                     4.84                         0.00                0.00               0.12                         0.12
+buf16 tt     10.68           2.11           30.22                    27.51                        0.00                0.00               1.64                         1.64
+buf16 ss     15.93           2.02           46.38                    43.48                        0.01                0.00               0.55                         0.55
+buf16 ff     8.72            2.29           21.56                    20.14                        0.00                0.00               2.25                         2.24
+inv2  tt     5.22            1.39           8.85                     7.78                         0.00                0.00               0.20                         0.20
+inv2  ss     8.04            1.09           19.64                    18.34                        0.00                0.00               0.15                         0.15
+inv2  ff     4.18            1.43           16.10                    17.27                        0.00                0.00               0.13                         0.13
+inv8  tt     6.21            1.53           16.21                    14.98                        0.00                0.00               1.11                         1.11
+inv8  ss     9.38            1.55           27.38                    25.43                        0.01                0.00               0.28                         0.28
+inv8  ff     5.01            1.57           17.97                    16.67                        0.00                0.00               2.60                         2.60
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
 
 Results
 -------
 
-The figures below were computed from the playback results of ``adpole run --corners tt ss ff`` (build/runs/STAGE-CORNER/results.csv) and the Liberty written by ``python -m adpole.characterise --corners tt ss ff --jobs 2``, with sha256 4f0566da… (tt), 86ffce30… (ss) and 1ff44f91… (ff), by::
+The figures below were computed from the playback results of ``adpole run --corners tt ss ff`` (build/runs/STAGE-CORNER/results.csv) and the Liberty written by ``python -m adpole.characterise --corners tt ss ff --jobs 2``, with sha256 1d8cc5f3… (tt), 4450d111… (ss) and bcd7dad0… (ff), by::
 
-    PYTHONPATH=. taskset -c 0-3,7 .venv/bin/python -m adpole.sta table -j 5
+    PYTHONPATH=. .venv/bin/python -m adpole.sta table -j 5
 
 which runs ``python -m adpole.sta figures STAGE --corner C`` for every stage and corner, calls the same function as the stage bench and logs to build/sta/STAGE-CORNER/sta.log. It took about a minute on five cores with OpenSTA 3.1.0.
 
 ===== ====== ======================== ================ ==================== ============ ============================ =============
 stage corner project, dmp_ceff_elmore project, arnoldi kit, dmp_ceff_elmore kit, arnoldi kit table at the lumped load SPEF readback
 ===== ====== ======================== ================ ==================== ============ ============================ =============
-buf1  tt     3.91                     3.95             7.62                 7.64         8.23                         2.1e-10
-buf1  ss     4.30                     4.34             26.56                26.49        27.07                        2.1e-10
-buf1  ff     4.27                     4.32             19.39                19.42        20.01                        2.1e-10
-buf4  tt     1.49                     1.90             12.95                12.63        12.50                        3.1e-10
-buf4  ss     1.48                     1.81             29.67                29.45        29.39                        3.1e-10
-buf4  ff     1.79                     2.28             4.67                 4.97         5.05                         3.1e-10
-buf16 tt     3.02                     6.67             27.94                27.20        27.86                        2.5e-10
-buf16 ss     2.10                     3.86             43.85                43.11        43.79                        2.5e-10
-buf16 ff     3.66                     8.56             19.97                20.07        20.26                        2.5e-10
-inv2  tt     1.17                     1.49             7.53                 8.67         7.70                         4.1e-10
-inv2  ss     1.22                     1.48             18.12                18.81        18.32                        4.1e-10
-inv2  ff     1.26                     1.69             17.14                17.39        17.51                        4.1e-10
-inv8  tt     2.43                     7.27             14.69                12.09        14.72                        2.2e-10
-inv8  ss     1.62                     3.98             25.70                24.72        25.55                        2.2e-10
-inv8  ff     3.93                     10.21            16.39                14.83        16.64                        2.2e-10
+buf1  tt     0.04                     0.21             9.02                 9.23         7.95                         2.1e-10
+buf1  ss     0.35                     0.39             30.64                30.57        27.18                        2.1e-10
+buf1  ff     0.02                     0.27             15.84                15.88        19.80                        2.1e-10
+buf4  tt     0.16                     1.59             14.76                14.44        12.59                        3.1e-10
+buf4  ss     0.17                     1.02             31.73                31.50        29.49                        3.1e-10
+buf4  ff     0.12                     1.90             4.11                 3.28         4.92                         3.1e-10
+buf16 tt     1.64                     8.17             30.22                29.47        27.85                        2.5e-10
+buf16 ss     0.55                     5.49             46.38                45.62        43.76                        2.5e-10
+buf16 ff     2.25                     10.02            21.56                21.70        20.06                        2.5e-10
+inv2  tt     0.20                     1.27             8.85                 10.01        7.71                         4.1e-10
+inv2  ss     0.15                     0.80             19.64                20.35        18.33                        4.1e-10
+inv2  ff     0.13                     1.73             16.10                16.35        17.45                        4.1e-10
+inv8  tt     1.11                     8.71             16.21                13.57        14.72                        2.2e-10
+inv8  ss     0.28                     5.45             27.38                26.39        25.52                        2.2e-10
+inv8  ff     2.60                     11.72            17.97                16.41        16.60                        2.2e-10
 ===== ====== ======================== ================ ==================== ============ ============================ =============
 
-Every path on the project's Liberty is within 10% with dmp_ceff_elmore, at most 4.30% (buf1 at ss). With arnoldi, inv8 at ff reaches 10.21%. That calculator is 7% slower than ngspice on inv8 at ff already at the nominal widths, where dmp_ceff_elmore is 2.8% faster, and it gates nothing. On the kit's Liberty, twelve of the fifteen stages and corners miss 10%, and kit_cell_error_pct lies within 0.7 points of kit_sta_path_error_pct everywhere, so the kit's misses are those of its cell tables at the stage's load.
+Every path on the project's Liberty is within 10% with dmp_ceff_elmore, at most 2.60% (inv8 at ff), and ten of the fifteen stages and corners are within 0.4%. Before the sinks were loaded with the project's own measurement the same figures were 1.17 to 4.30%. With arnoldi, inv8 at ff reaches 11.72% and buf16 at ff 10.02%. That calculator gates nothing. On the kit's Liberty, twelve of the fifteen stages and corners miss 10%, and kit_cell_error_pct lies close to kit_sta_path_error_pct everywhere, so the kit's misses are mostly those of its cell tables at the stage's load. The rest is the kit's own pin capacitance on the sinks (Sink load).
 
 The worst of each figure occurred at:
 
 ===== ====== ============================== ========================================================================
 stage corner figure                         worst at
 ===== ====== ============================== ========================================================================
-buf1  tt     sta_path_error_pct             vertex1 in to sink2/A, rise input: OpenSTA 413.02 ps, ngspice 429.81 ps
-buf1  tt     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 412.84 ps, ngspice 429.81 ps
-buf1  tt     kit_sta_path_error_pct         vertex8 in to sink0/A, rise input: OpenSTA 402.67 ps, ngspice 435.88 ps
-buf1  tt     kit_sta_path_error_arnoldi_pct vertex8 in to sink0/A, rise input: OpenSTA 402.57 ps, ngspice 435.88 ps
-buf1  tt     kit_cell_error_pct             40.000 fF, rise input: table 396.91 ps, ngspice 432.49 ps
-buf1  ss     sta_path_error_pct             vertex1 in to sink2/A, rise input: OpenSTA 581.24 ps, ngspice 607.36 ps
-buf1  ss     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 581.02 ps, ngspice 607.36 ps
-buf1  ss     kit_sta_path_error_pct         vertex1 in to sink0/A, fall input: OpenSTA 480.27 ps, ngspice 379.49 ps
-buf1  ss     kit_sta_path_error_arnoldi_pct vertex1 in to sink0/A, fall input: OpenSTA 480.01 ps, ngspice 379.49 ps
-buf1  ss     kit_cell_error_pct             39.832 fF, fall input: table 484.54 ps, ngspice 381.32 ps
-buf1  ff     sta_path_error_pct             vertex1 in to sink2/A, rise input: OpenSTA 333.32 ps, ngspice 348.18 ps
-buf1  ff     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 333.15 ps, ngspice 348.18 ps
-buf1  ff     kit_sta_path_error_pct         vertex8 in to sink0/A, rise input: OpenSTA 284.70 ps, ngspice 353.20 ps
-buf1  ff     kit_sta_path_error_arnoldi_pct vertex8 in to sink0/A, rise input: OpenSTA 284.59 ps, ngspice 353.20 ps
-buf1  ff     kit_cell_error_pct             40.244 fF, rise input: table 280.22 ps, ngspice 350.31 ps
-buf4  tt     sta_path_error_pct             vertex1 in to sink7/A, rise input: OpenSTA 424.60 ps, ngspice 431.03 ps
-buf4  tt     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 422.72 ps, ngspice 430.89 ps
-buf4  tt     kit_sta_path_error_pct         vertex2 in to sink0/A, rise input: OpenSTA 487.31 ps, ngspice 431.44 ps
-buf4  tt     kit_sta_path_error_arnoldi_pct vertex2 in to sink0/A, rise input: OpenSTA 485.94 ps, ngspice 431.44 ps
-buf4  tt     kit_cell_error_pct             170.000 fF, rise input: table 484.42 ps, ngspice 430.59 ps
-buf4  ss     sta_path_error_pct             vertex2 in to sink2/A, rise input: OpenSTA 595.63 ps, ngspice 604.59 ps
-buf4  ss     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 592.42 ps, ngspice 603.32 ps
-buf4  ss     kit_sta_path_error_pct         vertex1 in to sink0/A, rise input: OpenSTA 782.17 ps, ngspice 603.20 ps
-buf4  ss     kit_sta_path_error_arnoldi_pct vertex2 in to sink0/A, rise input: OpenSTA 782.53 ps, ngspice 604.49 ps
-buf4  ss     kit_cell_error_pct             169.664 fF, rise input: table 782.16 ps, ngspice 604.47 ps
-buf4  ff     sta_path_error_pct             vertex1 in to sink7/A, rise input: OpenSTA 369.24 ps, ngspice 375.97 ps
-buf4  ff     sta_path_error_arnoldi_pct     vertex1 in to sink2/A, rise input: OpenSTA 367.28 ps, ngspice 375.84 ps
-buf4  ff     kit_sta_path_error_pct         random3 in to sink0/A, rise input: OpenSTA 361.39 ps, ngspice 379.09 ps
-buf4  ff     kit_sta_path_error_arnoldi_pct vertex7 in to sink0/A, rise input: OpenSTA 360.99 ps, ngspice 379.85 ps
-buf4  ff     kit_cell_error_pct             170.488 fF, rise input: table 356.04 ps, ngspice 374.97 ps
-buf16 tt     sta_path_error_pct             vertex1 in to sink3/A, fall input: OpenSTA 342.75 ps, ngspice 353.41 ps
-buf16 tt     sta_path_error_arnoldi_pct     vertex5 in to sink13/A, fall input: OpenSTA 375.86 ps, ngspice 352.37 ps
-buf16 tt     kit_sta_path_error_pct         vertex8 in to sink18/A, rise input: OpenSTA 506.33 ps, ngspice 395.76 ps
-buf16 tt     kit_sta_path_error_arnoldi_pct vertex8 in to sink18/A, rise input: OpenSTA 503.42 ps, ngspice 395.76 ps
-buf16 tt     kit_cell_error_pct             580.000 fF, rise input: table 491.64 ps, ngspice 384.53 ps
-buf16 ss     sta_path_error_pct             vertex1 in to sink3/A, fall input: OpenSTA 513.49 ps, ngspice 524.48 ps
-buf16 ss     sta_path_error_arnoldi_pct     vertex5 in to sink13/A, fall input: OpenSTA 543.97 ps, ngspice 523.74 ps
-buf16 ss     kit_sta_path_error_pct         vertex8 in to sink18/A, rise input: OpenSTA 794.79 ps, ngspice 552.50 ps
-buf16 ss     kit_sta_path_error_arnoldi_pct vertex8 in to sink18/A, rise input: OpenSTA 790.67 ps, ngspice 552.50 ps
-buf16 ss     kit_cell_error_pct             578.656 fF, rise input: table 777.88 ps, ngspice 540.97 ps
-buf16 ff     sta_path_error_pct             vertex1 in to sink3/A, rise input: OpenSTA 334.44 ps, ngspice 347.13 ps
-buf16 ff     sta_path_error_arnoldi_pct     vertex5 in to sink13/A, fall input: OpenSTA 298.33 ps, ngspice 274.81 ps
-buf16 ff     kit_sta_path_error_pct         vertex8 in to sink18/A, fall input: OpenSTA 326.70 ps, ngspice 272.31 ps
-buf16 ff     kit_sta_path_error_arnoldi_pct vertex5 in to sink18/A, fall input: OpenSTA 329.92 ps, ngspice 274.76 ps
-buf16 ff     kit_cell_error_pct             581.952 fF, fall input: table 317.46 ps, ngspice 263.97 ps
-inv2  tt     sta_path_error_pct             vertex1 in to sink0/A, rise input: OpenSTA 385.43 ps, ngspice 389.98 ps
-inv2  tt     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, fall input: OpenSTA 379.06 ps, ngspice 384.78 ps
-inv2  tt     kit_sta_path_error_pct         vertex7 in to sink1/A, rise input: OpenSTA 422.79 ps, ngspice 393.20 ps
-inv2  tt     kit_sta_path_error_arnoldi_pct vertex1 in to sink1/A, rise input: OpenSTA 423.57 ps, ngspice 389.78 ps
-inv2  tt     kit_cell_error_pct             130.000 fF, rise input: table 420.34 ps, ngspice 390.29 ps
-inv2  ss     sta_path_error_pct             vertex2 in to sink0/A, rise input: OpenSTA 618.93 ps, ngspice 626.54 ps
-inv2  ss     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, fall input: OpenSTA 503.45 ps, ngspice 511.03 ps
-inv2  ss     kit_sta_path_error_pct         vertex5 in to sink1/A, rise input: OpenSTA 738.06 ps, ngspice 624.83 ps
-inv2  ss     kit_sta_path_error_arnoldi_pct vertex5 in to sink1/A, rise input: OpenSTA 742.38 ps, ngspice 624.83 ps
-inv2  ss     kit_cell_error_pct             129.832 fF, rise input: table 739.71 ps, ngspice 625.18 ps
-inv2  ff     sta_path_error_pct             vertex1 in to sink0/A, rise input: OpenSTA 273.59 ps, ngspice 277.08 ps
-inv2  ff     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, fall input: OpenSTA 346.52 ps, ngspice 352.48 ps
-inv2  ff     kit_sta_path_error_pct         vertex8 in to sink1/A, fall input: OpenSTA 295.51 ps, ngspice 356.63 ps
-inv2  ff     kit_sta_path_error_arnoldi_pct vertex8 in to sink1/A, fall input: OpenSTA 294.62 ps, ngspice 356.63 ps
-inv2  ff     kit_cell_error_pct             130.244 fF, fall input: table 289.84 ps, ngspice 351.36 ps
-inv8  tt     sta_path_error_pct             vertex1 in to sink10/A, rise input: OpenSTA 359.22 ps, ngspice 368.15 ps
-inv8  tt     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: OpenSTA 393.41 ps, ngspice 366.75 ps
-inv8  tt     kit_sta_path_error_pct         vertex8 in to sink3/A, rise input: OpenSTA 421.39 ps, ngspice 367.41 ps
-inv8  tt     kit_sta_path_error_arnoldi_pct vertex8 in to sink3/A, rise input: OpenSTA 411.81 ps, ngspice 367.41 ps
-inv8  tt     kit_cell_error_pct             470.000 fF, rise input: table 410.89 ps, ngspice 358.17 ps
-inv8  ss     sta_path_error_pct             vertex1 in to sink10/A, fall input: OpenSTA 474.54 ps, ngspice 482.37 ps
-inv8  ss     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: OpenSTA 602.67 ps, ngspice 579.59 ps
-inv8  ss     kit_sta_path_error_pct         vertex8 in to sink3/A, fall input: OpenSTA 605.87 ps, ngspice 482.00 ps
-inv8  ss     kit_sta_path_error_arnoldi_pct vertex8 in to sink3/A, fall input: OpenSTA 601.16 ps, ngspice 482.00 ps
-inv8  ss     kit_cell_error_pct             469.328 fF, fall input: table 589.61 ps, ngspice 469.63 ps
-inv8  ff     sta_path_error_pct             vertex1 in to sink9/A, rise input: OpenSTA 255.64 ps, ngspice 266.08 ps
-inv8  ff     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: OpenSTA 291.33 ps, ngspice 264.34 ps
-inv8  ff     kit_sta_path_error_pct         vertex8 in to sink3/A, rise input: OpenSTA 306.13 ps, ngspice 263.01 ps
-inv8  ff     kit_sta_path_error_arnoldi_pct vertex5 in to sink3/A, rise input: OpenSTA 303.55 ps, ngspice 264.34 ps
-inv8  ff     kit_cell_error_pct             470.976 fF, rise input: table 296.41 ps, ngspice 254.12 ps
+buf1  tt     sta_path_error_pct             vertex5 in to sink0/A, rise input: OpenSTA 414.52 ps, ngspice 414.35 ps
+buf1  tt     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, fall input: OpenSTA 255.95 ps, ngspice 255.40 ps
+buf1  tt     kit_sta_path_error_pct         vertex1 in to sink0/A, fall input: OpenSTA 278.43 ps, ngspice 255.40 ps
+buf1  tt     kit_sta_path_error_arnoldi_pct vertex1 in to sink0/A, fall input: OpenSTA 278.99 ps, ngspice 255.40 ps
+buf1  tt     kit_cell_error_pct             38.173 fF, rise input: table 382.53 ps, ngspice 415.56 ps
+buf1  ss     sta_path_error_pct             vertex1 in to sink0/A, rise input: OpenSTA 581.20 ps, ngspice 583.26 ps
+buf1  ss     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, rise input: OpenSTA 580.98 ps, ngspice 583.26 ps
+buf1  ss     kit_sta_path_error_pct         vertex1 in to sink0/A, fall input: OpenSTA 480.27 ps, ngspice 367.62 ps
+buf1  ss     kit_sta_path_error_arnoldi_pct vertex1 in to sink0/A, fall input: OpenSTA 480.01 ps, ngspice 367.62 ps
+buf1  ss     kit_cell_error_pct             37.989 fF, fall input: table 469.91 ps, ngspice 369.48 ps
+buf1  ff     sta_path_error_pct             vertex1 in to sink2/A, fall input: OpenSTA 189.78 ps, ngspice 189.82 ps
+buf1  ff     sta_path_error_arnoldi_pct     vertex1 in to sink0/A, fall input: OpenSTA 190.28 ps, ngspice 189.78 ps
+buf1  ff     kit_sta_path_error_pct         vertex8 in to sink0/A, rise input: OpenSTA 284.70 ps, ngspice 338.30 ps
+buf1  ff     kit_sta_path_error_arnoldi_pct vertex8 in to sink0/A, rise input: OpenSTA 284.59 ps, ngspice 338.30 ps
+buf1  ff     kit_cell_error_pct             38.314 fF, rise input: table 269.01 ps, ngspice 335.43 ps
+buf4  tt     sta_path_error_pct             random3 in to sink0/A, rise input: OpenSTA 428.49 ps, ngspice 427.82 ps
+buf4  tt     sta_path_error_arnoldi_pct     vertex5 in to sink0/A, fall input: OpenSTA 377.71 ps, ngspice 371.80 ps
+buf4  tt     kit_sta_path_error_pct         vertex2 in to sink0/A, rise input: OpenSTA 487.31 ps, ngspice 424.64 ps
+buf4  tt     kit_sta_path_error_arnoldi_pct vertex2 in to sink0/A, rise input: OpenSTA 485.94 ps, ngspice 424.64 ps
+buf4  tt     kit_cell_error_pct             166.347 fF, rise input: table 477.22 ps, ngspice 423.86 ps
+buf4  ss     sta_path_error_pct             vertex5 in to sink0/A, rise input: OpenSTA 595.95 ps, ngspice 594.95 ps
+buf4  ss     sta_path_error_arnoldi_pct     vertex5 in to sink0/A, fall input: OpenSTA 566.75 ps, ngspice 561.03 ps
+buf4  ss     kit_sta_path_error_pct         vertex1 in to sink0/A, rise input: OpenSTA 782.17 ps, ngspice 593.76 ps
+buf4  ss     kit_sta_path_error_arnoldi_pct vertex2 in to sink0/A, rise input: OpenSTA 782.53 ps, ngspice 595.06 ps
+buf4  ss     kit_cell_error_pct             165.978 fF, rise input: table 770.61 ps, ngspice 595.11 ps
+buf4  ff     sta_path_error_pct             vertex1 in to sink6/A, fall input: OpenSTA 283.88 ps, ngspice 284.22 ps
+buf4  ff     sta_path_error_arnoldi_pct     vertex5 in to sink0/A, fall input: OpenSTA 289.75 ps, ngspice 284.35 ps
+buf4  ff     kit_sta_path_error_pct         vertex7 in to sink0/A, fall input: OpenSTA 297.70 ps, ngspice 285.96 ps
+buf4  ff     kit_sta_path_error_arnoldi_pct vertex7 in to sink0/A, rise input: OpenSTA 360.99 ps, ngspice 373.21 ps
+buf4  ff     kit_cell_error_pct             166.628 fF, rise input: table 350.27 ps, ngspice 368.40 ps
+buf16 tt     sta_path_error_pct             vertex5 in to sink3/A, fall input: OpenSTA 343.16 ps, ngspice 348.88 ps
+buf16 tt     sta_path_error_arnoldi_pct     vertex5 in to sink13/A, fall input: OpenSTA 375.86 ps, ngspice 347.47 ps
+buf16 tt     kit_sta_path_error_pct         vertex4 in to sink18/A, rise input: OpenSTA 505.52 ps, ngspice 388.20 ps
+buf16 tt     kit_sta_path_error_arnoldi_pct vertex4 in to sink18/A, rise input: OpenSTA 502.62 ps, ngspice 388.20 ps
+buf16 tt     kit_cell_error_pct             565.387 fF, rise input: table 483.01 ps, ngspice 377.79 ps
+buf16 ss     sta_path_error_pct             vertex5 in to sink3/A, fall input: OpenSTA 514.20 ps, ngspice 517.05 ps
+buf16 ss     sta_path_error_arnoldi_pct     vertex5 in to sink13/A, fall input: OpenSTA 543.97 ps, ngspice 515.65 ps
+buf16 ss     kit_sta_path_error_pct         vertex4 in to sink18/A, rise input: OpenSTA 793.51 ps, ngspice 542.08 ps
+buf16 ss     kit_sta_path_error_arnoldi_pct vertex4 in to sink18/A, rise input: OpenSTA 789.40 ps, ngspice 542.08 ps
+buf16 ss     kit_cell_error_pct             563.912 fF, rise input: table 764.25 ps, ngspice 531.61 ps
+buf16 ff     sta_path_error_pct             random2 in to sink3/A, fall input: OpenSTA 264.97 ps, ngspice 271.05 ps
+buf16 ff     sta_path_error_arnoldi_pct     vertex5 in to sink13/A, fall input: OpenSTA 298.32 ps, ngspice 271.15 ps
+buf16 ff     kit_sta_path_error_pct         vertex8 in to sink18/A, fall input: OpenSTA 326.70 ps, ngspice 268.76 ps
+buf16 ff     kit_sta_path_error_arnoldi_pct vertex5 in to sink18/A, fall input: OpenSTA 329.92 ps, ngspice 271.10 ps
+buf16 ff     kit_cell_error_pct             566.512 fF, fall input: table 312.83 ps, ngspice 260.56 ps
+inv2  tt     sta_path_error_pct             vertex7 in to sink1/A, fall input: OpenSTA 383.97 ps, ngspice 383.21 ps
+inv2  tt     sta_path_error_arnoldi_pct     vertex1 in to sink1/A, rise input: OpenSTA 389.92 ps, ngspice 385.02 ps
+inv2  tt     kit_sta_path_error_pct         vertex1 in to sink1/A, rise input: OpenSTA 419.09 ps, ngspice 385.02 ps
+inv2  tt     kit_sta_path_error_arnoldi_pct vertex1 in to sink1/A, rise input: OpenSTA 423.57 ps, ngspice 385.02 ps
+inv2  tt     kit_cell_error_pct             128.174 fF, rise input: table 415.32 ps, ngspice 385.59 ps
+inv2  ss     sta_path_error_pct             vertex5 in to sink1/A, fall input: OpenSTA 507.02 ps, ngspice 506.29 ps
+inv2  ss     sta_path_error_arnoldi_pct     vertex1 in to sink1/A, rise input: OpenSTA 619.54 ps, ngspice 614.60 ps
+inv2  ss     kit_sta_path_error_pct         vertex1 in to sink1/A, rise input: OpenSTA 735.32 ps, ngspice 614.60 ps
+inv2  ss     kit_sta_path_error_arnoldi_pct vertex1 in to sink1/A, rise input: OpenSTA 739.66 ps, ngspice 614.60 ps
+inv2  ss     kit_cell_error_pct             127.989 fF, rise input: table 730.47 ps, ngspice 617.31 ps
+inv2  ff     sta_path_error_pct             nominal in to sink1/A, fall input: OpenSTA 350.23 ps, ngspice 349.78 ps
+inv2  ff     sta_path_error_arnoldi_pct     vertex1 in to sink1/A, rise input: OpenSTA 278.11 ps, ngspice 273.39 ps
+inv2  ff     kit_sta_path_error_pct         vertex8 in to sink1/A, fall input: OpenSTA 295.51 ps, ngspice 352.20 ps
+inv2  ff     kit_sta_path_error_arnoldi_pct vertex8 in to sink1/A, fall input: OpenSTA 294.62 ps, ngspice 352.20 ps
+inv2  ff     kit_cell_error_pct             128.314 fF, fall input: table 286.44 ps, ngspice 346.99 ps
+inv8  tt     sta_path_error_pct             vertex1 in to sink10/A, rise input: OpenSTA 359.22 ps, ngspice 363.25 ps
+inv8  tt     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: OpenSTA 393.41 ps, ngspice 361.91 ps
+inv8  tt     kit_sta_path_error_pct         vertex4 in to sink3/A, rise input: OpenSTA 420.13 ps, ngspice 361.53 ps
+inv8  tt     kit_sta_path_error_arnoldi_pct vertex4 in to sink3/A, rise input: OpenSTA 410.60 ps, ngspice 361.53 ps
+inv8  tt     kit_cell_error_pct             462.693 fF, rise input: table 405.51 ps, ngspice 353.48 ps
+inv8  ss     sta_path_error_pct             vertex1 in to sink10/A, fall input: OpenSTA 474.54 ps, ngspice 475.88 ps
+inv8  ss     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: OpenSTA 602.69 ps, ngspice 571.55 ps
+inv8  ss     kit_sta_path_error_pct         vertex8 in to sink3/A, fall input: OpenSTA 605.87 ps, ngspice 475.65 ps
+inv8  ss     kit_sta_path_error_arnoldi_pct vertex8 in to sink3/A, fall input: OpenSTA 601.16 ps, ngspice 475.65 ps
+inv8  ss     kit_cell_error_pct             461.956 fF, fall input: table 581.65 ps, ngspice 463.40 ps
+inv8  ff     sta_path_error_pct             vertex5 in to sink10/A, rise input: OpenSTA 256.31 ps, ngspice 263.15 ps
+inv8  ff     sta_path_error_arnoldi_pct     vertex5 in to sink3/A, rise input: OpenSTA 291.33 ps, ngspice 260.77 ps
+inv8  ff     kit_sta_path_error_pct         vertex8 in to sink3/A, rise input: OpenSTA 306.13 ps, ngspice 259.50 ps
+inv8  ff     kit_sta_path_error_arnoldi_pct vertex1 in to sink3/A, rise input: OpenSTA 302.72 ps, ngspice 260.04 ps
+inv8  ff     kit_cell_error_pct             463.256 fF, rise input: table 292.35 ps, ngspice 250.72 ps
 ===== ====== ============================== ========================================================================
 
 The SPEF readback is within 4.1e-10% on every stage and corner, at the rounding of the written values.
