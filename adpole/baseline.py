@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from adpole import kit, playback
+from adpole.netlist import PARAMETERS, assemble_exact
 from adpole.stages import BUILT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -285,8 +286,8 @@ def nominal_poles(netlist, model):
     """The dominant poles of the full net and of one reduced model at the nominal widths, in 1/s."""
     from adpole import poles
 
-    nominal = (0.0,) * len(kit.LAYERS)
-    full = poles.dominant_poles(netlist.G(nominal), netlist.C(nominal), poles.POLES)[:POLES]
+    nominal = (0.0,) * len(PARAMETERS)
+    full = poles.dominant_poles(*assemble_exact(netlist, nominal), poles.POLES)[:POLES]
     reduced = poles.model_poles(model.G(nominal), model.C(nominal))[:POLES]
     return {"full": [float(value) for value in full], "shipped": [float(value) for value in reduced]}
 

@@ -7,7 +7,8 @@ import time as clock
 from pathlib import Path
 
 from adpole import baseline, characterise, kit, nets, playback, poles, realise, shipped, sta
-from adpole.netlist import absent_layers, build, sensitivity_fd_error, taylor_errors
+from adpole.netlist import (absent_layers, build, second_order_fd_error, sensitivity_fd_error, taylor_table,
+                            thickness_index, thickness_point)
 from adpole.reduce import BASELINES, METHODS, reduce
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
 
@@ -59,19 +60,32 @@ def prepare(stage, corner, log, use_cache=True):
     return kitcorner, netlist
 
 
+def thickness_samples(kitcorner, log):
+    """The thickness points of the kit's RC-corner tech LEFs, each logged per layer with the file it came from."""
+    found = {}
+    for name, relative in kit.RC_CORNER_LEFS.items():
+        corner = kit.read_tech(kit.kit_root() / relative)
+        log(f"read {corner.path} sha256 {corner.sha256}")
+        found[name] = thickness_point(kitcorner.tech, corner)
+        for layer in kit.LAYERS:
+            value = found[name][thickness_index(layer)]
+            log(f"{name} {layer}: t = {value:+.4f} from RPERSQ {kitcorner.tech.layers[layer].rpersq:g} nominal and "
+                f"{corner.layers[layer].rpersq:g} at the corner, widths, vias and dielectric nominal")
+    return found
+
+
 def self_checks(netlist, log):
-    figures = {"sensitivity_fd_error": sensitivity_fd_error(netlist), "full_nodes": netlist.size}
+    figures = {"sensitivity_fd_error": sensitivity_fd_error(netlist),
+               "second_order_fd_error": second_order_fd_error(netlist), "full_nodes": netlist.size}
     for layer in absent_layers(netlist):
         log(f"layer {layer} absent: the net has no {layer} wire, its sensitivities are exactly zero")
-    for (layer, value), row in taylor_errors(netlist).items():
-        if row is None:
-            log(f"taylor {layer} p={value:+.1f}: layer absent, no {layer} wire")
-            continue
-        conductance, resistance = row
-        log(f"taylor {layer} p={value:+.1f}: conductance form {conductance * 100:+.2e} %, "
-            f"resistance form R0(1-p) {resistance * 100:+.2f} %")
+    for line in taylor_lines(taylor_table(netlist)):
+        log(line)
     reduction = reduce(netlist, methods=METHODS + BASELINES)
     figures["svd_identity_residual"] = reduction.svd_identity_residual
+    for name, members in reduction.groups:
+        if len(members) > 1:
+            log(f"svd {name}: taken once for {', '.join(members)}, whose matrices are equal or proportional")
     for triplet in reduction.triplets:
         log(f"svd {triplet.operator}: sigma {triplet.sigma:.6e}, residual {triplet.residual:.3e}")
     for name in reduction.absent:
@@ -80,10 +94,32 @@ def self_checks(netlist, log):
         figures[f"{method}_order"] = reduced.order
         figures[f"{method}_span_residual"] = reduced.span_residual
         figures[f"{method}_nonpassive_vertices"] = reduced.nonpassive_vertices
+        figures[f"{method}_first_order_nonpassive_vertices"] = reduced.first_order_nonpassive_vertices
         log(f"{method} model: order {reduced.order}, span residual {reduced.span_residual:.3e}, "
-            f"non-passive vertices {reduced.nonpassive_vertices}")
+            f"non-passive vertices {reduced.nonpassive_vertices} of {len(reduced.vertex_detail)} "
+            f"(first-order copy {reduced.first_order_nonpassive_vertices})")
+        for name in reduced.convex_terms:
+            log(f"{method} model: the reduced {name} square term is not negative semidefinite, so no vertex "
+                f"proves passivity and every vertex counts as failing")
     figures["krylov_order"] = reduction.krylov_order
     return figures, reduction
+
+
+def taylor_lines(table):
+    """The Taylor table of the log, one line a layer and point, errors in percent of the exact value."""
+    lines = []
+    for (layer, w, t), row in table.items():
+        where = f"taylor {layer} w={w:+.1f} t={t:+.1f}"
+        if row is None:
+            lines.append(f"{where}: layer absent, no {layer} wire")
+            continue
+        lines.append(
+            f"{where}: conductance first {row['conductance_first'] * 100:+.3f} % second "
+            f"{row['conductance_second'] * 100:+.3f} %, capacitance first {row['capacitance_first'] * 100:+.3f} % "
+            f"second {row['capacitance_second'] * 100:+.3f} % (edge term {row['edge_first'] * 100:+.3f} % and "
+            f"{row['edge_second'] * 100:+.3f} %), resistance R0(1-p) {row['resistance_first'] * 100:+.2f} % "
+            f"R0(1-p+p^2) {row['resistance_second'] * 100:+.2f} %")
+    return lines
 
 
 def write_models(stage, corner, netlist, reduction, root=ROOT):
@@ -92,11 +128,15 @@ def write_models(stage, corner, netlist, reduction, root=ROOT):
     name = f"{stage.name}_{corner}_full"
     path = realise.write(folder / "full.sp", realise.full_subcircuit(netlist, name, stage.case))
     models = {"full": playback.Model(name, pins, path)}
+    first = {}
     for method, reduced in reduction.models.items():
         name = f"{stage.name}_{corner}_{method}"
         text = realise.reduced_subcircuit(reduced, netlist, name, stage.case)
         models[method] = playback.Model(name, pins, realise.write(folder / f"{method}.sp", text))
-    return models
+        name = f"{stage.name}_{corner}_{method}_first"
+        text = realise.reduced_subcircuit(reduced, netlist, name, stage.case, taylor_order=1)
+        first[method] = playback.Model(name, pins, realise.write(folder / f"{method}_first.sp", text))
+    return models, first
 
 
 def log_deck(deck, path, log):
@@ -221,6 +261,9 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
 
     # method self-checks
     figures, reduction = self_checks(netlist, log)
+    for label, p in thickness_samples(kitcorner, log).items():
+        for layer in kit.LAYERS:
+            figures[f"{label}_{layer}"] = p[thickness_index(layer)]
     figures["sink_capacitance_ff"] = netlist.sink_cap / 1e-15
     figures["kit_sink_capacitance_ff"] = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)] / 1e-15
 
@@ -229,7 +272,7 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
         header = None
     header_lines = [f".include {header}"] if header else playback.own_header(kitcorner, models)
     cells = Path(cells) if cells else kitcorner.plain_netlist
-    subcircuits = write_models(stage, corner, netlist, reduction)
+    subcircuits, _ = write_models(stage, corner, netlist, reduction)
     deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, subcircuits)
     (run_dir / "stage.sp").write_text(deck.text)
     log_deck(deck, run_dir / "stage.sp", log)

@@ -14,6 +14,18 @@ LAYERS = ("met2", "met3", "met4")
 CUTS = ("via2", "via3")
 
 TECH_LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+# the RC-corner tech LEFs, read as thickness samples of the nominal net
+RC_CORNER_LEFS = {
+    "t_rcmin": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef",
+    "t_rcmax": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef",
+}
+# OpenRCX rules of the kit's RC corners, and the rules' metal number of each routing layer
+RCX_RULES = {
+    "nom": "libs.tech/openlane/rules.openrcx.sky130A.nom.calibre",
+    "min": "libs.tech/openlane/rules.openrcx.sky130A.min.calibre",
+    "max": "libs.tech/openlane/rules.openrcx.sky130A.max.calibre",
+}
+RCX_METALS = {"met2": 3, "met3": 4, "met4": 5}
 LIBERTY_DIR = "libs.ref/sky130_fd_sc_hd/lib"
 MODELS = "libs.tech/combined/sky130.lib.spice"
 PLAIN_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -1,4 +1,5 @@
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -11,7 +12,7 @@ import numpy as np
 import pandas as pd
 
 from adpole import measure
-from adpole.kit import LAYERS
+from adpole.netlist import PARAMETERS, WIDTHS, point
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "decks" / "stage.sp"
@@ -28,7 +29,7 @@ SOURCES = {"KAPWR": "vkapwr", "VPWR": "vvpwr", "VPB": "vvpb"}
 CELL_PORTS = {"KAPWR": "kapwr", "VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb", "A": "in"}
 EDGES = ("rise", "fall")
 QUANTITIES = ("stage_delay", "net_delay", "slew")
-COLUMNS = ("sample", *(f"p_{layer}" for layer in LAYERS), "copy", "sink", "edge", *QUANTITIES)
+COLUMNS = ("sample", *PARAMETERS, "copy", "sink", "edge", *QUANTITIES)
 SOURCE_FILES = ("measure.py", "playback.py", "ngspice.py")
 
 
@@ -47,12 +48,12 @@ class Sample:
 
 
 def samples(box=BOX, seed=SAMPLE_SEED):
-    from adpole.reduce import vertices
-
-    result = [Sample("nominal", (0.0, 0.0, 0.0))]
-    result += [Sample(f"vertex{index + 1}", p) for index, p in enumerate(vertices(box))]
-    draws = np.random.default_rng(seed).uniform(-box, box, size=(RANDOM_SAMPLES, len(LAYERS)))
-    result += [Sample(f"random{index + 1}", tuple(float(x) for x in row)) for index, row in enumerate(draws)]
+    """The nominal point, the eight corners of the width box and random widths, all at nominal thickness."""
+    result = [Sample("nominal", (0.0,) * len(PARAMETERS))]
+    corners = itertools.product((-box, box), repeat=len(WIDTHS))
+    result += [Sample(f"vertex{index + 1}", point(p)) for index, p in enumerate(corners)]
+    draws = np.random.default_rng(seed).uniform(-box, box, size=(RANDOM_SAMPLES, len(WIDTHS)))
+    result += [Sample(f"random{index + 1}", point(row)) for index, row in enumerate(draws)]
     return result
 
 
@@ -152,7 +153,7 @@ def deck(stage, corner, library, header, cells, models):
             else:
                 raise ValueError(f"{stage.driver} has a port {port} the deck does not know")
         net_nodes = [f"{copy}_drv"] + [f"{copy}_{name}" for name in sinks]
-        params = " ".join(f"p_{layer}={{p_{layer}}}" for layer in LAYERS)
+        params = " ".join(f"{name}={{{name}}}" for name in PARAMETERS)
         copy_lines.append(f"* {copy}")
         copy_lines.append(f"X{copy}_cell {' '.join(connection)} {stage.driver}")
         copy_lines.append(f"X{copy}_net {' '.join(net_nodes)} {model.subcircuit} {params}")
@@ -429,8 +430,8 @@ def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_ca
             log(f"sample {sample.name} p={sample.p}: from cache {path.name}")
         else:
             session = session() if callable(session) else session
-            for layer, value in zip(LAYERS, sample.p):
-                session.command(f"alterparam p_{layer}={value!r}")
+            for name, value in zip(PARAMETERS, sample.p):
+                session.command(f"alterparam {name}={value!r}")
             session.command("reset")
             started = clock.perf_counter()
             session.command("run")

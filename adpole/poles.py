@@ -12,7 +12,7 @@ import scipy.linalg
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
-from adpole.netlist import PARAMETERS
+from adpole.netlist import PARAMETERS, assemble_exact
 from adpole.reduce import BOX, SCALE_C, SCALE_G, vertices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,7 +151,7 @@ def pair(reference, candidates):
 # width samples
 
 def sample_points(seed=SEED, count=SAMPLES, box=BOX):
-    """The nominal point, the eight vertices and count uniform draws from the box, with their group."""
+    """The nominal point, the vertices of the box and count uniform draws from it, with their group."""
     points = [(0.0,) * len(PARAMETERS)] + vertices(box)
     groups = ["nominal"] + ["vertex"] * (len(points) - 1)
     draws = np.random.default_rng(seed).uniform(-box, box, size=(count, len(PARAMETERS)))
@@ -220,7 +220,7 @@ def full_poles(netlist, points, groups):
     result = np.full((len(points), POLES), np.nan)
     for index, p in enumerate(points):
         try:
-            result[index] = dominant_poles(netlist.G(p), netlist.C(p))
+            result[index] = dominant_poles(*assemble_exact(netlist, p))
         except EigenError as error:
             raise EigenError(f"full net at {_where(groups, index, p)}: {error}") from None
     return result
@@ -292,9 +292,15 @@ def study_key(netlist, models, seed, count, box=BOX):
     digest.update(json.dumps(material, sort_keys=True).encode())
     for matrix in [netlist.G0, *netlist.Gk, netlist.C0, *netlist.Ck]:
         _digest_matrix(digest, matrix)
+    for i, j, matrix in [*netlist.G2, *netlist.C2]:
+        digest.update(f"{i} {j}".encode())
+        _digest_matrix(digest, matrix)
     for method in sorted(models):
         model = models[method]
         for matrix in [model.Gr0, *model.Grk, model.Cr0, *model.Crk]:
+            _digest_matrix(digest, matrix)
+        for i, j, matrix in [*model.Gr2, *model.Cr2]:
+            digest.update(f"{i} {j}".encode())
             _digest_matrix(digest, matrix)
     return digest.hexdigest()
 
@@ -452,9 +458,8 @@ def stage_figures(stage_name, corner, netlist, reduction, shipped_method, log, c
 # elmore
 
 def elmore_delays(netlist, p):
-    """First moment from the driver pin to each sink port at widths p, in seconds, the driver pin held."""
-    G = sp.csc_matrix(netlist.G(p))
-    C = sp.csc_matrix(netlist.C(p))
+    """First moment from the driver pin to each sink port at the point p, in seconds, the driver pin held."""
+    G, C = (sp.csc_matrix(matrix) for matrix in assemble_exact(netlist, p))
     lu = spla.splu(sp.csc_matrix(G[1:, 1:] * SCALE_G))
     dc = -lu.solve(G[1:, 0].toarray().ravel() * SCALE_G)
     first = lu.solve((C[1:, 1:] @ dc + C[1:, 0].toarray().ravel()) * SCALE_C)
@@ -472,7 +477,7 @@ def elmore_figure(netlist, frame, reference="full"):
     """
     from adpole import measure, playback
 
-    columns = [f"p_{layer}" for layer in PARAMETERS]
+    columns = list(PARAMETERS)
     unseen = frame[(frame["sample"] != "nominal") & (frame["copy"] == reference)]
     sinks = {netlist.nodes[node] for node in netlist.sink_nodes()}
     ratios = {}
@@ -540,7 +545,7 @@ def delay_estimate(netlist, model, resistance, full=None):
         if not sample.unseen:
             continue
         if sample.name not in full:
-            full[sample.name] = _net_delays(netlist.G(sample.p), netlist.C(sample.p), pick, names, resistance)
+            full[sample.name] = _net_delays(*assemble_exact(netlist, sample.p), pick, names, resistance)
         reduced = _net_delays(model.G(sample.p), model.C(sample.p), readout, names, resistance)
         for name in names:
             ratio = measure.error_ratio(reduced[name], full[sample.name][name])

@@ -2,21 +2,30 @@ from pathlib import Path
 
 import numpy as np
 
-from adpole.netlist import PARAMETERS
+from adpole.netlist import EDGE_EXPONENT, PARAMETERS
 
-PARAMS = " ".join(f"p_{layer}=0" for layer in PARAMETERS)
+PARAMS = " ".join(f"{name}=0" for name in PARAMETERS)
 
 
 def number(value):
     return f"{value:.17g}"
 
 
-def affine(coefficients):
-    """The SPICE expression a0 + a1 p_met2 + a2 p_met3 + a3 p_met4, terms with a zero factor left out."""
+def polynomial(coefficients, pairs=()):
+    """The SPICE expression a0 + sum a_k p_k + sum b_ij p_i p_j, terms with a zero factor left out.
+
+    coefficients holds a0 and one a_k for each of PARAMETERS, then one b for each (i, j) of pairs.
+    """
+    first = len(PARAMETERS) + 1
+    if len(coefficients) != first + len(pairs):
+        raise ValueError(f"{len(coefficients)} coefficients for {first} Taylor terms and {len(pairs)} products")
     terms = [number(coefficients[0])]
-    for coefficient, layer in zip(coefficients[1:], PARAMETERS):
+    for coefficient, name in zip(coefficients[1:first], PARAMETERS):
         if coefficient != 0.0:
-            terms.append(f"{number(coefficient)}*p_{layer}")
+            terms.append(f"{number(coefficient)}*{name}")
+    for coefficient, (i, j) in zip(coefficients[first:], pairs):
+        if coefficient != 0.0:
+            terms.append(f"{number(coefficient)}*{PARAMETERS[i]}*{PARAMETERS[j]}")
     return "{" + "+".join(terms).replace("+-", "-") + "}"
 
 
@@ -32,11 +41,12 @@ def full_subcircuit(netlist, name, source):
     nodes = netlist.nodes
     for index, segment in enumerate(netlist.segments):
         a, b = nodes[segment.a], nodes[segment.b]
-        p = f"p_{segment.layer}"
-        resistance = f"{{{number(segment.rpersq)}*{number(segment.length_um)}/({number(segment.width_um)}*(1+{p}))}}"
+        w, t = f"w_{segment.layer}", f"t_{segment.layer}"
+        resistance = (f"{{{number(segment.rpersq)}*{number(segment.length_um)}/"
+                      f"({number(segment.width_um)}*(1+{w})*(1+{t}))}}")
         half = (
-            f"{{({number(segment.cap_area)}*{number(segment.width_um)}*(1+{p})+2*{number(segment.cap_edge)})"
-            f"*{number(segment.length_um)}/2}}"
+            f"{{({number(segment.cap_area)}*{number(segment.width_um)}*(1+{w})"
+            f"+2*{number(segment.cap_edge)}*pow(1+{t},{EDGE_EXPONENT}))*{number(segment.length_um)}/2}}"
         )
         lines.append(f"R{index} {a} {b} {resistance}")
         lines.append(f"C{index}a {a} 0 {half}")
@@ -49,29 +59,37 @@ def full_subcircuit(netlist, name, source):
     return "\n".join(lines) + "\n"
 
 
-def _coefficients(base, slopes, i, j):
-    return np.array([base[i, j]] + [slope[i, j] for slope in slopes])
+def _coefficients(base, slopes, seconds, i, j):
+    return np.array([base[i, j]] + [slope[i, j] for slope in slopes] + [second[i, j] for second in seconds])
 
 
-def reduced_subcircuit(reduced, netlist, name, source):
+def reduced_subcircuit(reduced, netlist, name, source, taylor_order=2):
+    """The reduced net as a subcircuit whose entries are its Taylor polynomial of the given order."""
+    if taylor_order not in (1, 2):
+        raise ValueError(f"a reduced subcircuit of Taylor order {taylor_order} is not written, only 1 and 2")
     order = reduced.order
     states = [netlist.nodes[0]] + [f"s{index}" for index in range(1, order)]
     lines = [
-        f"* {reduced.method} model {name} of order {order}, written by adpole (adpole/realise.py) from {source}",
+        f"* {reduced.method} model {name} of order {order}, Taylor terms of order {taylor_order}, "
+        f"written by adpole (adpole/realise.py) from {source}",
         f".subckt {name} {' '.join(ports(netlist))} params: {PARAMS}",
     ]
-    for label, base, slopes, element in (
-        ("G", reduced.Gr0, reduced.Grk, "G"),
-        ("C", reduced.Cr0, reduced.Crk, "C"),
+    for label, base, slopes, terms, element in (
+        ("G", reduced.Gr0, reduced.Grk, reduced.Gr2, "G"),
+        ("C", reduced.Cr0, reduced.Crk, reduced.Cr2, "C"),
     ):
+        terms = terms if taylor_order == 2 else []
+        pairs = [(i, j) for i, j, _ in terms]
+        seconds = [matrix for _, _, matrix in terms]
         for i in range(order):
-            row = sum(_coefficients(base, slopes, i, j) for j in range(order))
+            row = sum(_coefficients(base, slopes, seconds, i, j) for j in range(order))
             for j in range(i + 1, order):
-                branch = -_coefficients(base, slopes, i, j)
+                branch = -_coefficients(base, slopes, seconds, i, j)
                 if np.any(branch != 0.0):
-                    lines.append(_element(element, f"{label}{i}_{j}", states[i], states[j], affine(branch)))
+                    lines.append(_element(element, f"{label}{i}_{j}", states[i], states[j],
+                                          polynomial(branch, pairs)))
             if np.any(row != 0.0):
-                lines.append(_element(element, f"{label}{i}", states[i], "0", affine(row)))
+                lines.append(_element(element, f"{label}{i}", states[i], "0", polynomial(row, pairs)))
     for index, (pin, node) in enumerate(netlist.sinks):
         weights = reduced.sink_rows[index]
         terms = [f"{number(weight)}*v({states[state]})" for state, weight in enumerate(weights) if weight != 0.0]

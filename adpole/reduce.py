@@ -6,7 +6,7 @@ import numpy as np
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
-from adpole.netlist import PARAMETERS
+from adpole.netlist import LAYERS, PARAMETERS, taylor
 
 # kOhm, fF and ps: conductance in mS, capacitance in fF, time in ps
 SCALE_G = 1e3
@@ -15,6 +15,8 @@ DEFLATION = 1e-10
 COMPRESSION = 1e-6
 CLUSTER = 1e-10
 PASSIVITY = 1e-12
+# operators whose matrices are equal or proportional to this share of their norm share one SVD
+ALIKE = 1e-12
 BOX = 0.3
 # a layer of more elements goes to svds instead of the thin form
 THIN_ELEMENTS = 2000
@@ -53,18 +55,22 @@ class Reduced:
     Crk: list
     sink_rows: np.ndarray
     span_residual: float
+    Gr2: list = field(default_factory=list)
+    Cr2: list = field(default_factory=list)
     nonpassive_vertices: int = 0
     vertex_detail: list = field(default_factory=list)
+    first_order_nonpassive_vertices: int = 0
+    convex_terms: list = field(default_factory=list)
 
     @property
     def order(self):
         return self.V.shape[1]
 
-    def G(self, p):
-        return self.Gr0 + sum(value * matrix for value, matrix in zip(p, self.Grk))
+    def G(self, p, order=2):
+        return taylor(self.Gr0, self.Grk, self.Gr2, p, order)
 
-    def C(self, p):
-        return self.Cr0 + sum(value * matrix for value, matrix in zip(p, self.Crk))
+    def C(self, p, order=2):
+        return taylor(self.Cr0, self.Crk, self.Cr2, p, order)
 
 
 class Sensitivity(spla.LinearOperator):
@@ -180,15 +186,33 @@ class Reducer:
         return raw, basis
 
     def sensitivities(self):
-        return [(f"{label}_{layer}", matrix)
+        return [(f"{label}_{parameter}", matrix)
                 for label, matrices in (("M", self.Gk), ("N", self.Ck))
-                for layer, matrix in zip(PARAMETERS, matrices)]
+                for parameter, matrix in zip(PARAMETERS, matrices)]
+
+    def groups(self):
+        """Names of the nonzero sensitivities, grouped where their matrices are equal or proportional.
+
+        Gw_k and Gt_k are one stamp, and Ct_k is a multiple of Cw_k on a layer of one width, so the first
+        name of each group stands for its members and its operator is the only one decomposed.
+        """
+        found = []
+        for name, matrix in self.sensitivities():
+            if not matrix.count_nonzero():
+                continue
+            for group in found:
+                if group[0][0] == name[0] and alike(group[1], matrix):
+                    group[2].append(name)
+                    break
+            else:
+                found.append((name, matrix, [name]))
+        return [(name, members) for name, _, members in found]
 
     def operators(self):
-        """M_k = -G0^-1 [G_k] and N_k = -G0^-1 [C_k] of each layer with wire, from full node vectors to internal."""
+        """M = -G0^-1 [G_k] and N = -G0^-1 [C_k] of each distinct nonzero sensitivity, full node vectors to internal."""
         if self._operators is None:
-            self._operators = [(name, Sensitivity(self, name, matrix))
-                               for name, matrix in self.sensitivities() if matrix.count_nonzero()]
+            matrices = dict(self.sensitivities())
+            self._operators = [(name, Sensitivity(self, name, matrices[name])) for name, _ in self.groups()]
         return self._operators
 
     def absent(self):
@@ -300,13 +324,17 @@ class Reducer:
         return Triplet(name, sigma, u, v, residual, multiplicity)
 
     def triplet_counts(self):
-        """Triplets of each operator by name, one count for every layer's M and N whether or not it has wire."""
-        names = [name for name, _ in self.sensitivities()]
-        counts = (self.triplets,) * len(names) if np.isscalar(self.triplets) else tuple(self.triplets)
-        if len(counts) != len(names) or any(int(count) != count or count < 1 for count in counts):
-            raise ValueError(f"triplets must be a positive whole number or one for each of {', '.join(names)}, "
+        """Triplets of each operator by name, one count for each layer's M and N whether or not it has wire.
+
+        The width and thickness operators of a layer take the count of that layer's M or N.
+        """
+        keys = [f"{label}_{layer}" for label in ("M", "N") for layer in LAYERS]
+        counts = (self.triplets,) * len(keys) if np.isscalar(self.triplets) else tuple(self.triplets)
+        if len(counts) != len(keys) or any(int(count) != count or count < 1 for count in counts):
+            raise ValueError(f"triplets must be a positive whole number or one for each of {', '.join(keys)}, "
                              f"got {self.triplets}")
-        return {name: int(count) for name, count in zip(names, counts)}
+        by_key = dict(zip(keys, counts))
+        return {name: int(by_key[f"{name[0]}_{name.split('_', 2)[2]}"]) for name, _ in self.sensitivities()}
 
     def document_blocks(self, directions):
         counts = self.triplet_counts()
@@ -357,10 +385,51 @@ class Reducer:
             Crk=[congruence(m) for m in netlist.Ck],
             sink_rows=V[netlist.sink_nodes(), :],
             span_residual=span,
+            Gr2=[(i, j, congruence(m)) for i, j, m in netlist.G2],
+            Cr2=[(i, j, congruence(m)) for i, j, m in netlist.C2],
         )
-        reduced.vertex_detail = [passivity(reduced.G(p), reduced.C(p)) for p in vertices()]
-        reduced.nonpassive_vertices = sum(1 for ok in reduced.vertex_detail if not ok)
+        check_passivity(reduced)
         return reduced
+
+
+def check_passivity(reduced, box=BOX):
+    """Count the vertices of the box where the reduced G or C is not positive semidefinite.
+
+    With the other parameters held, Gr(p) is affine and Cr(p) affine or concave in each one, so their
+    least eigenvalues are concave in each parameter and reach their least value over the box at a vertex.
+    That needs every square term to be negative semidefinite. Where one is not, no vertex proves
+    anything, so every vertex counts as failing.
+    """
+    points = vertices(box)
+    reduced.convex_terms = [PARAMETERS[i] for i, j, matrix in reduced.Cr2 if i == j and not negative(matrix)]
+    reduced.convex_terms += [PARAMETERS[i] for i, j, matrix in reduced.Gr2 if i == j and not negative(matrix)]
+    reduced.vertex_detail = [passivity(reduced.G(p), reduced.C(p)) for p in points]
+    failed = sum(1 for ok in reduced.vertex_detail if not ok)
+    reduced.nonpassive_vertices = len(points) if reduced.convex_terms else failed
+    reduced.first_order_nonpassive_vertices = sum(
+        1 for p in points if not passivity(reduced.G(p, order=1), reduced.C(p, order=1)))
+    return reduced
+
+
+def alike(first, second, tolerance=ALIKE):
+    """True when two sparse matrices are equal or proportional to tolerance of the first's norm."""
+    first = sp.csr_matrix(first)
+    second = sp.csr_matrix(second)
+    scale = spla.norm(first)
+    inner = (first.multiply(second)).sum()
+    square = (second.multiply(second)).sum()
+    if not (scale > 0.0 and square > 0.0):
+        return False
+    return spla.norm(first - (inner / square) * second) <= tolerance * scale
+
+
+def negative(matrix, tolerance=PASSIVITY):
+    """True when a symmetric matrix is negative semidefinite to tolerance times its largest eigenvalue."""
+    if not np.all(np.isfinite(matrix)):
+        return False
+    values = np.linalg.eigvalsh((matrix + matrix.T) / 2.0)
+    largest = np.abs(values).max() if values.size else 0.0
+    return bool(values.max() <= tolerance * largest)
 
 
 def orthogonalise(vector, basis):
@@ -414,6 +483,7 @@ class Reduction:
     triplets: list
     krylov_order: int
     absent: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
 
     @property
     def svd_identity_residual(self):
@@ -447,4 +517,5 @@ def reduce(netlist, scaled=True, q=DOCUMENT_Q, r=DOCUMENT_R, triplets=DOCUMENT_T
     if "prima" in methods:
         prima_raw, prima_krylov = reducer.krylov(built["document"].order - 1)
         built["prima"] = reducer.project("prima", prima_krylov, prima_raw)
-    return Reduction({method: built[method] for method in methods}, found, len(krylov), reducer.absent())
+    return Reduction({method: built[method] for method in methods}, found, len(krylov), reducer.absent(),
+                     reducer.groups())

@@ -42,7 +42,17 @@ COLUMNS = {
         ("SVD identity", "svd_identity_residual"),
         ("span", "span_residual"),
         ("sensitivity", "sensitivity_fd_error"),
+        ("second order", "second_order_fd_error"),
         ("non-passive vertices", "nonpassive_vertices"),
+        ("first-order copy, non-passive vertices", "document_first_order_nonpassive_vertices"),
+    ],
+    "thickness": [
+        ("t_rcmin met2", "t_rcmin_met2"),
+        ("t_rcmin met3", "t_rcmin_met3"),
+        ("t_rcmin met4", "t_rcmin_met4"),
+        ("t_rcmax met2", "t_rcmax_met2"),
+        ("t_rcmax met3", "t_rcmax_met3"),
+        ("t_rcmax met4", "t_rcmax_met4"),
     ],
     "orders": [
         ("full nodes", "full_nodes"),
@@ -61,6 +71,7 @@ TITLES = {
     "poles": "Dominant-pole errors of the shipped model",
     "timing": "SPEF and OpenSTA",
     "checks": "Sink load and self-checks",
+    "thickness": "Thickness points of the RC-corner tech LEFs",
     "orders": "Orders and time",
 }
 
@@ -122,7 +133,46 @@ def text(rows, commands, groups=tuple(COLUMNS)):
     lines.append("")
     for group in groups:
         lines += table(TITLES[group], COLUMNS[group], rows)
+    lines += taylor_text()
     return "\n".join(lines)
+
+
+TAYLOR_CASE = "tests/cases/ct_buf16.net"
+TAYLOR_KINDS = (
+    ("conductance", "conductance"),
+    ("capacitance", "capacitance"),
+    ("edge term", "edge"),
+    ("resistance", "resistance"),
+)
+
+
+def taylor_text(value=0.3):
+    """The Taylor table of one segment of each layer of the buf16 net, from the kit's nominal tech LEF."""
+    from adpole import kit, nets
+    from adpole.netlist import build, taylor_table
+
+    tech = kit.read_tech(kit.kit_root() / kit.TECH_LEF)
+    rows = taylor_table(build(nets.read_case(kit.Path(__file__).resolve().parent.parent / TAYLOR_CASE), tech, 0.0),
+                        value)
+    lines = ["Taylor table", "------------", "",
+             f"Errors of the first-order and second-order Taylor models against the exact elements of one segment of "
+             f"each layer of {TAYLOR_CASE}, in percent of the exact value, at w and t of ±{value:g} and at the corners "
+             f"of each layer's (w, t) square. Resistance is written as R0 (1 − p) and R0 (1 − p + p²) along an axis "
+             f"and as its own first- and second-order Taylor forms at a corner. The table reads {tech.path} "
+             f"(sha256 {tech.sha256[:12]}…).", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    heads = ["layer", "w", "t"] + [f"{label} {order}" for label, _ in TAYLOR_KINDS for order in ("first", "second")]
+    lines.append(f"   * - {heads[0]}")
+    lines += [f"     - {head}" for head in heads[1:]]
+    for (layer, w, t), row in rows.items():
+        lines += [f"   * - {layer}", f"     - {w:+.1f}", f"     - {t:+.1f}"]
+        if row is None:
+            lines += ["     - absent"] * (len(heads) - 3)
+            continue
+        for _, key in TAYLOR_KINDS:
+            for order in ("first", "second"):
+                lines.append(f"     - {row[f'{key}_{order}'] * 100:+.3f}")
+    return lines + [""]
 
 
 def main(argv=None):

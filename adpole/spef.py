@@ -96,9 +96,9 @@ def _clean(name):
 
 
 def text(case, netlist, p, ends, design, note=""):
-    """The SPEF of the full net at relative widths p, without the sink pin capacitance."""
+    """The SPEF of the full net at the parameter point p, without the sink pin capacitance."""
     if len(p) != len(PARAMETERS):
-        raise SpefError(f"widths {p} do not give one value for each of {', '.join(PARAMETERS)}")
+        raise SpefError(f"point {p} does not give one value for each of {', '.join(PARAMETERS)}")
     names = node_names(netlist, ends)
     source = Path(case.path)
     try:
@@ -114,10 +114,10 @@ def text(case, netlist, p, ends, design, note=""):
         cap_lines = []
         res_lines = []
         for segment in segments:
-            width = p[PARAMETERS.index(segment.layer)]
-            half = segment.capacitance(width) / 2.0 / PICO
+            values = segment.values(p)
+            half = segment.capacitance(*values) / 2.0 / PICO
             cap_lines += [(names[segment.a], half), (names[segment.b], half)]
-            res_lines.append((names[segment.a], names[segment.b], segment.resistance_exact(width)))
+            res_lines.append((names[segment.a], names[segment.b], segment.resistance_exact(*values)))
         caps.append((label, cap_lines))
         resistors.append((label, res_lines))
     for via, cut in zip(case.vias, netlist.vias):
@@ -141,7 +141,7 @@ def text(case, netlist, p, ends, design, note=""):
         "*R_UNIT 1 OHM",
         "*L_UNIT 1 HENRY",
         f"// full net of {source}{note}",
-        f"// p_met2 {p[0]!r} p_met3 {p[1]!r} p_met4 {p[2]!r}",
+        "// " + " ".join(f"{name} {value!r}" for name, value in zip(PARAMETERS, p)),
         "",
         f"*D_NET {NET} {total:.12g}",
         "",

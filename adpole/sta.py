@@ -10,7 +10,7 @@ import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from adpole import spef
+from adpole import realise, spef
 from adpole.playback import EDGES, INPUT_TRANSITION
 from adpole.stages import BUILT, SINK_CELL, SINK_PIN
 
@@ -305,7 +305,7 @@ def compare(frame, arrivals, inverting, pins, calculators=CALCULATORS):
 
 # the kit table at the stage's lumped load
 
-def lumped_load(netlist, p=(0.0, 0.0, 0.0)):
+def lumped_load(netlist, p=None):
     return netlist.wire_capacitance(p) + netlist.sink_cap * len(netlist.sinks)
 
 
@@ -355,7 +355,7 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
     name = f"{stage.name}_{corner}_lumped"
     path = run_dir / "lumped.sp"
     path.write_text(f"* lumped load of {stage.name} at {corner}, written by adpole (adpole/sta.py)\n"
-                    f".subckt {name} drv params: p_met2=0 p_met3=0 p_met4=0\n"
+                    f".subckt {name} drv params: {realise.PARAMS}\n"
                     f"Cload drv 0 {load!r}\n.ends {name}\n")
     models = {"lumped": playback.Model(name, ("drv",), path)}
     header_lines = [f".include {header}"] if header else own_header(kitcorner)

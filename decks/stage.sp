@@ -3,7 +3,7 @@
 .include @CELLS@
 @MODELS@
 
-.param p_met2=0 p_met3=0 p_met4=0
+.param w_met2=0 w_met3=0 w_met4=0 t_met2=0 t_met3=0 t_met4=0
 
 * supplies from the corner's voltage_map
 VKAPWR kapwr 0 @KAPWR@

@@ -240,7 +240,7 @@ Findings while building
 Findings of the review after the regression watch
 -------------------------------------------------
 
-These findings came from running the landed tree on nets it had not seen, on real leaf clock nets routed by the flow on this machine, with a new sample draw, planted mutants, an independent check of the written Liberty and a newcomer's run with bad inputs. Rows R6 to R10 belong to the thickness parameters, the second-order terms and the sg13g2 kit, which are not built yet and stand in signoff/pending as unbuilt:release rows.
+These findings came from running the landed tree on nets it had not seen, on real leaf clock nets routed by the flow on this machine, with a new sample draw, planted mutants, an independent check of the written Liberty and a newcomer's run with bad inputs. Rows R7 and R8 belong to the sg13g2 kit, which is not built yet and stands in signoff/pending as an unbuilt:release row, as does the playback of the thickness parameters.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +304,8 @@ These findings came from running the landed tree on nets it had not seen, on rea
    * - R6
      - The three-point second difference of the edge term at ±10⁻² is off by 4.1e-5, past the 1e-6 bound of the second-order check.
      - blocks a gate
-     - Part of the thickness parameters, not built yet. The t² terms are to be checked by the five-point formula and the cross terms by the four-point formula.
-     - unbuilt:release:thickness in signoff/pending.
+     - The t² terms are checked by the five-point formula at ±10⁻² (9.9e-9 on buf16) and the cross terms by the four-point formula, which is exact for a bilinear element. A second difference below 1e-9 of the nominal matrix counts as zero, because the separable capacitance has no cross term and its four-point difference is rounding.
+     - ``tests/test_netlist.py``: test_three_point_formula_misses_the_bound_where_five_points_meet_it, test_every_other_second_derivative_is_zero, test_second_order_term_just_past_the_limit. The spec rows STAGE_second_order.
    * - R7
      - The sg13g2 Liberty files have no voltage_map and no pg_pin.
      - blocks a gate
@@ -319,10 +319,10 @@ These findings came from running the landed tree on nets it had not seen, on rea
    * - R9
      - A full net written with first-order (w, t) elements is 4.5 times the net-delay bound off the exact one on buf16 at the all-minus sample.
      - wrong result
-     - Part of the second-order terms, not built yet. The shipped model is to be the second-order one, and the first-order copy a study baseline.
-     - unbuilt:release:second_order_taylor in signoff/pending.
+     - Every reduced model keeps its second-order terms by congruence and is realised in both Taylor orders, and the played and shipped copy is the second-order one. Playing the first-order copy beside it at the thickness samples is not built yet.
+     - ``tests/test_realise.py``: test_subcircuits_match_their_matrices, test_first_and_second_order_subcircuits_agree_at_nominal_thickness. unbuilt:release:second_order_playback in signoff/pending.
    * - R10
      - The kit's min and max tech LEFs also change via2 and via3, so thickness points read from RPERSQ are not the kit's RC corners.
      - wrong result
-     - Part of the thickness parameters, not built yet. The points are to be named t_rcmin and t_rcmax with vias and dielectric nominal, and the full net at each corner LEF reported beside them.
-     - unbuilt:release:thickness in signoff/pending.
+     - The points are read from RPERSQ alone and named t_rcmin and t_rcmax, with vias and dielectric nominal, and each bench prints them per layer. Playing them back, and the full net at each corner LEF beside them, is not built yet.
+     - ``tests/test_netlist.py``: test_thickness_point_gives_the_corner_sheet_resistance. unbuilt:release:thickness_playback in signoff/pending.

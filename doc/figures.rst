@@ -30,7 +30,7 @@ Error ratios of the reduced models
      - 0.000172
      - 4.75e-07
      - 3.05e-06
-     - 4.79e-08
+     - 4.8e-08
    * - buf1
      - ss
      - 0.000197
@@ -52,7 +52,7 @@ Error ratios of the reduced models
      - 0.00504
      - 0.0819
      - 0.00246
-     - 2.29e-06
+     - 2.3e-06
      - 2.14e-05
      - 9.03e-07
    * - buf4
@@ -259,64 +259,64 @@ Dominant-pole errors of the shipped model
      - pole vertex %
    * - buf1
      - tt
-     - 0.404
-     - 0.458
+     - 1.02
+     - 1.45
    * - buf1
      - ss
-     - 0.403
-     - 0.457
+     - 1.02
+     - 1.45
    * - buf1
      - ff
-     - 0.404
-     - 0.458
+     - 1.02
+     - 1.45
    * - buf4
      - tt
-     - 0.644
-     - 0.757
+     - 1.64
+     - 2.59
    * - buf4
      - ss
-     - 0.643
-     - 0.755
+     - 1.64
+     - 2.58
    * - buf4
      - ff
-     - 0.644
-     - 0.758
+     - 1.64
+     - 2.59
    * - buf16
      - tt
-     - 1
-     - 1.12
+     - 2.32
+     - 4.31
    * - buf16
      - ss
-     - 1
-     - 1.12
+     - 2.32
+     - 4.31
    * - buf16
      - ff
-     - 1
-     - 1.12
+     - 2.32
+     - 4.31
    * - inv2
      - tt
-     - 0.576
-     - 0.699
+     - 1.45
+     - 2.46
    * - inv2
      - ss
-     - 0.575
-     - 0.698
+     - 1.45
+     - 2.45
    * - inv2
      - ff
-     - 0.576
-     - 0.7
+     - 1.45
+     - 2.46
    * - inv8
      - tt
-     - 0.706
-     - 0.805
+     - 1.58
+     - 3.05
    * - inv8
      - ss
-     - 0.705
-     - 0.805
+     - 1.58
+     - 3.04
    * - inv8
      - ff
-     - 0.706
-     - 0.806
+     - 1.58
+     - 3.05
 
 SPEF and OpenSTA
 ----------------
@@ -337,21 +337,21 @@ SPEF and OpenSTA
      - 0.212
      - 9.02
      - 7.95
-     - 2.09e-10
+     - 2.1e-10
    * - buf1
      - ss
      - 0.353
      - 0.39
      - 30.6
      - 27.2
-     - 2.09e-10
+     - 2.1e-10
    * - buf1
      - ff
      - 0.02
      - 0.265
      - 15.8
      - 19.8
-     - 2.09e-10
+     - 2.1e-10
    * - buf4
      - tt
      - 0.157
@@ -379,21 +379,21 @@ SPEF and OpenSTA
      - 8.17
      - 30.2
      - 27.8
-     - 2.54e-10
+     - 2.39e-10
    * - buf16
      - ss
      - 0.552
      - 5.49
      - 46.4
      - 43.8
-     - 2.54e-10
+     - 2.39e-10
    * - buf16
      - ff
      - 2.25
      - 10
      - 21.6
      - 20.1
-     - 2.54e-10
+     - 2.39e-10
    * - inv2
      - tt
      - 0.198
@@ -421,21 +421,21 @@ SPEF and OpenSTA
      - 8.71
      - 16.2
      - 14.7
-     - 2.17e-10
+     - 2.18e-10
    * - inv8
      - ss
      - 0.282
      - 5.45
      - 27.4
      - 25.5
-     - 2.17e-10
+     - 2.18e-10
    * - inv8
      - ff
      - 2.6
      - 11.7
      - 18
      - 16.6
-     - 2.17e-10
+     - 2.18e-10
 
 Sink load and self-checks
 -------------------------
@@ -452,7 +452,9 @@ Sink load and self-checks
      - SVD identity
      - span
      - sensitivity
+     - second order
      - non-passive vertices
+     - first-order copy, non-passive vertices
    * - buf1
      - tt
      - 1.64
@@ -460,8 +462,10 @@ Sink load and self-checks
      - 0
      - 1
      - 3.12e-15
-     - 8.55e-16
-     - 3.01e-12
+     - 8.68e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - buf1
      - ss
@@ -470,8 +474,10 @@ Sink load and self-checks
      - 0
      - 1
      - 3.12e-15
-     - 8.56e-16
-     - 3.01e-12
+     - 8.76e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - buf1
      - ff
@@ -481,7 +487,9 @@ Sink load and self-checks
      - 1
      - 3.12e-15
      - 8.65e-16
-     - 2.77e-12
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - buf4
      - tt
@@ -490,8 +498,10 @@ Sink load and self-checks
      - 0
      - 1
      - 3.26e-15
-     - 9.71e-16
-     - 2.85e-12
+     - 9.53e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - buf4
      - ss
@@ -500,8 +510,10 @@ Sink load and self-checks
      - 0
      - 1
      - 3.26e-15
-     - 9.74e-16
-     - 2.85e-12
+     - 9.85e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - buf4
      - ff
@@ -510,8 +522,10 @@ Sink load and self-checks
      - 0
      - 1
      - 3.26e-15
-     - 9.67e-16
-     - 2.98e-12
+     - 9.68e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - buf16
      - tt
@@ -521,7 +535,9 @@ Sink load and self-checks
      - 1
      - 1.79e-14
      - 1.23e-15
-     - 2.57e-12
+     - 2.31e-07
+     - 9.92e-09
+     - 0
      - 0
    * - buf16
      - ss
@@ -530,8 +546,10 @@ Sink load and self-checks
      - 0
      - 1
      - 1.79e-14
-     - 1.13e-15
-     - 2.57e-12
+     - 1.21e-15
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - buf16
      - ff
@@ -540,8 +558,10 @@ Sink load and self-checks
      - 0
      - 1
      - 1.79e-14
-     - 9.32e-16
-     - 2.6e-12
+     - 8.87e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - inv2
      - tt
@@ -550,8 +570,10 @@ Sink load and self-checks
      - 0
      - 1
      - 5.82e-15
-     - 6.14e-16
-     - 1.37e-12
+     - 5.98e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - inv2
      - ss
@@ -560,8 +582,10 @@ Sink load and self-checks
      - 0
      - 1
      - 5.82e-15
-     - 6.22e-16
-     - 1.37e-12
+     - 5.95e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - inv2
      - ff
@@ -570,8 +594,10 @@ Sink load and self-checks
      - 0
      - 1
      - 5.82e-15
-     - 5.95e-16
-     - 1.37e-12
+     - 5.75e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
      - 0
    * - inv8
      - tt
@@ -580,8 +606,10 @@ Sink load and self-checks
      - 0
      - 1
      - 1.36e-14
-     - 7.99e-16
-     - 1.59e-12
+     - 8.09e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
      - 0
    * - inv8
      - ss
@@ -591,7 +619,9 @@ Sink load and self-checks
      - 1
      - 1.36e-14
      - 8.13e-16
-     - 1.59e-12
+     - 2.31e-07
+     - 9.92e-09
+     - 0
      - 0
    * - inv8
      - ff
@@ -600,9 +630,146 @@ Sink load and self-checks
      - 0
      - 1
      - 1.36e-14
-     - 1.02e-15
-     - 1.45e-12
+     - 8.1e-16
+     - 2.31e-07
+     - 9.92e-09
      - 0
+     - 0
+
+Thickness points of the RC-corner tech LEFs
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - t_rcmin met2
+     - t_rcmin met3
+     - t_rcmin met4
+     - t_rcmax met2
+     - t_rcmax met3
+     - t_rcmax met4
+   * - buf1
+     - tt
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf1
+     - ss
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf1
+     - ff
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf4
+     - tt
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf4
+     - ss
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf4
+     - ff
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf16
+     - tt
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf16
+     - ss
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - buf16
+     - ff
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - inv2
+     - tt
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - inv2
+     - ss
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - inv2
+     - ff
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - inv8
+     - tt
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - inv8
+     - ss
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
+   * - inv8
+     - ff
+     - 0.19
+     - 0.237
+     - 0.237
+     - -0.138
+     - -0.161
+     - -0.161
 
 Orders and time
 ---------------
@@ -625,133 +792,417 @@ Orders and time
      - 17
      - 29
      - 17
-     - 0.192
-     - 0.171
-     - 0.444
+     - 0.108
+     - 0.235
+     - 0.775
    * - buf1
      - ss
      - 60
      - 17
      - 29
      - 17
-     - 0.124
-     - 0.167
-     - 0.414
+     - 0.12
+     - 0.168
+     - 0.376
    * - buf1
      - ff
      - 60
      - 17
      - 29
      - 17
-     - 0.128
-     - 0.157
-     - 0.407
+     - 0.104
+     - 0.38
+     - 0.353
    * - buf4
      - tt
      - 219
      - 17
      - 29
      - 17
-     - 0.373
-     - 0.52
-     - 0.638
+     - 0.444
+     - 0.554
+     - 1.08
    * - buf4
      - ss
      - 219
      - 17
      - 29
      - 17
-     - 0.404
-     - 0.619
-     - 0.66
+     - 0.402
+     - 0.285
+     - 1.19
    * - buf4
      - ff
      - 219
      - 17
      - 29
      - 17
-     - 0.581
-     - 0.368
-     - 0.523
+     - 0.492
+     - 0.259
+     - 0.494
    * - buf16
      - tt
+     - 741
+     - 17
+     - 29
+     - 17
+     - 2.27
+     - 1.2
+     - 1.43
+   * - buf16
+     - ss
      - 741
      - 17
      - 29
      - 17
      - 1.55
-     - 1.28
-     - 1.58
-   * - buf16
-     - ss
-     - 741
-     - 17
-     - 29
-     - 17
-     - 1.83
-     - 1.66
-     - 1.51
+     - 1.55
+     - 2.59
    * - buf16
      - ff
      - 741
      - 17
      - 29
      - 17
-     - 1.49
-     - 0.917
-     - 1.36
+     - 1.25
+     - 0.847
+     - 1.44
    * - inv2
      - tt
      - 173
      - 17
      - 29
      - 17
-     - 0.287
-     - 0.3
-     - 0.442
+     - 0.318
+     - 0.352
+     - 0.62
    * - inv2
      - ss
      - 173
      - 17
      - 29
      - 17
-     - 0.393
-     - 0.185
-     - 0.455
+     - 0.408
+     - 0.188
+     - 0.444
    * - inv2
      - ff
      - 173
      - 17
      - 29
      - 17
-     - 0.254
-     - 0.177
-     - 0.64
+     - 0.223
+     - 0.17
+     - 0.363
    * - inv8
      - tt
      - 620
      - 17
      - 29
      - 17
-     - 1.31
-     - 0.595
-     - 0.859
+     - 1.33
+     - 0.461
+     - 0.748
    * - inv8
      - ss
      - 620
      - 17
      - 29
      - 17
-     - 0.99
-     - 0.917
-     - 0.848
+     - 0.949
+     - 0.475
+     - 0.847
    * - inv8
      - ff
      - 620
      - 17
      - 29
      - 17
-     - 0.963
-     - 0.542
-     - 0.739
+     - 0.927
+     - 0.484
+     - 0.786
+
+Taylor table
+------------
+
+Errors of the first-order and second-order Taylor models against the exact elements of one segment of each layer of tests/cases/ct_buf16.net, in percent of the exact value, at w and t of ±0.3 and at the corners of each layer's (w, t) square. Resistance is written as R0 (1 − p) and R0 (1 − p + p²) along an axis and as its own first- and second-order Taylor forms at a corner. The table reads /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef (sha256 5de46c6f7c2c…).
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - w
+     - t
+     - conductance first
+     - conductance second
+     - capacitance first
+     - capacitance second
+     - edge term first
+     - edge term second
+     - resistance first
+     - resistance second
+   * - met2
+     - +0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - +2.700
+   * - met2
+     - -0.3
+     - +0.0
+     - -0.000
+     - -0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - -2.700
+   * - met2
+     - +0.0
+     - +0.3
+     - +0.000
+     - +0.000
+     - +0.607
+     - -0.105
+     - +0.625
+     - -0.108
+     - -9.000
+     - +2.700
+   * - met2
+     - +0.0
+     - -0.3
+     - -0.000
+     - -0.000
+     - +0.997
+     - +0.184
+     - +1.031
+     - +0.190
+     - -9.000
+     - -2.700
+   * - met2
+     - +0.3
+     - +0.3
+     - -5.325
+     - +0.000
+     - +0.602
+     - -0.104
+     - +0.625
+     - -0.108
+     - -32.400
+     - +13.230
+   * - met2
+     - +0.3
+     - -0.3
+     - +9.890
+     - +0.000
+     - +0.988
+     - +0.182
+     - +1.031
+     - +0.190
+     - -9.000
+     - -0.810
+   * - met2
+     - -0.3
+     - +0.3
+     - +9.890
+     - +0.000
+     - +0.612
+     - -0.106
+     - +0.625
+     - -0.108
+     - -9.000
+     - -0.810
+   * - met2
+     - -0.3
+     - -0.3
+     - -18.367
+     - +0.000
+     - +1.007
+     - +0.186
+     - +1.031
+     - +0.190
+     - -21.600
+     - -8.370
+   * - met3
+     - +0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - +2.700
+   * - met3
+     - -0.3
+     - +0.0
+     - -0.000
+     - -0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - -2.700
+   * - met3
+     - +0.0
+     - +0.3
+     - +0.000
+     - +0.000
+     - +0.599
+     - -0.104
+     - +0.625
+     - -0.108
+     - -9.000
+     - +2.700
+   * - met3
+     - +0.0
+     - -0.3
+     - -0.000
+     - -0.000
+     - +0.983
+     - +0.181
+     - +1.031
+     - +0.190
+     - -9.000
+     - -2.700
+   * - met3
+     - +0.3
+     - +0.3
+     - -5.325
+     - +0.000
+     - +0.592
+     - -0.102
+     - +0.625
+     - -0.108
+     - -32.400
+     - +13.230
+   * - met3
+     - +0.3
+     - -0.3
+     - +9.890
+     - +0.000
+     - +0.970
+     - +0.179
+     - +1.031
+     - +0.190
+     - -9.000
+     - -0.810
+   * - met3
+     - -0.3
+     - +0.3
+     - +9.890
+     - -0.000
+     - +0.607
+     - -0.105
+     - +0.625
+     - -0.108
+     - -9.000
+     - -0.810
+   * - met3
+     - -0.3
+     - -0.3
+     - -18.367
+     - +0.000
+     - +0.997
+     - +0.184
+     - +1.031
+     - +0.190
+     - -21.600
+     - -8.370
+   * - met4
+     - +0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - +2.700
+   * - met4
+     - -0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - -2.700
+   * - met4
+     - +0.0
+     - +0.3
+     - +0.000
+     - +0.000
+     - +0.605
+     - -0.105
+     - +0.625
+     - -0.108
+     - -9.000
+     - +2.700
+   * - met4
+     - +0.0
+     - -0.3
+     - +0.000
+     - +0.000
+     - +0.994
+     - +0.183
+     - +1.031
+     - +0.190
+     - -9.000
+     - -2.700
+   * - met4
+     - +0.3
+     - +0.3
+     - -5.325
+     - +0.000
+     - +0.600
+     - -0.104
+     - +0.625
+     - -0.108
+     - -32.400
+     - +13.230
+   * - met4
+     - +0.3
+     - -0.3
+     - +9.890
+     - +0.000
+     - +0.984
+     - +0.181
+     - +1.031
+     - +0.190
+     - -9.000
+     - -0.810
+   * - met4
+     - -0.3
+     - +0.3
+     - +9.890
+     - +0.000
+     - +0.611
+     - -0.106
+     - +0.625
+     - -0.108
+     - -9.000
+     - -0.810
+   * - met4
+     - -0.3
+     - -0.3
+     - -18.367
+     - +0.000
+     - +1.005
+     - +0.185
+     - +1.031
+     - +0.190
+     - -21.600
+     - -8.370
 

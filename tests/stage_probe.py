@@ -15,7 +15,7 @@ def stage_deck(folder, corner, wiring=None):
     log = bench.Log(folder / "bench.log")
     kitcorner, netlist = bench.prepare(stage, corner, log)
     _, reduction = bench.self_checks(netlist, log)
-    models = {"full": bench.write_models(stage, corner, netlist, reduction, root=folder)["full"]}
+    models = {"full": bench.write_models(stage, corner, netlist, reduction, root=folder)[0]["full"]}
     deck = playback.deck(stage, corner, kitcorner.library, playback.own_header(kitcorner), kitcorner.plain_netlist,
                          models)
     if wiring:

@@ -4,7 +4,7 @@ import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
 from adpole import kit, nets
-from adpole.netlist import build
+from adpole.netlist import PARAMETERS, build
 from adpole.reduce import reduce
 from adpole.stages import SINK_CELL, SINK_PIN
 
@@ -41,8 +41,8 @@ def both(netlist, reduced, p):
 
 
 def derivative(netlist, reduced, k):
-    plus = [0.0, 0.0, 0.0]
-    minus = [0.0, 0.0, 0.0]
+    plus = [0.0] * len(PARAMETERS)
+    minus = [0.0] * len(PARAMETERS)
     plus[k], minus[k] = STEP, -STEP
     (full_plus, reduced_plus), (full_minus, reduced_minus) = both(netlist, reduced, plus), both(netlist, reduced, minus)
     return (full_plus - full_minus) / (2 * STEP), (reduced_plus - reduced_minus) / (2 * STEP)
@@ -55,13 +55,13 @@ def relative(found, expected):
 @pytest.mark.parametrize("method", ["document", "moment"])
 def test_first_moments_match_at_every_sink(buf16, method):
     netlist, reduction = buf16
-    full, reduced = both(netlist, reduction.models[method], (0.0, 0.0, 0.0))
+    full, reduced = both(netlist, reduction.models[method], (0.0,) * len(PARAMETERS))
     assert np.all(np.abs(full[0] - 1.0) < 1e-12)
     for order in range(1, COUNT):
         assert relative(reduced[order], full[order]) < 1e-10, order
 
 
-@pytest.mark.parametrize("k", range(3))
+@pytest.mark.parametrize("k", range(len(PARAMETERS)))
 def test_moment_method_matches_the_first_moments_width_derivative(buf16, k):
     netlist, reduction = buf16
     full, reduced = derivative(netlist, reduction.models["moment"], k)

@@ -7,7 +7,23 @@ import pytest
 import scipy.linalg
 
 from adpole import kit
-from adpole.netlist import PARAMETERS, absent_layers, build, dominant_poles, sensitivity_fd_error, taylor_errors
+from adpole.netlist import (
+    EDGE_EXPONENT,
+    PARAMETERS,
+    SECOND_FLOOR,
+    absent_layers,
+    assemble_exact,
+    build,
+    dominant_poles,
+    second_derivatives,
+    second_differences,
+    second_order_fd_error,
+    sensitivity_fd_error,
+    taylor_table,
+    thickness_index,
+    thickness_point,
+    width_index,
+)
 from adpole.nets import read_case
 from adpole.stages import SINK_CELL, SINK_PIN
 
@@ -129,7 +145,9 @@ def test_sensitivity_fd_error_of_buf1(buf1):
 @pytest.mark.parametrize("name", ["Gk", "Ck"])
 @pytest.mark.parametrize("k", range(len(PARAMETERS)))
 def test_sensitivity_fd_error_just_past_limit(buf1, name, k):
-    for relative, above in ((1.05e-6, True), (0.95e-6, False)):
+    # the central difference of the edge term (1 + t)^a at 1e-3 reads h^2 (a - 1)(a - 2) / 6 high
+    offset = 1e-6 * (EDGE_EXPONENT - 1.0) * (EDGE_EXPONENT - 2.0) / 6.0 if name == "Ck" and k >= 3 else 0.0
+    for relative, above in ((offset + 1.05e-6, True), (offset + 0.95e-6, False)):
         netlist = copy.deepcopy(buf1)
         matrices = getattr(netlist, name)
         matrices[k] = matrices[k] * (1.0 + relative)
@@ -150,61 +168,170 @@ def test_sensitivity_of_a_net_without_wire_fails(tmp_path, tech):
 
 
 def test_sensitivity_of_two_layer_net(two_layer):
-    met4 = PARAMETERS.index("met4")
     assert absent_layers(two_layer) == ["met4"]
-    assert two_layer.Gk[met4].count_nonzero() == 0
-    assert two_layer.Ck[met4].count_nonzero() == 0
+    for name in ("w_met4", "t_met4"):
+        k = PARAMETERS.index(name)
+        assert two_layer.Gk[k].count_nonzero() == 0
+        assert two_layer.Ck[k].count_nonzero() == 0
     assert sensitivity_fd_error(two_layer) < 1e-6
+    assert second_order_fd_error(two_layer) < 1e-6
 
 
 @pytest.mark.parametrize("name", ["Gk", "Ck"])
 @pytest.mark.parametrize("value", [1.0, 1e-300])
-def test_sensitivity_of_absent_layer_patched_nonzero_fails(two_layer, name, value):
+@pytest.mark.parametrize("parameter", ["w_met4", "t_met4"])
+def test_sensitivity_of_absent_layer_patched_nonzero_fails(two_layer, name, value, parameter):
     netlist = copy.deepcopy(two_layer)
-    met4 = PARAMETERS.index("met4")
+    k = PARAMETERS.index(parameter)
     matrices = getattr(netlist, name)
-    patched = matrices[met4].tolil()
+    patched = matrices[k].tolil()
     patched[1, 1] = value
-    matrices[met4] = patched.tocsr()
+    matrices[k] = patched.tocsr()
     label = name[0]
-    with pytest.raises(ValueError, match=f"sensitivity {label} of met4: the difference matrix is zero"):
+    with pytest.raises(ValueError, match=f"sensitivity {label} of {parameter}: the difference matrix is zero"):
         sensitivity_fd_error(netlist)
 
 
 @pytest.mark.parametrize("name", ["Gk", "Ck"])
-@pytest.mark.parametrize("layer", ["met2", "met3"])
-def test_sensitivity_of_present_layer_patched_zero_fails(two_layer, name, layer):
+@pytest.mark.parametrize("parameter", ["w_met2", "t_met3"])
+def test_sensitivity_of_present_layer_patched_zero_fails(two_layer, name, parameter):
     netlist = copy.deepcopy(two_layer)
-    k = PARAMETERS.index(layer)
+    k = PARAMETERS.index(parameter)
     matrices = getattr(netlist, name)
     matrices[k] = matrices[k] * 0.0
     label = name[0]
-    with pytest.raises(ValueError, match=f"sensitivity {label} of {layer}: the analytic matrix is zero"):
+    with pytest.raises(ValueError, match=f"sensitivity {label} of {parameter}: the analytic matrix is zero"):
         sensitivity_fd_error(netlist)
 
 
-# taylor forms
+# thickness and second-order terms
 
-def test_taylor_errors_at_box_edges(buf1):
-    rows = taylor_errors(buf1, p=0.3)
-    assert set(rows) == {(layer, value) for layer in PARAMETERS for value in (-0.3, 0.3)}
-    for key, (conductance_form, resistance_form) in rows.items():
-        assert abs(conductance_form) <= 1e-12, key
-        assert resistance_form == pytest.approx(-0.09, abs=1e-4), key
+def test_exact_elements_of_one_segment_by_hand(tmp_path, tech):
+    netlist = one_wire(tmp_path, tech, "wire a b met2 10")
+    w, t = 0.2, -0.25
+    p = [0.0] * len(PARAMETERS)
+    p[width_index("met2")] = w
+    p[thickness_index("met2")] = t
+    G, C = assemble_exact(netlist, p)
+    conductance = WIDTH * (1 + w) * (1 + t) / (RPERSQ * 10.0)
+    half = (CAP_AREA * WIDTH * (1 + w) + 2.0 * CAP_EDGE * (1 + t) ** 0.222) * 10.0 / 2.0
+    assert G[0, 1] == pytest.approx(-conductance, rel=1e-12, abs=0)
+    assert C[1, 1] == pytest.approx(half, rel=1e-12, abs=0)
+    assert EDGE_EXPONENT == 0.222
 
 
-def test_taylor_errors_of_absent_layers(tmp_path, tech):
-    rows = taylor_errors(one_wire(tmp_path, tech, "wire a b met3 10"), p=0.3)
-    for layer in ("met2", "met4"):
-        assert rows[(layer, -0.3)] is None and rows[(layer, 0.3)] is None
-    assert rows[("met3", 0.3)][1] == pytest.approx(-0.09, abs=1e-4)
+def test_second_order_model_is_exact_in_conductance_and_close_in_capacitance(buf1):
+    p = (0.3, -0.3, 0.2, -0.3, 0.3, -0.1)
+    G, C = assemble_exact(buf1, p)
+    first = buf1.G(p, order=1)
+    assert abs(buf1.G(p) - G).max() <= 1e-12 * abs(G).max()
+    assert abs(first - G).max() > 0.05 * abs(G).max()
+    assert abs(buf1.C(p) - C).max() < 2e-3 * abs(C).max()
+    assert abs(buf1.C(p, order=1) - C).max() > abs(buf1.C(p) - C).max()
 
 
-def test_taylor_errors_of_two_layer_net(two_layer):
-    rows = taylor_errors(two_layer, p=0.3)
-    assert rows[("met4", -0.3)] is None and rows[("met4", 0.3)] is None
-    for layer in ("met2", "met3"):
-        for value in (-0.3, 0.3):
-            conductance_form, resistance_form = rows[(layer, value)]
-            assert abs(conductance_form) <= 1e-12
-            assert resistance_form == pytest.approx(-0.09, abs=1e-4)
+def test_second_order_fd_error_of_buf1(buf1):
+    assert second_order_fd_error(buf1) < 1e-6
+
+
+def test_three_point_formula_misses_the_bound_where_five_points_meet_it(buf1):
+    three = second_order_fd_error(buf1, points=3)
+    five = second_order_fd_error(buf1, points=5)
+    assert 3e-5 < three < 5e-5
+    assert five < 1e-6 < three
+
+
+def test_every_other_second_derivative_is_zero(buf1):
+    analytic = second_derivatives(buf1)
+    held = {(width_index(layer), thickness_index(layer)) for layer in ("met2", "met3", "met4")}
+    held |= {(thickness_index(layer), thickness_index(layer)) for layer in ("met2", "met3", "met4")}
+    for (i, j), (d2G, d2C) in analytic.items():
+        difference_G, difference_C = second_differences(buf1, i, j)
+        if (i, j) not in held:
+            assert d2G.count_nonzero() == 0 and d2C.count_nonzero() == 0, (i, j)
+            assert abs(difference_G).max() <= SECOND_FLOOR * abs(buf1.G0).max(), (PARAMETERS[i], PARAMETERS[j])
+            assert abs(difference_C).max() <= SECOND_FLOOR * abs(buf1.C0).max(), (PARAMETERS[i], PARAMETERS[j])
+    assert second_order_fd_error(buf1, pairs=list(analytic)) < 1e-6
+
+
+@pytest.mark.parametrize("term", ["G2", "C2"])
+def test_second_order_term_just_past_the_limit(buf1, term):
+    for relative, above in ((1.2e-6, True), (0.8e-6, False)):
+        netlist = copy.deepcopy(buf1)
+        terms = getattr(netlist, term)
+        i, j, matrix = terms[0]
+        terms[0] = (i, j, matrix * (1.0 + relative))
+        assert bool(second_order_fd_error(netlist) > 1e-6) is above, (term, relative)
+
+
+def test_second_order_term_dropped_fails(buf1):
+    netlist = copy.deepcopy(buf1)
+    i, j, matrix = netlist.C2[0]
+    netlist.C2[0] = (i, j, matrix * 0.0)
+    with pytest.raises(ValueError, match="second derivative C of t_met2 t_met2: the analytic matrix is zero"):
+        second_order_fd_error(netlist)
+
+
+def test_ctt_is_a_negative_multiple_of_ct(buf1):
+    for layer in ("met2", "met3", "met4"):
+        t = thickness_index(layer)
+        (ctt,) = [matrix for i, j, matrix in buf1.C2 if i == j == t]
+        ratio = (EDGE_EXPONENT - 1.0) / 2.0
+        difference = ctt - ratio * buf1.Ck[t]
+        assert abs(difference).max() <= 1e-15 * abs(buf1.Ck[t]).max()
+        assert ctt.diagonal().min() < 0.0 and ctt.diagonal().max() <= 0.0
+
+
+# taylor table
+
+def test_taylor_table_by_hand(buf1):
+    rows = taylor_table(buf1, value=0.3)
+    corner = rows[("met2", 0.3, 0.3)]
+    assert corner["conductance_first"] == pytest.approx(-0.09 / 1.69, rel=1e-9, abs=0)
+    assert rows[("met2", -0.3, -0.3)]["conductance_first"] == pytest.approx(-0.09 / 0.49, rel=1e-9, abs=0)
+    assert rows[("met2", 0.3, -0.3)]["conductance_first"] == pytest.approx(0.09 / 0.91, rel=1e-9, abs=0)
+    assert abs(corner["conductance_second"]) <= 1e-12
+    edge = rows[("met3", 0.0, 0.3)]["edge_first"]
+    assert edge == pytest.approx((1.0 + 0.222 * 0.3) / 1.3 ** 0.222 - 1.0, rel=1e-9, abs=0)
+    assert edge * 100 == pytest.approx(0.625, abs=0.001)
+    assert rows[("met3", 0.0, -0.3)]["edge_first"] * 100 == pytest.approx(1.031, abs=0.001)
+    second = rows[("met4", 0.0, 0.3)]["edge_second"]
+    assert second == pytest.approx((1.0 + 0.0666 + 0.222 * (0.222 - 1.0) / 2.0 * 0.09) / 1.3 ** 0.222 - 1.0,
+                                   rel=1e-9, abs=0)
+    assert abs(rows[("met4", 0.0, -0.3)]["edge_second"]) < 2e-3
+    assert rows[("met2", 0.3, 0.0)]["resistance_first"] == pytest.approx(0.7 * 1.3 - 1.0, rel=1e-9, abs=0)
+    assert rows[("met2", -0.3, 0.0)]["resistance_first"] == pytest.approx(1.3 * 0.7 - 1.0, rel=1e-9, abs=0)
+    assert rows[("met2", 0.3, 0.0)]["resistance_second"] == pytest.approx(0.79 * 1.3 - 1.0, rel=1e-9, abs=0)
+    assert rows[("met2", 0.3, 0.3)]["resistance_second"] == pytest.approx(
+        (1 - 0.6 + 0.09 + 0.09 + 0.09) * 1.69 - 1.0, rel=1e-9, abs=0)
+
+
+def test_taylor_table_of_absent_layers(tmp_path, tech):
+    rows = taylor_table(one_wire(tmp_path, tech, "wire a b met3 10"), value=0.3)
+    for (layer, w, t), row in rows.items():
+        assert (row is None) is (layer != "met3"), (layer, w, t)
+    assert len(rows) == 3 * 8
+
+
+# thickness points of the RC-corner tech LEFs
+
+@pytest.mark.parametrize("name", ["t_rcmin", "t_rcmax"])
+def test_thickness_point_gives_the_corner_sheet_resistance(buf1, tech, name):
+    corner = kit.read_tech(kit.kit_root() / kit.RC_CORNER_LEFS[name])
+    p = thickness_point(tech, corner)
+    assert p[:3] == (0.0, 0.0, 0.0)
+    G, _ = assemble_exact(buf1, p)
+    checked = 0
+    for segment in buf1.segments:
+        expected = corner.layers[segment.layer].rpersq * segment.length_um / segment.width_um
+        assert -1.0 / G[segment.a, segment.b] == pytest.approx(expected, rel=1e-12, abs=0), segment
+        checked += 1
+    assert checked == len(buf1.segments) > 0
+
+
+def test_thickness_points_by_hand(tech):
+    low = thickness_point(tech, kit.read_tech(kit.kit_root() / kit.RC_CORNER_LEFS["t_rcmin"]))
+    high = thickness_point(tech, kit.read_tech(kit.kit_root() / kit.RC_CORNER_LEFS["t_rcmax"]))
+    assert low[thickness_index("met2")] == pytest.approx(0.125 / 0.105 - 1.0, rel=1e-12, abs=0)
+    assert high[thickness_index("met3")] == pytest.approx(0.047 / 0.056 - 1.0, rel=1e-12, abs=0)
+    assert low[thickness_index("met2")] > 0.0 > high[thickness_index("met2")]

@@ -145,7 +145,7 @@ def results(pairs):
     for sample, (full, other) in pairs.items():
         for copy, value in (("full", full), ("document", other)):
             value = math.nan if value is None else value
-            rows.append((sample, 0.0, 0.0, 0.0, copy, "s1", "rise", value, value, value))
+            rows.append((sample, *(0.0,) * 6, copy, "s1", "rise", value, value, value))
     return pd.DataFrame(rows, columns=list(playback.COLUMNS))
 
 
@@ -191,7 +191,8 @@ def test_samples():
     assert [sample.name for sample in drawn[:2]] == ["nominal", "vertex1"]
     assert len(drawn) == 17
     assert sum(sample.unseen for sample in drawn) == 16
-    assert {tuple(abs(x) for x in sample.p) for sample in drawn[1:9]} == {(0.3, 0.3, 0.3)}
+    assert {tuple(abs(x) for x in sample.p) for sample in drawn[1:9]} == {(0.3, 0.3, 0.3, 0.0, 0.0, 0.0)}
+    assert all(sample.p[3:] == (0.0, 0.0, 0.0) for sample in drawn)
     assert len({sample.p for sample in drawn[1:9]}) == 8
     assert all(abs(x) <= 0.3 for sample in drawn[9:] for x in sample.p)
     assert [sample.p for sample in playback.samples()] == [sample.p for sample in drawn]
@@ -280,7 +281,8 @@ def test_deck_text(tmp_path):
     assert "@" not in made.text
     assert "VKAPWR kapwr 0 1.8" in lines and "VVPWR vpwr 0 1.7" in lines and "VVPB vpb 0 1.6" in lines
     assert "Xfull_cell in kapwr vgnd vnb vpb vpwr full_drv sky130_fd_sc_hd__lpflow_clkbufkapwr_1" in lines
-    assert "Xfull_net full_drv full_s1 full_s2 buf1_tt_full p_met2={p_met2} p_met3={p_met3} p_met4={p_met4}" in lines
+    assert ("Xfull_net full_drv full_s1 full_s2 buf1_tt_full w_met2={w_met2} w_met3={w_met3} w_met4={w_met4} "
+            "t_met2={t_met2} t_met3={t_met3} t_met4={t_met4}") in lines
     assert f".include {model}" in lines
     assert playback.OPTIONS in lines
     assert ".tran 1p 6.1e-09 0 2p" in lines
@@ -535,11 +537,15 @@ def test_model_paths_per_corner(tmp_path):
         kitcorner = kit.load_corner(corner, cells=(SINK_CELL,))
         netlist = build(case, kitcorner.tech, kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)])
         written[corner] = bench.write_models(stage, corner, netlist, reduce(netlist), root=tmp_path)
-    for corner, models in written.items():
+    for corner, (models, first) in written.items():
         for method, model in models.items():
             assert model.path == tmp_path / "build" / "models" / corner / "buf1" / f"{method}.sp"
             assert model.subcircuit == f"buf1_{corner}_{method}"
             assert f".subckt {model.subcircuit} " in model.path.read_text()
+        for method, model in first.items():
+            assert model.path == tmp_path / "build" / "models" / corner / "buf1" / f"{method}_first.sp"
+            assert model.subcircuit == f"buf1_{corner}_{method}_first"
+            assert "Taylor terms of order 1" in model.path.read_text()
 
 
 # thresholds that all differ
@@ -632,7 +638,8 @@ def test_each_copy_is_measured_on_its_own_waves(tmp_path):
     for offsets in ({"full": 0.0, "document": 0.01}, {"document": 0.01, "full": 0.0}):
         frame, _, session = loop(tmp_path, offsets, sample_list, driver_offsets={"document": 0.004})
         assert session.runs == 3
-        assert session.commands[:4] == ["alterparam p_met2=0.0", "alterparam p_met3=0.0", "alterparam p_met4=0.0",
+        assert session.commands[:7] == ["alterparam w_met2=0.0", "alterparam w_met3=0.0", "alterparam w_met4=0.0",
+                                         "alterparam t_met2=0.0", "alterparam t_met3=0.0", "alterparam t_met4=0.0",
                                          "reset"]
         delays = frame.set_index(["sample", "copy", "sink", "edge"])["stage_delay"]
         assert (delays["vertex1", "document", "s1", "rise"] - delays["vertex1", "full", "s1", "rise"]) / NS == \

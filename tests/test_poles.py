@@ -10,7 +10,7 @@ import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
 from adpole import kit, playback, poles
-from adpole.netlist import build
+from adpole.netlist import PARAMETERS, assemble_exact, build
 from adpole.nets import read_case
 from adpole.poles import EigenError, Study, pair
 from adpole.reduce import SCALE_C, SCALE_G, reduce
@@ -246,12 +246,13 @@ def test_failed_full_solve_withholds_every_figure(buf1, monkeypatch):
 
 def test_sample_points():
     points, groups = poles.sample_points(count=1000)
-    assert points.shape == (1009, 3)
-    assert list(groups[:9]) == ["nominal"] + ["vertex"] * 8
+    assert points.shape == (1065, 6)
+    assert list(groups[:65]) == ["nominal"] + ["vertex"] * 64
     assert np.all(points[0] == 0.0)
-    assert np.all(np.abs(points[1:9]) == 0.3)
+    assert np.all(np.abs(points[1:65]) == 0.3)
+    assert len({tuple(point) for point in points[1:65]}) == 64
     random = points[groups == "random"]
-    assert random.shape == (1000, 3)
+    assert random.shape == (1000, 6)
     assert np.abs(random).max() < 0.3
     assert random.min() < -0.29 and random.max() > 0.29
     again, _ = poles.sample_points(count=1000)
@@ -328,13 +329,15 @@ def line(tech_and_cap, tmp_path):
     netlist = build(read_case(path), tech, sink_cap)
 
     def by_hand(p):
-        def section(layer, length, change):
+        def section(layer, length, width_change, thickness_change):
             data = tech.layers[layer]
-            width = data.width * (1.0 + change)
-            return data.rpersq * length / width, (data.cap_area * width + 2.0 * data.cap_edge) * length
+            width = data.width * (1.0 + width_change)
+            thick = 1.0 + thickness_change
+            return (data.rpersq * length / (width * thick),
+                    (data.cap_area * width + 2.0 * data.cap_edge * thick ** 0.222) * length)
 
-        R1, C1 = section("met3", 8.0, p[1])
-        R2, C2 = section("met2", 6.0, p[0])
+        R1, C1 = section("met3", 8.0, p[1], p[4])
+        R2, C2 = section("met2", 6.0, p[0], p[3])
         near_cap = C1 / 2.0 + C2 / 2.0 + sink_cap
         far_cap = C2 / 2.0 + sink_cap
         near = R1 * (near_cap + far_cap)
@@ -345,7 +348,7 @@ def line(tech_and_cap, tmp_path):
 
 def test_elmore_of_two_segment_line_by_hand(line):
     netlist, by_hand = line
-    p = (0.2, -0.1, 0.0)
+    p = (0.2, -0.1, 0.0, -0.25, 0.15, 0.0)
     expected = by_hand(p)
     delays = poles.elmore_delays(netlist, p)
     assert set(delays) == {"n2", "n3"}
@@ -354,7 +357,8 @@ def test_elmore_of_two_segment_line_by_hand(line):
     assert delays["n3"] > delays["n2"]
 
 
-SAMPLES_OF_LINE = {"nominal": (0.0, 0.0, 0.0), "vertex1": (0.2, -0.1, 0.0), "random1": (-0.3, 0.3, 0.1)}
+SAMPLES_OF_LINE = {"nominal": (0.0,) * 6, "vertex1": (0.2, -0.1, 0.0, 0.1, -0.2, 0.0),
+                   "random1": (-0.3, 0.3, 0.1, 0.0, 0.0, 0.0)}
 
 
 def line_frame(net_delays, copies=("full",)):
@@ -412,7 +416,7 @@ def test_elmore_figure_floor_and_definition_of_score(line):
     elmore_copy = frame.copy()
     elmore_copy["copy"] = "elmore"
     for index, row in elmore_copy.iterrows():
-        p = tuple(row[f"p_{layer}"] for layer in ("met2", "met3", "met4"))
+        p = tuple(row[name] for name in PARAMETERS)
         elmore_copy.loc[index, "net_delay"] = poles.elmore_delays(netlist, p)[row["sink"]]
     scored = playback.score(pd.concat([frame, elmore_copy]), "full", "elmore", "net_delay")
     assert scored.value == pytest.approx(result.value, rel=1e-12, abs=0)
@@ -446,7 +450,7 @@ def test_elmore_figure_without_full_copy_withholds(line):
 def test_elmore_figure_refuses_garbled_frame(line):
     netlist, _ = line
     frame = line_frame(full_line_delays())
-    frame.loc[(frame["sample"] == "vertex1") & (frame["sink"] == "n3"), "p_met2"] = 0.1
+    frame.loc[(frame["sample"] == "vertex1") & (frame["sink"] == "n3"), "w_met2"] = 0.1
     with pytest.raises(ValueError, match="vertex1 of full has 2 sets of widths"):
         poles.elmore_figure(netlist, frame)
     frame = line_frame(full_line_delays())
@@ -480,7 +484,7 @@ def test_prima_moments_match_full_net_at_nominal(buf1):
     for index, (expected, found) in enumerate(zip(full, reduced)):
         assert found == pytest.approx(expected, rel=1e-9, abs=0), f"moment {index}"
     # the first moment is the Elmore delay at the sinks
-    elmore = poles.elmore_delays(buf1, (0.0, 0.0, 0.0))
+    elmore = poles.elmore_delays(buf1, (0.0,) * 6)
     names = [buf1.nodes[node] for node in buf1.sink_nodes()]
     assert -reduced[1] == pytest.approx([elmore[name] * 1e12 for name in names], rel=1e-9, abs=0)
 
@@ -534,7 +538,7 @@ def test_stage_figure_against_a_second_solve(buf1, buf1_reduction, tmp_path):
         return -1.0 / mu.max()
 
     model = buf1_reduction.models["document"]
-    full = dominant(buf1.G(p), buf1.C(p))
+    full = dominant(*assemble_exact(buf1, p))
     reduced = dominant(model.G(p), model.C(p))
     assert study.full[index, 0] == pytest.approx(full, rel=1e-9, abs=0)
     assert study.errors["document"][index, 0] == pytest.approx(abs(reduced - full) / abs(full), rel=1e-6, abs=0)
@@ -546,7 +550,7 @@ def test_stage_figures_withheld_on_failed_solve(buf1, buf1_reduction, tmp_path, 
     shipped_model = buf1_reduction.models["document"]
 
     def fail_for_document(G, C):
-        if G.shape == shipped_model.Gr0.shape and np.array_equal(G, shipped_model.G((0.0, 0.0, 0.0))):
+        if G.shape == shipped_model.Gr0.shape and np.array_equal(G, shipped_model.G((0.0,) * 6)):
             raise EigenError("dense symmetric solve failed: planted")
         return original(G, C)
 

@@ -29,10 +29,15 @@ OTHER_CASES = ("long_trunk", "two_layer")
 
 
 @pytest.fixture(scope="module")
-def nets():
+def tech_and_cap():
     tech = kit.read_tech(kit.kit_root() / kit.TECH_LEF)
     liberty = kit.kit_root() / kit.LIBERTY_DIR / kit.CORNERS["tt"].liberty
-    sink_cap = kit.read_liberty(liberty, (SINK_CELL,)).pin_capacitance[(SINK_CELL, SINK_PIN)]
+    return tech, kit.read_liberty(liberty, (SINK_CELL,)).pin_capacitance[(SINK_CELL, SINK_PIN)]
+
+
+@pytest.fixture(scope="module")
+def nets(tech_and_cap):
+    tech, sink_cap = tech_and_cap
     return {name: build(read_case(CASES / f"{name}.net"), tech, sink_cap) for name in STAGE_CASES + OTHER_CASES}
 
 
@@ -54,10 +59,10 @@ def largest_angle_sine(V1, V2):
 
 def test_vertices_are_the_box_corners():
     points = vertices()
-    assert len(points) == 8
-    assert len(set(points)) == 8
+    assert len(points) == 64
+    assert len(set(points)) == 64
     for point in points:
-        assert len(point) == 3
+        assert len(point) == 6
         assert all(abs(value) == 0.3 for value in point)
 
 
@@ -127,7 +132,7 @@ def test_thin_factors_rebuild_every_sensitivity(nets):
     netlist = nets["ct_buf1"]
     reducer = Reducer(netlist)
     for name, operator in reducer.operators():
-        layer = name.split("_", 1)[1]
+        layer = name.split("_", 2)[2]
         matrix = operator.rows
         rebuilt = (operator.branches @ sp.diags(operator.weights) @ operator.branches.T)[1:, :]
         assert abs(rebuilt - matrix).max() <= 1e-14 * abs(matrix).max(), name
@@ -236,7 +241,7 @@ def test_arpack_failure_names_the_operator(nets, monkeypatch, error):
 
     monkeypatch.setattr(spla, "svds", fail)
     monkeypatch.setattr(reduce_module, "THIN_ELEMENTS", 0)
-    with pytest.raises(RuntimeError, match=r"^M_met2: svds of a layer of 14 elements failed \(ARPACK"):
+    with pytest.raises(RuntimeError, match=r"^M_w_met2: svds of a layer of 14 elements failed \(ARPACK"):
         reduce(nets["ct_buf1"], methods=("document",))
 
 
@@ -244,15 +249,16 @@ def test_arpack_failure_names_the_operator(nets, monkeypatch, error):
 
 def test_two_layer_net_skips_the_absent_layer(nets):
     reduction = reduce(nets["two_layer"], methods=("document", "moment", "prima"))
-    assert reduction.absent == ["M_met4", "N_met4"]
-    assert [triplet.operator for triplet in reduction.triplets] == ["M_met2", "M_met3", "N_met2", "N_met3"]
+    assert reduction.absent == ["M_w_met4", "M_t_met4", "N_w_met4", "N_t_met4"]
+    assert [triplet.operator for triplet in reduction.triplets] == ["M_w_met2", "M_w_met3", "N_w_met2", "N_w_met3"]
     assert reduction.svd_identity_residual < 1e-8
     # one port, four Krylov vectors, two per rank-one vector of four operators
     assert reduction.models["document"].order == 1 + 4 + 8
     for model in reduction.models.values():
         assert not np.any(model.Grk[2]) and not np.any(model.Crk[2]), model.method
-        assert np.any(model.Grk[0]) and np.any(model.Crk[1]), model.method
-        assert len(model.vertex_detail) == 8
+        assert not np.any(model.Grk[5]) and not np.any(model.Crk[5]), model.method
+        assert np.any(model.Grk[0]) and np.any(model.Crk[1]) and np.any(model.Crk[3]), model.method
+        assert len(model.vertex_detail) == 64
         assert model.nonpassive_vertices == 0, model.method
         assert model.span_residual < 1e-8, model.method
 
@@ -260,7 +266,7 @@ def test_two_layer_net_skips_the_absent_layer(nets):
 def test_two_layer_net_takes_counts_by_operator_name(nets):
     reduction = reduce(nets["two_layer"], triplets=(1, 2, 3, 1, 1, 3), methods=("document",))
     operators = [triplet.operator for triplet in reduction.triplets]
-    assert operators == ["M_met2", "M_met3", "M_met3", "N_met2", "N_met3"]
+    assert operators == ["M_w_met2", "M_w_met3", "M_w_met3", "N_w_met2", "N_w_met3"]
 
 
 def test_net_without_wire_has_no_svd_identity():
@@ -388,7 +394,7 @@ def test_width_frozen_model_misses_net_delay(nets):
 
     netlist = nets["ct_buf16"]
     model = reduce(netlist, methods=("moment",)).models["moment"]
-    vertex = (-0.3, -0.3, -0.3)
+    vertex = (-0.3, -0.3, -0.3, 0.0, 0.0, 0.0)
     names = [name for name, _ in netlist.sinks]
 
     rows = [0] + netlist.sink_nodes()
@@ -419,7 +425,7 @@ def test_more_triplets_per_operator(nets):
 def test_triplets_per_operator_in_operator_order(nets):
     reduction = reduce(nets["ct_buf1"], triplets=(3, 1, 1, 1, 1, 2), methods=("document",))
     operators = [triplet.operator for triplet in reduction.triplets]
-    assert operators == ["M_met2"] * 3 + ["M_met3", "M_met4", "N_met2", "N_met3"] + ["N_met4"] * 2
+    assert operators == ["M_w_met2"] * 3 + ["M_w_met3", "M_w_met4", "N_w_met2", "N_w_met3"] + ["N_w_met4"] * 2
     # buf1's M_met2 has two equal values and then two more, so the third triplet comes from a cluster
     sigmas = [triplet.sigma for triplet in reduction.triplets[:3]]
     assert sigmas[0] == pytest.approx(sigmas[1], rel=1e-9, abs=0)
@@ -483,3 +489,90 @@ def test_prima_alone(nets):
     assert list(alone.models) == ["prima"]
     both = reduce(nets["ct_buf1"], methods=("document", "prima"))
     assert np.array_equal(alone.models["prima"].V, both.models["prima"].V)
+
+
+# six parameters
+
+def test_equal_and_proportional_operators_share_one_svd(nets):
+    reduction = reduce(nets["ct_buf1"], methods=("document",))
+    groups = dict(reduction.groups)
+    for layer in ("met2", "met3", "met4"):
+        assert groups[f"M_w_{layer}"] == [f"M_w_{layer}", f"M_t_{layer}"]
+        assert groups[f"N_w_{layer}"] == [f"N_w_{layer}", f"N_t_{layer}"]
+    assert len(reduction.triplets) == 6
+    assert reduction.models["document"].order == 1 + 4 + 12
+
+
+def test_a_layer_of_two_widths_has_its_own_thickness_operator(tech_and_cap, tmp_path):
+    tech, sink_cap = tech_and_cap
+    path = tmp_path / "widths.net"
+    path.write_text("# two met2 widths\npin root n1 driver\npin s n3 sink\n"
+                    "wire n1 n2 met2 30\nwire n2 n3 met2 30 0.42\nend\n")
+    reduction = reduce(build(read_case(path), tech, sink_cap), methods=("document",))
+    groups = dict(reduction.groups)
+    assert groups["M_w_met2"] == ["M_w_met2", "M_t_met2"]
+    assert groups["N_w_met2"] == ["N_w_met2"]
+    assert groups["N_t_met2"] == ["N_t_met2"]
+    assert [triplet.operator for triplet in reduction.triplets] == ["M_w_met2", "N_w_met2", "N_t_met2"]
+
+
+def test_alike_just_past_the_share(nets):
+    from adpole.reduce import ALIKE, alike
+
+    matrix = nets["ct_buf1"].Ck[0]
+    assert alike(matrix, 7.0 * matrix)
+    bent = matrix.tolil()
+    row = matrix.nonzero()[0][0]
+    bent[row, row] *= 1.0 + 10.0 * ALIKE * abs(matrix).sum() / abs(matrix[row, row])
+    assert not alike(matrix, bent.tocsr())
+    assert not alike(matrix, 0.0 * matrix)
+
+
+def test_second_order_terms_reach_the_reduced_model(nets):
+    netlist = nets["ct_buf1"]
+    model = reduce(netlist, methods=("moment",)).models["moment"]
+    assert len(model.Gr2) == 3 and len(model.Cr2) == 3
+    p = (0.2, -0.1, 0.3, -0.3, 0.25, 0.3)
+    V = model.V
+    assert np.allclose(model.G(p), V.T @ (netlist.G(p) @ V), rtol=0, atol=1e-12 * abs(model.Gr0).max())
+    assert np.allclose(model.C(p), V.T @ (netlist.C(p) @ V), rtol=0, atol=1e-12 * abs(model.Cr0).max())
+    assert not np.allclose(model.C(p, order=1), model.C(p), rtol=0, atol=1e-9 * abs(model.Cr0).max())
+    nominal = (0.0,) * 6
+    assert np.array_equal(model.G(nominal, order=1), model.G(nominal))
+
+
+def test_passivity_at_the_64_vertices(reductions):
+    for name, reduction in reductions.items():
+        for model in reduction.models.values():
+            assert len(model.vertex_detail) == 64
+            assert model.nonpassive_vertices == 0 and model.first_order_nonpassive_vertices == 0, (name, model.method)
+            assert model.convex_terms == []
+
+
+def test_a_reduced_square_term_that_is_not_negative_fails_every_vertex(nets):
+    from adpole.reduce import check_passivity
+
+    model = reduce(nets["ct_buf1"], methods=("document",)).models["document"]
+    i, j, matrix = model.Cr2[0]
+    bent = matrix.copy()
+    bent[3, 3] = 1e-6 * abs(model.Cr0).max()
+    model.Cr2[0] = (i, j, bent)
+    check_passivity(model)
+    assert model.convex_terms == ["t_met2"]
+    assert model.nonpassive_vertices == 64
+    model.Cr2[0] = (i, j, matrix)
+    check_passivity(model)
+    assert model.nonpassive_vertices == 0
+
+
+def test_negative_semidefinite_just_past_the_share():
+    from adpole.reduce import PASSIVITY, negative
+
+    matrix = -np.diag([1.0, 0.5, 0.0])
+    assert negative(matrix)
+    matrix[2, 2] = 0.5 * PASSIVITY
+    assert negative(matrix)
+    matrix[2, 2] = 2.0 * PASSIVITY
+    assert not negative(matrix)
+    matrix[2, 2] = np.nan
+    assert not negative(matrix)

@@ -43,3 +43,12 @@ def test_main_fails_on_garbled_result(tmp_path, capsys):
     path.write_text("{figures")
     assert report.main(["--results", str(tmp_path), "--stages", "buf1", "--corners", "tt"]) == 1
     assert "report:" in capsys.readouterr().err
+
+
+def test_taylor_table_holds_the_cross_term_of_conductance():
+    lines = report.taylor_text()
+    start = next(index for index in range(len(lines) - 2)
+                 if lines[index:index + 3] == ["   * - met2", "     - +0.3", "     - +0.3"])
+    assert lines[start + 3] == f"     - {-0.09 / 1.69 * 100:+.3f}"
+    assert lines[start + 4] == "     - +0.000"
+    assert "sha256" in lines[3]

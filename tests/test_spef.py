@@ -54,12 +54,12 @@ def section(text, name):
 def test_one_segment_by_hand(tmp_path, tech):
     case = case_file(tmp_path, "wire n1 n10 met2 8")
     netlist = build(case, tech, 2e-15)
-    p = (0.3, -0.2, 0.1)
+    p = (0.3, -0.2, 0.1, -0.25, 0.2, 0.1)
     text = spef.text(case, netlist, p, ends_of(case), "one")
 
     width = MET2["width"] * 1.3
-    resistance = MET2["rpersq"] * 8.0 / width
-    half_pf = (MET2["cap_area"] * width + 2.0 * MET2["cap_edge"]) * 8.0 / 2.0 / 1e-12
+    resistance = MET2["rpersq"] * 8.0 / (width * 0.75)
+    half_pf = (MET2["cap_area"] * width + 2.0 * MET2["cap_edge"] * 0.75 ** 0.222) * 8.0 / 2.0 / 1e-12
 
     res = section(text, "*RES")
     cap = section(text, "*CAP")
@@ -76,7 +76,7 @@ def test_one_segment_by_hand(tmp_path, tech):
 def test_lines_name_the_case_line(tmp_path, tech):
     case = case_file(tmp_path, "via n1 n2 via2\nwire n2 n10 met3 25")
     netlist = build(case, tech, 2e-15)
-    text = spef.text(case, netlist, (0.0, 0.0, 0.0), ends_of(case), "traced")
+    text = spef.text(case, netlist, (0.0,) * 6, ends_of(case), "traced")
     assert f"// wire n2 n10 met3 25, {case.path}:5" in text
     assert f"// via n1 n2 via2, {case.path}:4" in text
 
@@ -100,14 +100,17 @@ def test_two_sink_net_reads_back_to_its_totals(tmp_path, tech):
     case = case_file(tmp_path, "via n1 n2 via2\nwire n2 n3 met3 12\nwire n3 n10 met2 6\nwire n3 n11 met3 5",
                      sinks=("left", "right"))
     netlist = build(case, tech, 2e-15)
-    p = (-0.25, 0.2, 0.0)
+    p = (-0.25, 0.2, 0.0, 0.1, -0.2, 0.0)
     path = spef.write(tmp_path / "two.spef", case, netlist, p, ends_of(case), "two")
     net = spef.read(path).nets["clk"]
 
     met2_width = MET2["width"] * 0.75
     met3_width = MET3["width"] * 1.2
-    wire_cap = ((MET3["cap_area"] * met3_width + 2 * MET3["cap_edge"]) * 17.0
-                + (MET2["cap_area"] * met2_width + 2 * MET2["cap_edge"]) * 6.0)
+    met2_thick, met3_thick = 1.1, 0.8
+    wire_cap = ((MET3["cap_area"] * met3_width + 2 * MET3["cap_edge"] * met3_thick ** 0.222) * 17.0
+                + (MET2["cap_area"] * met2_width + 2 * MET2["cap_edge"] * met2_thick ** 0.222) * 6.0)
+    met2_width *= met2_thick
+    met3_width *= met3_thick
     trunk = VIA2 + MET3["rpersq"] * 12.0 / met3_width
     assert net.total / 1e-15 == pytest.approx(wire_cap / 1e-15, rel=1e-9, abs=0)
     assert sum(value for _, value in net.caps) / 1e-15 == pytest.approx(wire_cap / 1e-15, rel=1e-9, abs=0)
@@ -124,7 +127,7 @@ def two_sink_spef(tmp_path, tech):
     case = case_file(tmp_path, "via n1 n2 via2\nwire n2 n3 met3 12\nwire n3 n10 met2 6\nwire n3 n11 met2 6",
                      sinks=("left", "right"))
     netlist = build(case, tech, 2e-15)
-    path = spef.write(tmp_path / "two.spef", case, netlist, (0.0, 0.0, 0.0), ends_of(case), "two")
+    path = spef.write(tmp_path / "two.spef", case, netlist, (0.0,) * 6, ends_of(case), "two")
     return case, netlist, path
 
 
@@ -142,7 +145,7 @@ def test_readback_names_the_worse_sink_in_both_orders(tmp_path, tech, changed, o
     case, netlist, path = two_sink_spef(tmp_path, tech)
     scale_resistor(path, changed, 1.004)
     scale_resistor(path, other, 1.002)
-    value, where = spef.readback_error(path, netlist, (0.0, 0.0, 0.0), ends_of(case))
+    value, where = spef.readback_error(path, netlist, (0.0,) * 6, ends_of(case))
     assert where.endswith(f"to {changed}")
     assert 1e-3 < value < 4e-3
 
@@ -154,7 +157,7 @@ def test_readback_of_the_total_either_side_of_the_bound(tmp_path, tech, factor, 
     index = next(i for i, line in enumerate(lines) if line.startswith("*D_NET"))
     lines[index] = f"*D_NET clk {float(lines[index].split()[2]) * factor!r}"
     path.write_text("\n".join(lines) + "\n")
-    value, where = spef.readback_error(path, netlist, (0.0, 0.0, 0.0), ends_of(case))
+    value, where = spef.readback_error(path, netlist, (0.0,) * 6, ends_of(case))
     assert where == "two.spef total capacitance"
     assert (value > 1e-3) == past
 
@@ -166,14 +169,14 @@ def test_readback_catches_a_capacitance_in_the_wrong_unit(tmp_path, tech):
     words = lines[first].split()
     lines[first] = f"{words[0]} {words[1]} {float(words[2]) * 1000!r}"
     path.write_text("\n".join(lines) + "\n")
-    value, where = spef.readback_error(path, netlist, (0.0, 0.0, 0.0), ends_of(case))
+    value, where = spef.readback_error(path, netlist, (0.0,) * 6, ends_of(case))
     assert value > 1.0
     assert "sum of *CAP" in where
 
 
 def test_readback_worst_over_samples(tmp_path, tech):
     case, netlist, _ = two_sink_spef(tmp_path, tech)
-    samples = [Sample("nominal", (0.0, 0.0, 0.0)), Sample("vertex1", (0.3, 0.3, 0.3))]
+    samples = [Sample("nominal", (0.0,) * 6), Sample("vertex1", (0.3, 0.3, 0.3, 0.0, 0.0, 0.0))]
     paths = {sample.name: spef.write(tmp_path / f"{sample.name}.spef", case, netlist, sample.p, ends_of(case), "two")
              for sample in samples}
     scale_resistor(paths["vertex1"], "right:A", 1.01)
@@ -239,7 +242,7 @@ def test_reader_takes_the_declared_unit(tmp_path, tech):
             line = f"{words[0]} {words[1]} {float(words[2]) * 1000!r}"
         scaled.append(line)
     path.write_text("\n".join(scaled) + "\n")
-    value, where = spef.readback_error(path, netlist, (0.0, 0.0, 0.0), ends_of(case))
+    value, where = spef.readback_error(path, netlist, (0.0,) * 6, ends_of(case))
     assert value < 1e-9, where
 
 
@@ -267,7 +270,7 @@ def test_met3_unit_fault_inflates_met3_alone(tmp_path):
         "case = nets.read_case('tests/cases/ct_buf1.net')\n"
         "n = build(case, k.tech, k.library.pin_capacitance[(SINK_CELL, SINK_PIN)])\n"
         "ends = spef.terminals(case, SINK_CELL, 'X', SINK_CELL, SINK_PIN)\n"
-        "spef.write('buf1.spef', case, n, (0.0, 0.0, 0.0), ends, 'buf1')\n"
+        "spef.write('buf1.spef', case, n, (0.0,) * 6, ends, 'buf1')\n"
         "met3 = sum(s.capacitance() for s in n.segments if s.layer == 'met3')\n"
         "print(spef.read('buf1.spef').nets['clk'].total, n.wire_capacitance(), met3)\n"
     )

@@ -4,7 +4,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from adpole import kit, nets, spef, sta
+from adpole import kit, nets, playback, spef, sta
 from adpole.netlist import build
 from adpole.playback import Sample
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
@@ -18,9 +18,9 @@ INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 def frame(rows):
     """Playback rows of the full net: (sample, sink, edge, stage delay in ps)."""
     return pd.DataFrame(
-        [(sample, 0.0, 0.0, 0.0, "full", sink, edge, delay * PS, 1 * PS, 50 * PS) for sample, sink, edge, delay in rows]
-        + [(sample, 0.0, 0.0, 0.0, "document", sink, edge, 1.0, 1.0, 1.0) for sample, sink, edge, _ in rows],
-        columns=["sample", "p_met2", "p_met3", "p_met4", "copy", "sink", "edge", "stage_delay", "net_delay", "slew"])
+        [(sample, *(0.0,) * 6, "full", sink, edge, delay * PS, 1 * PS, 50 * PS) for sample, sink, edge, delay in rows]
+        + [(sample, *(0.0,) * 6, "document", sink, edge, 1.0, 1.0, 1.0) for sample, sink, edge, _ in rows],
+        columns=list(playback.COLUMNS))
 
 
 PINS = {"n11": "sink0/A", "n15": "sink1/A"}
@@ -151,7 +151,7 @@ def buf1():
 
 def test_opensta_warning_fails_the_run(tmp_path, buf1):
     stage, kitcorner, case, netlist, ends = buf1
-    path = spef.write(tmp_path / "nominal.spef", case, netlist, (0.0, 0.0, 0.0), ends, "buf1")
+    path = spef.write(tmp_path / "nominal.spef", case, netlist, (0.0,) * 6, ends, "buf1")
     text = path.read_text().replace("*RES\n", "// a node OpenSTA cannot place\n999 clk:stray 0.001\n\n*RES\n")
     path.write_text(text)
     with pytest.raises(StaError, match="exited with 0 and printed 1 warning or error lines(.|\n)*Warning"):
@@ -166,7 +166,7 @@ def test_missing_liberty_fails(tmp_path, buf1):
 
 def test_clean_run_times_every_sink_and_rereads_each_spef(tmp_path, buf1):
     stage, kitcorner, case, netlist, ends = buf1
-    samples = [Sample("nominal", (0.0, 0.0, 0.0)), Sample("vertex8", (0.3, 0.3, 0.3)), Sample("again", (0.0, 0.0, 0.0))]
+    samples = [Sample("nominal", (0.0,) * 6), Sample("vertex8", (0.3, 0.3, 0.3, 0.0, 0.0, 0.0)), Sample("again", (0.0,) * 6)]
     paths = {sample.name: spef.write(tmp_path / f"{sample.name}.spef", case, netlist, sample.p, ends, "buf1")
              for sample in samples}
     timing = sta.time_stage(stage, ends, kitcorner.library.path, paths, tmp_path / "run")
@@ -262,7 +262,7 @@ def test_lumped_load_is_wire_and_sinks(buf1):
 
 def test_stage_figures_leave_out_what_cannot_run(tmp_path, buf1):
     stage, kitcorner, case, netlist, ends = buf1
-    samples = [Sample("nominal", (0.0, 0.0, 0.0)), Sample("vertex1", (-0.3, -0.3, -0.3))]
+    samples = [Sample("nominal", (0.0,) * 6), Sample("vertex1", (-0.3, -0.3, -0.3, 0.0, 0.0, 0.0))]
     paths = sta.write_spef(stage, "tt", case, netlist, ends, samples, tmp_path / "first")
     first = sta.time_stage(stage, ends, kitcorner.library.path, paths, tmp_path / "first")
     pins = {pin: node for node, pin in sta.sink_pins(netlist, ends).items()}
@@ -310,7 +310,7 @@ def test_sink_capacitance_copy_needs_all_three_values(tmp_path, buf1):
 def test_average_sink_load_moves_each_edge_its_own_way(tmp_path, buf1):
     # the kit gives the sink a rise_capacitance above its average and a fall_capacitance below it
     stage, kitcorner, case, netlist, ends = buf1
-    paths = {"nominal": spef.write(tmp_path / "nominal.spef", case, netlist, (0.0, 0.0, 0.0), ends, "buf1")}
+    paths = {"nominal": spef.write(tmp_path / "nominal.spef", case, netlist, (0.0,) * 6, ends, "buf1")}
     written = sta.time_stage(stage, ends, kitcorner.library.path, paths, tmp_path / "written")
     copy = sta.with_sink_capacitance(kitcorner.library.path, tmp_path / "average.lib", netlist.sink_cap)
     average = sta.time_stage(stage, ends, copy, paths, tmp_path / "average")

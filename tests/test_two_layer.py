@@ -24,7 +24,7 @@ kitcorner = kit.load_corner("tt", cells=(stage.driver, SINK_CELL))
 netlist = build(nets.read_case(stage.case), kitcorner.tech, kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)])
 log = bench.Log(folder / "bench.log")
 figures, reduction = bench.self_checks(netlist, log)
-models = bench.write_models(stage, "tt", netlist, reduction, root=folder)
+models, _ = bench.write_models(stage, "tt", netlist, reduction, root=folder)
 deck = playback.deck(stage, "tt", kitcorner.library, playback.own_header(kitcorner), kitcorner.plain_netlist, models)
 thresholds = playback.Thresholds.from_library(kitcorner.library)
 session = Session(folder / "run")
@@ -84,9 +84,9 @@ def test_two_layer_log_says_met4_is_absent(played):
     _, log = played
     lines = log.splitlines()
     assert "layer met4 absent: the net has no met4 wire, its sensitivities are exactly zero" in lines
-    assert "taylor met4 p=-0.3: layer absent, no met4 wire" in lines
-    assert "taylor met4 p=+0.3: layer absent, no met4 wire" in lines
-    assert "svd M_met4: not taken, the operator is zero because its layer is absent" in lines
-    assert "svd N_met4: not taken, the operator is zero because its layer is absent" in lines
-    assert not any(line.startswith(("svd M_met4: sigma", "svd N_met4: sigma")) for line in lines)
-    assert any(line.startswith("taylor met2 p=+0.3: conductance form") for line in lines)
+    assert "taylor met4 w=-0.3 t=+0.0: layer absent, no met4 wire" in lines
+    assert "taylor met4 w=+0.3 t=+0.3: layer absent, no met4 wire" in lines
+    for name in ("M_w_met4", "M_t_met4", "N_w_met4", "N_t_met4"):
+        assert f"svd {name}: not taken, the operator is zero because its layer is absent" in lines
+    assert not any(line.startswith(("svd M_w_met4: sigma", "svd N_w_met4: sigma")) for line in lines)
+    assert any(line.startswith("taylor met2 w=+0.3 t=+0.0: conductance first") for line in lines)
