@@ -43,7 +43,7 @@ class BaselineError(Exception):
 
 
 def watched_samples():
-    return [sample.name for sample in playback.samples() if not sample.unseen or sample.name.startswith("vertex")]
+    return [sample.name for sample in playback.samples() if not sample.name.startswith("random")]
 
 
 # options and analysis

@@ -6,13 +6,16 @@ import sys
 import time as clock
 from pathlib import Path
 
-from adpole import baseline, characterise, kit, nets, playback, poles, realise, shipped, sta
+from adpole import baseline, characterise, kit, nets, playback, poles, rccorners, realise, shipped, sta
 from adpole.netlist import (absent_layers, build, second_order_fd_error, sensitivity_fd_error, taylor_table,
                             thickness_index, thickness_point)
 from adpole.reduce import BASELINES, METHODS, reduce
 from adpole.stages import SINK_CELL, SINK_PIN, STAGES
 
 ROOT = playback.ROOT
+# the first-order copy is a baseline of the study, played at one corner to hold the budget
+FIRST_ORDER_COPY = "document"
+FIRST_ORDER_CORNERS = ("tt",)
 GATES = shipped.GATES
 QUANTITY = dict(zip(GATES, playback.QUANTITIES))
 
@@ -170,7 +173,8 @@ def operating_point(loaded_session, deck, thresholds, facts, cache_dir, use_cach
     return connections, voltages
 
 
-def score_models(results, copies, log):
+def score_models(results, copies, log, places=None):
+    """Error ratios of every copy against the full net; places, when given, gains where each worst occurred."""
     figures = {}
     for copy in copies:
         if copy == "full":
@@ -182,6 +186,8 @@ def score_models(results, copies, log):
                     log(f"{copy} {gate} not printed: missing {line}")
                 continue
             figures[f"{copy}_{gate}"] = result.value
+            if places is not None:
+                places[f"{copy}_{gate}"] = result.where
             log(f"{copy} {gate} {result.value:.4f} at {result.where}")
     return figures
 
@@ -205,7 +211,7 @@ def run_command():
     return os.environ.get("ADPOLE_RUN") or "adpole " + " ".join(sys.argv[1:])
 
 
-def write_results(name, corner, figures, results, run_dir, watch=None, results_dir=None, root=ROOT):
+def write_results(name, corner, figures, results, run_dir, watch=None, results_dir=None, root=ROOT, places=None):
     (run_dir / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
     results.to_csv(run_dir / "results.csv", index=False)
     path = Path(results_dir or Path(root) / "build" / "results") / corner / f"{name}.json"
@@ -215,7 +221,7 @@ def write_results(name, corner, figures, results, run_dir, watch=None, results_d
     records = [{key: None if isinstance(value, float) and math.isnan(value) else value for key, value in row.items()}
                for row in results.to_dict(orient="records")]
     path.write_text(json.dumps({"stage": name, "corner": corner, "command": run_command(), "figures": figures,
-                                "watch": watch or {}, "times": records}, indent=1))
+                                "places": places or {}, "watch": watch or {}, "times": records}, indent=1))
     return path
 
 
@@ -261,7 +267,8 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
 
     # method self-checks
     figures, reduction = self_checks(netlist, log)
-    for label, p in thickness_samples(kitcorner, log).items():
+    thickness = thickness_samples(kitcorner, log)
+    for label, p in thickness.items():
         for layer in kit.LAYERS:
             figures[f"{label}_{layer}"] = p[thickness_index(layer)]
     figures["sink_capacitance_ff"] = netlist.sink_cap / 1e-15
@@ -272,7 +279,9 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
         header = None
     header_lines = [f".include {header}"] if header else playback.own_header(kitcorner, models)
     cells = Path(cells) if cells else kitcorner.plain_netlist
-    subcircuits, _ = write_models(stage, corner, netlist, reduction)
+    subcircuits, first = write_models(stage, corner, netlist, reduction)
+    if corner in FIRST_ORDER_CORNERS:
+        subcircuits[f"{FIRST_ORDER_COPY}_first"] = first[FIRST_ORDER_COPY]
     deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, subcircuits)
     (run_dir / "stage.sp").write_text(deck.text)
     log_deck(deck, run_dir / "stage.sp", log)
@@ -301,7 +310,7 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     log(f"rail error {worst * 1e3:.4f} mV at {where}")
 
     # paired transients
-    sample_list = sample_list or playback.samples()
+    sample_list = sample_list or playback.samples(thickness=thickness)
     results, charges, timing = playback.run_samples(
         loaded_session, deck, thresholds, sample_list, facts, cache_dir, use_cache, log)
     if timing:
@@ -314,7 +323,8 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
         f", KAPWR share {share:.4f}")
 
     # errors of each reduced model against the full net
-    figures.update(score_models(results, deck.copies, log))
+    places = {}
+    figures.update(score_models(results, deck.copies, log, places))
     figures.update(shipped_figures(name, figures, log))
     elmore = poles.elmore_figure(netlist, results)
     if elmore.value is None:
@@ -347,6 +357,10 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     figures.update(sta.stage_figures(stage, corner, case, netlist, kitcorner.library, results, sample_list, run_dir,
                                      header, cells, log=log))
 
+    # the full net at every figure of the RC-corner tech LEFs, and the kit's OpenRCX rules beside the thickness model
+    figures.update(kit_corner_figures(name, corner, netlist, results, header, cells, run_dir, log))
+    figures.update(rcx_figures(netlist, thickness, log))
+
     # speed, each model alone at the nominal widths, each in a fresh process
     if speed:
         for copy in deck.copies:
@@ -355,7 +369,67 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
             figures[f"{copy}_seconds_per_sample"] = seconds
             log(f"{copy}: {seconds:.3f} s for one transient alone at the nominal widths")
 
-    write_results(name, corner, figures, results, run_dir, watch, Path(out) / "results" if out else None)
+    write_results(name, corner, figures, results, run_dir, watch, Path(out) / "results" if out else None,
+                  places=places)
+    return figures
+
+
+def worst_times(times, copy=None):
+    """Largest stage and net delay over the sinks and edges of one copy's times, in seconds."""
+    found = {}
+    for quantity in ("stage_delay", "net_delay"):
+        values = [item[quantity] for item in times.values()]
+        if not values or any(value is None or not math.isfinite(value) for value in values):
+            raise ValueError(f"{copy or 'a copy'} lacks a {quantity} at some sink")
+        found[quantity] = max(values)
+    return found
+
+
+def kit_corner_figures(name, corner, netlist, results, header, cells, run_dir, log):
+    """Worst sink delays of the full net at every figure of each RC-corner tech LEF, beside its thickness sample.
+
+    These are the kit's figures, vias included, and gate nothing. A run that fails leaves them out, with its cause.
+    """
+    try:
+        played = rccorners.run(name, corner, netlist.sink_cap, run_dir / "rc_lef", header, cells)
+    except rccorners.RulesError as error:
+        log(f"kit RC-corner LEFs: not printed, {error}")
+        return {}
+    figures = {}
+    full = results[results["copy"] == "full"]
+    for sample, copy in rccorners.LEF_COPIES.items():
+        rows = full[full["sample"] == sample]
+        thickness = worst_times({f"{row.sink}/{row.edge}": {"stage_delay": row.stage_delay, "net_delay": row.net_delay}
+                                 for row in rows.itertuples()}, f"full at {sample}")
+        lef = worst_times(played[copy], copy)
+        for quantity in ("stage_delay", "net_delay"):
+            figures[f"{copy}_{quantity}_ps"] = lef[quantity] / 1e-12
+            figures[f"{sample}_{quantity}_ps"] = thickness[quantity] / 1e-12
+        log(f"{copy}: worst stage delay {lef['stage_delay'] / 1e-12:.3f} ps, net delay {lef['net_delay'] / 1e-12:.4f} ps "
+            f"with every figure of the corner LEF, against {thickness['stage_delay'] / 1e-12:.3f} ps and "
+            f"{thickness['net_delay'] / 1e-12:.4f} ps at the thickness sample {sample}")
+    return figures
+
+
+def rcx_figures(netlist, thickness, log):
+    """The thickness model's capacitance change of each layer at each thickness sample, beside the OpenRCX rules'."""
+    paths = {name: kit.kit_root() / relative for name, relative in kit.RCX_RULES.items()}
+    for path in paths.values():
+        log(f"read {path} sha256 {kit.sha256(path)}")
+    rules = rccorners.capacitance_changes(paths, kit.RCX_METALS)
+    figures = {}
+    for sample, rule in (("t_rcmin", "min"), ("t_rcmax", "max")):
+        for layer in kit.LAYERS:
+            segment = next((item for item in netlist.segments if item.layer == layer), None)
+            rule_change = rules[(rule, layer)] * 100.0
+            figures[f"rcx_{rule}_{layer}_pct"] = rule_change
+            if segment is None:
+                log(f"openrcx {layer} {rule}: rules {rule_change:+.2f} %, the net has no {layer} wire")
+                continue
+            model = rccorners.model_change(segment, thickness[sample][thickness_index(layer)]) * 100.0
+            figures[f"{sample}_{layer}_capacitance_pct"] = model
+            log(f"openrcx {layer}: thickness model {model:+.2f} % at {sample}, lone wire of the {rule} rules "
+                f"{rule_change:+.2f} % against nominal")
     return figures
 
 

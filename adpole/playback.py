@@ -47,12 +47,36 @@ class Sample:
         return self.name != "nominal"
 
 
-def samples(box=BOX, seed=SAMPLE_SEED):
-    """The nominal point, the eight corners of the width box and random widths, all at nominal thickness."""
+def factorial_points(box=BOX):
+    """The sixteen points of the 2^(6-2) two-level design at +-box.
+
+    w_met2, w_met3, w_met4 and t_met2 take every combination, and t_met3 = w_met2 w_met3 w_met4 and
+    t_met4 = w_met3 w_met4 t_met2, so both all-equal corners and every corner of each layer's (w, t)
+    square are among them.
+    """
+    points = []
+    for w2, w3, w4, t2 in itertools.product((-1, 1), repeat=4):
+        points.append(tuple(box * sign for sign in (w2, w3, w4, t2, w2 * w3 * w4, w3 * w4 * t2)))
+    return points
+
+
+def thickness_points():
+    """The thickness samples of the kit's RC-corner tech LEFs, widths, vias and dielectric nominal."""
+    from adpole import kit
+    from adpole.netlist import thickness_point
+
+    nominal = kit.read_tech(kit.kit_root() / kit.TECH_LEF)
+    return {name: thickness_point(nominal, kit.read_tech(kit.kit_root() / relative))
+            for name, relative in kit.RC_CORNER_LEFS.items()}
+
+
+def samples(box=BOX, seed=SAMPLE_SEED, thickness=None):
+    """The nominal point, the factorial points, the thickness samples and random points of the box."""
+    thickness = thickness_points() if thickness is None else thickness
     result = [Sample("nominal", (0.0,) * len(PARAMETERS))]
-    corners = itertools.product((-box, box), repeat=len(WIDTHS))
-    result += [Sample(f"vertex{index + 1}", point(p)) for index, p in enumerate(corners)]
-    draws = np.random.default_rng(seed).uniform(-box, box, size=(RANDOM_SAMPLES, len(WIDTHS)))
+    result += [Sample(f"factorial{index + 1}", p) for index, p in enumerate(factorial_points(box))]
+    result += [Sample(name, point(p)) for name, p in thickness.items()]
+    draws = np.random.default_rng(seed).uniform(-box, box, size=(RANDOM_SAMPLES, len(PARAMETERS)))
     result += [Sample(f"random{index + 1}", point(row)) for index, row in enumerate(draws)]
     return result
 

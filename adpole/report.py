@@ -17,6 +17,19 @@ COLUMNS = {
         ("moment net delay", "moment_wire_delay_error_ratio"),
         ("moment slew", "moment_slew_error_ratio"),
     ],
+    "first_order": [
+        ("first-order delay", "document_first_delay_error_ratio"),
+        ("first-order net delay", "document_first_wire_delay_error_ratio"),
+        ("first-order slew", "document_first_slew_error_ratio"),
+        ("second-order net delay", "document_wire_delay_error_ratio"),
+    ],
+    "places": [
+        ("document net delay at", "document_wire_delay_error_ratio at"),
+        ("moment net delay at", "moment_wire_delay_error_ratio at"),
+        ("first-order net delay at", "document_first_wire_delay_error_ratio at"),
+        ("document delay at", "document_delay_error_ratio at"),
+        ("document slew at", "document_slew_error_ratio at"),
+    ],
     "baselines": [
         ("PRIMA delay", "prima_delay_error_ratio"),
         ("PRIMA net delay", "prima_wire_delay_error_ratio"),
@@ -46,6 +59,30 @@ COLUMNS = {
         ("non-passive vertices", "nonpassive_vertices"),
         ("first-order copy, non-passive vertices", "document_first_order_nonpassive_vertices"),
     ],
+    "kit_corners": [
+        ("t_rcmin net ps", "t_rcmin_net_delay_ps"),
+        ("min LEF net ps", "rcmin_lef_net_delay_ps"),
+        ("t_rcmax net ps", "t_rcmax_net_delay_ps"),
+        ("max LEF net ps", "rcmax_lef_net_delay_ps"),
+        ("t_rcmin stage ps", "t_rcmin_stage_delay_ps"),
+        ("min LEF stage ps", "rcmin_lef_stage_delay_ps"),
+        ("t_rcmax stage ps", "t_rcmax_stage_delay_ps"),
+        ("max LEF stage ps", "rcmax_lef_stage_delay_ps"),
+    ],
+    "openrcx": [
+        ("met2 t_rcmin %", "t_rcmin_met2_capacitance_pct"),
+        ("met2 min rules %", "rcx_min_met2_pct"),
+        ("met2 t_rcmax %", "t_rcmax_met2_capacitance_pct"),
+        ("met2 max rules %", "rcx_max_met2_pct"),
+        ("met3 t_rcmin %", "t_rcmin_met3_capacitance_pct"),
+        ("met3 min rules %", "rcx_min_met3_pct"),
+        ("met3 t_rcmax %", "t_rcmax_met3_capacitance_pct"),
+        ("met3 max rules %", "rcx_max_met3_pct"),
+        ("met4 t_rcmin %", "t_rcmin_met4_capacitance_pct"),
+        ("met4 min rules %", "rcx_min_met4_pct"),
+        ("met4 t_rcmax %", "t_rcmax_met4_capacitance_pct"),
+        ("met4 max rules %", "rcx_max_met4_pct"),
+    ],
     "thickness": [
         ("t_rcmin met2", "t_rcmin_met2"),
         ("t_rcmin met3", "t_rcmin_met3"),
@@ -72,6 +109,10 @@ TITLES = {
     "timing": "SPEF and OpenSTA",
     "checks": "Sink load and self-checks",
     "thickness": "Thickness points of the RC-corner tech LEFs",
+    "first_order": "First-order copy of the document model (played at tt only)",
+    "places": "Where the worst errors occurred (sample, sink node and edge)",
+    "kit_corners": "Worst sink delays at the thickness samples and at every figure of the RC-corner LEFs",
+    "openrcx": "Capacitance change of the thickness model against the OpenRCX rules",
     "orders": "Orders and time",
 }
 
@@ -79,6 +120,8 @@ TITLES = {
 def number(value):
     if value is None:
         return "not printed"
+    if isinstance(value, str):
+        return value
     if isinstance(value, int) or (isinstance(value, float) and value.is_integer() and abs(value) < 1e6):
         return str(int(value))
     if not math.isfinite(value):
@@ -98,7 +141,8 @@ def read(stages, corners, results):
             if "figures" not in data or "command" not in data:
                 raise ValueError(f"{path} holds no figures or no command")
             commands.add(data["command"])
-            rows.append((stage, corner, data["figures"]))
+            where = {f"{key} at": value for key, value in data.get("places", {}).items()}
+            rows.append((stage, corner, {**data["figures"], **where}))
     return rows, sorted(commands)
 
 
@@ -123,8 +167,10 @@ def text(rows, commands, groups=tuple(COLUMNS)):
         "",
         "The tables hold the figures of every stage and corner as the stage benches printed them in the runs "
         "named below, on this machine (ngspice-45, one thread a run). Each error ratio is the worst over the "
-        "sixteen unseen width samples, every sink and both edges, as a share of max(5%, 2 ps), so a ratio of 1 "
-        "is the bound. A figure that a bench did not print is shown as not printed.",
+        "26 unseen samples of the six parameters (the sixteen factorial points, t_rcmin, t_rcmax and eight "
+        "random points), every sink and both edges, as a share of max(5%, 2 ps), so a ratio of 1 is the bound. "
+        "The gated figures (delay, net delay, slew) are those of each stage's shipped model in "
+        "baselines/shipped.csv. A figure that a bench did not print is shown as not printed.",
         "",
         "Runs:",
         "",

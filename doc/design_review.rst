@@ -236,6 +236,11 @@ Findings while building
      - wrong result
      - A non-finite matrix counts as a failing vertex.
      - ``tests/test_reduce.py``: test_passivity_refuses_non_finite.
+   * - W4
+     - Over the 26 unseen samples of the six parameters the document model misses the net-delay bound on buf16 (1.020 to 1.036 of it) and inv8 (1.168 to 1.172), while the moment model stays within 0.035 everywhere. Both stages therefore ship the moment model, and the dropped-blocks fault, which empties the document branch alone, can no longer fail a buf16 or inv8 row.
+     - wrong result
+     - ``adpole select`` ships the moment model on buf16 and inv8, and both document misses stand in signoff/pending as miss:document_method rows. Under the dropped-blocks patch the document model scores 1.180 of the net-delay bound on buf4 and 1.046 on inv2 at tt, so the fault now aims at buf4_wire_delay.
+     - The faults check of ``signoff run signoff/stages.toml``. baselines/shipped.csv and ``adpole select --check`` in ``make test``.
 
 Findings of the review after the regression watch
 -------------------------------------------------

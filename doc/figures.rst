@@ -3,7 +3,7 @@
 Stage figures
 =============
 
-The tables hold the figures of every stage and corner as the stage benches printed them in the runs named below, on this machine (ngspice-45, one thread a run). Each error ratio is the worst over the sixteen unseen width samples, every sink and both edges, as a share of max(5%, 2 ps), so a ratio of 1 is the bound. A figure that a bench did not print is shown as not printed.
+The tables hold the figures of every stage and corner as the stage benches printed them in the runs named below, on this machine (ngspice-45, one thread a run). Each error ratio is the worst over the 26 unseen samples of the six parameters (the sixteen factorial points, t_rcmin, t_rcmax and eight random points), every sink and both edges, as a share of max(5%, 2 ps), so a ratio of 1 is the bound. The gated figures (delay, net delay, slew) are those of each stage's shipped model in baselines/shipped.csv. A figure that a bench did not print is shown as not printed.
 
 Runs:
 
@@ -25,124 +25,346 @@ Error ratios of the reduced models
      - moment slew
    * - buf1
      - tt
-     - 0.000283
-     - 0.00328
-     - 0.000172
-     - 4.75e-07
-     - 3.05e-06
-     - 4.8e-08
+     - 0.0252
+     - 0.013
+     - 0.0293
+     - 0.0254
+     - 0.00118
+     - 0.0297
    * - buf1
      - ss
-     - 0.000197
-     - 0.00327
-     - 0.000121
-     - 3.31e-07
-     - 3.05e-06
-     - 1.9e-08
+     - 0.0251
+     - 0.0131
+     - 0.0295
+     - 0.0253
+     - 0.00117
+     - 0.0299
    * - buf1
      - ff
-     - 0.000387
-     - 0.0033
-     - 0.000241
-     - 6.41e-07
-     - 3.06e-06
-     - 9.73e-08
+     - 0.0261
+     - 0.0131
+     - 0.0292
+     - 0.0262
+     - 0.00118
+     - 0.0296
    * - buf4
      - tt
-     - 0.00504
-     - 0.0819
-     - 0.00246
-     - 2.3e-06
-     - 2.14e-05
-     - 9.03e-07
+     - 0.0263
+     - 0.234
+     - 0.0323
+     - 0.0239
+     - 0.0129
+     - 0.0331
    * - buf4
      - ss
-     - 0.00332
-     - 0.0812
-     - 0.00162
-     - 1.52e-06
-     - 2.14e-05
-     - 2.9e-07
+     - 0.0254
+     - 0.232
+     - 0.0323
+     - 0.0234
+     - 0.0129
+     - 0.033
    * - buf4
      - ff
-     - 0.00677
-     - 0.0825
-     - 0.00358
-     - 3.01e-06
-     - 2.14e-05
-     - 2.06e-06
+     - 0.0279
+     - 0.236
+     - 0.0323
+     - 0.0256
+     - 0.013
+     - 0.0332
    * - buf16
      - tt
-     - 0.0231
-     - 0.322
-     - 0.0303
-     - 1.93e-05
-     - 0.000173
-     - 0.000117
+     - 0.0663
+     - 1.03
+     - 0.134
+     - 0.0229
+     - 0.0335
+     - 0.0326
    * - buf16
      - ss
-     - 0.0157
-     - 0.32
-     - 0.0162
-     - 1.16e-05
-     - 0.000149
-     - 3.63e-05
+     - 0.0372
+     - 1.02
+     - 0.0559
+     - 0.0222
+     - 0.0332
+     - 0.0325
    * - buf16
      - ff
-     - 0.0313
-     - 0.324
-     - 0.0478
-     - 2.83e-05
-     - 0.00018
-     - 0.000259
+     - 0.1
+     - 1.04
+     - 0.227
+     - 0.0246
+     - 0.0346
+     - 0.0326
    * - inv2
      - tt
-     - 0.00894
-     - 0.0944
-     - 0.00165
-     - 1.9e-06
-     - 1.82e-05
-     - 2.72e-07
+     - 0.0321
+     - 0.197
+     - 0.0337
+     - 0.0295
+     - 0.0116
+     - 0.0345
    * - inv2
      - ss
-     - 0.00663
-     - 0.0933
-     - 0.00115
-     - 1.35e-06
-     - 1.72e-05
-     - 1.09e-07
+     - 0.0321
+     - 0.195
+     - 0.0339
+     - 0.0307
+     - 0.0115
+     - 0.0346
    * - inv2
      - ff
-     - 0.0124
-     - 0.0953
-     - 0.00169
-     - 2.69e-06
-     - 1.87e-05
-     - 6.08e-07
+     - 0.0325
+     - 0.198
+     - 0.0337
+     - 0.0289
+     - 0.0114
+     - 0.0346
    * - inv8
      - tt
-     - 0.0576
-     - 0.449
-     - 0.016
-     - 1.55e-05
-     - 0.00013
-     - 1.34e-05
+     - 0.155
+     - 1.17
+     - 0.0473
+     - 0.0291
+     - 0.0345
+     - 0.0344
    * - inv8
      - ss
-     - 0.0433
-     - 0.449
-     - 0.0111
-     - 1.18e-05
-     - 0.000131
-     - 5.79e-06
+     - 0.108
+     - 1.17
+     - 0.0333
+     - 0.0302
+     - 0.0346
+     - 0.0344
    * - inv8
      - ff
-     - 0.0776
-     - 0.449
-     - 0.0207
-     - 2.15e-05
-     - 0.000129
-     - 2.76e-05
+     - 0.213
+     - 1.17
+     - 0.0779
+     - 0.0287
+     - 0.0344
+     - 0.0344
+
+First-order copy of the document model (played at tt only)
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - first-order delay
+     - first-order net delay
+     - first-order slew
+     - second-order net delay
+   * - buf1
+     - tt
+     - 0.142
+     - 0.114
+     - 0.167
+     - 0.013
+   * - buf1
+     - ss
+     - not printed
+     - not printed
+     - not printed
+     - 0.0131
+   * - buf1
+     - ff
+     - not printed
+     - not printed
+     - not printed
+     - 0.0131
+   * - buf4
+     - tt
+     - 0.177
+     - 1.41
+     - 0.25
+     - 0.234
+   * - buf4
+     - ss
+     - not printed
+     - not printed
+     - not printed
+     - 0.232
+   * - buf4
+     - ff
+     - not printed
+     - not printed
+     - not printed
+     - 0.236
+   * - buf16
+     - tt
+     - 0.365
+     - 3.28
+     - 0.696
+     - 1.03
+   * - buf16
+     - ss
+     - not printed
+     - not printed
+     - not printed
+     - 1.02
+   * - buf16
+     - ff
+     - not printed
+     - not printed
+     - not printed
+     - 1.04
+   * - inv2
+     - tt
+     - 0.204
+     - 1.22
+     - 0.242
+     - 0.197
+   * - inv2
+     - ss
+     - not printed
+     - not printed
+     - not printed
+     - 0.195
+   * - inv2
+     - ff
+     - not printed
+     - not printed
+     - not printed
+     - 0.198
+   * - inv8
+     - tt
+     - 0.528
+     - 4.08
+     - 0.639
+     - 1.17
+   * - inv8
+     - ss
+     - not printed
+     - not printed
+     - not printed
+     - 1.17
+   * - inv8
+     - ff
+     - not printed
+     - not printed
+     - not printed
+     - 1.17
+
+Where the worst errors occurred (sample, sink node and edge)
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - document net delay at
+     - moment net delay at
+     - first-order net delay at
+     - document delay at
+     - document slew at
+   * - buf1
+     - tt
+     - factorial1 n11/fall
+     - factorial1 n21/rise
+     - factorial1 n25/rise
+     - factorial7 n15/rise
+     - factorial7 n21/rise
+   * - buf1
+     - ss
+     - factorial1 n11/fall
+     - factorial1 n21/rise
+     - not printed
+     - factorial1 n25/rise
+     - factorial1 n21/rise
+   * - buf1
+     - ff
+     - factorial1 n11/fall
+     - factorial1 n21/rise
+     - not printed
+     - factorial7 n15/rise
+     - factorial7 n21/rise
+   * - buf4
+     - tt
+     - factorial1 n12/rise
+     - factorial1 n38/fall
+     - factorial1 n15/rise
+     - factorial1 n15/rise
+     - factorial7 n12/rise
+   * - buf4
+     - ss
+     - factorial1 n12/rise
+     - factorial1 n38/fall
+     - not printed
+     - factorial1 n15/rise
+     - factorial7 n12/rise
+   * - buf4
+     - ff
+     - factorial1 n12/fall
+     - factorial1 n38/rise
+     - not printed
+     - factorial1 n15/rise
+     - factorial7 n12/rise
+   * - buf16
+     - tt
+     - factorial1 n132/rise
+     - factorial1 n37/fall
+     - factorial1 n19/rise
+     - factorial1 n132/fall
+     - factorial1 n120/fall
+   * - buf16
+     - ss
+     - factorial1 n132/rise
+     - factorial1 n37/fall
+     - not printed
+     - factorial9 n45/rise
+     - factorial1 n120/fall
+   * - buf16
+     - ff
+     - factorial1 n132/rise
+     - factorial1 n37/fall
+     - not printed
+     - factorial1 n132/fall
+     - factorial1 n120/fall
+   * - inv2
+     - tt
+     - factorial6 n21/fall
+     - factorial1 n11/fall
+     - factorial1 n15/fall
+     - factorial7 n25/rise
+     - factorial7 n21/rise
+   * - inv2
+     - ss
+     - factorial6 n21/fall
+     - factorial1 n11/fall
+     - not printed
+     - factorial7 n25/rise
+     - factorial7 n11/rise
+   * - inv2
+     - ff
+     - factorial6 n21/fall
+     - factorial1 n11/fall
+     - not printed
+     - factorial7 n25/rise
+     - factorial7 n25/rise
+   * - inv8
+     - tt
+     - factorial1 n87/rise
+     - factorial1 n41/fall
+     - factorial1 n65/fall
+     - factorial1 n87/fall
+     - factorial1 n93/fall
+   * - inv8
+     - ss
+     - factorial1 n87/rise
+     - factorial1 n41/fall
+     - not printed
+     - factorial1 n87/fall
+     - factorial7 n29/rise
+   * - inv8
+     - ff
+     - factorial1 n87/rise
+     - factorial1 n75/fall
+     - not printed
+     - factorial1 n87/rise
+     - factorial1 n93/rise
 
 Baselines
 ---------
@@ -158,94 +380,94 @@ Baselines
      - Elmore net delay
    * - buf1
      - tt
-     - 0.000424
-     - 0.00608
-     - 0.000298
-     - 0.000472
+     - 0.0249
+     - 0.0235
+     - 0.0292
+     - 0.000495
    * - buf1
      - ss
-     - 0.000289
-     - 0.00603
-     - 0.000207
-     - 0.000296
+     - 0.0249
+     - 0.0235
+     - 0.0294
+     - 0.000362
    * - buf1
      - ff
-     - 0.000611
-     - 0.00612
-     - 0.000426
-     - 0.000901
+     - 0.0257
+     - 0.0238
+     - 0.0291
+     - 0.000733
    * - buf4
      - tt
-     - 0.00715
-     - 0.115
-     - 0.00329
-     - 0.0301
+     - 0.0233
+     - 0.404
+     - 0.0322
+     - 0.0523
    * - buf4
      - ss
-     - 0.00467
-     - 0.113
-     - 0.00217
-     - 0.0198
+     - 0.0229
+     - 0.401
+     - 0.0323
+     - 0.0343
    * - buf4
      - ff
-     - 0.00967
-     - 0.116
-     - 0.00476
-     - 0.0341
+     - 0.0278
+     - 0.407
+     - 0.0322
+     - 0.058
    * - buf16
      - tt
-     - 0.0247
-     - 0.469
-     - 0.04
-     - 0.602
+     - 0.0821
+     - 1.94
+     - 0.189
+     - 0.837
    * - buf16
      - ss
-     - 0.017
-     - 0.466
-     - 0.0218
-     - 0.396
+     - 0.0558
+     - 1.92
+     - 0.105
+     - 0.55
    * - buf16
      - ff
-     - 0.0324
-     - 0.47
-     - 0.0628
-     - 0.646
+     - 0.103
+     - 1.94
+     - 0.292
+     - 0.891
    * - inv2
      - tt
-     - 0.00334
-     - 0.0614
-     - 0.00202
-     - 0.0194
+     - 0.0283
+     - 0.233
+     - 0.0336
+     - 0.0338
    * - inv2
      - ss
-     - 0.00244
-     - 0.0611
-     - 0.00142
-     - 0.0128
+     - 0.0297
+     - 0.231
+     - 0.0339
+     - 0.0224
    * - inv2
      - ff
-     - 0.00428
-     - 0.0614
-     - 0.00209
-     - 0.0213
+     - 0.0275
+     - 0.233
+     - 0.0337
+     - 0.037
    * - inv8
      - tt
-     - 0.0498
-     - 0.628
-     - 0.0284
-     - 0.588
+     - 0.123
+     - 2.02
+     - 0.128
+     - 0.826
    * - inv8
      - ss
-     - 0.0368
-     - 0.626
-     - 0.0197
-     - 0.391
+     - 0.0886
+     - 2
+     - 0.0891
+     - 0.549
    * - inv8
      - ff
-     - 0.0644
-     - 0.629
-     - 0.0355
-     - 0.627
+     - 0.148
+     - 2.03
+     - 0.166
+     - 0.873
 
 Dominant-pole errors of the shipped model
 -----------------------------------------
@@ -283,16 +505,16 @@ Dominant-pole errors of the shipped model
      - 2.59
    * - buf16
      - tt
-     - 2.32
-     - 4.31
+     - 0.126
+     - 0.164
    * - buf16
      - ss
-     - 2.32
-     - 4.31
+     - 0.126
+     - 0.164
    * - buf16
      - ff
-     - 2.32
-     - 4.31
+     - 0.125
+     - 0.163
    * - inv2
      - tt
      - 1.45
@@ -307,16 +529,16 @@ Dominant-pole errors of the shipped model
      - 2.46
    * - inv8
      - tt
-     - 1.58
-     - 3.05
+     - 0.138
+     - 0.171
    * - inv8
      - ss
-     - 1.58
-     - 3.04
+     - 0.138
+     - 0.172
    * - inv8
      - ff
-     - 1.58
-     - 3.05
+     - 0.138
+     - 0.171
 
 SPEF and OpenSTA
 ----------------
@@ -333,109 +555,109 @@ SPEF and OpenSTA
      - SPEF readback %
    * - buf1
      - tt
-     - 0.0407
-     - 0.212
-     - 9.02
+     - 0.0429
+     - 0.263
+     - 9.36
      - 7.95
-     - 2.1e-10
+     - 1.68e-10
    * - buf1
      - ss
-     - 0.353
-     - 0.39
-     - 30.6
+     - 0.37
+     - 0.416
+     - 31
      - 27.2
-     - 2.1e-10
+     - 1.68e-10
    * - buf1
      - ff
-     - 0.02
-     - 0.265
-     - 15.8
+     - 0.0203
+     - 0.331
+     - 16.2
      - 19.8
-     - 2.1e-10
+     - 1.68e-10
    * - buf4
      - tt
-     - 0.157
-     - 1.59
-     - 14.8
+     - 0.156
+     - 2.05
+     - 15.1
      - 12.6
-     - 3.12e-10
+     - 3.22e-10
    * - buf4
      - ss
      - 0.169
-     - 1.02
-     - 31.7
+     - 1.34
+     - 32.2
      - 29.5
-     - 3.12e-10
+     - 3.22e-10
    * - buf4
      - ff
-     - 0.123
-     - 1.9
-     - 4.11
+     - 0.252
+     - 2.47
+     - 4.2
      - 4.92
-     - 3.12e-10
+     - 3.22e-10
    * - buf16
      - tt
-     - 1.64
-     - 8.17
+     - 2
+     - 10.6
      - 30.2
      - 27.8
-     - 2.39e-10
+     - 1.76e-10
    * - buf16
      - ss
-     - 0.552
-     - 5.49
+     - 1.26
+     - 7.21
      - 46.4
      - 43.8
-     - 2.39e-10
+     - 1.76e-10
    * - buf16
      - ff
-     - 2.25
-     - 10
-     - 21.6
+     - 3.17
+     - 12.7
+     - 22.3
      - 20.1
-     - 2.39e-10
+     - 1.76e-10
    * - inv2
      - tt
-     - 0.198
-     - 1.27
-     - 8.85
+     - 0.199
+     - 1.7
+     - 9.09
      - 7.71
-     - 4.08e-10
+     - 3.77e-10
    * - inv2
      - ss
-     - 0.146
-     - 0.804
-     - 19.6
+     - 0.251
+     - 1.08
+     - 19.8
      - 18.3
-     - 4.08e-10
+     - 3.77e-10
    * - inv2
      - ff
      - 0.127
-     - 1.73
-     - 16.1
+     - 2.32
+     - 16.4
      - 17.4
-     - 4.08e-10
+     - 3.77e-10
    * - inv8
      - tt
-     - 1.11
-     - 8.71
-     - 16.2
+     - 2.34
+     - 11.7
+     - 16.3
      - 14.7
-     - 2.18e-10
+     - 2.13e-10
    * - inv8
      - ss
-     - 0.282
-     - 5.45
+     - 0.846
+     - 7.4
      - 27.4
      - 25.5
-     - 2.18e-10
+     - 2.13e-10
    * - inv8
      - ff
-     - 2.6
-     - 11.7
+     - 3.4
+     - 15.6
      - 18
      - 16.6
-     - 2.18e-10
+     - 2.13e-10
 
 Sink load and self-checks
 -------------------------
@@ -534,7 +756,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.79e-14
-     - 1.23e-15
+     - 8.61e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -546,7 +768,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.79e-14
-     - 1.21e-15
+     - 8.16e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -558,7 +780,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.79e-14
-     - 8.87e-16
+     - 8.07e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -606,7 +828,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.36e-14
-     - 8.09e-16
+     - 7.56e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -618,7 +840,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.36e-14
-     - 8.13e-16
+     - 9.68e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -635,6 +857,404 @@ Sink load and self-checks
      - 9.92e-09
      - 0
      - 0
+
+Worst sink delays at the thickness samples and at every figure of the RC-corner LEFs
+------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - t_rcmin net ps
+     - min LEF net ps
+     - t_rcmax net ps
+     - max LEF net ps
+     - t_rcmin stage ps
+     - min LEF stage ps
+     - t_rcmax stage ps
+     - max LEF stage ps
+   * - buf1
+     - tt
+     - 0.946
+     - 0.538
+     - 1.1
+     - 1.73
+     - 429
+     - 416
+     - 406
+     - 416
+   * - buf1
+     - ss
+     - 0.94
+     - 0.534
+     - 1.1
+     - 1.72
+     - 606
+     - 587
+     - 573
+     - 588
+   * - buf1
+     - ff
+     - 0.951
+     - 0.541
+     - 1.11
+     - 1.74
+     - 346
+     - 336
+     - 327
+     - 336
+   * - buf4
+     - tt
+     - 8.16
+     - 6.15
+     - 10.3
+     - 13.3
+     - 439
+     - 426
+     - 417
+     - 428
+   * - buf4
+     - ss
+     - 8.13
+     - 6.13
+     - 10.2
+     - 13.2
+     - 615
+     - 597
+     - 584
+     - 599
+   * - buf4
+     - ff
+     - 8.18
+     - 6.17
+     - 10.3
+     - 13.3
+     - 383
+     - 370
+     - 362
+     - 373
+   * - buf16
+     - tt
+     - 37.7
+     - 29.9
+     - 48.6
+     - 60.6
+     - 398
+     - 386
+     - 382
+     - 394
+   * - buf16
+     - ss
+     - 37.4
+     - 29.6
+     - 48.1
+     - 59.8
+     - 555
+     - 539
+     - 532
+     - 546
+   * - buf16
+     - ff
+     - 37.8
+     - 30
+     - 48.9
+     - 60.8
+     - 346
+     - 334
+     - 332
+     - 343
+   * - inv2
+     - tt
+     - 6.94
+     - 5.42
+     - 8.81
+     - 11.1
+     - 401
+     - 387
+     - 377
+     - 389
+   * - inv2
+     - ss
+     - 6.92
+     - 5.41
+     - 8.78
+     - 11
+     - 642
+     - 619
+     - 601
+     - 620
+   * - inv2
+     - ff
+     - 6.95
+     - 5.43
+     - 8.82
+     - 11.1
+     - 362
+     - 349
+     - 341
+     - 351
+   * - inv8
+     - tt
+     - 40.2
+     - 33.5
+     - 52.7
+     - 62.6
+     - 374
+     - 360
+     - 354
+     - 367
+   * - inv8
+     - ss
+     - 39.9
+     - 33.3
+     - 52.1
+     - 61.9
+     - 593
+     - 571
+     - 558
+     - 577
+   * - inv8
+     - ff
+     - 40.3
+     - 33.6
+     - 52.8
+     - 62.8
+     - 342
+     - 329
+     - 326
+     - 338
+
+Capacitance change of the thickness model against the OpenRCX rules
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - met2 t_rcmin %
+     - met2 min rules %
+     - met2 t_rcmax %
+     - met2 max rules %
+     - met3 t_rcmin %
+     - met3 min rules %
+     - met3 t_rcmax %
+     - met3 max rules %
+     - met4 t_rcmin %
+     - met4 min rules %
+     - met4 t_rcmax %
+     - met4 max rules %
+   * - buf1
+     - tt
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf1
+     - ss
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf1
+     - ff
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf4
+     - tt
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf4
+     - ss
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf4
+     - ff
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf16
+     - tt
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf16
+     - ss
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - buf16
+     - ff
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - inv2
+     - tt
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - inv2
+     - ss
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - inv2
+     - ff
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - inv8
+     - tt
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - inv8
+     - ss
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
+   * - inv8
+     - ff
+     - 3.83
+     - -5.44
+     - -3.14
+     - 3.85
+     - 4.62
+     - -5.54
+     - -3.65
+     - 4.25
+     - 4.67
+     - -3.7
+     - -3.69
+     - 6.13
 
 Thickness points of the RC-corner tech LEFs
 -------------------------------------------
@@ -792,135 +1412,135 @@ Orders and time
      - 17
      - 29
      - 17
-     - 0.108
-     - 0.235
-     - 0.775
+     - 0.113
+     - 0.246
+     - 0.427
    * - buf1
      - ss
      - 60
      - 17
      - 29
      - 17
-     - 0.12
-     - 0.168
-     - 0.376
+     - 0.117
+     - 0.175
+     - 0.401
    * - buf1
      - ff
      - 60
      - 17
      - 29
      - 17
-     - 0.104
-     - 0.38
-     - 0.353
+     - 0.175
+     - 0.152
+     - 0.348
    * - buf4
      - tt
      - 219
      - 17
      - 29
      - 17
-     - 0.444
-     - 0.554
-     - 1.08
+     - 0.343
+     - 0.315
+     - 0.511
    * - buf4
      - ss
      - 219
      - 17
      - 29
      - 17
-     - 0.402
-     - 0.285
-     - 1.19
+     - 0.443
+     - 0.313
+     - 0.641
    * - buf4
      - ff
      - 219
      - 17
      - 29
      - 17
-     - 0.492
-     - 0.259
-     - 0.494
+     - 0.348
+     - 0.26
+     - 0.481
    * - buf16
      - tt
      - 741
      - 17
      - 29
      - 17
-     - 2.27
-     - 1.2
-     - 1.43
+     - 1.68
+     - 0.988
+     - 1.4
    * - buf16
      - ss
      - 741
      - 17
      - 29
      - 17
-     - 1.55
-     - 1.55
-     - 2.59
+     - 1.76
+     - 1.06
+     - 1.32
    * - buf16
      - ff
      - 741
      - 17
      - 29
      - 17
-     - 1.25
-     - 0.847
-     - 1.44
+     - 1.26
+     - 0.865
+     - 1.24
    * - inv2
      - tt
      - 173
      - 17
      - 29
      - 17
-     - 0.318
-     - 0.352
-     - 0.62
+     - 0.244
+     - 0.174
+     - 0.463
    * - inv2
      - ss
      - 173
      - 17
      - 29
      - 17
-     - 0.408
-     - 0.188
-     - 0.444
+     - 0.317
+     - 0.185
+     - 0.414
    * - inv2
      - ff
      - 173
      - 17
      - 29
      - 17
-     - 0.223
-     - 0.17
-     - 0.363
+     - 0.282
+     - 0.177
+     - 0.357
    * - inv8
      - tt
      - 620
      - 17
      - 29
      - 17
-     - 1.33
-     - 0.461
-     - 0.748
+     - 1.06
+     - 0.601
+     - 1.04
    * - inv8
      - ss
      - 620
      - 17
      - 29
      - 17
-     - 0.949
-     - 0.475
-     - 0.847
+     - 1.05
+     - 0.473
+     - 0.802
    * - inv8
      - ff
      - 620
      - 17
      - 29
      - 17
-     - 0.927
-     - 0.484
-     - 0.786
+     - 0.88
+     - 0.447
+     - 0.746
 
 Taylor table
 ------------

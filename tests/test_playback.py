@@ -186,17 +186,11 @@ def test_score_of_nominal_only_has_no_figure():
 
 # samples
 
-def test_samples():
+def test_samples_unseen_and_fixed():
     drawn = playback.samples()
-    assert [sample.name for sample in drawn[:2]] == ["nominal", "vertex1"]
-    assert len(drawn) == 17
-    assert sum(sample.unseen for sample in drawn) == 16
-    assert {tuple(abs(x) for x in sample.p) for sample in drawn[1:9]} == {(0.3, 0.3, 0.3, 0.0, 0.0, 0.0)}
-    assert all(sample.p[3:] == (0.0, 0.0, 0.0) for sample in drawn)
-    assert len({sample.p for sample in drawn[1:9]}) == 8
-    assert all(abs(x) <= 0.3 for sample in drawn[9:] for x in sample.p)
-    assert [sample.p for sample in playback.samples()] == [sample.p for sample in drawn]
-    assert playback.samples(seed=1)[9].p != drawn[9].p
+    assert [sample.name for sample in drawn[:2]] == ["nominal", "factorial1"]
+    assert sum(sample.unseen for sample in drawn) == len(drawn) - 1
+    assert playback.samples(seed=1)[-1].p != drawn[-1].p
 
 
 # cache key
@@ -635,6 +629,7 @@ def loop(tmp_path, offsets, sample_list, use_cache=False, driver_offsets=None):
 
 def test_each_copy_is_measured_on_its_own_waves(tmp_path):
     sample_list = playback.samples()[:3]
+    unseen = sample_list[1].name
     for offsets in ({"full": 0.0, "document": 0.01}, {"document": 0.01, "full": 0.0}):
         frame, _, session = loop(tmp_path, offsets, sample_list, driver_offsets={"document": 0.004})
         assert session.runs == 3
@@ -642,10 +637,10 @@ def test_each_copy_is_measured_on_its_own_waves(tmp_path):
                                          "alterparam t_met2=0.0", "alterparam t_met3=0.0", "alterparam t_met4=0.0",
                                          "reset"]
         delays = frame.set_index(["sample", "copy", "sink", "edge"])["stage_delay"]
-        assert (delays["vertex1", "document", "s1", "rise"] - delays["vertex1", "full", "s1", "rise"]) / NS == \
+        assert (delays[unseen, "document", "s1", "rise"] - delays[unseen, "full", "s1", "rise"]) / NS == \
             pytest.approx(0.01, rel=1e-6, abs=0)
         net = frame.set_index(["sample", "copy", "sink", "edge"])["net_delay"]
-        assert (net["vertex1", "document", "s1", "fall"] - net["vertex1", "full", "s1", "fall"]) / NS == \
+        assert (net[unseen, "document", "s1", "fall"] - net[unseen, "full", "s1", "fall"]) / NS == \
             pytest.approx(0.006, rel=1e-6, abs=0)
         found = playback.score(frame, "full", "document", "stage_delay")
         assert found.value == pytest.approx(0.01 / (0.05 * 0.45), rel=1e-6, abs=0)

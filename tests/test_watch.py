@@ -114,7 +114,7 @@ def test_items_pick_earliest_and_latest_sink_in_both_orders(first, second):
         result({"s1": first * PS, "s2": second * PS}, {"s1": 300.0 * PS, "s2": 320.0 * PS}))}
     early, late = ("s1", "s2") if first < second else ("s2", "s1")
     slews = {"s1": 300.0, "s2": 320.0}
-    prefix = "buf1/shipped/vertex3/fall"
+    prefix = "buf1/shipped/factorial3/fall"
     assert items[f"{prefix}/stage_delay/earliest"].sink == early
     assert items[f"{prefix}/stage_delay/earliest"].value / PS == pytest.approx(400.0, rel=1e-12, abs=0)
     assert items[f"{prefix}/stage_delay/latest"].sink == late
@@ -132,9 +132,9 @@ def test_item_count_per_stage():
     counted = {}
     for item in items:
         counted[item.quantity] = counted.get(item.quantity, 0) + 1
-    assert counted == {"stage_delay": 108, "slew": 108, "pole": 6, "order": 3}
+    assert counted == {"stage_delay": 228, "slew": 228, "pole": 6, "order": 3}
     samples = {item.name.split("/")[2] for item in items if item.quantity == "stage_delay"}
-    assert samples == {"nominal", *(f"vertex{index}" for index in range(1, 9))}
+    assert samples == {"nominal", *(f"factorial{index}" for index in range(1, 17)), "t_rcmin", "t_rcmax"}
 
 
 def test_unmeasured_delay_leaves_the_sink_choice_undecided():
@@ -175,7 +175,7 @@ def test_record_then_check_the_same_results(tmp_path):
     assert path.read_text().splitlines()[0] == "# written by adpole baseline record --corner tt (adpole/baseline.py)"
     rows, differences = baseline.check("tt", ["buf1"], tmp_path / "results", tmp_path / "baselines",
                                        tmp_path / "reports")
-    assert len(rows) == 225 and differences == []
+    assert len(rows) == 465 and differences == []
     assert all(row.status == "within" and row.delta == 0 for row in rows)
     assert (tmp_path / "reports" / "drift_tt.md").is_file() and (tmp_path / "reports" / "drift_tt.csv").is_file()
 
@@ -541,14 +541,14 @@ def test_zero_drift_of_a_replay_against_the_bench_without_cache(played):
                 "--reports", str(played / "zero")])
     assert done.returncode == 0, done.stdout + done.stderr
     rows = report_rows(played / "zero")
-    assert len(rows) == 225
+    assert len(rows) == 465
     assert all(row["delta"] in ("0", "0.0") and row["status"] == "within" for row in rows.values())
     assert "None." in (played / "zero" / "drift_tt.md").read_text().split("## Items")[0]
 
 
 @pytest.mark.parametrize("name, change, difference, items", [
     ("reltol", RELTOL_PAST, "reltol 1e-4 → 1e-3",
-     ("buf1/full/nominal/fall/stage_delay/mean", "buf1/shipped/vertex8/rise/stage_delay/earliest")),
+     ("buf1/full/nominal/fall/stage_delay/mean", "buf1/shipped/factorial16/rise/stage_delay/earliest")),
     ("method", METHOD_PAST, "method gear → trap",
      ("buf1/full/nominal/fall/stage_delay/mean", "buf1/shipped/nominal/fall/stage_delay/mean")),
 ])
@@ -573,7 +573,7 @@ def test_option_change_inside_every_bound_is_not_flagged(played):
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
     assert header_lines(done) == ["header: reltol 1e-4 → 1e-2"]
     rows = report_rows(played / "options_within")
-    assert len(rows) == 225 and all(row["status"] == "within" for row in rows.values())
+    assert len(rows) == 465 and all(row["status"] == "within" for row in rows.values())
 
 
 def test_analysis_change_is_named(played, error_controlled):
@@ -601,7 +601,7 @@ def test_model_edit_past_a_bound_is_flagged(error_controlled, tmp_path):
     assert len(header) == 1 and header[0].startswith(f"header: libs.tech/combined/continuous/{EDITED} sha256 ")
     rows = report_rows(error_controlled / "model_edit")
     assert rows["buf1/full/nominal/rise/stage_delay/mean"]["status"] == "past"
-    assert rows["buf1/shipped/vertex8/rise/stage_delay/earliest"]["status"] == "past"
+    assert rows["buf1/shipped/factorial16/rise/stage_delay/earliest"]["status"] == "past"
     assert float(rows["buf1/full/nominal/rise/stage_delay/mean"]["delta"]) < 0.0
 
 

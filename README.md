@@ -1,6 +1,6 @@
 # Adpole
 
-Adpole is a regression bench for variational clock-net models behind the sky130_fd_sc_hd lpflow keep-alive clock cells. Each stage is one lpflow clock cell driving a generated clock-tree RC net on met2, met3 and met4. The net is written as a variational netlist in six parameters, the relative width change (w_met2, w_met3, w_met4) and thickness change (t_met2, t_met3, t_met4) of each layer, with the second-order Taylor terms that conductance and edge capacitance need (the w t cross term of conductance and the t² term of the edge capacitance, which goes as T^0.222). It is reduced by low-rank multi-parameter moment matching, and every reduced model keeps its second-order terms. The reduced models are realised as ngspice subcircuits and played back against the full net, written with its exact element values, behind the kit's plain cell netlist at the tt, ss and ff corners, over seventeen width samples of the ±30% box at nominal thickness. Passivity and the pole study cover the whole six-parameter box, and the thickness samples of the kit's RC-corner tech LEFs (t_rcmin and t_rcmax) are printed by every bench. The full net of every sample is written as SPEF and timed by OpenSTA on the project's own Liberty, which is characterised from ngspice runs of the same plain netlists. Every figure comes from the project's own ngspice, OpenSTA and numerical runs.
+Adpole is a regression bench for variational clock-net models behind the sky130_fd_sc_hd lpflow keep-alive clock cells. Each stage is one lpflow clock cell driving a generated clock-tree RC net on met2, met3 and met4. The net is written as a variational netlist in six parameters, the relative width change (w_met2, w_met3, w_met4) and thickness change (t_met2, t_met3, t_met4) of each layer, with the second-order Taylor terms that conductance and edge capacitance need (the w t cross term of conductance and the t² term of the edge capacitance, which goes as T^0.222). It is reduced by low-rank multi-parameter moment matching, and every reduced model keeps its second-order terms. The reduced models are realised as ngspice subcircuits and played back against the full net, written with its exact element values, behind the kit's plain cell netlist at the tt, ss and ff corners, over 27 samples of the ±30% box: the nominal point, the sixteen points of a 2^(6−2) fractional factorial (t_met3 = w_met2 w_met3 w_met4, t_met4 = w_met3 w_met4 t_met2), the thickness samples t_rcmin and t_rcmax read from the sheet resistance of the kit's RC-corner tech LEFs, and eight random points. The gates judge each stage's shipped second-order model, and a first-order copy of the document model is played beside it at tt as a study baseline. Passivity and the pole study cover the whole six-parameter box. Each bench also plays the full net with every figure of the kit's min and max tech LEFs, vias included, and prints the capacitance change of the thickness model beside the kit's OpenRCX rules. Neither gates anything. The full net of every sample is written as SPEF and timed by OpenSTA on the project's own Liberty, which is characterised from ngspice runs of the same plain netlists. Every figure comes from the project's own ngspice, OpenSTA and numerical runs.
 
 The figures of every stage and corner, with the run that made them, are in doc/figures.rst. The pole study is in doc/pole_study.rst, the Liberty in doc/liberty.rst, the timing comparison in doc/sta.rst, the cell delays against the kit's tables in doc/cell_delay.rst, and the findings of the design reviews with the tests that cover them in doc/design_review.rst.
 
@@ -14,7 +14,7 @@ The figures of every stage and corner, with the run that made them, are in doc/f
 | inv2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | tests/cases/ct_inv2.net | 130 fF |
 | inv8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 16 | tests/cases/ct_inv8.net | 470 fF |
 
-Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting stage's output falls on the input's rise, and its crossings are measured at the thresholds of the output's own edge. The shipped method of each stage (document or moment) is committed in baselines/shipped.csv.
+Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting stage's output falls on the input's rise, and its crossings are measured at the thresholds of the output's own edge. The shipped method of each stage (document or moment) is committed in baselines/shipped.csv. In six parameters the document model misses the net-delay bound on buf16 and inv8, so those two ship the moment model (signoff/pending, miss:document_method).
 
 ## Commands
 
