@@ -35,9 +35,13 @@ OTHERS = (
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_16",
 )
 CELLS = DRIVERS + OTHERS
-NODES = {"A": "a", "KAPWR": "kapwr", "VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr", "X": "out", "Y": "out"}
-SUPPLY_SOURCES = {"KAPWR": "vkapwr", "VPWR": "vvpwr", "VPB": "vvpb"}
-DC_VECTORS = ("v(out)", "i(vin)", *(f"i({source})" for source in SUPPLY_SOURCES.values()))
+SG13G2_CELLS = tuple(f"sg13g2_{kind}_{size}" for kind in ("buf", "inv") for size in (1, 2, 4, 8, 16))
+
+# the cells each kit's library holds, under the family name of its file
+LIBRARIES = {kit.SKY130.name: ("lpflow", CELLS), kit.SG13G2.name: ("sg13g2", SG13G2_CELLS)}
+
+SIGNAL_NODES = {"A": "a", "X": "out", "Y": "out"}
+INVERTER = re.compile(r"clkinv|_inv_")
 
 START = 0.1e-9
 FIRST_SETTLE = 1e-9
@@ -71,15 +75,27 @@ def settings(kitcorner) -> dict:
     """Every number of the kit's Liberty and corner that the decks and their measurement use."""
     library = kitcorner.library
     used = {name: getattr(library, name) for name in liberty.THRESHOLDS + ("slew_derate_from_library",)}
-    used |= {f"voltage_map {name}": library.voltage_map[name] for name in liberty.SUPPLIES}
+    used |= {supply.setting: supply.voltage for supply in kitcorner.supplies}
     used["temperature"] = kitcorner.corner.temp
     used["section"] = kitcorner.corner.section
+    used["related_power"] = kitcorner.related_power
+    used["related_ground"] = kitcorner.related_ground
     return used
 
 
+def sources(used) -> dict:
+    """{pin: voltage source} of the supplies above 0 V, whose current the measurement integrates."""
+    return {pin: f"v{pin.lower()}" for pin, value in liberty.supply_voltages(used).items() if value > 0}
+
+
+def dc_vectors(used) -> tuple:
+    return ("v(out)", "i(vin)", *(f"i({source})" for source in sources(used).values()))
+
+
 def levels(used) -> dict:
-    """Thresholds in volts; input and output swing between VGND and KAPWR, the pins' related rails."""
-    swing = used["voltage_map KAPWR"] - used["voltage_map VGND"]
+    """Thresholds in volts; input and output swing between the related ground and power pins of A and the output."""
+    voltages = liberty.supply_voltages(used)
+    swing = voltages[used["related_power"]] - voltages[used["related_ground"]]
     scaled = {name: used[name] / 100 * swing for name in liberty.THRESHOLDS}
     scaled["swing"] = swing
     return scaled
@@ -93,15 +109,22 @@ def ramps(slew, used):
     return slew * derate / rise, slew * derate / fall
 
 
-def connection(netlist_text, cell):
+def connection(netlist_text, cell, supplies):
     match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", netlist_text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise kit.KitError(f"the cell netlist has no .subckt {cell}")
+    nodes = SIGNAL_NODES | {pin: pin.lower() for pin in supplies}
     ports = [name for name in match.group(1).split() if "=" not in name]
-    unknown = [port for port in ports if port not in NODES]
+    unknown = [port for port in ports if port not in nodes]
     if unknown:
         raise kit.KitError(f"{cell} has ports {', '.join(unknown)} that the arc deck does not drive")
-    return " ".join(NODES[port] for port in ports)
+    return " ".join(nodes[port] for port in ports)
+
+
+def supply_lines(used) -> str:
+    """One voltage source a supply pin, named V and the pin, on the node of the pin's name in lower case."""
+    return "\n".join(f"V{pin} {pin.lower()} 0 {repr(value) if value else '0'}"
+                     for pin, value in liberty.supply_voltages(used).items())
 
 
 def expand(cell, kitcorner, used, slew, load, half, netlist_text=None):
@@ -118,9 +141,8 @@ def expand(cell, kitcorner, used, slew, load, half, netlist_text=None):
         "SECTION": kitcorner.corner.section,
         "TEMP": f"{used['temperature']:g}",
         "CELLS": str(kitcorner.plain_netlist),
-        "KAPWR": repr(used["voltage_map KAPWR"]),
-        "VPWR": repr(used["voltage_map VPWR"]),
-        "VPB": repr(used["voltage_map VPB"]),
+        "RAILS_FROM": kitcorner.kit.rails_from,
+        "SUPPLIES": supply_lines(used),
         "SWING": repr(levels(used)["swing"]),
         "RAMP_RISE": f"{ramp_rise:.9g}",
         "RAMP_FALL": f"{ramp_fall:.9g}",
@@ -130,7 +152,7 @@ def expand(cell, kitcorner, used, slew, load, half, netlist_text=None):
         "TSTOP": f"{tstop:.9g}",
         "OPTIONS": OPTIONS,
         "ANALYSIS": "\n".join(ANALYSIS),
-        "CONNECTION": connection(netlist_text, cell),
+        "CONNECTION": connection(netlist_text, cell, liberty.supply_voltages(used)),
     }
     text = TEMPLATE.read_text()
     for key, value in values.items():
@@ -167,8 +189,16 @@ def source_points(deck_text) -> list:
     return values
 
 
+def batch_deck(text, osdi) -> str:
+    """The deck as a batch run of ngspice needs it: the OSDI modules that the session loads, after the title."""
+    from adpole.ngspice import osdi_control
+
+    title, _, rest = text.partition("\n")
+    return "\n".join([title, *osdi_control(osdi), rest]) if osdi else text
+
+
 def inverting(cell) -> bool:
-    return "clkinv" in cell
+    return bool(INVERTER.search(cell))
 
 
 def analysis_lines():
@@ -242,6 +272,7 @@ def measure_point(vectors, dc, used, load, half, inverted):
     """
     thresholds = levels(used) | {"slew_derate_from_library": used["slew_derate_from_library"]}
     swing = thresholds["swing"]
+    voltages = liberty.supply_voltages(used)
     time = vectors["time"]
     stop = START + 2 * half
 
@@ -260,9 +291,9 @@ def measure_point(vectors, dc, used, load, half, inverted):
         result[f"{out}_transition"] = slew
         result[f"{input_edge}_capacitance"] = abs(charge(time, vectors["i(vin)"], begin, end,
                                                          float(dc["i(vin)"][level]))) / swing
-        energy = sum(-used[f"voltage_map {rail}"] * charge(time, vectors[f"i({source})"], begin, end,
-                                                           float(dc[f"i({source})"][level]))
-                     for rail, source in SUPPLY_SOURCES.items())
+        energy = sum(-voltages[rail] * charge(time, vectors[f"i({source})"], begin, end,
+                                              float(dc[f"i({source})"][level]))
+                     for rail, source in sources(used).items())
         result[f"{out}_power"] = energy - (load * swing ** 2 if output_rising else 0.0)
     return result
 
@@ -270,23 +301,23 @@ def measure_point(vectors, dc, used, load, half, inverted):
 def leakage(dc, used, inverted):
     """Power drawn from the supplies at DC with A low and with A high, checking the output level of each."""
     swing = levels(used)["swing"]
+    voltages = liberty.supply_voltages(used)
     found = {}
     for index, when in enumerate(("!A", "A")):
         high = (when == "A") != inverted
         level = float(dc["v(out)"][index])
         if abs(level - (swing if high else 0.0)) > 0.1 * swing:
             raise measure.MissingTime(f"the output is at {level:.4g} V at DC with {when}, not at its {'high' if high else 'low'} rail")
-        found[when] = sum(-used[f"voltage_map {rail}"] * float(dc[f"i({source})"][index])
-                          for rail, source in SUPPLY_SOURCES.items())
+        found[when] = sum(-voltages[rail] * float(dc[f"i({source})"][index]) for rail, source in sources(used).items())
     return found
 
 
 # one cell at one corner, in its own process
 
 class Runner:
-    def __init__(self, cell, corner, use_cache, run_dir, log):
+    def __init__(self, cell, corner, use_cache, run_dir, log, kit_name=kit.KIT):
         self.cell, self.use_cache, self.log = cell, use_cache, log
-        self.kitcorner = kit.load_corner(corner, cells=(cell,))
+        self.kitcorner = kit.load_corner(corner, cells=(cell,), kit=kit_name)
         self.used = settings(self.kitcorner)
         self.inverted = inverting(cell)
         self.netlist_text = self.kitcorner.plain_netlist.read_text()
@@ -300,9 +331,9 @@ class Runner:
 
         from adpole.ngspice import Session
 
-        self.session = Session(self.run_dir)
+        self.session = Session(self.run_dir, osdi=self.kitcorner.osdi)
         self.facts = {"version": self.session.version, "library": self.session.library_sha256,
-                      "spiceinit": self.session.spiceinit}
+                      "spiceinit": self.session.spiceinit, "osdi": self.session.osdi}
 
     def deck(self, slew, load, half):
         return expand(self.cell, self.kitcorner, self.used, slew, load, half, self.netlist_text)
@@ -314,6 +345,8 @@ class Runner:
             self.files = included_files(text)
             for path, digest in sorted(self.files.items()):
                 self.log(f"deck reads {path} sha256 {digest}")
+            for path, digest in self.facts["osdi"].items():
+                self.log(f"session loads OSDI module {path} sha256 {digest}")
         key = cache_key(text, self.files, self.used, self.facts)
         path = CACHE / f"{key}.json"
         if self.use_cache and path.exists():
@@ -326,7 +359,7 @@ class Runner:
         session = self.session
         parameters = point_parameters(text)
         if self.loaded is None:
-            (self.run_dir / "arc.sp").write_text(text)
+            (self.run_dir / "arc.sp").write_text(batch_deck(text, self.facts["osdi"]))
             session.load(text.splitlines())
         elif self.loaded != parameters["half"]:
             for name, value in parameters.items():
@@ -339,9 +372,9 @@ class Runner:
         session.command("run")
         self.seconds += clock.perf_counter() - started
         self.simulated += 1
-        names = ["time", "v(a)", "v(out)", "i(vin)"] + [f"i({source})" for source in SUPPLY_SOURCES.values()]
+        names = ["time", "v(a)", "v(out)", "i(vin)"] + [f"i({source})" for source in sources(self.used).values()]
         vectors = {name: session.vector(name) for name in names}
-        dc = {name: session.vector(f"dc1.{name}") for name in DC_VECTORS}
+        dc = {name: session.vector(f"dc1.{name}") for name in dc_vectors(self.used)}
         session.command("destroy all")
         try:
             result = {"values": measure_point(vectors, dc, self.used, load, half, self.inverted),
@@ -388,13 +421,13 @@ def pin_capacitance(runner, kit_index_2, half) -> dict:
     return found
 
 
-def measure_pin(cell, corner, use_cache=True, run_root=RUNS) -> dict:
+def measure_pin(cell, corner, use_cache=True, run_root=RUNS, kit_name=kit.KIT) -> dict:
     """The pin capacitance of one cell at one corner, by the same run that its Liberty takes the figures from."""
     run_dir = Path(run_root) / corner / f"{cell}-pin"
     run_dir.mkdir(parents=True, exist_ok=True)
     lines = []
-    runner = Runner(cell, corner, use_cache, run_dir, lines.append)
-    header = liberty.read_header(runner.kitcorner.library.path)
+    runner = Runner(cell, corner, use_cache, run_dir, lines.append, kit_name)
+    header = liberty.read_header(runner.kitcorner.library.path, runner.kitcorner.kit)
     index_1, index_2 = liberty.read_grid(runner.kitcorner.library.path, cell, header)
     half = settle_time(runner, index_1, index_2)
     found = pin_capacitance(runner, index_2, half)
@@ -402,21 +435,21 @@ def measure_pin(cell, corner, use_cache=True, run_root=RUNS) -> dict:
     return found
 
 
-def _pin_task(cell, corner, use_cache):
+def _pin_task(cell, corner, use_cache, kit_name):
     os.environ["OMP_NUM_THREADS"] = "1"
-    return measure_pin(cell, corner, use_cache)
+    return measure_pin(cell, corner, use_cache, kit_name=kit_name)
 
 
 _measured_pins = {}
 
 
-def sink_capacitance(cell, corner, use_cache=True) -> dict:
+def sink_capacitance(cell, corner, use_cache=True, kit_name=kit.KIT) -> dict:
     """measure_pin in a process of its own, because a process can hold only one libngspice session."""
-    key = (cell, corner, use_cache)
+    key = (cell, corner, use_cache, kit_name)
     if key not in _measured_pins:
         context = multiprocessing.get_context("spawn")
         with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
-            found = pool.submit(_pin_task, cell, corner, use_cache).result()
+            found = pool.submit(_pin_task, cell, corner, use_cache, kit_name).result()
         found["capacitance"] = (found["rise_capacitance"] + found["fall_capacitance"]) / 2.0
         _measured_pins[key] = found
     return dict(_measured_pins[key])
@@ -448,7 +481,7 @@ def axis_ratio(first, second, middle):
     return max(_ratio((first[name] + second[name]) / 2, middle[name]) for name in TABLE_KEYS)
 
 
-def characterise_cell(cell, corner, use_cache=True, run_root=RUNS) -> dict:
+def characterise_cell(cell, corner, use_cache=True, run_root=RUNS, kit_name=kit.KIT) -> dict:
     run_dir = Path(run_root) / corner / cell
     run_dir.mkdir(parents=True, exist_ok=True)
     lines = []
@@ -460,9 +493,9 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS) -> dict:
         handle.flush()
 
     started = clock.perf_counter()
-    runner = Runner(cell, corner, use_cache, run_dir, log)
+    runner = Runner(cell, corner, use_cache, run_dir, log, kit_name)
     log(f"ngspice {runner.facts['version']} sha256 {runner.facts['library']}")
-    header = liberty.read_header(runner.kitcorner.library.path)
+    header = liberty.read_header(runner.kitcorner.library.path, runner.kitcorner.kit)
     index_1, index_2 = liberty.read_grid(runner.kitcorner.library.path, cell, header)
     log(f"settings from {runner.kitcorner.library.path}: "
         + ", ".join(f"{name} {value}" for name, value in runner.used.items()))
@@ -547,22 +580,23 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS) -> dict:
 
 
 def _task(arguments):
-    cell, corner, use_cache = arguments
+    cell, corner, use_cache, kit_name = arguments
     os.environ["OMP_NUM_THREADS"] = "1"
     try:
-        return characterise_cell(cell, corner, use_cache)
+        return characterise_cell(cell, corner, use_cache, kit_name=kit_name)
     except Exception as error:
         return {"cell": cell, "corner": corner, "failed": f"{type(error).__name__}: {error}"}
 
 
 # the library of a corner
 
-def library_name(corner):
-    return f"adpole_lpflow_{corner}"
+def library_name(corner, kit_name=kit.KIT):
+    family, _ = LIBRARIES[kit.describe(kit_name).name]
+    return f"adpole_{family}_{corner}"
 
 
-def library_path(corner):
-    return ROOT / "build" / "lib" / corner / f"{library_name(corner)}.lib"
+def library_path(corner, kit_name=kit.KIT):
+    return ROOT / "build" / "lib" / corner / f"{library_name(corner, kit_name)}.lib"
 
 
 def corner_lines(corner: kit.Corner) -> list:
@@ -575,7 +609,7 @@ def corner_lines(corner: kit.Corner) -> list:
 
 def cell_model(result, kitcorner) -> liberty.CellModel:
     cell = result["cell"]
-    area = liberty.read_area(kit.kit_root() / liberty.LEF, cell)
+    area = liberty.read_area(kit.kit_root(kitcorner.kit.name) / kitcorner.kit.cell_lef, cell)
     between = result["between"]
     return liberty.CellModel(
         name=cell,
@@ -593,10 +627,10 @@ def cell_model(result, kitcorner) -> liberty.CellModel:
     )
 
 
-def write_corner(corner, results, command, output=None, log=print):
+def write_corner(corner, results, command, output=None, log=print, kit_name=kit.KIT):
     """Write the library of one corner from the cells that were measured and met the between-point bound."""
-    kitcorner = kit.load_corner(corner, cells=tuple(result["cell"] for result in results))
-    header = liberty.kit_header(corner)
+    kitcorner = kit.load_corner(corner, cells=tuple(result["cell"] for result in results), kit=kit_name)
+    header = liberty.kit_header(corner, kit_name)
     for line in corner_lines(kitcorner.corner):
         log(line)
     for path, digest in kitcorner.files():
@@ -627,25 +661,25 @@ def write_corner(corner, results, command, output=None, log=print):
         log(f"left out {line}")
     for line in failed:
         log(f"failed {line}")
-    path = Path(output) if output else library_path(corner)
+    path = Path(output) if output else library_path(corner, kit_name)
     if written:
-        liberty.write_library(path, library_name(corner), kitcorner.corner, header, written, command)
+        liberty.write_library(path, library_name(corner, kit_name), kitcorner.corner, header, written, command)
         log(f"wrote {path} with {', '.join(cell.name for cell in written)}")
     else:
         log(f"no cell was written, so {path} is not written")
     return path, written, left_out, failed
 
 
-def run(corners, cells, use_cache, jobs, output=None, command=None):
+def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit.KIT):
     command = command or "python -m adpole.characterise " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    tasks = [(cell, corner, use_cache) for corner in corners for cell in cells]
+    tasks = [(cell, corner, use_cache, kit_name) for corner in corners for cell in cells]
     context = multiprocessing.get_context("spawn")
     # libngspice is not re-entrant and a session cannot be opened twice, so each task gets a fresh process
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
         results = list(pool.map(_task, tasks))
     status = 0
     for corner in corners:
-        log_path = library_path(corner).parent / (f"{Path(output).stem}.log" if output else "characterise.log")
+        log_path = library_path(corner, kit_name).parent / (f"{Path(output).stem}.log" if output else "characterise.log")
         log_path.parent.mkdir(parents=True, exist_ok=True)
         with log_path.open("w") as handle:
             def log(text, handle=handle):
@@ -655,7 +689,7 @@ def run(corners, cells, use_cache, jobs, output=None, command=None):
             log(f"command: {command}")
             try:
                 _, _, _, failed = write_corner(corner, [result for result in results if result["corner"] == corner],
-                                               command, output, log)
+                                               command, output, log, kit_name)
             except (kit.KitError, liberty.LibertyError) as error:
                 log(f"corner {corner}: {error}")
                 status = 1
@@ -667,17 +701,28 @@ def run(corners, cells, use_cache, jobs, output=None, command=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.characterise")
-    parser.add_argument("--corners", nargs="+", required=True, choices=sorted(kit.CORNERS))
-    parser.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS))
+    parser.add_argument("--kit", choices=list(LIBRARIES), default=kit.KIT)
+    parser.add_argument("--corners", nargs="+", required=True,
+                        choices=[name for description in kit.KITS.values() for name in description.corner_table])
+    parser.add_argument("--cells", nargs="+", choices=[cell for _, cells in LIBRARIES.values() for cell in cells])
     parser.add_argument("--no-cache", action="store_true")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--output", help="write the library here instead of build/lib/CORNER (one corner only)")
     args = parser.parse_args(argv)
+    description = kit.describe(args.kit)
+    _, kit_cells = LIBRARIES[args.kit]
+    other = [corner for corner in args.corners if corner not in description.corner_table]
+    if other:
+        parser.error(f"corner {', '.join(other)} is not one of {', '.join(description.corner_table)} of kit {args.kit}")
+    cells = args.cells or list(kit_cells)
+    other = [cell for cell in cells if cell not in kit_cells]
+    if other:
+        parser.error(f"cell {', '.join(other)} is not one of the cells characterised for kit {args.kit}")
     if args.output and len(args.corners) != 1:
         parser.error("--output takes exactly one corner")
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
-    return run(args.corners, args.cells, not args.no_cache, args.jobs, args.output)
+    return run(args.corners, cells, not args.no_cache, args.jobs, args.output, kit_name=args.kit)
 
 
 if __name__ == "__main__":

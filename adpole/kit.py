@@ -9,16 +9,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
-KIT = "sky130A"
-LAYERS = ("met2", "met3", "met4")
-CUTS = ("via2", "via3")
-
-TECH_LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-LIBERTY_DIR = "libs.ref/sky130_fd_sc_hd/lib"
-MODELS = "libs.tech/combined/sky130.lib.spice"
-PLAIN_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
 TEMPERATURE_RANGE = (-40.0, 125.0)
+SIGNAL_PINS = ("A", "X", "Y")
 
 PICO = 1e-12
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -33,23 +25,132 @@ class Corner:
     liberty: str
 
 
-CORNERS = {
-    corner.name: corner
-    for corner in (
+@dataclass(frozen=True)
+class Kit:
+    """Where one kit keeps what the project reads, and how its cells are supplied.
+
+    rails_from is "voltage_map" when the corner Liberty maps every supply pin, or "operating_conditions" when it
+    has no voltage_map: the supply pins are then the ports of supply_cell in the cell netlist that are no signal
+    pin, ground_pins are tied to 0 V and the others to the voltage of the Liberty's operating_conditions.
+    """
+    name: str
+    tech_lef: str
+    layers: tuple[str, ...]
+    cuts: tuple[str, ...]
+    models: str
+    plain_netlist: str
+    cell_lef: str
+    liberty_dir: str
+    corners: tuple[Corner, ...]
+    rails_from: str
+    ground_pins: tuple[str, ...]
+    supply_pins: tuple[str, ...] = ()
+    supply_cell: str = ""
+    related_power: str = ""
+    related_ground: str = ""
+    osdi: tuple[str, ...] = ()
+    header_groups: tuple[str, ...] = ("capacitive_load_unit",)
+    pg_pins: tuple = ()
+    always_on: bool = False
+    power_down_function: str = ""
+
+    @property
+    def corner_table(self) -> dict[str, Corner]:
+        return {corner.name: corner for corner in self.corners}
+
+    def corner(self, name: str) -> Corner:
+        table = self.corner_table
+        if name not in table:
+            raise KitError(f"corner {name!r} is not one of {', '.join(table)} of kit {self.name}")
+        return table[name]
+
+
+SKY130 = Kit(
+    name="sky130A",
+    tech_lef="libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+    layers=("met2", "met3", "met4"),
+    cuts=("via2", "via3"),
+    models="libs.tech/combined/sky130.lib.spice",
+    plain_netlist="libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    cell_lef="libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+    liberty_dir="libs.ref/sky130_fd_sc_hd/lib",
+    corners=(
         Corner("tt", "tt", 1.80, 25.0, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
         Corner("ss", "ss", 1.60, 100.0, "sky130_fd_sc_hd__ss_100C_1v60.lib"),
         Corner("ff", "ff", 1.95, -40.0, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
-    )
-}
+    ),
+    rails_from="voltage_map",
+    supply_pins=("KAPWR", "VPWR", "VPB", "VGND", "VNB"),
+    ground_pins=("VGND", "VNB"),
+    related_power="KAPWR",
+    related_ground="VGND",
+    header_groups=("technology", "capacitive_load_unit"),
+    # supply pins of the lpflow clock cells with their pg_type and bias links
+    pg_pins=(
+        ("KAPWR", "backup_power", ()),
+        ("VGND", "primary_ground", (("related_bias_pin", "VNB"),)),
+        ("VNB", "pwell", (("physical_connection", "device_layer"),)),
+        ("VPB", "nwell", (("physical_connection", "device_layer"),)),
+        ("VPWR", "primary_power", (("related_bias_pin", "VPB"),)),
+    ),
+    always_on=True,
+    power_down_function="(!KAPWR+VGND)",
+)
+
+SG13G2 = Kit(
+    name="ihp-sg13g2",
+    tech_lef="libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+    layers=("Metal2", "Metal3", "Metal4"),
+    cuts=("Via2", "Via3"),
+    models="libs.tech/ngspice/models/cornerMOSlv.lib",
+    plain_netlist="libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    cell_lef="libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    liberty_dir="libs.ref/sg13g2_stdcell/lib",
+    corners=(
+        Corner("typ", "mos_tt", 1.20, 25.0, "sg13g2_stdcell_typ_1p20V_25C.lib"),
+        Corner("slow", "mos_ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C.lib"),
+        Corner("fast", "mos_ff", 1.32, -40.0, "sg13g2_stdcell_fast_1p32V_m40C.lib"),
+    ),
+    rails_from="operating_conditions",
+    supply_cell="sg13g2_buf_1",
+    ground_pins=("VSS",),
+    osdi=("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi"),
+)
+
+KITS = {description.name: description for description in (SKY130, SG13G2)}
+
+# the sky130 names that the stage benches read
+KIT = SKY130.name
+LAYERS = SKY130.layers
+CUTS = SKY130.cuts
+TECH_LEF = SKY130.tech_lef
+LIBERTY_DIR = SKY130.liberty_dir
+MODELS = SKY130.models
+PLAIN_NETLIST = SKY130.plain_netlist
+CORNERS = SKY130.corner_table
 
 
 class KitError(Exception):
     pass
 
 
+def describe(kit: str) -> Kit:
+    if kit not in KITS:
+        raise KitError(f"kit {kit!r} is not supported, only {' and '.join(KITS)} are")
+    return KITS[kit]
+
+
+def kit_of_corner(name: str) -> Kit:
+    """The kit whose corner carries this name; the corner names of the kits differ."""
+    found = [description for description in KITS.values() if name in description.corner_table]
+    if len(found) != 1:
+        known = ", ".join(corner for description in KITS.values() for corner in description.corner_table)
+        raise KitError(f"corner {name!r} is not one of {known}")
+    return found[0]
+
+
 def kit_root(kit: str = KIT, pdk_root: str | None = None) -> Path:
-    if kit != KIT:
-        raise KitError(f"kit {kit!r} is not supported, only {KIT} is")
+    describe(kit)
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -100,6 +201,7 @@ class Layer:
     cap_area: float
     cap_edge: float
     width: float
+    thickness: float
 
 
 @dataclass(frozen=True)
@@ -185,7 +287,7 @@ def _lef_units(lines, path):
             raise KitError(f"{path}:{statement[0][1]}: UNITS {' '.join(tokens)} is not {tokens[0]} {expected} 1")
 
 
-def read_tech(path) -> Tech:
+def read_tech(path, layers: tuple[str, ...] = LAYERS, cuts: tuple[str, ...] = CUTS) -> Tech:
     path = Path(path)
     data = _read_bytes(path)
     lines = _decode(data, path).splitlines()
@@ -201,20 +303,21 @@ def read_tech(path) -> Tech:
             raise KitError(f"{path}: layer {name} TYPE is not {kind}")
         return found
 
-    layers = {}
-    for name in LAYERS:
+    found_layers = {}
+    for name in layers:
         found = statements(name, "ROUTING")
-        layers[name] = Layer(
+        found_layers[name] = Layer(
             name=name,
             rpersq=_lef_value(found, ("RESISTANCE", "RPERSQ"), name, path),
             cap_area=_lef_value(found, ("CAPACITANCE", "CPERSQDIST"), name, path) * PICO,
             cap_edge=_lef_value(found, ("EDGECAPACITANCE",), name, path) * PICO,
             # the SPACINGTABLE rows also start with WIDTH but sit inside the SPACINGTABLE statement
             width=_lef_value(found, ("WIDTH",), name, path),
+            thickness=_lef_value(found, ("THICKNESS",), name, path),
         )
 
-    cuts = {name: _lef_value(statements(name, "CUT"), ("RESISTANCE",), name, path, "cut") for name in CUTS}
-    return Tech(path=path, sha256=hashlib.sha256(data).hexdigest(), layers=layers, cuts=cuts)
+    found_cuts = {name: _lef_value(statements(name, "CUT"), ("RESISTANCE",), name, path, "cut") for name in cuts}
+    return Tech(path=path, sha256=hashlib.sha256(data).hexdigest(), layers=found_layers, cuts=found_cuts)
 
 
 # Liberty
@@ -371,7 +474,7 @@ def _operating_conditions(library, path):
     return conditions
 
 
-def _voltage_map(library, path):
+def _voltage_map(library, path, required=True):
     voltages = {}
     for value in library.get_attributes("voltage_map"):
         if not isinstance(value, list) or len(value) != 2:
@@ -381,7 +484,7 @@ def _voltage_map(library, path):
             raise KitError(f"{path}: library voltage_map {name} appears more than once")
         # ground nets are mapped to 0 V
         voltages[name] = _number(value[1], f"voltage_map {name}", path, "library", NOT_NEGATIVE)
-    if not voltages:
+    if not voltages and required:
         raise KitError(f"{path}: library has no voltage_map")
     return voltages
 
@@ -413,7 +516,7 @@ def _cell_pins(cell, name, scale, voltages, path):
 
 
 @functools.lru_cache(maxsize=32)
-def _read_liberty(path: Path, cells: tuple[str, ...], stamp: tuple) -> Library:
+def _read_liberty(path: Path, cells: tuple[str, ...], stamp: tuple, voltage_map: bool) -> Library:
     data = _read_bytes(path)
     text = _decode(data, path)
 
@@ -449,14 +552,14 @@ def _read_liberty(path: Path, cells: tuple[str, ...], stamp: tuple) -> Library:
                              HEADER_RULES.get(name, POSITIVE))
                for name in HEADER_NUMBERS}
     operating_conditions = _operating_conditions(library, path)
-    voltage_map = _voltage_map(library, path)
+    voltages = _voltage_map(library, path, voltage_map)
 
     # cells
     pin_capacitance = {}
     pin_function = {}
     for name, (cell_text, first_line) in cell_texts.items():
         cell = _parse(cell_text, path, first_line, f"cell {name}")
-        capacitance, function = _cell_pins(cell, name, capacitive_load_unit, voltage_map, path)
+        capacitance, function = _cell_pins(cell, name, capacitive_load_unit, voltages, path)
         pin_capacitance.update(capacitance)
         pin_function.update(function)
 
@@ -466,17 +569,20 @@ def _read_liberty(path: Path, cells: tuple[str, ...], stamp: tuple) -> Library:
         time_unit=time_unit,
         capacitive_load_unit=capacitive_load_unit,
         operating_conditions=operating_conditions,
-        voltage_map=voltage_map,
+        voltage_map=voltages,
         pin_capacitance=pin_capacitance,
         pin_function=pin_function,
         **numbers,
     )
 
 
-def read_liberty(path, cells: tuple[str, ...]) -> Library:
-    """Parse only the library header and the named cells. Results are cached per file, cell list and file stamp."""
+def read_liberty(path, cells: tuple[str, ...], voltage_map: bool = True) -> Library:
+    """Parse only the library header and the named cells. Results are cached per file, cell list and file stamp.
+
+    With voltage_map False a library without voltage_map is read, as the sg13g2 kit writes them.
+    """
     path = Path(path)
-    library = _read_liberty(path, tuple(dict.fromkeys(cells)), _stamp(path))
+    library = _read_liberty(path, tuple(dict.fromkeys(cells)), _stamp(path), voltage_map)
 
     # hand out copies so a caller cannot alter the cached tables
     return replace(
@@ -491,20 +597,34 @@ def read_liberty(path, cells: tuple[str, ...]) -> Library:
 # corner
 
 @dataclass(frozen=True)
+class Supply:
+    """One supply pin of the cells, at its voltage, with the name under which decks and headers record it."""
+    pin: str
+    voltage: float
+    setting: str
+
+
+@dataclass(frozen=True)
 class KitCorner:
     corner: Corner
     tech: Tech
     library: Library
     models: Path
     plain_netlist: Path
+    kit: Kit = SKY130
+    osdi: tuple[Path, ...] = ()
+    supplies: tuple[Supply, ...] = ()
+    related_power: str = ""
+    related_ground: str = ""
 
     def files(self) -> list[tuple[str, str]]:
-        return [
+        found = [
             (str(self.tech.path), self.tech.sha256),
             (str(self.library.path), self.library.sha256),
             (str(self.models), _sha256_stamped(str(self.models), _stamp(self.models))),
             (str(self.plain_netlist), _sha256_stamped(str(self.plain_netlist), _stamp(self.plain_netlist))),
         ]
+        return found + [(str(path), _sha256_stamped(str(path), _stamp(path))) for path in self.osdi]
 
 
 def _check_section(models: Path, section: str):
@@ -513,28 +633,68 @@ def _check_section(models: Path, section: str):
         raise KitError(f"{models}: models section {section} not found")
 
 
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port names of the cell's .subckt line in a SPICE netlist, continuation lines included."""
+    text = _decode(_read_bytes(netlist), netlist)
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b([^\n]*(?:\n\+[^\n]*)*)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise KitError(f"{netlist}: no .subckt {cell}")
+    return [word for word in match.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def _supplies(description: Kit, library: Library, plain_netlist: Path):
+    """The supply pins with their voltages, and the related power and ground pin of the signal pins."""
+    if description.rails_from == "voltage_map":
+        missing = [pin for pin in description.supply_pins if pin not in library.voltage_map]
+        if missing:
+            raise KitError(f"{library.path}: voltage_map has no {', '.join(missing)}")
+        supplies = tuple(Supply(pin, library.voltage_map[pin], f"voltage_map {pin}") for pin in description.supply_pins)
+        return supplies, description.related_power, description.related_ground
+
+    if description.rails_from != "operating_conditions":
+        raise KitError(f"kit {description.name}: rails_from {description.rails_from!r} is not voltage_map or "
+                       "operating_conditions")
+    ports = [port for port in subckt_ports(plain_netlist, description.supply_cell) if port not in SIGNAL_PINS]
+    grounds = [port for port in ports if port in description.ground_pins]
+    rails = [port for port in ports if port not in description.ground_pins]
+    if len(rails) != 1 or len(grounds) != 1:
+        raise KitError(f"{plain_netlist}: .subckt {description.supply_cell} has supply ports {', '.join(ports) or 'none'}, "
+                       f"not one rail and one of the ground pins {', '.join(description.ground_pins)}")
+    voltage = library.operating_conditions["voltage"]
+    supplies = (Supply(rails[0], voltage, f"rail {rails[0]}"), Supply(grounds[0], 0.0, f"ground {grounds[0]}"))
+    return supplies, rails[0], grounds[0]
+
+
 def load_corner(name: str, cells: tuple[str, ...], kit: str = KIT, pdk_root: str | None = None) -> KitCorner:
-    if name not in CORNERS:
-        raise KitError(f"corner {name!r} is not one of {', '.join(CORNERS)}")
-    corner = CORNERS[name]
+    description = describe(kit)
+    corner = description.corner(name)
     root = kit_root(kit, pdk_root)
 
-    models = root / MODELS
-    plain_netlist = root / PLAIN_NETLIST
+    models = root / description.models
+    plain_netlist = root / description.plain_netlist
     if not plain_netlist.is_file():
         raise KitError(f"plain cell netlist {plain_netlist} not found")
     _check_section(models, corner.section)
+    osdi = tuple(root / module for module in description.osdi)
+    for path in osdi:
+        if not path.is_file():
+            raise KitError(f"OSDI module {path} not found")
 
-    tech = read_tech(root / TECH_LEF)
-    library = read_liberty(root / LIBERTY_DIR / corner.liberty, cells)
+    tech = read_tech(root / description.tech_lef, description.layers, description.cuts)
+    library = read_liberty(root / description.liberty_dir / corner.liberty, cells,
+                           voltage_map=description.rails_from == "voltage_map")
 
     # the Liberty must describe the corner it is filed under
-    for attribute, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-        found = getattr(library, attribute)
+    for attribute, found, expected in (("nom_voltage", library.nom_voltage, corner.vdd),
+                                       ("nom_temperature", library.nom_temperature, corner.temp),
+                                       ("operating_conditions voltage", library.operating_conditions["voltage"], corner.vdd)):
         if abs(found - expected) > 1e-9 * max(1.0, abs(expected)):
             raise KitError(f"{library.path}: {attribute} is {found:g}, corner {name} needs {expected:g}")
 
-    return KitCorner(corner=corner, tech=tech, library=library, models=models, plain_netlist=plain_netlist)
+    supplies, related_power, related_ground = _supplies(description, library, plain_netlist)
+    return KitCorner(corner=corner, tech=tech, library=library, models=models, plain_netlist=plain_netlist,
+                     kit=description, osdi=osdi, supplies=supplies, related_power=related_power,
+                     related_ground=related_ground)
 
 
 def extrapolated(corner: Corner) -> bool:

@@ -8,7 +8,7 @@ import numpy as np
 
 from adpole import kit
 
-LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+LEF = kit.SKY130.cell_lef
 
 SIMPLE = (
     "delay_model",
@@ -22,17 +22,10 @@ SIMPLE = (
 )
 COMPLEX = ("technology", "capacitive_load_unit")
 THRESHOLDS = tuple(name for name in kit.HEADER_NUMBERS if name.endswith(("_rise", "_fall")))
-SUPPLIES = ("KAPWR", "VPWR", "VPB", "VGND", "VNB")
 
-# supply pins of the lpflow clock cells with their pg_type and bias links
-PG_PINS = (
-    ("KAPWR", "backup_power", ()),
-    ("VGND", "primary_ground", (("related_bias_pin", "VNB"),)),
-    ("VNB", "pwell", (("physical_connection", "device_layer"),)),
-    ("VPB", "nwell", (("physical_connection", "device_layer"),)),
-    ("VPWR", "primary_power", (("related_bias_pin", "VPB"),)),
-)
-POWER_DOWN_FUNCTION = "(!KAPWR+VGND)"
+# supply settings of the decks: a pin's voltage from the voltage_map, or a rail or ground pin of a kit whose
+# Liberty has none
+SUPPLY_KINDS = ("voltage_map", "rail", "ground")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -52,6 +45,7 @@ class Header:
     voltage_map: list
     operating_conditions: str
     operating_conditions_body: list
+    description: kit.Kit = kit.SKY130
 
     def number(self, name) -> float:
         text = self.simple[name].strip('"')
@@ -70,7 +64,7 @@ class Header:
 
     @property
     def capacitance_unit(self) -> float:
-        match = re.fullmatch(r'\s*([0-9.eE+-]+)\s*,\s*"([fpnum]?)f"\s*', self.complex["capacitive_load_unit"].lower())
+        match = re.fullmatch(r'\s*([0-9.eE+-]+)\s*,\s*"?([fpnum]?)f"?\s*', self.complex["capacitive_load_unit"].lower())
         if not match:
             raise LibertyError(f"{self.path}: capacitive_load_unit ({self.complex['capacitive_load_unit']}) "
                                "is not (number, unit)")
@@ -90,6 +84,10 @@ class Header:
     @property
     def temperature(self) -> float:
         return _condition(self, "temperature")
+
+    @property
+    def voltage(self) -> float:
+        return _condition(self, "voltage")
 
 
 def _condition(header, name):
@@ -117,8 +115,12 @@ def _header_text(path):
     return text[:first.start()], hashlib.sha256(data).hexdigest()
 
 
-def read_header(path) -> Header:
-    """The header statements that the written library repeats, as raw text of the kit's Liberty."""
+def read_header(path, description: kit.Kit = kit.SKY130) -> Header:
+    """The header statements that the written library repeats, as raw text of the kit's Liberty.
+
+    The kit's description says which of technology and voltage_map the header holds, and one that is missing or
+    present against it is an error.
+    """
     path = Path(path)
     text, digest = _header_text(path)
     simple = {}
@@ -130,12 +132,18 @@ def read_header(path) -> Header:
     complex_values = {}
     for name in COMPLEX:
         found = re.findall(rf"^\s*{name}\s*\((.*?)\)\s*;\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise LibertyError(f"{path}: library header has {len(found)} {name} attributes, expected one")
-        complex_values[name] = found[0]
+        expected = 1 if name in description.header_groups else 0
+        if len(found) != expected:
+            raise LibertyError(f"{path}: library header has {len(found)} {name} attributes, kit {description.name} "
+                               f"expects {'one' if expected else 'none'}")
+        if found:
+            complex_values[name] = found[0]
     voltage_map = re.findall(r"^\s*voltage_map\s*\((.*?)\)\s*;\s*$", text, re.MULTILINE)
-    if not voltage_map:
+    if description.rails_from == "voltage_map" and not voltage_map:
         raise LibertyError(f"{path}: library header has no voltage_map")
+    if description.rails_from != "voltage_map" and voltage_map:
+        raise LibertyError(f"{path}: library header has {len(voltage_map)} voltage_map attributes, kit "
+                           f"{description.name} expects none and takes its rail from operating_conditions")
 
     # operating conditions named by default_operating_conditions
     name = simple["default_operating_conditions"].strip('"')
@@ -147,8 +155,8 @@ def read_header(path) -> Header:
         raise LibertyError(f"{path}: operating_conditions ({name}) is not a closed group of attributes")
     body = [line.strip() for line in text[opening[0].end():close].splitlines() if line.strip()]
 
-    header = Header(path, digest, simple, complex_values, voltage_map, name, body)
-    for key in SUPPLIES:
+    header = Header(path, digest, simple, complex_values, voltage_map, name, body, description)
+    for key in description.supply_pins if description.rails_from == "voltage_map" else ():
         if key not in header.voltages:
             raise LibertyError(f"{path}: voltage_map has no {key}")
     for key in ("process", "voltage", "temperature"):
@@ -158,18 +166,52 @@ def read_header(path) -> Header:
 
 def kit_header(corner, kit_name=kit.KIT, pdk_root=None) -> Header:
     """The header of the kit's Liberty of a corner."""
-    if corner not in kit.CORNERS:
-        raise kit.KitError(f"corner {corner!r} is not one of {', '.join(kit.CORNERS)}")
-    return read_header(kit.kit_root(kit_name, pdk_root) / kit.LIBERTY_DIR / kit.CORNERS[corner].liberty)
+    description = kit.describe(kit_name)
+    found = description.corner(corner)
+    return read_header(kit.kit_root(kit_name, pdk_root) / description.liberty_dir / found.liberty, description)
+
+
+def supply_voltages(used) -> dict:
+    """{pin: volts} of every supply pin that the decks feed, in deck order."""
+    found = {}
+    for key, value in used.items():
+        kind, _, pin = key.partition(" ")
+        if kind in SUPPLY_KINDS and pin:
+            found[pin] = value
+    return found
+
+
+def _supply_roles(used) -> dict:
+    return {key.partition(" ")[2]: key.partition(" ")[0] for key in used if key.partition(" ")[0] in SUPPLY_KINDS}
 
 
 def match_header(header: Header, used: dict) -> None:
     """Raise when a setting the decks used differs from what the header says, naming both."""
+    description = header.description
     expected = {name: header.number(name) for name in THRESHOLDS + ("slew_derate_from_library",)}
-    expected |= {f"voltage_map {name}": value for name, value in header.voltages.items() if name in SUPPLIES}
+    wrong = []
+    if description.rails_from == "voltage_map":
+        expected |= {f"voltage_map {name}": header.voltages[name] for name in description.supply_pins}
+        related = {"related_power": description.related_power, "related_ground": description.related_ground}
+    else:
+        # the rail pins are at the operating_conditions voltage, the ground pins at 0 V
+        roles = _supply_roles(used)
+        expected |= {f"{role} {pin}": header.voltage if role == "rail" else 0.0
+                     for pin, role in roles.items() if role in ("rail", "ground")}
+        related = {}
+        for name, role in (("related_power", "rail"), ("related_ground", "ground")):
+            if roles.get(used.get(name)) != role:
+                wrong.append(f"{name}: the decks used {used.get(name)!r}, which is not a {role} pin of theirs")
+        if not any(role == "rail" for role in roles.values()) or not any(role == "ground" for role in roles.values()):
+            wrong.append("supplies: the decks record no rail pin and ground pin")
+    for name, said in related.items():
+        if used.get(name) != said:
+            wrong.append(f"{name}: the decks used {used.get(name)!r}, kit {description.name} has {said!r}")
+    for key in used:
+        if key.partition(" ")[0] in SUPPLY_KINDS and key not in expected:
+            wrong.append(f"{key}: the decks used {used[key]:g}, the header of {header.path} has no value for it")
     expected["temperature"] = header.number("nom_temperature")
     expected["operating_conditions temperature"] = header.temperature
-    wrong = []
     for name, said in expected.items():
         key = "temperature" if name.startswith("operating_conditions") else name
         if key not in used:
@@ -334,11 +376,36 @@ def _table(kind, template, index_1, index_2, values, time_unit, capacitance_unit
     return lines
 
 
+def supply_plan(header: Header, cells: list):
+    """The voltage_map entries, pg_pins and related pins that the library writes, from the cells' decks.
+
+    A kit whose Liberty has a voltage_map gives its own entries and the pg_pins of its description. Otherwise the
+    library maps each supply pin of the decks to its voltage, and the rail pin is primary_power and the ground pin
+    primary_ground.
+    """
+    if not cells:
+        raise LibertyError("no cell to take the supply pins from")
+    plans = {(tuple(supply_voltages(cell.settings).items()), cell.settings.get("related_power"),
+              cell.settings.get("related_ground")) for cell in cells}
+    if len(plans) != 1:
+        raise LibertyError(f"the cells were characterised with {len(plans)} different supply settings, not one")
+    supplies, related_power, related_ground = plans.pop()
+    description = header.description
+    if description.rails_from == "voltage_map":
+        return list(header.voltage_map), description.pg_pins, related_power, related_ground
+    roles = _supply_roles(cells[0].settings)
+    voltage_map = [f'"{pin}", {value:.10g}' for pin, value in supplies]
+    pg_pins = tuple((pin, "primary_power" if roles[pin] == "rail" else "primary_ground", ()) for pin, _ in supplies)
+    return voltage_map, pg_pins, related_power, related_ground
+
+
 def library_text(name, corner: kit.Corner, header: Header, cells: list, command: str, notes=()) -> str:
     """The whole library, header statements as the kit's Liberty has them."""
     for cell in cells:
         check_cell(cell)
         match_header(header, cell.settings)
+    description = header.description
+    voltage_map, pg_pins, related_power, related_ground = supply_plan(header, cells)
     time_unit = header.unit("time_unit", "s")
     capacitance_unit = header.capacitance_unit
     voltage_unit = header.unit("voltage_unit", "v")
@@ -356,7 +423,8 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
     lines[-1] += " */"
 
     lines.append(f'library ("{name}") {{')
-    lines.append(f"    technology ({header.complex['technology']});")
+    if "technology" in header.complex:
+        lines.append(f"    technology ({header.complex['technology']});")
     lines.append(f"    delay_model : {header.simple['delay_model']};")
     for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
         lines.append(f"    {key} : {header.simple[key]};")
@@ -368,7 +436,7 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
     lines.append(f'    operating_conditions ("{header.operating_conditions}") {{')
     lines += [f"        {line}" for line in header.operating_conditions_body]
     lines.append("    }")
-    lines += [f"    voltage_map ({arguments});" for arguments in header.voltage_map]
+    lines += [f"    voltage_map ({arguments});" for arguments in voltage_map]
 
     # one template of each grid shape, the indices given in every table
     shapes = sorted({(len(cell.index_1), len(cell.index_2)) for cell in cells})
@@ -388,12 +456,13 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
         lines += ["", f'    cell ("{cell.name}") {{']
         lines += [f"        /* {note} */" for note in cell.notes]
         lines.append(f"        area : {cell.area:.10g};")
-        lines.append('        always_on : "true";')
+        if description.always_on:
+            lines.append('        always_on : "true";')
         lines.append(f"        cell_leakage_power : {(leakage['A'] + leakage['!A']) / 2:.7g};")
         for when in ("A", "!A"):
             lines += ["        leakage_power () {", f'            when : "{when}";',
                       f"            value : {leakage[when]:.7g};", "        }"]
-        for pin, pg_type, links in PG_PINS:
+        for pin, pg_type, links in pg_pins:
             lines += [f'        pg_pin ("{pin}") {{', f'            voltage_name : "{pin}";',
                       f'            pg_type : "{pg_type}";']
             lines += [f'            {attribute} : "{value}";' for attribute, value in links]
@@ -408,14 +477,17 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
                   f"            rise_capacitance : {_exact(cell.rise_capacitance, capacitance_unit)};",
                   f"            fall_capacitance : {_exact(cell.fall_capacitance, capacitance_unit)};",
                   f"            max_transition : {max_transition};",
-                  '            related_power_pin : "KAPWR";', '            related_ground_pin : "VGND";', "        }"]
+                  f'            related_power_pin : "{related_power}";',
+                  f'            related_ground_pin : "{related_ground}";', "        }"]
         function = "(!A)" if cell.inverting else "(A)"
         lines += [f'        pin ("{cell.output}") {{', '            direction : "output";',
-                  f'            function : "{function}";',
-                  f'            power_down_function : "{POWER_DOWN_FUNCTION}";',
-                  f"            max_capacitance : {max_capacitance};",
+                  f'            function : "{function}";']
+        if description.power_down_function:
+            lines.append(f'            power_down_function : "{description.power_down_function}";')
+        lines += [f"            max_capacitance : {max_capacitance};",
                   f"            max_transition : {max_transition};",
-                  '            related_power_pin : "KAPWR";', '            related_ground_pin : "VGND";',
+                  f'            related_power_pin : "{related_power}";',
+                  f'            related_ground_pin : "{related_ground}";',
                   "            timing () {", '                related_pin : "A";',
                   f'                timing_sense : {"negative_unate" if cell.inverting else "positive_unate"};',
                   "                timing_type : combinational;"]

@@ -11,7 +11,8 @@ import numpy as np
 FALLBACK_LIBRARY = "/usr/local/lib/libngspice.so"
 
 _STDERR_ERROR = re.compile(
-    r"error|too small|aborted|no such|not parsed|cannot|could not|unable to|undefined|not found|skipped",
+    r"error|too small|aborted|no such|not parsed|cannot|could not|unable to|undefined|not found|skipped"
+    r"|unknown model type",
     re.IGNORECASE,
 )
 _STDOUT_ERROR = re.compile(r"^error|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
@@ -95,8 +96,17 @@ def _spiceinit_text():
     return "".join(texts)
 
 
+def osdi_control(modules) -> list[str]:
+    """The lines that load compiled Verilog-A modules ahead of the circuit in a deck run in batch."""
+    modules = [Path(module) for module in modules]
+    for module in modules:
+        if not module.is_file():
+            raise NgspiceError(f"OSDI module {module} not found")
+    return [".control", *(f"pre_osdi {module}" for module in modules), ".endc"] if modules else []
+
+
 class Session:
-    def __init__(self, run_dir: Path, library: str | None = None):
+    def __init__(self, run_dir: Path, library: str | None = None, osdi=()):
         global _opened
         if _opened:
             raise NgspiceError(
@@ -144,6 +154,16 @@ class Session:
 
         # ngspice built with OpenMP evaluates devices on two threads unless told otherwise
         self.command("set num_threads=1")
+
+        # compiled device models, before any circuit names them
+        self.osdi = {}
+        for module in map(Path, osdi):
+            if not module.is_file():
+                raise NgspiceError(f"OSDI module {module} not found")
+            if any(char.isspace() for char in str(module)):
+                raise NgspiceError(f"OSDI module {module}: ngspice's osdi command takes no path with white space")
+            self.command(f"osdi {module}")
+            self.osdi[str(module)] = hashlib.sha256(module.read_bytes()).hexdigest()
 
     def _declare(self):
         lib = self._lib

@@ -6,15 +6,32 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from adpole import kit
-from adpole.sta import project_liberty
 from adpole.stages import SINK_CELL
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "tests" / "cases" / "clock_tree.v"
 TOP = "clock_tree"
-BUFFER = ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4", "X", "A")
-INVERTER = ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "Y", "A")
 TIMEOUT_S = 300
+
+
+@dataclass(frozen=True)
+class Design:
+    """The clock design of one kit and the cells it is mapped onto, each as (cell, output, input)."""
+    verilog: Path
+    buffer: tuple
+    inverter: tuple
+    sink: str
+
+
+DESIGNS = {
+    kit.SKY130.name: Design(ROOT / "tests" / "cases" / "clock_tree.v",
+                            ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4", "X", "A"),
+                            ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "Y", "A"), SINK_CELL),
+    kit.SG13G2.name: Design(ROOT / "tests" / "cases" / "clock_tree_sg13g2.v",
+                            ("sg13g2_buf_4", "X", "A"), ("sg13g2_inv_2", "Y", "A"), "sg13g2_buf_1"),
+}
+DESIGN = DESIGNS[kit.KIT].verilog
+BUFFER = DESIGNS[kit.KIT].buffer
+INVERTER = DESIGNS[kit.KIT].inverter
 
 _PROBLEM = re.compile(r"\b(warning|error)\b|\bunknown\b", re.IGNORECASE)
 _CELL_LINE = re.compile(r"\s*(\d+)\s+([0-9.]+)\s+(?:-\s+)?(\S+)\s*")
@@ -25,10 +42,10 @@ class SynthError(Exception):
     pass
 
 
-def inverter_map():
-    cell, output, data = INVERTER
+def inverter_map(design=DESIGNS[kit.KIT]):
+    cell, output, data = design.inverter
     return "\n".join([
-        "// $_NOT_ onto the lpflow clock inverter, written by adpole (adpole/synth.py)",
+        f"// $_NOT_ onto {cell}, written by adpole (adpole/synth.py)",
         "module \\$_NOT_ (input A, output Y);",
         f"  {cell} _TECHMAP_REPLACE_ (.{data}(A), .{output}(Y));",
         "endmodule",
@@ -37,11 +54,11 @@ def inverter_map():
 
 
 def script(liberty, design, map_file, mapped):
-    buffer, buffer_out, buffer_in = BUFFER
-    inverter, _, inverter_in = INVERTER
+    buffer, buffer_out, buffer_in = design.buffer
+    inverter, _, inverter_in = design.inverter
     return "\n".join([
         f"read_liberty -lib {liberty}",
-        f"read_verilog {design}",
+        f"read_verilog {design.verilog}",
         f"hierarchy -check -top {TOP}",
         "proc",
         "flatten -noscopeinfo",
@@ -49,7 +66,7 @@ def script(liberty, design, map_file, mapped):
         f"techmap -map {map_file}",
         # clkbufmap buffers every net that reaches a clkbuf_sink port, so the inverter inputs are marked
         # too and each level of the tree gets its own buffer
-        f"setattr -set clkbuf_sink 1 ={inverter}/w:{inverter_in} ={SINK_CELL}/w:A",
+        f"setattr -set clkbuf_sink 1 ={inverter}/w:{inverter_in} ={design.sink}/w:A",
         f"clkbufmap -buf {buffer} {buffer_out}:{buffer_in}",
         "opt_clean",
         "check -assert",
@@ -121,7 +138,7 @@ class Mapping:
     log: Path
 
 
-def run(liberty, run_dir, timeout=TIMEOUT_S):
+def run(liberty, run_dir, timeout=TIMEOUT_S, design=DESIGNS[kit.KIT]):
     """Map the clock tree with one Liberty; any warning, unknown area or area mismatch raises SynthError."""
     liberty = Path(liberty).resolve()
     if not liberty.is_file():
@@ -129,9 +146,9 @@ def run(liberty, run_dir, timeout=TIMEOUT_S):
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     map_file = run_dir / "inverter_map.v"
-    map_file.write_text(inverter_map())
+    map_file.write_text(inverter_map(design))
     script_path = run_dir / "map.ys"
-    script_path.write_text(script(liberty, DESIGN, map_file, run_dir / f"{TOP}_mapped.v"))
+    script_path.write_text(script(liberty, design, map_file, run_dir / f"{TOP}_mapped.v"))
     log_path = run_dir / "yosys.log"
     command = ["yosys", "-l", str(log_path), "-s", str(script_path)]
     try:
@@ -145,16 +162,16 @@ def run(liberty, run_dir, timeout=TIMEOUT_S):
     if done.returncode != 0:
         raise SynthError(f"yosys on {script_path} exited with {done.returncode}, log {log_path}:\n"
                          + "\n".join(text.splitlines()[-15:]))
-    return check_log(text, liberty, log_path)
+    return check_log(text, liberty, log_path, design)
 
 
-def check_log(text, liberty, log_path):
+def check_log(text, liberty, log_path, design=DESIGNS[kit.KIT]):
     found = problems(text)
     if found:
         raise SynthError(f"yosys printed {len(found)} lines of warning, error or unknown area, log {log_path}:\n"
                          + "\n".join(found[:20]))
     counts, chip = read_stat(text)
-    expected_cells = {BUFFER[0], INVERTER[0], SINK_CELL}
+    expected_cells = {design.buffer[0], design.inverter[0], design.sink}
     if set(counts) != expected_cells:
         raise SynthError(f"the mapped design holds {', '.join(sorted(counts))}, "
                          f"expected {', '.join(sorted(expected_cells))}")
@@ -170,18 +187,28 @@ def check_log(text, liberty, log_path):
 
 
 def main(argv=None):
+    from adpole.characterise import library_path
+
     parser = argparse.ArgumentParser(prog="python -m adpole.synth",
-                                     description="map tests/cases/clock_tree.v with each corner's written Liberty")
-    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=sorted(kit.CORNERS))
+                                     description="map the kit's clock design with each corner's written Liberty")
+    parser.add_argument("--kit", choices=list(DESIGNS), default=kit.KIT)
+    parser.add_argument("--corners", nargs="+",
+                        choices=[name for description in kit.KITS.values() for name in description.corner_table])
     parser.add_argument("--liberty", help="another Liberty to map with, instead of the corner's written one")
     args = parser.parse_args(argv)
-    if args.liberty and len(args.corners) != 1:
+    table = kit.describe(args.kit).corner_table
+    corners = args.corners or list(table)
+    other = [corner for corner in corners if corner not in table]
+    if other:
+        parser.error(f"corner {', '.join(other)} is not one of {', '.join(table)} of kit {args.kit}")
+    if args.liberty and len(corners) != 1:
         parser.error("--liberty needs exactly one corner")
+    design = DESIGNS[args.kit]
     failed = 0
-    for corner in args.corners:
-        liberty = Path(args.liberty) if args.liberty else project_liberty(corner)
+    for corner in corners:
+        liberty = Path(args.liberty) if args.liberty else library_path(corner, args.kit)
         try:
-            mapping = run(liberty, ROOT / "build" / "runs" / f"synth-{corner}")
+            mapping = run(liberty, ROOT / "build" / "runs" / f"synth-{corner}", design=design)
         except SynthError as error:
             print(f"synth: {corner}: {error}", file=sys.stderr)
             failed += 1

@@ -3,12 +3,8 @@
 .temp @TEMP@
 .include @CELLS@
 
-* supplies from the corner's voltage_map
-VKAPWR kapwr 0 @KAPWR@
-VVPWR vpwr 0 @VPWR@
-VVPB vpb 0 @VPB@
-VVGND vgnd 0 0
-VVNB vnb 0 0
+* supplies from the corner's @RAILS_FROM@
+@SUPPLIES@
 
 * grid point: rail-to-rail ramp times of each input edge and the output load
 .param ramp_rise=@RAMP_RISE@ ramp_fall=@RAMP_FALL@ load=@LOAD@

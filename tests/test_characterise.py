@@ -1,9 +1,11 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import textwrap
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,6 +15,9 @@ from adpole import characterise, kit, liberty, measure
 ROOT = characterise.ROOT
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 BUFFER = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
+SG_BUFFER = "sg13g2_buf_1"
+SG_INVERTER = "sg13g2_inv_2"
+SG = kit.SG13G2.name
 
 # switch-level inverter under the kit cell's name and ports: pull-up 2 kohm, pull-down 1 kohm, both
 # switching exactly at the input's 50% level, with 10 fF on A, 20 fF inside on Y, 10 Mohm from Y to
@@ -119,6 +124,7 @@ def test_unsettled_point_is_missing(tmp_path):
 
 SWING = 1.8
 STEP = 0.05e-12
+DC_NAMES = ("v(out)", "i(vin)", "i(vkapwr)", "i(vvpwr)", "i(vvpb)")
 
 
 def switch_waves(inverted, rise_tau, fall_tau, input_capacitance=10e-15, half=2e-9):
@@ -154,13 +160,18 @@ def switch_waves(inverted, rise_tau, fall_tau, input_capacitance=10e-15, half=2e
         "i(vvpwr)": np.zeros_like(time),
         "i(vvpb)": np.zeros_like(time),
     }
-    dc = {name: np.zeros(2) for name in characterise.DC_VECTORS}
+    dc = {name: np.zeros(2) for name in DC_NAMES}
     return vectors, dc
 
 
 @pytest.fixture(scope="module")
 def used():
     return characterise.settings(kit.load_corner("tt", cells=(BUFFER,)))
+
+
+@pytest.fixture(scope="module")
+def sg_used():
+    return characterise.settings(kit.load_corner("typ", cells=(SG_BUFFER,), kit=kit.SG13G2.name))
 
 
 @pytest.mark.parametrize("inverted", [False, True])
@@ -267,6 +278,35 @@ def test_deck_holds_one_analysis_and_the_voltage_map():
     assert (points[4] - points[2]) * 1e12 == pytest.approx(100 / 0.6, rel=1e-6, abs=0)
 
 
+def test_sources_and_dc_vectors_of_both_kits(used, sg_used):
+    assert characterise.sources(used) == {"KAPWR": "vkapwr", "VPWR": "vvpwr", "VPB": "vvpb"}
+    assert characterise.dc_vectors(used) == DC_NAMES
+    assert characterise.sources(sg_used) == {"VDD": "vvdd"}
+    assert characterise.dc_vectors(sg_used) == ("v(out)", "i(vin)", "i(vvdd)")
+    assert characterise.levels(sg_used)["swing"] == 1.2
+    assert characterise.levels(sg_used)["output_threshold_pct_rise"] == pytest.approx(0.6, rel=1e-12, abs=0)
+
+
+def test_swing_is_between_the_related_pins(used):
+    # a related ground above 0 V narrows the swing, and a rail that is no related pin leaves it alone
+    shifted = used | {"voltage_map VGND": 0.3, "voltage_map VPWR": 1.5}
+    assert characterise.levels(shifted)["swing"] == pytest.approx(1.5, rel=1e-12, abs=0)
+    assert characterise.levels(used | {"related_power": "VPWR", "voltage_map VPWR": 1.5})["swing"] == 1.5
+
+
+def test_energy_sums_every_rail_above_0_volt(sg_used):
+    vectors, dc = switch_waves(False, rise_tau=100e-12, fall_tau=40e-12)
+    vectors = {name: values for name, values in vectors.items() if not name.startswith("i(vv")}
+    vectors["i(vvdd)"] = np.zeros_like(vectors["time"])
+    dc = {name: np.zeros(2) for name in characterise.dc_vectors(sg_used)}
+
+    # a constant 1 uA drawn from VDD over both windows, less nothing settled, is 1 uA x 1.2 V x the window
+    vectors["i(vvdd)"] -= 1e-6
+    values = characterise.measure_point(vectors, dc, sg_used | {"rail VDD": SWING, "related_power": "VDD"}, 1e-15,
+                                        2e-9, False)
+    assert values["fall_power"] * 1e15 == pytest.approx(1e-6 * SWING * 2e-9 * 1e15, rel=1e-6, abs=0)
+
+
 def test_cache_key_follows_deck_settings_and_analysis(used, monkeypatch):
     kitcorner = kit.load_corner("tt", cells=(BUFFER,))
     text = characterise.expand(BUFFER, kitcorner, used, 0.1e-9, 5e-15, 3e-9)
@@ -278,8 +318,65 @@ def test_cache_key_follows_deck_settings_and_analysis(used, monkeypatch):
     assert characterise.cache_key(other, files, used, facts) != key
     assert characterise.cache_key(text, files, used | {"slew_derate_from_library": 0.5}, facts) != key
     assert characterise.cache_key(text, files, used, facts | {"version": "ngspice-44"}) != key
+    with_module = facts | {"osdi": {"/made/up/psp103.osdi": "1" * 64}}
+    assert characterise.cache_key(text, files, used, with_module) != key
+    assert characterise.cache_key(text, files, used, facts | {"osdi": {"/made/up/psp103.osdi": "2" * 64}}) != \
+        characterise.cache_key(text, files, used, with_module)
     monkeypatch.setattr(characterise, "OPTIONS", characterise.OPTIONS.replace("reltol=1e-4", "reltol=1e-3"))
     assert characterise.cache_key(text, files, used, facts) != key
+
+
+def test_sg13g2_deck_feeds_vdd_from_operating_conditions():
+    kitcorner = kit.load_corner("slow", cells=(SG_INVERTER,), kit=SG)
+    used = characterise.settings(kitcorner)
+    text = characterise.expand(SG_INVERTER, kitcorner, used, 0.1e-9, 5e-15, 3e-9)
+    lines = text.splitlines()
+    assert lines[0] == f"* adpole arc deck, {SG_INVERTER} at corner slow, input A into a load on Y"
+    assert "* supplies from the corner's operating_conditions" in lines
+    assert "VVDD vdd 0 1.08" in lines and "VVSS vss 0 0" in lines
+    assert not any("kapwr" in line.lower() for line in lines)
+    assert f"XDUT out a vdd vss {SG_INVERTER}" in lines
+    assert f".lib {kitcorner.models} mos_ss" in lines and ".temp 125" in lines
+    assert characterise.source_points(text)[5] == pytest.approx(1.08, rel=1e-12, abs=0)
+
+
+def test_sky130_deck_keeps_its_supply_lines(used):
+    kitcorner = kit.load_corner("tt", cells=(BUFFER,))
+    lines = characterise.expand(BUFFER, kitcorner, used, 0.1e-9, 5e-15, 3e-9).splitlines()
+    start = lines.index("* supplies from the corner's voltage_map")
+    assert lines[start + 1:start + 6] == ["VKAPWR kapwr 0 1.8", "VVPWR vpwr 0 1.8", "VVPB vpb 0 1.8",
+                                          "VVGND vgnd 0 0", "VVNB vnb 0 0"]
+
+
+def test_batch_deck_loads_the_osdi_modules_after_the_title(tmp_path):
+    modules = [tmp_path / "psp103.osdi", tmp_path / "psp103_nqs.osdi"]
+    for module in modules:
+        module.write_bytes(b"made up")
+    text = "* title\n.lib models.lib mos_tt\n.end\n"
+    assert characterise.batch_deck(text, {str(module): "0" for module in modules}).splitlines() == [
+        "* title", ".control", f"pre_osdi {modules[0]}", f"pre_osdi {modules[1]}", ".endc", ".lib models.lib mos_tt",
+        ".end"]
+    assert characterise.batch_deck(text, {}) == text
+
+
+def test_batch_deck_of_a_missing_module_fails(tmp_path):
+    from adpole.ngspice import NgspiceError
+
+    with pytest.raises(NgspiceError, match=rf"^OSDI module {re.escape(str(tmp_path / 'absent.osdi'))} not found$"):
+        characterise.batch_deck("* title\n.end\n", {str(tmp_path / "absent.osdi"): "0"})
+
+
+def test_port_the_deck_does_not_drive_fails():
+    netlist = f".subckt {SG_BUFFER} X A VDD VSS VNW\n.ends\n"
+    with pytest.raises(kit.KitError, match=f"{SG_BUFFER} has ports VNW that the arc deck does not drive"):
+        characterise.connection(netlist, SG_BUFFER, {"VDD": 1.2, "VSS": 0.0})
+    assert characterise.connection(netlist.replace(" VNW", ""), SG_BUFFER, {"VDD": 1.2, "VSS": 0.0}) == "out a vdd vss"
+
+
+@pytest.mark.parametrize("cell, expected", [(SG_BUFFER, False), ("sg13g2_inv_16", True), (BUFFER, False),
+                                            (INVERTER, True)])
+def test_inverting_cells_of_both_kits(cell, expected):
+    assert characterise.inverting(cell) is expected
 
 
 def test_deck_files_are_named_with_their_digests(used):
@@ -375,3 +472,42 @@ def test_command_line_refuses_unknown_corner_and_nokit_cell(capsys):
         characterise.main(["--corners", "hot"])
     with pytest.raises(SystemExit):
         characterise.main(["--corners", "tt", "--cells", "sky130_fd_sc_hd__lpflow_clkbufkapwr_3"])
+
+
+@pytest.mark.parametrize("arguments, named", [
+    (["--kit", "nokit", "--corners", "typ"], "nokit"),
+    (["--kit", SG, "--corners", "tt"], "corner tt is not one of typ, slow, fast of kit ihp-sg13g2"),
+    (["--corners", "typ"], "corner typ is not one of tt, ss, ff of kit sky130A"),
+    (["--kit", SG, "--corners", "typ", "--cells", BUFFER], f"cell {BUFFER} is not one of the cells"),
+    (["--corners", "tt", "--cells", SG_BUFFER], f"cell {SG_BUFFER} is not one of the cells"),
+])
+def test_command_line_refuses_a_corner_or_cell_of_the_other_kit(capsys, arguments, named):
+    with pytest.raises(SystemExit):
+        characterise.main(arguments)
+    assert named in capsys.readouterr().err
+
+
+def test_library_names_of_both_kits():
+    assert characterise.library_name("tt") == "adpole_lpflow_tt"
+    assert characterise.library_path("typ", SG) == ROOT / "build" / "lib" / "typ" / "adpole_sg13g2_typ.lib"
+    assert characterise.LIBRARIES[SG][1] == tuple(f"sg13g2_{kind}_{size}" for kind in ("buf", "inv")
+                                                  for size in (1, 2, 4, 8, 16))
+    with pytest.raises(kit.KitError, match="nokit"):
+        characterise.library_name("typ", "nokit")
+
+
+def test_sg13g2_cell_past_the_between_bound_is_left_out(sg_used, tmp_path):
+    results = [made_up_result(SG_BUFFER, 0.7, sg_used), made_up_result(SG_INVERTER, 1.2, sg_used)]
+    for result in results:
+        result["corner"] = "typ"
+    lines = []
+    path, written, left_out, failed = characterise.write_corner(
+        "typ", results, "test", output=tmp_path / "typ.lib", log=lines.append, kit_name=SG)
+    assert [cell.name for cell in written] == [SG_BUFFER] and failed == []
+    assert left_out == [f"{SG_INVERTER}/typ: between-point error 1.200 of the bound, cell_rise between made-up points"]
+    text = path.read_text()
+    assert 'library ("adpole_sg13g2_typ")' in text and SG_INVERTER not in text
+    assert 'voltage_map ("VDD", 1.2);' in text
+    assert any(line.startswith("corner typ: models section mos_tt, 1.2 V, 25 C") for line in lines)
+    assert any(line.startswith("read ") and line.endswith(kit.sha256(Path(line.split()[1])))
+               for line in lines if "psp103_nqs.osdi" in line)

@@ -1,5 +1,6 @@
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -22,6 +23,9 @@ HEADER = """library ("hand") {
     }
     voltage_map("KAPWR", 1.8);
     voltage_map("VGND", 0.0);
+    voltage_map("VNB", 0.0);
+    voltage_map("VPB", 1.8);
+    voltage_map("VPWR", 1.8);
     input_threshold_pct_fall : 50.0;
     input_threshold_pct_rise : 50.0;
     nom_process : 1.0;
@@ -102,6 +106,8 @@ def test_tech_values():
     assert tech.layers["met4"].width == pytest.approx(0.3, rel=1e-9, abs=0)
     assert tech.cuts["via2"] == pytest.approx(3.41, rel=1e-9, abs=0)
     assert tech.cuts["via3"] == pytest.approx(3.41, rel=1e-9, abs=0)
+    assert [tech.layers[name].thickness for name in kit.LAYERS] == [pytest.approx(value, rel=1e-9, abs=0)
+                                                                   for value in (0.35, 0.8, 0.8)]
     assert tech.sha256 == kit.sha256(TLEF)
 
 
@@ -137,6 +143,9 @@ def test_tech_garbled_number(tmp_path):
         ("met2", "RPERSQ 0.125", "RPERSQ 1e999", "layer met2 RESISTANCE RPERSQ value '1e999'"),
         ("via3", "RESISTANCE 3.41", "RESISTANCE 0", "cut via3 RESISTANCE value '0'"),
         ("via2", "RESISTANCE 3.41", "RESISTANCE -3.41", "cut via2 RESISTANCE value '-3.41'"),
+        ("met3", "THICKNESS 0.8", "THICKNESS 0", "layer met3 THICKNESS value '0'"),
+        ("met2", "THICKNESS 0.35", "THICKNESS -0.35", "layer met2 THICKNESS value '-0.35'"),
+        ("met4", "THICKNESS 0.8", "THICKNESS inf", "layer met4 THICKNESS value 'inf'"),
     ],
 )
 def test_tech_figure_not_positive(tmp_path, layer, old, new, named):
@@ -152,6 +161,16 @@ def test_tech_figure_just_positive(tmp_path):
 def test_tech_missing_rpersq(tmp_path):
     path, _ = edited_layer(tmp_path, "met3", "RESISTANCE RPERSQ 0.047 ;", "")
     assert tech_error(path) == f"{path}: layer met3 has no RESISTANCE RPERSQ"
+
+
+def test_tech_missing_thickness(tmp_path):
+    path, _ = edited_layer(tmp_path, "met4", "THICKNESS 0.8 ;", "")
+    assert tech_error(path) == f"{path}: layer met4 has no THICKNESS"
+
+
+def test_tech_garbled_thickness(tmp_path):
+    path, line = edited_layer(tmp_path, "met2", "THICKNESS 0.35", "THICKNESS 0,35")
+    assert tech_error(path) == f"{path}:{line}: layer met2 THICKNESS value '0,35' is not a number"
 
 
 def test_tech_missing_via_resistance(tmp_path):
@@ -186,7 +205,7 @@ def test_kit_root(tmp_path, monkeypatch):
 
 
 def test_wrong_kit_name():
-    with pytest.raises(KitError, match=r"^kit 'nokit' is not supported, only sky130A is$"):
+    with pytest.raises(KitError, match=r"^kit 'nokit' is not supported, only sky130A and ihp-sg13g2 are$"):
         kit.load_corner("tt", (BUF,), kit="nokit")
 
 
@@ -352,3 +371,200 @@ def test_extrapolated():
     assert not kit.extrapolated(at(125.0))
     assert not kit.extrapolated(at(-40.0))
     assert [name for name, corner in kit.CORNERS.items() if kit.extrapolated(corner)] == []
+
+
+# ihp-sg13g2
+
+SG = kit.SG13G2
+SG_ROOT = kit.kit_root(SG.name)
+SG_LEF = SG_ROOT / SG.tech_lef
+SG_TYP = SG_ROOT / SG.liberty_dir / SG.corner("typ").liberty
+SG_BUF = "sg13g2_buf_1"
+SG_INV = "sg13g2_inv_2"
+
+
+def small_sg13g2_liberty(target, source=SG_TYP, edits=()):
+    """The header of one sg13g2 Liberty and its sg13g2_buf_1, after the given (pattern, replacement) edits."""
+    text = source.read_text()
+    first = kit.FIRST_CELL.search(text).start()
+    start = text.index(f"cell ({SG_BUF})")
+    end = kit._group_end(text, text.index("{", start), source, SG_BUF)
+    small = text[:first] + "  " + text[start:end] + "\n}\n"
+    for pattern, replacement in edits:
+        small, count = re.subn(pattern, replacement, small, flags=re.MULTILINE | re.DOTALL)
+        assert count > 0, pattern
+    Path(target).write_text(small)
+    return Path(target)
+
+
+def fake_sg13g2(folder, liberty=None, netlist=None, osdi=SG.osdi):
+    """A copy of the sg13g2 kit's files that the reader opens, with a made-up netlist and model file."""
+    root = folder / SG.name
+    for name in (SG.tech_lef, SG.models, SG.plain_netlist, SG.liberty_dir + "/x", *osdi):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SG_LEF, root / SG.tech_lef)
+    (root / SG.models).write_text("* models\n.LIB mos_tt\n.ENDL mos_tt\n")
+    (root / SG.plain_netlist).write_text(netlist or f".subckt {SG_BUF} X A VDD VSS\n.ends\n")
+    for module in osdi:
+        (root / module).write_bytes(b"made-up module")
+    text = liberty or small_sg13g2_liberty(folder / "small.lib").read_text()
+    (root / SG.liberty_dir / SG.corner("typ").liberty).write_text(text)
+    return str(folder)
+
+
+def test_sg13g2_tech_values():
+    tech = kit.read_tech(SG_LEF, SG.layers, SG.cuts)
+    metal2, metal3, metal4 = (tech.layers[name] for name in SG.layers)
+    assert metal2.rpersq == pytest.approx(0.103, rel=1e-9, abs=0)
+    assert metal2.cap_area * 1e18 == pytest.approx(18.1, rel=1e-9, abs=0)
+    assert metal3.cap_area * 1e18 == pytest.approx(12.0, rel=1e-9, abs=0)
+    assert metal4.cap_area * 1e18 == pytest.approx(8.94, rel=1e-9, abs=0)
+    assert metal2.cap_edge * 1e18 == pytest.approx(44.7, rel=1e-9, abs=0)
+    assert metal4.cap_edge * 1e18 == pytest.approx(45.0, rel=1e-9, abs=0)
+    assert metal3.width == pytest.approx(0.20, rel=1e-9, abs=0)
+    assert metal4.thickness == pytest.approx(0.45, rel=1e-9, abs=0)
+    assert tech.cuts == {"Via2": pytest.approx(20.0, rel=1e-9, abs=0), "Via3": pytest.approx(20.0, rel=1e-9, abs=0)}
+
+
+def test_sg13g2_tech_layers_are_not_sky130_layers():
+    with pytest.raises(KitError, match=r"sg13g2_tech\.lef: layer met2 not found"):
+        kit.read_tech(SG_LEF)
+
+
+def test_sg13g2_typ_reads_1p20_volt_from_operating_conditions():
+    corner = kit.load_corner("typ", (SG_BUF, SG_INV), kit=SG.name)
+    assert corner.library.voltage_map == {}
+    assert corner.library.operating_conditions["voltage"] == 1.2
+    assert [(supply.pin, supply.voltage, supply.setting) for supply in corner.supplies] == [
+        ("VDD", 1.2, "rail VDD"), ("VSS", 0.0, "ground VSS")]
+    assert (corner.related_power, corner.related_ground) == ("VDD", "VSS")
+    assert corner.models == SG_ROOT / SG.models and corner.corner.section == "mos_tt"
+    assert corner.library.pin_function == {(SG_BUF, "X"): "A", (SG_INV, "Y"): "!(A)"}
+
+
+@pytest.mark.parametrize("name, voltage, section", [("slow", 1.08, "mos_ss"), ("fast", 1.32, "mos_ff")])
+def test_sg13g2_other_corners_read_their_rail(name, voltage, section):
+    corner = kit.load_corner(name, (SG_BUF,), kit=SG.name)
+    assert corner.supplies[0].voltage == voltage
+    assert corner.corner.section == section
+
+
+def test_sg13g2_files_name_the_osdi_modules():
+    corner = kit.load_corner("typ", (SG_BUF,), kit=SG.name)
+    files = dict(corner.files())
+    modules = [str(SG_ROOT / module) for module in SG.osdi]
+    assert list(files)[-2:] == modules
+    assert [files[module] for module in modules] == [kit.sha256(module) for module in modules]
+    assert files[str(SG_LEF)] == kit.sha256(SG_LEF)
+
+
+def test_liberty_without_operating_conditions_fails_with_its_name(tmp_path):
+    path = small_sg13g2_liberty(tmp_path / "no_conditions.lib",
+                                edits=[(r"^  operating_conditions \(sg13g2_stdcell_typ_1p20V_25C\) \{.*?\}\n", "")])
+    with pytest.raises(KitError) as caught:
+        kit.read_liberty(path, (SG_BUF,), voltage_map=False)
+    assert str(caught.value) == (f"{path}: operating_conditions (sg13g2_stdcell_typ_1p20V_25C) named by "
+                                 "default_operating_conditions is defined 0 times")
+
+
+def test_liberty_without_operating_conditions_fails_in_the_kit_reader(tmp_path):
+    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=[(r"^  default_operating_conditions : .*?;\n", "")]).read_text()
+    pdk_root = fake_sg13g2(tmp_path / "pdk", liberty=text)
+    path = Path(pdk_root) / SG.name / SG.liberty_dir / SG.corner("typ").liberty
+    with pytest.raises(KitError, match=rf"^{re.escape(str(path))}: library has no default_operating_conditions$"):
+        kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=pdk_root)
+
+
+def test_sg13g2_liberty_needs_no_voltage_map_but_sky130_does(tmp_path):
+    path = small_sg13g2_liberty(tmp_path / "small.lib")
+    assert kit.read_liberty(path, (SG_BUF,), voltage_map=False).voltage_map == {}
+    with pytest.raises(KitError, match=r"small\.lib: library has no voltage_map"):
+        kit.read_liberty(path, (SG_BUF,))
+
+
+def test_sg13g2_fake_kit_reads(tmp_path):
+    corner = kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=fake_sg13g2(tmp_path))
+    assert [supply.pin for supply in corner.supplies] == ["VDD", "VSS"]
+
+
+def test_supply_pins_come_from_the_netlist(tmp_path):
+    netlist = f"* cells\n.subckt {SG_BUF} X A\n+ VPWR VSS\nXN0 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    corner = kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=fake_sg13g2(tmp_path, netlist=netlist))
+    assert [(supply.pin, supply.voltage) for supply in corner.supplies] == [("VPWR", 1.2), ("VSS", 0.0)]
+    assert corner.related_power == "VPWR"
+
+
+@pytest.mark.parametrize("ports, named", [
+    ("X A VDD VGND", "has supply ports VDD, VGND, not one rail and one of the ground pins VSS"),
+    ("X A VDD VDD2 VSS", "has supply ports VDD, VDD2, VSS, not one rail"),
+    ("X A", "has supply ports none"),
+])
+def test_netlist_without_one_rail_and_ground_fails(tmp_path, ports, named):
+    pdk_root = fake_sg13g2(tmp_path, netlist=f".subckt {SG_BUF} {ports}\n.ends\n")
+    with pytest.raises(KitError, match=re.escape(f".subckt {SG_BUF} {named}")):
+        kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=pdk_root)
+
+
+def test_netlist_without_the_supply_cell_fails(tmp_path):
+    pdk_root = fake_sg13g2(tmp_path, netlist=".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    with pytest.raises(KitError, match=rf"sg13g2_stdcell\.spice: no \.subckt {SG_BUF}$"):
+        kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=pdk_root)
+
+
+@pytest.mark.parametrize("module", SG.osdi)
+def test_missing_osdi_module_fails_naming_it(tmp_path, module):
+    pdk_root = fake_sg13g2(tmp_path, osdi=[name for name in SG.osdi if name != module])
+    missing = Path(pdk_root) / SG.name / module
+    with pytest.raises(KitError, match=rf"^OSDI module {re.escape(str(missing))} not found$"):
+        kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=pdk_root)
+
+
+def test_operating_voltage_other_than_the_corner_fails(tmp_path):
+    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=[(r"^    voltage : 1\.2;", "    voltage : 1.25;")]).read_text()
+    pdk_root = fake_sg13g2(tmp_path / "pdk", liberty=text)
+    with pytest.raises(KitError, match=r"operating_conditions voltage is 1.25, corner typ needs 1.2$"):
+        kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=pdk_root)
+
+
+def test_corner_of_the_other_kit_fails():
+    with pytest.raises(KitError, match=r"^corner 'tt' is not one of typ, slow, fast of kit ihp-sg13g2$"):
+        kit.load_corner("tt", (SG_BUF,), kit=SG.name)
+    with pytest.raises(KitError, match=r"^corner 'typ' is not one of tt, ss, ff of kit sky130A$"):
+        kit.load_corner("typ", (BUF,))
+
+
+def test_nokit_fails_in_both_kit_readers():
+    from adpole import liberty
+
+    for reader in (lambda: kit.load_corner("typ", (SG_BUF,), kit="nokit"), lambda: kit.kit_root("nokit"),
+                   lambda: liberty.kit_header("typ", kit_name="nokit")):
+        with pytest.raises(KitError, match=r"^kit 'nokit' is not supported, only sky130A and ihp-sg13g2 are$"):
+            reader()
+
+
+def kit_paths(description):
+    return (description.tech_lef, description.models, description.plain_netlist, description.cell_lef,
+            description.liberty_dir, *description.osdi, *(corner.liberty for corner in description.corners))
+
+
+def test_no_path_of_one_kit_in_the_description_of_the_other():
+    for description in kit.KITS.values():
+        for other in kit.KITS.values():
+            if other is not description:
+                assert not set(kit_paths(description)) & set(kit_paths(other))
+                assert not set(description.layers + description.cuts) & set(other.layers + other.cuts)
+                assert not {corner.name for corner in description.corners} & {corner.name for corner in other.corners}
+
+
+@pytest.mark.parametrize("module", ["characterise", "liberty", "liberty_report", "ngspice", "synth"])
+def test_kit_paths_only_in_the_kit_descriptions(module):
+    source = (Path(kit.__file__).parent / f"{module}.py").read_text()
+    for description in kit.KITS.values():
+        for path in kit_paths(description):
+            assert path not in source, (module, path)
+
+
+def test_sg13g2_slow_at_125_is_not_extrapolated_and_150_is():
+    assert [name for name, corner in SG.corner_table.items() if kit.extrapolated(corner)] == []
+    assert SG.corner("slow").temp == 125.0
+    assert kit.extrapolated(kit.Corner("hot", "mos_ss", 1.08, 150.0, "made_up.lib"))
