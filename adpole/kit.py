@@ -140,15 +140,6 @@ def describe(kit: str) -> Kit:
     return KITS[kit]
 
 
-def kit_of_corner(name: str) -> Kit:
-    """The kit whose corner carries this name; the corner names of the kits differ."""
-    found = [description for description in KITS.values() if name in description.corner_table]
-    if len(found) != 1:
-        known = ", ".join(corner for description in KITS.values() for corner in description.corner_table)
-        raise KitError(f"corner {name!r} is not one of {known}")
-    return found[0]
-
-
 def kit_root(kit: str = KIT, pdk_root: str | None = None) -> Path:
     describe(kit)
     if pdk_root is None:

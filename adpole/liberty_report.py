@@ -13,6 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "build" / "signoff" / "lpflow"
 REPORTS = ROOT / "build" / "reports" / "liberty"
 
+# signoff's run folder of each kit's configuration, and the folder of its report
+FOLDERS = {
+    kit.SKY130.name: (SIGNOFF, REPORTS),
+    kit.SG13G2.name: (ROOT / "build" / "signoff" / "sg13g2", ROOT / "build" / "reports" / "liberty_sg13g2"),
+}
+
 # arcs items name delays and slews by edge; Liberty names the tables by the output's edge
 ARC_TABLES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
               ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
@@ -140,20 +146,28 @@ def draw(reference, arcs, corners, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.liberty_report")
-    parser.add_argument("--signoff", default=str(SIGNOFF), help="folder of signoff's run of signoff/lpflow.toml")
-    parser.add_argument("--output", default=str(REPORTS))
-    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=sorted(kit.CORNERS))
+    parser.add_argument("--kit", choices=list(FOLDERS), default=kit.KIT)
+    parser.add_argument("--signoff", help="folder of signoff's run of the kit's configuration "
+                                          "(build/signoff/lpflow or build/signoff/sg13g2)")
+    parser.add_argument("--output", help="folder of the histograms and summary.csv")
+    parser.add_argument("--corners", nargs="+",
+                        choices=[name for description in kit.KITS.values() for name in description.corner_table])
     args = parser.parse_args(argv)
-    signoff = Path(args.signoff)
+    table = kit.describe(args.kit).corner_table
+    corners = args.corners or list(table)
+    other = [corner for corner in corners if corner not in table]
+    if other:
+        parser.error(f"corner {', '.join(other)} is not one of {', '.join(table)} of kit {args.kit}")
+    signoff = Path(args.signoff) if args.signoff else FOLDERS[args.kit][0]
     try:
-        reference = {corner: reference_errors(signoff / "models" / f"reference.{corner}.csv") for corner in args.corners}
+        reference = {corner: reference_errors(signoff / "models" / f"reference.{corner}.csv") for corner in corners}
         arcs = arc_errors(signoff / "report.json")
-        rows = summary(reference, arcs, args.corners)
+        rows = summary(reference, arcs, corners)
     except ReportError as error:
         print(f"liberty_report: {error}", file=sys.stderr)
         return 1
-    output = Path(args.output)
-    for path in draw(reference, arcs, args.corners, output):
+    output = Path(args.output) if args.output else FOLDERS[args.kit][1]
+    for path in draw(reference, arcs, corners, output):
         print(f"wrote {path}")
     with (output / "summary.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))

@@ -635,3 +635,239 @@ def test_arc_error_takes_the_further_side_state_in_both_orders(tmp_path, measure
     (_, _, _, _, error, ratio), = liberty_report.arc_errors(path)
     assert error == pytest.approx(5 / 98 * 100, rel=1e-12, abs=0)
     assert ratio == pytest.approx(5 / 4.9, rel=1e-12, abs=0)
+
+
+# ihp-sg13g2
+
+SG = kit.SG13G2
+SG_BUFFER = "sg13g2_buf_1"
+SG_INVERTER = "sg13g2_inv_2"
+
+
+@pytest.fixture(scope="module")
+def typ():
+    return kit.load_corner("typ", cells=(SG_BUFFER, SG_INVERTER), kit=SG.name)
+
+
+@pytest.fixture(scope="module")
+def sg_header(typ):
+    return liberty.read_header(typ.library.path, SG)
+
+
+def small_sg13g2_liberty(source, target, edits=()):
+    """A copy of an sg13g2 Liberty with its header and sg13g2_buf_1, after the given (pattern, replacement) edits."""
+    text = Path(source).read_text()
+    first = kit.FIRST_CELL.search(text).start()
+    start = text.index(f"cell ({SG_BUFFER})")
+    end = kit._group_end(text, text.index("{", start), source, SG_BUFFER)
+    small = text[:first] + "  " + text[start:end] + "\n}\n"
+    for pattern, replacement in edits:
+        small, count = re.subn(pattern, replacement, small, flags=re.MULTILINE | re.DOTALL)
+        assert count > 0, pattern
+    Path(target).write_text(small)
+    return Path(target)
+
+
+def test_sg13g2_header_takes_its_rail_from_operating_conditions(sg_header):
+    assert sg_header.operating_conditions == "sg13g2_stdcell_typ_1p20V_25C"
+    assert sg_header.voltage == 1.2 and sg_header.temperature == 25.0
+    assert sg_header.voltage_map == [] and sg_header.voltages == {}
+    assert "technology" not in sg_header.complex
+    assert sg_header.capacitance_unit == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert sg_header.unit("leakage_power_unit", "w") == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert sg_header.unit("time_unit", "s") == pytest.approx(1e-9, rel=1e-12, abs=0)
+
+
+def test_sg13g2_header_matches_its_characterisation_settings(typ, sg_header):
+    liberty.match_header(sg_header, characterise.settings(typ))
+
+
+def test_sg13g2_header_read_as_sky130_fails_naming_technology(typ):
+    with pytest.raises(liberty.LibertyError, match=r"0 technology attributes, kit sky130A expects one$"):
+        liberty.read_header(typ.library.path)
+
+
+def test_sky130_header_read_as_sg13g2_fails_naming_technology(tt):
+    with pytest.raises(liberty.LibertyError, match=r"1 technology attributes, kit ihp-sg13g2 expects none$"):
+        liberty.read_header(tt.library.path, SG)
+
+
+def test_sg13g2_header_with_a_voltage_map_fails(typ, tmp_path):
+    mapped = small_sg13g2_liberty(typ.library.path, tmp_path / "mapped.lib",
+                                  [(r"^(  nom_voltage : 1\.2;)$", r'\1\n  voltage_map ("VDD", 1.2);')])
+    with pytest.raises(liberty.LibertyError, match=r"mapped\.lib: library header has 1 voltage_map attributes, "
+                                                   r"kit ihp-sg13g2 expects none"):
+        liberty.read_header(mapped, SG)
+
+
+def test_sg13g2_header_without_operating_conditions_fails_with_its_name(typ, tmp_path):
+    broken = small_sg13g2_liberty(typ.library.path, tmp_path / "broken.lib",
+                                  [(r"^  operating_conditions \(sg13g2_stdcell_typ_1p20V_25C\) \{.*?\}\n", "")])
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.read_header(broken, SG)
+    assert str(error.value) == (f"{broken}: operating_conditions (sg13g2_stdcell_typ_1p20V_25C) is defined 0 times, "
+                                "expected once")
+
+
+@pytest.mark.parametrize("change, named", [
+    ({"rail VDD": 1.1}, "rail VDD: the decks used 1.1, the header of .* says 1.2"),
+    ({"ground VSS": 0.1}, "ground VSS: the decks used 0.1, the header of .* says 0"),
+    ({"related_power": "VSS"}, "related_power: the decks used 'VSS', which is not a rail pin"),
+    ({"voltage_map VDD": 1.2}, "voltage_map VDD: the decks used 1.2, the header of .* has no value for it"),
+])
+def test_sg13g2_settings_that_differ_from_the_header_fail(typ, sg_header, change, named):
+    with pytest.raises(liberty.LibertyError, match=named):
+        liberty.match_header(sg_header, characterise.settings(typ) | change)
+
+
+def test_sg13g2_settings_without_a_ground_fail(typ, sg_header):
+    used = {key: value for key, value in characterise.settings(typ).items() if key != "ground VSS"}
+    with pytest.raises(liberty.LibertyError, match="the decks record no rail pin and ground pin"):
+        liberty.match_header(sg_header, used)
+
+
+def test_sg13g2_settings_against_the_sky130_header_fail(typ, header):
+    with pytest.raises(liberty.LibertyError, match="rail VDD: the decks used 1.2, the header of .* has no value"):
+        liberty.match_header(header, characterise.settings(typ))
+
+
+def sg_cell(typ, name=SG_BUFFER, inverting=False, settings=None):
+    return limit_cell(settings or characterise.settings(typ), name=name, inverting=inverting)
+
+
+def test_sg13g2_library_writes_its_own_voltage_map_and_pg_pins(typ, sg_header):
+    cells = [sg_cell(typ), sg_cell(typ, SG_INVERTER, True)]
+    text = liberty.library_text("adpole_sg13g2_typ", typ.corner, sg_header, cells, "test")
+    library = parse_liberty(text)
+    assert [str(value).strip('"') for value, _ in library.get_attributes("voltage_map")] == ["VDD", "VSS"]
+    assert [float(voltage) for _, voltage in library.get_attributes("voltage_map")] == [1.2, 0.0]
+    for name, output in ((SG_BUFFER, "X"), (SG_INVERTER, "Y")):
+        cell = library.get_groups("cell", name)[0]
+        pg_pins = {str(group.args[0]).strip('"'): (str(group["voltage_name"]).strip('"'), str(group["pg_type"]).strip('"'))
+                   for group in cell.get_groups("pg_pin")}
+        assert pg_pins == {"VDD": ("VDD", "primary_power"), "VSS": ("VSS", "primary_ground")}
+        for pin in ("A", output):
+            group = cell.get_groups("pin", pin)[0]
+            assert (str(group["related_power_pin"]).strip('"'), str(group["related_ground_pin"]).strip('"')) == \
+                ("VDD", "VSS")
+        assert cell["always_on"] is None
+        assert cell.get_groups("pin", output)[0]["power_down_function"] is None
+    assert "KAPWR" not in text and "technology" not in text and "extrapolated" not in text
+    for name in liberty.SIMPLE:
+        assert f"{name} : {sg_header.simple[name]};" in text
+    assert "capacitive_load_unit (1,pf);" in text
+
+
+def test_sg13g2_library_reads_back_in_the_kit_reader(typ, sg_header, tmp_path):
+    cell = sg_cell(typ)
+    path = liberty.write_library(tmp_path / "adpole_sg13g2_typ.lib", "adpole_sg13g2_typ", typ.corner, sg_header,
+                                 [cell], "test")
+    read = kit.read_liberty(path, (SG_BUFFER,))
+    assert read.voltage_map == {"VDD": 1.2, "VSS": 0.0}
+    assert read.operating_conditions["voltage"] == 1.2
+    mean = (cell.rise_capacitance + cell.fall_capacitance) / 2
+    assert read.pin_capacitance[(SG_BUFFER, "A")] == pytest.approx(mean, rel=1e-12, abs=0)
+
+
+def test_sg13g2_cells_with_different_supplies_fail(typ, sg_header):
+    other = characterise.settings(typ) | {"related_ground": "VSS2"}
+    cells = [sg_cell(typ), sg_cell(typ, SG_INVERTER, True, settings=other)]
+    with pytest.raises(liberty.LibertyError, match="related_ground: the decks used 'VSS2'"):
+        liberty.library_text("adpole_sg13g2_typ", typ.corner, sg_header, cells, "test")
+    with pytest.raises(liberty.LibertyError, match="2 different supply settings"):
+        liberty.supply_plan(sg_header, cells)
+
+
+def test_sg13g2_made_up_hot_corner_is_flagged_and_slow_is_not(typ, tmp_path):
+    hot_kit = small_sg13g2_liberty(typ.library.path, tmp_path / "hot.lib", [
+        (r"^  nom_temperature : 25;", "  nom_temperature : 150;"),
+        (r"^    temperature : 25;", "    temperature : 150;"),
+    ])
+    hot = kit.Corner("hot", "mos_tt", 1.2, 150.0, "hot.lib")
+    settings = characterise.settings(typ) | {"temperature": 150.0}
+    text = liberty.library_text("adpole_sg13g2_hot", hot, liberty.read_header(hot_kit, SG), [sg_cell(typ, settings=settings)],
+                                "test")
+    assert "extrapolated: temperature 150 C lies outside -40 to 125 C" in text.split("*/")[0]
+    assert any("150 C lies outside -40 to 125 C, extrapolated" in line for line in characterise.corner_lines(hot))
+
+    slow = kit.load_corner("slow", cells=(SG_BUFFER,), kit=SG.name)
+    assert slow.corner.temp == 125.0
+    assert not any("extrapolated" in line for line in characterise.corner_lines(slow.corner))
+    text = liberty.library_text("adpole_sg13g2_slow", slow.corner, liberty.read_header(slow.library.path, SG),
+                                [sg_cell(slow)], "test")
+    assert "extrapolated" not in text
+
+
+def test_opensta_reads_the_written_sg13g2_library_without_warning(typ, sg_header, tmp_path):
+    cells = [sg_cell(typ), sg_cell(typ, SG_INVERTER, True)]
+    library = liberty.write_library(tmp_path / "adpole_sg13g2_typ.lib", "adpole_sg13g2_typ", typ.corner, sg_header,
+                                    cells, "test")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library.name}\n"
+                      f"puts [get_full_name [get_lib_cells */{SG_BUFFER}]]\n"
+                      f"puts [get_full_name [get_lib_cells */{SG_INVERTER}]]\n")
+    assert sta.run(script, tmp_path / "sta.log").split() == [f"adpole_sg13g2_typ/{SG_BUFFER}",
+                                                            f"adpole_sg13g2_typ/{SG_INVERTER}"]
+
+
+def test_yosys_maps_the_sg13g2_design_with_the_written_library_without_warning(typ, sg_header, tmp_path):
+    cells = [sg_cell(typ), sg_cell(typ, "sg13g2_buf_4"), sg_cell(typ, SG_INVERTER, True)]
+    cells[1].area, cells[2].area = 9.072, 7.2576
+    library = liberty.write_library(tmp_path / "adpole_sg13g2_typ.lib", "adpole_sg13g2_typ", typ.corner, sg_header,
+                                    cells, "test")
+    mapping = synth.run(library, tmp_path / "run", design=synth.DESIGNS[SG.name])
+    assert mapping.chip_area == pytest.approx(mapping.expected_area, rel=1e-9, abs=0)
+    assert {name: count for name, (count, _) in mapping.counts.items()} == {SG_BUFFER: 8, "sg13g2_buf_4": 8,
+                                                                            SG_INVERTER: 7}
+
+
+def test_report_of_the_sg13g2_configuration_by_hand(tmp_path, capsys):
+    signoff = tmp_path / "signoff"
+    (signoff / "models").mkdir(parents=True)
+    for corner, own in (("typ", 105.0), ("slow", 90.0), ("fast", 102.0)):
+        write_reference(signoff / "models" / f"reference.{corner}.csv",
+                        [(SG_BUFFER, table, "0 0", own, 100.0) for table in liberty.TIMING_TABLES])
+    arcs_report(signoff / "report.json", [arc_item(f"{SG_BUFFER}/{corner}/delay/A-X/rise", 101.0, [100.0])
+                                          for corner in ("typ", "slow", "fast")])
+    output = tmp_path / "report"
+    assert liberty_report.main(["--kit", SG.name, "--signoff", str(signoff), "--output", str(output)]) == 0
+    rows = (output / "summary.csv").read_text().splitlines()
+    assert [row.split(",")[:3] for row in rows[1:]] == [[SG_BUFFER, "typ", "5.0"], [SG_BUFFER, "slow", "10.0"],
+                                                         [SG_BUFFER, "fast", "2.0"]]
+    assert sorted(path.name for path in output.glob("*.png")) == sorted(
+        f"{table}_{corner}.png" for table in liberty.TIMING_TABLES for corner in ("typ", "slow", "fast"))
+
+
+def test_report_refuses_a_corner_of_the_other_kit(capsys):
+    with pytest.raises(SystemExit):
+        liberty_report.main(["--kit", SG.name, "--corners", "tt"])
+    assert "corner tt is not one of typ, slow, fast of kit ihp-sg13g2" in capsys.readouterr().err
+
+
+def test_report_of_a_missing_sg13g2_run_fails(tmp_path, capsys):
+    assert liberty_report.main(["--kit", SG.name, "--signoff", str(tmp_path / "absent")]) == 1
+    assert "reference.typ.csv" in capsys.readouterr().err
+
+
+# committed sample
+
+SAMPLE = Path(characterise.ROOT) / "doc" / "samples" / "adpole_sg13g2_buf_1_typ.lib"
+
+
+def test_sg13g2_sample_names_its_command_and_its_supplies(tmp_path):
+    first = SAMPLE.read_text().splitlines()[0]
+    assert first == ("/* generated by python -m adpole.characterise --kit ihp-sg13g2 --corners typ --cells "
+                     f"{SG_BUFFER} --jobs 1 --output doc/samples/{SAMPLE.name}")
+    library = parse_liberty(SAMPLE.read_text())
+    assert {str(name).strip('"'): float(value) for name, value in library.get_attributes("voltage_map")} == {
+        "VDD": 1.2, "VSS": 0.0}
+    cell = library.get_groups("cell", SG_BUFFER)[0]
+    assert {str(group.args[0]).strip('"'): str(group["pg_type"]).strip('"') for group in cell.get_groups("pg_pin")} == {
+        "VDD": "primary_power", "VSS": "primary_ground"}
+    for pin in ("A", "X"):
+        group = cell.get_groups("pin", pin)[0]
+        assert str(group["related_power_pin"]).strip('"') == "VDD"
+        assert str(group["related_ground_pin"]).strip('"') == "VSS"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {SAMPLE}\nputs [get_full_name [get_lib_cells */{SG_BUFFER}]]\n")
+    assert sta.run(script, tmp_path / "sta.log").split() == [f"adpole_sg13g2_typ/{SG_BUFFER}"]

@@ -4,11 +4,14 @@ import os
 import subprocess
 import sys
 import textwrap
+from pathlib import Path
 
 import pytest
 
+from adpole import kit
 from adpole.ngspice import _is_error
 
+ROOT = Path(__file__).resolve().parent.parent
 RC = 1e3 * 1e-12
 RC_DECK = [
     "* one-section rc",
@@ -55,6 +58,7 @@ def run_child(tmp_path, body, omp="1"):
     script = tmp_path / "child.py"
     script.write_text(PRELUDE + textwrap.dedent(body))
     environment = {name: value for name, value in os.environ.items() if name != "OMP_NUM_THREADS"}
+    environment["PYTHONPATH"] = str(ROOT)
     if omp is not None:
         environment["OMP_NUM_THREADS"] = omp
     completed = subprocess.run(
@@ -262,3 +266,77 @@ def test_rc_slew_rising_and_falling(tmp_path):
     expected = RC * math.log(4)
     assert abs(result["rising"] / expected - 1) < 0.005
     assert abs(result["falling"] / expected - 1) < 0.005
+
+
+# compiled device models of ihp-sg13g2
+
+SG_ROOT = kit.kit_root(kit.SG13G2.name)
+PSP = [str(SG_ROOT / module) for module in kit.SG13G2.osdi]
+BUFFER_DECK = [
+    "* sg13g2_buf_4 into 20 fF at typ",
+    f".lib {SG_ROOT / kit.SG13G2.models} mos_tt",
+    f".include {SG_ROOT / kit.SG13G2.plain_netlist}",
+    "VDD vdd 0 1.2",
+    "VIN in 0 PWL(0 0 1n 0 1.1n 1.2)",
+    "X1 out in vdd 0 sg13g2_buf_4",
+    "C1 out 0 20f",
+    ".options klu method=gear reltol=1e-4",
+    ".tran 1p 3n",
+]
+BUFFER_BODY = """
+    session = Session(RUN, osdi=json.loads(sys.argv[3]))
+    session.load(DECK)
+    session.command("run")
+    time = session.vector("time")
+    rise = measure.crossing(time, session.vector("v(out)"), 0.6, True, 0.0)
+    report({"rise": rise - measure.crossing(time, session.vector("v(in)"), 0.6, True, 0.0), "osdi": session.osdi})
+"""
+
+
+def run_buffer(tmp_path, modules, body=BUFFER_BODY):
+    script = tmp_path / "child.py"
+    script.write_text(PRELUDE + textwrap.dedent(body))
+    deck = BUFFER_DECK + [".end"]
+    completed = subprocess.run([sys.executable, str(script), str(tmp_path / "run"), json.dumps(deck), json.dumps(modules)],
+                               capture_output=True, text=True, timeout=300, cwd=tmp_path,
+                               env=dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT)))
+    return completed
+
+
+def test_sg13g2_buffer_runs_with_both_osdi_modules(tmp_path):
+    completed = run_buffer(tmp_path, PSP)
+    assert completed.returncode == 0, completed.stderr[-3000:]
+    (line,) = [line for line in completed.stdout.splitlines() if line.startswith("RESULT ")]
+    result = json.loads(line[len("RESULT "):])
+    assert result["rise"] * 1e12 == pytest.approx(96.4, rel=0.01, abs=0)
+    assert result["osdi"] == {module: kit.sha256(module) for module in PSP}
+
+
+def test_sg13g2_buffer_with_psp103_alone_fails_naming_the_model(tmp_path):
+    completed = run_buffer(tmp_path, PSP[:1])
+    assert completed.returncode != 0
+    assert "Unknown model type pspnqs103va" in completed.stderr
+
+
+def test_missing_osdi_module_fails_naming_it(tmp_path):
+    missing = tmp_path / "nokit" / "psp103.osdi"
+    completed = run_buffer(tmp_path, [str(missing)] + PSP[1:])
+    assert completed.returncode != 0
+    assert f"NgspiceError: OSDI module {missing} not found" in completed.stderr
+
+
+def test_batch_deck_loads_both_modules_before_the_circuit(tmp_path):
+    from adpole.ngspice import osdi_control
+
+    deck = tmp_path / "buffer.sp"
+    measure_line = ".meas tran rise trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1"
+    deck.write_text("\n".join([BUFFER_DECK[0], *osdi_control(PSP), *BUFFER_DECK[1:], measure_line, ".end", ""]))
+    completed = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    printed = completed.stdout + completed.stderr
+    (value,) = [line.split("=")[1].split()[0] for line in printed.splitlines() if line.strip().startswith("rise ")]
+    assert float(value) * 1e12 == pytest.approx(96.4, rel=0.01, abs=0)
+    assert "Unknown model type" not in printed
+
+
+def test_unknown_model_type_is_an_error():
+    assert _is_error("stderr Unknown model type pspnqs103va - ignored")

@@ -112,3 +112,39 @@ def test_pin_run_takes_the_stage_input_into_the_lightest_load():
     assert asked == [(0.1224740e-9, 2e-15, 3e-9)]
     assert found["rise_capacitance"] / 1e-15 == pytest.approx(1.7, rel=1e-12, abs=0)
     assert found["fall_capacitance"] / 1e-15 == pytest.approx(1.5, rel=1e-12, abs=0)
+
+
+# the sink of the sg13g2 stages
+
+SG = kit.SG13G2.name
+SG_SINK = "sg13g2_buf_1"
+
+
+@pytest.fixture(scope="module")
+def written_typ(tmp_path_factory):
+    output = tmp_path_factory.mktemp("sglib") / "adpole_sg13g2_typ.lib"
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "-m", "adpole.characterise", "--kit", SG, "--corners", "typ", "--cells",
+                           SG_SINK, "--jobs", "1", "--output", str(output)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return output
+
+
+def test_sg13g2_sink_pin_is_the_mean_of_the_written_liberty(written_typ):
+    figures = pin_figures(written_typ, cell=SG_SINK)
+    measured = characterise.sink_capacitance(SG_SINK, "typ", kit_name=SG)
+    assert measured["rise_capacitance"] == figures["rise_capacitance"]
+    assert measured["fall_capacitance"] == figures["fall_capacitance"]
+    mean = (figures["rise_capacitance"] + figures["fall_capacitance"]) / 2.0
+    assert measured["capacitance"] == pytest.approx(mean, rel=1e-12, abs=0)
+    for value in figures.values():
+        assert abs(value / mean - 1.0) < 1e-3
+    assert any("session loads OSDI module" in line and "psp103_nqs.osdi" in line for line in measured["log"])
+
+
+def test_sg13g2_sink_pin_run_is_at_the_stage_input_into_the_lightest_load():
+    measured = characterise.sink_capacitance(SG_SINK, "typ", kit_name=SG)
+    assert measured["slew"] == 0.1224740e-9
+    assert measured["load"] / 1e-15 == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert (measured["cell"], measured["corner"]) == (SG_SINK, "typ")

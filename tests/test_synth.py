@@ -115,3 +115,43 @@ def test_command_fails_on_a_corner_without_its_library(tmp_path, capsys):
     assert "synth: tt: no Liberty at" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         synth.main(["--corners", "tt", "ss", "--liberty", str(tmp_path / "absent.lib")])
+
+
+# sg13g2
+
+SG_AREAS = {"sg13g2_buf_1": 7.25, "sg13g2_buf_4": 9.125, "sg13g2_inv_2": 5.5}
+SG_DESIGN = synth.DESIGNS[kit.SG13G2.name]
+
+
+def sg13g2_liberty(tmp_path, areas=SG_AREAS):
+    body = "".join(cell(name, area, "Y" if "_inv_" in name else "X", "!A" if "_inv_" in name else "A")
+                   for name, area in areas.items())
+    path = tmp_path / "made_up_sg13g2.lib"
+    path.write_text('library ("made_up") {\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n' + body + "}\n")
+    return path
+
+
+def test_sg13g2_design_names_only_sg13g2_cells():
+    text = SG_DESIGN.verilog.read_text()
+    assert "sky130" not in text
+    assert text.count("sg13g2_buf_1 sink") == 8
+
+
+def test_maps_the_sg13g2_design_with_a_made_up_library(tmp_path):
+    mapping = synth.run(sg13g2_liberty(tmp_path), tmp_path / "run", design=SG_DESIGN)
+    assert {name: count for name, (count, _) in mapping.counts.items()} == {
+        "sg13g2_buf_1": 8, "sg13g2_buf_4": 8, "sg13g2_inv_2": 7}
+    assert mapping.chip_area == pytest.approx(8 * 7.25 + 8 * 9.125 + 7 * 5.5, rel=1e-9, abs=0)
+
+
+def test_sky130_library_fails_the_sg13g2_design(tmp_path):
+    with pytest.raises(SynthError, match="exited with 1"):
+        synth.run(liberty(tmp_path), tmp_path / "run", design=SG_DESIGN)
+
+
+def test_command_refuses_a_corner_of_the_other_kit(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        synth.main(["--kit", "ihp-sg13g2", "--corners", "tt"])
+    assert "corner tt is not one of typ, slow, fast of kit ihp-sg13g2" in capsys.readouterr().err
+    assert synth.main(["--kit", "ihp-sg13g2", "--corners", "typ", "--liberty", str(tmp_path / "absent.lib")]) == 1
+    assert "synth: typ: no Liberty at" in capsys.readouterr().err
