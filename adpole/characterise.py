@@ -201,6 +201,14 @@ def inverting(cell) -> bool:
     return bool(INVERTER.search(cell))
 
 
+def output_pin(library, cell) -> str:
+    """The output pin that the arc deck loads, Y of an inverter and X of a buffer, as the kit's Liberty has it."""
+    pin = "Y" if inverting(cell) else "X"
+    if (cell, pin) not in library.pin_function:
+        raise kit.KitError(f"{library.path}: cell {cell} has no output pin {pin}, which the arc deck loads")
+    return pin
+
+
 def analysis_lines():
     return [OPTIONS, *ANALYSIS]
 
@@ -320,6 +328,7 @@ class Runner:
         self.kitcorner = kit.load_corner(corner, cells=(cell,), kit=kit_name)
         self.used = settings(self.kitcorner)
         self.inverted = inverting(cell)
+        output_pin(self.kitcorner.library, cell)
         self.netlist_text = self.kitcorner.plain_netlist.read_text()
         self.files = None
         self.session = None
@@ -636,6 +645,8 @@ def write_corner(corner, results, command, output=None, log=print, kit_name=kit.
     for path, digest in kitcorner.files():
         log(f"read {path} sha256 {digest}")
     log(f"read {header.path} header sha256 {header.sha256}")
+    cell_lef = kit.kit_root(kit_name) / kitcorner.kit.cell_lef
+    log(f"read {cell_lef} sha256 {kit.sha256(cell_lef)}")
     log(f"read {TEMPLATE} sha256 {hashlib.sha256(TEMPLATE.read_bytes()).hexdigest()}")
     for line in analysis_lines():
         log(f"analysis: {line}")
@@ -679,7 +690,8 @@ def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit
         results = list(pool.map(_task, tasks))
     status = 0
     for corner in corners:
-        log_path = library_path(corner, kit_name).parent / (f"{Path(output).stem}.log" if output else "characterise.log")
+        log_name = f"{Path(output).stem}.log" if output else "characterise.log"
+        log_path = library_path(corner, kit_name).parent / log_name
         log_path.parent.mkdir(parents=True, exist_ok=True)
         with log_path.open("w") as handle:
             def log(text, handle=handle):

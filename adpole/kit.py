@@ -649,8 +649,8 @@ def _supplies(description: Kit, library: Library, plain_netlist: Path):
     grounds = [port for port in ports if port in description.ground_pins]
     rails = [port for port in ports if port not in description.ground_pins]
     if len(rails) != 1 or len(grounds) != 1:
-        raise KitError(f"{plain_netlist}: .subckt {description.supply_cell} has supply ports {', '.join(ports) or 'none'}, "
-                       f"not one rail and one of the ground pins {', '.join(description.ground_pins)}")
+        raise KitError(f"{plain_netlist}: .subckt {description.supply_cell} has supply ports "
+                       f"{', '.join(ports) or 'none'}, not one rail and one of the ground pins {', '.join(description.ground_pins)}")
     voltage = library.operating_conditions["voltage"]
     supplies = (Supply(rails[0], voltage, f"rail {rails[0]}"), Supply(grounds[0], 0.0, f"ground {grounds[0]}"))
     return supplies, rails[0], grounds[0]
@@ -676,9 +676,9 @@ def load_corner(name: str, cells: tuple[str, ...], kit: str = KIT, pdk_root: str
                            voltage_map=description.rails_from == "voltage_map")
 
     # the Liberty must describe the corner it is filed under
-    for attribute, found, expected in (("nom_voltage", library.nom_voltage, corner.vdd),
-                                       ("nom_temperature", library.nom_temperature, corner.temp),
-                                       ("operating_conditions voltage", library.operating_conditions["voltage"], corner.vdd)):
+    stated = (("nom_voltage", library.nom_voltage, corner.vdd), ("nom_temperature", library.nom_temperature, corner.temp),
+              ("operating_conditions voltage", library.operating_conditions["voltage"], corner.vdd))
+    for attribute, found, expected in stated:
         if abs(found - expected) > 1e-9 * max(1.0, abs(expected)):
             raise KitError(f"{library.path}: {attribute} is {found:g}, corner {name} needs {expected:g}")
 

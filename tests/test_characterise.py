@@ -379,6 +379,14 @@ def test_inverting_cells_of_both_kits(cell, expected):
     assert characterise.inverting(cell) is expected
 
 
+def test_output_pin_is_checked_against_the_kit_liberty():
+    library = kit.load_corner("typ", cells=(SG_BUFFER, SG_INVERTER), kit=SG).library
+    assert characterise.output_pin(library, SG_BUFFER) == "X"
+    assert characterise.output_pin(library, SG_INVERTER) == "Y"
+    with pytest.raises(kit.KitError, match=rf"{re.escape(str(library.path))}: cell sg13g2_buf_4 has no output pin X"):
+        characterise.output_pin(library, "sg13g2_buf_4")
+
+
 def test_deck_files_are_named_with_their_digests(used):
     kitcorner = kit.load_corner("tt", cells=(BUFFER,))
     files = characterise.included_files(characterise.expand(BUFFER, kitcorner, used, 0.1e-9, 5e-15, 3e-9))
@@ -509,5 +517,6 @@ def test_sg13g2_cell_past_the_between_bound_is_left_out(sg_used, tmp_path):
     assert 'library ("adpole_sg13g2_typ")' in text and SG_INVERTER not in text
     assert 'voltage_map ("VDD", 1.2);' in text
     assert any(line.startswith("corner typ: models section mos_tt, 1.2 V, 25 C") for line in lines)
-    assert any(line.startswith("read ") and line.endswith(kit.sha256(Path(line.split()[1])))
-               for line in lines if "psp103_nqs.osdi" in line)
+    for name in ("psp103_nqs.osdi", "sg13g2_stdcell.lef"):
+        assert any(line.startswith("read ") and line.endswith(f"sha256 {kit.sha256(Path(line.split()[1]))}")
+                   for line in lines if line.split()[1].endswith(name))

@@ -468,7 +468,8 @@ def test_liberty_without_operating_conditions_fails_with_its_name(tmp_path):
 
 
 def test_liberty_without_operating_conditions_fails_in_the_kit_reader(tmp_path):
-    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=[(r"^  default_operating_conditions : .*?;\n", "")]).read_text()
+    edits = [(r"^  default_operating_conditions : .*?;\n", "")]
+    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=edits).read_text()
     pdk_root = fake_sg13g2(tmp_path / "pdk", liberty=text)
     path = Path(pdk_root) / SG.name / SG.liberty_dir / SG.corner("typ").liberty
     with pytest.raises(KitError, match=rf"^{re.escape(str(path))}: library has no default_operating_conditions$"):
@@ -520,7 +521,8 @@ def test_missing_osdi_module_fails_naming_it(tmp_path, module):
 
 
 def test_operating_voltage_other_than_the_corner_fails(tmp_path):
-    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=[(r"^    voltage : 1\.2;", "    voltage : 1.25;")]).read_text()
+    edits = [(r"^    voltage : 1\.2;", "    voltage : 1.25;")]
+    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=edits).read_text()
     pdk_root = fake_sg13g2(tmp_path / "pdk", liberty=text)
     with pytest.raises(KitError, match=r"operating_conditions voltage is 1.25, corner typ needs 1.2$"):
         kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=pdk_root)

@@ -743,7 +743,8 @@ def test_sg13g2_library_writes_its_own_voltage_map_and_pg_pins(typ, sg_header):
     assert [float(voltage) for _, voltage in library.get_attributes("voltage_map")] == [1.2, 0.0]
     for name, output in ((SG_BUFFER, "X"), (SG_INVERTER, "Y")):
         cell = library.get_groups("cell", name)[0]
-        pg_pins = {str(group.args[0]).strip('"'): (str(group["voltage_name"]).strip('"'), str(group["pg_type"]).strip('"'))
+        pg_pins = {str(group.args[0]).strip('"'):
+                   (str(group["voltage_name"]).strip('"'), str(group["pg_type"]).strip('"'))
                    for group in cell.get_groups("pg_pin")}
         assert pg_pins == {"VDD": ("VDD", "primary_power"), "VSS": ("VSS", "primary_ground")}
         for pin in ("A", output):
@@ -785,8 +786,8 @@ def test_sg13g2_made_up_hot_corner_is_flagged_and_slow_is_not(typ, tmp_path):
     ])
     hot = kit.Corner("hot", "mos_tt", 1.2, 150.0, "hot.lib")
     settings = characterise.settings(typ) | {"temperature": 150.0}
-    text = liberty.library_text("adpole_sg13g2_hot", hot, liberty.read_header(hot_kit, SG), [sg_cell(typ, settings=settings)],
-                                "test")
+    text = liberty.library_text("adpole_sg13g2_hot", hot, liberty.read_header(hot_kit, SG),
+                                [sg_cell(typ, settings=settings)], "test")
     assert "extrapolated: temperature 150 C lies outside -40 to 125 C" in text.split("*/")[0]
     assert any("150 C lies outside -40 to 125 C, extrapolated" in line for line in characterise.corner_lines(hot))
 

@@ -297,10 +297,9 @@ def run_buffer(tmp_path, modules, body=BUFFER_BODY):
     script = tmp_path / "child.py"
     script.write_text(PRELUDE + textwrap.dedent(body))
     deck = BUFFER_DECK + [".end"]
-    completed = subprocess.run([sys.executable, str(script), str(tmp_path / "run"), json.dumps(deck), json.dumps(modules)],
-                               capture_output=True, text=True, timeout=300, cwd=tmp_path,
-                               env=dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT)))
-    return completed
+    arguments = [str(tmp_path / "run"), json.dumps(deck), json.dumps(modules)]
+    return subprocess.run([sys.executable, str(script), *arguments], capture_output=True, text=True, timeout=300,
+                          cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT)))
 
 
 def test_sg13g2_buffer_runs_with_both_osdi_modules(tmp_path):
