@@ -374,3 +374,349 @@ The figures come from these commands, run in this order on two cores (taskset -c
 The inverters' cell_fall is negative at the largest input transitions into the smallest loads at tt and ff. The plain netlist switches below half the swing, so on a slow rising input the output crosses 50% before the input does. A DC sweep of the plain netlist at each corner's supply puts the switching point of clkinvkapwr_2 to _16 at 46.6% of KAPWR at tt, 49.1% at ss and 45.4% at ff, and that of clkinvkapwr_1 half a point higher. At 1.5 ns into 0.5 fF, the corner entry of the tables, cell_fall is −68 ps (clkinvkapwr_1) to −100 ps (clkinvkapwr_16) at ff. At tt it is −10 ps to −26 ps for clkinvkapwr_2 to _16, while clkinvkapwr_1 stays at +17 ps. At ss, where the switching point lies within one point of half the swing, no entry is negative. Of the buffers only clkbufkapwr_1 has a negative delay, its cell_rise at ff (−43 ps at the same entry). These figures are read from the libraries written by ``python -m adpole.characterise --corners tt ss ff``.
 
 Note that at grid points the arcs check's runs differ from the tables by up to 2.6% at ff, against at most 0.85% at tt and ss. At one such point (lpflow_clkbufkapwr_2 at ff, rise at 23.05 ps into 40.42 fF) the table gives 176.7 ps and the arcs check 172.9 ps. The project's deck at that point gives 176.6 ps at reltol 1e-5 with ten times the time points, and the arcs check's deck, run in ngspice for that point alone and measured by .meas, gives 176.9 ps. The difference therefore comes from the arcs check's session or its reading of the waveforms, not from the table.
+
+Liberty of the sg13g2 buffers and inverters
+===========================================
+
+The second kit, IHP SG13G2, has no clock cells of its own, so its clock stages use the buffers and inverters of sg13g2_stdcell. The project characterises sg13g2_buf_1, _2, _4, _8, _16 and sg13g2_inv_1, _2, _4, _8, _16 at the typ, slow and fast corners by the method of the lpflow cells above, on the kit's SPICE netlist, libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice. The same deck, measurement, grid refinement and writer serve both kits. Each kit is described once in adpole/kit.py (its files, routing layers and cuts, corners, supplies and compiled models), and the kit reader, the characteriser and the writer take everything kit-specific from that description.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models section of cornerMOSlv.lib
+     - VDD (V)
+     - temperature (°C)
+     - kit Liberty
+   * - typ
+     - mos_tt
+     - 1.20
+     - 25
+     - sg13g2_stdcell_typ_1p20V_25C.lib
+   * - slow
+     - mos_ss
+     - 1.08
+     - 125
+     - sg13g2_stdcell_slow_1p08V_125C.lib
+   * - fast
+     - mos_ff
+     - 1.32
+     - −40
+     - sg13g2_stdcell_fast_1p32V_m40C.lib
+
+All three temperatures lie inside −40 to 125 °C, so no sg13g2 corner is flagged as extrapolated.
+
+Supplies and models
+-------------------
+
+The kit's Liberty files have no voltage_map and no pg_pin. The supply pins are therefore read from the cell netlist, as the ports of ``.subckt sg13g2_buf_1 X A VDD VSS`` that are not signal pins. VSS is the ground pin named by the kit description and is tied to 0 V, and VDD is fed from the voltage of the corner Liberty's operating_conditions, which must equal nom_voltage and the corner's VDD above. A Liberty without the operating_conditions named by default_operating_conditions is an error that names the file. The deck has no KAPWR, and the input swings between VSS and VDD.
+
+The PSP transistor models of the kit are compiled Verilog-A. Every libngspice session of an sg13g2 run loads libs.tech/ngspice/osdi/psp103.osdi and psp103_nqs.osdi with ngspice's ``osdi`` command before any circuit, and the copy of the deck written to the run folder carries the same modules as ``pre_osdi`` lines in a ``.control`` block, so that it runs in batch as it ran in the session. A missing module is an error that names it. Both modules are needed, because the kit's model cards use psp103va and pspnqs103va. With psp103.osdi alone ngspice prints "Unknown model type pspnqs103va" and ignores the card, and the session treats that line as an error. The sha256 of each module is written to the characterisation log and enters the cache key.
+
+The characterisation log of a corner names with its sha256 every file read: the tech LEF, the kit Liberty, cornerMOSlv.lib and the model files it includes, the cell netlist, the cell LEF that gives the areas, the two OSDI modules and decks/arc.sp.
+
+Header and library
+------------------
+
+The header statements are copied from the kit's Liberty of the corner as for the lpflow cells, except technology, which the sg13g2 Liberty does not have. The kit description lists which of technology and voltage_map a kit's header holds, and a header that lacks one it should have, or has one it should not, is an error that names it. The library is written to build/lib/CORNER/adpole_sg13g2_CORNER.lib with voltage_map entries of its own, built from the supplies of the decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - statement
+     - value
+   * - voltage_map
+     - VDD at the operating_conditions voltage, VSS at 0
+   * - pg_pin VDD
+     - pg_type primary_power
+   * - pg_pin VSS
+     - pg_type primary_ground
+   * - related_power_pin, related_ground_pin
+     - VDD and VSS on pin A and on the output pin
+
+The sg13g2 cells have no always_on and no power_down_function. The limits, tables, pin capacitances and leakage are written as for the lpflow cells. doc/samples/adpole_sg13g2_buf_1_typ.lib is one cell at typ, written by the command in its first line.
+
+The input pin capacitance at the stage input's transition into 1 fF, the smallest load of the kit's grid, is 2.798 fF for sg13g2_buf_1 at typ (2.654 fF at slow and 2.953 fF at fast), against 2.263 fF in the kit's Liberty. Rise and fall agree within 0.01%. This is the figure that the sg13g2 stages load their sinks with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - result
+   * - ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2``
+     - build/lib/CORNER/adpole_sg13g2_CORNER.lib and build/lib/CORNER/characterise.log
+   * - ``signoff run signoff/sg13g2.toml``
+     - logic, liberty, arcs and reference checks of the three libraries, in build/signoff/sg13g2
+   * - ``python -m adpole.liberty_report --kit ihp-sg13g2``
+     - build/reports/liberty_sg13g2/TABLE_CORNER.png and summary.csv
+   * - ``python -m adpole.synth --kit ihp-sg13g2``
+     - tests/cases/clock_tree_sg13g2.v mapped with the library of each corner
+
+The clock design of tests/cases/clock_tree_sg13g2.v is that of tests/cases/clock_tree.v with the sg13g2 cell names. Yosys places sg13g2_buf_4 with clkbufmap and sg13g2_inv_2 with techmap, and its eight sinks are sg13g2_buf_1. The mapping reports 224.9856 µm² at every corner, the sum of the areas in the written file, and Yosys prints no warning.
+
+Results
+-------
+
+All ten cells were written at all three corners and none was left out. ``signoff run signoff/sg13g2.toml`` ended with SIGNOFF PASS: 390 of 390 arcs items, 30 logic items and 102 liberty items passed, and OpenSTA and Yosys read each library with no complaint. The median error of the delay and slew tables against the kit's tables was 6.35% at typ, 5.84% at slow and 5.57% at fast, against the bound of 25% for a plain netlist. The sg13g2 kit's tables lie closer to the plain netlist than the sky130 kit's lpflow tables do.
+
+The columns are those of the lpflow table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - grid
+     - between-point error
+     - kit median (%)
+     - worst arc (share of bound)
+     - worst arc (%)
+     - where
+   * - buf_1
+     - typ
+     - 7 × 9
+     - 0.54
+     - 1.6
+     - 0.17
+     - -0.87
+     - delay/A-X/rise/between at slew 1885 ps, load 51.9 fF
+   * - buf_2
+     - typ
+     - 7 × 10
+     - 0.41
+     - 3.4
+     - 0.09
+     - -0.43
+     - delay/A-X/rise/between at slew 1885 ps, load 480 fF
+   * - buf_4
+     - typ
+     - 8 × 10
+     - 0.46
+     - 5.4
+     - 0.22
+     - -1.09
+     - delay/A-X/fall/between at slew 951.9 ps, load 207.6 fF
+   * - buf_8
+     - typ
+     - 7 × 10
+     - 0.45
+     - 6.2
+     - 0.35
+     - -1.73
+     - slew/A-X/fall/between at slew 951.9 ps, load 35.91 fF
+   * - buf_16
+     - typ
+     - 7 × 10
+     - 0.46
+     - 7.4
+     - 0.20
+     - -1.01
+     - delay/A-X/fall/between at slew 135.3 ps, load 141 fF
+   * - inv_1
+     - typ
+     - 9 × 11
+     - 0.59
+     - 6.0
+     - 0.44
+     - -2.21
+     - slew/A-Y/rise/between at slew 951.9 ps, load 5.2 fF
+   * - inv_2
+     - typ
+     - 12 × 11
+     - 0.55
+     - 7.3
+     - 0.09
+     - -0.45
+     - slew/A-Y/rise at slew 1885 ps, load 129.6 fF
+   * - inv_4
+     - typ
+     - 12 × 11
+     - 0.61
+     - 7.9
+     - 0.37
+     - -1.83
+     - slew/A-Y/fall/between at slew 407.2 ps, load 70.45 fF
+   * - inv_8
+     - typ
+     - 12 × 11
+     - 0.68
+     - 8.1
+     - 0.34
+     - -1.68
+     - slew/A-Y/rise/between at slew 407.2 ps, load 35.91 fF
+   * - inv_16
+     - typ
+     - 12 × 11
+     - 0.71
+     - 8.7
+     - 0.32
+     - -1.61
+     - delay/A-Y/rise/between at slew 2196 ps, load 141 fF
+   * - buf_1
+     - slow
+     - 7 × 9
+     - 0.53
+     - 1.4
+     - 0.18
+     - -0.88
+     - delay/A-X/rise/between at slew 1885 ps, load 51.9 fF
+   * - buf_2
+     - slow
+     - 7 × 10
+     - 0.44
+     - 3.4
+     - 0.14
+     - -0.70
+     - delay/A-X/rise/between at slew 485.1 ps, load 103.8 fF
+   * - buf_4
+     - slow
+     - 7 × 10
+     - 0.48
+     - 5.5
+     - 0.45
+     - -2.23
+     - delay/A-X/fall/between at slew 485.1 ps, load 6.787 fF
+   * - buf_8
+     - slow
+     - 7 × 10
+     - 0.48
+     - 6.2
+     - 0.25
+     - -1.25
+     - delay/A-X/rise/between at slew 251.7 ps, load 35.91 fF
+   * - buf_16
+     - slow
+     - 7 × 10
+     - 0.49
+     - 6.9
+     - 0.09
+     - -0.46
+     - slew/A-X/rise/between at slew 251.7 ps, load 2304 fF
+   * - inv_1
+     - slow
+     - 10 × 11
+     - 0.60
+     - 4.8
+     - 0.13
+     - -0.65
+     - slew/A-Y/rise at slew 57.6 ps, load 300 fF
+   * - inv_2
+     - slow
+     - 11 × 11
+     - 0.58
+     - 6.4
+     - 0.54
+     - -2.70
+     - delay/A-Y/rise/between at slew 485.1 ps, load 18.17 fF
+   * - inv_4
+     - slow
+     - 11 × 11
+     - 0.67
+     - 7.3
+     - 0.36
+     - -1.78
+     - slew/A-Y/fall/between at slew 1107 ps, load 70.45 fF
+   * - inv_8
+     - slow
+     - 11 × 11
+     - 0.73
+     - 8.0
+     - 0.66
+     - -3.30
+     - delay/A-Y/fall/between at slew 485.1 ps, load 6.819 fF
+   * - inv_16
+     - slow
+     - 11 × 11
+     - 0.77
+     - 8.6
+     - 0.11
+     - -0.54
+     - slew/A-Y/fall at slew 951.9 ps, load 24.34 fF
+   * - buf_1
+     - fast
+     - 8 × 9
+     - 0.50
+     - 1.8
+     - 0.15
+     - -0.73
+     - delay/A-X/fall/between at slew 38.1 ps, load 9.4 fF
+   * - buf_2
+     - fast
+     - 8 × 9
+     - 0.52
+     - 3.1
+     - 0.33
+     - -1.66
+     - delay/A-X/fall/between at slew 951.9 ps, load 35.35 fF
+   * - buf_4
+     - fast
+     - 9 × 9
+     - 0.59
+     - 4.6
+     - 0.58
+     - -2.91
+     - delay/A-X/fall/between at slew 485.1 ps, load 12.57 fF
+   * - buf_8
+     - fast
+     - 8 × 9
+     - 0.59
+     - 5.6
+     - 0.35
+     - -1.76
+     - delay/A-X/fall/between at slew 1885 ps, load 70.83 fF
+   * - buf_16
+     - fast
+     - 8 × 10
+     - 0.41
+     - 6.9
+     - 0.33
+     - -1.63
+     - delay/A-X/rise/between at slew 951.9 ps, load 141 fF
+   * - inv_1
+     - fast
+     - 9 × 11
+     - 0.59
+     - 6.0
+     - 0.37
+     - -1.84
+     - delay/A-Y/rise/between at slew 77.1 ps, load 9.4 fF
+   * - inv_2
+     - fast
+     - 10 × 11
+     - 0.67
+     - 6.8
+     - 0.23
+     - +1.15
+     - slew/A-Y/rise/between at slew 135.3 ps, load 62.4 fF
+   * - inv_4
+     - fast
+     - 10 × 11
+     - 0.78
+     - 7.3
+     - 0.42
+     - -2.09
+     - slew/A-Y/rise/between at slew 135.3 ps, load 18.36 fF
+   * - inv_8
+     - fast
+     - 10 × 11
+     - 0.85
+     - 7.9
+     - 0.21
+     - -1.05
+     - delay/A-Y/fall/between at slew 2196 ps, load 35.91 fF
+   * - inv_16
+     - fast
+     - 11 × 11
+     - 0.70
+     - 7.7
+     - 0.52
+     - -2.61
+     - delay/A-Y/rise/between at slew 135.3 ps, load 281.1 fF
+
+The figures come from these commands, run in this order on two cores (taskset -c 6,7):
+
+- ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache`` (2 min 26 s)
+- ``signoff run signoff/sg13g2.toml`` (26 s)
+- ``python -m adpole.liberty_report --kit ihp-sg13g2``
+
+A cell takes 5 to 14 s at a corner with the PSP models, for 135 to 327 transients, so the sg13g2 library costs less than half as much as the lpflow one.
