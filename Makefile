@@ -34,6 +34,10 @@ test: $(VENV)/installed
 	$(PYTHON) -m adpole baseline check --corner ss
 	$(PYTHON) -m adpole baseline check --corner ff
 	$(PYTHON) -m adpole.synth
+	$(PYTHON) -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2
+	signoff run signoff/sg13g2.toml
+	$(PYTHON) -m adpole.liberty_report --kit ihp-sg13g2
+	$(PYTHON) -m adpole.synth --kit ihp-sg13g2
 
 clean:
 	rm -rf build

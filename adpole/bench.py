@@ -65,6 +65,8 @@ def prepare(stage, corner, log, use_cache=True):
 
 def thickness_samples(kitcorner, log):
     """The thickness points of the kit's RC-corner tech LEFs, each logged per layer with the file it came from."""
+    for layer in kit.LAYERS:
+        log(f"nominal thickness of {layer}: {kitcorner.tech.layers[layer].thickness:g} um from {kitcorner.tech.path}")
     found = {}
     for name, relative in kit.RC_CORNER_LEFS.items():
         corner = kit.read_tech(kit.kit_root() / relative)

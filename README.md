@@ -21,7 +21,7 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 | command | what it does |
 | --- | --- |
 | `make run` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt |
-| `make test` | the same set-up, then pytest, the Liberty of tt, ss and ff, both signoff configurations, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner and the Yosys mapping |
+| `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner, the Yosys mapping, and the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
 | `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
@@ -30,6 +30,7 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 | `adpole baseline check --corner C --options … --tran …` | replays the stages under a changed option or analysis line with `adpole baseline play` and reports the drift; `adpole baseline listing DECK` prints the options ngspice holds for a deck |
 | `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
 | `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
+| `python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2` | characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 and writes build/lib/CORNER/adpole_sg13g2_CORNER.lib, judged by `signoff run signoff/sg13g2.toml` (doc/liberty.rst) |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report |
 | `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
 | `python -m adpole.poles` | the pole study of every stage and corner and the sweep of the document method's orders |
@@ -59,7 +60,16 @@ Every bench log names the files it read with their sha256.
 
 | file under $PDK_ROOT/sky130A | used for |
 | --- | --- |
-| libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef | RPERSQ, CPERSQDIST, EDGECAPACITANCE and WIDTH of met2, met3 and met4, and RESISTANCE of via2 and via3 |
+| libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef | RPERSQ, CPERSQDIST, EDGECAPACITANCE, WIDTH and THICKNESS of met2, met3 and met4, and RESISTANCE of via2 and via3 |
+| libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{min,max}.tlef | RPERSQ, read as the thickness samples t_rcmin and t_rcmax, and every figure for the full net at the kit's RC corners |
+| libs.tech/openlane/rules.openrcx.sky130A.{nom,min,max}.calibre | the lone-wire capacitance of each layer, compared with the thickness model |
 | libs.tech/combined/sky130.lib.spice, sections tt, ss and ff | device models |
 | libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice | cell port order and the plain netlists of every deck |
 | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95}.lib | thresholds, slew derate, units, operating conditions, voltage_map, the index grids, the sink pin capacitance, and the kit's tables timed beside the project's Liberty |
+
+| file under $PDK_ROOT/ihp-sg13g2 | used for |
+| --- | --- |
+| libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef | RPERSQ, CPERSQDIST, EDGECAPACITANCE, WIDTH and THICKNESS of Metal2 to Metal4, RESISTANCE of Via2 and Via3 |
+| libs.tech/ngspice/models/cornerMOSlv.lib, sections mos_tt, mos_ss and mos_ff, with libs.tech/ngspice/osdi/psp103.osdi and psp103_nqs.osdi | device models, the OSDI modules loaded before every circuit |
+| libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice | the cell netlists and the supply pins (VDD and VSS) |
+| libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C}.lib | thresholds, slew derate, units, operating conditions (the rail), the index grids and the kit's tables |
