@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -116,16 +115,9 @@ def run(stage_name, corner, sink_cap, run_dir, header=None, cells=None, timeout=
         command += ["--header", str(header)]
     if cells:
         command += ["--cells", str(cells)]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=ROOT)
-    except subprocess.TimeoutExpired:
-        raise RulesError(f"the RC-corner LEF run of {stage_name} at {corner} did not finish within {timeout} s")
-    if done.returncode != 0:
-        raise RulesError(f"the RC-corner LEF run of {stage_name} at {corner} failed:\n{done.stderr[-3000:]}")
-    try:
-        return json.loads(done.stdout.strip().splitlines()[-1])
-    except (ValueError, IndexError):
-        raise RulesError(f"the RC-corner LEF run printed no times: {done.stdout[-500:]!r}") from None
+    from adpole.sta import child_json
+
+    return child_json(command, f"the RC-corner LEF run of {stage_name} at {corner}", timeout, RulesError)
 
 
 def _run(stage_name, corner, sink_cap, run_dir, header, cells):

@@ -10,9 +10,9 @@ METHODS = ("document", "moment")
 GATES = ("delay_error_ratio", "wire_delay_error_ratio", "slew_error_ratio")
 
 
-def read_shipped(path=SHIPPED):
+def read_shipped(path=None):
     """The committed choice of shipped method per stage."""
-    path = Path(path)
+    path = Path(path or SHIPPED)
     if not path.exists():
         raise FileNotFoundError(f"{path} does not exist; write it with `adpole select`")
     choice = {}

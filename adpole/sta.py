@@ -329,17 +329,22 @@ def lumped_ngspice(stage_name, corner, load, run_dir, header=None, cells=None, t
         command += ["--header", str(header)]
     if cells:
         command += ["--cells", str(cells)]
+    delays = child_json(command, f"the lumped-load ngspice run of {stage_name} at {corner}", timeout)
+    return {edge: float(delays[edge]) for edge in EDGES}
+
+
+def child_json(command, what, timeout, error=StaError):
+    """The JSON of the last line a child process prints; a time-out, a failure or no JSON raises error."""
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=ROOT)
     except subprocess.TimeoutExpired:
-        raise StaError(f"the lumped-load ngspice run of {stage_name} at {corner} did not finish within {timeout} s")
+        raise error(f"{what} did not finish within {timeout} s") from None
     if done.returncode != 0:
-        raise StaError(f"the lumped-load ngspice run of {stage_name} at {corner} failed:\n{done.stderr[-3000:]}")
+        raise error(f"{what} failed:\n{done.stderr[-3000:]}")
     try:
-        delays = json.loads(done.stdout.strip().splitlines()[-1])
+        return json.loads(done.stdout.strip().splitlines()[-1])
     except (ValueError, IndexError):
-        raise StaError(f"the lumped-load ngspice run printed no delays: {done.stdout[-500:]!r}") from None
-    return {edge: float(delays[edge]) for edge in EDGES}
+        raise error(f"{what} printed no result: {done.stdout[-500:]!r}") from None
 
 
 def _lumped_run(stage_name, corner, load, run_dir, header, cells):

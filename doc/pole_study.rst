@@ -49,7 +49,7 @@ inv8   ff     1.58          3.05            0.138       0.171         5.18      
 RCNetB        below 0.12    below 0.3
 ====== ====== ============= =============== =========== ============= ========== ============
 
-The document method misses the reference figures by a factor of 8.5 to 19 on the tail and 4.8 to 14 on the vertices. With widths alone the same models were at 0.40 to 1.00% and 0.46 to 1.12%, so the thickness parameters roughly double the tail. A vertex of the six-parameter box changes a segment's conductance by the factor (1 ± 0.3)², 0.49 to 1.69, against 0.7 to 1.3 with widths alone. The moment method reaches 0.11 to 0.14% on the tail and 0.14 to 0.17% at the vertices, and that error is the second-order Taylor model's own. At the vertices of buf1 at tt the full net's second-order model is 0.138% off the exact net, and the moment model is 2e-4% off the full net's second-order model. PRIMA, which has no parameter blocks, is 1.7 to 3.3 times worse than the document method on the tail. The corners differ only in the sink capacitance, so every figure stays within 1% of its value at tt.
+The document method misses the reference figures by a factor of 8.5 to 19 on the tail and 4.8 to 14 on the vertices. With widths alone the same models were at 0.40 to 1.00% and 0.46 to 1.12%, so the thickness parameters roughly double the tail. A vertex of the six-parameter box changes a segment's conductance by the factor (1 ± 0.3)², 0.49 to 1.69, against 0.7 to 1.3 with widths alone. The moment method reaches 0.11 to 0.14% on the tail and 0.14 to 0.17% at the vertices, and that error is the second-order Taylor model's own. At the vertices of buf1 at tt the full net's second-order model is 0.138% off the exact net, and the moment model is 2e-4% off the full net's second-order model. PRIMA, which has no parameter blocks, is 1.7 to 3.3 times worse than the document method on the tail. The corners differ only in the sink capacitance, so every figure stays within 1% of its value at tt. The stage bench prints the figures of its shipped model, which is the moment model on buf16 and inv8, where the document model misses the net-delay bound in playback, so their pole_error_max_pct and pole_error_vertex_pct are 0.126% and 0.164% (buf16) and 0.138% and 0.171% (inv8) at tt.
 
 The errors at tt in more detail, in percent:
 

@@ -31,7 +31,7 @@ session = Session(folder / "run")
 session.load(deck.text.splitlines())
 facts = {"version": session.version, "library": session.library_sha256, "spiceinit": session.spiceinit}
 drawn = playback.samples()
-chosen = [drawn[0], drawn[1], drawn[9]]
+chosen = [drawn[0], drawn[1], next(sample for sample in drawn if sample.name == "t_rcmin")]
 frame, _, _ = playback.run_samples(session, deck, thresholds, chosen, facts, folder / "cache", False, log)
 session.close()
 scores = {}
@@ -58,7 +58,7 @@ def played(tmp_path_factory):
 def test_two_layer_net_plays_back_at_tt(played):
     result, _ = played
     assert result["copies"] == ["full", "document", "moment", "prima"]
-    assert result["samples"] == ["nominal", "vertex1", "random1"]
+    assert result["samples"] == ["nominal", "factorial1", "t_rcmin"]
     # three samples, four copies, four sinks, two edges, every time measured
     assert result["rows"] == result["measured"] == 3 * 4 * 4 * 2
     for name, score in result["scores"].items():
