@@ -15,12 +15,12 @@ Each row of the table is one item with its value at full precision, its unit and
      - rows per stage
      - bound
      - unit
-   * - stage delay of the earliest sink, the latest sink and the mean over all sinks, each edge, full and shipped net, at the nominal point and the eight vertices
-     - 108
+   * - stage delay of the earliest sink, the latest sink and the mean over all sinks, each edge, full and shipped net, at the nominal point, the sixteen factorial points and the thickness samples t_rcmin and t_rcmax
+     - 228
      - 0.5% or 0.5 ps, whichever is larger
      - s
    * - sink slew of the same sinks, edges, nets and samples
-     - 108
+     - 228
      - 1% or 0.5 ps, whichever is larger
      - s
    * - three dominant poles of the full and the shipped net at the nominal point
@@ -32,7 +32,7 @@ Each row of the table is one item with its value at full precision, its unit and
      - exact
      - states
 
-An item is named STAGE/NET/SAMPLE/EDGE/QUANTITY/WHICH for times (for example buf1/shipped/vertex3/rise/stage_delay/latest), STAGE/NET/nominal/poleN for poles and STAGE/METHOD/order for orders. NET is full or shipped, where shipped is the method that baselines/shipped.csv names for the stage. The vertices are numbered as in playback. The earliest and latest sinks are those of least and greatest stage delay in that net, sample and edge, the first in case order on a tie, and their slew rows are taken at the same sinks. The sink column records which sink was picked, and the report shows a change of sink beside the item. The vertices are kept beside the nominal point because a change in the parameter blocks leaves the nominal response and the model order as they were while it moves a vertex delay.
+An item is named STAGE/NET/SAMPLE/EDGE/QUANTITY/WHICH for times (for example buf1/shipped/factorial3/rise/stage_delay/latest), STAGE/NET/nominal/poleN for poles and STAGE/METHOD/order for orders. NET is full or shipped, where shipped is the method that baselines/shipped.csv names for the stage. The samples are named as in playback. The earliest and latest sinks are those of least and greatest stage delay in that net, sample and edge, the first in case order on a tie, and their slew rows are taken at the same sinks. The sink column records which sink was picked, and the report shows a change of sink beside the item. The factorial and thickness samples are kept beside the nominal point because a change in the parameter blocks leaves the nominal response and the model order as they were while it moves a corner delay.
 
 The nominal poles are computed by the stage bench from the full net and the shipped reduced model with the driver pin held and the sinks loaded, by the same solvers as the pole study. A time that the bench could not measure, or a pole solve that failed, leaves its item without a value, and such an item fails the check.
 
@@ -57,7 +57,7 @@ command                                                                   action
 ``adpole baseline listing DECK``                                          prints ngspice's listing of the options in force for DECK
 ========================================================================= ==========================================================
 
-``--stages`` limits record and check to some stages, ``--results`` and ``--baselines`` name other folders for the results and the table, and ``--reports`` another folder for the report. PATH for ``--models`` is a copy of libs.tech/combined/sky130.lib.spice laid out as in the kit, so that its relative includes resolve inside the copy. A replay runs ``adpole baseline play`` for each stage into build/watch/C (``--out`` for another folder), one run folder per stage, and never writes build/results. It plays the nominal point and the eight vertices, which are the samples the watch keeps, and reads the same header and cell netlist as the run it is compared with, except that ``--models`` replaces the header and ``--at`` uses the corner's own. ``play`` takes the same ``--options``, ``--tran``, ``--models`` and ``--no-cache`` as a check, and ``--header`` and ``--cells`` for the files that signoff gave the main run.
+``--stages`` limits record and check to some stages, ``--results`` and ``--baselines`` name other folders for the results and the table, and ``--reports`` another folder for the report. PATH for ``--models`` is a copy of libs.tech/combined/sky130.lib.spice laid out as in the kit, so that its relative includes resolve inside the copy. A replay runs ``adpole baseline play`` for each stage into build/watch/C (``--out`` for another folder), one run folder per stage, and never writes build/results. It plays the nominal point, the factorial points and the thickness samples, which are the samples the watch keeps, and reads the same header and cell netlist as the run it is compared with, except that ``--models`` replaces the header and ``--at`` uses the corner's own. ``play`` takes the same ``--options``, ``--tran``, ``--models`` and ``--no-cache`` as a check, and ``--header`` and ``--cells`` for the files that signoff gave the main run.
 
 The check writes build/reports/drift_C.md and drift_C.csv. The report names every header difference above its table, such as ``analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n``, ``reltol 1e-4 → 1e-3`` or ``libs.tech/combined/continuous/parameters_fet_tt.spice sha256 1079c5af023f → 1d729ca0e4f5 (buf1)``, and then lists every item with its baseline value, its new value, the delta and the bound, marking each item past its bound. The command exits with status 1 when an item is past its bound, unmeasured, or present on one side only, when a change is refused, and when the baseline file or a results file is missing or unreadable or a replay fails. In those cases the report says why the check could not run.
 
@@ -108,7 +108,7 @@ Effect of option and model changes
 
 The shipped analysis ``.tran 1p TSTOP 0 2p`` bounds the time step at 2 ps. There reltol up to 1e-1, trap and abstol=1e-6 move no item by more than 0.07 of its bound, and gear of order 1 (maxord=1) moves a delay by 0.90 of its bound. When the step is left to ngspice's error control (``.tran 1p TSTOP 0 1n``), each of these settings moves delays or slews past their bounds. Changes of the circuit, such as gmin=1e-6 and the model edit, move the delays past their bounds at either analysis. The tables give, over the 216 time items of buf1 at tt, the delay item and the slew item with the largest share of their bound, the change of that item and its share, and the number of delay and slew items past their bound. The items are named without the stage.
 
-The figures were measured with the sink pin load that the bench log reports (1.640334 fF at tt, from the project's own characterisation of the sink pin). The absolute delays follow the sink load, so the shares are the figures to compare when the load changes. The baseline of the shipped analysis was recorded from ``adpole bench buf1 --corner tt --no-cache --out DIR`` and ``adpole baseline record --corner tt --stages buf1 --results DIR/results --baselines BASE``. That of the error-controlled analysis was recorded in the same way from ``adpole baseline play buf1 --corner tt --tran '.tran 1p TSTOP 0 1n' --no-cache --out DIR``. Each change was run as ``adpole baseline check --corner tt --stages buf1 --results DIR/results --baselines BASE --no-cache --options CHANGE`` (``--models PATH`` for the model edit), with ``--tran '.tran 1p TSTOP 0 1n'`` added for the second table.
+The figures were measured with the sink pin load that the bench log reports (1.640334 fF at tt, from the project's own characterisation of the sink pin), over the watch's samples as they stood before the thickness parameters were played, the nominal point and the eight corners of the width box (vertex1 is all widths −30%, vertex8 all +30%), so the tables name vertex items and count 216 time items. They were not measured again over the factorial points. The flagged-by-name tests of tests/test_watch.py run over the present samples and flag reltol 1e-4 → 1e-3 and gear → trap there. The absolute delays follow the sink load, so the shares are the figures to compare when the load changes. The baseline of the shipped analysis was recorded from ``adpole bench buf1 --corner tt --no-cache --out DIR`` and ``adpole baseline record --corner tt --stages buf1 --results DIR/results --baselines BASE``. That of the error-controlled analysis was recorded in the same way from ``adpole baseline play buf1 --corner tt --tran '.tran 1p TSTOP 0 1n' --no-cache --out DIR``. Each change was run as ``adpole baseline check --corner tt --stages buf1 --results DIR/results --baselines BASE --no-cache --options CHANGE`` (``--models PATH`` for the model edit), with ``--tran '.tran 1p TSTOP 0 1n'`` added for the second table.
 
 .. list-table:: Shipped analysis, ``.tran 1p TSTOP 0 2p``
    :header-rows: 1
