@@ -245,7 +245,7 @@ Findings while building
 Findings of the review after the regression watch
 -------------------------------------------------
 
-These findings came from running the landed tree on nets it had not seen, on real leaf clock nets routed by the flow on this machine, with a new sample draw, planted mutants, an independent check of the written Liberty and a newcomer's run with bad inputs. Rows R7 and R8 belong to the sg13g2 kit, which is not built yet and stands in signoff/pending as an unbuilt:release row, as does the playback of the thickness parameters.
+These findings came from running the landed tree on nets it had not seen, on real leaf clock nets routed by the flow on this machine, with a new sample draw, planted mutants, an independent check of the written Liberty and a newcomer's run with bad inputs. Row R8 belongs to the sg13g2 stages, which are not built yet and stand in signoff/pending as an unbuilt:release row.
 
 .. list-table::
    :header-rows: 1
@@ -314,20 +314,20 @@ These findings came from running the landed tree on nets it had not seen, on rea
    * - R7
      - The sg13g2 Liberty files have no voltage_map and no pg_pin.
      - blocks a gate
-     - Part of the sg13g2 kit, not built yet. The supply pins are to come from the cell netlist and the rail from operating_conditions.
-     - unbuilt:release:sg13g2 in signoff/pending.
+     - The kit description names the supply pins from the cell netlist (VDD and VSS of sg13g2_buf_1) and takes the rail from the corner Liberty's operating_conditions. The project's sg13g2 Liberty writes its own voltage_map and pg_pin groups.
+     - ``tests/test_kit.py`` and ``tests/test_liberty.py``, the sg13g2 header and writer tests. ``signoff run signoff/sg13g2.toml``.
    * - R8
      - A third of max_capacitance gives the sg13g2 buf16 stage a 1.6 pF net whose edges overlap at a 3 ns half period.
      - budget overrun
-     - Part of the sg13g2 kit, not built yet. The sg13g2 stages are to use the sky130 loads and a half period of at least seven times the all-minus Elmore delay.
-     - unbuilt:release:sg13g2 in signoff/pending.
+     - Part of the sg13g2 stages, not built yet. They are to use the sky130 loads and a half period of at least seven times the all-minus Elmore delay.
+     - unbuilt:release:sg13g2_stages in signoff/pending.
    * - R9
      - A full net written with first-order (w, t) elements is 4.5 times the net-delay bound off the exact one on buf16 at the all-minus sample.
      - wrong result
-     - Every reduced model keeps its second-order terms by congruence and is realised in both Taylor orders, and the played and shipped copy is the second-order one. Playing the first-order copy beside it at the thickness samples is not built yet.
-     - ``tests/test_realise.py``: test_subcircuits_match_their_matrices, test_first_and_second_order_subcircuits_agree_at_nominal_thickness. unbuilt:release:second_order_playback in signoff/pending.
+     - Every reduced model keeps its second-order terms by congruence and is realised in both Taylor orders, and the shipped copy is the second-order one. The first-order copy of the document model is played beside it at tt and printed as document_first_*, which gates nothing. Over the 26 unseen samples its worst net-delay error is 3.28 of the bound on buf16 and 4.08 on inv8, against 1.03 and 1.17 for the second-order document model.
+     - ``tests/test_realise.py``: test_subcircuits_match_their_matrices, test_first_and_second_order_subcircuits_agree_at_nominal_thickness. doc/figures.rst, First-order copy.
    * - R10
      - The kit's min and max tech LEFs also change via2 and via3, so thickness points read from RPERSQ are not the kit's RC corners.
      - wrong result
-     - The points are read from RPERSQ alone and named t_rcmin and t_rcmax, with vias and dielectric nominal, and each bench prints them per layer. Playing them back, and the full net at each corner LEF beside them, is not built yet.
-     - ``tests/test_netlist.py``: test_thickness_point_gives_the_corner_sheet_resistance. unbuilt:release:thickness_playback in signoff/pending.
+     - The points are read from RPERSQ alone, named t_rcmin and t_rcmax with vias and dielectric nominal, and played back as samples. Each bench also plays the full net with every figure of the corner LEF, vias included, and prints its worst sink delays beside the thickness sample's, and prints the thickness model's capacitance change beside the OpenRCX rules', whose sign is the opposite (met2: +3.8% and −3.1% in the model, −5.4% and +3.8% in the rules). None of these gates anything.
+     - ``tests/test_netlist.py``: test_thickness_point_gives_the_corner_sheet_resistance. ``tests/test_rccorners.py``. doc/figures.rst, the kit-corner and OpenRCX tables.
