@@ -366,8 +366,7 @@ def test_output_transition_just_past_and_just_inside(tt, header, tmp_path, facto
     assert parts["listed"]["max_slew"]["driver/X"][1] == pytest.approx(0.15 * factor, rel=0, abs=2e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="report_check_types -violators of this OpenSTA leaves out a max_capacitance "
-                                       "excess below 1 fF, which the listed report shows as VIOLATED")
+@pytest.mark.xfail(strict=True, reason="listed as miss:liberty:violators_capacitance in signoff/pending")
 def test_violators_list_a_capacitance_just_past_the_limit(tt, header, tmp_path):
     cell = limit_cell(characterise.settings(tt))
     parts = check_types(tmp_path, header, [cell], cell, LIMIT_INDEX_1[-1] / 2, LIMIT_INDEX_2[-1] * 1.001)
