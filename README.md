@@ -2,6 +2,8 @@
 
 Adpole is a regression bench for variational clock-net models behind the sky130_fd_sc_hd lpflow keep-alive clock cells. Each stage is one lpflow clock cell driving a generated clock-tree RC net on met2, met3 and met4. The net is written as a variational netlist in six parameters, the relative width change (w_met2, w_met3, w_met4) and thickness change (t_met2, t_met3, t_met4) of each layer, with the second-order Taylor terms that conductance and edge capacitance need (the w t cross term of conductance and the t² term of the edge capacitance, which goes as T^0.222). It is reduced by low-rank multi-parameter moment matching, and every reduced model keeps its second-order terms. The reduced models are realised as ngspice subcircuits and played back against the full net, written with its exact element values, behind the kit's plain cell netlist at the tt, ss and ff corners, over 27 samples of the ±30% box: the nominal point, the sixteen points of a 2^(6−2) fractional factorial (t_met3 = w_met2 w_met3 w_met4, t_met4 = w_met3 w_met4 t_met2), the thickness samples t_rcmin and t_rcmax read from the sheet resistance of the kit's RC-corner tech LEFs, and eight random points. The gates judge each stage's shipped second-order model, and a first-order copy of the document model is played beside it at tt as a study baseline. Passivity and the pole study cover the whole six-parameter box. Each bench also plays the full net with every figure of the kit's min and max tech LEFs, vias included, and prints the capacitance change of the thickness model beside the kit's OpenRCX rules. Neither gates anything. The full net of every sample is written as SPEF and timed by OpenSTA on the project's own Liberty, which is characterised from ngspice runs of the same plain netlists. Every figure comes from the project's own ngspice, OpenSTA and numerical runs.
 
+The second kit, IHP SG13G2 (ihp-sg13g2), has no clock cells, so the project characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 at typ, slow and fast into its own Liberty, with the PSP device models loaded through OSDI in every ngspice run. The sg13g2 clock stages are not built yet (signoff/pending).
+
 The figures of every stage and corner, with the run that made them, are in doc/figures.rst. The pole study is in doc/pole_study.rst, the Liberty in doc/liberty.rst, the timing comparison in doc/sta.rst, the cell delays against the kit's tables in doc/cell_delay.rst, and the findings of the design reviews with the tests that cover them in doc/design_review.rst.
 
 ## Stages
@@ -50,7 +52,7 @@ Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbu
 
 ## Tools
 
-The project needs the tools of this machine image: ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`, for the cell-delay table only), and `signoff`, the project's sign-off command. `signoff run signoff/stages.toml` re-runs the stage benches at every corner, judges each spec row and plants the faults of tests/faults, and `signoff run signoff/lpflow.toml` judges the project's Liberty. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which .ci/run prints.
+The project needs the tools of this machine image: ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`, for the cell-delay table only), and `signoff`, the project's sign-off command. `signoff run signoff/stages.toml` re-runs the stage benches at every corner, judges each spec row and plants the faults of tests/faults, `signoff run signoff/lpflow.toml` judges the project's lpflow Liberty, and `signoff run signoff/sg13g2.toml` its Liberty of the sg13g2 buffers and inverters. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which .ci/run prints.
 
 The Python package is pinned in pyproject.toml (numpy, scipy, pandas, matplotlib, liberty-parser, pytest) and installed from PyPI into .venv.
 
