@@ -6,6 +6,7 @@ import pytest
 
 from adpole import kit
 from adpole.kit import KitError
+from liberty_cuts import small_sg13g2_liberty
 
 TLEF = kit.kit_root() / kit.TECH_LEF
 TT_LIBERTY = kit.kit_root() / kit.LIBERTY_DIR / kit.CORNERS["tt"].liberty
@@ -383,20 +384,6 @@ SG_BUF = "sg13g2_buf_1"
 SG_INV = "sg13g2_inv_2"
 
 
-def small_sg13g2_liberty(target, source=SG_TYP, edits=()):
-    """The header of one sg13g2 Liberty and its sg13g2_buf_1, after the given (pattern, replacement) edits."""
-    text = source.read_text()
-    first = kit.FIRST_CELL.search(text).start()
-    start = text.index(f"cell ({SG_BUF})")
-    end = kit._group_end(text, text.index("{", start), source, SG_BUF)
-    small = text[:first] + "  " + text[start:end] + "\n}\n"
-    for pattern, replacement in edits:
-        small, count = re.subn(pattern, replacement, small, flags=re.MULTILINE | re.DOTALL)
-        assert count > 0, pattern
-    Path(target).write_text(small)
-    return Path(target)
-
-
 def fake_sg13g2(folder, liberty=None, netlist=None, osdi=SG.osdi):
     """A copy of the sg13g2 kit's files that the reader opens, with a made-up netlist and model file."""
     root = folder / SG.name
@@ -407,7 +394,7 @@ def fake_sg13g2(folder, liberty=None, netlist=None, osdi=SG.osdi):
     (root / SG.plain_netlist).write_text(netlist or f".subckt {SG_BUF} X A VDD VSS\n.ends\n")
     for module in osdi:
         (root / module).write_bytes(b"made-up module")
-    text = liberty or small_sg13g2_liberty(folder / "small.lib").read_text()
+    text = liberty or small_sg13g2_liberty(SG_TYP, folder / "small.lib").read_text()
     (root / SG.liberty_dir / SG.corner("typ").liberty).write_text(text)
     return str(folder)
 
@@ -459,8 +446,8 @@ def test_sg13g2_files_name_the_osdi_modules():
 
 
 def test_liberty_without_operating_conditions_fails_with_its_name(tmp_path):
-    path = small_sg13g2_liberty(tmp_path / "no_conditions.lib",
-                                edits=[(r"^  operating_conditions \(sg13g2_stdcell_typ_1p20V_25C\) \{.*?\}\n", "")])
+    conditions = r"^  operating_conditions \(sg13g2_stdcell_typ_1p20V_25C\) \{.*?\}\n"
+    path = small_sg13g2_liberty(SG_TYP, tmp_path / "no_conditions.lib", edits=[(conditions, "")])
     with pytest.raises(KitError) as caught:
         kit.read_liberty(path, (SG_BUF,), voltage_map=False)
     assert str(caught.value) == (f"{path}: operating_conditions (sg13g2_stdcell_typ_1p20V_25C) named by "
@@ -469,7 +456,7 @@ def test_liberty_without_operating_conditions_fails_with_its_name(tmp_path):
 
 def test_liberty_without_operating_conditions_fails_in_the_kit_reader(tmp_path):
     edits = [(r"^  default_operating_conditions : .*?;\n", "")]
-    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=edits).read_text()
+    text = small_sg13g2_liberty(SG_TYP, tmp_path / "x.lib", edits=edits).read_text()
     pdk_root = fake_sg13g2(tmp_path / "pdk", liberty=text)
     path = Path(pdk_root) / SG.name / SG.liberty_dir / SG.corner("typ").liberty
     with pytest.raises(KitError, match=rf"^{re.escape(str(path))}: library has no default_operating_conditions$"):
@@ -477,7 +464,7 @@ def test_liberty_without_operating_conditions_fails_in_the_kit_reader(tmp_path):
 
 
 def test_sg13g2_liberty_needs_no_voltage_map_but_sky130_does(tmp_path):
-    path = small_sg13g2_liberty(tmp_path / "small.lib")
+    path = small_sg13g2_liberty(SG_TYP, tmp_path / "small.lib")
     assert kit.read_liberty(path, (SG_BUF,), voltage_map=False).voltage_map == {}
     with pytest.raises(KitError, match=r"small\.lib: library has no voltage_map"):
         kit.read_liberty(path, (SG_BUF,))
@@ -522,7 +509,7 @@ def test_missing_osdi_module_fails_naming_it(tmp_path, module):
 
 def test_operating_voltage_other_than_the_corner_fails(tmp_path):
     edits = [(r"^    voltage : 1\.2;", "    voltage : 1.25;")]
-    text = small_sg13g2_liberty(tmp_path / "x.lib", edits=edits).read_text()
+    text = small_sg13g2_liberty(SG_TYP, tmp_path / "x.lib", edits=edits).read_text()
     pdk_root = fake_sg13g2(tmp_path / "pdk", liberty=text)
     with pytest.raises(KitError, match=r"operating_conditions voltage is 1.25, corner typ needs 1.2$"):
         kit.load_corner("typ", (SG_BUF,), kit=SG.name, pdk_root=pdk_root)

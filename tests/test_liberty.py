@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 
 from adpole import characterise, kit, liberty, liberty_report, sta, synth
 from adpole.stages import SINK_CELL
+from liberty_cuts import small_sg13g2_liberty
 
 CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -651,20 +652,6 @@ def typ():
 @pytest.fixture(scope="module")
 def sg_header(typ):
     return liberty.read_header(typ.library.path, SG)
-
-
-def small_sg13g2_liberty(source, target, edits=()):
-    """A copy of an sg13g2 Liberty with its header and sg13g2_buf_1, after the given (pattern, replacement) edits."""
-    text = Path(source).read_text()
-    first = kit.FIRST_CELL.search(text).start()
-    start = text.index(f"cell ({SG_BUFFER})")
-    end = kit._group_end(text, text.index("{", start), source, SG_BUFFER)
-    small = text[:first] + "  " + text[start:end] + "\n}\n"
-    for pattern, replacement in edits:
-        small, count = re.subn(pattern, replacement, small, flags=re.MULTILINE | re.DOTALL)
-        assert count > 0, pattern
-    Path(target).write_text(small)
-    return Path(target)
 
 
 def test_sg13g2_header_takes_its_rail_from_operating_conditions(sg_header):
