@@ -11,7 +11,7 @@ from pathlib import Path
 
 from adpole import kit, playback
 from adpole.netlist import PARAMETERS, assemble_exact
-from adpole.stages import BUILT
+from adpole.stages import ALL_STAGES, built, kit_of_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 BASELINES = ROOT / "baselines"
@@ -42,8 +42,13 @@ class BaselineError(Exception):
     pass
 
 
-def watched_samples():
-    return [sample.name for sample in playback.samples() if not sample.name.startswith("random")]
+def kit_samples(kit_name=kit.KIT):
+    """The playback samples of a kit's stages; a kit with one tech LEF has no thickness samples."""
+    return playback.samples() if kit.describe(kit_name).rc_corner_lefs else playback.samples(thickness={})
+
+
+def watched_samples(kit_name=kit.KIT):
+    return [sample.name for sample in kit_samples(kit_name) if not sample.name.startswith("random")]
 
 
 # options and analysis
@@ -256,10 +261,11 @@ def file_name(path, stage, run_dir, models=None, bench_folders=()):
         depth = len(Path(kit.MODELS).parts)
         inside = models.parts[-depth:] == Path(kit.MODELS).parts and len(models.parts) > depth
         roots.append(("", models.parents[depth - 1] if inside else models.parent))
-    try:
-        roots.append(("", kit.kit_root()))
-    except kit.KitError:
-        pass
+    for name in kit.KITS:
+        try:
+            roots.append(("", kit.kit_root(name)))
+        except kit.KitError:
+            pass
     for prefix, root in roots:
         try:
             return prefix + str(path.relative_to(Path(os.path.normpath(root))))
@@ -349,7 +355,7 @@ def stage_items(result):
         times.setdefault((row["copy"], row["sample"], row["edge"]), {})[row["sink"]] = row
     items = []
     for net in NETS:
-        for sample in watched_samples():
+        for sample in watched_samples(ALL_STAGES[stage].kit if stage in ALL_STAGES else kit.KIT):
             for edge in playback.EDGES:
                 rows = times.get((copies[net], sample, edge))
                 prefix = f"{stage}/{net}/{sample}/{edge}"
@@ -768,7 +774,7 @@ def played_as_asked(deck, options, analysis, environment):
 # commands
 
 def record(corner, stages=None, results=None, folder=None, command=None):
-    stages = list(stages or BUILT)
+    stages = list(stages or built(kit_of_corner(corner)))
     found = [read_result(stage, corner, results) for stage in stages]
     header = run_header(found, corner)
     items = [item for result in found for item in stage_items(result)]
@@ -825,9 +831,10 @@ def check(corner, stages=None, results=None, folder=None, reports=None, options=
 def play(args):
     from adpole import bench
 
-    watched = watched_samples()
+    kit_name = ALL_STAGES[args.stage].kit
+    watched = watched_samples(kit_name)
     bench.run_stage(args.stage, args.corner, header=args.header, cells=args.cells, use_cache=not args.no_cache,
-                    sample_list=[sample for sample in playback.samples() if sample.name in watched],
+                    sample_list=[sample for sample in kit_samples(kit_name) if sample.name in watched],
                     options=args.options, analysis=args.tran, models=args.models, out=args.out)
     return 0
 
@@ -839,8 +846,8 @@ def main(argv=None):
 
 
 def add_arguments(parser):
-    from adpole.kit import CORNERS
-    from adpole.stages import STAGES
+    CORNERS = [name for description in kit.KITS.values() for name in description.corner_table]
+    STAGES = ALL_STAGES
 
     actions = parser.add_subparsers(dest="action", required=True)
     recording = actions.add_parser("record", help="rewrite baselines/CORNER.csv from the bench results")

@@ -10,12 +10,14 @@ from adpole import baseline, characterise, kit, nets, playback, poles, rccorners
 from adpole.netlist import (absent_layers, build, second_order_fd_error, sensitivity_fd_error, taylor_table,
                             thickness_index, thickness_point)
 from adpole.reduce import BASELINES, METHODS, reduce
-from adpole.stages import SINK_CELL, SINK_PIN, STAGES
+from adpole.stages import ALL_STAGES, SINK_CELLS, SINK_PIN
 
 ROOT = playback.ROOT
 # the first-order copy is a baseline of the study, played at one corner to hold the budget
 FIRST_ORDER_COPY = "document"
-FIRST_ORDER_CORNERS = ("tt",)
+FIRST_ORDER_CORNERS = ("tt", "typ")
+# a stage's half period holds at least this many times its slowest all-minus Elmore delay
+HALF_PERIOD_ELMORES = 7
 GATES = shipped.GATES
 QUANTITY = dict(zip(GATES, playback.QUANTITIES))
 
@@ -34,27 +36,28 @@ class Log:
 
 def sink_load(corner, kitcorner, log, use_cache=True):
     """The sink pin's capacitance by the characteriser's own run, the mean of its rise and fall figures."""
-    measured = characterise.sink_capacitance(SINK_CELL, corner, use_cache)
+    cell = SINK_CELLS[kitcorner.kit.name]
+    measured = characterise.sink_capacitance(cell, corner, use_cache, kitcorner.kit.name)
     for line in measured["log"]:
         if line.startswith("deck reads "):
             log(f"sink pin run {line}")
-    log(f"sink pin {SINK_CELL} {SINK_PIN} at {corner}: rise {measured['rise_capacitance'] * 1e15:.6f} fF, "
+    log(f"sink pin {cell} {SINK_PIN} at {corner}: rise {measured['rise_capacitance'] * 1e15:.6f} fF, "
         f"fall {measured['fall_capacitance'] * 1e15:.6f} fF, mean {measured['capacitance'] * 1e15:.6f} fF, "
         f"at slew {measured['slew'] * 1e12:.6g} ps into {measured['load'] * 1e15:.4g} fF "
         f"({measured['simulated']} runs, {measured['cached']} from the cache)")
-    shipped_figure = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
-    log(f"sink pin {SINK_CELL} {SINK_PIN} in {kitcorner.library.path}: {shipped_figure * 1e15:.4f} fF, "
+    shipped_figure = kitcorner.library.pin_capacitance[(cell, SINK_PIN)]
+    log(f"sink pin {cell} {SINK_PIN} in {kitcorner.library.path}: {shipped_figure * 1e15:.4f} fF, "
         f"printed for comparison only")
     return measured["capacitance"]
 
 
 def prepare(stage, corner, log, use_cache=True):
-    kitcorner = kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
+    kitcorner = kit.load_corner(corner, cells=(stage.driver, stage.sink_cell), kit=stage.kit)
     for path, digest in kitcorner.files():
         log(f"read {path} sha256 {digest}")
     if kit.extrapolated(kitcorner.corner):
         log(f"corner {corner}: temperature {kitcorner.corner.temp} C lies outside -40 to 125 C, extrapolated")
-    case = nets.read_case(ROOT / stage.case)
+    case = nets.read_case(ROOT / stage.case, stage.kit)
     log(f"read {stage.case}: {case.header}")
     sink_cap = sink_load(corner, kitcorner, log, use_cache)
     netlist = build(case, kitcorner.tech, sink_cap)
@@ -65,14 +68,17 @@ def prepare(stage, corner, log, use_cache=True):
 
 def thickness_samples(kitcorner, log):
     """The thickness points of the kit's RC-corner tech LEFs, each logged per layer with the file it came from."""
-    for layer in kit.LAYERS:
+    description = kitcorner.kit
+    for layer in description.layers:
         log(f"nominal thickness of {layer}: {kitcorner.tech.layers[layer].thickness:g} um from {kitcorner.tech.path}")
+    if not description.rc_corner_lefs:
+        log(f"kit {description.name} has one tech LEF, so the stage has no thickness samples")
     found = {}
-    for name, relative in kit.RC_CORNER_LEFS.items():
-        corner = kit.read_tech(kit.kit_root() / relative)
+    for name, relative in description.rc_corner_lefs:
+        corner = kit.read_tech(kit.kit_root(description.name) / relative, description.layers, description.cuts)
         log(f"read {corner.path} sha256 {corner.sha256}")
-        found[name] = thickness_point(kitcorner.tech, corner)
-        for layer in kit.LAYERS:
+        found[name] = thickness_point(kitcorner.tech, corner, description.layers)
+        for layer in description.layers:
             value = found[name][thickness_index(layer)]
             log(f"{name} {layer}: t = {value:+.4f} from RPERSQ {kitcorner.tech.layers[layer].rpersq:g} nominal and "
                 f"{corner.layers[layer].rpersq:g} at the corner, widths, vias and dielectric nominal")
@@ -153,7 +159,7 @@ def log_deck(deck, path, log):
 
 def operating_point(loaded_session, deck, thresholds, facts, cache_dir, use_cache):
     """Voltages of every node that a supply port of the driver connects to, cached like a sample."""
-    connections = playback.supply_nodes(deck.text, deck.driver, deck.driver_ports)
+    connections = playback.supply_nodes(deck.text, deck.driver, deck.driver_ports, deck.rails)
     nodes = sorted({node for _, _, node in connections})
     key = playback.cache_key(deck.text, playback.Sample("operating_point", ()), thresholds, facts)
     path = Path(cache_dir) / f"{key}.json"
@@ -257,9 +263,21 @@ def run_stage(name, corner, header=None, cells=None, run_dir=None, use_cache=Tru
         raise
 
 
+def half_period_figure(netlist, log):
+    """The half period over the slowest sink's Elmore delay at the all-minus sample."""
+    delay, sink = poles.slowest_elmore(netlist)
+    ratio = playback.HALF_PERIOD / delay
+    log(f"half period {playback.HALF_PERIOD / 1e-9:g} ns is {ratio:.1f} times the Elmore delay of the slowest sink "
+        f"at the all-minus sample, {delay / 1e-12:.3f} ps at {sink} (at least {HALF_PERIOD_ELMORES} needed)")
+    if ratio < HALF_PERIOD_ELMORES:
+        raise ValueError(f"the half period of {playback.HALF_PERIOD / 1e-9:g} ns is only {ratio:.2f} times the "
+                         f"all-minus Elmore delay of {sink}, {delay / 1e-12:.3f} ps")
+    return ratio
+
+
 def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_list, options, models, out, analysis,
                log):
-    stage = STAGES[name]
+    stage = ALL_STAGES[name]
     if options:
         playback.OPTIONS = baseline.options_line(options)
     if analysis:
@@ -271,10 +289,11 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     figures, reduction = self_checks(netlist, log)
     thickness = thickness_samples(kitcorner, log)
     for label, p in thickness.items():
-        for layer in kit.LAYERS:
+        for layer in kitcorner.kit.layers:
             figures[f"{label}_{layer}"] = p[thickness_index(layer)]
     figures["sink_capacitance_ff"] = netlist.sink_cap / 1e-15
-    figures["kit_sink_capacitance_ff"] = kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)] / 1e-15
+    figures["kit_sink_capacitance_ff"] = kitcorner.library.pin_capacitance[(stage.sink_cell, SINK_PIN)] / 1e-15
+    figures["half_period_elmore_ratio"] = half_period_figure(netlist, log)
 
     # deck
     if models:
@@ -284,16 +303,24 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     subcircuits, first = write_models(stage, corner, netlist, reduction)
     if corner in FIRST_ORDER_CORNERS:
         subcircuits[f"{FIRST_ORDER_COPY}_first"] = first[FIRST_ORDER_COPY]
-    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, subcircuits)
+    rails = {supply.pin: supply.voltage for supply in kitcorner.supplies}
+    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, subcircuits, rails)
     (run_dir / "stage.sp").write_text(deck.text)
     log_deck(deck, run_dir / "stage.sp", log)
-    thresholds = playback.Thresholds.from_library(kitcorner.library)
+    thresholds = playback.Thresholds.from_library(kitcorner.library, playback.deck_swing(stage.kit, rails))
+    for supply in kitcorner.supplies:
+        log(f"supply {supply.pin}: {supply.voltage:g} V from the {supply.setting}")
 
     # session
     from adpole.ngspice import Session
 
-    session = Session(run_dir)
+    session = Session(run_dir, osdi=kitcorner.osdi)
     facts = {"version": session.version, "library": session.library_sha256, "spiceinit": session.spiceinit}
+    # the OSDI modules join the cache key of a kit that has them, and leave the sky130 keys as they were
+    if session.osdi:
+        facts["osdi"] = session.osdi
+    for path, digest in session.osdi.items():
+        log(f"session loads OSDI module {path} sha256 {digest}")
     log(f"ngspice {session.version} from {session.library_path} sha256 {session.library_sha256}")
     loaded = []
 
@@ -305,7 +332,7 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
 
     # supplies at the operating point, where the cell's ports connect
     connections, voltages = operating_point(loaded_session, deck, thresholds, facts, cache_dir, use_cache)
-    where, worst = playback.rail_error(voltages, connections, kitcorner.library.voltage_map)
+    where, worst = playback.rail_error(voltages, connections, rails)
     figures["rail_error_mv"] = worst * 1e3
     for node, value in sorted(voltages.items()):
         log(f"supply node {node}: {value:.6f} V at the operating point")
@@ -318,11 +345,13 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     if timing:
         log(f"paired transient of {len(deck.copies)} copies: {sum(timing) / len(timing):.2f} s per sample")
     nominal = charges[sample_list[0].name]
-    share = playback.kapwr_share(nominal)
-    figures["kapwr_charge_share"] = share
-    log(f"output rise at {sample_list[0].name}: supply charge " +
-        ", ".join(f"{rail} {charge * 1e15:.2f} fC" for rail, charge in nominal.items()) +
-        f", KAPWR share {share:.4f}")
+    charge_text = ", ".join(f"{rail} {charge * 1e15:.2f} fC" for rail, charge in nominal.items())
+    if "KAPWR" in deck.sources:
+        share = playback.kapwr_share(nominal)
+        figures["kapwr_charge_share"] = share
+        log(f"output rise at {sample_list[0].name}: supply charge {charge_text}, KAPWR share {share:.4f}")
+    else:
+        log(f"output rise at {sample_list[0].name}: supply charge {charge_text}, no KAPWR in a {stage.kit} deck")
 
     # errors of each reduced model against the full net
     places = {}
@@ -355,19 +384,22 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
 
     # SPEF of the full net and OpenSTA against its playback, on the project's Liberty and the kit's
     session.close()
-    case = nets.read_case(ROOT / stage.case)
+    case = nets.read_case(ROOT / stage.case, stage.kit)
     figures.update(sta.stage_figures(stage, corner, case, netlist, kitcorner.library, results, sample_list, run_dir,
                                      header, cells, log=log))
 
     # the full net at every figure of the RC-corner tech LEFs, and the kit's OpenRCX rules beside the thickness model
-    figures.update(kit_corner_figures(name, corner, netlist, results, header, cells, run_dir, log))
-    figures.update(rcx_figures(netlist, thickness, log))
+    if kitcorner.kit.rc_corner_lefs:
+        figures.update(kit_corner_figures(name, corner, netlist, results, header, cells, run_dir, log))
+        figures.update(rcx_figures(netlist, thickness, log))
+    else:
+        log(f"kit {stage.kit} has no RC-corner tech LEFs and no OpenRCX rules, so neither comparison is run")
 
     # speed, each model alone at the nominal widths, each in a fresh process
     if speed:
         for copy in deck.copies:
             alone = {copy: subcircuits[copy]}
-            seconds = time_model(stage, corner, kitcorner, header_lines, cells, alone, run_dir / f"speed-{copy}")
+            seconds = time_model(stage, corner, kitcorner, header_lines, cells, alone, run_dir / f"speed-{copy}", rails)
             figures[f"{copy}_seconds_per_sample"] = seconds
             log(f"{copy}: {seconds:.3f} s for one transient alone at the nominal widths")
 
@@ -435,23 +467,25 @@ def rcx_figures(netlist, thickness, log):
     return figures
 
 
-def time_model(stage, corner, kitcorner, header_lines, cells, models, run_dir):
-    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models)
+def time_model(stage, corner, kitcorner, header_lines, cells, models, run_dir, rails=None):
+    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models, rails)
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / "stage.sp"
     path.write_text(deck.text)
-    done = subprocess.run([sys.executable, "-m", "adpole", "time", str(path)], capture_output=True, text=True)
+    command = [sys.executable, "-m", "adpole", "time", str(path)]
+    command += [word for module in kitcorner.osdi for word in ("--osdi", str(module))]
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"timing {path} failed:\n{done.stderr[-2000:]}")
     return float(done.stdout.split()[-1])
 
 
-def time_deck(path):
+def time_deck(path, osdi=()):
     """Seconds of one transient of a loaded deck, the load itself not counted."""
     from adpole.ngspice import Session
 
     path = Path(path)
-    session = Session(path.parent)
+    session = Session(path.parent, osdi=osdi)
     session.load(path.read_text().splitlines())
     started = clock.perf_counter()
     session.command("run")

@@ -6,11 +6,12 @@ import time as clock
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from adpole.kit import CORNERS
-from adpole.stages import BUILT, SINK_CELL, SINK_PIN, STAGES
+from adpole.kit import CORNERS, KIT, KITS
+from adpole.stages import ALL_STAGES, BUILT, SINK_CELL, SINK_CELLS, SINK_PIN, STAGES, built
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_NAMES = tuple(CORNERS)
+KIT_CORNERS = tuple(name for description in KITS.values() for name in description.corner_table)
 
 
 class Parser(argparse.ArgumentParser):
@@ -39,19 +40,23 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def case_inputs():
-    """The technology and the sink capacitance that the committed cases are generated with."""
+def case_inputs(kit_name=KIT):
+    """The technology and the sink capacitance that the committed cases of a kit are generated with.
+
+    Both come from the kit's first corner, and the sink capacitance from the kit's Liberty.
+    """
     from adpole import kit
 
-    kitcorner = kit.load_corner("tt", cells=(SINK_CELL,))
-    return kitcorner.tech, kitcorner.library.pin_capacitance[(SINK_CELL, SINK_PIN)]
+    sink = SINK_CELLS[kit_name]
+    kitcorner = kit.load_corner(kit.describe(kit_name).corners[0].name, cells=(sink,), kit=kit_name)
+    return kitcorner.tech, kitcorner.library.pin_capacitance[(sink, SINK_PIN)]
 
 
 def command_nets(args):
     from adpole import nets
 
-    tech, sink_cap = case_inputs()
-    for path in nets.write_cases(ROOT, tech, sink_cap, args.stages or None):
+    tech, sink_cap = case_inputs(args.kit)
+    for path in nets.write_cases(ROOT, tech, sink_cap, args.stages or None, args.kit):
         print(f"wrote {path.relative_to(ROOT)}")
     return 0
 
@@ -60,8 +65,8 @@ def check_bench_inputs(stage, corner, header, cells, options, models):
     """Read every input a bench needs before it runs, so that a bad one fails before any simulation."""
     from adpole import baseline, kit, nets
 
-    kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
-    nets.read_case(ROOT / stage.case)
+    kit.load_corner(corner, cells=(stage.driver, stage.sink_cell), kit=stage.kit)
+    nets.read_case(ROOT / stage.case, stage.kit)
     if options is not None:
         baseline.options_line(options)
     for what, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", cells), ("--models", models)):
@@ -77,10 +82,13 @@ def command_bench(args):
     if corner is None:
         print("adpole bench: no corner given (--corner or SIGNOFF_CORNER)", file=sys.stderr)
         return 2
-    if corner not in CORNERS:
-        raise ValueError(f"corner {corner!r} of SIGNOFF_CORNER is not one of {', '.join(CORNERS)}")
+    stage = ALL_STAGES[args.stage]
+    corners = KITS[stage.kit].corner_table
+    if corner not in corners:
+        given = "--corner" if args.corner else "SIGNOFF_CORNER"
+        raise ValueError(f"corner {corner!r} of {given} is not one of {', '.join(corners)}")
     bench.remove_results(args.stage, corner, run_dir, args.out)
-    check_bench_inputs(STAGES[args.stage], corner, header, cells, args.options, args.models)
+    check_bench_inputs(stage, corner, header, cells, args.options, args.models)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     figures = bench.run_stage(args.stage, corner, header=header, cells=cells, run_dir=run_dir,
                               use_cache=not args.no_cache, speed=args.speed, options=args.options,
@@ -92,7 +100,7 @@ def command_bench(args):
 def command_time(args):
     from adpole import bench
 
-    print(f"{bench.time_deck(args.deck):.6f}")
+    print(f"{bench.time_deck(args.deck, args.osdi):.6f}")
     return 0
 
 
@@ -164,15 +172,18 @@ def command_verdict(args):
 def command_select(args):
     from adpole import shipped
 
-    stages = args.stages or list(BUILT)
+    stages = args.stages or list(built(args.kit))
+    other = [name for name in stages if ALL_STAGES[name].kit != args.kit]
+    if other:
+        print(f"adpole select: stage {', '.join(other)} is not of kit {args.kit}", file=sys.stderr)
+        return 1
     try:
-        chosen, misses = shipped.select(stages, CORNER_NAMES)
+        chosen, misses = shipped.select(stages, tuple(KITS[args.kit].corner_table))
     except (FileNotFoundError, ValueError) as error:
         print(f"adpole select: {error}", file=sys.stderr)
         return 1
-    text = shipped.text(chosen)
     if args.check:
-        committed = shipped.read_shipped() if shipped.SHIPPED.exists() else {}
+        committed = shipped.read_shipped(shipped.SHIPPED) if shipped.SHIPPED.exists() else {}
         differ = {stage: (committed.get(stage), method) for stage, method in chosen.items()
                   if committed.get(stage) != method}
         if differ:
@@ -182,6 +193,12 @@ def command_select(args):
             return 1
         print(f"{shipped.SHIPPED.relative_to(ROOT)} holds the choice of the bench results")
     else:
+        # the rows of the other kit's stages are kept as committed
+        kept = shipped.read_shipped(shipped.SHIPPED) if shipped.SHIPPED.exists() else {}
+        merged = {stage: method for stage, method in kept.items() if ALL_STAGES.get(stage, None) is None
+                  or ALL_STAGES[stage].kit != args.kit}
+        merged |= chosen
+        text = shipped.text({stage: merged[stage] for stage in ALL_STAGES if stage in merged})
         shipped.SHIPPED.parent.mkdir(parents=True, exist_ok=True)
         shipped.SHIPPED.write_text(text)
         print(f"wrote {shipped.SHIPPED.relative_to(ROOT)}")
@@ -196,11 +213,12 @@ def main(argv=None):
 
     nets = commands.add_parser("nets", help="write the net cases under tests/cases")
     nets.add_argument("stages", nargs="*")
+    nets.add_argument("--kit", choices=list(KITS), default=KIT, help="the kit whose stages are written")
     nets.set_defaults(handler=command_nets)
 
     bench = commands.add_parser("bench", help="play one stage back at one corner and print its figures")
-    bench.add_argument("stage", choices=sorted(STAGES))
-    bench.add_argument("--corner", choices=CORNER_NAMES)
+    bench.add_argument("stage", choices=sorted(ALL_STAGES))
+    bench.add_argument("--corner", choices=KIT_CORNERS)
     bench.add_argument("--no-cache", action="store_true")
     bench.add_argument("--speed", action="store_true", help="also time each model alone")
     bench.add_argument("--options", help="option changes, such as 'reltol=1e-2 method=trap'")
@@ -210,6 +228,7 @@ def main(argv=None):
 
     timing = commands.add_parser("time", help="time one transient of a deck")
     timing.add_argument("deck")
+    timing.add_argument("--osdi", action="append", default=[], help="an OSDI module to load first")
     timing.set_defaults(handler=command_time)
 
     run = commands.add_parser("run", help="play stages back at corners, one process each")
@@ -227,7 +246,8 @@ def main(argv=None):
     judging.set_defaults(handler=command_verdict)
 
     select = commands.add_parser("select", help="choose each stage's shipped method from the bench results")
-    select.add_argument("--stages", nargs="*", choices=sorted(STAGES))
+    select.add_argument("--stages", nargs="*", choices=sorted(ALL_STAGES))
+    select.add_argument("--kit", choices=list(KITS), default=KIT, help="the kit whose stages and corners are judged")
     select.add_argument("--check", action="store_true", help="fail if the committed choice differs")
     select.set_defaults(handler=command_select)
 

@@ -6,11 +6,20 @@ import scipy.linalg
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
-from adpole.kit import LAYERS
+from adpole.kit import KITS, LAYERS
+
+
+def parameter_names(layers):
+    """The width parameters of the layers, then their thickness parameters."""
+    return tuple(f"w_{layer}" for layer in layers) + tuple(f"t_{layer}" for layer in layers)
+
 
 WIDTHS = tuple(f"w_{layer}" for layer in LAYERS)
 THICKNESSES = tuple(f"t_{layer}" for layer in LAYERS)
 PARAMETERS = WIDTHS + THICKNESSES
+
+# every kit has three routing layers, so a layer's place in its kit fixes its parameters' places in a point
+LAYER_PLACE = {layer: place for description in KITS.values() for place, layer in enumerate(description.layers)}
 SEGMENT_UM = 10.0
 FD_STEP = 1e-3
 SECOND_STEP = 1e-2
@@ -22,11 +31,13 @@ EDGE_EXPONENT = 0.222
 
 
 def width_index(layer):
-    return PARAMETERS.index(f"w_{layer}")
+    if layer not in LAYER_PLACE:
+        raise ValueError(f"layer {layer!r} is no routing layer of {' or '.join(KITS)}")
+    return LAYER_PLACE[layer]
 
 
 def thickness_index(layer):
-    return PARAMETERS.index(f"t_{layer}")
+    return width_index(layer) + len(WIDTHS)
 
 
 def point(p):
@@ -91,6 +102,7 @@ class Netlist:
     segments: list
     vias: list
     sink_cap: float
+    layers: tuple = LAYERS
     G0: sp.csr_matrix = None
     Gk: list = field(default_factory=list)
     C0: sp.csr_matrix = None
@@ -101,6 +113,10 @@ class Netlist:
     @property
     def size(self):
         return len(self.nodes)
+
+    @property
+    def parameters(self):
+        return parameter_names(self.layers)
 
     def G(self, p, order=2):
         return taylor(self.G0, self.Gk, self.G2, point(p), order)
@@ -159,35 +175,37 @@ def build(case, tech, sink_cap):
     names = [_clean(name) for name in nodes]
     if len(set(names)) != len(names):
         raise ValueError(f"{case.path}: node names collide once written for SPICE")
-    netlist = Netlist(names, sinks, segments, vias, sink_cap)
+    netlist = Netlist(names, sinks, segments, vias, sink_cap, tuple(tech.layers))
     netlist.G0, netlist.Gk, netlist.C0, netlist.Ck, netlist.G2, netlist.C2 = _stamp(netlist)
     return netlist
 
 
 def _stamp(netlist):
     size = netlist.size
+    layers = netlist.layers
+    parameters = netlist.parameters
     rows, cols = [], []
-    g0, gk = [], [[] for _ in PARAMETERS]
-    gwt = {layer: [] for layer in LAYERS}
-    cap_nodes, c0, ck = [], [], [[] for _ in PARAMETERS]
-    ctt = {layer: [] for layer in LAYERS}
+    g0, gk = [], [[] for _ in parameters]
+    gwt = {layer: [] for layer in layers}
+    cap_nodes, c0, ck = [], [], [[] for _ in parameters]
+    ctt = {layer: [] for layer in layers}
 
     def branch(a, b, value, layer):
         for i, j, sign in ((a, a, 1.0), (b, b, 1.0), (a, b, -1.0), (b, a, -1.0)):
             rows.append(i)
             cols.append(j)
             g0.append(sign * value)
-            for k, name in enumerate(PARAMETERS):
+            for k, name in enumerate(parameters):
                 gk[k].append(sign * value if name in (f"w_{layer}", f"t_{layer}") else 0.0)
-            for name in LAYERS:
+            for name in layers:
                 gwt[name].append(sign * value if name == layer else 0.0)
 
     def ground(a, value, area, edge, layer):
         cap_nodes.append(a)
         c0.append(value)
-        for k, name in enumerate(PARAMETERS):
+        for k, name in enumerate(parameters):
             ck[k].append(area if name == f"w_{layer}" else edge * EDGE_EXPONENT if name == f"t_{layer}" else 0.0)
-        for name in LAYERS:
+        for name in layers:
             ctt[name].append(edge * EDGE_EXPONENT * (EDGE_EXPONENT - 1.0) / 2.0 if name == layer else 0.0)
 
     # conductance is bilinear in (w, t), and the edge capacitance goes as (1 + t)^a
@@ -205,9 +223,9 @@ def _stamp(netlist):
     def matrix(values, r, c):
         return sp.csr_matrix((values, (r, c)), shape=(size, size))
 
-    G2 = [(width_index(layer), thickness_index(layer), matrix(gwt[layer], rows, cols)) for layer in LAYERS]
+    G2 = [(width_index(layer), thickness_index(layer), matrix(gwt[layer], rows, cols)) for layer in layers]
     C2 = [(thickness_index(layer), thickness_index(layer), matrix(ctt[layer], cap_nodes, cap_nodes))
-          for layer in LAYERS]
+          for layer in layers]
     return (
         matrix(g0, rows, cols),
         [matrix(values, rows, cols) for values in gk],
@@ -246,14 +264,14 @@ def assemble_exact(netlist, p):
     return G, C
 
 
-def thickness_point(nominal, corner):
+def thickness_point(nominal, corner, layers=LAYERS):
     """The point whose thickness change gives each layer the corner tech's sheet resistance, widths nominal.
 
     Only RPERSQ is read, so vias and the dielectric stay nominal and the point is a thickness sample, not
     the kit's RC corner.
     """
     p = [0.0] * len(PARAMETERS)
-    for layer in LAYERS:
+    for layer in layers:
         p[thickness_index(layer)] = nominal.layers[layer].rpersq / corner.layers[layer].rpersq - 1.0
     return tuple(p)
 
@@ -261,7 +279,7 @@ def thickness_point(nominal, corner):
 def absent_layers(netlist):
     """Layers that carry no wire in the net, whose sensitivities are exactly zero."""
     used = {segment.layer for segment in netlist.segments}
-    return [layer for layer in LAYERS if layer not in used]
+    return [layer for layer in netlist.layers if layer not in used]
 
 
 def _offset(steps):
@@ -298,7 +316,7 @@ def sensitivity_fd_error(netlist, step=FD_STEP):
     """
     worst = 0.0
     compared = 0
-    for k, name in enumerate(PARAMETERS):
+    for k, name in enumerate(netlist.parameters):
         g_plus, c_plus = assemble_exact(netlist, _offset([(k, step)]))
         g_minus, c_minus = assemble_exact(netlist, _offset([(k, -step)]))
         pairs = (("sensitivity G", netlist.Gk[k], g_plus, g_minus), ("sensitivity C", netlist.Ck[k], c_plus, c_minus))
@@ -352,14 +370,14 @@ def second_order_fd_error(netlist, step=SECOND_STEP, points=5, pairs=None):
     """
     analytic = second_derivatives(netlist)
     if pairs is None:
-        pairs = [(width_index(layer), thickness_index(layer)) for layer in LAYERS]
-        pairs += [(thickness_index(layer), thickness_index(layer)) for layer in LAYERS]
+        pairs = [(width_index(layer), thickness_index(layer)) for layer in netlist.layers]
+        pairs += [(thickness_index(layer), thickness_index(layer)) for layer in netlist.layers]
     worst = 0.0
     compared = 0
     for i, j in pairs:
         key = (min(i, j), max(i, j))
         differences = second_differences(netlist, key[0], key[1], step, points)
-        name = f"{PARAMETERS[key[0]]} {PARAMETERS[key[1]]}"
+        name = f"{netlist.parameters[key[0]]} {netlist.parameters[key[1]]}"
         for label, exact, difference, nominal in zip(("second derivative G", "second derivative C"), analytic[key],
                                                      differences, (netlist.G0, netlist.C0)):
             value = _relative(label, name, exact, difference, SECOND_FLOOR * spla.norm(nominal))
@@ -384,7 +402,7 @@ def taylor_table(netlist, value=0.3):
     points += [(a, b) for a in (value, -value) for b in (value, -value)]
     a = EDGE_EXPONENT
     rows = {}
-    for layer in LAYERS:
+    for layer in netlist.layers:
         segment = next((s for s in netlist.segments if s.layer == layer), None)
         for w, t in points:
             if segment is None:

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from adpole.kit import CUTS, LAYERS
-from adpole.stages import STAGES
+from adpole.kit import KIT, describe
+from adpole.stages import ALL_STAGES
 
 
 JITTER = (0.85, 1.15)
@@ -79,8 +79,10 @@ def _fields(path, line, statement, fields, counts, usage):
         raise CaseError(f"{path}:{line}: {statement} takes {usage}, found {len(fields) - 1} fields")
 
 
-def read_case(path) -> Case:
+def read_case(path, kit=KIT) -> Case:
+    """The case at path, whose layers and cuts must be those of the kit."""
     path = Path(path)
+    layers, cuts = describe(kit).layers, describe(kit).cuts
     try:
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
@@ -133,8 +135,8 @@ def read_case(path) -> Case:
         elif statement == "wire":
             _fields(path, number, "wire", fields, (5, 6), "FROM TO LAYER LENGTH_UM [WIDTH_UM]")
             node_a, node_b, layer = fields[1:4]
-            if layer not in LAYERS:
-                raise CaseError(f"{path}:{number}: unknown layer '{layer}', expected one of {', '.join(LAYERS)}")
+            if layer not in layers:
+                raise CaseError(f"{path}:{number}: unknown layer '{layer}', expected one of {', '.join(layers)}")
             length = _number(path, number, "length", fields[4])
             width = _number(path, number, "width", fields[5]) if len(fields) == 6 else None
             if node_a == node_b:
@@ -146,8 +148,8 @@ def read_case(path) -> Case:
         elif statement == "via":
             _fields(path, number, "via", fields, (4,), "FROM TO CUT")
             node_a, node_b, cut = fields[1:4]
-            if cut not in CUTS:
-                raise CaseError(f"{path}:{number}: unknown cut '{cut}', expected one of {', '.join(CUTS)}")
+            if cut not in cuts:
+                raise CaseError(f"{path}:{number}: unknown cut '{cut}', expected one of {', '.join(cuts)}")
             if node_a == node_b:
                 raise CaseError(f"{path}:{number}: via from node '{node_a}' to itself")
             vias.append(Via(node_a, node_b, cut, number))
@@ -199,15 +201,17 @@ def capacitance_per_um(tech, layer: str) -> float:
     return metal.cap_area * metal.width + 2 * metal.cap_edge
 
 
-def _branch_layer(level):
-    return "met3" if level % 2 else "met4"
+def _branch_layer(level, layers):
+    return layers[1] if level % 2 else layers[2]
 
 
 class _Tree:
-    def __init__(self):
+    def __init__(self, layers, cuts):
         self.count = 0
         self.elements = []
         self.sinks = []
+        self.layers = layers
+        self.cuts = cuts
 
     def node(self):
         self.count += 1
@@ -224,22 +228,25 @@ class _Tree:
         return node_b
 
     def descend(self, node, upper, lower):
-        if (upper, lower) in (("met4", "met3"), ("met3", "met4")):
-            return self.via(node, "via3")
-        if (upper, lower) == ("met3", "met2"):
-            return self.via(node, "via2")
-        if (upper, lower) == ("met4", "met2"):
-            return self.via(self.via(node, "via3"), "via2")
+        # layers run bottom to top, and cuts[k] joins layers[k] to layers[k + 1]
+        bottom, middle, top = self.layers
+        lower_cut, upper_cut = self.cuts
+        if (upper, lower) in ((top, middle), (middle, top)):
+            return self.via(node, upper_cut)
+        if (upper, lower) == (middle, bottom):
+            return self.via(node, lower_cut)
+        if (upper, lower) == (top, bottom):
+            return self.via(self.via(node, upper_cut), lower_cut)
         raise ValueError(f"no via stack from {upper} to {lower}")
 
 
 def _grow(tree, node, layer, level, levels):
     # lengths halve every second level, the trunk being level 0
     if level > levels:
-        leg = tree.descend(node, layer, "met2")
-        tree.sinks.append(tree.wire(leg, "met2", 0.5 ** (level // 2)))
+        leg = tree.descend(node, layer, tree.layers[0])
+        tree.sinks.append(tree.wire(leg, tree.layers[0], 0.5 ** (level // 2)))
         return
-    branch = _branch_layer(level)
+    branch = _branch_layer(level, tree.layers)
     start = tree.descend(node, layer, branch)
     for _ in range(2):
         end = tree.wire(start, branch, 0.5 ** (level // 2))
@@ -262,11 +269,13 @@ def generate(stage, tech, sink_cap: float) -> str:
         )
 
     # topology
-    tree = _Tree()
+    description = describe(stage.kit)
+    tree = _Tree(description.layers, description.cuts)
+    top = description.layers[2]
     driver = tree.node()
-    trunk = tree.via(tree.via(driver, "via2"), "via3")
-    hub = tree.wire(trunk, "met4", 1.0)
-    _grow(tree, hub, "met4", 1, sinks.bit_length() - 1)
+    trunk = tree.via(tree.via(driver, description.cuts[0]), description.cuts[1])
+    hub = tree.wire(trunk, top, 1.0)
+    _grow(tree, hub, top, 1, sinks.bit_length() - 1)
 
     # jitter, then one scale for the target load
     wires = [element for element in tree.elements if element[0] == "wire"]
@@ -291,27 +300,28 @@ def generate(stage, tech, sink_cap: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_cases(root, tech, sink_cap: float, stages=None) -> list[Path]:
-    """Write and read back the case of each stage (all of STAGES by default) under root.
+def write_cases(root, tech, sink_cap: float, stages=None, kit=KIT) -> list[Path]:
+    """Write and read back the case of each stage of the kit (all of them by default) under root.
 
     Every name is checked and every text generated before the first file is written.
     """
-    stages = list(STAGES.values() if stages is None else stages)
-    unknown = [stage for stage in stages if isinstance(stage, str) and stage not in STAGES]
+    known = {name: stage for name, stage in ALL_STAGES.items() if stage.kit == kit}
+    stages = list(known.values() if stages is None else stages)
+    unknown = [stage for stage in stages if isinstance(stage, str) and stage not in known]
     if unknown:
         names = ", ".join(repr(name) for name in unknown)
-        raise ValueError(f"unknown stage{'s' if len(unknown) > 1 else ''} {names}, expected one of {', '.join(STAGES)}")
-    chosen = [STAGES[stage] if isinstance(stage, str) else stage for stage in stages]
+        raise ValueError(f"unknown stage{'s' if len(unknown) > 1 else ''} {names}, expected one of {', '.join(known)}")
+    chosen = [known[stage] if isinstance(stage, str) else stage for stage in stages]
     texts = [(Path(root) / stage.case, generate(stage, tech, sink_cap)) for stage in chosen]
 
     # each file is read back under a temporary name before it replaces the committed case
     written = []
-    for path, text in texts:
+    for (path, text), stage in zip(texts, chosen):
         path.parent.mkdir(parents=True, exist_ok=True)
         fresh = path.with_name(path.name + ".new")
         fresh.write_text(text, encoding="utf-8")
         try:
-            read_case(fresh)
+            read_case(fresh, stage.kit)
         except CaseError:
             fresh.unlink()
             raise

@@ -12,7 +12,8 @@ import numpy as np
 import pandas as pd
 
 from adpole import measure
-from adpole.netlist import PARAMETERS, WIDTHS, point
+from adpole.kit import SG13G2, SKY130, describe
+from adpole.netlist import PARAMETERS, WIDTHS, parameter_names, point
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "decks" / "stage.sp"
@@ -31,6 +32,27 @@ EDGES = ("rise", "fall")
 QUANTITIES = ("stage_delay", "net_delay", "slew")
 COLUMNS = ("sample", *PARAMETERS, "copy", "sink", "edge", *QUANTITIES)
 SOURCE_FILES = ("measure.py", "playback.py", "ngspice.py")
+
+
+@dataclass(frozen=True)
+class Supplies:
+    """How a kit's stage deck feeds its cells: the template, the supply ports, the sources and the port nodes."""
+    template: Path
+    rails: tuple
+    sources: dict
+    cell_ports: dict
+
+
+# the sg13g2 cells have one rail and one ground, and no keep-alive supply
+KIT_SUPPLIES = {
+    SKY130.name: Supplies(TEMPLATE, RAILS, SOURCES, CELL_PORTS),
+    SG13G2.name: Supplies(ROOT / "decks" / "stage_sg13g2.sp", ("VDD", "VSS"), {"VDD": "vvdd"},
+                          {"VDD": "vdd", "VSS": "vss", "A": "in"}),
+}
+
+
+def columns(parameters=PARAMETERS):
+    return ("sample", *parameters, "copy", "sink", "edge", *QUANTITIES)
 
 
 class CacheError(Exception):
@@ -102,8 +124,8 @@ class Thresholds:
     derate: float
 
     @classmethod
-    def from_library(cls, library):
-        swing = library.voltage_map["KAPWR"]
+    def from_library(cls, library, swing=None):
+        swing = library.voltage_map["KAPWR"] if swing is None else swing
         return cls(
             swing=swing,
             input_rise=library.input_threshold_pct_rise / 100 * swing,
@@ -140,6 +162,9 @@ class Deck:
     inverting: bool
     driver: str
     driver_ports: list
+    parameters: tuple = PARAMETERS
+    sources: dict = field(default_factory=lambda: dict(SOURCES))
+    rails: tuple = RAILS
 
 
 def own_header(kitcorner, models=None):
@@ -152,16 +177,33 @@ def own_header(kitcorner, models=None):
     ]
 
 
-def deck(stage, corner, library, header, cells, models):
-    """The stage deck with one copy of the stage for each model, all on one input source."""
+def deck_swing(kit_name, rails):
+    """The input swing of a kit's stage deck: KAPWR of the lpflow cells, VDD of the sg13g2 cells."""
+    pin = "KAPWR" if kit_name == SKY130.name else "VDD"
+    if pin not in rails:
+        raise ValueError(f"no {pin} voltage for the {kit_name} deck among {', '.join(rails) or 'no supplies'}")
+    return rails[pin]
+
+
+def deck(stage, corner, library, header, cells, models, rails=None):
+    """The stage deck with one copy of the stage for each model, all on one input source.
+
+    rails maps each supply pin to its voltage, by default the voltage_map of the library (sky130). The
+    template, the supply sources and the parameter names are those of the stage's kit.
+    """
+    supplies = KIT_SUPPLIES[stage.kit]
+    parameters = parameter_names(describe(stage.kit).layers)
+    rails = dict(library.voltage_map) if rails is None else dict(rails)
+    swing = deck_swing(stage.kit, rails)
     cells_text = Path(cells).read_text()
     order = cell_ports(cells_text, stage.driver)
-    thresholds = Thresholds.from_library(library)
+    thresholds = Thresholds.from_library(library, swing)
     rise, fall = thresholds.ramp(library)
     fall_start = RISE_START + HALF_PERIOD
     tstop = fall_start + HALF_PERIOD
     copy_lines = []
-    save = ["v(in)"] + [f"v({CELL_PORTS[rail]})" for rail in RAILS] + [f"i({source})" for source in SOURCES.values()]
+    save = ["v(in)"] + [f"v({supplies.cell_ports[rail]})" for rail in supplies.rails]
+    save += [f"i({source})" for source in supplies.sources.values()]
     sinks = None
     for copy, model in models.items():
         if sinks is None:
@@ -170,14 +212,14 @@ def deck(stage, corner, library, header, cells, models):
             raise ValueError(f"model {model.subcircuit} has sinks {model.ports[1:]}, the other copies {sinks}")
         connection = []
         for port in order:
-            if port in CELL_PORTS:
-                connection.append(CELL_PORTS[port])
+            if port in supplies.cell_ports:
+                connection.append(supplies.cell_ports[port])
             elif port in ("X", "Y"):
                 connection.append(f"{copy}_drv")
             else:
                 raise ValueError(f"{stage.driver} has a port {port} the deck does not know")
         net_nodes = [f"{copy}_drv"] + [f"{copy}_{name}" for name in sinks]
-        params = " ".join(f"{name}={{{name}}}" for name in PARAMETERS)
+        params = " ".join(f"{name}={{{name}}}" for name in parameters)
         copy_lines.append(f"* {copy}")
         copy_lines.append(f"X{copy}_cell {' '.join(connection)} {stage.driver}")
         copy_lines.append(f"X{copy}_net {' '.join(net_nodes)} {model.subcircuit} {params}")
@@ -191,9 +233,7 @@ def deck(stage, corner, library, header, cells, models):
         "HEADER": header_lines,
         "CELLS": str(cells),
         "MODELS": "\n".join(f".include {model.path}" for model in models.values()),
-        "KAPWR": repr(library.voltage_map["KAPWR"]),
-        "VPWR": repr(library.voltage_map["VPWR"]),
-        "VPB": repr(library.voltage_map["VPB"]),
+        **{rail: repr(rails[rail]) for rail in supplies.sources},
         "SWING": repr(thresholds.swing),
         "RISE_START": f"{RISE_START:.9g}",
         "RISE_END": f"{RISE_START + rise:.9g}",
@@ -204,14 +244,15 @@ def deck(stage, corner, library, header, cells, models):
         "OPTIONS": OPTIONS,
         "ANALYSIS": ANALYSIS.format(tstop=f"{tstop:.9g}"),
     }
-    text = TEMPLATE.read_text()
+    text = supplies.template.read_text()
     for key, value in substitutions.items():
         text = text.replace(f"@{key}@", value)
     leftover = re.findall(r"@[A-Z_]+@", text)
     if leftover:
-        raise ValueError(f"{TEMPLATE}: no value for {', '.join(sorted(set(leftover)))}")
+        raise ValueError(f"{supplies.template}: no value for {', '.join(sorted(set(leftover)))}")
     windows = {"rise": (RISE_START, fall_start), "fall": (fall_start, tstop)}
-    return Deck(text, list(models), sinks, tstop, windows, stage.inverting, stage.driver, order)
+    return Deck(text, list(models), sinks, tstop, windows, stage.inverting, stage.driver, order, parameters,
+                dict(supplies.sources), supplies.rails)
 
 
 # files that ngspice reads
@@ -354,7 +395,7 @@ def measure_copy(vectors, deck, thresholds, copy):
     return result, missing
 
 
-def supply_charge(vectors, window):
+def supply_charge(vectors, window, sources=None):
     """Charge each supply source delivers inside the window, in coulombs."""
     time = np.asarray(vectors["time"], dtype=float)
     start, end = window
@@ -362,7 +403,7 @@ def supply_charge(vectors, window):
     if inside.sum() < 2:
         raise ValueError(f"fewer than two time points lie in the window {start:.4g} to {end:.4g} s")
     charge = {}
-    for rail, source in SOURCES.items():
+    for rail, source in (SOURCES if sources is None else sources).items():
         current = np.asarray(vectors[f"i({source})"], dtype=float)[inside]
         if not np.all(np.isfinite(current)):
             raise ValueError(f"i({source}) is not finite inside the window")
@@ -384,7 +425,7 @@ def output_rise_window(deck):
 
 # supplies as the deck connects them
 
-def supply_nodes(deck_text, cell, ports):
+def supply_nodes(deck_text, cell, ports, rails=RAILS):
     """(instance, port, node) of every supply port of every instance of cell, as the deck's lines connect them."""
     found = []
     for line in deck_text.splitlines():
@@ -394,7 +435,7 @@ def supply_nodes(deck_text, cell, ports):
         nodes = words[1:-1]
         if len(nodes) != len(ports):
             raise ValueError(f"instance {words[0]} has {len(nodes)} nodes, {cell} has ports {' '.join(ports)}")
-        found += [(words[0], port, node) for port, node in zip(ports, nodes) if port in RAILS]
+        found += [(words[0], port, node) for port, node in zip(ports, nodes) if port in rails]
     if not found:
         raise ValueError(f"the deck has no instance of {cell}")
     return found
@@ -428,7 +469,7 @@ def read_cached(path, deck):
                         value = times[quantity]
                         if value is not None and not isinstance(value, float):
                             raise TypeError(f"{copy} {sink}/{edge} {quantity} is {value!r}")
-        for rail in SOURCES:
+        for rail in deck.sources:
             if not isinstance(charge[rail], float):
                 raise TypeError(f"supply charge of {rail} is {charge[rail]!r}")
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -440,7 +481,7 @@ def read_cached(path, deck):
 def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_cache, log):
     """Loop the samples inside one loaded session, reading each from the cache where it can.
 
-    Returns the times as a frame of COLUMNS, the supply charge of each sample's output rise, and the
+    Returns the times as a frame of the deck's columns, the supply charge of each sample's output rise, and the
     seconds of each transient simulated.
     """
     rows = []
@@ -454,8 +495,9 @@ def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_ca
             log(f"sample {sample.name} p={sample.p}: from cache {path.name}")
         else:
             session = session() if callable(session) else session
-            for name, value in zip(PARAMETERS, sample.p):
-                session.command(f"alterparam {name}={value!r}")
+            # ngspice keeps parameter names in lower case, and alterparam matches them exactly
+            for name, value in zip(deck.parameters, sample.p):
+                session.command(f"alterparam {name.lower()}={value!r}")
             session.command("reset")
             started = clock.perf_counter()
             session.command("run")
@@ -463,14 +505,14 @@ def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_ca
             timing.append(elapsed)
             names = ["time", "v(in)"] + [f"v({copy}_drv)" for copy in deck.copies]
             names += [f"v({copy}_{sink})" for copy in deck.copies for sink in deck.sinks]
-            names += [f"i({source})" for source in SOURCES.values()]
+            names += [f"i({source})" for source in deck.sources.values()]
             vectors = {name: session.vector(name) for name in names}
             copies = {}
             for copy in deck.copies:
                 copies[copy], missing = measure_copy(vectors, deck, thresholds, copy)
                 for line in missing:
                     log(f"sample {sample.name}: missing time, {line}")
-            charge = supply_charge(vectors, output_rise_window(deck))
+            charge = supply_charge(vectors, output_rise_window(deck), deck.sources)
             session.command("destroy all")
             Path(cache_dir).mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps({"sample": sample.name, "p": sample.p, "copies": copies,
@@ -482,7 +524,7 @@ def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_ca
                 sink, edge = item.split("/")
                 rows.append((sample.name, *sample.p, copy, sink, edge,
                              *(math.nan if times[q] is None else times[q] for q in QUANTITIES)))
-    return pd.DataFrame(rows, columns=list(COLUMNS)), charges, timing
+    return pd.DataFrame(rows, columns=list(columns(deck.parameters))), charges, timing
 
 
 # errors against the full net

@@ -350,12 +350,12 @@ def cached_study(netlist, models, label="", seed=SEED, count=SAMPLES, cache_dir=
 def stage_net(stage_name, corner):
     from adpole import characterise, kit, nets
     from adpole.netlist import build
-    from adpole.stages import SINK_CELL, STAGES
+    from adpole.stages import ALL_STAGES
 
-    stage = STAGES[stage_name]
-    kitcorner = kit.load_corner(corner, cells=(SINK_CELL,))
-    sink_cap = characterise.sink_capacitance(SINK_CELL, corner)["capacitance"]
-    return build(nets.read_case(ROOT / stage.case), kitcorner.tech, sink_cap)
+    stage = ALL_STAGES[stage_name]
+    kitcorner = kit.load_corner(corner, cells=(stage.sink_cell,), kit=stage.kit)
+    sink_cap = characterise.sink_capacitance(stage.sink_cell, corner, kit_name=stage.kit)["capacitance"]
+    return build(nets.read_case(ROOT / stage.case, stage.kit), kitcorner.tech, sink_cap)
 
 
 def stage_study(stage_name, corner, seed=SEED, count=SAMPLES, cache_dir=None, use_cache=True, **orders):
@@ -468,6 +468,13 @@ def elmore_delays(netlist, p):
     return {netlist.nodes[node]: float(first[node - 1]) * PICOSECOND for node in netlist.sink_nodes()}
 
 
+def slowest_elmore(netlist, box=BOX):
+    """The largest Elmore delay of any sink at the all-minus point of the box, in seconds, with its sink."""
+    delays = elmore_delays(netlist, (-box,) * len(PARAMETERS))
+    sink = max(delays, key=delays.get)
+    return delays[sink], sink
+
+
 def elmore_figure(netlist, frame, reference="full"):
     """Worst |t_Elmore - t_net| / max(5% t_net, 2 ps) over the unseen samples, sinks and edges.
 
@@ -477,7 +484,7 @@ def elmore_figure(netlist, frame, reference="full"):
     """
     from adpole import measure, playback
 
-    columns = list(PARAMETERS)
+    columns = list(netlist.parameters)
     unseen = frame[(frame["sample"] != "nominal") & (frame["copy"] == reference)]
     sinks = {netlist.nodes[node] for node in netlist.sink_nodes()}
     ratios = {}

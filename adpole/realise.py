@@ -11,21 +11,25 @@ def number(value):
     return f"{value:.17g}"
 
 
-def polynomial(coefficients, pairs=()):
+def params(names=PARAMETERS):
+    return " ".join(f"{name}=0" for name in names)
+
+
+def polynomial(coefficients, pairs=(), names=PARAMETERS):
     """The SPICE expression a0 + sum a_k p_k + sum b_ij p_i p_j, terms with a zero factor left out.
 
-    coefficients holds a0 and one a_k for each of PARAMETERS, then one b for each (i, j) of pairs.
+    coefficients holds a0 and one a_k for each of the parameter names, then one b for each (i, j) of pairs.
     """
-    first = len(PARAMETERS) + 1
+    first = len(names) + 1
     if len(coefficients) != first + len(pairs):
         raise ValueError(f"{len(coefficients)} coefficients for {first} Taylor terms and {len(pairs)} products")
     terms = [number(coefficients[0])]
-    for coefficient, name in zip(coefficients[1:first], PARAMETERS):
+    for coefficient, name in zip(coefficients[1:first], names):
         if coefficient != 0.0:
             terms.append(f"{number(coefficient)}*{name}")
     for coefficient, (i, j) in zip(coefficients[first:], pairs):
         if coefficient != 0.0:
-            terms.append(f"{number(coefficient)}*{PARAMETERS[i]}*{PARAMETERS[j]}")
+            terms.append(f"{number(coefficient)}*{names[i]}*{names[j]}")
     return "{" + "+".join(terms).replace("+-", "-") + "}"
 
 
@@ -36,7 +40,7 @@ def ports(netlist):
 def full_subcircuit(netlist, name, source):
     lines = [
         f"* full net {name}, written by adpole (adpole/realise.py) from {source}",
-        f".subckt {name} {' '.join(ports(netlist))} params: {PARAMS}",
+        f".subckt {name} {' '.join(ports(netlist))} params: {params(netlist.parameters)}",
     ]
     nodes = netlist.nodes
     for index, segment in enumerate(netlist.segments):
@@ -72,7 +76,7 @@ def reduced_subcircuit(reduced, netlist, name, source, taylor_order=2):
     lines = [
         f"* {reduced.method} model {name} of order {order}, Taylor terms of order {taylor_order}, "
         f"written by adpole (adpole/realise.py) from {source}",
-        f".subckt {name} {' '.join(ports(netlist))} params: {PARAMS}",
+        f".subckt {name} {' '.join(ports(netlist))} params: {params(netlist.parameters)}",
     ]
     for label, base, slopes, terms, element in (
         ("G", reduced.Gr0, reduced.Grk, reduced.Gr2, "G"),
@@ -87,9 +91,10 @@ def reduced_subcircuit(reduced, netlist, name, source, taylor_order=2):
                 branch = -_coefficients(base, slopes, seconds, i, j)
                 if np.any(branch != 0.0):
                     lines.append(_element(element, f"{label}{i}_{j}", states[i], states[j],
-                                          polynomial(branch, pairs)))
+                                          polynomial(branch, pairs, netlist.parameters)))
             if np.any(row != 0.0):
-                lines.append(_element(element, f"{label}{i}", states[i], "0", polynomial(row, pairs)))
+                lines.append(_element(element, f"{label}{i}", states[i], "0",
+                                      polynomial(row, pairs, netlist.parameters)))
     for index, (pin, node) in enumerate(netlist.sinks):
         weights = reduced.sink_rows[index]
         terms = [f"{number(weight)}*v({states[state]})" for state, weight in enumerate(weights) if weight != 0.0]

@@ -6,7 +6,7 @@ import numpy as np
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
-from adpole.netlist import LAYERS, PARAMETERS, taylor
+from adpole.netlist import PARAMETERS, taylor
 
 # kOhm, fF and ps: conductance in mS, capacitance in fF, time in ps
 SCALE_G = 1e3
@@ -61,6 +61,7 @@ class Reduced:
     vertex_detail: list = field(default_factory=list)
     first_order_nonpassive_vertices: int = 0
     convex_terms: list = field(default_factory=list)
+    parameters: tuple = PARAMETERS
 
     @property
     def order(self):
@@ -188,7 +189,7 @@ class Reducer:
     def sensitivities(self):
         return [(f"{label}_{parameter}", matrix)
                 for label, matrices in (("M", self.Gk), ("N", self.Ck))
-                for parameter, matrix in zip(PARAMETERS, matrices)]
+                for parameter, matrix in zip(self.netlist.parameters, matrices)]
 
     def groups(self):
         """Names of the nonzero sensitivities, grouped where their matrices are equal or proportional.
@@ -328,7 +329,7 @@ class Reducer:
 
         The width and thickness operators of a layer take the count of that layer's M or N.
         """
-        keys = [f"{label}_{layer}" for label in ("M", "N") for layer in LAYERS]
+        keys = [f"{label}_{layer}" for label in ("M", "N") for layer in self.netlist.layers]
         counts = (self.triplets,) * len(keys) if np.isscalar(self.triplets) else tuple(self.triplets)
         if len(counts) != len(keys) or any(int(count) != count or count < 1 for count in counts):
             raise ValueError(f"triplets must be a positive whole number or one for each of {', '.join(keys)}, "
@@ -387,6 +388,7 @@ class Reducer:
             span_residual=span,
             Gr2=[(i, j, congruence(m)) for i, j, m in netlist.G2],
             Cr2=[(i, j, congruence(m)) for i, j, m in netlist.C2],
+            parameters=netlist.parameters,
         )
         check_passivity(reduced)
         return reduced
@@ -401,8 +403,9 @@ def check_passivity(reduced, box=BOX):
     anything, so every vertex counts as failing.
     """
     points = vertices(box)
-    reduced.convex_terms = [PARAMETERS[i] for i, j, matrix in reduced.Cr2 if i == j and not negative(matrix)]
-    reduced.convex_terms += [PARAMETERS[i] for i, j, matrix in reduced.Gr2 if i == j and not negative(matrix)]
+    names = reduced.parameters
+    reduced.convex_terms = [names[i] for i, j, matrix in reduced.Cr2 if i == j and not negative(matrix)]
+    reduced.convex_terms += [names[i] for i, j, matrix in reduced.Gr2 if i == j and not negative(matrix)]
     reduced.vertex_detail = [passivity(reduced.G(p), reduced.C(p)) for p in points]
     failed = sum(1 for ok in reduced.vertex_detail if not ok)
     reduced.nonpassive_vertices = len(points) if reduced.convex_terms else failed

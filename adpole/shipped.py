@@ -68,5 +68,6 @@ def select(stages, corners=tuple(CORNERS), results=None):
 
 
 def text(chosen):
-    lines = ["# written by adpole select (adpole/shipped.py) from the bench results of tt, ss and ff", "stage,method"]
+    lines = ["# written by adpole select (adpole/shipped.py) from the bench results of each stage's kit corners "
+             "(tt, ss and ff for sky130A, typ, slow and fast for ihp-sg13g2)", "stage,method"]
     return "\n".join(lines + [f"{stage},{method}" for stage, method in chosen.items()]) + "\n"

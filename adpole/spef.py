@@ -9,7 +9,7 @@ import numpy as np
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
-from adpole.netlist import PARAMETERS, assemble_exact
+from adpole.netlist import assemble_exact
 
 ROOT = Path(__file__).resolve().parent.parent
 NET = "clk"
@@ -97,8 +97,8 @@ def _clean(name):
 
 def text(case, netlist, p, ends, design, note=""):
     """The SPEF of the full net at the parameter point p, without the sink pin capacitance."""
-    if len(p) != len(PARAMETERS):
-        raise SpefError(f"point {p} does not give one value for each of {', '.join(PARAMETERS)}")
+    if len(p) != len(netlist.parameters):
+        raise SpefError(f"point {p} does not give one value for each of {', '.join(netlist.parameters)}")
     names = node_names(netlist, ends)
     source = Path(case.path)
     try:
@@ -141,7 +141,7 @@ def text(case, netlist, p, ends, design, note=""):
         "*R_UNIT 1 OHM",
         "*L_UNIT 1 HENRY",
         f"// full net of {source}{note}",
-        "// " + " ".join(f"{name} {value!r}" for name, value in zip(PARAMETERS, p)),
+        "// " + " ".join(f"{name} {value!r}" for name, value in zip(netlist.parameters, p)),
         "",
         f"*D_NET {NET} {total:.12g}",
         "",

@@ -33,8 +33,11 @@ class StaError(Exception):
     pass
 
 
-def project_liberty(corner, root=ROOT):
-    return Path(root) / "build" / "lib" / corner / f"adpole_lpflow_{corner}.lib"
+LIBRARY_NAMES = {"sky130A": "lpflow", "ihp-sg13g2": "sg13g2"}
+
+
+def project_liberty(corner, root=ROOT, kit_name="sky130A"):
+    return Path(root) / "build" / "lib" / corner / f"adpole_{LIBRARY_NAMES[kit_name]}_{corner}.lib"
 
 
 def output_pin(library, cell):
@@ -178,7 +181,7 @@ def _liberty(path):
 
 
 def stage_terminals(stage, case, library):
-    return spef.terminals(case, stage.driver, output_pin(library, stage.driver), SINK_CELL, SINK_PIN)
+    return spef.terminals(case, stage.driver, output_pin(library, stage.driver), stage.sink_cell, SINK_PIN)
 
 
 def write_spef(stage, corner, case, netlist, ends, samples, root=ROOT):
@@ -346,25 +349,27 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
     from adpole import kit, measure, playback
     from adpole.playback import own_header
     from adpole.ngspice import Session
-    from adpole.stages import STAGES
+    from adpole.netlist import parameter_names
+    from adpole.stages import ALL_STAGES
 
-    stage = STAGES[stage_name]
-    kitcorner = kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
+    stage = ALL_STAGES[stage_name]
+    kitcorner = kit.load_corner(corner, cells=(stage.driver, stage.sink_cell), kit=stage.kit)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     name = f"{stage.name}_{corner}_lumped"
     path = run_dir / "lumped.sp"
     path.write_text(f"* lumped load of {stage.name} at {corner}, written by adpole (adpole/sta.py)\n"
-                    f".subckt {name} drv params: {realise.PARAMS}\n"
+                    f".subckt {name} drv params: {realise.params(parameter_names(kitcorner.kit.layers))}\n"
                     f"Cload drv 0 {load!r}\n.ends {name}\n")
     models = {"lumped": playback.Model(name, ("drv",), path)}
     header_lines = [f".include {header}"] if header else own_header(kitcorner)
     cells = Path(cells) if cells else kitcorner.plain_netlist
-    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models)
+    rails = {supply.pin: supply.voltage for supply in kitcorner.supplies}
+    deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models, rails)
     (run_dir / "lumped_stage.sp").write_text(deck.text)
-    thresholds = playback.Thresholds.from_library(kitcorner.library)
+    thresholds = playback.Thresholds.from_library(kitcorner.library, playback.deck_swing(stage.kit, rails))
 
-    session = Session(run_dir)
+    session = Session(run_dir, osdi=kitcorner.osdi)
     session.load(deck.text.splitlines())
     session.command("run")
     time = session.vector("time")
@@ -425,7 +430,7 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
         log(f"spef: spef_readback_error_pct not printed: {error}")
 
     # timed paths on the project's Liberty and on the kit's
-    for liberty, label, prefix in ((project_liberty(corner, root), "sta", ""),
+    for liberty, label, prefix in ((project_liberty(corner, root, stage.kit), "sta", ""),
                                    (library.path, "kit_sta", "kit_")):
         try:
             figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
@@ -453,12 +458,13 @@ def bench_inputs(stage_name, corner, root=ROOT):
     """Stage, kit corner, case and netlist as the stage bench builds them."""
     from adpole import characterise, kit, nets
     from adpole.netlist import build
-    from adpole.stages import STAGES
+    from adpole.stages import ALL_STAGES
 
-    stage = STAGES[stage_name]
-    kitcorner = kit.load_corner(corner, cells=(stage.driver, SINK_CELL))
-    case = nets.read_case(Path(root) / stage.case)
-    netlist = build(case, kitcorner.tech, characterise.sink_capacitance(SINK_CELL, corner)["capacitance"])
+    stage = ALL_STAGES[stage_name]
+    kitcorner = kit.load_corner(corner, cells=(stage.driver, stage.sink_cell), kit=stage.kit)
+    case = nets.read_case(Path(root) / stage.case, stage.kit)
+    sink_cap = characterise.sink_capacitance(stage.sink_cell, corner, kit_name=stage.kit)["capacitance"]
+    netlist = build(case, kitcorner.tech, sink_cap)
     return stage, kitcorner, case, netlist
 
 
