@@ -270,7 +270,7 @@ def half_period_figure(netlist, log):
     log(f"half period {playback.HALF_PERIOD / 1e-9:g} ns is {ratio:.1f} times the Elmore delay of the slowest sink "
         f"at the all-minus sample, {delay / 1e-12:.3f} ps at {sink} (at least {HALF_PERIOD_ELMORES} needed)")
     if ratio < HALF_PERIOD_ELMORES:
-        raise ValueError(f"the half period of {playback.HALF_PERIOD / 1e-9:g} ns is only {ratio:.2f} times the "
+        raise ValueError(f"the half period of {playback.HALF_PERIOD / 1e-9:g} ns is only {ratio:.4f} times the "
                          f"all-minus Elmore delay of {sink}, {delay / 1e-12:.3f} ps")
     return ratio
 
