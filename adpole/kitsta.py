@@ -6,8 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from adpole.kit import CORNERS
-from adpole.stages import BUILT
+from adpole.kit import CORNERS, KIT, KITS
+from adpole.stages import built
 
 BOUND_PCT = 10.0
 PREFIX = "kit:sta:"
@@ -108,10 +108,13 @@ def quote_matches(quoted, figure):
     return abs(value - figure) <= 0.5 * 10.0 ** -decimals * (1 + 1e-9)
 
 
-def check(figures, rows, stages, corners):
-    """Every problem of the kit:sta rows against the figures, one line each; an empty list passes."""
+def check(figures, rows, stages, corners, elsewhere=frozenset()):
+    """Every problem of the kit:sta rows against the figures, one line each; an empty list passes.
+
+    elsewhere holds the (stage, corner) keys of the other kit's stages, whose rows another report judges.
+    """
     problems = []
-    for key in sorted(set(rows) - {(stage, corner) for stage in stages for corner in corners}):
+    for key in sorted(set(rows) - {(stage, corner) for stage in stages for corner in corners} - set(elsewhere)):
         problems.append(f"kit:sta:{key[0]}/{key[1]} (line {rows[key].line}) names no built stage and corner")
     for stage in stages:
         for corner in corners:
@@ -147,10 +150,15 @@ def main(argv=None):
                                      description="check the kit:sta rows of a pending list against report.json")
     parser.add_argument("report", nargs="?")
     parser.add_argument("pending", nargs="?")
-    parser.add_argument("--stages", nargs="*", default=list(BUILT))
-    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--kit", choices=list(KITS), default=KIT, help="the kit whose stages the report holds")
+    parser.add_argument("--stages", nargs="*")
+    parser.add_argument("--corners", nargs="*")
     parser.add_argument("--rows", action="store_true", help="print the stretch rows that carry the kit figures")
     args = parser.parse_args(argv)
+    args.stages = list(built(args.kit)) if args.stages is None else args.stages
+    args.corners = list(KITS[args.kit].corner_table) if args.corners is None else args.corners
+    elsewhere = {(stage, corner) for name, description in KITS.items() if name != args.kit
+                 for stage in built(name) for corner in description.corner_table}
     if args.rows:
         print(spec_rows(args.stages, args.corners), end="")
         return 0
@@ -162,7 +170,7 @@ def main(argv=None):
     except KitStaError as error:
         print(f"kitsta: {error}", file=sys.stderr)
         return 1
-    problems = check(figures, rows, args.stages, args.corners)
+    problems = check(figures, rows, args.stages, args.corners, elsewhere)
     for line in problems:
         print(f"kitsta: {line}", file=sys.stderr)
     if problems:

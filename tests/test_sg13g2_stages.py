@@ -313,3 +313,48 @@ def test_select_of_the_sg13g2_kit_without_a_corner_fails(monkeypatch, tmp_path, 
     assert cli.main(["select", "--kit", "ihp-sg13g2", "--stages", "sgbuf1"]) == 1
     assert "typ/sgbuf1.json does not exist" in capsys.readouterr().err
     assert not (tmp_path / "shipped.csv").exists()
+
+
+# kit:sta rows of both kits in one pending list
+
+def kit_figures(values):
+    result = {}
+    for (stage, corner), (path, cell) in values.items():
+        result[f"spec.{stage}_kit_sta_{corner}"] = path
+        result[f"spec.{stage}_kit_cell_{corner}"] = cell
+    return result
+
+
+def test_kitsta_of_the_sg13g2_report_leaves_the_sky130_rows(tmp_path, capsys):
+    from adpole import kitsta
+
+    measured = {(stage, corner): (3.0, 2.5) for stage in SG13G2_STAGES for corner in ("typ", "slow", "fast")}
+    measured[("sgbuf16", "slow")] = (10.04, 9.5)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": kit_figures(measured)}))
+    listed = tmp_path / "pending"
+    sky130_row = "kit:sta:buf1/ss   kit_sta_path_error_pct = 30.6, kit_cell_error_pct = 27.2\n"
+    listed.write_text(sky130_row + "kit:sta:sgbuf16/slow   kit_sta_path_error_pct = 10.0, kit_cell_error_pct = 9.5\n")
+    assert kitsta.main([str(report), str(listed), "--kit", "ihp-sg13g2"]) == 0
+    assert "over 5 stages and 3 corners" in capsys.readouterr().out
+
+    # a miss just past the bound must be listed, and a row of no stage of either kit fails
+    listed.write_text(sky130_row)
+    assert kitsta.main([str(report), str(listed), "--kit", "ihp-sg13g2"]) == 1
+    assert "kit:sta:sgbuf16/slow: the kit paths miss 10%" in capsys.readouterr().err
+    listed.write_text("kit:sta:sgbuf16/tt   kit_sta_path_error_pct = 10.0, kit_cell_error_pct = 9.5\n")
+    assert kitsta.main([str(report), str(listed), "--kit", "ihp-sg13g2"]) == 1
+    assert "kit:sta:sgbuf16/tt (line 1) names no built stage and corner" in capsys.readouterr().err
+
+
+def test_kitsta_of_the_sg13g2_report_without_a_figure_fails(tmp_path, capsys):
+    from adpole import kitsta
+
+    measured = {(stage, corner): (3.0, 2.5) for stage in SG13G2_STAGES for corner in ("typ", "slow", "fast")}
+    del measured[("sginv8", "fast")]
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": kit_figures(measured)}))
+    listed = tmp_path / "pending"
+    listed.write_text("")
+    assert kitsta.main([str(report), str(listed), "--kit", "ihp-sg13g2"]) == 1
+    assert "report.json has no value of spec.sginv8_kit_sta_fast" in capsys.readouterr().err
