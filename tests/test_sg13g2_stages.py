@@ -229,7 +229,7 @@ def test_sg13g2_supply_charge_by_hand():
 
 
 def test_sg13g2_samples():
-    names = [sample.name for sample in baseline.kit_samples(kit.SG13G2.name)]
+    names = [sample.name for sample in playback.kit_samples(kit.SG13G2.name)]
     assert len(names) == 25 and not any(name.startswith("t_rc") for name in names)
     assert baseline.watched_samples(kit.SG13G2.name) == ["nominal"] + [f"factorial{index}" for index in range(1, 17)]
 
@@ -358,3 +358,16 @@ def test_kitsta_of_the_sg13g2_report_without_a_figure_fails(tmp_path, capsys):
     listed.write_text("")
     assert kitsta.main([str(report), str(listed), "--kit", "ihp-sg13g2"]) == 1
     assert "report.json has no value of spec.sginv8_kit_sta_fast" in capsys.readouterr().err
+
+
+# the fault of the sg13g2 configuration
+
+def test_low_vdd_fault_says_what_it_is_and_applies():
+    import subprocess
+
+    patch = ROOT / "tests" / "faults" / "sg13g2" / "low_vdd.patch"
+    assert patch.read_text().startswith("A deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--quiet", "-i", str(patch)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "tests/faults/sg13g2/low_vdd.patch" in (ROOT / "signoff" / "sg13g2_stages.toml").read_text()
