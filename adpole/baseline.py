@@ -42,13 +42,8 @@ class BaselineError(Exception):
     pass
 
 
-def kit_samples(kit_name=kit.KIT):
-    """The playback samples of a kit's stages; a kit with one tech LEF has no thickness samples."""
-    return playback.samples() if kit.describe(kit_name).rc_corner_lefs else playback.samples(thickness={})
-
-
 def watched_samples(kit_name=kit.KIT):
-    return [sample.name for sample in kit_samples(kit_name) if not sample.name.startswith("random")]
+    return [sample.name for sample in playback.kit_samples(kit_name) if not sample.name.startswith("random")]
 
 
 # options and analysis
@@ -834,7 +829,7 @@ def play(args):
     kit_name = ALL_STAGES[args.stage].kit
     watched = watched_samples(kit_name)
     bench.run_stage(args.stage, args.corner, header=args.header, cells=args.cells, use_cache=not args.no_cache,
-                    sample_list=[sample for sample in kit_samples(kit_name) if sample.name in watched],
+                    sample_list=[sample for sample in playback.kit_samples(kit_name) if sample.name in watched],
                     options=args.options, analysis=args.tran, models=args.models, out=args.out)
     return 0
 

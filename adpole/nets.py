@@ -79,9 +79,19 @@ def _fields(path, line, statement, fields, counts, usage):
         raise CaseError(f"{path}:{line}: {statement} takes {usage}, found {len(fields) - 1} fields")
 
 
-def read_case(path, kit=KIT) -> Case:
-    """The case at path, whose layers and cuts must be those of the kit."""
+def case_kit(path) -> str:
+    """The kit of the stage whose committed case is at path, the sky130 kit for any other file."""
+    root = Path(__file__).resolve().parent.parent
+    for stage in ALL_STAGES.values():
+        if (root / stage.case).resolve() == Path(path).resolve():
+            return stage.kit
+    return KIT
+
+
+def read_case(path, kit=None) -> Case:
+    """The case at path, whose layers and cuts must be those of the kit, by default the kit of its stage."""
     path = Path(path)
+    kit = case_kit(path) if kit is None else kit
     layers, cuts = describe(kit).layers, describe(kit).cuts
     try:
         text = path.read_text(encoding="utf-8")

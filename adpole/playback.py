@@ -103,6 +103,11 @@ def samples(box=BOX, seed=SAMPLE_SEED, thickness=None):
     return result
 
 
+def kit_samples(kit_name=SKY130.name):
+    """The samples of a kit's stages; a kit with one tech LEF has no thickness samples."""
+    return samples() if describe(kit_name).rc_corner_lefs else samples(thickness={})
+
+
 def cell_ports(cells_text, cell):
     match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", cells_text, re.MULTILINE | re.IGNORECASE)
     if not match:

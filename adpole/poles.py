@@ -633,12 +633,14 @@ def report(study, stream=sys.stdout):
 
 
 def main(argv=None):
-    from adpole.stages import STAGES
+    from adpole.kit import KITS
+    from adpole.stages import ALL_STAGES, STAGES
 
     parser = argparse.ArgumentParser(prog="python -m adpole.poles",
                                      description="dominant-pole errors of every model over the width box")
-    parser.add_argument("--stages", nargs="+", choices=sorted(STAGES), default=sorted(STAGES))
-    parser.add_argument("--corners", nargs="+", choices=("tt", "ss", "ff"), default=["tt", "ss", "ff"])
+    parser.add_argument("--stages", nargs="+", choices=sorted(ALL_STAGES), default=sorted(STAGES))
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"],
+                        choices=[name for description in KITS.values() for name in description.corner_table])
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--no-cache", action="store_true")
     parser.add_argument("--no-histogram", action="store_true")

@@ -4,9 +4,9 @@ import math
 import sys
 from pathlib import Path
 
-from adpole.kit import CORNERS
+from adpole.kit import KIT, KITS, SG13G2
 from adpole.shipped import RESULTS
-from adpole.stages import BUILT
+from adpole.stages import built
 
 COLUMNS = {
     "errors": [
@@ -117,6 +117,13 @@ TITLES = {
 }
 
 
+# the sg13g2 kit has one tech LEF and no keep-alive supply, so its tables leave out the thickness and KAPWR groups
+SG13G2_GROUPS = ("errors", "first_order", "places", "baselines", "poles", "timing", "checks", "orders")
+SG13G2_TITLES = {**TITLES, "first_order": "First-order copy of the document model (played at typ only)"}
+SG13G2_COLUMNS = {**COLUMNS, "checks": [column for column in COLUMNS["checks"] if column[1] != "kapwr_charge_share"]
+                  + [("half period / Elmore", "half_period_elmore_ratio")]}
+
+
 def number(value):
     if value is None:
         return "not printed"
@@ -183,7 +190,33 @@ def text(rows, commands, groups=tuple(COLUMNS)):
     return "\n".join(lines)
 
 
+def sg13g2_text(rows, commands):
+    """The section of the sg13g2 stages, which follows the sky130 text in doc/figures.rst."""
+    lines = [
+        "Stage figures of the sg13g2 kit",
+        "===============================",
+        "",
+        "The tables hold the figures of the sg13g2 stages, with the drivers and sinks of the IHP SG13G2 kit "
+        "(sg13g2_buf_1 sinks, PSP models through OSDI), in the runs named below. The kit has one tech LEF, so a stage "
+        "plays back 25 samples and its error ratios are the worst over the 24 unseen ones (the sixteen factorial "
+        "points and eight random points), every sink and both edges, as a share of max(5%, 2 ps). The deck feeds "
+        "VDD from the rail of the corner's operating_conditions and ties VSS to 0 V, so no KAPWR share is printed. "
+        "The last column of the self-checks is the half period over the all-minus Elmore delay of the slowest sink, "
+        "which must be at least 7.",
+        "",
+        "Runs:",
+        "",
+    ]
+    lines += [f"- ``{command}``" for command in commands]
+    lines.append("")
+    for group in SG13G2_GROUPS:
+        lines += table(SG13G2_TITLES[group], SG13G2_COLUMNS[group], rows)
+    lines += taylor_text(kit_name=SG13G2.name)
+    return "\n".join(lines)
+
+
 TAYLOR_CASE = "tests/cases/ct_buf16.net"
+TAYLOR_CASES = {KIT: TAYLOR_CASE, SG13G2.name: "tests/cases/sg_buf16.net"}
 TAYLOR_KINDS = (
     ("conductance", "conductance"),
     ("capacitance", "capacitance"),
@@ -192,17 +225,20 @@ TAYLOR_KINDS = (
 )
 
 
-def taylor_text(value=0.3):
-    """The Taylor table of one segment of each layer of the buf16 net, from the kit's nominal tech LEF."""
+def taylor_text(value=0.3, kit_name=KIT):
+    """The Taylor table of one segment of each layer of the kit's buf16 net, from the kit's nominal tech LEF."""
     from adpole import kit, nets
     from adpole.netlist import build, taylor_table
 
-    tech = kit.read_tech(kit.kit_root() / kit.TECH_LEF)
-    rows = taylor_table(build(nets.read_case(kit.Path(__file__).resolve().parent.parent / TAYLOR_CASE), tech, 0.0),
+    description = kit.describe(kit_name)
+    case = TAYLOR_CASES[kit_name]
+    tech = kit.read_tech(kit.kit_root(kit_name) / description.tech_lef, description.layers, description.cuts)
+    rows = taylor_table(build(nets.read_case(kit.Path(__file__).resolve().parent.parent / case, kit_name), tech, 0.0),
                         value)
-    lines = ["Taylor table", "------------", "",
+    title = "Taylor table" if kit_name == KIT else "Taylor table of the sg13g2 kit"
+    lines = [title, "-" * len(title), "",
              f"Errors of the first-order and second-order Taylor models against the exact elements of one segment of "
-             f"each layer of {TAYLOR_CASE}, in percent of the exact value, at w and t of ±{value:g} and at the corners "
+             f"each layer of {case}, in percent of the exact value, at w and t of ±{value:g} and at the corners "
              f"of each layer's (w, t) square. Resistance is written as R0 (1 − p) and R0 (1 − p + p²) along an axis "
              f"and as its own first- and second-order Taylor forms at a corner. The table reads {tech.path} "
              f"(sha256 {tech.sha256[:12]}…).", "",
@@ -224,15 +260,22 @@ def taylor_text(value=0.3):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.report", description="tables of the bench figures")
     parser.add_argument("--results", default=str(RESULTS))
-    parser.add_argument("--stages", nargs="*", default=list(BUILT))
-    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--kit", choices=list(KITS), help="one kit's tables alone; by default both kits' in turn")
+    parser.add_argument("--stages", nargs="*")
+    parser.add_argument("--corners", nargs="*")
     args = parser.parse_args(argv)
-    try:
-        rows, commands = read(args.stages, args.corners, args.results)
-    except (OSError, ValueError) as error:
-        print(f"report: {error}", file=sys.stderr)
-        return 1
-    print(text(rows, commands))
+    kits = [args.kit] if args.kit else list(KITS) if args.stages is None and args.corners is None else [KIT]
+    parts = []
+    for kit_name in kits:
+        stages = args.stages if args.stages is not None else list(built(kit_name))
+        corners = args.corners if args.corners is not None else list(KITS[kit_name].corner_table)
+        try:
+            rows, commands = read(stages, corners, args.results)
+        except (OSError, ValueError) as error:
+            print(f"report: {error}", file=sys.stderr)
+            return 1
+        parts.append(text(rows, commands) if kit_name == KIT else sg13g2_text(rows, commands))
+    print("\n\n".join(parts))
     return 0
 
 

@@ -472,7 +472,7 @@ def figures_of_run(stage_name, corner, results, run_dir, root=ROOT):
     """stage_figures on the results.csv of a finished `adpole bench`, logged to run_dir/sta.log."""
     import pandas as pd
 
-    from adpole.playback import samples
+    from adpole.playback import kit_samples
 
     stage, kitcorner, case, netlist = bench_inputs(stage_name, corner, root)
     frame = pd.read_csv(results)
@@ -485,7 +485,7 @@ def figures_of_run(stage_name, corner, results, run_dir, root=ROOT):
 
         log(f"playback results {results}")
         places = {}
-        figures = stage_figures(stage, corner, case, netlist, kitcorner.library, frame, samples(), run_dir,
+        figures = stage_figures(stage, corner, case, netlist, kitcorner.library, frame, kit_samples(stage.kit), run_dir,
                                 root=root, log=log, places=places)
     (run_dir / "figures.json").write_text(json.dumps({"figures": figures, "where": places}, indent=1, sort_keys=True))
     return figures

@@ -1,3 +1,4 @@
+from collections import ChainMap
 from dataclasses import dataclass
 
 from adpole.kit import SG13G2, SKY130
@@ -49,7 +50,8 @@ SG13G2_STAGES = {
     )
 }
 
-ALL_STAGES = {**STAGES, **SG13G2_STAGES}
+# a view of both tables, so a stage replaced in one of them is seen through it
+ALL_STAGES = ChainMap(STAGES, SG13G2_STAGES)
 BUILT = tuple(STAGES)
 SG13G2_BUILT = tuple(SG13G2_STAGES)
 

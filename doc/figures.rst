@@ -1826,3 +1826,1311 @@ Errors of the first-order and second-order Taylor models against the exact eleme
      - -21.600
      - -8.370
 
+
+Stage figures of the sg13g2 kit
+===============================
+
+The tables hold the figures of the sg13g2 stages, with the drivers and sinks of the IHP SG13G2 kit (sg13g2_buf_1 sinks, PSP models through OSDI), in the runs named below. The kit has one tech LEF, so a stage plays back 25 samples and its error ratios are the worst over the 24 unseen ones (the sixteen factorial points and eight random points), every sink and both edges, as a share of max(5%, 2 ps). The deck feeds VDD from the rail of the corner's operating_conditions and ties VSS to 0 V, so no KAPWR share is printed. The last column of the self-checks is the half period over the all-minus Elmore delay of the slowest sink, which must be at least 7.
+
+Runs:
+
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf1/fast``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf1/slow``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf1/typ``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf16/fast``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf16/slow``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf16/typ``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf4/fast``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf4/slow``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf4/typ``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv2/fast``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv2/slow``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv2/typ``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv8/fast``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv8/slow``
+- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv8/typ``
+
+Error ratios of the reduced models
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - document delay
+     - document net delay
+     - document slew
+     - moment delay
+     - moment net delay
+     - moment slew
+   * - sgbuf1
+     - typ
+     - 0.0152
+     - 0.0978
+     - 0.025
+     - 0.0151
+     - 0.00372
+     - 0.0255
+   * - sgbuf1
+     - slow
+     - 0.0162
+     - 0.096
+     - 0.0253
+     - 0.0162
+     - 0.00372
+     - 0.0255
+   * - sgbuf1
+     - fast
+     - 0.0153
+     - 0.0998
+     - 0.0241
+     - 0.0138
+     - 0.00371
+     - 0.0245
+   * - sgbuf4
+     - typ
+     - 0.0882
+     - 0.751
+     - 0.0921
+     - 0.0171
+     - 0.0325
+     - 0.0309
+   * - sgbuf4
+     - slow
+     - 0.0506
+     - 0.741
+     - 0.0389
+     - 0.018
+     - 0.0319
+     - 0.0306
+   * - sgbuf4
+     - fast
+     - 0.141
+     - 0.734
+     - 0.168
+     - 0.0159
+     - 0.0333
+     - 0.0307
+   * - sgbuf16
+     - typ
+     - 1.04
+     - 1.6
+     - 0.897
+     - 0.0225
+     - 0.0318
+     - 0.0312
+   * - sgbuf16
+     - slow
+     - 0.819
+     - 1.44
+     - 0.789
+     - 0.0217
+     - 0.0329
+     - 0.0312
+   * - sgbuf16
+     - fast
+     - 1.19
+     - 1.67
+     - 0.936
+     - 0.0235
+     - 0.0311
+     - 0.031
+   * - sginv2
+     - typ
+     - 0.0391
+     - 0.503
+     - 0.0365
+     - 0.0253
+     - 0.033
+     - 0.0333
+   * - sginv2
+     - slow
+     - 0.0268
+     - 0.494
+     - 0.0321
+     - 0.0272
+     - 0.0334
+     - 0.0334
+   * - sginv2
+     - fast
+     - 0.0549
+     - 0.515
+     - 0.0621
+     - 0.0233
+     - 0.033
+     - 0.0325
+   * - sginv8
+     - typ
+     - 0.945
+     - 1.43
+     - 0.67
+     - 0.0276
+     - 0.0386
+     - 0.0333
+   * - sginv8
+     - slow
+     - 0.678
+     - 1.3
+     - 0.485
+     - 0.028
+     - 0.0372
+     - 0.0333
+   * - sginv8
+     - fast
+     - 1.09
+     - 1.51
+     - 0.742
+     - 0.0281
+     - 0.0359
+     - 0.0331
+
+First-order copy of the document model (played at typ only)
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - first-order delay
+     - first-order net delay
+     - first-order slew
+     - second-order net delay
+   * - sgbuf1
+     - typ
+     - 0.103
+     - 0.276
+     - 0.167
+     - 0.0978
+   * - sgbuf1
+     - slow
+     - not printed
+     - not printed
+     - not printed
+     - 0.096
+   * - sgbuf1
+     - fast
+     - not printed
+     - not printed
+     - not printed
+     - 0.0998
+   * - sgbuf4
+     - typ
+     - 0.374
+     - 3.21
+     - 0.852
+     - 0.751
+   * - sgbuf4
+     - slow
+     - not printed
+     - not printed
+     - not printed
+     - 0.741
+   * - sgbuf4
+     - fast
+     - not printed
+     - not printed
+     - not printed
+     - 0.734
+   * - sgbuf16
+     - typ
+     - 1.97
+     - 3.11
+     - 2.13
+     - 1.6
+   * - sgbuf16
+     - slow
+     - not printed
+     - not printed
+     - not printed
+     - 1.44
+   * - sgbuf16
+     - fast
+     - not printed
+     - not printed
+     - not printed
+     - 1.67
+   * - sginv2
+     - typ
+     - 0.315
+     - 3.1
+     - 0.517
+     - 0.503
+   * - sginv2
+     - slow
+     - not printed
+     - not printed
+     - not printed
+     - 0.494
+   * - sginv2
+     - fast
+     - not printed
+     - not printed
+     - not printed
+     - 0.515
+   * - sginv8
+     - typ
+     - 2.07
+     - 3.11
+     - 1.94
+     - 1.43
+   * - sginv8
+     - slow
+     - not printed
+     - not printed
+     - not printed
+     - 1.3
+   * - sginv8
+     - fast
+     - not printed
+     - not printed
+     - not printed
+     - 1.51
+
+Where the worst errors occurred (sample, sink node and edge)
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - document net delay at
+     - moment net delay at
+     - first-order net delay at
+     - document delay at
+     - document slew at
+   * - sgbuf1
+     - typ
+     - factorial1 n15/rise
+     - factorial1 n15/rise
+     - factorial1 n11/rise
+     - factorial7 n21/rise
+     - factorial7 n21/rise
+   * - sgbuf1
+     - slow
+     - factorial1 n15/rise
+     - factorial1 n15/rise
+     - not printed
+     - factorial7 n21/rise
+     - factorial7 n21/rise
+   * - sgbuf1
+     - fast
+     - factorial1 n15/rise
+     - factorial1 n15/rise
+     - not printed
+     - factorial16 n25/rise
+     - factorial7 n21/fall
+   * - sgbuf4
+     - typ
+     - factorial1 n33/rise
+     - factorial1 n12/fall
+     - factorial6 n38/rise
+     - factorial1 n33/fall
+     - factorial1 n38/fall
+   * - sgbuf4
+     - slow
+     - factorial1 n33/rise
+     - factorial1 n12/rise
+     - not printed
+     - factorial1 n33/fall
+     - factorial16 n23/rise
+   * - sgbuf4
+     - fast
+     - factorial1 n33/rise
+     - factorial1 n23/fall
+     - not printed
+     - factorial1 n33/fall
+     - factorial1 n30/fall
+   * - sgbuf16
+     - typ
+     - factorial1 n80/fall
+     - factorial7 n34/rise
+     - factorial6 n57/fall
+     - factorial1 n80/fall
+     - factorial1 n150/fall
+   * - sgbuf16
+     - slow
+     - factorial1 n80/fall
+     - factorial7 n34/rise
+     - not printed
+     - factorial1 n80/fall
+     - factorial1 n153/fall
+   * - sgbuf16
+     - fast
+     - factorial1 n80/fall
+     - factorial1 n143/rise
+     - not printed
+     - factorial1 n80/fall
+     - factorial1 n153/fall
+   * - sginv2
+     - typ
+     - factorial1 n15/fall
+     - factorial1 n11/fall
+     - factorial1 n11/fall
+     - factorial6 n15/rise
+     - factorial16 n15/fall
+   * - sginv2
+     - slow
+     - factorial1 n15/fall
+     - factorial1 n11/rise
+     - not printed
+     - factorial16 n21/fall
+     - factorial7 n21/rise
+   * - sginv2
+     - fast
+     - factorial1 n15/fall
+     - factorial1 n11/rise
+     - not printed
+     - factorial6 n15/rise
+     - factorial1 n21/rise
+   * - sginv8
+     - typ
+     - factorial1 n51/rise
+     - factorial7 n51/fall
+     - factorial1 n25/rise
+     - factorial1 n51/rise
+     - factorial1 n51/rise
+   * - sginv8
+     - slow
+     - factorial1 n47/fall
+     - factorial1 n65/rise
+     - not printed
+     - factorial1 n47/rise
+     - factorial1 n51/rise
+   * - sginv8
+     - fast
+     - factorial1 n51/rise
+     - factorial7 n51/fall
+     - not printed
+     - factorial1 n51/rise
+     - factorial1 n51/rise
+
+Baselines
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - PRIMA delay
+     - PRIMA net delay
+     - PRIMA slew
+     - Elmore net delay
+   * - sgbuf1
+     - typ
+     - 0.0133
+     - 0.0654
+     - 0.0244
+     - 0.0207
+   * - sgbuf1
+     - slow
+     - 0.0149
+     - 0.0635
+     - 0.025
+     - 0.012
+   * - sgbuf1
+     - fast
+     - 0.0124
+     - 0.0677
+     - 0.0231
+     - 0.0355
+   * - sgbuf4
+     - typ
+     - 0.127
+     - 1.15
+     - 0.175
+     - 1.33
+   * - sgbuf4
+     - slow
+     - 0.0718
+     - 1.1
+     - 0.0765
+     - 0.786
+   * - sgbuf4
+     - fast
+     - 0.207
+     - 1.15
+     - 0.308
+     - 1.86
+   * - sgbuf16
+     - typ
+     - 1.08
+     - 2.2
+     - 1.46
+     - 5.04
+   * - sgbuf16
+     - slow
+     - 0.7
+     - 2.48
+     - 1.04
+     - 2.87
+   * - sgbuf16
+     - fast
+     - 1.39
+     - 2.35
+     - 1.64
+     - 5.92
+   * - sginv2
+     - typ
+     - 0.0399
+     - 0.636
+     - 0.0494
+     - 0.702
+   * - sginv2
+     - slow
+     - 0.028
+     - 0.627
+     - 0.0317
+     - 0.413
+   * - sginv2
+     - fast
+     - 0.0585
+     - 0.649
+     - 0.0876
+     - 1.17
+   * - sginv8
+     - typ
+     - 0.692
+     - 1.84
+     - 0.85
+     - 3.37
+   * - sginv8
+     - slow
+     - 0.422
+     - 2.08
+     - 0.52
+     - 2.74
+   * - sginv8
+     - fast
+     - 0.931
+     - 1.82
+     - 1.1
+     - 4.5
+
+Dominant-pole errors of the shipped model
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - pole tail %
+     - pole vertex %
+   * - sgbuf1
+     - typ
+     - 1.2
+     - 2.22
+   * - sgbuf1
+     - slow
+     - 1.18
+     - 2.2
+   * - sgbuf1
+     - fast
+     - 1.21
+     - 2.24
+   * - sgbuf4
+     - typ
+     - 1.71
+     - 2.53
+   * - sgbuf4
+     - slow
+     - 1.71
+     - 2.52
+   * - sgbuf4
+     - fast
+     - 1.71
+     - 2.54
+   * - sgbuf16
+     - typ
+     - 0.118
+     - 0.154
+   * - sgbuf16
+     - slow
+     - 0.119
+     - 0.155
+   * - sgbuf16
+     - fast
+     - 0.117
+     - 0.152
+   * - sginv2
+     - typ
+     - 1.61
+     - 2.41
+   * - sginv2
+     - slow
+     - 1.61
+     - 2.4
+   * - sginv2
+     - fast
+     - 1.61
+     - 2.41
+   * - sginv8
+     - typ
+     - 0.134
+     - 0.165
+   * - sginv8
+     - slow
+     - 0.134
+     - 0.166
+   * - sginv8
+     - fast
+     - 0.133
+     - 0.164
+
+SPEF and OpenSTA
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - STA path % (project)
+     - STA path % arnoldi
+     - STA path % (kit)
+     - kit cell %
+     - SPEF readback %
+   * - sgbuf1
+     - typ
+     - 0.39
+     - 0.793
+     - 1.32
+     - 3.08
+     - 1.69e-10
+   * - sgbuf1
+     - slow
+     - 0.183
+     - 0.53
+     - 2.1
+     - 4.11
+     - 1.69e-10
+   * - sgbuf1
+     - fast
+     - 0.47
+     - 0.871
+     - 1.12
+     - 2.42
+     - 1.69e-10
+   * - sgbuf4
+     - typ
+     - 2.76
+     - 0.936
+     - 8.66
+     - 9.98
+     - 3.54e-10
+   * - sgbuf4
+     - slow
+     - 1.54
+     - 0.907
+     - 9.93
+     - 10.8
+     - 3.54e-10
+   * - sgbuf4
+     - fast
+     - 4.1
+     - 1.96
+     - 7.06
+     - 8.92
+     - 3.54e-10
+   * - sgbuf16
+     - typ
+     - 4.95
+     - 8.28
+     - 6.57
+     - 12.5
+     - 2.25e-10
+   * - sgbuf16
+     - slow
+     - 4.81
+     - 9.64
+     - 7.55
+     - 12.7
+     - 2.25e-10
+   * - sgbuf16
+     - fast
+     - 3.36
+     - 6.42
+     - 4.69
+     - 11.8
+     - 2.25e-10
+   * - sginv2
+     - typ
+     - 1.4
+     - 8.89
+     - 10.5
+     - 11.4
+     - 3.97e-10
+   * - sginv2
+     - slow
+     - 0.512
+     - 6.21
+     - 7.17
+     - 7.96
+     - 3.97e-10
+   * - sginv2
+     - fast
+     - 1.63
+     - 1.48
+     - 11.6
+     - 12.5
+     - 3.97e-10
+   * - sginv8
+     - typ
+     - 51
+     - 27.7
+     - 8.5
+     - 12.9
+     - 1.91e-10
+   * - sginv8
+     - slow
+     - 6.2
+     - 28
+     - 5.2
+     - 9.39
+     - 1.91e-10
+   * - sginv8
+     - fast
+     - 45.4
+     - 9.96
+     - 8.24
+     - 13.8
+     - 1.91e-10
+
+Sink load and self-checks
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - sink fF
+     - kit's sink fF
+     - rails mV
+     - SVD identity
+     - span
+     - sensitivity
+     - second order
+     - non-passive vertices
+     - first-order copy, non-passive vertices
+     - half period / Elmore
+   * - sgbuf1
+     - typ
+     - 2.8
+     - 2.26
+     - 2.22e-13
+     - 1.08e-14
+     - 3.74e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 519
+   * - sgbuf1
+     - slow
+     - 2.65
+     - 2.12
+     - 0
+     - 1.08e-14
+     - 3.56e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 528
+   * - sgbuf1
+     - fast
+     - 2.95
+     - 2.45
+     - 0
+     - 1.08e-14
+     - 3.72e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 510
+   * - sgbuf4
+     - typ
+     - 2.8
+     - 2.26
+     - 2.22e-13
+     - 5.18e-14
+     - 4.5e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 57.2
+   * - sgbuf4
+     - slow
+     - 2.65
+     - 2.12
+     - 0
+     - 5.18e-14
+     - 4.94e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 57.7
+   * - sgbuf4
+     - fast
+     - 2.95
+     - 2.45
+     - 0
+     - 5.18e-14
+     - 4.08e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 56.7
+   * - sgbuf16
+     - typ
+     - 2.8
+     - 2.26
+     - 2.22e-13
+     - 3.97e-14
+     - 9.36e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 11.5
+   * - sgbuf16
+     - slow
+     - 2.65
+     - 2.12
+     - 0
+     - 3.97e-14
+     - 8.9e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 11.6
+   * - sgbuf16
+     - fast
+     - 2.95
+     - 2.45
+     - 0
+     - 3.97e-14
+     - 9.66e-16
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 11.4
+   * - sginv2
+     - typ
+     - 2.8
+     - 2.26
+     - 2.22e-13
+     - 9.43e-15
+     - 4.5e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
+     - 0
+     - 72.4
+   * - sginv2
+     - slow
+     - 2.65
+     - 2.12
+     - 0
+     - 9.43e-15
+     - 6.65e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
+     - 0
+     - 72.8
+   * - sginv2
+     - fast
+     - 2.95
+     - 2.45
+     - 0
+     - 9.43e-15
+     - 5.08e-16
+     - 2.31e-07
+     - 9.93e-09
+     - 0
+     - 0
+     - 71.9
+   * - sginv8
+     - typ
+     - 2.8
+     - 2.26
+     - 2.22e-13
+     - 5.81e-14
+     - 1.08e-15
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 12.5
+   * - sginv8
+     - slow
+     - 2.65
+     - 2.12
+     - 0
+     - 5.81e-14
+     - 1.11e-15
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 12.6
+   * - sginv8
+     - fast
+     - 2.95
+     - 2.45
+     - 0
+     - 5.81e-14
+     - 1.09e-15
+     - 2.31e-07
+     - 9.92e-09
+     - 0
+     - 0
+     - 12.4
+
+Orders and time
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - corner
+     - full nodes
+     - document order
+     - moment order
+     - PRIMA order
+     - full s
+     - document s
+     - moment s
+   * - sgbuf1
+     - typ
+     - 53
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf1
+     - slow
+     - 53
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf1
+     - fast
+     - 53
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf4
+     - typ
+     - 197
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf4
+     - slow
+     - 197
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf4
+     - fast
+     - 197
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf16
+     - typ
+     - 662
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf16
+     - slow
+     - 662
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sgbuf16
+     - fast
+     - 662
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sginv2
+     - typ
+     - 151
+     - 17
+     - 28
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sginv2
+     - slow
+     - 151
+     - 17
+     - 28
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sginv2
+     - fast
+     - 151
+     - 17
+     - 28
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sginv8
+     - typ
+     - 543
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sginv8
+     - slow
+     - 543
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+   * - sginv8
+     - fast
+     - 543
+     - 17
+     - 29
+     - 17
+     - not printed
+     - not printed
+     - not printed
+
+Taylor table of the sg13g2 kit
+------------------------------
+
+Errors of the first-order and second-order Taylor models against the exact elements of one segment of each layer of tests/cases/sg_buf16.net, in percent of the exact value, at w and t of ±0.3 and at the corners of each layer's (w, t) square. Resistance is written as R0 (1 − p) and R0 (1 − p + p²) along an axis and as its own first- and second-order Taylor forms at a corner. The table reads /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef (sha256 a12fecdead57…).
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - w
+     - t
+     - conductance first
+     - conductance second
+     - capacitance first
+     - capacitance second
+     - edge term first
+     - edge term second
+     - resistance first
+     - resistance second
+   * - Metal2
+     - +0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - +2.700
+   * - Metal2
+     - -0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - -2.700
+   * - Metal2
+     - +0.0
+     - +0.3
+     - +0.000
+     - +0.000
+     - +0.602
+     - -0.104
+     - +0.625
+     - -0.108
+     - -9.000
+     - +2.700
+   * - Metal2
+     - +0.0
+     - -0.3
+     - +0.000
+     - +0.000
+     - +0.988
+     - +0.182
+     - +1.031
+     - +0.190
+     - -9.000
+     - -2.700
+   * - Metal2
+     - +0.3
+     - +0.3
+     - -5.325
+     - +0.000
+     - +0.595
+     - -0.103
+     - +0.625
+     - -0.108
+     - -32.400
+     - +13.230
+   * - Metal2
+     - +0.3
+     - -0.3
+     - +9.890
+     - +0.000
+     - +0.976
+     - +0.180
+     - +1.031
+     - +0.190
+     - -9.000
+     - -0.810
+   * - Metal2
+     - -0.3
+     - +0.3
+     - +9.890
+     - +0.000
+     - +0.609
+     - -0.105
+     - +0.625
+     - -0.108
+     - -9.000
+     - -0.810
+   * - Metal2
+     - -0.3
+     - -0.3
+     - -18.367
+     - +0.000
+     - +1.001
+     - +0.184
+     - +1.031
+     - +0.190
+     - -21.600
+     - -8.370
+   * - Metal3
+     - +0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - +2.700
+   * - Metal3
+     - -0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - -2.700
+   * - Metal3
+     - +0.0
+     - +0.3
+     - +0.000
+     - +0.000
+     - +0.610
+     - -0.106
+     - +0.625
+     - -0.108
+     - -9.000
+     - +2.700
+   * - Metal3
+     - +0.0
+     - -0.3
+     - +0.000
+     - +0.000
+     - +1.002
+     - +0.185
+     - +1.031
+     - +0.190
+     - -9.000
+     - -2.700
+   * - Metal3
+     - +0.3
+     - +0.3
+     - -5.325
+     - +0.000
+     - +0.605
+     - -0.105
+     - +0.625
+     - -0.108
+     - -32.400
+     - +13.230
+   * - Metal3
+     - +0.3
+     - -0.3
+     - +9.890
+     - +0.000
+     - +0.994
+     - +0.183
+     - +1.031
+     - +0.190
+     - -9.000
+     - -0.810
+   * - Metal3
+     - -0.3
+     - +0.3
+     - +9.890
+     - +0.000
+     - +0.614
+     - -0.106
+     - +0.625
+     - -0.108
+     - -9.000
+     - -0.810
+   * - Metal3
+     - -0.3
+     - -0.3
+     - -18.367
+     - +0.000
+     - +1.011
+     - +0.186
+     - +1.031
+     - +0.190
+     - -21.600
+     - -8.370
+   * - Metal4
+     - +0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - +2.700
+   * - Metal4
+     - -0.3
+     - +0.0
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - +0.000
+     - -9.000
+     - -2.700
+   * - Metal4
+     - +0.0
+     - +0.3
+     - +0.000
+     - +0.000
+     - +0.614
+     - -0.106
+     - +0.625
+     - -0.108
+     - -9.000
+     - +2.700
+   * - Metal4
+     - +0.0
+     - -0.3
+     - +0.000
+     - +0.000
+     - +1.010
+     - +0.186
+     - +1.031
+     - +0.190
+     - -9.000
+     - -2.700
+   * - Metal4
+     - +0.3
+     - +0.3
+     - -5.325
+     - +0.000
+     - +0.610
+     - -0.106
+     - +0.625
+     - -0.108
+     - -32.400
+     - +13.230
+   * - Metal4
+     - +0.3
+     - -0.3
+     - +9.890
+     - +0.000
+     - +1.003
+     - +0.185
+     - +1.031
+     - +0.190
+     - -9.000
+     - -0.810
+   * - Metal4
+     - -0.3
+     - +0.3
+     - +9.890
+     - +0.000
+     - +0.617
+     - -0.107
+     - +0.625
+     - -0.108
+     - -9.000
+     - -0.810
+   * - Metal4
+     - -0.3
+     - -0.3
+     - -18.367
+     - +0.000
+     - +1.016
+     - +0.187
+     - +1.031
+     - +0.190
+     - -21.600
+     - -8.370
+

@@ -75,6 +75,37 @@ inv8  PRIMA    0.532  2.38            2.67         31.1       123          0.042
 
 Every model places the dominant pole within 1e-7% at the nominal point. The worst of the five poles is another matter. The moment model's worst of the five is above 40% on every stage even at nominal, so its basis resolves the dominant pole and not the next ones. PRIMA matches all five within 0.05% at nominal and loses them only as the parameters move.
 
+The sg13g2 stages
+-----------------
+
+The sg13g2 stages are studied in the same way, over the six parameters w and t of Metal2, Metal3 and Metal4, with every sink loaded by the A-pin capacitance of sg13g2_buf_1 that the project measures at the corner (2.798 fF at typ, 2.654 fF at slow and 2.953 fF at fast). The models have the orders of the sky130 stages, 17 for the document method and PRIMA and 29 for the moment method. The table gives the dominant pole's tail and vertex worst in percent, from::
+
+    PYTHONPATH=. .venv/bin/python -m adpole.poles --stages sgbuf1 sgbuf4 sgbuf16 sginv2 sginv8 --corners typ slow fast --jobs 4 --no-histogram
+
+which read in 5.5 s the studies that the stage benches of ``signoff run signoff/sg13g2_stages.toml`` had cached.
+
+======= ====== ============= =============== =========== ============= ========== ============
+stage   corner document tail document vertex moment tail moment vertex PRIMA tail PRIMA vertex
+======= ====== ============= =============== =========== ============= ========== ============
+sgbuf1  typ    1.2           2.22            0.101       0.122         1.19       2.25
+sgbuf1  slow   1.19          2.2             0.103       0.124         1.18       2.23
+sgbuf1  fast   1.21          2.24            0.0993      0.119         1.2        2.27
+sgbuf4  typ    1.71          2.53            0.119       0.155         2.65       4.57
+sgbuf4  slow   1.71          2.52            0.12        0.157         2.62       4.47
+sgbuf4  fast   1.71          2.54            0.118       0.154         2.68       4.68
+sgbuf16 typ    2.78          5.59            0.118       0.153         7.19       11.3
+sgbuf16 slow   2.78          5.58            0.119       0.155         7.18       11.2
+sgbuf16 fast   2.78          5.6             0.117       0.152         7.2        11.3
+sginv2  typ    1.61          2.4             0.136       0.164         2.13       3.31
+sginv2  slow   1.61          2.4             0.137       0.165         2.13       3.3
+sginv2  fast   1.61          2.41            0.135       0.163         2.13       3.32
+sginv8  typ    2.4           4.59            0.134       0.165         5.18       8.23
+sginv8  slow   2.4           4.59            0.134       0.166         5.16       8.19
+sginv8  fast   2.4           4.59            0.133       0.164         5.21       8.28
+======= ====== ============= =============== =========== ============= ========== ============
+
+The figures follow those of the sky130 stages. The document method misses the reference figures by a factor of 10 to 23 on the tail, and sgbuf16 is the worst stage at 2.78% and 5.6%. The moment method reaches 0.099 to 0.137% on the tail and 0.119 to 0.166% at the vertices. sgbuf16 and sginv8 ship the moment model, whose document model misses the net-delay bound (1.667 and 1.511 of it at fast), so sgbuf16_pole_tail meets 0.12% at every corner (0.117 to 0.119%) and sginv8_pole_tail misses it (0.133 to 0.134%). The three stages that ship the document model miss the tail at 1.19 to 1.71%. Both rows are stretch rows and gate nothing. The corners again differ only in the sink capacitance, and every figure stays within 3% of its value at typ.
+
 Document method orders
 ----------------------
 

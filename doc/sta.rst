@@ -185,6 +185,119 @@ inv8  ff     kit_cell_error_pct             463.256 fF, rise input: table 292.35
 
 The SPEF readback is within 4.1e-10% on every stage and corner, at the rounding of the written values.
 
+The sg13g2 stages
+-----------------
+
+The sg13g2 stages are timed in the same way over their 25 samples, with sg13g2_buf_1 as the sink cell, on the project's sg13g2 Liberty (build/lib/CORNER/adpole_sg13g2_CORNER.lib, written by ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 4``, sha256 c70d2744… at typ, 690e0eb3… at slow and 02f65e7c… at fast) and on the kit's sg13g2_stdcell Liberty of the corner. The figures below are those that the stage benches printed in ``signoff run signoff/sg13g2_stages.toml``.
+
+======= ====== ======================== ================ ==================== ============ ============================ =============
+stage   corner project, dmp_ceff_elmore project, arnoldi kit, dmp_ceff_elmore kit, arnoldi kit table at the lumped load SPEF readback
+======= ====== ======================== ================ ==================== ============ ============================ =============
+sgbuf1  typ    0.39                     0.79             1.32                 1.02         3.08                         1.7e-10
+sgbuf1  slow   0.18                     0.53             2.10                 1.90         4.11                         1.7e-10
+sgbuf1  fast   0.47                     0.87             1.12                 0.80         2.42                         1.7e-10
+sgbuf4  typ    2.76                     0.94             8.66                 8.94         9.98                         3.5e-10
+sgbuf4  slow   1.54                     0.91             9.93                 9.62         10.77                        3.5e-10
+sgbuf4  fast   4.10                     1.96             7.06                 8.09         8.92                         3.5e-10
+sgbuf16 typ    4.95                     8.28             6.57                 26.82        12.48                        2.2e-10
+sgbuf16 slow   4.81                     9.64             7.55                 29.48        12.65                        2.2e-10
+sgbuf16 fast   3.36                     6.42             4.69                 11.84        11.85                        2.2e-10
+sginv2  typ    1.40                     8.89             10.48                18.97        11.39                        4.0e-10
+sginv2  slow   0.51                     6.21             7.17                 13.12        7.96                         4.0e-10
+sginv2  fast   1.63                     1.48             11.64                21.70        12.55                        4.0e-10
+sginv8  typ    51.00                    27.65            8.50                 35.56        12.89                        1.9e-10
+sginv8  slow   6.20                     28.04            5.20                 34.18        9.39                         1.9e-10
+sginv8  fast   45.40                    9.96             8.24                 33.58        13.75                        1.9e-10
+======= ====== ======================== ================ ==================== ============ ============================ =============
+
+Every path on the project's Liberty is within 10% with dmp_ceff_elmore except those of sginv8 at typ (51.00%) and at fast (45.40%), so the row sginv8_sta fails. Both misses are OpenSTA's and not the table's. At typ on sample factorial6, and at fast on factorial5, factorial15 and random3, the falling output of sg13g2_inv_8 sees a π model of about 0.01 pF near the driver, 0.28 to 0.43 kΩ and 0.47 to 0.48 pF beyond it, and dmp_ceff_elmore fails to solve its driver model (``DMP failed - eqn eval failed: ceff < 0`` at typ and ``DMP failed - LU decomposition: no non-zero row element`` at fast, printed only under ``sta::set_debug dmp_ceff 2``). It then takes the whole net capacitance as the effective load, 0.480 pF against 0.127 pF at the nominal sample, and the driver's delay doubles, so the path reads 403.91 ps against 268.03 ps in ngspice at typ. OpenSTA prints no warning, so the log check does not see the fallback. Without factorial6 the worst path at typ is 5.48%, and at slow, where every solve converges, it is 6.20%. The kit's Liberty, with its own grid, converges on every sample.
+
+On the kit's Liberty sginv2 misses 10% at typ (10.48%) and at fast (11.64%), and these two must be listed as kit:sta rows in signoff/pending. The other thirteen stages and corners are within 10%. With arnoldi the kit's paths of sgbuf16, sginv2 and sginv8 reach 11.84 to 35.56%, and that calculator gates nothing.
+
+The worst of each figure occurred at:
+
+======= ====== ============================== ============================================================================
+stage   corner figure                         worst at
+======= ====== ============================== ============================================================================
+sgbuf1  typ    sta_path_error_pct             factorial7 in to sink1/A, fall input: OpenSTA 181.14 ps, ngspice 181.85 ps
+sgbuf1  typ    sta_path_error_arnoldi_pct     factorial1 in to sink2/A, fall input: OpenSTA 179.95 ps, ngspice 181.39 ps
+sgbuf1  typ    kit_sta_path_error_pct         random3 in to sink2/A, fall input: OpenSTA 187.73 ps, ngspice 185.28 ps
+sgbuf1  typ    kit_sta_path_error_arnoldi_pct random4 in to sink2/A, rise input: OpenSTA 206.27 ps, ngspice 204.19 ps
+sgbuf1  typ    kit_cell_error_pct             42.139 fF, fall input: table 191.25 ps, ngspice 185.53 ps
+sgbuf1  slow   sta_path_error_pct             factorial3 in to sink0/A, fall input: OpenSTA 278.27 ps, ngspice 278.78 ps
+sgbuf1  slow   sta_path_error_arnoldi_pct     factorial1 in to sink2/A, fall input: OpenSTA 266.35 ps, ngspice 267.77 ps
+sgbuf1  slow   kit_sta_path_error_pct         factorial7 in to sink2/A, rise input: OpenSTA 292.56 ps, ngspice 286.53 ps
+sgbuf1  slow   kit_sta_path_error_arnoldi_pct factorial7 in to sink2/A, rise input: OpenSTA 291.96 ps, ngspice 286.53 ps
+sgbuf1  slow   kit_cell_error_pct             41.564 fF, rise input: table 307.20 ps, ngspice 295.08 ps
+sgbuf1  fast   sta_path_error_pct             factorial7 in to sink1/A, fall input: OpenSTA 128.22 ps, ngspice 128.82 ps
+sgbuf1  fast   sta_path_error_arnoldi_pct     factorial1 in to sink2/A, fall input: OpenSTA 127.49 ps, ngspice 128.62 ps
+sgbuf1  fast   kit_sta_path_error_pct         factorial10 in to sink2/A, fall input: OpenSTA 136.16 ps, ngspice 134.65 ps
+sgbuf1  fast   kit_sta_path_error_arnoldi_pct factorial16 in to sink2/A, fall input: OpenSTA 135.93 ps, ngspice 134.86 ps
+sgbuf1  fast   kit_cell_error_pct             42.757 fF, rise input: table 143.42 ps, ngspice 140.04 ps
+sgbuf4  typ    sta_path_error_pct             factorial1 in to sink1/A, rise input: OpenSTA 237.16 ps, ngspice 243.90 ps
+sgbuf4  typ    sta_path_error_arnoldi_pct     factorial1 in to sink3/A, fall input: OpenSTA 212.93 ps, ngspice 210.95 ps
+sgbuf4  typ    kit_sta_path_error_pct         factorial8 in to sink5/A, rise input: OpenSTA 261.40 ps, ngspice 240.58 ps
+sgbuf4  typ    kit_sta_path_error_arnoldi_pct factorial1 in to sink5/A, rise input: OpenSTA 263.01 ps, ngspice 241.42 ps
+sgbuf4  typ    kit_cell_error_pct             174.278 fF, rise input: table 256.51 ps, ngspice 233.24 ps
+sgbuf4  slow   sta_path_error_pct             factorial1 in to sink1/A, fall input: OpenSTA 296.19 ps, ngspice 300.82 ps
+sgbuf4  slow   sta_path_error_arnoldi_pct     factorial16 in to sink5/A, fall input: OpenSTA 309.68 ps, ngspice 312.51 ps
+sgbuf4  slow   kit_sta_path_error_pct         factorial7 in to sink5/A, rise input: OpenSTA 368.32 ps, ngspice 335.03 ps
+sgbuf4  slow   kit_sta_path_error_arnoldi_pct factorial1 in to sink5/A, rise input: OpenSTA 371.27 ps, ngspice 338.68 ps
+sgbuf4  slow   kit_cell_error_pct             173.127 fF, rise input: table 373.14 ps, ngspice 336.85 ps
+sgbuf4  fast   sta_path_error_pct             factorial14 in to sink1/A, rise input: OpenSTA 174.76 ps, ngspice 182.23 ps
+sgbuf4  fast   sta_path_error_arnoldi_pct     factorial1 in to sink3/A, fall input: OpenSTA 161.10 ps, ngspice 158.01 ps
+sgbuf4  fast   kit_sta_path_error_pct         factorial16 in to sink5/A, rise input: OpenSTA 192.45 ps, ngspice 179.76 ps
+sgbuf4  fast   kit_sta_path_error_arnoldi_pct factorial7 in to sink5/A, rise input: OpenSTA 187.64 ps, ngspice 173.61 ps
+sgbuf4  fast   kit_cell_error_pct             175.513 fF, rise input: table 181.51 ps, ngspice 166.64 ps
+sgbuf16 typ    sta_path_error_pct             factorial16 in to sink27/A, rise input: OpenSTA 235.26 ps, ngspice 247.51 ps
+sgbuf16 typ    sta_path_error_arnoldi_pct     random6 in to sink14/A, fall input: OpenSTA 292.57 ps, ngspice 270.21 ps
+sgbuf16 typ    kit_sta_path_error_pct         random3 in to sink14/A, fall input: OpenSTA 256.45 ps, ngspice 240.65 ps
+sgbuf16 typ    kit_sta_path_error_arnoldi_pct factorial15 in to sink14/A, fall input: OpenSTA 312.85 ps, ngspice 246.68 ps
+sgbuf16 typ    kit_cell_error_pct             597.113 fF, fall input: table 208.65 ps, ngspice 185.51 ps
+sgbuf16 slow   sta_path_error_pct             random2 in to sink22/A, rise input: OpenSTA 319.95 ps, ngspice 336.12 ps
+sgbuf16 slow   sta_path_error_arnoldi_pct     factorial9 in to sink14/A, fall input: OpenSTA 396.04 ps, ngspice 361.20 ps
+sgbuf16 slow   kit_sta_path_error_pct         factorial1 in to sink14/A, fall input: OpenSTA 389.00 ps, ngspice 361.68 ps
+sgbuf16 slow   kit_sta_path_error_arnoldi_pct factorial6 in to sink14/A, fall input: OpenSTA 462.79 ps, ngspice 357.43 ps
+sgbuf16 slow   kit_cell_error_pct             592.509 fF, fall input: table 304.42 ps, ngspice 270.23 ps
+sgbuf16 fast   sta_path_error_pct             factorial16 in to sink27/A, rise input: OpenSTA 190.73 ps, ngspice 197.36 ps
+sgbuf16 fast   sta_path_error_arnoldi_pct     factorial5 in to sink15/A, fall input: OpenSTA 225.53 ps, ngspice 211.91 ps
+sgbuf16 fast   kit_sta_path_error_pct         factorial8 in to sink14/A, fall input: OpenSTA 199.01 ps, ngspice 190.10 ps
+sgbuf16 fast   kit_sta_path_error_arnoldi_pct factorial16 in to sink14/A, fall input: OpenSTA 209.71 ps, ngspice 187.51 ps
+sgbuf16 fast   kit_cell_error_pct             602.053 fF, fall input: table 148.80 ps, ngspice 133.04 ps
+sginv2  typ    sta_path_error_pct             factorial1 in to sink1/A, rise input: OpenSTA 205.90 ps, ngspice 208.83 ps
+sginv2  typ    sta_path_error_arnoldi_pct     factorial1 in to sink2/A, rise input: OpenSTA 225.66 ps, ngspice 207.23 ps
+sginv2  typ    kit_sta_path_error_pct         factorial7 in to sink2/A, rise input: OpenSTA 226.26 ps, ngspice 204.80 ps
+sginv2  typ    kit_sta_path_error_arnoldi_pct factorial1 in to sink2/A, rise input: OpenSTA 246.54 ps, ngspice 207.23 ps
+sginv2  typ    kit_cell_error_pct             132.139 fF, rise input: table 231.49 ps, ngspice 207.82 ps
+sginv2  slow   sta_path_error_pct             factorial1 in to sink1/A, rise input: OpenSTA 301.77 ps, ngspice 303.33 ps
+sginv2  slow   sta_path_error_arnoldi_pct     factorial1 in to sink2/A, rise input: OpenSTA 320.49 ps, ngspice 301.75 ps
+sginv2  slow   kit_sta_path_error_pct         factorial7 in to sink2/A, rise input: OpenSTA 321.93 ps, ngspice 300.40 ps
+sginv2  slow   kit_sta_path_error_arnoldi_pct factorial1 in to sink2/A, rise input: OpenSTA 341.34 ps, ngspice 301.75 ps
+sginv2  slow   kit_cell_error_pct             131.564 fF, rise input: table 334.77 ps, ngspice 310.10 ps
+sginv2  fast   sta_path_error_pct             factorial1 in to sink1/A, rise input: OpenSTA 158.02 ps, ngspice 160.64 ps
+sginv2  fast   sta_path_error_arnoldi_pct     factorial1 in to sink0/A, rise input: OpenSTA 162.85 ps, ngspice 160.48 ps
+sginv2  fast   kit_sta_path_error_pct         factorial8 in to sink2/A, rise input: OpenSTA 181.59 ps, ngspice 162.65 ps
+sginv2  fast   kit_sta_path_error_arnoldi_pct factorial1 in to sink2/A, rise input: OpenSTA 193.50 ps, ngspice 159.00 ps
+sginv2  fast   kit_cell_error_pct             132.757 fF, rise input: table 174.10 ps, ngspice 154.69 ps
+sginv8  typ    sta_path_error_pct             factorial6 in to sink0/A, rise input: OpenSTA 402.55 ps, ngspice 266.58 ps
+sginv8  typ    sta_path_error_arnoldi_pct     factorial6 in to sink0/A, rise input: OpenSTA 340.30 ps, ngspice 266.58 ps
+sginv8  typ    kit_sta_path_error_pct         random4 in to sink0/A, rise input: OpenSTA 244.36 ps, ngspice 225.22 ps
+sginv8  typ    kit_sta_path_error_arnoldi_pct factorial6 in to sink0/A, rise input: OpenSTA 361.39 ps, ngspice 266.58 ps
+sginv8  typ    kit_cell_error_pct             478.556 fF, rise input: table 218.44 ps, ngspice 193.50 ps
+sginv8  slow   sta_path_error_pct             factorial6 in to sink14/A, fall input: OpenSTA 368.52 ps, ngspice 392.87 ps
+sginv8  slow   sta_path_error_arnoldi_pct     factorial1 in to sink0/A, rise input: OpenSTA 432.68 ps, ngspice 337.92 ps
+sginv8  slow   kit_sta_path_error_pct         factorial7 in to sink0/A, rise input: OpenSTA 321.66 ps, ngspice 305.76 ps
+sginv8  slow   kit_sta_path_error_arnoldi_pct factorial1 in to sink0/A, rise input: OpenSTA 453.43 ps, ngspice 337.92 ps
+sginv8  slow   kit_cell_error_pct             476.254 fF, rise input: table 313.02 ps, ngspice 286.15 ps
+sginv8  fast   sta_path_error_pct             factorial5 in to sink0/A, rise input: OpenSTA 287.11 ps, ngspice 197.46 ps
+sginv8  fast   sta_path_error_arnoldi_pct     random6 in to sink0/A, rise input: OpenSTA 234.79 ps, ngspice 213.53 ps
+sginv8  fast   kit_sta_path_error_pct         factorial16 in to sink0/A, rise input: OpenSTA 198.44 ps, ngspice 183.33 ps
+sginv8  fast   kit_sta_path_error_arnoldi_pct factorial5 in to sink0/A, rise input: OpenSTA 263.78 ps, ngspice 197.46 ps
+sginv8  fast   kit_cell_error_pct             481.026 fF, rise input: table 165.12 ps, ngspice 145.16 ps
+======= ====== ============================== ============================================================================
+
+After the run, ``python -m adpole.kitsta build/signoff/sg13g2_stages/report.json signoff/pending --kit ihp-sg13g2`` checks the kit:sta rows of the sg13g2 stages and leaves those of the sky130 stages to the sky130 report.
+
 Fault
 -----
 

@@ -10,7 +10,7 @@ import pytest
 from adpole import bench, cli, kit, nets, playback, shipped
 from adpole.netlist import build
 from adpole.reduce import reduce
-from adpole.stages import SINK_CELL, SINK_PIN, STAGES
+from adpole.stages import SG13G2_STAGES, SINK_CELL, SINK_PIN, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent
 SWING = 1.8
@@ -433,7 +433,7 @@ def test_read_shipped(tmp_path):
 
 
 def test_read_shipped_committed():
-    assert set(shipped.read_shipped()) == set(STAGES)
+    assert set(shipped.read_shipped()) == set(STAGES) | set(SG13G2_STAGES)
 
 
 def test_read_shipped_fails(tmp_path):

@@ -83,6 +83,12 @@ def test_sg13g2_case_refuses_a_sky130_cut(tmp_path):
         nets.read_case(path, kit.SG13G2.name)
 
 
+def test_committed_case_takes_its_stage_kit():
+    assert nets.case_kit(ROOT / "tests" / "cases" / "sg_inv8.net") == "ihp-sg13g2"
+    assert nets.case_kit(ROOT / "tests" / "cases" / "ct_inv8.net") == "sky130A"
+    assert nets.read_case(ROOT / "tests" / "cases" / "sg_inv8.net").wires[0].layer.startswith("Metal")
+
+
 def test_sky130_case_refuses_an_sg13g2_layer(tmp_path):
     with pytest.raises(nets.CaseError, match="unknown layer 'Metal3', expected one of met2, met3, met4"):
         nets.read_case(write(tmp_path, SG_CASE))
