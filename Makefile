@@ -38,6 +38,12 @@ test: $(VENV)/installed
 	signoff run signoff/sg13g2.toml
 	$(PYTHON) -m adpole.liberty_report --kit ihp-sg13g2
 	$(PYTHON) -m adpole.synth --kit ihp-sg13g2
+	signoff run signoff/sg13g2_stages.toml
+	$(PYTHON) -m adpole.kitsta build/signoff/sg13g2_stages/report.json signoff/pending --kit ihp-sg13g2
+	$(PYTHON) -m adpole select --kit ihp-sg13g2 --check
+	$(PYTHON) -m adpole baseline check --corner typ
+	$(PYTHON) -m adpole baseline check --corner slow
+	$(PYTHON) -m adpole baseline check --corner fast
 
 clean:
 	rm -rf build

@@ -193,10 +193,9 @@ def command_select(args):
             return 1
         print(f"{shipped.SHIPPED.relative_to(ROOT)} holds the choice of the bench results")
     else:
-        # the rows of the other kit's stages are kept as committed
+        # the rows of stages this selection did not judge (the other kit's, a left-out stage's) are kept as committed
         kept = shipped.read_shipped(shipped.SHIPPED) if shipped.SHIPPED.exists() else {}
-        merged = {stage: method for stage, method in kept.items() if ALL_STAGES.get(stage, None) is None
-                  or ALL_STAGES[stage].kit != args.kit}
+        merged = {stage: method for stage, method in kept.items() if stage not in chosen}
         merged |= chosen
         text = shipped.text({stage: merged[stage] for stage in ALL_STAGES if stage in merged})
         shipped.SHIPPED.parent.mkdir(parents=True, exist_ok=True)

@@ -23,7 +23,9 @@ NS = 1e-9
 PF = 1e-12
 LUMPED_PORT = "out"
 
-_PROBLEM = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+# "failed" is how a failed driver solve of dmp_ceff_elmore reads under the dcalc_error debug flag
+_PROBLEM = re.compile(r"\b(warning|error|failed)\b", re.IGNORECASE)
+_TIMING = re.compile(r"adpole timing (\S+) (\S+)")
 _ARRIVAL = re.compile(
     r"adpole arrival (\S+) (\S+) (\S+) (.*)")
 _VALUES = re.compile(r"r (\S+):(\S+) f (\S+):(\S+)")
@@ -106,8 +108,17 @@ def job(liberty, verilog_path, top, pins, samples=None, loads=None, calculators=
 # running OpenSTA
 
 def problems(text):
-    """Lines of a tool log that carry a warning or an error."""
-    return [line for line in text.splitlines() if _PROBLEM.search(line)]
+    """Lines of a tool log that carry a warning, an error or a failure, each after the sample and calculator
+    that stage.tcl last named, where it named one."""
+    found = []
+    timing = ""
+    for line in text.splitlines():
+        named = _TIMING.fullmatch(line.strip())
+        if named:
+            timing = f"{named.group(1)} {named.group(2)}: "
+        elif _PROBLEM.search(line):
+            found.append(timing + line)
+    return found
 
 
 def run(script, log_path, timeout=TIMEOUT_S):
@@ -126,7 +137,7 @@ def run(script, log_path, timeout=TIMEOUT_S):
     if done.returncode != 0 or found:
         status = f"exited with {done.returncode}" if done.returncode != 0 else "exited with 0"
         shown = "\n".join(found[:20] or text.splitlines()[-20:])
-        raise StaError(f"OpenSTA on {script} {status} and printed {len(found)} warning or error lines, "
+        raise StaError(f"OpenSTA on {script} {status} and printed {len(found)} warning, error or failure lines, "
                        f"log {log_path}:\n{shown}")
     return done.stdout
 
@@ -135,7 +146,7 @@ def parse_arrivals(text, source="OpenSTA output"):
     """Arrivals in seconds keyed (label, calculator, pin, edge at the pin); any other line raises StaError."""
     arrivals = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or _TIMING.fullmatch(line.strip()):
             continue
         match = _ARRIVAL.fullmatch(line.strip())
         if not match:

@@ -52,13 +52,19 @@ SG13G2_STAGES = {
 
 # a view of both tables, so a stage replaced in one of them is seen through it
 ALL_STAGES = ChainMap(STAGES, SG13G2_STAGES)
-BUILT = tuple(STAGES)
-SG13G2_BUILT = tuple(SG13G2_STAGES)
+
+# a stage whose timed paths OpenSTA cannot measure stays in the table, so `adpole bench` still runs it, and is
+# left out of sign-off, baselines, reports and the shipped table; signoff/pending lists it as miss:stage:NAME
+LEFT_OUT = ("sginv8",)
 
 
 def built(kit_name):
-    """The stage names of one kit, in the order of the stage table."""
-    return tuple(name for name, stage in ALL_STAGES.items() if stage.kit == kit_name)
+    """The stage names of one kit that are signed off, in the order of the stage table."""
+    return tuple(name for name, stage in ALL_STAGES.items() if stage.kit == kit_name and name not in LEFT_OUT)
+
+
+BUILT = built(SKY130.name)
+SG13G2_BUILT = built(SG13G2.name)
 
 
 def kit_of_corner(corner):

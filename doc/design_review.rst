@@ -245,7 +245,7 @@ Findings while building
 Findings of the review after the regression watch
 -------------------------------------------------
 
-These findings came from running the landed tree on nets it had not seen, on real leaf clock nets routed by the flow on this machine, with a new sample draw, planted mutants, an independent check of the written Liberty and a newcomer's run with bad inputs. Row R8 belongs to the sg13g2 stages, which are not built yet and stand in signoff/pending as an unbuilt:release row.
+These findings came from running the landed tree on nets it had not seen, on real leaf clock nets routed by the flow on this machine, with a new sample draw, planted mutants, an independent check of the written Liberty and a newcomer's run with bad inputs. Row R8 belongs to the sg13g2 stages, built after the others.
 
 .. list-table::
    :header-rows: 1
@@ -319,8 +319,8 @@ These findings came from running the landed tree on nets it had not seen, on rea
    * - R8
      - A third of max_capacitance gives the sg13g2 buf16 stage a 1.6 pF net whose edges overlap at a 3 ns half period.
      - budget overrun
-     - Part of the sg13g2 stages, not built yet. They are to use the sky130 loads and a half period of at least seven times the all-minus Elmore delay.
-     - unbuilt:release:sg13g2_stages in signoff/pending.
+     - The sg13g2 stages use the sky130 loads, and each stage's half period is at least seven times the Elmore delay of its slowest sink at the all-minus sample.
+     - ``tests/test_sg13g2_stages.py``: test_slowest_elmore_by_hand, test_half_period_rule_just_past_the_limit and test_half_period_holds_seven_elmore_delays, on every stage of both kits. ``signoff run signoff/sg13g2_stages.toml`` and CI's time on two cores in the closing note.
    * - R9
      - A full net written with first-order (w, t) elements is 4.5 times the net-delay bound off the exact one on buf16 at the all-minus sample.
      - wrong result

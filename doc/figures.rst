@@ -1834,21 +1834,18 @@ The tables hold the figures of the sg13g2 stages, with the drivers and sinks of 
 
 Runs:
 
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf1/fast``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf1/slow``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf1/typ``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf16/fast``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf16/slow``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf16/typ``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf4/fast``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf4/slow``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sgbuf4/typ``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv2/fast``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv2/slow``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv2/typ``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv8/fast``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv8/slow``
-- ``signoff run, bench folder /work/wt17/build/signoff/sg13g2_stages/spec/stage_sginv8/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/typ``
 
 Error ratios of the reduced models
 ----------------------------------
@@ -1960,30 +1957,6 @@ Error ratios of the reduced models
      - 0.0233
      - 0.033
      - 0.0325
-   * - sginv8
-     - typ
-     - 0.945
-     - 1.43
-     - 0.67
-     - 0.0276
-     - 0.0386
-     - 0.0333
-   * - sginv8
-     - slow
-     - 0.678
-     - 1.3
-     - 0.485
-     - 0.028
-     - 0.0372
-     - 0.0333
-   * - sginv8
-     - fast
-     - 1.09
-     - 1.51
-     - 0.742
-     - 0.0281
-     - 0.0359
-     - 0.0331
 
 First-order copy of the document model (played at typ only)
 -----------------------------------------------------------
@@ -2069,24 +2042,6 @@ First-order copy of the document model (played at typ only)
      - not printed
      - not printed
      - 0.515
-   * - sginv8
-     - typ
-     - 2.07
-     - 3.11
-     - 1.94
-     - 1.43
-   * - sginv8
-     - slow
-     - not printed
-     - not printed
-     - not printed
-     - 1.3
-   * - sginv8
-     - fast
-     - not printed
-     - not printed
-     - not printed
-     - 1.51
 
 Where the worst errors occurred (sample, sink node and edge)
 ------------------------------------------------------------
@@ -2185,27 +2140,6 @@ Where the worst errors occurred (sample, sink node and edge)
      - not printed
      - factorial6 n15/rise
      - factorial1 n21/rise
-   * - sginv8
-     - typ
-     - factorial1 n51/rise
-     - factorial7 n51/fall
-     - factorial1 n25/rise
-     - factorial1 n51/rise
-     - factorial1 n51/rise
-   * - sginv8
-     - slow
-     - factorial1 n47/fall
-     - factorial1 n65/rise
-     - not printed
-     - factorial1 n47/rise
-     - factorial1 n51/rise
-   * - sginv8
-     - fast
-     - factorial1 n51/rise
-     - factorial7 n51/fall
-     - not printed
-     - factorial1 n51/rise
-     - factorial1 n51/rise
 
 Baselines
 ---------
@@ -2291,24 +2225,6 @@ Baselines
      - 0.649
      - 0.0876
      - 1.17
-   * - sginv8
-     - typ
-     - 0.692
-     - 1.84
-     - 0.85
-     - 3.37
-   * - sginv8
-     - slow
-     - 0.422
-     - 2.08
-     - 0.52
-     - 2.74
-   * - sginv8
-     - fast
-     - 0.931
-     - 1.82
-     - 1.1
-     - 4.5
 
 Dominant-pole errors of the shipped model
 -----------------------------------------
@@ -2368,18 +2284,6 @@ Dominant-pole errors of the shipped model
      - fast
      - 1.61
      - 2.41
-   * - sginv8
-     - typ
-     - 0.134
-     - 0.165
-   * - sginv8
-     - slow
-     - 0.134
-     - 0.166
-   * - sginv8
-     - fast
-     - 0.133
-     - 0.164
 
 SPEF and OpenSTA
 ----------------
@@ -2478,27 +2382,6 @@ SPEF and OpenSTA
      - 11.6
      - 12.5
      - 3.97e-10
-   * - sginv8
-     - typ
-     - 51
-     - 27.7
-     - 8.5
-     - 12.9
-     - 1.91e-10
-   * - sginv8
-     - slow
-     - 6.2
-     - 28
-     - 5.2
-     - 9.39
-     - 1.91e-10
-   * - sginv8
-     - fast
-     - 45.4
-     - 9.96
-     - 8.24
-     - 13.8
-     - 1.91e-10
 
 Sink load and self-checks
 -------------------------
@@ -2662,42 +2545,6 @@ Sink load and self-checks
      - 0
      - 0
      - 71.9
-   * - sginv8
-     - typ
-     - 2.8
-     - 2.26
-     - 2.22e-13
-     - 5.81e-14
-     - 1.08e-15
-     - 2.31e-07
-     - 9.92e-09
-     - 0
-     - 0
-     - 12.5
-   * - sginv8
-     - slow
-     - 2.65
-     - 2.12
-     - 0
-     - 5.81e-14
-     - 1.11e-15
-     - 2.31e-07
-     - 9.92e-09
-     - 0
-     - 0
-     - 12.6
-   * - sginv8
-     - fast
-     - 2.95
-     - 2.45
-     - 0
-     - 5.81e-14
-     - 1.09e-15
-     - 2.31e-07
-     - 9.92e-09
-     - 0
-     - 0
-     - 12.4
 
 Orders and time
 ---------------
@@ -2818,33 +2665,6 @@ Orders and time
      - 151
      - 17
      - 28
-     - 17
-     - not printed
-     - not printed
-     - not printed
-   * - sginv8
-     - typ
-     - 543
-     - 17
-     - 29
-     - 17
-     - not printed
-     - not printed
-     - not printed
-   * - sginv8
-     - slow
-     - 543
-     - 17
-     - 29
-     - 17
-     - not printed
-     - not printed
-     - not printed
-   * - sginv8
-     - fast
-     - 543
-     - 17
-     - 29
      - 17
      - not printed
      - not printed

@@ -104,7 +104,7 @@ sginv8  slow   2.4           4.59            0.134       0.166         5.16     
 sginv8  fast   2.4           4.59            0.133       0.164         5.21       8.28
 ======= ====== ============= =============== =========== ============= ========== ============
 
-The figures follow those of the sky130 stages. The document method misses the reference figures by a factor of 10 to 23 on the tail, and sgbuf16 is the worst stage at 2.78% and 5.6%. The moment method reaches 0.099 to 0.137% on the tail and 0.119 to 0.166% at the vertices. sgbuf16 and sginv8 ship the moment model, whose document model misses the net-delay bound (1.667 and 1.511 of it at fast), so sgbuf16_pole_tail meets 0.12% at every corner (0.117 to 0.119%) and sginv8_pole_tail misses it (0.133 to 0.134%). The three stages that ship the document model miss the tail at 1.19 to 1.71%. Both rows are stretch rows and gate nothing. The corners again differ only in the sink capacitance, and every figure stays within 3% of its value at typ.
+The figures follow those of the sky130 stages. The document method misses the reference figures by a factor of 10 to 23 on the tail, and sgbuf16 is the worst stage at 2.78% and 5.6%. The moment method reaches 0.099 to 0.137% on the tail and 0.119 to 0.166% at the vertices. sgbuf16 and sginv8 ship the moment model, whose document model misses the net-delay bound (1.667 and 1.511 of it at fast), so sgbuf16_pole_tail meets 0.12% at every corner (0.117 to 0.119%) and sginv8_pole_tail misses it (0.133 to 0.134%). The three stages that ship the document model miss the tail at 1.19 to 1.71%. Both rows are stretch rows and gate nothing. The corners again differ only in the sink capacitance, and every figure stays within 3% of its value at typ. sginv8 has since been left out of signoff/sg13g2_stages.toml, as OpenSTA cannot time it (doc/sta.rst, miss:stage:sginv8 in signoff/pending), so its rows here and the sginv8_pole rows were measured in the sign-off run before that; the study still runs it when named.
 
 Document method orders
 ----------------------

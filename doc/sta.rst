@@ -210,9 +210,13 @@ sginv8  slow   6.20                     28.04            5.20                 34
 sginv8  fast   45.40                    9.96             8.24                 33.58        13.75                        1.9e-10
 ======= ====== ======================== ================ ==================== ============ ============================ =============
 
-Every path on the project's Liberty is within 10% with dmp_ceff_elmore except those of sginv8 at typ (51.00%) and at fast (45.40%), so the row sginv8_sta fails. Both misses are OpenSTA's and not the table's. At typ on sample factorial6, and at fast on factorial5, factorial15 and random3, the falling output of sg13g2_inv_8 sees a π model of about 0.01 pF near the driver, 0.28 to 0.43 kΩ and 0.47 to 0.48 pF beyond it, and dmp_ceff_elmore fails to solve its driver model (``DMP failed - eqn eval failed: ceff < 0`` at typ and ``DMP failed - LU decomposition: no non-zero row element`` at fast, printed only under ``sta::set_debug dmp_ceff 2``). It then takes the whole net capacitance as the effective load, 0.480 pF against 0.127 pF at the nominal sample, and the driver's delay doubles, so the path reads 403.91 ps against 268.03 ps in ngspice at typ. OpenSTA prints no warning, so the log check does not see the fallback. Without factorial6 the worst path at typ is 5.48%, and at slow, where every solve converges, it is 6.20%. The kit's Liberty, with its own grid, converges on every sample.
+Every path of sgbuf1, sgbuf4, sgbuf16 and sginv2 on the project's Liberty is within 10% with dmp_ceff_elmore. sginv8 is not, at typ (51.00%) and at fast (45.40%), and the misses are OpenSTA's. At typ on sample factorial6, and at fast on factorial5, factorial15 and random3, the falling output of sg13g2_inv_8 sees a π model of about 0.01 pF near the driver, 0.28 to 0.43 kΩ and 0.47 to 0.48 pF beyond it, and dmp_ceff_elmore fails to solve its driver model (``DMP failed - eqn eval failed: ceff < 0`` at typ and ``DMP failed - LU decomposition: no non-zero row element`` at fast). It then takes the whole net capacitance as the effective load, 0.480 pF against 0.127 pF at the nominal sample, the driver's delay doubles, and the path reads 402.55 ps against 266.58 ps in ngspice at typ. Without factorial6 the worst path at typ is 5.48%, and at slow, where every solve converges, it is 6.20%.
 
-On the kit's Liberty sginv2 misses 10% at typ (10.48%) and at fast (11.64%), and these two must be listed as kit:sta rows in signoff/pending. The other thirteen stages and corners are within 10%. With arnoldi the kit's paths of sgbuf16, sginv2 and sginv8 reach 11.84 to 35.56%, and that calculator gates nothing.
+OpenSTA 3.1.0 prints such a failure only under a debug flag, and no warning, so the run above did not see it. sta/stage.tcl now sets ``sta::set_debug dcalc_error 1`` and names each sample and calculator before its timing, and adpole/sta.py fails the run on a line that says "failed" as on a Warning or Error line, with the sample and calculator in the message. tests/test_sta.py times factorial6 of sginv8 on tests/cases/adpole_sg13g2_typ_inv8.lib, a cut of the typ Liberty written by ``python tests/liberty_cuts.py``, and sees the run fail. The sginv8 rows of the tables above are those of the run before the check, and so show the fallback.
+
+sginv8 is therefore left out of signoff/sg13g2_stages.toml, the sg13g2 baselines and the reports, and stands in signoff/pending as miss:stage:sginv8 with these figures; ``adpole bench sginv8`` still runs it and now stops at the failed solve, and an expected failure in tests/test_sg13g2_stages.py times its 25 typ samples. The failure is not the grid's: the same tables cut to the kit's seven loads of index_2 still fail at fast on two samples. The solve is a Newton iteration started at the whole and then at the near capacitance, and on this π model it does not settle with the driver resistance that the project's tables give (0.190 kΩ at typ, 0.127 kΩ at fast, read by OpenSTA from the table's slope at the whole net capacitance), while the kit's tables (0.204 kΩ at typ) solve every sample at all three corners. A probe of report_dcalc under the debug flag over the committed SPEF of every sky130 stage and of the other four sg13g2 stages, on both Liberties, found no failed solve, and the runs of signoff/stages.toml and signoff/sg13g2_stages.toml in CI now carry the check.
+
+On the kit's Liberty sginv2 misses 10% at typ (10.48%) and at fast (11.64%), and these two are listed as kit:sta rows in signoff/pending. The other thirteen stages and corners are within 10%. With arnoldi the kit's paths of sgbuf16, sginv2 and sginv8 reach 11.84 to 35.56%, and that calculator gates nothing.
 
 The worst of each figure occurred at:
 

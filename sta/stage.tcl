@@ -5,6 +5,9 @@ read_liberty $liberty
 read_verilog $verilog
 link_design $top
 set_input_transition $transition [get_ports in]
+# dmp_ceff_elmore prints a failed driver solve only under this debug flag, and then times the arc
+# into the whole net capacitance; the line it prints fails the run as a Warning or Error line does
+sta::set_debug dcalc_error 1
 
 proc report_pins {label calculator pins} {
     foreach pin $pins {
@@ -20,6 +23,8 @@ proc report_pins {label calculator pins} {
 proc time_with {label calculators pins} {
     foreach calculator $calculators {
         set_delay_calculator $calculator
+        # names the sample and calculator of any delay-calculation line that follows
+        puts "adpole timing $label $calculator"
         sta::find_timing_cmd 1
         report_pins $label $calculator $pins
     }

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -6,7 +7,7 @@ import pytest
 
 from adpole import baseline, bench, characterise, cli, kit, nets, playback, poles, realise, shipped, spef
 from adpole.netlist import build, parameter_names, thickness_index, width_index
-from adpole.stages import ALL_STAGES, SG13G2_STAGES, STAGES, built, kit_of_corner
+from adpole.stages import ALL_STAGES, LEFT_OUT, SG13G2_STAGES, STAGES, built, kit_of_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
@@ -34,8 +35,9 @@ def write(tmp_path, text, name="case.net"):
 # stage table
 
 def test_stage_table():
-    assert built(kit.SG13G2.name) == ("sgbuf1", "sgbuf4", "sgbuf16", "sginv2", "sginv8")
+    assert built(kit.SG13G2.name) == ("sgbuf1", "sgbuf4", "sgbuf16", "sginv2")
     assert built(kit.SKY130.name) == tuple(STAGES)
+    assert LEFT_OUT == ("sginv8",)
     rows = [(stage.driver, stage.sinks, stage.target_load_ff, stage.case) for stage in SG13G2_STAGES.values()]
     assert rows == [("sg13g2_buf_1", 4, 40.0, "tests/cases/sg_buf1.net"),
                     ("sg13g2_buf_4", 8, 170.0, "tests/cases/sg_buf4.net"),
@@ -334,7 +336,7 @@ def kit_figures(values):
 def test_kitsta_of_the_sg13g2_report_leaves_the_sky130_rows(tmp_path, capsys):
     from adpole import kitsta
 
-    measured = {(stage, corner): (3.0, 2.5) for stage in SG13G2_STAGES for corner in ("typ", "slow", "fast")}
+    measured = {(stage, corner): (3.0, 2.5) for stage in built(kit.SG13G2.name) for corner in ("typ", "slow", "fast")}
     measured[("sgbuf16", "slow")] = (10.04, 9.5)
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": kit_figures(measured)}))
@@ -342,7 +344,7 @@ def test_kitsta_of_the_sg13g2_report_leaves_the_sky130_rows(tmp_path, capsys):
     sky130_row = "kit:sta:buf1/ss   kit_sta_path_error_pct = 30.6, kit_cell_error_pct = 27.2\n"
     listed.write_text(sky130_row + "kit:sta:sgbuf16/slow   kit_sta_path_error_pct = 10.0, kit_cell_error_pct = 9.5\n")
     assert kitsta.main([str(report), str(listed), "--kit", "ihp-sg13g2"]) == 0
-    assert "over 5 stages and 3 corners" in capsys.readouterr().out
+    assert "over 4 stages and 3 corners" in capsys.readouterr().out
 
     # a miss just past the bound must be listed, and a row of no stage of either kit fails
     listed.write_text(sky130_row)
@@ -356,14 +358,14 @@ def test_kitsta_of_the_sg13g2_report_leaves_the_sky130_rows(tmp_path, capsys):
 def test_kitsta_of_the_sg13g2_report_without_a_figure_fails(tmp_path, capsys):
     from adpole import kitsta
 
-    measured = {(stage, corner): (3.0, 2.5) for stage in SG13G2_STAGES for corner in ("typ", "slow", "fast")}
-    del measured[("sginv8", "fast")]
+    measured = {(stage, corner): (3.0, 2.5) for stage in built(kit.SG13G2.name) for corner in ("typ", "slow", "fast")}
+    del measured[("sginv2", "fast")]
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": kit_figures(measured)}))
     listed = tmp_path / "pending"
     listed.write_text("")
     assert kitsta.main([str(report), str(listed), "--kit", "ihp-sg13g2"]) == 1
-    assert "report.json has no value of spec.sginv8_kit_sta_fast" in capsys.readouterr().err
+    assert "report.json has no value of spec.sginv2_kit_sta_fast" in capsys.readouterr().err
 
 
 # the fault of the sg13g2 configuration
@@ -377,3 +379,34 @@ def test_low_vdd_fault_says_what_it_is_and_applies():
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "tests/faults/sg13g2/low_vdd.patch" in (ROOT / "signoff" / "sg13g2_stages.toml").read_text()
+
+
+# the stage left out
+
+def test_left_out_stages_are_the_pending_miss_rows_and_absent_from_signoff():
+    from adpole import pending
+
+    rows = [row for row in pending.read(ROOT / "signoff" / "pending") if (row.name, row.check) == ("miss", "stage")]
+    assert tuple(row.item for row in rows) == LEFT_OUT
+    config = (ROOT / "signoff" / "sg13g2_stages.toml").read_text()
+    benched = tuple(re.findall(r'command = "adpole bench (\S+)"', config))
+    assert benched == built(kit.SG13G2.name)
+    for name in LEFT_OUT:
+        assert f"stage_{name}." not in config
+        assert name in SG13G2_STAGES
+
+
+@pytest.mark.xfail(strict=True, reason="miss:stage:sginv8: dmp_ceff_elmore fails its driver solve at factorial6")
+def test_sginv8_is_timed_at_every_typ_sample_by_the_signoff_calculator(tmp_path):
+    from adpole import sta
+    from liberty_cuts import SGINV8_TYP
+
+    stage = SG13G2_STAGES["sginv8"]
+    kitcorner = kit.load_corner("typ", cells=(stage.driver, stage.sink_cell), kit=stage.kit)
+    case = nets.read_case(ROOT / stage.case, stage.kit)
+    netlist = build(case, kitcorner.tech, kitcorner.library.pin_capacitance[(stage.sink_cell, "A")])
+    ends = sta.stage_terminals(stage, case, kitcorner.library)
+    paths = {sample.name: spef.write(tmp_path / f"{sample.name}.spef", case, netlist, sample.p, ends, stage.name)
+             for sample in playback.kit_samples(stage.kit)}
+    assert len(paths) == 25
+    sta.time_stage(stage, ends, SGINV8_TYP, paths, tmp_path / "run")

@@ -7,8 +7,9 @@ import pytest
 from adpole import kit, nets, playback, spef, sta
 from adpole.netlist import build
 from adpole.playback import Sample
-from adpole.stages import SINK_CELL, SINK_PIN, STAGES
+from adpole.stages import SG13G2_STAGES, SINK_CELL, SINK_PIN, STAGES
 from adpole.sta import StaError
+from liberty_cuts import SGINV8_TYP
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
@@ -136,6 +137,24 @@ def test_warning_line_in_a_captured_log_fails():
     assert sta.problems("Error: stage.tcl, 8 couldn't read file") != []
 
 
+def test_failed_driver_solve_is_a_problem_named_by_its_sample_and_calculator():
+    log = ("adpole timing nominal dmp_ceff_elmore\n"
+           "adpole arrival nominal dmp_ceff_elmore sink0/A r 0.4:0.4 f 0.28:0.28\n"
+           "adpole timing factorial6 dmp_ceff_elmore\n"
+           "delay_calc: DMP failed - eqn eval failed: ceff < 0 c2=0.010 rpi=0.429 c1=0.470 rd=0.190\n"
+           "adpole arrival factorial6 dmp_ceff_elmore sink0/A r 0.5:0.5 f 0.38:0.38\n")
+    assert sta.problems(log) == ["factorial6 dmp_ceff_elmore: delay_calc: DMP failed - eqn eval failed: ceff < 0 "
+                                 "c2=0.010 rpi=0.429 c1=0.470 rd=0.190"]
+    clean = log.replace("delay_calc: DMP failed - eqn eval failed: ceff < 0 c2=0.010 rpi=0.429 c1=0.470 rd=0.190\n", "")
+    assert sta.problems(clean) == []
+    assert len(sta.parse_arrivals(clean)) == 4
+
+
+def test_garbled_timing_line_does_not_parse():
+    with pytest.raises(StaError, match="line does not parse: 'adpole timing factorial6'"):
+        sta.parse_arrivals("adpole timing factorial6\n")
+
+
 def test_clean_log_passes():
     assert sta.problems("adpole arrival nominal arnoldi sink0/A r 0.4:0.4 f 0.28:0.28\n") == []
 
@@ -154,7 +173,7 @@ def test_opensta_warning_fails_the_run(tmp_path, buf1):
     path = spef.write(tmp_path / "nominal.spef", case, netlist, (0.0,) * 6, ends, "buf1")
     text = path.read_text().replace("*RES\n", "// a node OpenSTA cannot place\n999 clk:stray 0.001\n\n*RES\n")
     path.write_text(text)
-    with pytest.raises(StaError, match="exited with 0 and printed 1 warning or error lines(.|\n)*Warning"):
+    with pytest.raises(StaError, match="exited with 0 and printed 1 warning, error or failure lines(.|\n)*Warning"):
         sta.time_stage(stage, ends, kitcorner.library.path, {"nominal": path}, tmp_path / "run")
 
 
@@ -336,3 +355,26 @@ def test_largest_change_needs_the_same_arrivals():
     second = arrivals({("nominal", "sink0/A", "rise"): 400.0})
     with pytest.raises(StaError, match="do not time the same arrivals"):
         sta.largest_change(first, second)
+
+
+# a failed driver solve in a real run: sginv8 on the committed sample of the project's typ Liberty
+
+@pytest.fixture(scope="module")
+def sginv8():
+    stage = SG13G2_STAGES["sginv8"]
+    kitcorner = kit.load_corner("typ", cells=(stage.driver, stage.sink_cell), kit=stage.kit)
+    case = nets.read_case(ROOT / stage.case, stage.kit)
+    netlist = build(case, kitcorner.tech, kitcorner.library.pin_capacitance[(stage.sink_cell, SINK_PIN)])
+    samples = {sample.name: sample for sample in playback.kit_samples(stage.kit)}
+    return stage, case, netlist, sta.stage_terminals(stage, case, kitcorner.library), samples
+
+
+def test_failed_driver_solve_fails_the_run_and_names_its_sample(tmp_path, sginv8):
+    stage, case, netlist, ends, samples = sginv8
+    paths = {name: spef.write(tmp_path / f"{name}.spef", case, netlist, samples[name].p, ends, stage.name)
+             for name in ("nominal", "factorial6")}
+    # the solve converges at the nominal sample, so the Liberty sample and the job are sound
+    timing = sta.time_stage(stage, ends, SGINV8_TYP, {"nominal": paths["nominal"]}, tmp_path / "nominal")
+    assert len(timing.arrivals) == 2 * 16 * 2
+    with pytest.raises(StaError, match="factorial6 dmp_ceff_elmore: delay_calc: DMP failed"):
+        sta.time_stage(stage, ends, SGINV8_TYP, paths, tmp_path / "both")

@@ -2,7 +2,7 @@
 
 Adpole is a regression bench for variational clock-net models behind the sky130_fd_sc_hd lpflow keep-alive clock cells. Each stage is one lpflow clock cell driving a generated clock-tree RC net on met2, met3 and met4. The net is written as a variational netlist in six parameters, the relative width change (w_met2, w_met3, w_met4) and thickness change (t_met2, t_met3, t_met4) of each layer, with the second-order Taylor terms that conductance and edge capacitance need (the w t cross term of conductance and the t² term of the edge capacitance, which goes as T^0.222). It is reduced by low-rank multi-parameter moment matching, and every reduced model keeps its second-order terms. The reduced models are realised as ngspice subcircuits and played back against the full net, written with its exact element values, behind the kit's plain cell netlist at the tt, ss and ff corners, over 27 samples of the ±30% box: the nominal point, the sixteen points of a 2^(6−2) fractional factorial (t_met3 = w_met2 w_met3 w_met4, t_met4 = w_met3 w_met4 t_met2), the thickness samples t_rcmin and t_rcmax read from the sheet resistance of the kit's RC-corner tech LEFs, and eight random points. The gates judge each stage's shipped second-order model, and a first-order copy of the document model is played beside it at tt as a study baseline. Passivity and the pole study cover the whole six-parameter box. Each bench also plays the full net with every figure of the kit's min and max tech LEFs, vias included, and prints the capacitance change of the thickness model beside the kit's OpenRCX rules. Neither gates anything. The full net of every sample is written as SPEF and timed by OpenSTA on the project's own Liberty, which is characterised from ngspice runs of the same plain netlists. Every figure comes from the project's own ngspice, OpenSTA and numerical runs.
 
-The second kit, IHP SG13G2 (ihp-sg13g2), has no clock cells, so the project characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 at typ, slow and fast into its own Liberty, with the PSP device models loaded through OSDI in every ngspice run. The sg13g2 clock stages are not built yet (signoff/pending).
+The second kit, IHP SG13G2 (ihp-sg13g2), has no clock cells, so the project characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 at typ, slow and fast into its own Liberty, with the PSP device models loaded through OSDI in every ngspice run. Its clock stages run the same method on nets of Metal2 to Metal4 behind the kit's plain sg13g2 buffers and inverters, over 25 samples (the kit has one tech LEF, so there are no thickness samples), timed by OpenSTA on the project's sg13g2 Liberty and on the kit's. sginv8 is left out of their sign-off and baselines: on the project's Liberty OpenSTA's dmp_ceff_elmore fails its driver solve for some of its samples and times them into the whole net capacitance (signoff/pending, miss:stage:sginv8; doc/sta.rst).
 
 The figures of every stage and corner, with the run that made them, are in doc/figures.rst. The pole study is in doc/pole_study.rst, the Liberty in doc/liberty.rst, the timing comparison in doc/sta.rst, the cell delays against the kit's tables in doc/cell_delay.rst, and the findings of the design reviews with the tests that cover them in doc/design_review.rst.
 
@@ -18,22 +18,32 @@ The figures of every stage and corner, with the run that made them, are in doc/f
 
 Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting stage's output falls on the input's rise, and its crossings are measured at the thresholds of the output's own edge. The shipped method of each stage (document or moment) is committed in baselines/shipped.csv. In six parameters the document model misses the net-delay bound on buf16 and inv8, so those two ship the moment model (signoff/pending, miss:document_method).
 
+| stage | driver | sinks | net case | target load |
+| --- | --- | --- | --- | --- |
+| sgbuf1 | sg13g2_buf_1 | 4 | tests/cases/sg_buf1.net | 40 fF |
+| sgbuf4 | sg13g2_buf_4 | 8 | tests/cases/sg_buf4.net | 170 fF |
+| sgbuf16 | sg13g2_buf_16 | 32 | tests/cases/sg_buf16.net | 580 fF |
+| sginv2 | sg13g2_inv_2 | 4 | tests/cases/sg_inv2.net | 130 fF |
+| sginv8 | sg13g2_inv_8 | 16 | tests/cases/sg_inv8.net | 470 fF, left out of sign-off (miss:stage:sginv8) |
+
+The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project measures at each corner. Each deck feeds VDD from the corner's rail and ties VSS to 0 V. sgbuf16 ships the moment model, as its document model misses the net-delay bound (signoff/pending, miss:document_method:sgbuf16).
+
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make run` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt |
-| `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner, the Yosys mapping, and the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping |
+| `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner, the Yosys mapping, the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping, and the signoff configuration of the sg13g2 stages with their kit:sta, shipped-method and baseline checks |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
 | `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
-| `adpole select [--check]` | reads build/results and writes, or with `--check` compares, baselines/shipped.csv |
+| `adpole select [--kit K] [--check]` | reads build/results and writes, or with `--check` compares, the rows of kit K's signed-off stages in baselines/shipped.csv; the other rows are kept |
 | `adpole baseline check --corner C` | compares the results of corner C with baselines/C.csv and writes build/reports/drift_C.md; `adpole baseline record` rewrites the baseline (doc/watch.rst) |
 | `adpole baseline check --corner C --options … --tran …` | replays the stages under a changed option or analysis line with `adpole baseline play` and reports the drift; `adpole baseline listing DECK` prints the options ngspice holds for a deck |
 | `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
 | `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
 | `python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2` | characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 and writes build/lib/CORNER/adpole_sg13g2_CORNER.lib, judged by `signoff run signoff/sg13g2.toml` (doc/liberty.rst) |
-| `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report |
+| `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report; `--kit ihp-sg13g2` with build/signoff/sg13g2_stages/report.json for the sg13g2 stages |
 | `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
 | `python -m adpole.poles` | the pole study of every stage and corner and the sweep of the document method's orders |
 | `python -m adpole.celldelay table` | times each driver, plain and RC-extracted, against the kit's tables at one point |
@@ -42,7 +52,7 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 
 Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
 
-Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 that the project measures at each corner, with the characteriser's own run (the charge drawn from the input source over one ramp of the stage input's 0.1224740 ns transition, less the settled current, over the swing). The bench uses the mean of the rise and fall figures in the full and reduced nets and the pole study, and the project's Liberty carries the same rise and fall figures, so playback and OpenSTA load the sinks from one measurement. The kit Liberty's pin capacitance (2.097 fF at tt) is printed beside it and enters no model. The net generator sizes the wire of each case for its target load with the kit's figure, so the committed cases keep their geometry. OpenSTA's sign-off delay calculator is dmp_ceff_elmore, and the arnoldi figure is printed beside it and gates nothing.
+Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 that the project measures at each corner, with the characteriser's own run (the charge drawn from the input source over one ramp of the stage input's 0.1224740 ns transition, less the settled current, over the swing). The bench uses the mean of the rise and fall figures in the full and reduced nets and the pole study, and the project's Liberty carries the same rise and fall figures, so playback and OpenSTA load the sinks from one measurement. The kit Liberty's pin capacitance (2.097 fF at tt) is printed beside it and enters no model. The net generator sizes the wire of each case for its target load with the kit's figure, so the committed cases keep their geometry. OpenSTA's sign-off delay calculator is dmp_ceff_elmore, and the arnoldi figure is printed beside it and gates nothing. OpenSTA 3.1.0 reports a failed driver solve of dmp_ceff_elmore only under the dcalc_error debug flag, so sta/stage.tcl sets it and a line that says "failed" fails the timing run as a Warning or Error line does.
 
 | corner | sink pin, project (fF) | sink pin, kit Liberty (fF) |
 | --- | --- | --- |
@@ -52,7 +62,7 @@ Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbu
 
 ## Tools
 
-The project needs the tools of this machine image: ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`, for the cell-delay table only), and `signoff`, the project's sign-off command. `signoff run signoff/stages.toml` re-runs the stage benches at every corner, judges each spec row and plants the faults of tests/faults, `signoff run signoff/lpflow.toml` judges the project's lpflow Liberty, and `signoff run signoff/sg13g2.toml` its Liberty of the sg13g2 buffers and inverters. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which .ci/run prints.
+The project needs the tools of this machine image: ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`, for the cell-delay table only), and `signoff`, the project's sign-off command. `signoff run signoff/stages.toml` re-runs the stage benches at every corner, judges each spec row and plants the faults of tests/faults, `signoff run signoff/lpflow.toml` judges the project's lpflow Liberty, `signoff run signoff/sg13g2.toml` its Liberty of the sg13g2 buffers and inverters, and `signoff run signoff/sg13g2_stages.toml` the sg13g2 stages with the low-VDD fault of tests/faults/sg13g2. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which .ci/run prints.
 
 The Python package is pinned in pyproject.toml (numpy, scipy, pandas, matplotlib, liberty-parser, pytest) and installed from PyPI into .venv.
 
