@@ -295,8 +295,9 @@ def test_half_period_holds_seven_elmore_delays(name):
 # shipped method of each kit
 
 def test_select_of_the_sg13g2_kit_keeps_the_sky130_rows(monkeypatch, tmp_path):
+    # the sky130 rows and the row of sginv8, which this selection does not judge, stay as committed
     path = tmp_path / "shipped.csv"
-    path.write_text("stage,method\nbuf1,document\nbuf16,moment\nsgbuf1,moment\n")
+    path.write_text("stage,method\nbuf1,document\nbuf16,moment\nsgbuf1,moment\nsginv8,moment\n")
     monkeypatch.setattr(shipped, "SHIPPED", path)
     monkeypatch.setattr(shipped, "RESULTS", tmp_path / "results")
     monkeypatch.setattr(cli, "ROOT", tmp_path)
@@ -310,7 +311,7 @@ def test_select_of_the_sg13g2_kit_keeps_the_sky130_rows(monkeypatch, tmp_path):
     argv = ["select", "--kit", "ihp-sg13g2", "--stages", "sgbuf1", "sgbuf16"]
     assert cli.main(argv) == 0
     assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "moment", "sgbuf1": "document",
-                                          "sgbuf16": "moment"}
+                                          "sgbuf16": "moment", "sginv8": "moment"}
     assert cli.main(argv + ["--check"]) == 0
     assert cli.main(["select", "--kit", "ihp-sg13g2", "--stages", "buf1"]) == 1
 
