@@ -214,7 +214,7 @@ Every path of sgbuf1, sgbuf4, sgbuf16 and sginv2 on the project's Liberty is wit
 
 OpenSTA 3.1.0 prints such a failure only under a debug flag, and no warning, so the run above did not see it. sta/stage.tcl now sets ``sta::set_debug dcalc_error 1`` and names each sample and calculator before its timing, and adpole/sta.py fails the run on a line that says "failed" as on a Warning or Error line, with the sample and calculator in the message. tests/test_sta.py times factorial6 of sginv8 on tests/cases/adpole_sg13g2_typ_inv8.lib, a cut of the typ Liberty written by ``python tests/liberty_cuts.py``, and sees the run fail. The sginv8 rows of the tables above are those of the run before the check, and so show the fallback.
 
-sginv8 is therefore left out of signoff/sg13g2_stages.toml, the sg13g2 baselines and the reports, and stands in signoff/pending as miss:stage:sginv8 with these figures; ``adpole bench sginv8`` still runs it and now stops at the failed solve, and an expected failure in tests/test_sg13g2_stages.py times its 25 typ samples. The failure is not the grid's: the same tables cut to the kit's seven loads of index_2 still fail at fast on two samples. The solve is a Newton iteration started at the whole and then at the near capacitance, and on this π model it does not settle with the driver resistance that the project's tables give (0.190 kΩ at typ, 0.127 kΩ at fast, read by OpenSTA from the table's slope at the whole net capacitance), while the kit's tables (0.204 kΩ at typ) solve every sample at all three corners. A probe of report_dcalc under the debug flag over the committed SPEF of every sky130 stage and of the other four sg13g2 stages, on both Liberties, found no failed solve, and the runs of signoff/stages.toml and signoff/sg13g2_stages.toml in CI now carry the check.
+sginv8 is therefore left out of signoff/sg13g2_stages.toml, the sg13g2 baselines and the reports, and stands in signoff/pending as miss:stage:sginv8 with these figures; ``adpole bench sginv8`` still runs it and now stops at the failed solve, and an expected failure in tests/test_sg13g2_stages.py times its 25 typ samples. The failure is not the grid's: the same tables cut to the kit's seven loads of index_2 still fail at fast on two samples. The solve is a Newton iteration started at the whole and then at the near capacitance, and on this π model it does not settle with the driver resistance that the project's tables give (0.190 kΩ at typ, 0.127 kΩ at fast, read by OpenSTA from the table's slope at the whole net capacitance), while the kit's tables (0.204 kΩ at typ) solve every sample at all three corners. A probe of report_dcalc under the debug flag, over the SPEF files that the sign-off runs wrote for every sky130 stage at tt, ss and ff and for the other four sg13g2 stages at typ, slow and fast, on both Liberties, found no failed solve, and the runs of signoff/stages.toml and signoff/sg13g2_stages.toml in CI now carry the check.
 
 On the kit's Liberty sginv2 misses 10% at typ (10.48%) and at fast (11.64%), and these two are listed as kit:sta rows in signoff/pending. The other thirteen stages and corners are within 10%. With arnoldi the kit's paths of sgbuf16, sginv2 and sginv8 reach 11.84 to 35.56%, and that calculator gates nothing.
 

@@ -36,6 +36,8 @@ An item is named STAGE/NET/SAMPLE/EDGE/QUANTITY/WHICH for times (for example buf
 
 The nominal poles are computed by the stage bench from the full net and the shipped reduced model with the driver pin held and the sinks loaded, by the same solvers as the pole study. A time that the bench could not measure, or a pole solve that failed, leaves its item without a value, and such an item fails the check.
 
+The sg13g2 stages have baselines of their own corners, baselines/typ.csv, slow.csv and fast.csv, with the same items over their 17 watched samples (the nominal point and the sixteen factorial points; the kit has one tech LEF, so there are no thickness samples), 1668 items a corner for sgbuf1, sgbuf4, sgbuf16 and sginv2. They were written by ``adpole baseline record --corner C`` from the results of ``signoff run signoff/sg13g2_stages.toml``, and ``make test`` checks each corner after that run. sginv8 is left out of them while OpenSTA cannot time it (signoff/pending, miss:stage:sginv8).
+
 Header
 ------
 
