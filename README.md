@@ -4,7 +4,7 @@ Adpole is a regression bench for variational clock-net models behind the sky130_
 
 The second kit, IHP SG13G2 (ihp-sg13g2), has no clock cells, so the project characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 at typ, slow and fast into its own Liberty, with the PSP device models loaded through OSDI in every ngspice run. Its clock stages run the same method on nets of Metal2 to Metal4 behind the kit's plain sg13g2 buffers and inverters, over 25 samples (the kit has one tech LEF, so there are no thickness samples), timed by OpenSTA on the project's sg13g2 Liberty and on the kit's. sginv8 is left out of their sign-off and baselines: on the project's Liberty OpenSTA's dmp_ceff_elmore fails its driver solve for some of its samples and times them into the whole net capacitance (signoff/pending, miss:stage:sginv8; doc/sta.rst).
 
-The figures of every stage and corner, with the run that made them, are in doc/figures.rst. The pole study is in doc/pole_study.rst, the Liberty in doc/liberty.rst, the timing comparison in doc/sta.rst, the cell delays against the kit's tables in doc/cell_delay.rst, and the findings of the design reviews with the tests that cover them in doc/design_review.rst.
+The figures of every stage and corner, with the run that made them, are in doc/figures.rst. The pole study is in doc/pole_study.rst, the Liberty in doc/liberty.rst, the timing comparison in doc/sta.rst, the cell delays against the kit's tables in doc/cell_delay.rst, the findings of the design reviews with the tests that cover them in doc/design_review.rst, and the time of each step of `make test` on two cores in doc/budget.rst.
 
 ## Stages
 
