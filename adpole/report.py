@@ -178,16 +178,16 @@ def text(rows, commands, groups=tuple(COLUMNS)):
         "random points), every sink and both edges, as a share of max(5%, 2 ps), so a ratio of 1 is the bound. "
         "The gated figures (delay, net delay, slew) are those of each stage's shipped model in "
         "baselines/shipped.csv. A figure that a bench did not print is shown as not printed.",
-        "",
-        "Runs:",
-        "",
     ]
-    lines += [f"- ``{command}``" for command in commands]
-    lines.append("")
+    return "\n".join(lines + runs_and_tables(rows, commands, groups, TITLES, COLUMNS, KIT))
+
+
+def runs_and_tables(rows, commands, groups, titles, columns, kit_name):
+    """The list of runs, the tables of the groups and the kit's Taylor table, below a kit's introduction."""
+    lines = ["", "Runs:", ""] + [f"- ``{command}``" for command in commands] + [""]
     for group in groups:
-        lines += table(TITLES[group], COLUMNS[group], rows)
-    lines += taylor_text()
-    return "\n".join(lines)
+        lines += table(titles[group], columns[group], rows)
+    return lines + taylor_text(kit_name=kit_name)
 
 
 def sg13g2_text(rows, commands):
@@ -203,16 +203,8 @@ def sg13g2_text(rows, commands):
         "VDD from the rail of the corner's operating_conditions and ties VSS to 0 V, so no KAPWR share is printed. "
         "The last column of the self-checks is the half period over the all-minus Elmore delay of the slowest sink, "
         "which must be at least 7.",
-        "",
-        "Runs:",
-        "",
     ]
-    lines += [f"- ``{command}``" for command in commands]
-    lines.append("")
-    for group in SG13G2_GROUPS:
-        lines += table(SG13G2_TITLES[group], SG13G2_COLUMNS[group], rows)
-    lines += taylor_text(kit_name=SG13G2.name)
-    return "\n".join(lines)
+    return "\n".join(lines + runs_and_tables(rows, commands, SG13G2_GROUPS, SG13G2_TITLES, SG13G2_COLUMNS, SG13G2.name))
 
 
 TAYLOR_CASE = "tests/cases/ct_buf16.net"

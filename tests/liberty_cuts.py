@@ -10,9 +10,7 @@ def small_sg13g2_liberty(source, target, edits=()):
     """A copy of an sg13g2 Liberty with its header and sg13g2_buf_1, after the given (pattern, replacement) edits."""
     text = Path(source).read_text()
     first = kit.FIRST_CELL.search(text).start()
-    start = text.index(f"cell ({SG_BUFFER})")
-    end = kit._group_end(text, text.index("{", start), source, SG_BUFFER)
-    small = text[:first] + "  " + text[start:end] + "\n}\n"
+    small = text[:first] + "  " + cell_group(text, source, SG_BUFFER) + "\n}\n"
     for pattern, replacement in edits:
         small, count = re.subn(pattern, replacement, small, flags=re.MULTILINE | re.DOTALL)
         assert count > 0, pattern
@@ -20,17 +18,20 @@ def small_sg13g2_liberty(source, target, edits=()):
     return Path(target)
 
 
+def cell_group(text, source, cell):
+    """The cell group of a Liberty's text, its name quoted or not, from the cell keyword to its closing brace."""
+    found = re.search(rf'cell[ \t]*\(\s*"?{re.escape(cell)}"?\s*\)', text)
+    if not found:
+        raise ValueError(f"{source} has no cell {cell}")
+    return text[found.start():kit._group_end(text, text.index("{", found.start()), source, cell)]
+
+
 def cut_cells(source, target, cells, note):
-    """A copy of a Liberty with its header and the named cells, quoted or not, under a first comment line."""
+    """A copy of a Liberty with its header and the named cells, under a first comment line."""
     text = Path(source).read_text()
     first = kit.FIRST_CELL.search(text).start()
-    groups = []
-    for cell in cells:
-        found = re.search(rf'^[ \t]*cell[ \t]*\(\s*"?{re.escape(cell)}"?\s*\)', text, flags=re.MULTILINE)
-        if not found:
-            raise ValueError(f"{source} has no cell {cell}")
-        end = kit._group_end(text, text.index("{", found.start()), source, cell)
-        groups.append(text[found.start():end])
+    # the project's Liberty indents a cell group by four spaces
+    groups = ["    " + cell_group(text, source, cell) for cell in cells]
     Path(target).write_text(f"/* {note} */\n" + text[:first] + "\n".join(groups) + "\n}\n")
     return Path(target)
 
