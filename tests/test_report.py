@@ -52,3 +52,15 @@ def test_taylor_table_holds_the_cross_term_of_conductance():
     assert lines[start + 3] == f"     - {-0.09 / 1.69 * 100:+.3f}"
     assert lines[start + 4] == "     - +0.000"
     assert "sha256" in lines[3]
+
+
+def test_sg13g2_checks_table_has_the_half_period_and_no_kapwr_share(tmp_path):
+    write(tmp_path, "sgbuf1", "typ", {"half_period_elmore_ratio": 61.5, "kapwr_charge_share": 0.25},
+          command="signoff run, bench folder y")
+    rows, commands = report.read(["sgbuf1"], ["typ"], tmp_path)
+    lines = report.sg13g2_text(rows, commands).splitlines()
+    checks = lines[lines.index("Sink load and self-checks"):]
+    checks = checks[:checks.index("", 6)]
+    assert "     - half period / Elmore" in checks and "     - 61.5" in checks
+    assert not any("KAPWR" in line or line == "     - 0.25" for line in checks)
+    assert lines[0] == "Stage figures of the sg13g2 kit"
