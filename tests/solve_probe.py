@@ -31,7 +31,7 @@ CASES = (
     ("fall_transition x 1.05", "fall_transition_1.05", (), 1.05),
 )
 
-_FAILURE = re.compile(r"delay_calc: DMP failed - (.*) c2=\S+ rpi=\S+ c1=\S+ rd=\S+")
+_FAILURE = re.compile(r"delay_calc: DMP failed - (.*) c2=\S+ rpi=\S+ c1=\S+ rd=(\S+)")
 _ARC = re.compile(r"(\S+) ([v^]) -> (\S+) ([v^])")
 _PI_MODEL = re.compile(r"Pi model C2=(\S+) Rpi=(\S+) C1=(\S+), Ceff=(\S+)")
 
@@ -191,8 +191,9 @@ def failed_solves(text, samples, pins, source):
         if failure is None or sample is None:
             raise ProbeError(f"{source}:{number}: {stripped}")
         reasons = found.setdefault(sample, [])
-        if failure.group(1) not in reasons:
-            reasons.append(failure.group(1))
+        reason = f"{failure.group(1)} (rd={failure.group(2)})"
+        if reason not in reasons:
+            reasons.append(reason)
     try:
         arrivals = sta.parse_arrivals("\n".join(line for line in timing if line.startswith("adpole ")), source)
     except sta.StaError as error:
@@ -353,7 +354,9 @@ def report(found, corners, count):
             row += [str(len(outcome.solves))] + [str(len(outcome.edges[edge])) for edge in ("fall", "rise")]
             listing.append(f"{name}, {corner}: " + (" ".join(outcome.solves) or "none")
                            + "".join(f"; {edge} {' '.join(outcome.edges[edge])}" for edge in ("fall", "rise")
-                                     if outcome.edges[edge]))
+                                     if outcome.edges[edge])
+                           + "".join(f"; {reason}" for reason in dict.fromkeys(
+                               reason for listed in outcome.solves.values() for reason in listed)))
         counts.append(row)
     header = ["case"] + [f"{corner}, {what}" for corner in corners for what in ("samples", "fall", "rise")]
     loads = []
@@ -373,15 +376,13 @@ def report(found, corners, count):
                                                load.effective, f"{name} at {corner}")
             tables.append([name, corner, f"{load.effective:.4f}", f"{delay * 1e3:.2f}", f"{transition * 1e3:.2f}",
                            f"{transition / delay:.3f}"])
-    reasons = sorted({reason for outcome in found.values() for listed in outcome.solves.values() for reason in listed})
     return "\n".join([
         f"samples of {count} whose driver solve with {CALCULATOR} fails on {STAGE}, by output edge",
         sta._rst(header, counts), "", *listing, "",
         f"effective load of the falling output by report_dcalc (pF), input transition {INPUT_TRANSITION / 1e-9:g} ns",
         sta._rst(["case", "corner", "sample", "Ceff", "c1 + c2", "solve"], loads), "",
         f"the tables of each case at the input transition and the {PROBED[0]} effective load as written",
-        sta._rst(["case", "corner", "load (pF)", "cell_fall (ps)", "fall_transition (ps)", "ratio"], tables), "",
-        "reasons printed: " + ("; ".join(reasons) or "none")])
+        sta._rst(["case", "corner", "load (pF)", "cell_fall (ps)", "fall_transition (ps)", "ratio"], tables)])
 
 
 def main(argv=None):

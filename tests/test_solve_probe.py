@@ -167,7 +167,7 @@ FAILED = log(timing("nominal"),
 
 def test_failed_solves_are_counted_once_a_sample_with_their_reasons():
     assert solve_probe.failed_solves(FAILED, SAMPLES, PINS, "log") == {
-        "factorial6": ["eqn eval failed: ceff < 0", "eqn eval failed: dt < 0"]}
+        "factorial6": ["eqn eval failed: ceff < 0 (rd=0.190)", "eqn eval failed: dt < 0 (rd=0.190)"]}
 
 
 def test_clean_log_counts_no_failed_solve():
