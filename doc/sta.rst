@@ -23,7 +23,7 @@ Figures
    * - figure
      - meaning
    * - sta_path_error_pct
-     - worst path error on the project's Liberty with dmp_ceff_elmore, over the sinks, the seventeen samples and both edges, which signs off at 10% at most
+     - worst path error on the project's Liberty with dmp_ceff_elmore, over the sinks, the samples (27 for a sky130 stage, 25 for an sg13g2 stage) and both edges, which signs off at 10% at most
    * - sta_path_error_arnoldi_pct
      - the same with arnoldi, printed beside it
    * - kit_sta_path_error_pct
@@ -210,11 +210,32 @@ sginv8  slow   6.20                     28.04            5.20                 34
 sginv8  fast   45.40                    9.96             8.24                 33.58        13.75                        1.9e-10
 ======= ====== ======================== ================ ==================== ============ ============================ =============
 
-Every path of sgbuf1, sgbuf4, sgbuf16 and sginv2 on the project's Liberty is within 10% with dmp_ceff_elmore. sginv8 is not, at typ (51.00%) and at fast (45.40%), and the misses are OpenSTA's. At typ on sample factorial6, and at fast on factorial5, factorial15 and random3, the falling output of sg13g2_inv_8 sees a π model of about 0.01 pF near the driver, 0.28 to 0.43 kΩ and 0.47 to 0.48 pF beyond it, and dmp_ceff_elmore fails to solve its driver model (``DMP failed - eqn eval failed: ceff < 0`` at typ and ``DMP failed - LU decomposition: no non-zero row element`` at fast). It then takes the whole net capacitance as the effective load, 0.480 pF against 0.127 pF at the nominal sample, the driver's delay doubles, and the path reads 402.55 ps against 266.58 ps in ngspice at typ. Without factorial6 the worst path at typ is 5.48%, and at slow, where every solve converges, it is 6.20%.
+Every path of sgbuf1, sgbuf4, sgbuf16 and sginv2 on the project's Liberty is within 10% with dmp_ceff_elmore. sginv8 is not, at typ (51.00%) and at fast (45.40%), and the misses are OpenSTA's. At typ on sample factorial6, and at fast on factorial5, factorial15 and random3, the falling output of sg13g2_inv_8 sees a π model of about 0.01 pF near the driver, 0.28 to 0.43 kΩ and 0.47 to 0.48 pF beyond it, and dmp_ceff_elmore fails to solve its driver model (``DMP failed - eqn eval failed: ceff < 0`` at typ, and ``DMP failed - LU decomposition: no non-zero row element`` at fast, or ``eqn eval failed: dt < 0`` on factorial15). It then takes the whole net capacitance as the effective load, 0.480 pF against 0.127 pF at the nominal sample, the driver's delay doubles, and the path reads 402.55 ps against 266.58 ps in ngspice at typ. Without factorial6 the worst path at typ is 5.48%, and at slow, where every solve converges, it is 6.20%.
 
 OpenSTA 3.1.0 prints such a failure only under a debug flag, and no warning, so the run above did not see it. sta/stage.tcl now sets ``sta::set_debug dcalc_error 1`` and names each sample and calculator before its timing, and adpole/sta.py fails the run on a line that says "failed" as on a Warning or Error line, with the sample and calculator in the message. tests/test_sta.py times factorial6 of sginv8 on tests/cases/adpole_sg13g2_typ_inv8.lib, a cut of the typ Liberty written by ``python tests/liberty_cuts.py``, and sees the run fail. The sginv8 rows of the tables above are those of the run before the check, and so show the fallback.
 
-sginv8 is therefore left out of signoff/sg13g2_stages.toml, the sg13g2 baselines and the reports, and stands in signoff/pending as miss:stage:sginv8 with these figures; ``adpole bench sginv8`` still runs it and now stops at the failed solve, and an expected failure in tests/test_sg13g2_stages.py times its 25 typ samples. The failure is not the grid's: the same tables cut to the kit's seven loads of index_2 still fail at fast on two samples. The solve is a Newton iteration started at the whole and then at the near capacitance, and on this π model it does not settle with the driver resistance that the project's tables give (0.190 kΩ at typ, 0.127 kΩ at fast, read by OpenSTA from the table's slope at the whole net capacitance), while the kit's tables (0.204 kΩ at typ) solve every sample at all three corners. A probe of report_dcalc under the debug flag, over the SPEF files that the sign-off runs wrote for every sky130 stage at tt, ss and ff and for the other four sg13g2 stages at typ, slow and fast, on both Liberties, found no failed solve, and the runs of signoff/stages.toml and signoff/sg13g2_stages.toml in CI now carry the check.
+sginv8 is therefore left out of signoff/sg13g2_stages.toml, the sg13g2 baselines and the reports, and stands in signoff/pending as miss:stage:sginv8 with these figures. ``adpole bench sginv8`` still runs it and now stops at the failed solve, and an expected failure in tests/test_sg13g2_stages.py times its 25 typ samples. The failure is not the grid's: the same tables cut to the kit's seven loads of index_2 still fail at fast on two samples. A probe of report_dcalc under the debug flag, over the SPEF files that the sign-off runs wrote for every sky130 stage at tt, ss and ff and for the other four sg13g2 stages at typ, slow and fast, on both Liberties, found no failed solve, and the runs of signoff/stages.toml and signoff/sg13g2_stages.toml in CI now carry the check.
+
+The solve is a Newton iteration in the effective load, started at the whole and then at the near capacitance. It fails because of the falling transition against the delay near the effective load, not because of the driver resistance. OpenSTA takes the driver resistance from the delay table alone, as its slope at the whole net capacitance, so every case below that keeps the project's delay tables has the driver resistance of the tables as written (0.190 kΩ at typ and 0.127 kΩ at fast, printed with each failed solve). tests/solve_probe.py times the 25 samples with dmp_ceff_elmore on copies of the project's Liberty in which tables of sg13g2_inv_8 are taken from the kit's Liberty or the falling transition is scaled, and counts the samples, of 25, whose driver solve fails on each output edge. A table from the kit is taken whole with its own index points, and the copies are written under build/solve_probe only. The table below was made by::
+
+    PYTHONPATH=. .venv/bin/python -m adpole.characterise --kit ihp-sg13g2 --corners typ fast --jobs 2
+    PYTHONPATH=. .venv/bin/python tests/solve_probe.py
+
+on the Liberty of sha256 dbc5ddf7… (typ) and e7a33c81… (fast), with OpenSTA 3.1.0.
+
+============================= ========== ========== =========== ===========
+tables of sg13g2_inv_8        typ, fall  typ, rise  fast, fall  fast, rise
+============================= ========== ========== =========== ===========
+as written                    1          0          3           0
+project delay, kit transition 0          0          0           0
+kit delay, project transition 10         0          8           6
+fall_transition × 0.95        2          0          11          0
+fall_transition × 1.05        0          0          0           0
+============================= ========== ========== =========== ===========
+
+The kit's transition tables under the project's delay tables solve every sample at both corners. The kit's delay tables, with their own driver resistance of 0.204 kΩ at typ, fail 10 samples at typ under the project's transition tables. A falling transition 5% shorter than the project's fails 2 samples at typ and 11 at fast, and one 5% longer fails none, so the project's tables lie within a few percent of the point where the solve stops converging. At the stage's input transition and the nominal sample's effective load, the project's falling transition is 0.653 of its cell_fall at typ and 0.698 at fast, and the kit's is 0.759 and 0.753 of the same delay. That ratio at one load does not order the cases by itself. With the kit's delay under the project's transition it is 0.721 at fast, above the 0.698 of the tables as written, and yet more samples fail.
+
+The effective load that the solve reaches on the falling output of the nominal sample is 0.127 pF at typ and 0.111 pF at fast, against 0.479 and 0.481 pF for the whole net. The sample factorial6 has a lower root of its own, 0.079 to 0.091 pF at typ in the cases where its solve converges and 0.072 pF at fast as written, so at typ its falling output is timed into five to six times the effective load that the other tables reach.
 
 On the kit's Liberty sginv2 misses 10% at typ (10.48%) and at fast (11.64%), and these two are listed as kit:sta rows in signoff/pending. The other thirteen stages and corners are within 10%. With arnoldi the kit's paths of sgbuf16, sginv2 and sginv8 reach 11.84 to 35.56%, and that calculator gates nothing.
 

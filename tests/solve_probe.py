@@ -27,8 +27,8 @@ CASES = (
     ("as written", "as_written", (), 1.0),
     ("project delay, kit transition", "kit_transition", TRANSITION_TABLES, 1.0),
     ("kit delay, project transition", "kit_delay", DELAY_TABLES, 1.0),
-    ("fall_transition x 0.95", "fall_transition_0.95", (), 0.95),
-    ("fall_transition x 1.05", "fall_transition_1.05", (), 1.05),
+    ("fall_transition × 0.95", "fall_transition_0.95", (), 0.95),
+    ("fall_transition × 1.05", "fall_transition_1.05", (), 1.05),
 )
 
 _FAILURE = re.compile(r"delay_calc: DMP failed - (.*) c2=\S+ rpi=\S+ c1=\S+ rd=(\S+)")

@@ -92,8 +92,8 @@ def test_cases_build_their_own_tables():
     fall = {name: solve_probe.cell_table(text, "inv", "fall_transition", name).values[1][1]
             for name, text in built.items()}
     assert fall == pytest.approx({"as written": 49.5, "project delay, kit transition": 1.875,
-                                  "kit delay, project transition": 49.5, "fall_transition x 0.95": 47.025,
-                                  "fall_transition x 1.05": 51.975}, rel=1e-12, abs=0)
+                                  "kit delay, project transition": 49.5, "fall_transition × 0.95": 47.025,
+                                  "fall_transition × 1.05": 51.975}, rel=1e-12, abs=0)
     delay = solve_probe.cell_table(built["kit delay, project transition"], "inv", "cell_fall", "kit delay")
     assert delay == as_table(DONOR_TABLES["cell_fall"])
 
