@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from adpole import kit, liberty, spef, sta
+from adpole import kit, liberty, measure, nets, spef, sta
+from adpole.ngspice import NgspiceError
 from adpole.playback import EDGES, INPUT_TRANSITION, kit_samples
 from adpole.stages import SG13G2_STAGES
 
@@ -21,6 +22,8 @@ CALCULATOR = sta.SIGNOFF_CALCULATOR
 DCALC = "adpole dcalc "
 REPORT = "adpole report "
 END = "adpole probe end"
+# the report gives loads in pF and times in ps from a Liberty in these units
+UNITS = ("1ns", "1,pf")
 
 # name, folder, tables taken from the kit's Liberty, factor on the project's fall_transition
 CASES = (
@@ -280,7 +283,7 @@ def dcalc_job(spef_paths, ends):
 
 
 def time_case(stage, ends, liberty_path, spef_paths, run_dir):
-    """The log of one OpenSTA run over every sample and then report_dcalc of the probed ones."""
+    """The log of one OpenSTA run over every sample, followed by report_dcalc at every sample."""
     run_dir.mkdir(parents=True, exist_ok=True)
     verilog_path = run_dir / f"{stage.name}.v"
     verilog_path.write_text(sta.verilog(stage.name, ends))
@@ -302,7 +305,7 @@ def time_case(stage, ends, liberty_path, spef_paths, run_dir):
 
 
 def probe(corners, root=ROOT):
-    """{(case, corner): (failed solves, effective loads)} of sginv8 over its samples."""
+    """{(case, corner): Outcome} of sginv8 over its samples."""
     stage = SG13G2_STAGES[STAGE]
     folder = Path(root) / "build" / "solve_probe"
     for corner in corners:
@@ -310,6 +313,9 @@ def probe(corners, root=ROOT):
         if not project_path.is_file():
             raise ProbeError(f"no project Liberty at {project_path}; write it with python -m adpole.characterise "
                              f"--kit {stage.kit} --corners {corner}")
+        if units(project_path.read_text(), project_path) != UNITS:
+            raise ProbeError(f"{project_path} has units {units(project_path.read_text(), project_path)}, "
+                             f"the probe reads {UNITS}")
     shutil.rmtree(folder, ignore_errors=True)
     samples = kit_samples(stage.kit)
     found = {}
@@ -324,14 +330,15 @@ def probe(corners, root=ROOT):
         for name, folder_name, swapped, factor in CASES:
             run_dir = folder / corner / folder_name
             run_dir.mkdir(parents=True)
+            tables = case_text(project, donor, swapped, factor, stage.driver, str(project_path),
+                               str(kitcorner.library.path))
             copy = run_dir / project_path.name
-            copy.write_text(case_text(project, donor, swapped, factor, stage.driver, str(project_path),
-                                      str(kitcorner.library.path)))
-            text, pins = time_case(stage, ends, copy, spef_paths, run_dir)
+            copy.write_text(tables)
+            log_text, pins = time_case(stage, ends, copy, spef_paths, run_dir)
             source = str(run_dir / "probe.log")
-            solves = failed_solves(text, spef_paths, pins, source)
-            loads = effective_loads(text, spef_paths, source)
-            found[(name, corner)] = Outcome(solves, failed_edges(solves, loads, source), loads, copy.read_text())
+            solves = failed_solves(log_text, spef_paths, pins, source)
+            loads = effective_loads(log_text, spef_paths, source)
+            found[(name, corner)] = Outcome(solves, failed_edges(solves, loads, source), loads, tables)
     return found
 
 
@@ -391,11 +398,12 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=ROOT)
     args = parser.parse_args(argv)
     try:
-        found = probe(args.corners, args.root)
-    except (ProbeError, sta.StaError, kit.KitError, liberty.LibertyError) as error:
+        text = report(probe(args.corners, args.root), args.corners, len(kit_samples(SG13G2_STAGES[STAGE].kit)))
+    except (ProbeError, sta.StaError, kit.KitError, liberty.LibertyError, nets.CaseError, spef.SpefError,
+            NgspiceError, measure.MissingTime) as error:
         print(f"solve_probe: {error}", file=sys.stderr)
         return 1
-    print(report(found, args.corners, len(kit_samples(SG13G2_STAGES[STAGE].kit))))
+    print(text)
     return 0
 
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -236,6 +237,21 @@ def test_missing_project_liberty_fails_with_one_line(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "solve_probe: no project Liberty at" in error
     assert "adpole_sg13g2_typ.lib" in error
+    assert not (tmp_path / "build" / "solve_probe").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("junk\n", "no cell group, so the header has no end"),
+    (HEADER.replace('"1ns"', '"1ps"') + '  cell ("inv") {\n  }\n}\n', "has units .'1ps', '1,pf'., the probe reads"),
+])
+def test_project_liberty_that_is_junk_or_in_other_units_fails_with_one_line(tmp_path, capsys, text, message):
+    path = tmp_path / "build" / "lib" / "typ" / "adpole_sg13g2_typ.lib"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    assert solve_probe.main(["--root", str(tmp_path), "--corners", "typ"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("solve_probe: ")
+    assert re.search(message, error)
     assert not (tmp_path / "build" / "solve_probe").exists()
 
 
