@@ -237,9 +237,11 @@ def effective_loads(text, samples, source):
         if arc and sample is not None:
             edge, failed = ("rise" if arc.group(4) == "^" else "fall"), False
             continue
-        if _FAILURE.fullmatch(stripped) and edge is not None:
-            failed = True
+        if _FAILURE.fullmatch(stripped):
+            failed = failed or edge is not None
             continue
+        if sta._PROBLEM.search(stripped):
+            raise ProbeError(f"{source}: {stripped}")
         model = _PI_MODEL.fullmatch(stripped)
         if model:
             if edge is None:

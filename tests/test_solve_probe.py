@@ -226,6 +226,14 @@ def test_garbled_or_short_log_is_refused(text, message):
         solve_probe.failed_solves(text, SAMPLES, PINS, "log")
 
 
+def test_warning_in_the_report_is_refused():
+    report = arcs("factorial6")
+    report.insert(3, "Warning 1650: factorial6.spef line 40, capacitance unit is not pF")
+    text = log(timing("nominal"), timing("factorial6"), arcs("nominal"), report)
+    with pytest.raises(ProbeError, match="log: Warning 1650"):
+        solve_probe.effective_loads(text, SAMPLES, "log")
+
+
 def test_report_without_an_arc_is_refused():
     text = log(timing("nominal"), timing("factorial6"), arcs("nominal"), arcs("factorial6")[:-2])
     with pytest.raises(ProbeError, match="no effective load for factorial6 rise"):
