@@ -221,7 +221,7 @@ The solve is a Newton iteration in the effective load, started at the whole and 
     PYTHONPATH=. .venv/bin/python -m adpole.characterise --kit ihp-sg13g2 --corners typ fast --jobs 2
     PYTHONPATH=. .venv/bin/python tests/solve_probe.py
 
-on the Liberty of sha256 dbc5ddf7… (typ) and e7a33c81… (fast), with OpenSTA 3.1.0.
+The project's Liberty had sha256 dbc5ddf7… at typ and e7a33c81… at fast, and OpenSTA was 3.1.0.
 
 ============================= ========== ========== =========== ===========
 tables of sg13g2_inv_8        typ, fall  typ, rise  fast, fall  fast, rise
