@@ -8,6 +8,9 @@ export PYTHONPATH := .
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
+# workers of make run, each one process with one ngspice thread
+JOBS ?= 2
+
 .PHONY: run test clean
 
 $(VENV)/installed: pyproject.toml
@@ -18,8 +21,8 @@ $(VENV)/installed: pyproject.toml
 
 # the verdict is printed after a failed bench as well, and counts its missing results as a fail
 run: $(VENV)/installed
-	$(PYTHON) -m adpole.characterise --corners tt --jobs 2
-	$(PYTHON) -m adpole run --corners tt; status=$$?; $(PYTHON) -m adpole verdict --corner tt && exit $$status
+	$(PYTHON) -m adpole.characterise --corners tt --jobs $(JOBS)
+	$(PYTHON) -m adpole run --corners tt --jobs $(JOBS); status=$$?; $(PYTHON) -m adpole verdict --corner tt && exit $$status
 
 # the stage benches time their paths on the project's Liberty, so it is written and signed off first
 test: $(VENV)/installed

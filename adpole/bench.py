@@ -240,7 +240,7 @@ def remove_results(name, corner, run_dir=None, out=None):
     run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}-{corner}").resolve()
     results_folder = Path(out) / "results" if out else ROOT / "build" / "results"
     for path in (results_folder / corner / f"{name}.json", run_dir / "figures.json", run_dir / "results.csv",
-                 run_dir / "bench.log"):
+                 run_dir / "bench.log", poles.histogram_path(name, corner)):
         path.unlink(missing_ok=True)
     return run_dir
 

@@ -8,7 +8,7 @@ import re
 import shlex
 import sys
 import time as clock
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -681,13 +681,24 @@ def write_corner(corner, results, command, output=None, log=print, kit_name=kit.
     return path, written, left_out, failed
 
 
+def progress_line(result, count, total):
+    where = f"{result['cell']} at {result['corner']}"
+    if "failed" in result:
+        return f"characterise: {where} failed ({count} of {total}): {result['failed']}"
+    return (f"characterise: {where} done in {result['seconds']:.0f} s, {result['simulated']} transients run and "
+            f"{result['cached']} read from the cache ({count} of {total})")
+
+
 def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit.KIT):
     command = command or "python -m adpole.characterise " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     tasks = [(cell, corner, use_cache, kit_name) for corner in corners for cell in cells]
     context = multiprocessing.get_context("spawn")
     # libngspice is not re-entrant and a session cannot be opened twice, so each task gets a fresh process
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
-        results = list(pool.map(_task, tasks))
+        futures = [pool.submit(_task, task) for task in tasks]
+        for count, future in enumerate(as_completed(futures), start=1):
+            print(progress_line(future.result(), count, len(tasks)), file=sys.stderr, flush=True)
+        results = [future.result() for future in futures]
     status = 0
     for corner in corners:
         log_name = f"{Path(output).stem}.log" if output else "characterise.log"

@@ -77,6 +77,8 @@ def check_bench_inputs(stage, corner, header, cells, options, models):
 def command_bench(args):
     from adpole import bench
 
+    if os.environ.get("ADPOLE_PARENT"):
+        end_with_parent(int(os.environ["ADPOLE_PARENT"]))
     header, cells, run_dir, corner = bench.signoff_inputs()
     corner = args.corner or corner
     if corner is None:
@@ -104,36 +106,81 @@ def command_time(args):
     return 0
 
 
-def run_set(stages, corners, no_cache, speed=False, stream=None):
-    """One `adpole bench` process a stage and corner, as many at once as there are cores.
+# the bench command of adpole run, replaced by a stand-in in the tests of ending a run
+BENCH = [sys.executable, "-m", "adpole", "bench"]
+RUNNING = set()
 
-    A line with the verdict of each stage and corner is printed as its bench finishes. Returns the failed benches.
+
+def run_bench(command, environment):
+    process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True)
+    RUNNING.add(process)
+    try:
+        out, err = process.communicate()
+    finally:
+        RUNNING.discard(process)
+    return subprocess.CompletedProcess(command, process.returncode, out, err)
+
+
+def end_benches():
+    for process in list(RUNNING):
+        process.terminate()
+    for process in list(RUNNING):
+        try:
+            process.wait(timeout=10)
+        except subprocess.TimeoutExpired:
+            process.kill()
+
+
+def stop_on_signal(number, _):
+    raise SystemExit(128 + number)
+
+
+def end_with_parent(parent):
+    """Have the kernel end this process when the adpole run that started it ends, even by SIGKILL."""
+    import ctypes
+    import signal
+
+    libc = ctypes.CDLL(None, use_errno=True)
+    libc.prctl(1, signal.SIGTERM)
+    # the parent may have ended before prctl took hold
+    if os.getppid() != parent:
+        sys.exit(128 + signal.SIGTERM)
+
+
+def run_set(stages, corners, no_cache, speed=False, stream=None, jobs=None):
+    """One `adpole bench` process a stage and corner, jobs of them at once (the cores this process may use).
+
+    A line with the verdict of each stage and corner is printed as its bench finishes, and a run that is ended
+    ends its benches. Returns the failed benches.
     """
     from adpole import verdict
 
     stream = stream or sys.stdout
-    jobs = [(stage, corner) for corner in corners for stage in stages]
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    jobs = jobs or workers()
+    benches = [(stage, corner) for corner in corners for stage in stages]
+    environment = dict(os.environ, OMP_NUM_THREADS="1", ADPOLE_PARENT=str(os.getpid()))
     environment["ADPOLE_RUN"] = "adpole run --stages " + " ".join(stages) + " --corners " + " ".join(corners) + \
         (" --no-cache" if no_cache else "") + (" --speed" if speed else "")
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         environment.pop(key, None)
 
-    def one(job):
-        stage, corner = job
-        command = [sys.executable, "-m", "adpole", "bench", stage, "--corner", corner]
+    def one(bench):
+        stage, corner = bench
+        command = [*BENCH, stage, "--corner", corner]
         if no_cache:
             command.append("--no-cache")
         if speed:
             command.append("--speed")
         started = clock.perf_counter()
-        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+        done = run_bench(command, environment)
         return done, clock.perf_counter() - started
 
     failed = []
-    print(f"adpole run: {len(jobs)} benches, {min(workers(), len(jobs))} at a time", file=stream, flush=True)
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        running = {pool.submit(one, job): job for job in jobs}
+    print(f"adpole run: {len(benches)} benches, {min(jobs, len(benches))} at a time", file=stream, flush=True)
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        running = {pool.submit(one, bench): bench for bench in benches}
         for future in as_completed(running):
             stage, corner = running[future]
             done, seconds = future.result()
@@ -149,11 +196,22 @@ def run_set(stages, corners, no_cache, speed=False, stream=None):
                 failed.append((stage, corner))
                 line = f"{stage} at {corner}: FAIL, {error}"
             print(f"{line} ({seconds:.0f} s)", file=stream, flush=True)
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        end_benches()
+        raise
+    pool.shutdown()
     return failed
 
 
 def command_run(args):
-    failed = run_set(args.stages or list(BUILT), args.corners or ["tt"], args.no_cache, args.speed)
+    import signal
+
+    if args.jobs is not None and args.jobs < 1:
+        print("adpole run: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    signal.signal(signal.SIGTERM, stop_on_signal)
+    failed = run_set(args.stages or list(BUILT), args.corners or ["tt"], args.no_cache, args.speed, jobs=args.jobs)
     for stage, corner in failed:
         print(f"adpole run: bench of {stage} at {corner} failed, see build/runs/{stage}-{corner}/bench.log",
               file=sys.stderr)
@@ -235,6 +293,7 @@ def main(argv=None):
     run.add_argument("--corners", nargs="*", choices=CORNER_NAMES)
     run.add_argument("--no-cache", action="store_true")
     run.add_argument("--speed", action="store_true", help="also time each model alone")
+    run.add_argument("--jobs", type=int, help="benches at once, default the cores this process may use")
     run.set_defaults(handler=command_run)
 
     judging = commands.add_parser("verdict", help="judge the gated figures of each stage's results at one corner")

@@ -409,6 +409,32 @@ def _group_end(text, start, path, what):
     raise KitError(f"{path}: {what} group is not closed")
 
 
+GROUP_TOKENS = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}"]|/\*', re.DOTALL)
+
+
+def _check_groups(text, path):
+    """Refuse a Liberty whose braces do not balance, such as a file cut short, naming the line at fault."""
+    opened = []
+    for token in GROUP_TOKENS.finditer(text):
+        mark = token.group()
+        if mark == "{":
+            opened.append(token.start())
+        elif mark == "}":
+            if not opened:
+                line = text.count("\n", 0, token.start()) + 1
+                raise KitError(f"{path}:{line}: this closing brace closes no group")
+            opened.pop()
+        elif mark in ('"', "/*"):
+            line = text.count("\n", 0, token.start()) + 1
+            what = "string" if mark == '"' else "comment"
+            raise KitError(f"{path}:{line}: {what} is not closed by the end of the file")
+    if opened:
+        start = opened[-1]
+        line = text.count("\n", 0, start) + 1
+        head = text[text.rfind("\n", 0, start) + 1:start].strip() or "group"
+        raise KitError(f"{path}:{line}: group {head} is not closed by the end of the file")
+
+
 def _parse(text, path, first_line, what):
     try:
         return parse_liberty(text)
@@ -527,6 +553,7 @@ def _cell_pins(cell, name, scale, voltages, path):
 def _read_liberty(path: Path, cells: tuple[str, ...], stamp: tuple, voltage_map: bool) -> Library:
     data = _read_bytes(path)
     text = _decode(data, path)
+    _check_groups(text, path)
 
     # cut out header and cells
     first = FIRST_CELL.search(text)

@@ -122,11 +122,13 @@ def verdict(stages, corner, results=None, plots=None):
         passing += all(judgement.passed for judgement in judgements)
 
     # paths of what exists, and the stages without a pole plot
-    found = [shortened(path) for path in (results_path(stage, corner, results) for stage in stages) if path.exists()]
-    lines.append("results: " + (" ".join(found) or "none"))
-    drawn = {stage: plot_path(stage, corner, plots) for stage in stages}
+    found = [stage for stage in stages if results_path(stage, corner, results).exists()]
+    lines.append("results: " + (" ".join(shortened(results_path(stage, corner, results)) for stage in found) or "none"))
+
+    # a plot is an earlier run's where its stage has no results
+    drawn = {stage: plot_path(stage, corner, plots) for stage in found}
     plotted = [shortened(path) for path in drawn.values() if path.exists()]
-    absent = [stage for stage, path in drawn.items() if not path.exists()]
+    absent = [stage for stage in stages if stage not in drawn or not drawn[stage].exists()]
     missing = f" (none of {' '.join(absent)})" if absent and plotted else ""
     lines.append("pole plots: " + (" ".join(plotted) or "none") + missing)
     passed = passing == len(stages)

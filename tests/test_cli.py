@@ -1,8 +1,10 @@
 import json
 import os
 import shutil
+import signal
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -296,13 +298,13 @@ def test_run_prints_each_bench_as_it_finishes(tmp_path, monkeypatch):
     write_results(results, dict(PASSING, sta_path_error_pct=12.0), stages=("buf16",))
     monkeypatch.setattr(verdict, "RESULTS", results)
 
-    def bench(command, **_):
+    def bench(command, environment):
         stage = command[command.index("bench") + 1]
         if stage == "buf4":
             return subprocess.CompletedProcess(command, 1, "", "read kit\nadpole: ct_buf4.net: no end statement\n")
         return subprocess.CompletedProcess(command, 0, "", "")
 
-    monkeypatch.setattr(cli.subprocess, "run", bench)
+    monkeypatch.setattr(cli, "run_bench", bench)
     printed = []
     stream = type("Stream", (), {"write": lambda self, text: printed.append(text), "flush": lambda self: None})()
     failed = cli.run_set(["buf1", "buf4", "buf16"], ["tt"], no_cache=False, stream=stream)
@@ -315,3 +317,74 @@ def test_run_prints_each_bench_as_it_finishes(tmp_path, monkeypatch):
     assert by_stage["buf4"].startswith("buf4 at tt: FAIL, bench exit 1 after ")
     assert by_stage["buf4"].endswith(": adpole: ct_buf4.net: no end statement")
     assert "sta 12 > 10 %" in by_stage["buf16"] and by_stage["buf16"].startswith("buf16 at tt: FAIL")
+
+
+# ending adpole run
+
+STAND_IN = """
+import os, sys, time
+from adpole import cli
+cli.end_with_parent(int(os.environ["ADPOLE_PARENT"]))
+with open(os.path.join(sys.argv[1], f"{os.getpid()}"), "w") as handle:
+    handle.write(sys.argv[2])
+time.sleep(120)
+"""
+
+RUNNER = """
+import sys
+from adpole import cli
+cli.BENCH = [sys.executable, "-c", {stand_in!r}, {folder!r}]
+sys.exit(cli.main(["run", "--stages", "buf1", "buf4", "buf16", "--corners", "tt", "--jobs", "2"]))
+"""
+
+
+def alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().split(")")[-1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+@pytest.mark.parametrize("ending", [signal.SIGTERM, signal.SIGINT, signal.SIGKILL], ids=lambda number: number.name)
+def test_ending_run_ends_its_benches(tmp_path, ending):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    settings = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
+    runner = subprocess.Popen([sys.executable, "-c", RUNNER.format(stand_in=STAND_IN, folder=str(folder))],
+                              cwd=ROOT, env=settings, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    for _ in range(300):
+        if len(list(folder.iterdir())) == 2:
+            break
+        time.sleep(0.05)
+    benches = [int(path.name) for path in folder.iterdir()]
+    assert len(benches) == 2 and all(alive(pid) for pid in benches)
+
+    runner.send_signal(ending)
+    runner.communicate(timeout=30)
+    assert runner.returncode != 0
+    for _ in range(200):
+        if not any(alive(pid) for pid in benches):
+            break
+        time.sleep(0.05)
+    assert not any(alive(pid) for pid in benches)
+    assert len(list(folder.iterdir())) == 2
+
+
+def test_run_jobs_at_a_time(monkeypatch):
+    started = []
+
+    def bench(command, environment):
+        assert environment["OMP_NUM_THREADS"] == "1"
+        started.append(command)
+        return subprocess.CompletedProcess(command, 1, "", "adpole: stand-in\n")
+
+    monkeypatch.setattr(cli, "run_bench", bench)
+    printed = []
+    stream = type("Stream", (), {"write": lambda self, text: printed.append(text), "flush": lambda self: None})()
+    failed = cli.run_set(["buf1", "buf4", "buf16"], ["tt"], no_cache=False, stream=stream, jobs=3)
+    assert "".join(printed).startswith("adpole run: 3 benches, 3 at a time")
+    assert len(failed) == 3 and len(started) == 3
+
+    done = adpole(ROOT, "run", "--jobs", "0")
+    assert one_error_line(done) == "adpole run: --jobs must be at least 1"
