@@ -104,6 +104,8 @@ def parse_options(line):
         name, sign, value = word.partition("=")
         if not name or (sign and not value):
             raise ValueError(f"option {word!r} is not NAME or NAME=VALUE")
+        if name.lower() in settings:
+            raise ValueError(f"option {name.lower()} is set twice in {line!r}")
         settings[name.lower()] = value
     return settings
 
@@ -841,6 +843,8 @@ def main(argv=None):
 
 
 def add_arguments(parser):
+    from adpole.cli import Once
+
     CORNERS = [name for description in kit.KITS.values() for name in description.corner_table]
     STAGES = ALL_STAGES
 
@@ -848,27 +852,27 @@ def add_arguments(parser):
     recording = actions.add_parser("record", help="rewrite baselines/CORNER.csv from the bench results")
     checking = actions.add_parser("check", help="report the drift of a run against baselines/CORNER.csv")
     for sub in (recording, checking):
-        sub.add_argument("--corner", required=True, choices=sorted(CORNERS))
+        sub.add_argument("--corner", required=True, choices=sorted(CORNERS), action=Once)
         sub.add_argument("--stages", nargs="*", choices=sorted(STAGES))
         sub.add_argument("--results", help="folder of CORNER/STAGE.json, default build/results")
         sub.add_argument("--baselines", help="folder of CORNER.csv, default baselines")
-    checking.add_argument("--options", help="option changes for a replay, such as 'reltol=1e-2'")
-    checking.add_argument("--tran", help="analysis line for a replay, such as '.tran 1p TSTOP 0 1n'")
-    checking.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice for a replay")
-    checking.add_argument("--at", choices=sorted(CORNERS), help="play the stages at this corner instead")
+    checking.add_argument("--options", action=Once, help="option changes for a replay, such as 'reltol=1e-2'")
+    checking.add_argument("--tran", action=Once, help="analysis line for a replay, such as '.tran 1p TSTOP 0 1n'")
+    checking.add_argument("--models", action=Once, help="a copy of the kit's libs.tech/combined/sky130.lib.spice for a replay")
+    checking.add_argument("--at", choices=sorted(CORNERS), action=Once, help="play the stages at this corner instead")
     checking.add_argument("--out", help="folder of the replay, default build/watch/CORNER")
     checking.add_argument("--reports", help="folder of drift_CORNER.md and .csv, default build/reports")
     checking.add_argument("--no-cache", action="store_true")
 
     playing = actions.add_parser("play", help="play one stage for the watch, the watched samples only")
     playing.add_argument("stage", choices=sorted(STAGES))
-    playing.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    playing.add_argument("--corner", required=True, choices=sorted(CORNERS), action=Once)
     playing.add_argument("--out", required=True, help="folder of the run folder and the results")
     playing.add_argument("--header", help="the header that signoff gave the main run")
     playing.add_argument("--cells", help="the cell netlist that signoff gave the main run")
-    playing.add_argument("--options", help="option changes, such as 'reltol=1e-2 method=trap'")
-    playing.add_argument("--tran", help="analysis line, such as '.tran 1p TSTOP 0 1n'")
-    playing.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
+    playing.add_argument("--options", action=Once, help="option changes, such as 'reltol=1e-2 method=trap'")
+    playing.add_argument("--tran", action=Once, help="analysis line, such as '.tran 1p TSTOP 0 1n'")
+    playing.add_argument("--models", action=Once, help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
     playing.add_argument("--no-cache", action="store_true")
 
     listing = actions.add_parser("listing", help="print ngspice's listing of the options in force for a deck")

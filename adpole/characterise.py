@@ -723,9 +723,11 @@ def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m adpole.characterise")
-    parser.add_argument("--kit", choices=list(LIBRARIES), default=kit.KIT)
-    parser.add_argument("--corners", nargs="+", required=True,
+    from adpole.cli import Once, Parser
+
+    parser = Parser(prog="python -m adpole.characterise")
+    parser.add_argument("--kit", choices=list(LIBRARIES), default=kit.KIT, action=Once)
+    parser.add_argument("--corners", nargs="+", required=True, action=Once,
                         choices=[name for description in kit.KITS.values() for name in description.corner_table])
     parser.add_argument("--cells", nargs="+", choices=[cell for _, cells in LIBRARIES.values() for cell in cells])
     parser.add_argument("--no-cache", action="store_true")

@@ -22,6 +22,15 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
+class Once(argparse.Action):
+    """An option that may be given once, since a second value would otherwise replace the first unseen."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        if getattr(namespace, self.dest, None) is not None:
+            raise argparse.ArgumentError(self, "is given twice")
+        setattr(namespace, self.dest, values)
+
+
 def input_errors():
     """The project's own error types and those its readers raise, which are reported in one line."""
     from adpole import baseline, kit, nets, ngspice, playback, poles, spef, sta, verdict
@@ -275,11 +284,11 @@ def main(argv=None):
 
     bench = commands.add_parser("bench", help="play one stage back at one corner and print its figures")
     bench.add_argument("stage", choices=sorted(ALL_STAGES))
-    bench.add_argument("--corner", choices=KIT_CORNERS)
+    bench.add_argument("--corner", choices=KIT_CORNERS, action=Once)
     bench.add_argument("--no-cache", action="store_true")
     bench.add_argument("--speed", action="store_true", help="also time each model alone")
-    bench.add_argument("--options", help="option changes, such as 'reltol=1e-2 method=trap'")
-    bench.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
+    bench.add_argument("--options", action=Once, help="option changes, such as 'reltol=1e-2 method=trap'")
+    bench.add_argument("--models", action=Once, help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
     bench.add_argument("--out", help="folder of the run folder and results, instead of build/runs and build/results")
     bench.set_defaults(handler=command_bench)
 
@@ -289,15 +298,15 @@ def main(argv=None):
     timing.set_defaults(handler=command_time)
 
     run = commands.add_parser("run", help="play stages back at corners, one process each")
-    run.add_argument("--stages", nargs="*", choices=sorted(STAGES))
-    run.add_argument("--corners", nargs="*", choices=CORNER_NAMES)
+    run.add_argument("--stages", nargs="*", choices=sorted(STAGES), action=Once)
+    run.add_argument("--corners", nargs="*", choices=CORNER_NAMES, action=Once)
     run.add_argument("--no-cache", action="store_true")
     run.add_argument("--speed", action="store_true", help="also time each model alone")
-    run.add_argument("--jobs", type=int, help="benches at once, default the cores this process may use")
+    run.add_argument("--jobs", type=int, action=Once, help="benches at once, default the cores this process may use")
     run.set_defaults(handler=command_run)
 
     judging = commands.add_parser("verdict", help="judge the gated figures of each stage's results at one corner")
-    judging.add_argument("--corner", required=True, choices=CORNER_NAMES)
+    judging.add_argument("--corner", required=True, choices=CORNER_NAMES, action=Once)
     judging.add_argument("--stages", nargs="*", choices=sorted(STAGES))
     judging.add_argument("--results", help="folder of CORNER/STAGE.json, default build/results")
     judging.add_argument("--plots", help="folder of the pole plots, default build/reports/poles")

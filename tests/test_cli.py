@@ -80,6 +80,41 @@ def test_bench_case_cut_short(tmp_path):
     assert [path for path in out.rglob("*") if path.is_file()] == []
 
 
+def test_verdict_after_a_failed_bench_lists_nothing_of_the_earlier_run(tmp_path):
+    copy = project_copy(tmp_path)
+    write_results(copy / "build" / "results", stages=("buf1", "buf4"))
+    plots = copy / "build" / "reports" / "poles"
+    plots.mkdir(parents=True)
+    for stage in ("buf1", "buf4"):
+        (plots / f"{stage}-tt.png").write_bytes(b"png")
+    case = copy / STAGES["buf1"].case
+    case.write_text(case.read_text().replace("\nend\n", "\n"))
+
+    done = adpole(copy, "bench", "buf1", "--corner", "tt")
+    assert one_error_line(done).endswith("no end statement, so the file may be cut short")
+    assert not (plots / "buf1-tt.png").exists()
+
+    done = adpole(copy, "verdict", "--corner", "tt", "--stages", "buf1", "buf4")
+    assert done.returncode == 1
+    lines = done.stdout.splitlines()
+    assert lines[0] == ("buf1 at tt: FAIL, build/results/tt/buf1.json is missing, so the bench of buf1 at tt did not "
+                        "run or failed")
+    assert lines[2] == "results: build/results/tt/buf4.json"
+    assert lines[3] == "pole plots: build/reports/poles/buf4-tt.png (none of buf1)"
+
+
+def test_verdict_lists_no_plot_of_a_stage_without_results(tmp_path):
+    results = write_results(tmp_path / "results", stages=("buf4",))
+    plots = tmp_path / "plots"
+    plots.mkdir()
+    for stage in ("buf1", "buf4"):
+        (plots / f"{stage}-tt.png").write_bytes(b"png")
+    _, lines = verdict.verdict(("buf1", "buf4"), "tt", results, plots)
+    assert lines[-2] == f"pole plots: {plots / 'buf4-tt.png'} (none of buf1)"
+    _, lines = verdict.verdict(("buf1",), "tt", results, plots)
+    assert lines[-3:-1] == ["results: none", "pole plots: none"]
+
+
 def test_bench_wrong_corner(tmp_path):
     copy = project_copy(tmp_path)
     done = adpole(copy, "bench", "buf1", "--corner", "xx", "--out", str(tmp_path / "out"))
@@ -118,6 +153,33 @@ def test_bench_bad_option(tmp_path, option, message):
     copy = project_copy(tmp_path)
     done = adpole(copy, "bench", "inv2", "--corner", "tt", "--out", str(tmp_path / "out"), *option)
     assert one_error_line(done) == message
+
+
+@pytest.mark.parametrize("args, message", [
+    (["bench", "buf1", "--corner", "tt", "--corner", "ss"], "adpole bench: argument --corner: is given twice"),
+    (["bench", "buf1", "--corner", "tt", "--options", "reltol=1e-3", "--options", "method=trap"],
+     "adpole bench: argument --options: is given twice"),
+    (["bench", "buf1", "--corner", "tt", "--options", "method=gear method=trap"],
+     "adpole: option method is set twice in '.options method=gear method=trap'"),
+    (["baseline", "check", "--corner", "tt", "--corner", "ss"], "adpole baseline check: argument --corner: is given twice"),
+    (["baseline", "check", "--corner", "tt", "--options", "RELTOL=1e-3 reltol=1e-2"],
+     "adpole baseline check: option reltol is set twice in '.options RELTOL=1e-3 reltol=1e-2'"),
+    (["baseline", "check", "--corner", "tt", "--options", "reltol=1e-3", "--options", "reltol=1e-2"],
+     "adpole baseline check: argument --options: is given twice"),
+    (["run", "--corners", "tt", "--corners", "ss"], "adpole run: argument --corners: is given twice"),
+    (["verdict", "--corner", "tt", "--corner", "ss"], "adpole verdict: argument --corner: is given twice"),
+])
+def test_repeated_setting_is_refused_before_any_run(tmp_path, args, message):
+    copy = project_copy(tmp_path)
+    done = adpole(copy, *args)
+    assert one_error_line(done) == message
+    assert not (copy / "build" / "results").exists() and not (copy / "build" / "cache").exists()
+
+
+def test_characterise_corner_given_twice(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "adpole.characterise", "--corners", "tt", "--corners", "ss"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert one_error_line(done) == "python -m adpole.characterise: argument --corners: is given twice"
 
 
 def test_bench_missing_header(tmp_path):
@@ -252,6 +314,7 @@ def test_verdict_one_stage_past(tmp_path):
         ('{"stage": "buf4", "corner": "tt"}', "results hold no figures table"),
         ('[1, 2]', "results hold no figures table"),
         ('{"stage": "buf1", "corner": "tt", "figures": {}}', "results are of stage 'buf1' at corner 'tt', not buf4"),
+        ('{"stage": "buf4", "corner": "ss", "figures": {}}', "results are of stage 'buf4' at corner 'ss', not buf4 at tt"),
     ],
 )
 def test_verdict_garbled_results(tmp_path, text, cause):

@@ -486,6 +486,7 @@ def test_supply_pins_come_from_the_netlist(tmp_path):
     ("X A VDD VGND", "has supply ports VDD, VGND, not one rail and one of the ground pins VSS"),
     ("X A VDD VDD2 VSS", "has supply ports VDD, VDD2, VSS, not one rail"),
     ("X A", "has supply ports none"),
+    ("X A VDD", "has supply ports VDD, not one rail and one of the ground pins VSS"),
 ])
 def test_netlist_without_one_rail_and_ground_fails(tmp_path, ports, named):
     pdk_root = fake_sg13g2(tmp_path, netlist=f".subckt {SG_BUF} {ports}\n.ends\n")

@@ -306,6 +306,19 @@ def test_taylor_table_by_hand(buf1):
         (1 - 0.6 + 0.09 + 0.09 + 0.09) * 1.69 - 1.0, rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("t, shown", [(0.3, "-0.105"), (-0.3, "+0.184")])
+def test_taylor_table_capacitance_second_by_hand(buf1, t, shown):
+    a = 0.222
+    area = CAP_AREA * WIDTH
+    edge = 2.0 * CAP_EDGE
+    second = (area + edge * (1.0 + a * t + a * (a - 1.0) / 2.0 * t * t)) / (area + edge * (1.0 + t) ** a) - 1.0
+    first = (area + edge * (1.0 + a * t)) / (area + edge * (1.0 + t) ** a) - 1.0
+    row = taylor_table(buf1, value=0.3)[("met2", 0.0, t)]
+    assert row["capacitance_second"] == pytest.approx(second, rel=1e-9, abs=0)
+    assert row["capacitance_first"] == pytest.approx(first, rel=1e-9, abs=0)
+    assert f"{row['capacitance_second'] * 100:+.3f}" == shown
+
+
 def test_taylor_table_of_absent_layers(tmp_path, tech):
     rows = taylor_table(one_wire(tmp_path, tech, "wire a b met3 10"), value=0.3)
     for (layer, w, t), row in rows.items():

@@ -46,3 +46,10 @@ def test_missing_list_fails(tmp_path, capsys):
 
 def test_committed_list_passes():
     assert pending.main([str(ROOT / "signoff" / "pending")]) == 0
+
+
+@pytest.mark.parametrize("comment", ["   # stages:spec:buf16_delay   missed by 3%", "\t# an indented note"])
+def test_indented_comment_is_no_row(tmp_path, comment):
+    path = listed(tmp_path, f"miss:document_method:buf16   a reason\n{comment}\n")
+    assert [(row.line, row.name) for row in pending.read(path)] == [(2, "miss")]
+    assert pending.main([str(path)]) == 0

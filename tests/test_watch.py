@@ -324,6 +324,24 @@ def test_garbled_spice_number_fails(text):
         baseline.spice_number(text)
 
 
+def test_upper_case_option_name_is_its_setting():
+    assert baseline.parse_options(".OPTIONS RELTOL=1e-3 KLU") == {"reltol": "1e-3", "klu": ""}
+    assert baseline.options_line("RELTOL=1e-3") == ".options klu method=gear reltol=1e-3"
+    assert baseline.options_line("Method=TRAP") == ".options klu method=TRAP reltol=1e-4"
+
+
+@pytest.mark.parametrize("change, named", [
+    ("method=gear method=trap", "method"),
+    ("method=trap method=gear", "method"),
+    ("RELTOL=1e-3 reltol=1e-2", "reltol"),
+    ("reltol=1e-2 RELTOL=1e-3", "reltol"),
+    ("klu KLU", "klu"),
+])
+def test_setting_named_twice_is_refused(change, named):
+    with pytest.raises(ValueError, match=rf"^option {named} is set twice in '\.options {change}'$"):
+        baseline.options_line(change)
+
+
 @pytest.mark.parametrize("change", ["xmu=0.5", "pivrel=1", "maxord=6", "maxord=1", "itl4=1", "reltol=20m",
                                     "method=TRAP", "klu"])
 def test_options_inside_their_types_are_taken(change):
