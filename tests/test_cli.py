@@ -15,6 +15,7 @@ from adpole.stages import BUILT, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent
 TLEF = kit.kit_root() / kit.TECH_LEF
+BUF1_CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
 
 
 def project_copy(tmp_path):
@@ -59,6 +60,43 @@ def fake_pdk(tmp_path, layer, old, new):
     lines[number] = lines[number].replace(old, new)
     (root / kit.TECH_LEF).write_text("".join(lines))
     return tmp_path / "pdk", root / kit.TECH_LEF, number + 1
+
+
+def pdk_with_cut_liberty(tmp_path):
+    """A kit folder of links to the real kit, with the tt Liberty cut after half its lines."""
+    real = kit.kit_root()
+    root = tmp_path / "pdk" / kit.KIT
+    library = root / kit.LIBERTY_DIR
+    library.mkdir(parents=True)
+    (root / "libs.tech").symlink_to(real / "libs.tech")
+    for folder in (real / "libs.ref" / "sky130_fd_sc_hd").iterdir():
+        if folder.name != "lib":
+            (root / "libs.ref" / "sky130_fd_sc_hd" / folder.name).symlink_to(folder)
+    for path in (real / kit.LIBERTY_DIR).iterdir():
+        (library / path.name).symlink_to(path)
+    cut = library / kit.CORNERS["tt"].liberty
+    cut.unlink()
+    lines = (real / kit.LIBERTY_DIR / cut.name).read_text().splitlines(keepends=True)
+    cut.write_text("".join(lines[:len(lines) // 2]))
+    return tmp_path / "pdk", cut
+
+
+def test_bench_and_characterise_refuse_a_cut_liberty(tmp_path):
+    pdk_root, cut = pdk_with_cut_liberty(tmp_path)
+    copy = project_copy(tmp_path)
+    done = adpole(copy, "bench", "buf1", "--corner", "tt", "--out", str(tmp_path / "out"), PDK_ROOT=str(pdk_root))
+    line = one_error_line(done)
+    assert line.startswith(f"adpole: {cut}:") and line.endswith("is not closed by the end of the file")
+    assert [path for path in (tmp_path / "out").rglob("*") if path.is_file()] == []
+
+    output = tmp_path / "lib" / "cut.lib"
+    done = subprocess.run([sys.executable, "-m", "adpole.characterise", "--corners", "tt", "--cells", BUF1_CELL,
+                           "--output", str(output), "--jobs", "1"], cwd=copy, capture_output=True, text=True,
+                          timeout=120, env=dict(os.environ, PYTHONPATH=str(copy), PDK_ROOT=str(pdk_root)))
+    assert done.returncode == 1
+    assert f"characterise: {BUF1_CELL} at tt failed (1 of 1): KitError: {cut}:" in done.stderr
+    assert f"corner tt: {cut}:" in done.stderr
+    assert not output.exists()
 
 
 # bench and nets on bad inputs

@@ -316,14 +316,14 @@ def test_liberty_missing_voltage_map(tmp_path):
 
 
 def test_liberty_garbled(tmp_path):
-    path = hand_liberty(tmp_path, replace=("nom_voltage : 1.8;", "nom_voltage : 1.8 {{;"))
+    path = hand_liberty(tmp_path, replace=("nom_voltage : 1.8;", "nom_voltage : : 1.8;"))
     with pytest.raises(KitError, match=r"hand\.lib:\d+: library header does not parse"):
         kit.read_liberty(path, ("cell_a",))
     path = hand_liberty(tmp_path, replace=("capacitance : 0.0021;", "capacitance : 0.00x21;"))
     with pytest.raises(KitError, match=r"hand\.lib: cell cell_a pin A capacitance value 0.00x21 is not a number"):
         kit.read_liberty(path, ("cell_a",))
     path.write_text(path.read_text()[:-12])
-    with pytest.raises(KitError, match=r"hand\.lib: cell cell_a group is not closed"):
+    with pytest.raises(KitError, match=r'hand\.lib:38: group pin \("X"\) is not closed by the end of the file$'):
         kit.read_liberty(path, ("cell_a",))
     path = hand_liberty(tmp_path, time="1 nss")
     with pytest.raises(KitError, match=r"hand\.lib: library time_unit '1 nss' does not parse"):
@@ -356,6 +356,39 @@ def test_load_corner_checks(tmp_path):
     pdk_root = fake_kit(tmp_path / "warm", text.replace("nom_temperature : 25.0;", "nom_temperature : 26.0;"))
     with pytest.raises(KitError, match=r"nom_temperature is 26, corner tt needs 25"):
         kit.load_corner("tt", ("cell_a",), pdk_root=pdk_root)
+
+
+@pytest.mark.parametrize("old, new, at, message", [
+    ("    }\n}\n", "    }\n}\n}\n", "}\n}\n}", "this closing brace closes no group"),
+    ("    cell (\"cell_a\") {", "    cell (\"cell_a\") { {", "library (", 'group library ("hand") is not closed'),
+    ('function : "(A)";', 'function : "(A);', 'function : "(A);', "string is not closed by the end of the file"),
+    ('    voltage_map("VNB", 0.0);', '    /* voltage_map("VNB", 0.0);', "/*", "comment is not closed by the end of the file"),
+])
+def test_liberty_braces_that_do_not_balance(tmp_path, old, new, at, message):
+    path = hand_liberty(tmp_path, replace=(old, new))
+    text = path.read_text()
+    line = text.count("\n", 0, text.index(at)) + 1 + at.count("\n")
+    with pytest.raises(KitError) as caught:
+        kit.read_liberty(path, ("cell_a",))
+    assert str(caught.value).startswith(f"{path}:{line}: {message}")
+
+
+def test_kit_liberty_cut_in_half_fails_with_its_line(tmp_path):
+    lines = TT_LIBERTY.read_text().splitlines(keepends=True)
+    half = len(lines) // 2
+    path = tmp_path / TT_LIBERTY.name
+    path.write_text("".join(lines[:half]))
+    text = path.read_text()
+    assert all(f'cell ("{cell}")' in text for cell in (BUF, INV))
+    with pytest.raises(KitError) as caught:
+        kit.read_liberty(path, (BUF, INV))
+    message = str(caught.value)
+    assert "\n" not in message
+    assert message.startswith(f"{path}:")
+    line = int(message[len(f"{path}:"):].split(":")[0])
+    assert 1 <= line <= half and "{" in lines[line - 1]
+    assert message.endswith("is not closed by the end of the file")
+    kit.read_liberty(TT_LIBERTY, (BUF, INV))
 
 
 def test_liberty_missing_file(tmp_path):
