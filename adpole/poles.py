@@ -633,7 +633,7 @@ def report(study, stream=sys.stdout):
 
 
 def main(argv=None):
-    from adpole.kit import KITS
+    from adpole.kit import KITS, KitError, kit_root
     from adpole.stages import ALL_STAGES, STAGES
 
     parser = argparse.ArgumentParser(prog="python -m adpole.poles",
@@ -647,9 +647,19 @@ def main(argv=None):
     parser.add_argument("--sweep", nargs="+", metavar="Q/R/T",
                         help="sweep the document method's orders instead, for example 4/2/1 4/4/1")
     args = parser.parse_args(argv)
-    if args.sweep:
-        return sweep_command(args)
+    try:
+        for kit_name in dict.fromkeys(ALL_STAGES[stage].kit for stage in args.stages):
+            kit_root(kit_name)
+        if args.sweep:
+            return sweep_command(args)
+        return study_command(args)
+    except (KitError, CacheError, EigenError, OSError, ValueError) as error:
+        print("poles: " + " | ".join(line.strip() for line in str(error).splitlines() if line.strip()),
+              file=sys.stderr)
+        return 1
 
+
+def study_command(args):
     jobs = [(stage, corner, not args.no_cache, not args.no_histogram) for corner in args.corners
             for stage in args.stages]
     started = clock.perf_counter()

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from adpole import realise, spef
+from adpole.kit import KitError
 from adpole.playback import EDGES, INPUT_TRANSITION
 from adpole.stages import BUILT, SINK_CELL, SINK_PIN
 
@@ -622,6 +623,67 @@ def sink_load(stage_name, corner, run_dir, root=ROOT):
     return result
 
 
+FIGURES = ("spef_readback_error_pct", "sta_path_error_pct", "sta_path_error_arnoldi_pct", "kit_sta_path_error_pct",
+           "kit_sta_path_error_arnoldi_pct", "kit_cell_error_pct")
+RESULT_COLUMNS = ("sample", "copy", "sink", "edge", "stage_delay")
+
+
+def check_figure_inputs(stage_name, corner, results, root=ROOT):
+    """Refuse a stage, results file, project Liberty or SPEF folder that cannot give every figure, before any run."""
+    import pandas as pd
+
+    from adpole import kit
+    from adpole.stages import ALL_STAGES
+
+    stage = ALL_STAGES.get(stage_name)
+    if stage is None:
+        raise StaError(f"stage {stage_name} is not one of {', '.join(ALL_STAGES)}")
+    corners = kit.describe(stage.kit).corner_table
+    if corner not in corners:
+        raise StaError(f"corner {corner} is not one of {', '.join(corners)} of kit {stage.kit}")
+    if not results.is_file():
+        raise StaError(f"no playback results at {results}; run `adpole bench {stage_name} --corner {corner}`")
+    try:
+        frame = pd.read_csv(results)
+    except pd.errors.EmptyDataError:
+        raise StaError(f"{results} is empty") from None
+    except pd.errors.ParserError as error:
+        raise StaError(f"{results} does not parse as CSV: {error}") from None
+    missing = [column for column in RESULT_COLUMNS if column not in frame.columns]
+    if missing or frame.empty:
+        raise StaError(f"{results} holds no playback rows" if not missing else
+                       f"{results} has no column {', '.join(missing)}")
+    liberty = project_liberty(corner, root, stage.kit)
+    if liberty.is_dir():
+        raise StaError(f"project Liberty {liberty} is a folder, not a file")
+    if not liberty.exists():
+        raise StaError(f"no project Liberty at {liberty}; run `python -m adpole.characterise --kit {stage.kit} "
+                       f"--corners {corner}`")
+    kit.read_liberty(liberty, (stage.driver,))
+    folder = spef.path_for(corner, stage.name, "x", root).parent
+    for path in (folder, *folder.parents):
+        if path.exists() and not path.is_dir():
+            raise StaError(f"SPEF folder {folder}: {path} is a file, not a folder")
+        if path == Path(root):
+            break
+
+
+def figures_command(args):
+    name = f"{args.stage}-{args.corner}"
+    results = Path(args.results or ROOT / "build" / "runs" / name / "results.csv")
+    check_figure_inputs(args.stage, args.corner, results)
+    run_dir = Path(args.run_dir or ROOT / "build" / "sta" / name)
+    found = figures_of_run(args.stage, args.corner, results, run_dir)
+    for key in sorted(found):
+        print(f"{key} = {found[key]:.6g}")
+    missing = [figure for figure in FIGURES if figure not in found]
+    if missing:
+        reasons = [line for line in (run_dir / "sta.log").read_text().splitlines() if "not printed" in line]
+        cause = reasons[0].partition(": ")[2] if reasons else f"{', '.join(missing)} not printed"
+        raise StaError(f"{cause} (log {run_dir / 'sta.log'})")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.sta")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -647,16 +709,12 @@ def main(argv=None):
     lumped.add_argument("--cells")
     args = parser.parse_args(argv)
     if args.command == "figures":
-        name = f"{args.stage}-{args.corner}"
-        results = Path(args.results or ROOT / "build" / "runs" / name / "results.csv")
-        if not results.is_file():
-            print(f"sta: no playback results at {results}; run `adpole bench {args.stage} --corner {args.corner}`",
+        try:
+            return figures_command(args)
+        except (StaError, KitError, OSError, ValueError) as error:
+            print("sta: " + " | ".join(line.strip() for line in str(error).splitlines() if line.strip()),
                   file=sys.stderr)
             return 1
-        found = figures_of_run(args.stage, args.corner, results, args.run_dir or ROOT / "build" / "sta" / name)
-        for key in sorted(found):
-            print(f"{key} = {found[key]:.6g}")
-        return 0
     if args.command == "sinkload":
         from concurrent.futures import ThreadPoolExecutor
 

@@ -489,3 +489,103 @@ def test_run_jobs_at_a_time(monkeypatch):
 
     done = adpole(ROOT, "run", "--jobs", "0")
     assert one_error_line(done) == "adpole run: --jobs must be at least 1"
+
+
+# one-line errors of the pole study and of the STA figures
+
+@pytest.mark.parametrize("pdk_root, message", [
+    (None, "poles: PDK_ROOT is not set, so kit sky130A cannot be found"),
+    ("", "poles: PDK_ROOT is not set, so kit sky130A cannot be found"),
+    ("empty", "poles: kit sky130A not found: {empty}/sky130A is not a folder"),
+])
+def test_poles_without_a_kit(tmp_path, pdk_root, message):
+    settings = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
+    settings.pop("PDK_ROOT")
+    if pdk_root is not None:
+        (tmp_path / "empty").mkdir()
+        settings["PDK_ROOT"] = str(tmp_path / pdk_root) if pdk_root else ""
+    for extra in ([], ["--sweep", "4/2/1"]):
+        done = subprocess.run([sys.executable, "-m", "adpole.poles", "--stages", "buf1", "--corners", "tt", *extra],
+                              cwd=tmp_path, env=settings, capture_output=True, text=True, timeout=60)
+        assert one_error_line(done) == message.format(empty=tmp_path / "empty")
+
+
+PLAYBACK_ROWS = "sample,copy,sink,edge,stage_delay\nnominal,full,s0,rise,4.3e-10\n"
+
+
+def sta_figures(copy, tmp_path, stage="buf1", results=PLAYBACK_ROWS):
+    path = tmp_path / "results.csv"
+    path.write_text(results)
+    settings = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
+    return subprocess.run([sys.executable, "-m", "adpole.sta", "figures", stage, "--corner", "tt", "--results",
+                           str(path), "--run-dir", str(tmp_path / "sta")], cwd=copy, env=settings,
+                          capture_output=True, text=True, timeout=120)
+
+
+def place_liberty(copy, kind):
+    path = copy / "build" / "lib" / "tt" / "adpole_lpflow_tt.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if kind == "folder":
+        path.mkdir()
+    elif kind == "junk":
+        path.write_text("junk\n")
+    elif kind == "sample":
+        shutil.copy(ROOT / "doc" / "samples" / "adpole_lpflow_clkbufkapwr_1_tt.lib", path)
+    return path
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("missing", "sta: no project Liberty at {path}; run `python -m adpole.characterise --kit sky130A --corners tt`"),
+    ("folder", "sta: project Liberty {path} is a folder, not a file"),
+    ("junk", "sta: {path}: cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 not found"),
+])
+def test_sta_figures_on_a_bad_project_liberty(tmp_path, kind, message):
+    copy = project_copy(tmp_path)
+    path = place_liberty(copy, kind)
+    done = sta_figures(copy, tmp_path)
+    assert one_error_line(done) == message.format(path=path)
+    assert not (tmp_path / "sta").exists() and not (copy / "build" / "spef").exists()
+
+
+@pytest.mark.parametrize("stage, results, message", [
+    ("buf1", "", "sta: {results} is empty"),
+    ("buf1", "sample,copy,sink\n", "sta: {results} has no column edge, stage_delay"),
+    ("buf1", "sample,copy,sink,edge,stage_delay\n", "sta: {results} holds no playback rows"),
+    ("buf3", PLAYBACK_ROWS, "sta: stage buf3 is not one of sgbuf1, sgbuf4, sgbuf16, sginv2, sginv8, buf1, buf4, "
+                            "buf16, inv2, inv8"),
+])
+def test_sta_figures_on_bad_results(tmp_path, stage, results, message):
+    copy = project_copy(tmp_path)
+    place_liberty(copy, "sample")
+    done = sta_figures(copy, tmp_path, stage, results)
+    assert one_error_line(done) == message.format(results=tmp_path / "results.csv")
+    assert not (tmp_path / "sta").exists()
+
+
+def test_sta_figures_with_a_spef_folder_that_is_a_file(tmp_path):
+    copy = project_copy(tmp_path)
+    place_liberty(copy, "sample")
+    blocker = copy / "build" / "spef" / "tt"
+    blocker.parent.mkdir(parents=True)
+    blocker.write_text("")
+    done = sta_figures(copy, tmp_path)
+    assert one_error_line(done) == f"sta: SPEF folder {blocker / 'buf1'}: {blocker} is a file, not a folder"
+
+
+def test_sta_figures_fail_when_a_figure_is_left_out(tmp_path, monkeypatch, capsys):
+    from adpole import sta
+
+    run_dir = tmp_path / "sta"
+
+    def partial(stage, corner, results, folder):
+        folder.mkdir(parents=True)
+        (folder / "sta.log").write_text("sta: sta_path_error_pct not printed: no Liberty at lib\n")
+        return {name: 1.0 for name in sta.FIGURES if name not in ("sta_path_error_pct", "sta_path_error_arnoldi_pct")}
+
+    monkeypatch.setattr(sta, "check_figure_inputs", lambda *args: None)
+    monkeypatch.setattr(sta, "figures_of_run", partial)
+    status = sta.main(["figures", "buf1", "--corner", "tt", "--run-dir", str(run_dir)])
+    printed = capsys.readouterr()
+    assert status == 1
+    assert printed.err == f"sta: sta_path_error_pct not printed: no Liberty at lib (log {run_dir / 'sta.log'})\n"
+    assert "kit_cell_error_pct = 1" in printed.out
