@@ -392,9 +392,7 @@ class Runner:
             result = {"missing": str(error)}
         result |= {"slew": slew, "load": load, "half": half, "deck_sha256": hashlib.sha256(text.encode()).hexdigest()}
         CACHE.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(f".{os.getpid()}.partial")
-        temporary.write_text(json.dumps(result, sort_keys=True))
-        temporary.replace(path)
+        playback.write_whole(path, json.dumps(result, sort_keys=True))
         return result
 
 

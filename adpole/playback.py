@@ -59,6 +59,17 @@ class CacheError(Exception):
     pass
 
 
+def write_whole(path, text):
+    """Write a cache file under a name of this process and rename it, so an interrupt leaves no file cut short."""
+    path = Path(path)
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    try:
+        temporary.write_text(text)
+        temporary.replace(path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
 @dataclass(frozen=True)
 class Sample:
     name: str
@@ -520,8 +531,8 @@ def run_samples(session, deck, thresholds, sample_list, facts, cache_dir, use_ca
             charge = supply_charge(vectors, output_rise_window(deck), deck.sources)
             session.command("destroy all")
             Path(cache_dir).mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps({"sample": sample.name, "p": sample.p, "copies": copies,
-                                        "supply_charge": charge}))
+            write_whole(path, json.dumps({"sample": sample.name, "p": sample.p, "copies": copies,
+                                          "supply_charge": charge}))
             log(f"sample {sample.name} p={sample.p}: simulated in {elapsed:.2f} s")
         charges[sample.name] = charge
         for copy, items in copies.items():

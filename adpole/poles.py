@@ -13,6 +13,7 @@ import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
 from adpole.netlist import PARAMETERS, assemble_exact
+from adpole.playback import write_whole
 from adpole.reduce import BOX, SCALE_C, SCALE_G, vertices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -343,7 +344,7 @@ def cached_study(netlist, models, label="", seed=SEED, count=SAMPLES, cache_dir=
         "failures": study.failures,
         "seconds": study.seconds,
     }
-    path.write_text(json.dumps(stored))
+    write_whole(path, json.dumps(stored))
     return study
 
 

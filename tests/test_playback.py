@@ -670,3 +670,29 @@ def test_garbled_cache_file_fails(tmp_path, garble):
     path.write_text(garble(path.read_text()))
     with pytest.raises(playback.CacheError, match=path.name):
         loop(tmp_path, {"full": 0.0, "document": 0.02}, sample_list, use_cache=True)
+
+
+def interrupted_write(monkeypatch):
+    """Path.write_text that writes half its text and is then interrupted."""
+    def half(path, text, *args, **kwargs):
+        with open(path, "w") as handle:
+            handle.write(text[:len(text) // 2])
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(Path, "write_text", half)
+
+
+def test_interrupted_cache_write_leaves_no_file(tmp_path, monkeypatch):
+    interrupted_write(monkeypatch)
+    with pytest.raises(KeyboardInterrupt):
+        loop(tmp_path, {"full": 0.0, "document": 0.02}, playback.samples()[:1])
+    assert list(tmp_path.iterdir()) == []
+
+    target = tmp_path / "whole.json"
+    with pytest.raises(KeyboardInterrupt):
+        playback.write_whole(target, "{}")
+    assert list(tmp_path.iterdir()) == []
+    monkeypatch.undo()
+    playback.write_whole(target, '{"a": 1}')
+    assert [path.name for path in tmp_path.iterdir()] == ["whole.json"]
+    assert target.read_text() == '{"a": 1}'

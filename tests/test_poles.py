@@ -591,3 +591,13 @@ def test_sweep_keeps_going_past_a_failed_set():
     assert last["dominant_max_pct"] < first["dominant_max_pct"]
     assert 0.0 < first["net_delay_ratio"] < 1.0
     assert poles.sweep_line(first).split()[:6] == ["buf1", "tt", "4", "2", "1", "17"]
+
+
+def test_interrupted_cache_write_leaves_no_file(buf1, tmp_path, monkeypatch):
+    from test_playback import interrupted_write
+
+    models = reduce(buf1, methods=("document",)).models
+    interrupted_write(monkeypatch)
+    with pytest.raises(KeyboardInterrupt):
+        poles.cached_study(buf1, models, count=20, cache_dir=tmp_path)
+    assert list(tmp_path.iterdir()) == []
