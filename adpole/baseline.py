@@ -623,27 +623,39 @@ def _setting(settings, name):
 
 
 def _file_differences(old, new, stages):
+    """Lines for the files read whose content differs; a file read under another path with the same sha256 is
+    no change, since a run under signoff reads its own copies of the files that a plain run reads in place."""
     def per_stage(files):
         table = {}
         for (name, digest), readers in files.items():
             for stage in readers:
                 if stage in stages:
-                    table.setdefault(name, {})[stage] = digest
+                    table.setdefault(stage, {})[name] = digest
         return table
 
     before, after = per_stage(old), per_stage(new)
+    changed, gone, added = {}, {}, {}
+    for stage in stages:
+        was, now = before.get(stage, {}), after.get(stage, {})
+        was_left = {name: digest for name, digest in was.items() if digest not in now.values()}
+        now_left = {name: digest for name, digest in now.items() if digest not in was.values()}
+        for name in sorted(set(was_left) | set(now_left)):
+            if name in was_left and name in now_left:
+                changed.setdefault((name, was_left[name], now_left[name]), []).append(stage)
+            elif name in was_left:
+                gone.setdefault(name, []).append(stage)
+            else:
+                added.setdefault(name, []).append(stage)
+
     lines = []
-    for name in sorted(set(before) | set(after)):
-        was, now = before.get(name, {}), after.get(name, {})
-        changed = sorted(stage for stage in set(was) & set(now) if was[stage] != now[stage])
-        if changed:
-            digests = sorted({(was[stage], now[stage]) for stage in changed})
-            for old_digest, new_digest in digests:
-                lines.append(f"{name} sha256 {old_digest[:12]} → {new_digest[:12]} ({', '.join(changed)})")
-        if sorted(set(was) - set(now)):
-            lines.append(f"{name} no longer read ({', '.join(sorted(set(was) - set(now)))})")
-        if sorted(set(now) - set(was)):
-            lines.append(f"{name} read only by the new run ({', '.join(sorted(set(now) - set(was)))})")
+    for name in sorted({key[0] for key in changed} | set(gone) | set(added)):
+        for (changed_name, was_digest, now_digest), readers in sorted(changed.items()):
+            if changed_name == name:
+                lines.append(f"{name} sha256 {was_digest[:12]} → {now_digest[:12]} ({', '.join(sorted(readers))})")
+        if name in gone:
+            lines.append(f"{name} no longer read ({', '.join(sorted(gone[name]))})")
+        if name in added:
+            lines.append(f"{name} read only by the new run ({', '.join(sorted(added[name]))})")
     return lines
 
 

@@ -467,6 +467,56 @@ def test_header_names_the_analysis_and_each_option():
         "analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n", "method gear → trap", "reltol 1e-4 → 1e-3"]
 
 
+def facts_of_copy(folder, stage="buf1"):
+    """The run header of a deck that reads a header and a cell file placed in folder, which includes a third."""
+    deck = f"* title\n.include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n.end\n"
+    facts = baseline.run_facts(deck, "tt", "ngspice-45", "document", stage, folder / "run")
+    return baseline.run_header([{"stage": stage, "watch": facts}], "tt")
+
+
+def placed(folder, cells=".subckt cell a y\n.ends\n"):
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(".include inner.spice\n.param vdd=1.8\n")
+    (folder / "inner.spice").write_text("* models\n")
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+def test_same_files_under_two_paths_are_no_change(tmp_path):
+    first = facts_of_copy(placed(tmp_path / "signoff" / "bench"))
+    second = facts_of_copy(placed(tmp_path / "plain" / "elsewhere"))
+    assert {name for name, _ in first["files"]} != {name for name, _ in second["files"]}
+    assert baseline.header_differences(first, second, ["buf1"]) == []
+
+
+def test_one_edited_byte_is_named(tmp_path):
+    first = placed(tmp_path / "signoff" / "bench")
+    second = placed(tmp_path / "plain" / "elsewhere", cells=".subckt cell a z\n.ends\n")
+    assert baseline.header_differences(facts_of_copy(first), facts_of_copy(second), ["buf1"]) == [
+        f"{second / 'cells.spice'} read only by the new run (buf1)", f"{first / 'cells.spice'} no longer read (buf1)"]
+
+    (first / "cells.spice").write_text(".subckt cell a z\n.ends\n")
+    assert baseline.header_differences(facts_of_copy(first), facts_of_copy(second), ["buf1"]) == []
+
+    (second / "inner.spice").write_text("* modelz\n")
+    assert baseline.header_differences(facts_of_copy(first), facts_of_copy(second), ["buf1"]) == [
+        f"{second / 'inner.spice'} read only by the new run (buf1)", f"{first / 'inner.spice'} no longer read (buf1)"]
+
+
+def test_changed_content_under_one_path_is_named_with_both_digests(tmp_path):
+    folder = placed(tmp_path / "bench")
+    first = facts_of_copy(folder)
+    (folder / "inner.spice").write_text("* modelz\n")
+    second = facts_of_copy(folder)
+    (line,) = baseline.header_differences(first, second, ["buf1"])
+    old = {name: digest for name, digest in first["files"]}
+    new = {name: digest for name, digest in second["files"]}
+    name = str(folder / "inner.spice")
+    assert line == f"{name} sha256 {old[name][:12]} → {new[name][:12]} (buf1)"
+    assert baseline.header_differences(second, first, ["buf1"]) == [
+        f"{name} sha256 {new[name][:12]} → {old[name][:12]} (buf1)"]
+
+
 # a bench that stops
 
 def test_failed_bench_leaves_no_results_for_the_check(tmp_path, monkeypatch):
