@@ -331,3 +331,123 @@ These findings came from running the landed tree on nets it had not seen, on rea
      - wrong result
      - The points are read from RPERSQ alone, named t_rcmin and t_rcmax with vias and dielectric nominal, and played back as samples. Each bench also plays the full net with every figure of the corner LEF, vias included, and prints its worst sink delays beside the thickness sample's, and prints the thickness model's capacitance change beside the OpenRCX rules', whose sign is the opposite (met2: +3.8% and −3.1% in the model, −5.4% and +3.8% in the rules). None of these gates anything.
      - ``tests/test_netlist.py``: test_thickness_point_gives_the_corner_sheet_resistance. ``tests/test_rccorners.py``. doc/figures.rst, the kit-corner and OpenRCX tables.
+
+Findings of the review after the sg13g2 stages
+----------------------------------------------
+
+These findings came from running the tree of step 11 on a clean clone, with a new sample seed, fourteen plain mutants of the release's code, a second simulation of each new kind of figure, separate ngspice decks against the sg13g2 Liberty, a probe of sginv8's failed driver solve, held-out and routed nets of both kits and a newcomer's run with bad inputs (rows V1 to V9). Rows R11 to R17 came from a reviewer of the plan for CCS driver models and every shipped corner and from a probe that timed sginv8 with CCS vectors, and rows R18 to R22 from a reviewer of the rule that chooses the document method's orders. A row whose part is built by a later step names that step, and its test is filled in when the step lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - V1
+     - Six of fourteen plain mutants passed every test: the second-order capacitance of the Taylor table taken from the first-order edge term (met2 then reads +0.607% for −0.105%), rcx_figures reading the thickness at the width index (the six t_rcmin and t_rcmax capacitance figures read 0), a cell netlist with a rail and no ground (an IndexError), an upper-case option name refused, an indented comment of signoff/pending read as a row, and a results file of another corner judged as the asked one.
+     - check that cannot fail
+     - A test for each, with the figure computed by hand where the mutant changes one. Each mutant was applied to a copy of the tree and fails its test there.
+     - ``tests/test_netlist.py``: test_taylor_table_capacitance_second_by_hand (−0.105% and +0.184% on met2). ``tests/test_bench.py``: test_rcx_figures_by_hand (+3.83% and −3.14% on met2). ``tests/test_kit.py``: test_netlist_without_one_rail_and_ground_fails (``X A VDD``). ``tests/test_watch.py``: test_upper_case_option_name_is_its_setting. ``tests/test_pending.py``: test_indented_comment_is_no_row. ``tests/test_cli.py``: test_verdict_garbled_results (buf4 results of corner ss under tt).
+   * - V2
+     - doc/sta.rst put sginv8's failed driver solve down to the driver resistance. Swapping tables of the project's Liberty for the kit's showed that the falling transition against the delay near the effective load decides, and that a 5% scaling of either table flips the outcome.
+     - wrong result
+     - The failed solves are counted again by a committed probe, and doc/sta.rst and the miss:stage:sginv8 row are rewritten from its output. Step 15 gives the stage a driver model that needs no such solve.
+     - Step 12, the sginv8 solve probe, filled in when it lands. Step 15 for the stage's return.
+   * - V3
+     - A copy of the kit's tt Liberty cut in half (the lpflow cells lie in the first half) passed ``adpole bench``, ``adpole verdict``, ``adpole baseline check`` and the characterisation. Only OpenSTA reported the unterminated file.
+     - bad input accepted
+     - The kit reader scans every Liberty it reads to its end and refuses a group, string or comment that is not closed, or a closing brace with no group, in one line that names the file and line. The scan costs about 0.5 s on the kit's 13 MB tt Liberty and is made once a process and file.
+     - ``tests/test_kit.py``: test_kit_liberty_cut_in_half_fails_with_its_line, on a copy cut in tmp_path, and test_liberty_braces_that_do_not_balance. ``tests/test_cli.py``: test_bench_and_characterise_refuse_a_cut_liberty.
+   * - V4
+     - ``--options 'method=gear method=trap'`` ran trap without a word, and a later baseline check took that run as the main one. A repeated ``--corner`` was taken likewise.
+     - bad input accepted
+     - A setting named twice in one option line, in any case (RELTOL=1e-3 reltol=1e-2), is refused. ``--options``, ``--corner``, ``--tran``, ``--models`` and ``--at`` of bench and the watch, ``--stages``, ``--corners`` and ``--jobs`` of ``adpole run``, and ``--corners`` and ``--kit`` of the characterisation may each be given once. Each refusal is one line, made before any run.
+     - ``tests/test_watch.py``: test_setting_named_twice_is_refused (both orders). ``tests/test_cli.py``: test_repeated_setting_is_refused_before_any_run, test_characterise_corner_given_twice.
+   * - V5
+     - ``python -m adpole.poles`` without PDK_ROOT, and ``python -m adpole.sta figures`` on an empty results.csv or an unknown stage, ended in tracebacks. With a project Liberty that was missing, a folder or junk, the latter exited 0 and said so only in its log.
+     - minor
+     - Both commands print one line and exit 1. ``sta figures`` checks the stage, the results file, the project Liberty (read by the kit reader) and the SPEF folder before any run, and fails when any of its six figures is left out, naming the reason from its log.
+     - ``tests/test_cli.py``: test_poles_without_a_kit (unset, empty and a folder without the kit), test_sta_figures_on_a_bad_project_liberty, test_sta_figures_on_bad_results, test_sta_figures_with_a_spef_folder_that_is_a_file, test_sta_figures_fail_when_a_figure_is_left_out.
+   * - V6
+     - After ``make run`` a baseline check printed twelve header changes such as a cell file "no longer read", because the baselines were recorded under signoff and the header named the files read by path.
+     - false alarm
+     - The files read by each stage are compared by sha256. A file whose content was read in both runs is no change, whatever its path, and a file whose content changed is named, with both digests where its path is the same.
+     - ``tests/test_watch.py``: test_same_files_under_two_paths_are_no_change, test_one_edited_byte_is_named, test_changed_content_under_one_path_is_named_with_both_digests.
+   * - V7
+     - Cache files were written in place, so an interrupt could leave one cut short. Ending ``adpole run`` left its benches running, the characterisation printed nothing for about 7 minutes, and ``make run`` took up to 1631 s on one core.
+     - minor
+     - Cache files of playback, the pole study and the characterisation are written under a temporary name and renamed. ``adpole run`` ends its benches when it is ended by a signal, and each bench asks the kernel to end it with its parent, which also covers SIGKILL. ``adpole run --jobs N`` runs N benches side by side, each one process with one ngspice thread and its own run folder, and ``make run`` passes ``JOBS`` (2 by default). The characterisation prints a line a finished cell. A bench removes its pole plot with its results before it starts, and ``adpole verdict`` lists a pole plot only beside results.
+     - ``tests/test_playback.py`` and ``tests/test_poles.py``: test_interrupted_cache_write_leaves_no_file. ``tests/test_cli.py``: test_ending_run_ends_its_benches (SIGTERM, SIGINT, SIGKILL), test_run_jobs_at_a_time, test_verdict_after_a_failed_bench_lists_nothing_of_the_earlier_run. ``tests/test_characterise.py``: test_progress_line_of_each_finished_cell. ``make run`` timed on one and two cores (doc/budget.rst).
+   * - V8
+     - On a held-out 24-sink tree with one branch four times longer than the rest, the document model reached 1.70 of the net-delay bound through buf16 at tt (the moment model 0.035). On a fishbone it read 0.172, and the routed gcd clock nets of both kits stayed within 0.06.
+     - compared only
+     - None in the product. The moment model ships where the document model misses, and the held-out nets are run again at each review.
+     - The held-out nets at each review.
+   * - V9
+     - The document method's orders were kept at q = 4, r = 2 because no set met the pole-tail stretch row, which gates nothing, so the document model missed the net-delay gate on buf16, inv8 and sgbuf16. A probe of higher orders read the scored samples and so could not choose them.
+     - wrong result
+     - The orders are chosen per stage by one rule on training points that playback never scores, the smallest set at rank one whose linear-driver estimate is at most half the bound.
+     - Step 13, filled in when it lands.
+   * - R11
+     - OpenSTA's ccs_ceff and prima stop with "VDD not defined in library" on the lpflow Liberty, and without CCS vectors they return dmp_ceff_elmore's figures to every digit.
+     - blocks a gate
+     - The lpflow Liberty adds a voltage_map VDD at the KAPWR rail, and a bench fails when ccs_ceff equals dmp_ceff_elmore exactly on an RC net.
+     - Step 15, filled in when it lands.
+   * - R12
+     - At the first grid point (0.01 ns, 0.5 fF) the output is pushed past its rail through the Miller capacitance, an opposite-sign lobe of 9 to 34% of the main peak, so an exact one-sign check would leave every cell out.
+     - blocks a gate
+     - Each vector starts at the extreme of the excursion, the monotonic check is exact over the whole vector, and the excursion left out is printed.
+     - Step 15, filled in when it lands.
+   * - R13
+     - A falling vector written positive passes the charge, rebuilt-delay and monotonic checks, which share its sign convention, while ccs_ceff on an RC net times the fall 3.5 times too slow.
+     - check that cannot fail
+     - One arc per edge and kit is timed by ccs_ceff into a small RC net read from SPEF against ngspice of the same cell and RC, within 2%.
+     - Step 15, filled in when it lands.
+   * - R14
+     - A vector cut at the first 1% of the swing holds 0.98 of C times the swing and moved ccs_ceff by 1.2 ps.
+     - minor
+     - Each vector starts before the first current and ends within 0.1% of the rail, and the charge check covers the units and the window.
+     - Step 15, filled in when it lands.
+   * - R15
+     - OpenSTA 3.1.0 rebuilds a vector's voltage from zero at its first time point, so a vector that keeps the opposite-sign lobe rebuilds a voltage that goes backwards and breaks the lookup.
+     - wrong result
+     - Each vector starts where the current takes the output's direction, and the charge check spans from the excursion's extreme to the final rail.
+     - Step 15, filled in when it lands.
+   * - R16
+     - prima in OpenSTA 3.1.0 gives one arrival for both edges of an arc (76.02 ps into 0.05 pF for sg13g2_inv_8, against ccs_ceff's 69.98 and 66.34 ps).
+     - check that cannot fail
+     - prima is not a figure of the project, and a test keeps the observation.
+     - Step 15, filled in when it lands.
+   * - R17
+     - ccs_ceff hands an arc to dmp_ceff_elmore without a message when the slew, the near capacitance of the π model or the load lies outside the vectors' axes, and always with a lumped set_load.
+     - check that cannot fail
+     - The vectors span the whole grid, down to 0.001 pF, and the bench counts the CCS calls under the ccs_dcalc debug flag and fails on a fallback.
+     - Step 15, filled in when it lands.
+   * - R18
+     - The linear-driver estimate held driver resistances of the five sky130 stages only, so the rule stopped with a KeyError on every sg13g2 stage, and its choice rests on that number (sgbuf16 at q = 4, r = 4 reads 0.520 at 60 Ω and 0.434 at 240 Ω).
+     - blocks a gate
+     - Each stage's driver resistance is measured from the project's Liberty, a missing one is an error, and the training set is per kit.
+     - Step 13, filled in when it lands.
+   * - R19
+     - With the dropped-blocks patch every set misses half the bound on buf4, so a rule run at bench time would ship the moment model in the patched copy and the fault's row would pass.
+     - check that cannot fail
+     - The rule runs by command and its choice is committed in baselines/shipped.csv, which the bench reads, so the patched copy meets the committed document choice.
+     - Step 13, filled in when it lands.
+   * - R20
+     - A full sweep of 42 order sets costs 135 to 152 s a stage and corner on one core, about 26 minutes on two cores for eight stages at three corners.
+     - budget overrun
+     - Sets are tried in increasing order and the first that passes is taken, the training points are evaluated in one array pass, and CI runs the rule on one stage a kit.
+     - Step 13, filled in when it lands.
+   * - R21
+     - ``adpole select`` chose the shipped method from the bench's figures on the unseen samples, which then gate that same method.
+     - wrong result
+     - The rule on training points chooses, and playback only gates.
+     - Step 13, filled in when it lands.
+   * - R22
+     - doc/pole_study.rst's sweep table gives 0.379 as the worst estimate at q = 4, r = 2, while the same command prints 0.947 on buf16 and 1.016 on inv8.
+     - minor
+     - The table is regenerated, and a test reruns one row.
+     - Step 13, filled in when it lands.

@@ -520,3 +520,14 @@ def test_sg13g2_cell_past_the_between_bound_is_left_out(sg_used, tmp_path):
     for name in ("psp103_nqs.osdi", "sg13g2_stdcell.lef"):
         assert any(line.startswith("read ") and line.endswith(f"sha256 {kit.sha256(Path(line.split()[1]))}")
                    for line in lines if line.split()[1].endswith(name))
+
+
+def test_progress_line_of_each_finished_cell():
+    done = {"cell": "sky130_fd_sc_hd__lpflow_clkbufkapwr_4", "corner": "ss", "seconds": 41.6, "simulated": 120,
+            "cached": 3}
+    assert characterise.progress_line(done, 2, 30) == (
+        "characterise: sky130_fd_sc_hd__lpflow_clkbufkapwr_4 at ss done in 42 s, 120 transients run and 3 read from "
+        "the cache (2 of 30)")
+    failed = {"cell": "sg13g2_inv_8", "corner": "fast", "failed": "KitError: cut.lib:9: group cell is not closed"}
+    assert characterise.progress_line(failed, 30, 30) == (
+        "characterise: sg13g2_inv_8 at fast failed (30 of 30): KitError: cut.lib:9: group cell is not closed")
