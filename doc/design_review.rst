@@ -359,7 +359,7 @@ These findings came from running the tree of step 11 on a clean clone, with a ne
    * - V3
      - A copy of the kit's tt Liberty cut in half (the lpflow cells lie in the first half) passed ``adpole bench``, ``adpole verdict``, ``adpole baseline check`` and the characterisation. Only OpenSTA reported the unterminated file.
      - bad input accepted
-     - The kit reader scans every Liberty it reads to its end and refuses a group, string or comment that is not closed, or a closing brace with no group, in one line that names the file and line. The scan costs about 0.5 s on the kit's 13 MB tt Liberty and is made once a process and file.
+     - The kit reader scans every Liberty it reads to its end and refuses a group, string or comment that is not closed, or a closing brace with no group, in one line that names the file and line. Reading the kit's 13 MB tt Liberty with the scan took 0.52 s.
      - ``tests/test_kit.py``: test_kit_liberty_cut_in_half_fails_with_its_line, on a copy cut in tmp_path, and test_liberty_braces_that_do_not_balance. ``tests/test_cli.py``: test_bench_and_characterise_refuse_a_cut_liberty.
    * - V4
      - ``--options 'method=gear method=trap'`` ran trap without a word, and a later baseline check took that run as the main one. A repeated ``--corner`` was taken likewise.

@@ -32,16 +32,16 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 
 | command | what it does |
 | --- | --- |
-| `make run` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt |
+| `make run [JOBS=N]` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt, N benches at a time (2 by default) |
 | `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner, the Yosys mapping, the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping, and the signoff configuration of the sg13g2 stages with their kit:sta, shipped-method and baseline checks |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
-| `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
+| `adpole run --stages … --corners … [--jobs N] [--speed]` | runs N benches side by side (by default as many as the cores it may use), each one process with one ngspice thread and its own run folder, and ends them when it is ended; `--speed` also times each model alone |
 | `adpole select [--kit K] [--check]` | reads build/results and writes, or with `--check` compares, the rows of kit K's signed-off stages in baselines/shipped.csv; the other rows are kept |
 | `adpole baseline check --corner C` | compares the results of corner C with baselines/C.csv and writes build/reports/drift_C.md; `adpole baseline record` rewrites the baseline (doc/watch.rst) |
 | `adpole baseline check --corner C --options … --tran …` | replays the stages under a changed option or analysis line with `adpole baseline play` and reports the drift; `adpole baseline listing DECK` prints the options ngspice holds for a deck |
 | `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
-| `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
+| `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells, printing a line as each cell and corner finishes, and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
 | `python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2` | characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 and writes build/lib/CORNER/adpole_sg13g2_CORNER.lib, judged by `signoff run signoff/sg13g2.toml` (doc/liberty.rst) |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report; `--kit ihp-sg13g2` with build/signoff/sg13g2_stages/report.json for the sg13g2 stages |
 | `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
