@@ -374,7 +374,7 @@ These findings came from running the tree of step 11 on a clean clone, with a ne
    * - V6
      - After ``make run`` a baseline check printed twelve header changes such as a cell file "no longer read", because the baselines were recorded under signoff and the header named the files read by path.
      - false alarm
-     - The files read by each stage are compared by sha256. A file whose content was read in both runs is no change, whatever its path, and a file whose content changed is named, with both digests where its path is the same.
+     - The files read by each stage are compared by sha256. A file whose content was read in both runs is no change, whatever its path, and a file whose content changed is named, with both digests where its path is the same. This does not silence the twelve lines after ``make run``, because the header and cell netlist that signoff writes for a bench differ in content from the kit files that a plain run reads. Every model file below them matches, and all 2325 items of tt showed a zero delta (``adpole baseline check --corner tt`` on the results of ``make run``).
      - ``tests/test_watch.py``: test_same_files_under_two_paths_are_no_change, test_one_edited_byte_is_named, test_changed_content_under_one_path_is_named_with_both_digests.
    * - V7
      - Cache files were written in place, so an interrupt could leave one cut short. Ending ``adpole run`` left its benches running, the characterisation printed nothing for about 7 minutes, and ``make run`` took up to 1631 s on one core.

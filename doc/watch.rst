@@ -61,7 +61,7 @@ command                                                                   action
 
 ``--stages`` limits record and check to some stages, ``--results`` and ``--baselines`` name other folders for the results and the table, and ``--reports`` another folder for the report. PATH for ``--models`` is a copy of libs.tech/combined/sky130.lib.spice laid out as in the kit, so that its relative includes resolve inside the copy. A replay runs ``adpole baseline play`` for each stage into build/watch/C (``--out`` for another folder), one run folder per stage, and never writes build/results. It plays the nominal point, the factorial points and the thickness samples, which are the samples the watch keeps, and reads the same header and cell netlist as the run it is compared with, except that ``--models`` replaces the header and ``--at`` uses the corner's own. ``play`` takes the same ``--options``, ``--tran``, ``--models`` and ``--no-cache`` as a check, and ``--header`` and ``--cells`` for the files that signoff gave the main run.
 
-The check writes build/reports/drift_C.md and drift_C.csv. The report names every header difference above its table, such as ``analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n``, ``reltol 1e-4 → 1e-3`` or ``libs.tech/combined/continuous/parameters_fet_tt.spice sha256 1079c5af023f → 1d729ca0e4f5 (buf1)``. The files read by a stage are matched by their sha256, so a file read in both runs with the same content is no difference even where its name differs. A file whose content was read by one run only is listed as no longer read or as read only by the new run. The report then lists every item with its baseline value, its new value, the delta and the bound, marking each item past its bound. The command exits with status 1 when an item is past its bound, unmeasured, or present on one side only, when a change is refused, and when the baseline file or a results file is missing or unreadable or a replay fails. In those cases the report says why the check could not run.
+The check writes build/reports/drift_C.md and drift_C.csv. The report names every header difference above its table, such as ``analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n``, ``reltol 1e-4 → 1e-3`` or ``libs.tech/combined/continuous/parameters_fet_tt.spice sha256 1079c5af023f → 1d729ca0e4f5 (buf1)``. The files read by a stage are matched by their sha256, so a file read in both runs with the same content is no difference even where its name differs. A file whose content was read by one run only is listed as no longer read or as read only by the new run. Note that signoff gives each bench its own header and cell netlist (bench/STAGE/header.spice and cells.spice), whose contents differ from the kit's sky130.lib.spice and sky130_fd_sc_hd.spice that a run outside signoff reads. A check of the results of ``make run`` against the committed baselines therefore still names those twelve files, while every model file below them matches by content and every delay, slew, pole and order of the five stages equals its baseline (2325 items, all deltas zero). The report then lists every item with its baseline value, its new value, the delta and the bound, marking each item past its bound. The command exits with status 1 when an item is past its bound, unmeasured, or present on one side only, when a change is refused, and when the baseline file or a results file is missing or unreadable or a replay fails. In those cases the report says why the check could not run.
 
 Option and analysis changes
 ---------------------------
