@@ -26,8 +26,11 @@ class Once(argparse.Action):
     """An option that may be given once, since a second value would otherwise replace the first unseen."""
 
     def __call__(self, parser, namespace, values, option_string=None):
-        if getattr(namespace, self.dest, None) is not None:
+        # the options given are kept beside the values, since a default would look like a first value
+        given = namespace.__dict__.setdefault("given_once", set())
+        if self.dest in given:
             raise argparse.ArgumentError(self, "is given twice")
+        given.add(self.dest)
         setattr(namespace, self.dest, values)
 
 

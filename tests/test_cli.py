@@ -589,3 +589,15 @@ def test_sta_figures_fail_when_a_figure_is_left_out(tmp_path, monkeypatch, capsy
     assert status == 1
     assert printed.err == f"sta: sta_path_error_pct not printed: no Liberty at lib (log {run_dir / 'sta.log'})\n"
     assert "kit_cell_error_pct = 1" in printed.out
+
+
+def test_option_with_a_default_may_be_given_once(capsys):
+    from adpole import characterise
+
+    with pytest.raises(SystemExit):
+        characterise.main(["--kit", "ihp-sg13g2", "--corners", "tt"])
+    assert capsys.readouterr().err == ("python -m adpole.characterise: corner tt is not one of typ, slow, fast of kit "
+                                       "ihp-sg13g2\n")
+    with pytest.raises(SystemExit):
+        characterise.main(["--kit", "ihp-sg13g2", "--kit", "ihp-sg13g2", "--corners", "typ"])
+    assert capsys.readouterr().err == "python -m adpole.characterise: argument --kit: is given twice\n"
