@@ -40,3 +40,29 @@ Time budget
 The sg13g2 line was not trusted before one of its paired transients had been timed with the PSP models. With ``python -m adpole time DECK``, which loads a bench's stage.sp and times its transient alone on one thread (taskset -c 7), the paired deck of sgbuf16 at typ (the full net, the document, moment and PRIMA models and the first-order copy behind sg13g2_buf_16, with the OSDI modules psp103 and psp103_nqs loaded) took 3.59 and 3.83 s in two runs, against 5.06 and 5.53 s for the paired deck of buf16 at tt. The decks were the ones that ``signoff run signoff/sg13g2_stages.toml`` and ``signoff run signoff/stages.toml`` wrote, and the runs were made while the CI run above held cores 0 and 1. So the sg13g2 stages cost less a sample than the sky130 ones, as the estimate assumed.
 
 sginv8, the fifth sg13g2 stage, is left out of signoff/sg13g2_stages.toml (signoff/pending, miss:stage:sginv8), so its three benches are not in the measured time, and their time on two cores was not measured. The 21 minutes left under the limit are the room for them.
+
+make run
+--------
+
+``make run`` writes the project's lpflow Liberty at tt and plays the five sky130 stages at tt, ``JOBS`` benches at a time (2 by default). Each bench is one process with one ngspice thread and its own run folder, and the characterisation gives each cell its own process in the same way. The times below were taken from an empty build/ with .venv kept, on a copy of the tree at the commit named, and each is the whole command from start to exit. The characterisation's share runs to the time its Liberty was written, and the benches' share to the time of the last results file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - commit
+     - characterisation (s)
+     - stage benches (s)
+     - whole (s)
+   * - ``taskset -c 0 make run JOBS=1``
+     - 768d1a3
+     - 234
+     - 580
+     - 816
+   * - ``taskset -c 0,1 make run``
+     - 2e2894b
+     - 126
+     - 338
+     - 466
+
+In the two-core run the benches took 57 s (buf1), 90 s (buf4), 84 s (inv2), 163 s (inv8) and 262 s (buf16), so buf16 alone sets most of the benches' share. Neither run had the machine to itself. Other work trees ran their own tests, benches and signoff runs on all eight cores, and on cores 0 and 1 at times, so both times can vary between runs. An earlier two-core run at commit 67b9d74, made while a ``make test`` of another tree was using cores 0 and 1, took 1119 s.

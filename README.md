@@ -50,6 +50,8 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | `python -m adpole.pending signoff/pending` | fails on a pending row that names an accuracy check |
 | `adpole verdict --corner C` | one line a stage with each gated figure of build/results against its bound; `make run` ends with it |
 
+From an empty build/, ``make run`` took 816 s on one core (`taskset -c 0 make run JOBS=1`) and 466 s on two (`taskset -c 0,1 make run`), with other work on the machine at the same time (doc/budget.rst).
+
 Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
 
 Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 that the project measures at each corner, with the characteriser's own run (the charge drawn from the input source over one ramp of the stage input's 0.1224740 ns transition, less the settled current, over the swing). The bench uses the mean of the rise and fall figures in the full and reduced nets and the pole study, and the project's Liberty carries the same rise and fall figures, so playback and OpenSTA load the sinks from one measurement. The kit Liberty's pin capacitance (2.097 fF at tt) is printed beside it and enters no model. The net generator sizes the wire of each case for its target load with the kit's figure, so the committed cases keep their geometry. OpenSTA's sign-off delay calculator is dmp_ceff_elmore, and the arnoldi figure is printed beside it and gates nothing. OpenSTA 3.1.0 reports a failed driver solve of dmp_ceff_elmore only under the dcalc_error debug flag, so sta/stage.tcl sets it and a line that says "failed" fails the timing run as a Warning or Error line does.
