@@ -365,7 +365,7 @@ These findings came from running the tree of step 11 on a clean clone, with a ne
      - ``--options 'method=gear method=trap'`` ran trap without a word, and a later baseline check took that run as the main one. A repeated ``--corner`` was taken likewise.
      - bad input accepted
      - A setting named twice in one option line, in any case (RELTOL=1e-3 reltol=1e-2), is refused. ``--options``, ``--corner``, ``--tran``, ``--models`` and ``--at`` of bench and the watch, ``--stages``, ``--corners`` and ``--jobs`` of ``adpole run``, and ``--corners`` and ``--kit`` of the characterisation may each be given once. Each refusal is one line, made before any run.
-     - ``tests/test_watch.py``: test_setting_named_twice_is_refused (both orders). ``tests/test_cli.py``: test_repeated_setting_is_refused_before_any_run, test_characterise_corner_given_twice.
+     - ``tests/test_watch.py``: test_setting_named_twice_is_refused (both orders). ``tests/test_cli.py``: test_repeated_setting_is_refused_before_any_run, test_characterise_corner_given_twice, test_option_with_a_default_may_be_given_once.
    * - V5
      - ``python -m adpole.poles`` without PDK_ROOT, and ``python -m adpole.sta figures`` on an empty results.csv or an unknown stage, ended in tracebacks. With a project Liberty that was missing, a folder or junk, the latter exited 0 and said so only in its log.
      - minor
@@ -380,7 +380,7 @@ These findings came from running the tree of step 11 on a clean clone, with a ne
      - Cache files were written in place, so an interrupt could leave one cut short. Ending ``adpole run`` left its benches running, the characterisation printed nothing for about 7 minutes, and ``make run`` took up to 1631 s on one core.
      - minor
      - Cache files of playback, the pole study and the characterisation are written under a temporary name and renamed. ``adpole run`` ends its benches when it is ended by a signal, and each bench asks the kernel to end it with its parent, which also covers SIGKILL. ``adpole run --jobs N`` runs N benches side by side, each one process with one ngspice thread and its own run folder, and ``make run`` passes ``JOBS`` (2 by default). The characterisation prints a line a finished cell. A bench removes its pole plot with its results before it starts, and ``adpole verdict`` lists a pole plot only beside results.
-     - ``tests/test_playback.py`` and ``tests/test_poles.py``: test_interrupted_cache_write_leaves_no_file. ``tests/test_cli.py``: test_ending_run_ends_its_benches (SIGTERM, SIGINT, SIGKILL), test_run_jobs_at_a_time, test_verdict_after_a_failed_bench_lists_nothing_of_the_earlier_run. ``tests/test_characterise.py``: test_progress_line_of_each_finished_cell. ``make run`` timed on one and two cores (doc/budget.rst).
+     - ``tests/test_playback.py`` and ``tests/test_poles.py``: test_interrupted_cache_write_leaves_no_file. ``tests/test_cli.py``: test_ending_run_ends_its_benches (SIGTERM, SIGINT, SIGKILL), test_run_jobs_at_a_time, test_verdict_after_a_failed_bench_lists_nothing_of_the_earlier_run. ``tests/test_characterise.py``: test_progress_line_of_each_finished_cell. ``make run`` from an empty build/ took 816 s on one core and 466 s on two (doc/budget.rst, with the commands).
    * - V8
      - On a held-out 24-sink tree with one branch four times longer than the rest, the document model reached 1.70 of the net-delay bound through buf16 at tt (the moment model 0.035). On a fishbone it read 0.172, and the routed gcd clock nets of both kits stayed within 0.06.
      - compared only

@@ -50,7 +50,7 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | `python -m adpole.pending signoff/pending` | fails on a pending row that names an accuracy check |
 | `adpole verdict --corner C` | one line a stage with each gated figure of build/results against its bound; `make run` ends with it |
 
-From an empty build/, ``make run`` took 816 s on one core (`taskset -c 0 make run JOBS=1`) and 466 s on two (`taskset -c 0,1 make run`), with other work on the machine at the same time (doc/budget.rst).
+From an empty build/, `make run` took 816 s on one core (`taskset -c 0 make run JOBS=1`) and 466 s on two (`taskset -c 0,1 make run`), with other work on the machine at the same time (doc/budget.rst).
 
 Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
 
