@@ -104,6 +104,8 @@ def parse_options(line):
         name, sign, value = word.partition("=")
         if not name or (sign and not value):
             raise ValueError(f"option {word!r} is not NAME or NAME=VALUE")
+        if name.lower() in settings:
+            raise ValueError(f"option {name.lower()} is set twice in {line!r}")
         settings[name.lower()] = value
     return settings
 
@@ -621,27 +623,39 @@ def _setting(settings, name):
 
 
 def _file_differences(old, new, stages):
+    """Lines for the files read whose content differs; a file read under another path with the same sha256 is
+    no change, since a run under signoff reads its own copies of the files that a plain run reads in place."""
     def per_stage(files):
         table = {}
         for (name, digest), readers in files.items():
             for stage in readers:
                 if stage in stages:
-                    table.setdefault(name, {})[stage] = digest
+                    table.setdefault(stage, {})[name] = digest
         return table
 
     before, after = per_stage(old), per_stage(new)
+    changed, gone, added = {}, {}, {}
+    for stage in stages:
+        was, now = before.get(stage, {}), after.get(stage, {})
+        was_left = {name: digest for name, digest in was.items() if digest not in now.values()}
+        now_left = {name: digest for name, digest in now.items() if digest not in was.values()}
+        for name in sorted(set(was_left) | set(now_left)):
+            if name in was_left and name in now_left:
+                changed.setdefault((name, was_left[name], now_left[name]), []).append(stage)
+            elif name in was_left:
+                gone.setdefault(name, []).append(stage)
+            else:
+                added.setdefault(name, []).append(stage)
+
     lines = []
-    for name in sorted(set(before) | set(after)):
-        was, now = before.get(name, {}), after.get(name, {})
-        changed = sorted(stage for stage in set(was) & set(now) if was[stage] != now[stage])
-        if changed:
-            digests = sorted({(was[stage], now[stage]) for stage in changed})
-            for old_digest, new_digest in digests:
-                lines.append(f"{name} sha256 {old_digest[:12]} → {new_digest[:12]} ({', '.join(changed)})")
-        if sorted(set(was) - set(now)):
-            lines.append(f"{name} no longer read ({', '.join(sorted(set(was) - set(now)))})")
-        if sorted(set(now) - set(was)):
-            lines.append(f"{name} read only by the new run ({', '.join(sorted(set(now) - set(was)))})")
+    for name in sorted({key[0] for key in changed} | set(gone) | set(added)):
+        for (changed_name, was_digest, now_digest), readers in sorted(changed.items()):
+            if changed_name == name:
+                lines.append(f"{name} sha256 {was_digest[:12]} → {now_digest[:12]} ({', '.join(sorted(readers))})")
+        if name in gone:
+            lines.append(f"{name} no longer read ({', '.join(sorted(gone[name]))})")
+        if name in added:
+            lines.append(f"{name} read only by the new run ({', '.join(sorted(added[name]))})")
     return lines
 
 
@@ -841,6 +855,8 @@ def main(argv=None):
 
 
 def add_arguments(parser):
+    from adpole.cli import Once
+
     CORNERS = [name for description in kit.KITS.values() for name in description.corner_table]
     STAGES = ALL_STAGES
 
@@ -848,27 +864,27 @@ def add_arguments(parser):
     recording = actions.add_parser("record", help="rewrite baselines/CORNER.csv from the bench results")
     checking = actions.add_parser("check", help="report the drift of a run against baselines/CORNER.csv")
     for sub in (recording, checking):
-        sub.add_argument("--corner", required=True, choices=sorted(CORNERS))
+        sub.add_argument("--corner", required=True, choices=sorted(CORNERS), action=Once)
         sub.add_argument("--stages", nargs="*", choices=sorted(STAGES))
         sub.add_argument("--results", help="folder of CORNER/STAGE.json, default build/results")
         sub.add_argument("--baselines", help="folder of CORNER.csv, default baselines")
-    checking.add_argument("--options", help="option changes for a replay, such as 'reltol=1e-2'")
-    checking.add_argument("--tran", help="analysis line for a replay, such as '.tran 1p TSTOP 0 1n'")
-    checking.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice for a replay")
-    checking.add_argument("--at", choices=sorted(CORNERS), help="play the stages at this corner instead")
+    checking.add_argument("--options", action=Once, help="option changes for a replay, such as 'reltol=1e-2'")
+    checking.add_argument("--tran", action=Once, help="analysis line for a replay, such as '.tran 1p TSTOP 0 1n'")
+    checking.add_argument("--models", action=Once, help="a copy of the kit's libs.tech/combined/sky130.lib.spice for a replay")
+    checking.add_argument("--at", choices=sorted(CORNERS), action=Once, help="play the stages at this corner instead")
     checking.add_argument("--out", help="folder of the replay, default build/watch/CORNER")
     checking.add_argument("--reports", help="folder of drift_CORNER.md and .csv, default build/reports")
     checking.add_argument("--no-cache", action="store_true")
 
     playing = actions.add_parser("play", help="play one stage for the watch, the watched samples only")
     playing.add_argument("stage", choices=sorted(STAGES))
-    playing.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    playing.add_argument("--corner", required=True, choices=sorted(CORNERS), action=Once)
     playing.add_argument("--out", required=True, help="folder of the run folder and the results")
     playing.add_argument("--header", help="the header that signoff gave the main run")
     playing.add_argument("--cells", help="the cell netlist that signoff gave the main run")
-    playing.add_argument("--options", help="option changes, such as 'reltol=1e-2 method=trap'")
-    playing.add_argument("--tran", help="analysis line, such as '.tran 1p TSTOP 0 1n'")
-    playing.add_argument("--models", help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
+    playing.add_argument("--options", action=Once, help="option changes, such as 'reltol=1e-2 method=trap'")
+    playing.add_argument("--tran", action=Once, help="analysis line, such as '.tran 1p TSTOP 0 1n'")
+    playing.add_argument("--models", action=Once, help="a copy of the kit's libs.tech/combined/sky130.lib.spice")
     playing.add_argument("--no-cache", action="store_true")
 
     listing = actions.add_parser("listing", help="print ngspice's listing of the options in force for a deck")

@@ -8,7 +8,7 @@ import re
 import shlex
 import sys
 import time as clock
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -392,9 +392,7 @@ class Runner:
             result = {"missing": str(error)}
         result |= {"slew": slew, "load": load, "half": half, "deck_sha256": hashlib.sha256(text.encode()).hexdigest()}
         CACHE.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(f".{os.getpid()}.partial")
-        temporary.write_text(json.dumps(result, sort_keys=True))
-        temporary.replace(path)
+        playback.write_whole(path, json.dumps(result, sort_keys=True))
         return result
 
 
@@ -681,13 +679,24 @@ def write_corner(corner, results, command, output=None, log=print, kit_name=kit.
     return path, written, left_out, failed
 
 
+def progress_line(result, count, total):
+    where = f"{result['cell']} at {result['corner']}"
+    if "failed" in result:
+        return f"characterise: {where} failed ({count} of {total}): {result['failed']}"
+    return (f"characterise: {where} done in {result['seconds']:.0f} s, {result['simulated']} transients run and "
+            f"{result['cached']} read from the cache ({count} of {total})")
+
+
 def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit.KIT):
     command = command or "python -m adpole.characterise " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     tasks = [(cell, corner, use_cache, kit_name) for corner in corners for cell in cells]
     context = multiprocessing.get_context("spawn")
     # libngspice is not re-entrant and a session cannot be opened twice, so each task gets a fresh process
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
-        results = list(pool.map(_task, tasks))
+        futures = [pool.submit(_task, task) for task in tasks]
+        for count, future in enumerate(as_completed(futures), start=1):
+            print(progress_line(future.result(), count, len(tasks)), file=sys.stderr, flush=True)
+        results = [future.result() for future in futures]
     status = 0
     for corner in corners:
         log_name = f"{Path(output).stem}.log" if output else "characterise.log"
@@ -712,9 +721,11 @@ def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m adpole.characterise")
-    parser.add_argument("--kit", choices=list(LIBRARIES), default=kit.KIT)
-    parser.add_argument("--corners", nargs="+", required=True,
+    from adpole.cli import Once, Parser
+
+    parser = Parser(prog="python -m adpole.characterise")
+    parser.add_argument("--kit", choices=list(LIBRARIES), default=kit.KIT, action=Once)
+    parser.add_argument("--corners", nargs="+", required=True, action=Once,
                         choices=[name for description in kit.KITS.values() for name in description.corner_table])
     parser.add_argument("--cells", nargs="+", choices=[cell for _, cells in LIBRARIES.values() for cell in cells])
     parser.add_argument("--no-cache", action="store_true")

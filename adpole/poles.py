@@ -13,6 +13,7 @@ import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
 from adpole.netlist import PARAMETERS, assemble_exact
+from adpole.playback import write_whole
 from adpole.reduce import BOX, SCALE_C, SCALE_G, vertices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -343,7 +344,7 @@ def cached_study(netlist, models, label="", seed=SEED, count=SAMPLES, cache_dir=
         "failures": study.failures,
         "seconds": study.seconds,
     }
-    path.write_text(json.dumps(stored))
+    write_whole(path, json.dumps(stored))
     return study
 
 
@@ -633,7 +634,7 @@ def report(study, stream=sys.stdout):
 
 
 def main(argv=None):
-    from adpole.kit import KITS
+    from adpole.kit import KITS, KitError, kit_root
     from adpole.stages import ALL_STAGES, STAGES
 
     parser = argparse.ArgumentParser(prog="python -m adpole.poles",
@@ -647,9 +648,19 @@ def main(argv=None):
     parser.add_argument("--sweep", nargs="+", metavar="Q/R/T",
                         help="sweep the document method's orders instead, for example 4/2/1 4/4/1")
     args = parser.parse_args(argv)
-    if args.sweep:
-        return sweep_command(args)
+    try:
+        for kit_name in dict.fromkeys(ALL_STAGES[stage].kit for stage in args.stages):
+            kit_root(kit_name)
+        if args.sweep:
+            return sweep_command(args)
+        return study_command(args)
+    except (KitError, CacheError, EigenError, OSError, ValueError) as error:
+        print("poles: " + " | ".join(line.strip() for line in str(error).splitlines() if line.strip()),
+              file=sys.stderr)
+        return 1
 
+
+def study_command(args):
     jobs = [(stage, corner, not args.no_cache, not args.no_histogram) for corner in args.corners
             for stage in args.stages]
     started = clock.perf_counter()
