@@ -452,8 +452,10 @@ def test_ending_run_ends_its_benches(tmp_path, ending):
     folder = tmp_path / "benches"
     folder.mkdir()
     settings = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
+    # a shell without job control starts background commands with SIGINT ignored, and the runner would inherit that
     runner = subprocess.Popen([sys.executable, "-c", RUNNER.format(stand_in=STAND_IN, folder=str(folder))],
-                              cwd=ROOT, env=settings, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                              cwd=ROOT, env=settings, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                              preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     for _ in range(300):
         if len(list(folder.iterdir())) == 2:
             break
