@@ -9,7 +9,7 @@ from pathlib import Path
 from adpole import baseline, characterise, kit, nets, playback, poles, rccorners, realise, shipped, sta
 from adpole.netlist import (absent_layers, build, second_order_fd_error, sensitivity_fd_error, taylor_table,
                             thickness_index, thickness_point)
-from adpole.reduce import BASELINES, METHODS, reduce
+from adpole.reduce import BASELINES, DOCUMENT_Q, DOCUMENT_R, METHODS, reduce
 from adpole.stages import ALL_STAGES, SINK_CELLS, SINK_PIN
 
 ROOT = playback.ROOT
@@ -85,14 +85,14 @@ def thickness_samples(kitcorner, log):
     return found
 
 
-def self_checks(netlist, log):
+def self_checks(netlist, log, q=DOCUMENT_Q, r=DOCUMENT_R):
     figures = {"sensitivity_fd_error": sensitivity_fd_error(netlist),
                "second_order_fd_error": second_order_fd_error(netlist), "full_nodes": netlist.size}
     for layer in absent_layers(netlist):
         log(f"layer {layer} absent: the net has no {layer} wire, its sensitivities are exactly zero")
     for line in taylor_lines(taylor_table(netlist)):
         log(line)
-    reduction = reduce(netlist, methods=METHODS + BASELINES)
+    reduction = reduce(netlist, q=q, r=r, methods=METHODS + BASELINES)
     figures["svd_identity_residual"] = reduction.svd_identity_residual
     for name, members in reduction.groups:
         if len(members) > 1:
@@ -285,8 +285,11 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     cache_dir = ROOT / "build" / "cache"
     kitcorner, netlist = prepare(stage, corner, log, use_cache)
 
-    # method self-checks
-    figures, reduction = self_checks(netlist, log)
+    # method self-checks at the committed orders
+    row = shipped.stage_row(name)
+    log(f"{shipped.SHIPPED}: {name} ships {row.method}, document orders q {row.q} r {row.r}, order-rule estimate "
+        f"{row.estimate:.4f} at {row.corner}")
+    figures, reduction = self_checks(netlist, log, row.q, row.r)
     thickness = thickness_samples(kitcorner, log)
     for label, p in thickness.items():
         for layer in kitcorner.kit.layers:

@@ -3,11 +3,11 @@ import os
 import subprocess
 import sys
 import time as clock
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from adpole.kit import CORNERS, KIT, KITS
-from adpole.stages import ALL_STAGES, BUILT, SINK_CELL, SINK_CELLS, SINK_PIN, STAGES, built
+from adpole.stages import ALL_STAGES, BUILT, SG13G2_STAGES, SINK_CELL, SINK_CELLS, SINK_PIN, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_NAMES = tuple(CORNERS)
@@ -27,8 +27,8 @@ def input_errors():
     from adpole import baseline, kit, nets, ngspice, playback, poles, spef, sta, verdict
 
     return (kit.KitError, nets.CaseError, playback.CacheError, poles.CacheError, poles.EigenError,
-            ngspice.NgspiceError, baseline.BaselineError, sta.StaError, spef.SpefError, verdict.ResultsError,
-            ValueError, OSError)
+            poles.DriverError, ngspice.NgspiceError, baseline.BaselineError, sta.StaError, spef.SpefError,
+            verdict.ResultsError, ValueError, OSError)
 
 
 def one_line(error):
@@ -169,40 +169,63 @@ def command_verdict(args):
     return 0 if passed else 1
 
 
+def _rule(job):
+    from adpole import poles
+
+    stage, corners = job
+    lines = []
+    choice = poles.order_rule(stage, corners, lines.append)
+    return choice, lines
+
+
 def command_select(args):
     from adpole import shipped
 
-    stages = args.stages or list(built(args.kit))
+    stages = args.stages or [name for name, stage in ALL_STAGES.items() if stage.kit == args.kit]
     other = [name for name in stages if ALL_STAGES[name].kit != args.kit]
     if other:
         print(f"adpole select: stage {', '.join(other)} is not of kit {args.kit}", file=sys.stderr)
         return 1
-    try:
-        chosen, misses = shipped.select(stages, tuple(KITS[args.kit].corner_table))
-    except (FileNotFoundError, ValueError) as error:
-        print(f"adpole select: {error}", file=sys.stderr)
-        return 1
-    if args.check:
-        committed = shipped.read_shipped(shipped.SHIPPED) if shipped.SHIPPED.exists() else {}
-        differ = {stage: (committed.get(stage), method) for stage, method in chosen.items()
-                  if committed.get(stage) != method}
-        if differ:
-            for stage, (was, now) in differ.items():
-                print(f"adpole select: {shipped.SHIPPED.name} ships {was} for {stage}, the results choose {now}",
-                      file=sys.stderr)
-            return 1
-        print(f"{shipped.SHIPPED.relative_to(ROOT)} holds the choice of the bench results")
+    corners = tuple(KITS[args.kit].corner_table)
+    committed = shipped.read_rows() if args.check or shipped.SHIPPED.exists() else {}
+
+    # one process a stage, since each holds its own full-net delays
+    jobs = [(stage, corners) for stage in stages]
+    started = clock.perf_counter()
+    if args.jobs > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(max_workers=min(args.jobs, len(jobs))) as pool:
+            done = list(pool.map(_rule, jobs))
     else:
-        # the rows of stages this selection did not judge (the other kit's, a left-out stage's) are kept as committed
-        kept = shipped.read_shipped(shipped.SHIPPED) if shipped.SHIPPED.exists() else {}
-        merged = {stage: method for stage, method in kept.items() if stage not in chosen}
-        merged |= chosen
-        text = shipped.text({stage: merged[stage] for stage in ALL_STAGES if stage in merged})
-        shipped.SHIPPED.parent.mkdir(parents=True, exist_ok=True)
-        shipped.SHIPPED.write_text(text)
-        print(f"wrote {shipped.SHIPPED.relative_to(ROOT)}")
-    for line in misses:
-        print(line)
+        done = [_rule(job) for job in jobs]
+    found = {}
+    log = ROOT / "build" / "select"
+    log.mkdir(parents=True, exist_ok=True)
+    for choice, lines in done:
+        lines.append(f"{choice.stage}: {choice.method} ships, document q {choice.q} r {choice.r} (order "
+                     f"{choice.order}), estimate {choice.estimate:.4f} of the bound at {choice.corner} "
+                     f"({choice.where}), {choice.sets} sets in {choice.seconds:.1f} s")
+        (log / f"{choice.stage}.log").write_text("\n".join(lines) + "\n")
+        for line in lines:
+            print(line)
+        found[choice.stage] = shipped.row_of(choice)
+    print(f"order rule of {len(jobs)} stages: {clock.perf_counter() - started:.1f} s on "
+          f"{min(args.jobs, len(jobs))} process(es)")
+
+    if args.check:
+        changed = shipped.differences(committed, found)
+        for was, now in changed:
+            print(f"adpole select: {shipped.SHIPPED.name} holds {was}, the rule gives {now}", file=sys.stderr)
+        if changed:
+            return 1
+        print(f"{shipped.SHIPPED.relative_to(ROOT)} holds the rule's rows of {', '.join(found)}")
+        return 0
+
+    # the rows of stages this selection did not judge are kept as committed
+    merged = committed | found
+    text = shipped.text([merged[stage] for stage in (*STAGES, *SG13G2_STAGES) if stage in merged])
+    shipped.SHIPPED.parent.mkdir(parents=True, exist_ok=True)
+    shipped.SHIPPED.write_text(text)
+    print(f"wrote {shipped.SHIPPED.relative_to(ROOT)}")
     return 0
 
 
@@ -244,10 +267,12 @@ def main(argv=None):
     judging.add_argument("--plots", help="folder of the pole plots, default build/reports/poles")
     judging.set_defaults(handler=command_verdict)
 
-    select = commands.add_parser("select", help="choose each stage's shipped method from the bench results")
+    select = commands.add_parser("select", help="choose each stage's document orders and shipped method by the "
+                                                "order rule on its training points")
     select.add_argument("--stages", nargs="*", choices=sorted(ALL_STAGES))
     select.add_argument("--kit", choices=list(KITS), default=KIT, help="the kit whose stages and corners are judged")
-    select.add_argument("--check", action="store_true", help="fail if the committed choice differs")
+    select.add_argument("--check", action="store_true", help="fail if a committed row differs from the rule's")
+    select.add_argument("--jobs", type=int, default=1)
     select.set_defaults(handler=command_select)
 
     from adpole import baseline

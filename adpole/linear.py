@@ -54,3 +54,28 @@ def forced_response(G, C, outputs, swing, rise, stop, step):
         state = solve(rhs)
         observed[:, index] = outputs @ np.concatenate(([now], state))
     return times, observed
+
+
+def ramp_responses(Gs, Cs, outputs, driver_resistance, rise, stop, step):
+    """ramp_response of many dense models of one size at once, Gs and Cs stacked as (points, size, size).
+
+    Returns the time points and the observed waveforms as (points, outputs, times).
+    """
+    Gs = np.array(Gs, dtype=float)
+    Cs = np.asarray(Cs, dtype=float)
+    if Gs.ndim != 3 or Gs.shape != Cs.shape or Gs.shape[1] != Gs.shape[2]:
+        raise ValueError(f"stacks of shape {Gs.shape} and {Cs.shape} are not square matrices of one size")
+    Gs[:, 0, 0] += 1.0 / driver_resistance
+    inverse = np.linalg.inv(Gs + 2.0 / step * Cs)
+
+    # the trapezoidal step as one matrix a point
+    advance = inverse @ (2.0 / step * Cs - Gs)
+    drive = inverse[:, :, 0] / driver_resistance
+    times = np.arange(0.0, stop + step / 2, step)
+    inputs = np.clip(times / rise, 0.0, 1.0)
+    state = np.zeros(Gs.shape[:2])
+    observed = np.zeros((Gs.shape[0], outputs.shape[0], times.size))
+    for index in range(1, times.size):
+        state = np.einsum("pij,pj->pi", advance, state) + drive * (inputs[index] + inputs[index - 1])
+        observed[:, :, index] = state @ outputs.T
+    return times, observed

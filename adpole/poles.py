@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import math
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -30,11 +31,16 @@ REFERENCE_TAIL_PCT = 0.12
 REFERENCE_VERTEX_PCT = 0.3
 STATISTICS = ("max", "vertex", "median", "p95", "nominal")
 
-# driver resistance of the linear net-delay estimate: buf16's 120 ohm scaled by drive strength
-ESTIMATE_DRIVER_OHMS = {"buf1": 1920.0, "buf4": 480.0, "buf16": 120.0, "inv2": 960.0, "inv8": 240.0}
 ESTIMATE_RISE = 100e-12
 ESTIMATE_STOP = 3e-9
 ESTIMATE_STEP = 0.5e-12
+
+# order rule of the document method
+TRAINING_SEED = 20261223
+TRAINING_RANDOM = 16
+RULE_Q = tuple(range(2, 9))
+RULE_R = tuple(range(1, 7))
+RULE_SHARE = 0.5
 
 
 class EigenError(Exception):
@@ -359,10 +365,17 @@ def stage_net(stage_name, corner):
 
 
 def stage_study(stage_name, corner, seed=SEED, count=SAMPLES, cache_dir=None, use_cache=True, **orders):
-    """The pole study of one stage at one corner, every model, cached on the net, models and seed."""
+    """The pole study of one stage at one corner, every model, cached on the net, models and seed.
+
+    Without orders the document model takes the stage's committed orders, as its bench does.
+    """
+    from adpole import shipped
     from adpole.reduce import reduce
 
     started = clock.perf_counter()
+    if not orders:
+        row = shipped.stage_row(stage_name)
+        orders = {"q": row.q, "r": row.r}
     netlist = stage_net(stage_name, corner)
     reduction = reduce(netlist, methods=STUDY_METHODS, **orders)
     study = cached_study(netlist, reduction.models, f"{stage_name} at {corner}", seed, count, cache_dir, use_cache)
@@ -526,52 +539,205 @@ def parse_orders(text):
         raise ValueError(f"orders {text!r} are not q/r/t, for example 4/2/1 or 4/2/3,1,1,1,1,1") from None
 
 
-def _net_delays(G, C, outputs, names, resistance):
-    from adpole import linear, measure
+def training_points(kit_name, box=BOX):
+    """The vertices that the factorial design leaves out and draws of the rule's own seed.
 
-    time, waves = linear.ramp_response(G, C, outputs, resistance, ESTIMATE_RISE, ESTIMATE_STOP, ESTIMATE_STEP)
-    driver = measure.crossing(time, waves[0], 0.5, True, 0.0)
-    return {name: measure.crossing(time, wave, 0.5, True, 0.0) - driver for name, wave in zip(names, waves[1:])}
-
-
-def delay_estimate(netlist, model, resistance, full=None):
-    """Worst net-delay error ratio of a model over the playback's unseen samples, by a linear driver.
-
-    The driver is a resistor behind a 0 to 1 V ramp, so the figure estimates, and does not replace,
-    the playback behind the cell. full holds the full net's delays when they are known already.
+    A point that equals a playback sample of the kit is an error, so the rule never reads a scored point.
     """
-    from adpole import measure, playback
+    from adpole import playback
 
-    names = [name for name, _ in netlist.sinks]
+    factorial = set(playback.factorial_points(box))
+    chosen = [p for p in vertices(box) if p not in factorial]
+    draws = np.random.default_rng(TRAINING_SEED).uniform(-box, box, size=(TRAINING_RANDOM, len(PARAMETERS)))
+    chosen += [tuple(float(x) for x in row) for row in draws]
+    scored = {tuple(sample.p): sample.name for sample in playback.kit_samples(kit_name)}
+    shared = [scored[p] for p in chosen if p in scored]
+    if shared:
+        raise ValueError(f"the training points of kit {kit_name} hold the playback sample {', '.join(shared)}")
+    return np.array(chosen)
+
+
+def load_slope(index_1, index_2, values, x, y):
+    """Slope in index_2 of a table read bilinearly at (x, y), on the interval that liberty.bilinear uses."""
+    index_1 = np.asarray(index_1, dtype=float)
+    index_2 = np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (index_1.size, index_2.size) or index_1.size < 2 or index_2.size < 2:
+        raise ValueError(f"a table of shape {values.shape} does not fit indices of {index_1.size} and {index_2.size}")
+    i = min(max(int(np.searchsorted(index_1, x)) - 1, 0), index_1.size - 2)
+    j = min(max(int(np.searchsorted(index_2, y)) - 1, 0), index_2.size - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    low = values[i, j] + (values[i + 1, j] - values[i, j]) * u
+    high = values[i, j + 1] + (values[i + 1, j + 1] - values[i, j + 1]) * u
+    return float((high - low) / (index_2[j + 1] - index_2[j]))
+
+
+class DriverError(Exception):
+    pass
+
+
+def driver_resistance(stage_name, corner, netlist, root=ROOT, liberty=None):
+    """The slope of the driver's delay in load, the mean of cell_rise and cell_fall, in ohms.
+
+    It is read from the project's own Liberty of the corner, or the file liberty, at the stage's input
+    transition and at the net's nominal load, wire and sinks. Returns the resistance and a line for the log.
+    """
+    from adpole import celldelay, kit, playback, sta
+    from adpole.stages import ALL_STAGES
+
+    stage = ALL_STAGES[stage_name]
+    path = Path(liberty) if liberty else sta.project_liberty(corner, root, stage.kit)
+    if not path.is_file():
+        raise DriverError(f"stage {stage_name} has no measured driver resistance at {corner}: {path} does not exist "
+                          f"(python -m adpole.characterise --kit {stage.kit} --corners {corner})")
+    try:
+        library = kit.read_liberty(path, (stage.driver,), voltage_map=False)
+        tables = celldelay.read_tables(path, stage.driver, sta.output_pin(library, stage.driver))
+    except (kit.KitError, celldelay.CellDelayError, sta.StaError) as error:
+        raise DriverError(f"stage {stage_name} has no measured driver resistance at {corner}: {error}") from None
+    load = netlist.wire_capacitance() + len(netlist.sinks) * netlist.sink_cap
+    transition = playback.INPUT_TRANSITION / library.time_unit
+    slopes = {}
+    for name, table in tables.items():
+        slope = load_slope(table.index_1, table.index_2, table.values, transition, load / library.capacitive_load_unit)
+        slopes[name] = slope * library.time_unit / library.capacitive_load_unit
+    resistance = sum(slopes.values()) / len(slopes)
+    if not (math.isfinite(resistance) and resistance > 0.0):
+        raise DriverError(f"stage {stage_name} at {corner}: the delay slope of {stage.driver} in {path} is "
+                          f"{resistance:.6g} ohm, not a positive resistance")
+    line = (f"driver {stage.driver} of {stage_name} at {corner}: {resistance:.2f} ohm, the mean slope of "
+            + " and ".join(f"{name} {value:.2f}" for name, value in slopes.items())
+            + f" in load at {playback.INPUT_TRANSITION * 1e9:.7f} ns and {load * 1e15:.2f} fF, from {path}")
+    return resistance, line
+
+
+def _crossings(time, waves):
+    from adpole import measure
+
+    return np.array([measure.crossing(time, wave, 0.5, True, 0.0) for wave in waves])
+
+
+def full_delays(netlist, points, resistance):
+    """Net delay of every sink of the full net at every point by the linear driver, (points, sinks) in seconds."""
+    from adpole import linear
+
     rows = [0] + netlist.sink_nodes()
     pick = sp.csr_matrix((np.ones(len(rows)), (range(len(rows)), rows)), shape=(len(rows), netlist.size))
+    delays = np.zeros((len(points), len(rows) - 1))
+    for index, p in enumerate(points):
+        time, waves = linear.ramp_response(*assemble_exact(netlist, tuple(p)), pick, resistance, ESTIMATE_RISE,
+                                           ESTIMATE_STOP, ESTIMATE_STEP)
+        crossed = _crossings(time, waves)
+        delays[index] = crossed[1:] - crossed[0]
+    return delays
+
+
+def delay_estimate(netlist, model, resistance, points, full=None):
+    """Worst net-delay error ratio of a model over points against the full net, by a linear driver.
+
+    The driver is a resistor behind a 0 to 1 V ramp, so the figure estimates, and does not replace,
+    the playback behind the cell. Every point of the model is run in one array pass, and full holds the
+    full net's delays when they are known already. Returns the ratio, where it occurred, and full.
+    """
+    from adpole import linear, measure
+
+    if full is None:
+        full = full_delays(netlist, points, resistance)
+    names = [name for name, _ in netlist.sinks]
     readout = np.vstack([model.V[0], model.sink_rows])
-    full = {} if full is None else full
-    worst = (0.0, None)
-    for sample in playback.samples():
-        if not sample.unseen:
-            continue
-        if sample.name not in full:
-            full[sample.name] = _net_delays(*assemble_exact(netlist, sample.p), pick, names, resistance)
-        reduced = _net_delays(model.G(sample.p), model.C(sample.p), readout, names, resistance)
-        for name in names:
-            ratio = measure.error_ratio(reduced[name], full[sample.name][name])
+    Gs = np.stack([model.G(tuple(p)) for p in points])
+    Cs = np.stack([model.C(tuple(p)) for p in points])
+    time, waves = linear.ramp_responses(Gs, Cs, readout, resistance, ESTIMATE_RISE, ESTIMATE_STOP, ESTIMATE_STEP)
+    worst = (-1.0, None)
+    for index, observed in enumerate(waves):
+        crossed = _crossings(time, observed)
+        for name, reduced, exact in zip(names, crossed[1:] - crossed[0], full[index]):
+            ratio = measure.error_ratio(reduced, exact)
             if ratio > worst[0]:
-                worst = (ratio, f"{name} at {sample.name}")
+                worst = (ratio, f"{name} at training point {index + 1}")
     return worst, full
 
 
-def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES, emit=None):
-    """Dominant-pole tails and the net-delay estimate of the document model at each set of orders.
+def rule_sets(operators):
+    """Every (q, r) of the rule at rank one, by increasing nominal model order 1 + q + r operators, then q."""
+    return sorted(((q, r) for q in RULE_Q for r in RULE_R), key=lambda pair: (pair[0] + pair[1] * operators, pair[0]))
+
+
+@dataclass
+class Choice:
+    stage: str
+    method: str
+    q: int
+    r: int
+    estimate: float
+    corner: str
+    where: str
+    order: int
+    sets: int
+    seconds: float
+
+
+def order_rule(stage_name, corners, log=None, root=ROOT):
+    """The first set of the rule whose estimate is at most RULE_SHARE of the bound at every corner.
+
+    The document model ships at that set, and where none passes the moment model ships and the set of
+    least estimate is kept, so the document copy is still played back at it.
+    """
+    from adpole.reduce import Reducer, reduce
+    from adpole.stages import ALL_STAGES
+
+    log = log or (lambda line: None)
+    started = clock.perf_counter()
+    points = training_points(ALL_STAGES[stage_name].kit)
+    nets = {}
+    for corner in corners:
+        netlist = stage_net(stage_name, corner)
+        resistance, line = driver_resistance(stage_name, corner, netlist, root)
+        log(line)
+        nets[corner] = [netlist, resistance, None]
+    operators = len(Reducer(nets[corners[0]][0]).groups())
+    log(f"{stage_name}: {len(points)} training points, {operators} distinct operators, sets by 1 + q + {operators} r")
+
+    best = None
+    tried = 0
+    for q, r in rule_sets(operators):
+        tried += 1
+        worst = (-1.0, "", "", 0)
+        for corner in corners:
+            netlist, resistance, full = nets[corner]
+            model = reduce(netlist, q=q, r=r, triplets=1, methods=("document",)).models["document"]
+            (ratio, where), nets[corner][2] = delay_estimate(netlist, model, resistance, points, full)
+            if ratio > worst[0]:
+                worst = (ratio, corner, where, model.order)
+        log(f"{stage_name} q {q} r {r}: order {worst[3]}, estimate {worst[0]:.4f} of the bound at {worst[1]} "
+            f"({worst[2]})")
+        choice = Choice(stage_name, "document", q, r, worst[0], worst[1], worst[2], worst[3], tried, 0.0)
+        if worst[0] <= RULE_SHARE:
+            best = choice
+            break
+        if best is None or choice.estimate < best.estimate:
+            best = choice
+    else:
+        best.method = "moment"
+    best.sets = tried
+    best.seconds = clock.perf_counter() - started
+    return best
+
+
+def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES, emit=None, liberty=None):
+    """Dominant-pole tails and the net-delay estimate on the training points of the document model at each set.
 
     A set whose reduction fails gives a row with its cause, so one set cannot stop the sweep.
     """
     from adpole.reduce import reduce
+    from adpole.stages import ALL_STAGES
 
     netlist = stage_net(stage_name, corner)
+    resistance, _ = driver_resistance(stage_name, corner, netlist, liberty=liberty)
+    training = training_points(ALL_STAGES[stage_name].kit)
     points, groups = sample_points(seed, count)
     full = full_poles(netlist, points, groups)
-    delays = {}
+    delays = None
     rows = []
     for q, r, triplets in orders:
         row = {"stage": stage_name, "corner": corner, "q": q, "r": r, "triplets": triplets}
@@ -582,7 +748,7 @@ def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES, emit=None):
         else:
             study = Study(f"{stage_name} at {corner}", points, groups, full,
                           {"document": model_errors("document", model, points, groups, full)})
-            (ratio, where), delays = delay_estimate(netlist, model, ESTIMATE_DRIVER_OHMS[stage_name], delays)
+            (ratio, where), delays = delay_estimate(netlist, model, resistance, training, delays)
             row.update({"order": model.order, "nonpassive_vertices": model.nonpassive_vertices,
                         "net_delay_ratio": ratio, "net_delay_where": where, **study.figures()["document"]})
         rows.append(row)

@@ -25,9 +25,7 @@ ROUNDING = 1e-12
 METHODS = ("document", "moment")
 BASELINES = ("prima",)
 
-# document method orders
-# no set up to the moment method's order met the dominant-pole tails at tt on every stage, so the
-# default is kept and the measured tails are reported instead
+# document method orders of the tests and the study; a stage bench takes its own from baselines/shipped.csv
 DOCUMENT_Q = 4
 DOCUMENT_R = 2
 DOCUMENT_TRIPLETS = 1
