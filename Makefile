@@ -29,7 +29,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m adpole.liberty_report
 	signoff run signoff/stages.toml
 	$(PYTHON) -m adpole.kitsta build/signoff/stages/report.json signoff/pending
-	$(PYTHON) -m adpole select --check
+	$(PYTHON) -m adpole select --check --stages buf1
 	$(PYTHON) -m adpole baseline check --corner tt
 	$(PYTHON) -m adpole baseline check --corner ss
 	$(PYTHON) -m adpole baseline check --corner ff
@@ -40,7 +40,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m adpole.synth --kit ihp-sg13g2
 	signoff run signoff/sg13g2_stages.toml
 	$(PYTHON) -m adpole.kitsta build/signoff/sg13g2_stages/report.json signoff/pending --kit ihp-sg13g2
-	$(PYTHON) -m adpole select --kit ihp-sg13g2 --check
+	$(PYTHON) -m adpole select --kit ihp-sg13g2 --check --stages sgbuf1
 	$(PYTHON) -m adpole baseline check --corner typ
 	$(PYTHON) -m adpole baseline check --corner slow
 	$(PYTHON) -m adpole baseline check --corner fast

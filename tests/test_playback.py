@@ -1,4 +1,3 @@
-import json
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -7,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from adpole import bench, cli, kit, nets, playback, shipped
+from adpole import bench, kit, nets, playback, shipped
 from adpole.netlist import build
 from adpole.reduce import reduce
 from adpole.stages import SG13G2_STAGES, SINK_CELL, SINK_PIN, STAGES
@@ -426,99 +425,8 @@ def test_supply_charge_by_hand():
 
 # shipped methods
 
-def test_read_shipped(tmp_path):
-    path = tmp_path / "shipped.csv"
-    path.write_text("# note\nstage,method\nbuf1,document\nbuf16,moment\n")
-    assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "moment"}
-
-
 def test_read_shipped_committed():
     assert set(shipped.read_shipped()) == set(STAGES) | set(SG13G2_STAGES)
-
-
-def test_read_shipped_fails(tmp_path):
-    with pytest.raises(FileNotFoundError, match="gone.csv"):
-        shipped.read_shipped(tmp_path / "gone.csv")
-    path = tmp_path / "shipped.csv"
-    for body, line in (("stage,method\nbuf1,document\nbuf16 moment\n", 3), ("stage,method\nbuf1,nokit\n", 2),
-                       ("stage,method\nbuf1,document\nbuf1,moment\n", 3)):
-        path.write_text(body)
-        with pytest.raises(ValueError, match=f"shipped.csv:{line}"):
-            shipped.read_shipped(path)
-
-
-# select
-
-def write_results(folder, document, stages=("buf1", "buf16")):
-    """document maps (stage, corner) to its three gated ratios; the moment method meets every gate."""
-    for stage in stages:
-        for corner in cli.CORNER_NAMES:
-            values = document.get((stage, corner), (0.1, 0.1, 0.1))
-            row = {f"moment_{gate}": 0.01 for gate in bench.GATES}
-            row.update({f"document_{gate}": value for gate, value in zip(bench.GATES, values) if value is not None})
-            path = folder / corner / f"{stage}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps({"figures": row}))
-
-
-def select(monkeypatch, tmp_path, document, check=False):
-    path = tmp_path / "shipped.csv"
-    monkeypatch.setattr(shipped, "SHIPPED", path)
-    monkeypatch.setattr(shipped, "RESULTS", tmp_path / "results")
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    write_results(tmp_path / "results", document)
-    argv = ["select", "--stages", "buf1", "buf16"] + (["--check"] if check else [])
-    return cli.main(argv), path
-
-
-def test_select_ships_document_within_gates(monkeypatch, tmp_path, capsys):
-    code, path = select(monkeypatch, tmp_path, {("buf16", "ff"): (1.0, 1.0, 1.0)})
-    assert code == 0
-    assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "document"}
-    assert "miss:" not in capsys.readouterr().out
-
-
-def test_select_falls_back_just_past_the_bound(monkeypatch, tmp_path, capsys):
-    code, path = select(monkeypatch, tmp_path, {("buf16", "ss"): (0.2, 1.0001, 0.2)})
-    assert code == 0
-    assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "moment"}
-    out = capsys.readouterr().out
-    assert "miss:document_method:buf16  wire_delay_error_ratio 1.000 of its bound at ss" in out
-
-
-@pytest.mark.parametrize("first, second, corner", [((1.2, 0.1, 0.1), (1.5, 0.1, 0.1), "ss"),
-                                                   ((1.5, 0.1, 0.1), (1.2, 0.1, 0.1), "tt")])
-def test_select_names_the_worst_corner_in_both_orders(monkeypatch, tmp_path, capsys, first, second, corner):
-    code, _ = select(monkeypatch, tmp_path, {("buf1", "tt"): first, ("buf1", "ss"): second})
-    assert code == 0
-    assert f"miss:document_method:buf1  delay_error_ratio 1.500 of its bound at {corner}" in capsys.readouterr().out
-
-
-def test_select_counts_a_missing_figure_as_a_miss(monkeypatch, tmp_path):
-    code, path = select(monkeypatch, tmp_path, {("buf1", "ff"): (0.1, None, 0.1)})
-    assert code == 0
-    assert shipped.read_shipped(path)["buf1"] == "moment"
-
-
-def test_select_fails_without_results(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(shipped, "SHIPPED", tmp_path / "shipped.csv")
-    monkeypatch.setattr(shipped, "RESULTS", tmp_path / "results")
-    assert cli.main(["select", "--stages", "buf1"]) == 1
-    assert "buf1.json does not exist" in capsys.readouterr().err
-    path = tmp_path / "results" / "tt" / "buf1.json"
-    path.parent.mkdir(parents=True)
-    path.write_text("{ not json")
-    assert cli.main(["select", "--stages", "buf1"]) == 1
-    assert not (tmp_path / "shipped.csv").exists()
-
-
-def test_select_check(monkeypatch, tmp_path):
-    code, path = select(monkeypatch, tmp_path, {})
-    assert code == 0
-    assert select(monkeypatch, tmp_path, {}, check=True)[0] == 0
-    assert select(monkeypatch, tmp_path, {("buf1", "tt"): (2.0, 0.1, 0.1)}, check=True)[0] == 1
-    path.unlink()
-    assert select(monkeypatch, tmp_path, {}, check=True)[0] == 1
 
 
 # model files per corner

@@ -295,32 +295,32 @@ def test_half_period_holds_seven_elmore_delays(name):
 # shipped method of each kit
 
 def test_select_of_the_sg13g2_kit_keeps_the_sky130_rows(monkeypatch, tmp_path):
-    # the sky130 rows and the row of sginv8, which this selection does not judge, stay as committed
+    # the sky130 rows, which this selection does not judge, stay as committed
     path = tmp_path / "shipped.csv"
-    path.write_text("stage,method\nbuf1,document\nbuf16,moment\nsgbuf1,moment\nsginv8,moment\n")
+    path.write_text(f"{shipped.HEADER}\nbuf1,document,2,1,0.0100,tt\nbuf16,moment,4,4,0.6000,ff\n"
+                    "sgbuf1,moment,8,6,0.9000,typ\n")
     monkeypatch.setattr(shipped, "SHIPPED", path)
-    monkeypatch.setattr(shipped, "RESULTS", tmp_path / "results")
     monkeypatch.setattr(cli, "ROOT", tmp_path)
-    for stage, worst in (("sgbuf1", 0.99), ("sgbuf16", 1.01)):
-        for corner in ("typ", "slow", "fast"):
-            figures = {f"moment_{gate}": 0.01 for gate in bench.GATES}
-            figures |= {f"document_{gate}": worst if corner == "slow" else 0.1 for gate in bench.GATES}
-            folder = tmp_path / "results" / corner
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / f"{stage}.json").write_text(json.dumps({"figures": figures}))
+    choices = {stage: poles.Choice(stage, method, 3, 1, estimate, "slow", "s1 at training point 1", 10, 2, 0.1)
+               for stage, method, estimate in (("sgbuf1", "document", 0.49), ("sgbuf16", "moment", 0.51))}
+    monkeypatch.setattr(poles, "order_rule", lambda stage, corners, log: choices[stage])
     argv = ["select", "--kit", "ihp-sg13g2", "--stages", "sgbuf1", "sgbuf16"]
     assert cli.main(argv) == 0
     assert shipped.read_shipped(path) == {"buf1": "document", "buf16": "moment", "sgbuf1": "document",
-                                          "sgbuf16": "moment", "sginv8": "moment"}
+                                          "sgbuf16": "moment"}
+    assert shipped.read_rows(path)["sgbuf16"] == shipped.Row("sgbuf16", "moment", 3, 1, 0.51, "slow")
     assert cli.main(argv + ["--check"]) == 0
     assert cli.main(["select", "--kit", "ihp-sg13g2", "--stages", "buf1"]) == 1
 
 
-def test_select_of_the_sg13g2_kit_without_a_corner_fails(monkeypatch, tmp_path, capsys):
+def test_select_of_the_sg13g2_kit_without_its_liberty_fails(monkeypatch, tmp_path, capsys):
+    from adpole import sta
+
     monkeypatch.setattr(shipped, "SHIPPED", tmp_path / "shipped.csv")
-    monkeypatch.setattr(shipped, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(sta, "project_liberty", lambda corner, root, kit_name: tmp_path / f"{corner}.lib")
     assert cli.main(["select", "--kit", "ihp-sg13g2", "--stages", "sgbuf1"]) == 1
-    assert "typ/sgbuf1.json does not exist" in capsys.readouterr().err
+    assert "stage sgbuf1 has no measured driver resistance at typ" in capsys.readouterr().err
     assert not (tmp_path / "shipped.csv").exists()
 
 
