@@ -632,7 +632,7 @@ def full_delays(netlist, points, resistance):
     return delays
 
 
-def delay_estimate(netlist, model, resistance, points, full=None):
+def delay_estimate(netlist, model, resistance, points, full=None, label="training point"):
     """Worst net-delay error ratio of a model over points against the full net, by a linear driver.
 
     The driver is a resistor behind a 0 to 1 V ramp, so the figure estimates, and does not replace,
@@ -654,8 +654,39 @@ def delay_estimate(netlist, model, resistance, points, full=None):
         for name, reduced, exact in zip(names, crossed[1:] - crossed[0], full[index]):
             ratio = measure.error_ratio(reduced, exact)
             if ratio > worst[0]:
-                worst = (ratio, f"{name} at training point {index + 1}")
+                worst = (ratio, f"{name} at {label} {index + 1}")
     return worst, full
+
+
+def against_playback(stage_name, corner, results=None, root=ROOT):
+    """The estimate at the committed orders beside playback, at the sample of the document copy's worst net delay.
+
+    It reads a scored sample to show how closely the estimate follows playback, and chooses nothing.
+    """
+    import pandas as pd
+
+    from adpole import playback, shipped
+    from adpole.reduce import reduce
+
+    path = Path(results or Path(root) / "build" / "results") / corner / f"{stage_name}.json"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} does not exist; the bench of {stage_name} at {corner} has not run")
+    try:
+        frame = pd.DataFrame(json.loads(path.read_text())["times"])
+        found = playback.score(frame, "full", "document", "net_delay")
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path} is unreadable ({type(error).__name__}: {error})") from None
+    if found.value is None:
+        raise ValueError(f"{path}: the document copy's net delay is not scored ({found.missing[0]})")
+    sample = found.where.split()[0]
+    netlist = stage_net(stage_name, corner)
+    values = frame[frame["sample"] == sample][list(netlist.parameters)].drop_duplicates()
+    row = shipped.stage_row(stage_name)
+    model = reduce(netlist, q=row.q, r=row.r, methods=("document",)).models["document"]
+    resistance, _ = driver_resistance(stage_name, corner, netlist, root)
+    (estimate, where), _ = delay_estimate(netlist, model, resistance, values.to_numpy(dtype=float), label=sample)
+    return {"stage": stage_name, "corner": corner, "q": row.q, "r": row.r, "sample": sample,
+            "playback": found.value, "playback_where": found.where, "estimate": estimate, "estimate_where": where}
 
 
 def rule_sets(operators):
@@ -812,9 +843,19 @@ def main(argv=None):
     parser.add_argument("--no-histogram", action="store_true")
     parser.add_argument("--sweep", nargs="+", metavar="Q/R/T",
                         help="sweep the document method's orders instead, for example 4/2/1 4/4/1")
+    parser.add_argument("--against", action="store_true",
+                        help="print the estimate beside playback at each stage's worst net-delay sample instead")
     args = parser.parse_args(argv)
     if args.sweep:
         return sweep_command(args)
+    if args.against:
+        print("stage corner q r sample playback estimate estimate/playback")
+        for corner in args.corners:
+            for stage_name in args.stages:
+                found = against_playback(stage_name, corner)
+                print(f"{stage_name} {corner} {found['q']} {found['r']} {found['sample']} {found['playback']:.4f} "
+                      f"{found['estimate']:.4f} {found['estimate'] / found['playback']:.3f}")
+        return 0
 
     jobs = [(stage, corner, not args.no_cache, not args.no_histogram) for corner in args.corners
             for stage in args.stages]

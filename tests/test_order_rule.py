@@ -356,3 +356,54 @@ def test_select_leaves_no_file_when_the_rule_fails(monkeypatch, tmp_path, capsys
     assert cli.main(["select", "--stages", "inv2"]) == 1
     assert "stage inv2 has no measured driver resistance" in capsys.readouterr().err
     assert not (tmp_path / "shipped.csv").exists()
+
+
+# estimate beside playback
+
+def results_of(netlist, samples):
+    """samples maps a sample name to its point and the document copy's net-delay shift at sink 0, in seconds."""
+    times = []
+    for name, (p, shift) in samples.items():
+        for copy in ("full", "document"):
+            for index, (sink, _) in enumerate(netlist.sinks):
+                delay = 10e-12 + index * 1e-12 + (shift if copy == "document" and index == 0 else 0.0)
+                times.append({"sample": name, **dict(zip(netlist.parameters, p)), "copy": copy, "sink": sink,
+                              "edge": "rise", "stage_delay": delay + 50e-12, "net_delay": delay, "slew": 30e-12})
+    return {"figures": {}, "times": times}
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
+def test_against_playback_reads_the_worst_sample_in_both_orders(tmp_path, first, second):
+    import json
+
+    netlist = poles.stage_net("buf1", "tt")
+    vertex = (0.3, -0.3, 0.3, 0.3, -0.3, 0.3)
+    other = (-0.3, 0.3, -0.3, 0.3, 0.3, -0.3)
+    path = tmp_path / "build" / "results" / "tt" / "buf1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(results_of(netlist, {"factorial1": (vertex, first * PS),
+                                                    "factorial2": (other, second * PS)})))
+    liberty_path = tmp_path / "build" / "lib" / "tt" / "adpole_lpflow_tt.lib"
+    liberty_path.parent.mkdir(parents=True)
+    liberty_path.write_text(BUF1_TT.read_text())
+
+    found = poles.against_playback("buf1", "tt", root=tmp_path)
+    worst, point = ("factorial2", other) if second > first else ("factorial1", vertex)
+    assert found["sample"] == worst
+    assert found["playback"] == pytest.approx(max(first, second) / 2.0, rel=1e-9, abs=0)
+
+    row = shipped.stage_row("buf1")
+    model = reduce.reduce(netlist, q=row.q, r=row.r, methods=("document",)).models["document"]
+    resistance, _ = poles.driver_resistance("buf1", "tt", netlist, liberty=liberty_path)
+    (estimate, _), _ = poles.delay_estimate(netlist, model, resistance, np.array([point]))
+    assert found["estimate"] == pytest.approx(estimate, rel=1e-12, abs=0)
+
+
+def test_against_playback_without_results_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="bench of inv2 at ss has not run"):
+        poles.against_playback("inv2", "ss", root=tmp_path)
+    path = tmp_path / "build" / "results" / "ss" / "inv2.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"times": [')
+    with pytest.raises(ValueError, match="inv2.json is unreadable"):
+        poles.against_playback("inv2", "ss", root=tmp_path)

@@ -16,7 +16,7 @@ The figures of every stage and corner, with the run that made them, are in doc/f
 | inv2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | tests/cases/ct_inv2.net | 130 fF |
 | inv8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 16 | tests/cases/ct_inv8.net | 470 fF |
 
-Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting stage's output falls on the input's rise, and its crossings are measured at the thresholds of the output's own edge. The shipped method of each stage (document or moment) is committed in baselines/shipped.csv. In six parameters the document model misses the net-delay bound on buf16 and inv8, so those two ship the moment model (signoff/pending, miss:document_method).
+Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting stage's output falls on the input's rise, and its crossings are measured at the thresholds of the output's own edge. The shipped method of each stage (document or moment) and the document method's orders q and r are committed in baselines/shipped.csv, which `adpole select` writes by the order rule of doc/pole_study.rst. The rule reads only training points that playback never scores, and the bench reads the file, so playback gates the choice and never makes it. buf16 ships the moment model, because no set of orders brings its document model within half the net-delay bound on the training points (signoff/pending, miss:document_method:buf16).
 
 | stage | driver | sinks | net case | target load |
 | --- | --- | --- | --- | --- |
@@ -26,18 +26,18 @@ Every sink is the A pin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1. An inverting s
 | sginv2 | sg13g2_inv_2 | 4 | tests/cases/sg_inv2.net | 130 fF |
 | sginv8 | sg13g2_inv_8 | 16 | tests/cases/sg_inv8.net | 470 fF, left out of sign-off (miss:stage:sginv8) |
 
-The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project measures at each corner. Each deck feeds VDD from the corner's rail and ties VSS to 0 V. sgbuf16 ships the moment model, as its document model misses the net-delay bound (signoff/pending, miss:document_method:sgbuf16).
+The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project measures at each corner. Each deck feeds VDD from the corner's rail and ties VSS to 0 V. Every sg13g2 stage ships the document model at the orders the rule chose for it.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make run` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt |
-| `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner, the Yosys mapping, the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping, and the signoff configuration of the sg13g2 stages with their kit:sta, shipped-method and baseline checks |
+| `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the order rule's check of buf1's committed row, the baseline check of every corner, the Yosys mapping, the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping, and the signoff configuration of the sg13g2 stages with their kit:sta check, the order rule's check of sgbuf1's row and the baseline checks |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
 | `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
-| `adpole select [--kit K] [--check]` | reads build/results and writes, or with `--check` compares, the rows of kit K's signed-off stages in baselines/shipped.csv; the other rows are kept |
+| `adpole select [--kit K] [--stages …] [--check] [--jobs N]` | runs the order rule on the training points of kit K's stages (all five by default, sginv8 included) and writes their rows in baselines/shipped.csv, keeping the other rows; with `--check` it fails where a committed row differs from the rule's; the log of each stage goes to build/select/STAGE.log |
 | `adpole baseline check --corner C` | compares the results of corner C with baselines/C.csv and writes build/reports/drift_C.md; `adpole baseline record` rewrites the baseline (doc/watch.rst) |
 | `adpole baseline check --corner C --options … --tran …` | replays the stages under a changed option or analysis line with `adpole baseline play` and reports the drift; `adpole baseline listing DECK` prints the options ngspice holds for a deck |
 | `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
@@ -45,7 +45,7 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | `python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2` | characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 and writes build/lib/CORNER/adpole_sg13g2_CORNER.lib, judged by `signoff run signoff/sg13g2.toml` (doc/liberty.rst) |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report; `--kit ihp-sg13g2` with build/signoff/sg13g2_stages/report.json for the sg13g2 stages |
 | `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
-| `python -m adpole.poles` | the pole study of every stage and corner and the sweep of the document method's orders |
+| `python -m adpole.poles` | the pole study of every stage and corner at the committed orders, the sweep of the document method's orders (`--sweep`) and the estimate beside playback (`--against`) |
 | `python -m adpole.celldelay table` | times each driver, plain and RC-extracted, against the kit's tables at one point |
 | `python -m adpole.pending signoff/pending` | fails on a pending row that names an accuracy check |
 | `adpole verdict --corner C` | one line a stage with each gated figure of build/results against its bound; `make run` ends with it |
