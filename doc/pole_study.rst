@@ -111,52 +111,88 @@ Document method orders
 
 The document method has three orders: q, the length of the Krylov block of the driver, r, the length of the block started from each left singular vector, and the number of singular triplets kept for the conductance and capacitance operators of each layer (M and N of met2, met3 and met4, in that order). Gw_k and Gt_k are one matrix, and Ct_k is a multiple of Cw_k on a layer of one width, so the thickness operators share the SVD of the width operators and add no direction. The model order is 1 + q + r times the number of triplets, less any deflated vector. When more than one triplet is asked for and the last one falls in a cluster of equal singular values, the vectors are taken from that cluster along the projections of the driver's Krylov vectors, so the basis depends on the net alone. On these H-trees the top singular value of M_met2 repeats once for every met2 leg of like shape (17 times on buf16), and one triplet keeps one of those directions.
 
-The orders were swept at tt over every set below, each up to the moment method's order of 29, on all five stages and over the six-parameter box. Each stage entry is the tail and the vertex worst of the dominant pole in percent. The last column is an estimate of the worst net-delay error ratio over the five stages and the playback's unseen samples, with the driver replaced by a resistor behind a 100 ps ramp (120 Ω for buf16, scaled inversely with drive strength for the others). It only indicates where the delay gates might move, and the gated figures come from playback.
+The orders, and with them the shipped method, are chosen per stage by the order rule below, on training points that playback never scores. ``adpole select`` runs the rule and writes its choice into baselines/shipped.csv, and the stage bench reads the orders and the shipped method from that file. Playback therefore gates the choice and never makes it. A document model that the file ships and playback then fails stays in as a failing row.
 
-== = =========== ===== ============= ============ =========== ============ ============ =========
-q  r triplets    order buf1          buf4         buf16       inv2         inv8         net delay
-== = =========== ===== ============= ============ =========== ============ ============ =========
-4  1 2           17    7.61 / 10.8   9.59 / 14.9  12.6 / 19.5 8.45 / 14.5  12.7 / 19.8  1.18
-4  2 1           17    1.02 / 1.45   1.64 / 2.59  2.32 / 4.31 1.45 / 2.46  1.58 / 3.05  0.379
-6  2 1           19    0.947 / 1.38  1.59 / 2.42  2.25 / 4.00 1.42 / 2.27  1.38 / 2.40  0.438
-4  1 4,4,4,1,1,1 20    7.93 / 11.1   10.7 / 16.8  12.7 / 19.6 8.54 / 14.4  12.7 / 19.8  1.13
-4  2 3,1,1,1,1,1 21    0.932 / 1.31  1.62 / 2.46  2.31 / 4.30 1.44 / 2.24  1.45 / 2.79  0.323
-8  2 1           21    0.856 / 1.30  1.46 / 2.03  1.97 / 3.61 1.32 / 2.07  1.35 / 2.27  0.397
-4  1 3           23    1.83 / 2.48   8.28 / 13.1  12.6 / 19.5 2.82 / 4.17  12.2 / 19.1  1.03
-4  2 1,1,1,2,2,2 23    0.962 / 1.40  1.62 / 2.40  2.24 / 4.09 1.44 / 2.23  1.40 / 2.56  0.337
-4  3 1           23    0.702 / 1.07  1.41 / 1.95  1.63 / 2.52 1.34 / 2.09  1.35 / 2.28  0.207
-6  3 1           25    0.611 / 0.907 1.40 / 1.94  1.57 / 2.30 0.926 / 1.31 1.32 / 2.11  0.198
-12 1 2           25    1.21 / 2.09   2.74 / 4.38  7.09 / 11.3 2.29 / 3.54  5.95 / 9.53  0.6
-12 2 1           25    0.744 / 1.14  1.27 / 1.80  1.57 / 2.36 0.74 / 1.18  1.29 / 2.23  0.178
-2  4 1           27    0.421 / 0.632 1.43 / 1.91  1.53 / 2.19 0.898 / 1.31 1.31 / 2.07  0.175
-8  2 1,1,1,2,2,2 27    0.737 / 1.10  1.36 / 1.85  1.64 / 2.62 1.30 / 2.06  1.35 / 2.26  0.299
-8  3 1           27    0.454 / 0.684 1.36 / 1.82  1.55 / 2.25 0.836 / 1.22 1.29 / 2.04  0.193
-12 2 1,1,1,2,1,1 27    0.742 / 1.13  1.26 / 1.75  1.55 / 2.32 0.725 / 1.15 1.28 / 2.22  0.202
-20 1 1           27    0.419 / 0.64  1.71 / 2.43  3.18 / 4.59 1.41 / 2.22  2.75 / 4.47  0.34
-3  4 1           28    0.339 / 0.529 1.13 / 1.54  1.50 / 2.15 0.839 / 1.22 1.29 / 2.06  0.195
-4  1 4           29    1.80 / 2.38   8.23 / 13.0  12.6 / 19.4 2.69 / 3.98  12.2 / 19.1  1.01
-4  2 1,1,1,3,3,3 29    0.164 / 0.287 1.52 / 2.15  2.19 / 3.90 0.787 / 1.38 1.37 / 2.34  0.362
-4  2 2           29    0.92 / 1.36   1.61 / 2.38  2.19 / 4.00 1.44 / 2.19  1.40 / 2.56  0.347
-4  2 3,3,3,1,1,1 29    0.78 / 1.12   1.61 / 2.40  2.25 / 4.09 0.985 / 1.70 1.38 / 2.37  0.367
-4  4 1           29    0.339 / 0.529 1.10 / 1.51  1.50 / 2.14 0.829 / 1.20 1.25 / 1.94  0.203
-10 3 1           29    0.316 / 0.49  1.01 / 1.37  1.50 / 2.14 0.74 / 1.08  1.21 / 1.88  0.21
-16 1 2           29    0.655 / 0.984 1.91 / 2.92  4.43 / 6.93 1.54 / 2.27  3.01 / 5.18  0.395
-16 2 1           29    0.495 / 0.752 0.883 / 1.20 1.42 / 2.10 0.722 / 1.03 0.992 / 1.52 0.151
-22 1 1           29    0.418 / 0.637 1.57 / 2.30  2.91 / 4.18 1.18 / 1.90  2.57 / 3.92  0.299
-== = =========== ===== ============= ============ =========== ============ ============ =========
+Order rule
+~~~~~~~~~~
 
-No set brings any stage within 0.12% and 0.3% on both figures, and buf16 stays between 1.42% and 12.6% on the tail on every set. Its best sets (q = 16, r = 2 and q = 2 to 10 with r = 3 or 4) reach 1.42 to 1.57%. Raising q or r lowers the tails slowly, and extra triplets of M_met2 do little because each covers one leg of the cluster. Every set with r = 1 is worse on buf16 than the default. Because the tt sweep already fails on every stage, the other corners were not swept. The default is therefore kept:
+Sets are tried at rank one, one triplet an operator, over q from 2 to 8 and r from 1 to 6, 42 sets in all. They are taken in order of increasing nominal order 1 + q + r n, where n is the number of distinct operators (six on every stage of both kits), and the smaller q comes first where two sets have the same nominal order. At every corner of the stage's kit the document model of the set is reduced and its net-delay estimate is taken over all training points. The first set whose estimate is at most 0.5 at every corner is taken, the document model ships at its orders, and no further set is tried. Where no set passes, the moment model ships and the set of least estimate is kept, so that the document copy is still played back beside it. The realised order can be lower than the nominal one where a vector deflates, which happens from about order 29 on buf16, so the orders in the tables below are those of the reduced models.
 
-=========== =====
-order       value
-=========== =====
-q           4
-r           2
-triplets    1 for each operator
-model order 17
-=========== =====
+The estimate is the linear-driver ramp response of poles.delay_estimate. The driver is a resistor behind a 0 to 1 V ramp of 100 ps, and the full net with its exact element values and the document model with its second-order terms are both run by the trapezoidal rule in steps of 0.5 ps up to 3 ns. The net delay of a sink runs from the driver pin's 50% crossing to the sink's. The estimate is the largest |t_model − t_full| / max(5% t_full, 2 ps) over every sink and training point, the form of the gated net-delay ratio. Only the rising edge is run, because a linear net has the same delays on both edges. All training points of a set are run in one array pass over the stacked reduced matrices.
 
-The orders are DOCUMENT_Q, DOCUMENT_R and DOCUMENT_TRIPLETS in adpole/reduce.py. The moment method keeps its own block of q = 4 whatever the document's orders, and PRIMA takes the document model's order.
+The training points are the 48 vertices of the ±30% box that the 2^(6−2) factorial design leaves out and 16 points drawn uniformly from the box with their own seed, 20261223 (TRAINING_SEED in adpole/poles.py). poles.training_points refuses a point equal to any playback sample of the stage's kit, which is the nominal point, the sixteen factorial points, the thickness samples t_rcmin and t_rcmax of sky130A and the eight random samples. tests/test_order_rule.py shows for both kits that none is, and that every training point differs from every sample by more than 10⁻³ in at least one parameter.
+
+The driver resistance is the slope of the driver's delay in load, read from the project's own Liberty of the corner (build/lib/CORNER/adpole_lpflow_CORNER.lib or adpole_sg13g2_CORNER.lib). It is the mean of the cell_rise and cell_fall slopes, at the stage's input transition of 0.1224740 ns, on the table interval that holds the net's nominal load (wire and sinks). A Liberty, cell or table that is missing, or a slope that is not positive, stops the rule with an error that names the stage and corner. Each resistance is written with its two slopes and its file in build/select/STAGE.log. The estimate depends on it (at review, sgbuf16's estimate at q = 4, r = 4 moved from 0.520 to 0.434 between 60 and 240 Ω), which is why it is measured for every stage and corner.
+
+=========== ======== ======== ======== ====================
+stage       typical  slow     fast     load at typical (fF)
+=========== ======== ======== ======== ====================
+buf1        6715     9750     5297     38.17
+buf4        1563     2340     1296     166.35
+buf16       390.8    584.6    322.8    565.39
+inv2        2515     3831     2016     128.17
+inv8        628.2    957.4    503.9    462.69
+sgbuf1      2482     4002     1610     42.14
+sgbuf4      621.2    1001.6   403.1    174.28
+sgbuf16     156.0    251.6    101.4    597.11
+sginv2      1238     1998     803.7    132.14
+sginv8      309.8    499.9    201.4    478.56
+=========== ======== ======== ======== ====================
+
+The table gives the driver resistance in ohms at the typical, slow and fast corner of each kit (tt, ss and ff for the sky130 stages, typ, slow and fast for the sg13g2 stages). The rise slope exceeds the fall slope on every buffer, by up to a factor of 2.7 on lpflow_clkbufkapwr_1 at ff, and the mean is used.
+
+Chosen orders
+~~~~~~~~~~~~~
+
+================ ======== = = ===== ======== ====== ==== ============
+stage            method   q r order estimate corner sets time (s)
+================ ======== = = ===== ======== ====== ==== ============
+buf1             document 2 1 9     0.0785   ff     1    56.0
+buf4             document 4 2 17    0.3031   ff     10   81.9
+buf16            moment   6 4 31    0.5149   ff     42   180.2
+inv2             document 7 1 14    0.3777   ff     6    60.3
+inv8             document 6 4 31    0.4566   ff     26   78.4
+sgbuf1           document 2 1 9     0.2257   fast   1    26.6
+sgbuf4           document 8 3 27    0.4952   slow   22   47.7
+sgbuf16          document 4 4 29    0.4978   fast   24   90.5
+sginv2           document 5 3 24    0.3432   typ    18   37.2
+sginv8           document 6 4 30    0.4158   slow   26   69.6
+================ ======== = = ===== ======== ====== ==== ============
+
+The estimate is the worst over the corners of the kit, at the corner named, and sets counts the sets tried. buf16 is the one stage where no set passes. Its estimate falls from 4.39 at q = 2, r = 1 to 0.67 at q = 4, r = 3, and every set from q = 4, r = 4 onward lies between 0.515 and 0.554, where deflation holds the order at 29 to 32. The least, 0.5149 at q = 6, r = 4 (order 31), is kept, and buf16 ships the moment model (signoff/pending, miss:document_method:buf16). sginv8, which is left out of sign-off, is run by the rule as well and keeps its row. The times were taken by ``adpole select --jobs 2`` and ``adpole select --kit ihp-sg13g2 --jobs 2`` under ``taskset -c 2,3``, one stage a process, while the sg13g2 cells were characterised on the same two cores, and each includes the full net's delays at the 64 training points and three corners. The file rows were written by the same two commands.
+
+The estimate beside playback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimate reads training points, so it is compared with playback at one scored sample per stage, the one where the document copy's net delay is worst in playback, with the document model at the committed orders. This comparison chooses nothing.
+
+@@AGAINST@@
+
+The sweep
+~~~~~~~~~
+
+The sweep reduces the document model of each set at one corner and gives for every stage the dominant pole's tail and vertex worst in percent and the estimate on the training points, written tail / vertex / estimate to the four digits that the command prints. It covers the former default q = 4, r = 2 and the sets that the stages chose, at tt.
+
+=  =  ========  =========================  ========================  ======================  ========================  ======================
+q  r  order     buf1                       buf4                      buf16                   inv2                      inv8
+=  =  ========  =========================  ========================  ======================  ========================  ======================
+2  1  9         8.08 / 11.6 / 0.07801      11.92 / 19.2 / 1.217      13.94 / 22.11 / 4.346   12.26 / 19.77 / 0.8597    13.64 / 21.37 / 4.862
+7  1  14        2.403 / 4.515 / 0.034      6.093 / 9.75 / 0.5631     12.49 / 19.29 / 3.744   4.497 / 7.526 / 0.3759    9.313 / 14.82 / 3.44
+4  2  17        1.018 / 1.449 / 0.01285    1.644 / 2.586 / 0.2996    2.319 / 4.309 / 1.122   1.45 / 2.458 / 0.279      1.58 / 3.048 / 1.167
+8  2  21        0.8561 / 1.303 / 0.01053   1.464 / 2.03 / 0.2092     1.969 / 3.609 / 1.177   1.323 / 2.073 / 0.1606    1.348 / 2.269 / 0.5992
+4  3  23        0.7017 / 1.068 / 0.01101   1.406 / 1.945 / 0.2007    1.634 / 2.515 / 0.6639  1.336 / 2.09 / 0.1649     1.353 / 2.282 / 0.6135
+6  3  25        0.6105 / 0.9073 / 0.00967  1.398 / 1.943 / 0.2258    1.566 / 2.302 / 0.6233  0.9257 / 1.31 / 0.1186    1.317 / 2.112 / 0.5694
+4  4  29        0.339 / 0.5288 / 0.006141  1.102 / 1.509 / 0.1499    1.501 / 2.141 / 0.5106  0.8291 / 1.202 / 0.07544  1.246 / 1.943 / 0.558
+6  4  29 to 31  0.4234 / 0.6458 / 0.00685  0.8553 / 1.164 / 0.08766  1.499 / 2.141 / 0.5084  0.8033 / 1.176 / 0.07143  1.182 / 1.719 / 0.4506
+=  =  ========  =========================  ========================  ======================  ========================  ======================
+
+The former table gave 0.379 as the worst estimate over the five stages at q = 4, r = 2, with guessed driver resistances and on the playback's samples. At the measured resistances and on the training points the same set reads 1.12 on buf16 and 1.17 on inv8. The pole tail falls with the order on every stage, while the estimate need not (in the rule's log inv2 reads 0.814 at q = 3, r = 1 and 1.112 at q = 4, r = 1), so the rule reads the estimate and the tail chooses nothing. The table was made in 133 s on two processes by::
+
+    PYTHONPATH=. .venv/bin/python -m adpole.poles --corners tt --jobs 2 --sweep 2/1/1 7/1/1 4/2/1 8/2/1 4/3/1 6/3/1 4/4/1 6/4/1
+
+and tests/test_order_rule.py reruns buf1's entry of the q = 4, r = 2 row. An order set is written q/r/t, where t is one triplet count for every operator or six counts joined by commas.
+
+The committed orders are in baselines/shipped.csv. DOCUMENT_Q, DOCUMENT_R and DOCUMENT_TRIPLETS in adpole/reduce.py (q = 4, r = 2, one triplet) are the defaults of the tests and of a reduction called without orders, and no stage bench uses them. The moment method keeps its own block of q = 4 whatever the document's orders, and PRIMA takes the document model's order.
 
 Baselines
 ---------

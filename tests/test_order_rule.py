@@ -407,3 +407,20 @@ def test_against_playback_without_results_fails(tmp_path):
     path.write_text('{"times": [')
     with pytest.raises(ValueError, match="inv2.json is unreadable"):
         poles.against_playback("inv2", "ss", root=tmp_path)
+
+
+# sweep table of doc/pole_study.rst
+
+def sweep_cell(row):
+    return f"{row['dominant_max_pct']:.4g} / {row['dominant_vertex_pct']:.4g} / {row['net_delay_ratio']:.4g}"
+
+
+def test_sweep_table_row_reruns():
+    lines = (ROOT / "doc" / "pole_study.rst").read_text().split("The sweep\n")[1].splitlines()
+    header = next(line for line in lines if line.startswith("q "))
+    stages = header.split()[3:]
+    row = next(line for line in lines if line.split()[:2] == ["4", "2"])
+    cells = [cell.strip() for cell in re.split(r"\s{2,}", row.strip())[3:]]
+    rerun = poles.sweep("buf1", "tt", [(4, 2, 1)], liberty=BUF1_TT)[0]
+    assert rerun["order"] == 17
+    assert cells[stages.index("buf1")] == sweep_cell(rerun)

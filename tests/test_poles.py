@@ -582,7 +582,8 @@ def test_parse_orders():
 
 
 def test_sweep_keeps_going_past_a_failed_set():
-    rows = poles.sweep("buf1", "tt", [(4, 2, 1), (4, 2, (1, 1, 1)), (4, 3, 1)], count=20)
+    liberty = Path(__file__).parent.parent / "doc" / "samples" / "adpole_lpflow_clkbufkapwr_1_tt.lib"
+    rows = poles.sweep("buf1", "tt", [(4, 2, 1), (4, 2, (1, 1, 1)), (4, 3, 1)], count=20, liberty=liberty)
     assert [row["r"] for row in rows] == [2, 2, 3]
     assert "failed" in rows[1] and "triplets must be" in rows[1]["failed"]
     assert poles.sweep_line(rows[1]).startswith("buf1 tt 4 2 1,1,1 failed ValueError")
