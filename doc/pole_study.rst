@@ -26,85 +26,85 @@ The study is cached in build/cache/poles-KEY.json. The key holds the sink capaci
 Results
 -------
 
-The reference document reports, for its 333-node industrial clock tree RCNetB with three metal-width parameters, a largest dominant-pole error under 0.12% over 1000 random evaluations and under 0.3% at ±30% ("Low-Rank Approximation Based Multi-Parameter Moment Matching", section Key Results). The table gives the same figures of the three models in percent over the six-parameter box, with the document method at its chosen orders (order 17), the moment method at order 29 and PRIMA at order 17. Its last row holds the reference document's figures of its own method, which varies widths alone.
+The reference document reports, for its 333-node industrial clock tree RCNetB with three metal-width parameters, a largest dominant-pole error under 0.12% over 1000 random evaluations and under 0.3% at ±30% ("Low-Rank Approximation Based Multi-Parameter Moment Matching", section Key Results). The table gives the same figures of the three models in percent over the six-parameter box, with the document method and PRIMA at each stage's committed orders (the order column), and the moment method at order 29. Its last row holds the reference document's figures of its own method, which varies widths alone.
 
-====== ====== ============= =============== =========== ============= ========== ============
-stage  corner document tail document vertex moment tail moment vertex PRIMA tail PRIMA vertex
-====== ====== ============= =============== =========== ============= ========== ============
-buf1   tt     1.02          1.45            0.112       0.139         1.71       3.08
-buf1   ss     1.02          1.45            0.113       0.14          1.71       3.07
-buf1   ff     1.02          1.45            0.111       0.138         1.71       3.09
-buf4   tt     1.64          2.59            0.126       0.165         3.21       5.33
-buf4   ss     1.64          2.58            0.126       0.166         3.20       5.32
-buf4   ff     1.65          2.59            0.126       0.165         3.21       5.34
-buf16  tt     2.32          4.31            0.126       0.164         5.90       9.35
-buf16  ss     2.32          4.31            0.126       0.164         5.89       9.32
-buf16  ff     2.32          4.31            0.126       0.164         5.92       9.37
-inv2   tt     1.45          2.46            0.14        0.17          2.47       3.93
-inv2   ss     1.45          2.45            0.14        0.17          2.47       3.92
-inv2   ff     1.45          2.46            0.14        0.17          2.47       3.93
-inv8   tt     1.58          3.05            0.138       0.171         5.16       8.80
-inv8   ss     1.58          3.04            0.138       0.172         5.13       8.76
-inv8   ff     1.58          3.05            0.138       0.171         5.18       8.83
-RCNetB        below 0.12    below 0.3
-====== ====== ============= =============== =========== ============= ========== ============
+===== ====== ===== ============= =============== =========== ============= ========== ============
+stage corner order document tail document vertex moment tail moment vertex PRIMA tail PRIMA vertex
+===== ====== ===== ============= =============== =========== ============= ========== ============
+buf1  tt     9     8.08          11.6            0.112       0.139         5.62       9.91
+buf1  ss     9     8.09          11.6            0.113       0.14          5.61       9.88
+buf1  ff     9     8.08          11.6            0.111       0.138         5.63       9.94
+buf4  tt     17    1.64          2.59            0.126       0.165         3.21       5.33
+buf4  ss     17    1.64          2.58            0.126       0.166         3.2        5.32
+buf4  ff     17    1.65          2.59            0.126       0.165         3.21       5.34
+buf16 tt     31    1.5           2.14            0.126       0.164         3.81       5.57
+buf16 ss     31    1.5           2.14            0.126       0.164         3.8        5.57
+buf16 ff     31    1.5           2.14            0.126       0.164         3.81       5.58
+inv2  tt     14    4.5           7.53            0.14        0.17          3.32       5.34
+inv2  ss     14    4.49          7.53            0.14        0.17          3.32       5.3
+inv2  ff     14    4.5           7.53            0.14        0.17          3.33       5.37
+inv8  tt     31    1.18          1.72            0.138       0.171         3.34       4.98
+inv8  ss     31    1.18          1.72            0.138       0.172         3.34       4.98
+inv8  ff     31    1.18          1.72            0.138       0.171         3.34       4.98
+RCNetB              below 0.12    below 0.3
+===== ====== ===== ============= =============== =========== ============= ========== ============
 
-The document method misses the reference figures by a factor of 8.5 to 19 on the tail and 4.8 to 14 on the vertices. With widths alone the same models were at 0.40 to 1.00% and 0.46 to 1.12%, so the thickness parameters roughly double the tail. A vertex of the six-parameter box changes a segment's conductance by the factor (1 ± 0.3)², 0.49 to 1.69, against 0.7 to 1.3 with widths alone. The moment method reaches 0.11 to 0.14% on the tail and 0.14 to 0.17% at the vertices, and that error is the second-order Taylor model's own. At the vertices of buf1 at tt the full net's second-order model is 0.138% off the exact net, and the moment model is 2e-4% off the full net's second-order model. PRIMA, which has no parameter blocks, is 1.7 to 3.3 times worse than the document method on the tail. The corners differ only in the sink capacitance, so every figure stays within 1% of its value at tt. The stage bench prints the figures of its shipped model, which is the moment model on buf16 and inv8, where the document model misses the net-delay bound in playback, so their pole_error_max_pct and pole_error_vertex_pct are 0.126% and 0.164% (buf16) and 0.138% and 0.171% (inv8) at tt.
+The document method misses the reference figures on every stage, by a factor of 9.8 (inv8) to 67 (buf1) on the tail. The order rule chooses on net delay, and the tail follows the order it chose: buf1 at order 9 reads 8.08%, inv2 at order 14 reads 4.50%, and inv8 and buf16 at order 31 read 1.18% and 1.50%. At the former default of order 17 buf1 read 1.02% and inv2 1.45%, so the lower orders that the rule takes where the net delay allows raise the tail, and no stage's playback depends on it. The moment method reaches 0.11 to 0.14% on the tail and 0.14 to 0.17% at the vertices, and that error is the second-order Taylor model's own. At the vertices of buf1 at tt the full net's second-order model is 0.138% off the exact net, and the moment model is 2e-4% off the full net's second-order model. PRIMA at the document model's order is worse than the document method on every stage but buf1 and inv2, where the document model's few parameter blocks cost more than they give at low order. The corners differ only in the sink capacitance, so every figure stays within 1% of its value at tt. The stage bench prints the figures of its shipped model, so buf16, which ships the moment model, prints 0.126% and 0.164% at tt.
 
 The errors at tt in more detail, in percent:
 
 ===== ======== ====== =============== ============ ========== ============ =============
 stage model    median 95th percentile five, median five, tail five, vertex five, nominal
 ===== ======== ====== =============== ============ ========== ============ =============
-buf1  document 0.0986 0.488           5.95         30.1       36.3         2.07
+buf1  document 1.07   4.37            2.36e+03     4.35e+03   5.25e+03     2.32e+03
 buf1  moment   0.0141 0.0465          218          241        251          220
-buf1  PRIMA    0.336  1.05            2.25         23.2       28.9         7.6e-13
-buf4  document 0.144  0.833           45.5         114        218          43.0
+buf1  PRIMA    0.726  2.56            321          498        884          316
+buf4  document 0.144  0.833           45.5         114        218          43
 buf4  moment   0.0158 0.0711          215          523        709          215
-buf4  PRIMA    0.473  1.83            2.33         32.0       49.6         7.5e-11
-buf16 document 0.194  1.21            24.2         44.8       154          22.6
+buf4  PRIMA    0.473  1.83            2.33         32         49.6         7.51e-11
+buf16 document 0.123  0.691           1.72         26.8       100          0.00183
 buf16 moment   0.0155 0.0712          359          604        661          347
-buf16 PRIMA    0.608  2.67            1.83         29.2       100          2.0e-4
-inv2  document 0.164  0.74            80.4         163        225          63.3
+buf16 PRIMA    0.454  1.91            1.61         23.8       99.4         2.85e-11
+inv2  document 0.519  1.81            265          475        887          250
 inv2  moment   0.017  0.0568          127          236        287          125
-inv2  PRIMA    0.373  1.40            1.84         33.0       93.5         2.3e-12
-inv8  document 0.157  0.883           23.8         170        226          21.4
+inv2  PRIMA    0.458  1.8             1.93         46.6       96.4         5.54e-10
+inv8  document 0.0949 0.542           2.64         30         113          0.202
 inv8  moment   0.0169 0.0595          47.1         221        226          43.6
-inv8  PRIMA    0.532  2.38            2.67         31.1       123          0.0428
+inv8  PRIMA    0.377  1.64            2.45         29.5       100          6.47e-12
 ===== ======== ====== =============== ============ ========== ============ =============
 
-Every model places the dominant pole within 1e-7% at the nominal point. The worst of the five poles is another matter. The moment model's worst of the five is above 40% on every stage even at nominal, so its basis resolves the dominant pole and not the next ones. PRIMA matches all five within 0.05% at nominal and loses them only as the parameters move.
+Every model places the dominant pole within 1e-7% at the nominal point, except the order-9 document models of buf1 and sgbuf1 (q = 2), which are 0.056% and 0.030% off there. The worst of the five poles is another matter. The moment model's worst of the five is above 40% on every stage even at nominal, so its basis resolves the dominant pole and not the next ones, and the document model of buf1, buf4 and inv2 does the same at orders 9 to 17. PRIMA and the order-31 document models match all five closely at nominal and lose them only as the parameters move.
 
 The sg13g2 stages
 -----------------
 
-The sg13g2 stages are studied in the same way, over the six parameters w and t of Metal2, Metal3 and Metal4, with every sink loaded by the A-pin capacitance of sg13g2_buf_1 that the project measures at the corner (2.798 fF at typ, 2.654 fF at slow and 2.953 fF at fast). The models have the orders of the sky130 stages, 17 for the document method and PRIMA and 29 for the moment method. The table gives the dominant pole's tail and vertex worst in percent, from::
+The sg13g2 stages are studied in the same way, over the six parameters w and t of Metal2, Metal3 and Metal4, with every sink loaded by the A-pin capacitance of sg13g2_buf_1 that the project measures at the corner (2.798 fF at typ, 2.654 fF at slow and 2.953 fF at fast). The document method and PRIMA are at each stage's committed orders, and the moment method at order 29 (28 on sginv2, where one vector deflates). The table gives the dominant pole's tail and vertex worst in percent, from::
 
-    PYTHONPATH=. .venv/bin/python -m adpole.poles --stages sgbuf1 sgbuf4 sgbuf16 sginv2 sginv8 --corners typ slow fast --jobs 4 --no-histogram
+    PYTHONPATH=. .venv/bin/python -m adpole.poles --stages sgbuf1 sgbuf4 sgbuf16 sginv2 sginv8 --corners typ slow fast --jobs 2 --no-histogram
 
-which read in 5.5 s the studies that the stage benches of ``signoff run signoff/sg13g2_stages.toml`` had cached.
+which read the studies that the stage benches of ``signoff run signoff/sg13g2_stages.toml`` had cached and ran those of sginv8, 15.7 s in all.
 
-======= ====== ============= =============== =========== ============= ========== ============
-stage   corner document tail document vertex moment tail moment vertex PRIMA tail PRIMA vertex
-======= ====== ============= =============== =========== ============= ========== ============
-sgbuf1  typ    1.2           2.22            0.101       0.122         1.19       2.25
-sgbuf1  slow   1.19          2.2             0.103       0.124         1.18       2.23
-sgbuf1  fast   1.21          2.24            0.0993      0.119         1.2        2.27
-sgbuf4  typ    1.71          2.53            0.119       0.155         2.65       4.57
-sgbuf4  slow   1.71          2.52            0.12        0.157         2.62       4.47
-sgbuf4  fast   1.71          2.54            0.118       0.154         2.68       4.68
-sgbuf16 typ    2.78          5.59            0.118       0.153         7.19       11.3
-sgbuf16 slow   2.78          5.58            0.119       0.155         7.18       11.2
-sgbuf16 fast   2.78          5.6             0.117       0.152         7.2        11.3
-sginv2  typ    1.61          2.4             0.136       0.164         2.13       3.31
-sginv2  slow   1.61          2.4             0.137       0.165         2.13       3.3
-sginv2  fast   1.61          2.41            0.135       0.163         2.13       3.32
-sginv8  typ    2.4           4.59            0.134       0.165         5.18       8.23
-sginv8  slow   2.4           4.59            0.134       0.166         5.16       8.19
-sginv8  fast   2.4           4.59            0.133       0.164         5.21       8.28
-======= ====== ============= =============== =========== ============= ========== ============
+======= ====== ===== ============= =============== =========== ============= ========== ============
+stage   corner order document tail document vertex moment tail moment vertex PRIMA tail PRIMA vertex
+======= ====== ===== ============= =============== =========== ============= ========== ============
+sgbuf1  typ    9     5.62          7.56            0.101       0.122         3.75       6.04
+sgbuf1  slow   9     5.62          7.56            0.103       0.124         3.73       5.95
+sgbuf1  fast   9     5.61          7.56            0.0993      0.119         3.78       6.27
+sgbuf4  typ    27    1.25          1.7             0.119       0.155         2.15       3.31
+sgbuf4  slow   27    1.24          1.69            0.12        0.157         2.15       3.3
+sgbuf4  fast   27    1.25          1.71            0.118       0.154         2.16       3.32
+sgbuf16 typ    29    1.66          2.32            0.118       0.153         2.98       4.24
+sgbuf16 slow   29    1.66          2.32            0.119       0.155         2.98       4.24
+sgbuf16 fast   29    1.66          2.33            0.117       0.152         2.99       4.24
+sginv2  typ    24    1.02          1.41            0.136       0.164         1.6        2.55
+sginv2  slow   24    1.01          1.4             0.137       0.165         1.59       2.54
+sginv2  fast   24    1.02          1.41            0.135       0.163         1.61       2.55
+sginv8  typ    30    1.16          1.56            0.134       0.165         2.95       4.43
+sginv8  slow   30    1.16          1.56            0.134       0.166         2.94       4.41
+sginv8  fast   30    1.16          1.57            0.133       0.164         2.97       4.45
+======= ====== ===== ============= =============== =========== ============= ========== ============
 
-The figures follow those of the sky130 stages. The document method misses the reference figures by a factor of 10 to 23 on the tail, and sgbuf16 is the worst stage at 2.78% and 5.6%. The moment method reaches 0.099 to 0.137% on the tail and 0.119 to 0.166% at the vertices. sgbuf16 and sginv8 ship the moment model, whose document model misses the net-delay bound (1.667 and 1.511 of it at fast), so sgbuf16_pole_tail meets 0.12% at every corner (0.117 to 0.119%) and sginv8_pole_tail misses it (0.133 to 0.134%). The three stages that ship the document model miss the tail at 1.19 to 1.71%. Both rows are stretch rows and gate nothing. The corners again differ only in the sink capacitance, and every figure stays within 3% of its value at typ. sginv8 has since been left out of signoff/sg13g2_stages.toml, as OpenSTA cannot time it (doc/sta.rst, miss:stage:sginv8 in signoff/pending), so its rows here and the sginv8_pole rows were measured in the sign-off run before that; the study still runs it when named.
+The figures follow those of the sky130 stages. The document method misses the reference figures by a factor of 8.5 (sginv2) to 47 (sgbuf1) on the tail, and sgbuf1 at order 9 is the worst stage at 5.62% and 7.56%. The moment method reaches 0.099 to 0.137% on the tail and 0.119 to 0.166% at the vertices. Every sg13g2 stage ships the document model, so every sg13g2 pole_tail and pole_vertex row misses (signoff/pending, miss:pole_tail:sg13g2_document). Both rows are stretch rows and gate nothing. The corners again differ only in the sink capacitance, and every figure stays within 1% of its value at typ. sginv8 is left out of signoff/sg13g2_stages.toml, as OpenSTA cannot time it (doc/sta.rst, miss:stage:sginv8 in signoff/pending), and the study runs it when it is named.
 
 Document method orders
 ----------------------
@@ -147,26 +147,43 @@ Chosen orders
 ================ ======== = = ===== ======== ====== ==== ============
 stage            method   q r order estimate corner sets time (s)
 ================ ======== = = ===== ======== ====== ==== ============
-buf1             document 2 1 9     0.0785   ff     1    56.0
-buf4             document 4 2 17    0.3031   ff     10   81.9
-buf16            moment   6 4 31    0.5149   ff     42   180.2
-inv2             document 7 1 14    0.3777   ff     6    60.3
-inv8             document 6 4 31    0.4566   ff     26   78.4
-sgbuf1           document 2 1 9     0.2257   fast   1    26.6
-sgbuf4           document 8 3 27    0.4952   slow   22   47.7
-sgbuf16          document 4 4 29    0.4978   fast   24   90.5
-sginv2           document 5 3 24    0.3432   typ    18   37.2
-sginv8           document 6 4 30    0.4158   slow   26   69.6
+buf1             document 2 1 9     0.0785   ff     1    30.9
+buf4             document 4 2 17    0.3031   ff     10   47.4
+buf16            moment   6 4 31    0.5149   ff     42   148.1
+inv2             document 7 1 14    0.3777   ff     6    34.7
+inv8             document 6 4 31    0.4566   ff     26   81.0
+sgbuf1           document 2 1 9     0.2257   fast   1    28.1
+sgbuf4           document 8 3 27    0.4952   slow   22   48.3
+sgbuf16          document 4 4 29    0.4978   fast   24   93.3
+sginv2           document 5 3 24    0.3432   typ    18   37.3
+sginv8           document 6 4 30    0.4158   slow   26   75.2
 ================ ======== = = ===== ======== ====== ==== ============
 
-The estimate is the worst over the corners of the kit, at the corner named, and sets counts the sets tried. buf16 is the one stage where no set passes. Its estimate falls from 4.39 at q = 2, r = 1 to 0.67 at q = 4, r = 3, and every set from q = 4, r = 4 onward lies between 0.515 and 0.554, where deflation holds the order at 29 to 32. The least, 0.5149 at q = 6, r = 4 (order 31), is kept, and buf16 ships the moment model (signoff/pending, miss:document_method:buf16). sginv8, which is left out of sign-off, is run by the rule as well and keeps its row. The times were taken by ``adpole select --jobs 2`` and ``adpole select --kit ihp-sg13g2 --jobs 2`` under ``taskset -c 2,3``, one stage a process, while the sg13g2 cells were characterised on the same two cores, and each includes the full net's delays at the 64 training points and three corners. The file rows were written by the same two commands.
+The estimate is the worst over the corners of the kit, at the corner named, and sets counts the sets tried. buf16 is the one stage where no set passes. Its estimate falls from 4.39 at q = 2, r = 1 to 0.67 at q = 4, r = 3, and every set from q = 4, r = 4 onward lies between 0.515 and 0.554, where deflation holds the order at 29 to 32. The least, 0.5149 at q = 6, r = 4 (order 31), is kept, and buf16 ships the moment model (signoff/pending, miss:document_method:buf16). sginv8, which is left out of sign-off, is run by the rule as well and keeps its row. The rows were written by ``adpole select --jobs 2`` and ``adpole select --kit ihp-sg13g2 --jobs 2``. The times were taken when ``adpole select --check --jobs 2`` and ``adpole select --kit ihp-sg13g2 --check --jobs 2`` ran the rule again on every stage under ``taskset -c 2,3``, one stage a process, and gave the committed rows. Each time includes the full net's delays at the 64 training points and three corners, which is most of it where few sets are tried.
 
 The estimate beside playback
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The estimate reads training points, so it is compared with playback at one scored sample per stage, the one where the document copy's net delay is worst in playback, with the document model at the committed orders. This comparison chooses nothing.
 
-@@AGAINST@@
+======= ====== = = ========== ======== ======== ===================
+stage   corner q r sample     playback estimate estimate / playback
+======= ====== = = ========== ======== ======== ===================
+buf1    tt     2 1 factorial1 0.0732   0.0735   1.004
+buf4    tt     4 2 factorial1 0.2345   0.2408   1.027
+buf16   tt     6 4 factorial1 0.4727   0.5005   1.059
+inv2    tt     7 1 factorial1 0.3088   0.3148   1.019
+inv8    tt     6 4 factorial1 0.4331   0.4442   1.026
+sgbuf1  typ    2 1 factorial1 0.2109   0.2174   1.031
+sgbuf4  typ    8 3 factorial1 0.4882   0.3964   0.812
+sgbuf16 typ    4 4 factorial1 0.4776   0.4617   0.967
+sginv2  typ    5 3 factorial1 0.3134   0.3245   1.036
+======= ====== = = ========== ======== ======== ===================
+
+The worst sample is the all-minus point factorial1 on every stage. The estimate reads 0.97 to 1.06 of playback on eight stages and 0.81 on sgbuf4, whose playback is 0.488 of the bound at typ while the estimate on the training points is at most 0.495 at any corner. The half of the bound that the rule leaves covers that shortfall, but a stage whose estimate is low by more than a factor of 2 would ship a document model that fails playback, and its row would then fail sign-off. sginv8 has no playback results, since its benches are not part of sign-off. The table was printed from the results of ``signoff run signoff/stages.toml`` and ``signoff run signoff/sg13g2_stages.toml`` by::
+
+    PYTHONPATH=. .venv/bin/python -m adpole.poles --against --stages buf1 buf4 buf16 inv2 inv8 --corners tt
+    PYTHONPATH=. .venv/bin/python -m adpole.poles --against --stages sgbuf1 sgbuf4 sgbuf16 sginv2 --corners typ
 
 The sweep
 ~~~~~~~~~
@@ -206,10 +223,11 @@ Commands
 
 The results tables were made on this machine by::
 
-    PYTHONPATH=. .venv/bin/python -m adpole.poles --jobs 6
+    PYTHONPATH=. .venv/bin/python -m adpole.poles --jobs 2 --no-histogram
 
-which studies all five stages at tt, ss and ff and writes the histograms. It read the studies that the stage benches of ``adpole run --stages buf1 buf4 buf16 inv2 inv8 --corners tt ss ff --speed`` had cached, in 8 s. The stage bench builds the same three models on the same net and reads the same cache files. The sweep table was made in 51 s on five processes by::
+which studies all five stages at tt, ss and ff at the orders of baselines/shipped.csv. It read the studies that the stage benches of ``signoff run signoff/stages.toml`` had cached, in 7.3 s. The stage bench builds the same three models on the same net and reads the same cache files. The order rule is run by::
 
-    PYTHONPATH=. .venv/bin/python -m adpole.poles --corners tt --jobs 5 --sweep 4/1/2 4/2/1 6/2/1 4/1/4,4,4,1,1,1 4/2/3,1,1,1,1,1 8/2/1 4/1/3 4/2/1,1,1,2,2,2 4/3/1 6/3/1 12/1/2 12/2/1 2/4/1 8/2/1,1,1,2,2,2 8/3/1 12/2/1,1,1,2,1,1 20/1/1 3/4/1 4/1/4 4/2/1,1,1,3,3,3 4/2/2 4/2/3,3,3,1,1,1 4/4/1 10/3/1 16/1/2 16/2/1 22/1/1
+    PYTHONPATH=. .venv/bin/python -m adpole select --jobs 2
+    PYTHONPATH=. .venv/bin/python -m adpole select --kit ihp-sg13g2 --jobs 2
 
-An order set is written q/r/t, where t is one triplet count for every operator or six counts joined by commas.
+and ``make test`` runs ``adpole select --check --stages buf1`` and ``adpole select --kit ihp-sg13g2 --check --stages sgbuf1``, which fail where the rule no longer gives the committed row.
