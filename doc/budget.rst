@@ -40,3 +40,12 @@ Time budget
 The sg13g2 line was not trusted before one of its paired transients had been timed with the PSP models. With ``python -m adpole time DECK``, which loads a bench's stage.sp and times its transient alone on one thread (taskset -c 7), the paired deck of sgbuf16 at typ (the full net, the document, moment and PRIMA models and the first-order copy behind sg13g2_buf_16, with the OSDI modules psp103 and psp103_nqs loaded) took 3.59 and 3.83 s in two runs, against 5.06 and 5.53 s for the paired deck of buf16 at tt. The decks were the ones that ``signoff run signoff/sg13g2_stages.toml`` and ``signoff run signoff/stages.toml`` wrote, and the runs were made while the CI run above held cores 0 and 1. So the sg13g2 stages cost less a sample than the sky130 ones, as the estimate assumed.
 
 sginv8, the fifth sg13g2 stage, is left out of signoff/sg13g2_stages.toml (signoff/pending, miss:stage:sginv8), so its three benches are not in the measured time, and their time on two cores was not measured. The 21 minutes left under the limit are the room for them.
+
+Order rule
+----------
+
+The order rule of doc/pole_study.rst is run by ``adpole select`` when the reduction or a net changes, and not by CI. Run again on every stage under ``taskset -c 2,3`` with ``--jobs 2``, it took 180 s for the five sky130 stages and 162 s for the five sg13g2 stages, and buf16, where all 42 sets are tried, took 148 s of the first. The time of each stage is given beside its chosen orders in doc/pole_study.rst. Most of a stage's time where few sets are tried is the full net's linear transient at the 64 training points and three corners, which steps 6000 times a point. A set then costs 0.3 to 1.2 s a corner for its reduction and the one array pass over the training points.
+
+``make test`` re-runs the rule on one stage a kit, ``adpole select --check --stages buf1`` and ``adpole select --kit ihp-sg13g2 --check --stages sgbuf1``, which took 29.8 s and 28.3 s on the same two cores. Both stages pass at the first set.
+
+The stage benches play the document model and PRIMA at the committed orders, which are higher than the former 17 on inv8 (31), sgbuf4 (27), sgbuf16 (29) and sginv2 (24) and lower on buf1, sgbuf1 (9) and inv2 (14). In this change ``signoff run signoff/stages.toml`` took 914 s on cores 2 and 3 (666 s of spec rows and 248 s of faults, against 633 and 190 s in the run above), and ``signoff run signoff/sg13g2_stages.toml`` took 600 s (529 and 70 s, against 337 and 73 s), while ``python -m adpole.poles --sweep`` shared the two cores for 133 s of it.
