@@ -5,7 +5,7 @@ import math
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +15,7 @@ import scipy.sparse.linalg as spla
 
 from adpole.netlist import PARAMETERS, assemble_exact
 from adpole.reduce import BOX, SCALE_C, SCALE_G, vertices
+from adpole.shipped import Row
 
 ROOT = Path(__file__).resolve().parent.parent
 POLES = 5
@@ -558,17 +559,14 @@ def training_points(kit_name, box=BOX):
 
 
 def load_slope(index_1, index_2, values, x, y):
-    """Slope in index_2 of a table read bilinearly at (x, y), on the interval that liberty.bilinear uses."""
-    index_1 = np.asarray(index_1, dtype=float)
+    """Slope in index_2 of a table read bilinearly at (x, y), over the interval of index_2 that holds y."""
+    from adpole import liberty
+
     index_2 = np.asarray(index_2, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if values.shape != (index_1.size, index_2.size) or index_1.size < 2 or index_2.size < 2:
-        raise ValueError(f"a table of shape {values.shape} does not fit indices of {index_1.size} and {index_2.size}")
-    i = min(max(int(np.searchsorted(index_1, x)) - 1, 0), index_1.size - 2)
+    if index_2.size < 2:
+        raise ValueError(f"a table of {index_2.size} loads has no slope in load")
     j = min(max(int(np.searchsorted(index_2, y)) - 1, 0), index_2.size - 2)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    low = values[i, j] + (values[i + 1, j] - values[i, j]) * u
-    high = values[i, j + 1] + (values[i + 1, j + 1] - values[i, j + 1]) * u
+    low, high = (liberty.bilinear(index_1, index_2, values, x, load) for load in index_2[j:j + 2])
     return float((high - low) / (index_2[j + 1] - index_2[j]))
 
 
@@ -694,18 +692,12 @@ def rule_sets(operators):
     return sorted(((q, r) for q in RULE_Q for r in RULE_R), key=lambda pair: (pair[0] + pair[1] * operators, pair[0]))
 
 
-@dataclass
-class Choice:
-    stage: str
-    method: str
-    q: int
-    r: int
-    estimate: float
-    corner: str
-    where: str
-    order: int
-    sets: int
-    seconds: float
+@dataclass(frozen=True)
+class Choice(Row):
+    where: str = ""
+    order: int = 0
+    sets: int = 0
+    seconds: float = 0.0
 
 
 def order_rule(stage_name, corners, log=None, root=ROOT):
@@ -749,10 +741,8 @@ def order_rule(stage_name, corners, log=None, root=ROOT):
         if best is None or choice.estimate < best.estimate:
             best = choice
     else:
-        best.method = "moment"
-    best.sets = tried
-    best.seconds = clock.perf_counter() - started
-    return best
+        best = replace(best, method="moment")
+    return replace(best, sets=tried, seconds=clock.perf_counter() - started)
 
 
 def sweep(stage_name, corner, orders, seed=SEED, count=SAMPLES, emit=None, liberty=None):
