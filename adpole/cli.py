@@ -198,13 +198,13 @@ def command_select(args):
     else:
         done = [_rule(job) for job in jobs]
     found = {}
-    log = ROOT / "build" / "select"
-    log.mkdir(parents=True, exist_ok=True)
+    logs = ROOT / "build" / "select"
+    logs.mkdir(parents=True, exist_ok=True)
     for choice, lines in done:
         lines.append(f"{choice.stage}: {choice.method} ships, document q {choice.q} r {choice.r} (order "
                      f"{choice.order}), estimate {choice.estimate:.4f} of the bound at {choice.corner} "
                      f"({choice.where}), {choice.sets} sets in {choice.seconds:.1f} s")
-        (log / f"{choice.stage}.log").write_text("\n".join(lines) + "\n")
+        (logs / f"{choice.stage}.log").write_text("\n".join(lines) + "\n")
         for line in lines:
             print(line)
         found[choice.stage] = shipped.row_of(choice)
