@@ -49,3 +49,5 @@ The order rule of doc/pole_study.rst is run by ``adpole select`` when the reduct
 ``make test`` re-runs the rule on one stage a kit, ``adpole select --check --stages buf1`` and ``adpole select --kit ihp-sg13g2 --check --stages sgbuf1``, which took 29.8 s and 28.3 s on the same two cores. Both stages pass at the first set.
 
 The stage benches play the document model and PRIMA at the committed orders, which are higher than the former 17 on inv8 (31), sgbuf4 (27), sgbuf16 (29) and sginv2 (24) and lower on buf1, sgbuf1 (9) and inv2 (14). In this change ``signoff run signoff/stages.toml`` took 914 s on cores 2 and 3 (666 s of spec rows and 248 s of faults, against 633 and 190 s in the run above), and ``signoff run signoff/sg13g2_stages.toml`` took 600 s (529 and 70 s, against 337 and 73 s), while ``python -m adpole.poles --sweep`` shared the two cores for 133 s of it.
+
+A clean clone of this change at commit 67f71be, run as ``taskset -c 2,3 bash .ci/run`` with the cache empty, took 2405 s and ended with status 0 (987 tests passed and 5 expected failures, SIGNOFF PASS for all four configurations). Its signoff runs report the lock check as not applicable, because the clone did not sit beside the shared lock folder. The same configurations passed the lock check in the work tree.
