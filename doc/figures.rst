@@ -26,24 +26,24 @@ Error ratios of the reduced models
    * - buf1
      - tt
      - 0.0252
-     - 0.013
-     - 0.0293
+     - 0.0732
+     - 0.0292
      - 0.0254
      - 0.00118
      - 0.0297
    * - buf1
      - ss
-     - 0.0251
-     - 0.0131
-     - 0.0295
+     - 0.025
+     - 0.0729
+     - 0.0293
      - 0.0253
      - 0.00117
      - 0.0299
    * - buf1
      - ff
-     - 0.0261
-     - 0.0131
-     - 0.0292
+     - 0.026
+     - 0.0738
+     - 0.0291
      - 0.0262
      - 0.00118
      - 0.0296
@@ -73,73 +73,73 @@ Error ratios of the reduced models
      - 0.0332
    * - buf16
      - tt
-     - 0.0663
-     - 1.03
-     - 0.134
+     - 0.0248
+     - 0.473
+     - 0.0556
      - 0.0229
      - 0.0335
      - 0.0326
    * - buf16
      - ss
-     - 0.0372
-     - 1.02
-     - 0.0559
+     - 0.0222
+     - 0.467
+     - 0.0313
      - 0.0222
      - 0.0332
      - 0.0325
    * - buf16
      - ff
-     - 0.1
-     - 1.04
-     - 0.227
+     - 0.0281
+     - 0.473
+     - 0.104
      - 0.0246
      - 0.0346
      - 0.0326
    * - inv2
      - tt
-     - 0.0321
-     - 0.197
+     - 0.0318
+     - 0.309
      - 0.0337
      - 0.0295
      - 0.0116
      - 0.0345
    * - inv2
      - ss
-     - 0.0321
-     - 0.195
+     - 0.0319
+     - 0.307
      - 0.0339
      - 0.0307
      - 0.0115
      - 0.0346
    * - inv2
      - ff
-     - 0.0325
-     - 0.198
+     - 0.032
+     - 0.311
      - 0.0337
      - 0.0289
      - 0.0114
      - 0.0346
    * - inv8
      - tt
-     - 0.155
-     - 1.17
-     - 0.0473
+     - 0.0529
+     - 0.433
+     - 0.0331
      - 0.0291
      - 0.0345
      - 0.0344
    * - inv8
      - ss
-     - 0.108
-     - 1.17
-     - 0.0333
+     - 0.0449
+     - 0.43
+     - 0.0334
      - 0.0302
      - 0.0346
      - 0.0344
    * - inv8
      - ff
-     - 0.213
-     - 1.17
-     - 0.0779
+     - 0.0593
+     - 0.433
+     - 0.0333
      - 0.0287
      - 0.0344
      - 0.0344
@@ -158,22 +158,22 @@ First-order copy of the document model (played at tt only)
      - second-order net delay
    * - buf1
      - tt
-     - 0.142
-     - 0.114
-     - 0.167
-     - 0.013
+     - 0.139
+     - 0.0354
+     - 0.162
+     - 0.0732
    * - buf1
      - ss
      - not printed
      - not printed
      - not printed
-     - 0.0131
+     - 0.0729
    * - buf1
      - ff
      - not printed
      - not printed
      - not printed
-     - 0.0131
+     - 0.0738
    * - buf4
      - tt
      - 0.177
@@ -194,58 +194,58 @@ First-order copy of the document model (played at tt only)
      - 0.236
    * - buf16
      - tt
-     - 0.365
-     - 3.28
-     - 0.696
-     - 1.03
+     - 0.333
+     - 3.73
+     - 0.859
+     - 0.473
    * - buf16
      - ss
      - not printed
      - not printed
      - not printed
+     - 0.467
+   * - buf16
+     - ff
+     - not printed
+     - not printed
+     - not printed
+     - 0.473
+   * - inv2
+     - tt
+     - 0.201
      - 1.02
-   * - buf16
-     - ff
-     - not printed
-     - not printed
-     - not printed
-     - 1.04
-   * - inv2
-     - tt
-     - 0.204
-     - 1.22
-     - 0.242
-     - 0.197
+     - 0.229
+     - 0.309
    * - inv2
      - ss
      - not printed
      - not printed
      - not printed
-     - 0.195
+     - 0.307
    * - inv2
      - ff
      - not printed
      - not printed
      - not printed
-     - 0.198
+     - 0.311
    * - inv8
      - tt
-     - 0.528
-     - 4.08
-     - 0.639
-     - 1.17
+     - 0.459
+     - 4.21
+     - 0.707
+     - 0.433
    * - inv8
      - ss
      - not printed
      - not printed
      - not printed
-     - 1.17
+     - 0.43
    * - inv8
      - ff
      - not printed
      - not printed
      - not printed
-     - 1.17
+     - 0.433
 
 Where the worst errors occurred (sample, sink node and edge)
 ------------------------------------------------------------
@@ -262,21 +262,21 @@ Where the worst errors occurred (sample, sink node and edge)
      - document slew at
    * - buf1
      - tt
-     - factorial1 n11/fall
+     - factorial1 n25/fall
      - factorial1 n21/rise
-     - factorial1 n25/rise
+     - factorial2 n21/fall
      - factorial7 n15/rise
      - factorial7 n21/rise
    * - buf1
      - ss
-     - factorial1 n11/fall
+     - factorial1 n25/fall
      - factorial1 n21/rise
      - not printed
-     - factorial1 n25/rise
-     - factorial1 n21/rise
+     - factorial7 n15/rise
+     - factorial7 n21/rise
    * - buf1
      - ff
-     - factorial1 n11/fall
+     - factorial1 n25/fall
      - factorial1 n21/rise
      - not printed
      - factorial7 n15/rise
@@ -304,67 +304,67 @@ Where the worst errors occurred (sample, sink node and edge)
      - factorial7 n12/rise
    * - buf16
      - tt
-     - factorial1 n132/rise
+     - factorial1 n80/rise
      - factorial1 n37/fall
-     - factorial1 n19/rise
-     - factorial1 n132/fall
-     - factorial1 n120/fall
+     - factorial1 n24/rise
+     - factorial16 n72/rise
+     - factorial1 n27/fall
    * - buf16
      - ss
-     - factorial1 n132/rise
+     - factorial1 n80/rise
      - factorial1 n37/fall
      - not printed
-     - factorial9 n45/rise
-     - factorial1 n120/fall
+     - factorial7 n97/rise
+     - factorial7 n102/rise
    * - buf16
      - ff
-     - factorial1 n132/rise
+     - factorial1 n80/rise
      - factorial1 n37/fall
      - not printed
-     - factorial1 n132/fall
-     - factorial1 n120/fall
+     - factorial16 n72/rise
+     - factorial1 n45/fall
    * - inv2
      - tt
-     - factorial6 n21/fall
+     - factorial1 n21/fall
      - factorial1 n11/fall
      - factorial1 n15/fall
-     - factorial7 n25/rise
+     - factorial7 n15/rise
      - factorial7 n21/rise
    * - inv2
      - ss
-     - factorial6 n21/fall
+     - factorial1 n21/fall
      - factorial1 n11/fall
      - not printed
-     - factorial7 n25/rise
+     - factorial7 n15/rise
      - factorial7 n11/rise
    * - inv2
      - ff
-     - factorial6 n21/fall
+     - factorial1 n21/fall
      - factorial1 n11/fall
      - not printed
-     - factorial7 n25/rise
-     - factorial7 n25/rise
+     - factorial7 n15/rise
+     - factorial7 n15/rise
    * - inv8
      - tt
-     - factorial1 n87/rise
-     - factorial1 n41/fall
-     - factorial1 n65/fall
-     - factorial1 n87/fall
      - factorial1 n93/fall
+     - factorial1 n41/fall
+     - factorial1 n29/fall
+     - factorial1 n29/rise
+     - factorial7 n75/rise
    * - inv8
      - ss
-     - factorial1 n87/rise
+     - factorial1 n93/fall
      - factorial1 n41/fall
      - not printed
-     - factorial1 n87/fall
+     - factorial1 n29/rise
      - factorial7 n29/rise
    * - inv8
      - ff
-     - factorial1 n87/rise
+     - factorial1 n93/fall
      - factorial1 n75/fall
      - not printed
-     - factorial1 n87/rise
-     - factorial1 n93/rise
+     - factorial1 n29/rise
+     - factorial16 n25/rise
 
 Baselines
 ---------
@@ -380,20 +380,20 @@ Baselines
      - Elmore net delay
    * - buf1
      - tt
-     - 0.0249
-     - 0.0235
+     - 0.0258
+     - 0.0752
      - 0.0292
      - 0.000495
    * - buf1
      - ss
-     - 0.0249
-     - 0.0235
-     - 0.0294
+     - 0.0256
+     - 0.0742
+     - 0.0293
      - 0.000362
    * - buf1
      - ff
-     - 0.0257
-     - 0.0238
+     - 0.0266
+     - 0.0761
      - 0.0291
      - 0.000733
    * - buf4
@@ -416,57 +416,57 @@ Baselines
      - 0.058
    * - buf16
      - tt
-     - 0.0821
-     - 1.94
-     - 0.189
+     - 0.0666
+     - 1.24
+     - 0.138
      - 0.837
    * - buf16
      - ss
-     - 0.0558
-     - 1.92
-     - 0.105
+     - 0.0459
+     - 1.23
+     - 0.0773
      - 0.55
    * - buf16
      - ff
-     - 0.103
-     - 1.94
-     - 0.292
+     - 0.084
+     - 1.24
+     - 0.214
      - 0.891
    * - inv2
      - tt
-     - 0.0283
-     - 0.233
+     - 0.0278
+     - 0.29
      - 0.0336
      - 0.0338
    * - inv2
      - ss
-     - 0.0297
-     - 0.231
-     - 0.0339
+     - 0.0295
+     - 0.289
+     - 0.0338
      - 0.0224
    * - inv2
      - ff
-     - 0.0275
-     - 0.233
-     - 0.0337
+     - 0.0269
+     - 0.291
+     - 0.0336
      - 0.037
    * - inv8
      - tt
-     - 0.123
-     - 2.02
-     - 0.128
+     - 0.0901
+     - 1.18
+     - 0.0891
      - 0.826
    * - inv8
      - ss
-     - 0.0886
-     - 2
-     - 0.0891
+     - 0.0639
+     - 1.17
+     - 0.0623
      - 0.549
    * - inv8
      - ff
-     - 0.148
-     - 2.03
-     - 0.166
+     - 0.106
+     - 1.17
+     - 0.116
      - 0.873
 
 Dominant-pole errors of the shipped model
@@ -481,16 +481,16 @@ Dominant-pole errors of the shipped model
      - pole vertex %
    * - buf1
      - tt
-     - 1.02
-     - 1.45
+     - 8.08
+     - 11.6
    * - buf1
      - ss
-     - 1.02
-     - 1.45
+     - 8.09
+     - 11.6
    * - buf1
      - ff
-     - 1.02
-     - 1.45
+     - 8.08
+     - 11.6
    * - buf4
      - tt
      - 1.64
@@ -517,28 +517,28 @@ Dominant-pole errors of the shipped model
      - 0.163
    * - inv2
      - tt
-     - 1.45
-     - 2.46
+     - 4.5
+     - 7.53
    * - inv2
      - ss
-     - 1.45
-     - 2.45
+     - 4.49
+     - 7.53
    * - inv2
      - ff
-     - 1.45
-     - 2.46
+     - 4.5
+     - 7.53
    * - inv8
      - tt
-     - 0.138
-     - 0.171
+     - 1.18
+     - 1.72
    * - inv8
      - ss
-     - 0.138
-     - 0.172
+     - 1.18
+     - 1.72
    * - inv8
      - ff
-     - 0.138
-     - 0.171
+     - 1.18
+     - 1.72
 
 SPEF and OpenSTA
 ----------------
@@ -684,7 +684,7 @@ Sink load and self-checks
      - 0
      - 1
      - 3.12e-15
-     - 8.68e-16
+     - 8.51e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -696,7 +696,7 @@ Sink load and self-checks
      - 0
      - 1
      - 3.12e-15
-     - 8.76e-16
+     - 8.46e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -708,7 +708,7 @@ Sink load and self-checks
      - 0
      - 1
      - 3.12e-15
-     - 8.65e-16
+     - 8.54e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -792,7 +792,7 @@ Sink load and self-checks
      - 0
      - 1
      - 5.82e-15
-     - 5.98e-16
+     - 5.85e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -804,7 +804,7 @@ Sink load and self-checks
      - 0
      - 1
      - 5.82e-15
-     - 5.95e-16
+     - 5.88e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -816,7 +816,7 @@ Sink load and self-checks
      - 0
      - 1
      - 5.82e-15
-     - 5.75e-16
+     - 5.8e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -828,7 +828,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.36e-14
-     - 7.56e-16
+     - 9.16e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -840,7 +840,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.36e-14
-     - 9.68e-16
+     - 9.44e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -852,7 +852,7 @@ Sink load and self-checks
      - 0
      - 1
      - 1.36e-14
-     - 8.1e-16
+     - 8.4e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -1409,138 +1409,138 @@ Orders and time
    * - buf1
      - tt
      - 60
-     - 17
+     - 9
      - 29
-     - 17
-     - 0.113
-     - 0.246
-     - 0.427
-   * - buf1
-     - ss
-     - 60
-     - 17
-     - 29
-     - 17
-     - 0.117
-     - 0.175
-     - 0.401
-   * - buf1
-     - ff
-     - 60
-     - 17
-     - 29
-     - 17
-     - 0.175
-     - 0.152
-     - 0.348
-   * - buf4
-     - tt
-     - 219
-     - 17
-     - 29
-     - 17
+     - 9
+     - 0.102
+     - 0.0913
      - 0.343
-     - 0.315
-     - 0.511
+   * - buf1
+     - ss
+     - 60
+     - 9
+     - 29
+     - 9
+     - 0.106
+     - 0.0927
+     - 0.365
+   * - buf1
+     - ff
+     - 60
+     - 9
+     - 29
+     - 9
+     - 0.0996
+     - 0.0877
+     - 0.34
+   * - buf4
+     - tt
+     - 219
+     - 17
+     - 29
+     - 17
+     - 0.324
+     - 0.261
+     - 0.492
    * - buf4
      - ss
      - 219
      - 17
      - 29
      - 17
-     - 0.443
-     - 0.313
-     - 0.641
+     - 0.358
+     - 0.277
+     - 0.51
    * - buf4
      - ff
      - 219
      - 17
      - 29
      - 17
-     - 0.348
+     - 0.406
      - 0.26
-     - 0.481
+     - 0.467
    * - buf16
      - tt
      - 741
-     - 17
+     - 31
      - 29
-     - 17
-     - 1.68
-     - 0.988
-     - 1.4
+     - 31
+     - 1.27
+     - 1.34
+     - 1.46
    * - buf16
      - ss
      - 741
-     - 17
+     - 31
      - 29
-     - 17
-     - 1.76
-     - 1.06
-     - 1.32
+     - 31
+     - 1.27
+     - 1.38
+     - 1.27
    * - buf16
      - ff
      - 741
-     - 17
+     - 31
      - 29
-     - 17
-     - 1.26
-     - 0.865
+     - 31
+     - 1.24
+     - 1.32
      - 1.24
    * - inv2
      - tt
      - 173
-     - 17
+     - 14
      - 29
-     - 17
-     - 0.244
-     - 0.174
-     - 0.463
+     - 14
+     - 0.225
+     - 0.151
+     - 0.37
    * - inv2
      - ss
      - 173
-     - 17
+     - 14
      - 29
-     - 17
-     - 0.317
-     - 0.185
-     - 0.414
+     - 14
+     - 0.229
+     - 0.142
+     - 0.381
    * - inv2
      - ff
      - 173
-     - 17
+     - 14
      - 29
-     - 17
-     - 0.282
-     - 0.177
-     - 0.357
+     - 14
+     - 0.213
+     - 0.136
+     - 0.356
    * - inv8
      - tt
      - 620
-     - 17
+     - 31
      - 29
-     - 17
-     - 1.06
-     - 0.601
-     - 1.04
+     - 31
+     - 1.03
+     - 0.798
+     - 0.734
    * - inv8
      - ss
      - 620
-     - 17
+     - 31
      - 29
-     - 17
-     - 1.05
-     - 0.473
-     - 0.802
+     - 31
+     - 1.02
+     - 0.839
+     - 0.794
    * - inv8
      - ff
      - 620
-     - 17
+     - 31
      - 29
-     - 17
-     - 0.88
-     - 0.447
-     - 0.746
+     - 31
+     - 0.851
+     - 0.769
+     - 0.716
 
 Taylor table
 ------------
@@ -1834,18 +1834,18 @@ The tables hold the figures of the sg13g2 stages, with the drivers and sinks of 
 
 Runs:
 
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/fast``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/slow``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/typ``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/fast``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/slow``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/typ``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/fast``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/slow``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/typ``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/fast``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/slow``
-- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/typ``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf1/fast``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf1/slow``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf1/typ``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf16/fast``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf16/slow``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf16/typ``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf4/fast``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf4/slow``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf4/typ``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sginv2/fast``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sginv2/slow``
+- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sginv2/typ``
 
 Error ratios of the reduced models
 ----------------------------------
@@ -1863,97 +1863,97 @@ Error ratios of the reduced models
      - moment slew
    * - sgbuf1
      - typ
-     - 0.0152
-     - 0.0978
-     - 0.025
+     - 0.0168
+     - 0.211
+     - 0.0246
      - 0.0151
      - 0.00372
      - 0.0255
    * - sgbuf1
      - slow
-     - 0.0162
-     - 0.096
-     - 0.0253
+     - 0.0172
+     - 0.205
+     - 0.025
      - 0.0162
      - 0.00372
      - 0.0255
    * - sgbuf1
      - fast
-     - 0.0153
-     - 0.0998
-     - 0.0241
+     - 0.0202
+     - 0.218
+     - 0.0401
      - 0.0138
      - 0.00371
      - 0.0245
    * - sgbuf4
      - typ
-     - 0.0882
-     - 0.751
-     - 0.0921
+     - 0.0544
+     - 0.488
+     - 0.0577
      - 0.0171
      - 0.0325
      - 0.0309
    * - sgbuf4
      - slow
-     - 0.0506
-     - 0.741
-     - 0.0389
+     - 0.0367
+     - 0.481
+     - 0.0329
      - 0.018
      - 0.0319
      - 0.0306
    * - sgbuf4
      - fast
-     - 0.141
-     - 0.734
-     - 0.168
+     - 0.0893
+     - 0.473
+     - 0.111
      - 0.0159
      - 0.0333
      - 0.0307
    * - sgbuf16
      - typ
-     - 1.04
-     - 1.6
-     - 0.897
+     - 0.309
+     - 0.478
+     - 0.383
      - 0.0225
      - 0.0318
      - 0.0312
    * - sgbuf16
      - slow
-     - 0.819
-     - 1.44
-     - 0.789
+     - 0.236
+     - 0.551
+     - 0.334
      - 0.0217
      - 0.0329
      - 0.0312
    * - sgbuf16
      - fast
-     - 1.19
-     - 1.67
-     - 0.936
+     - 0.359
+     - 0.5
+     - 0.401
      - 0.0235
      - 0.0311
      - 0.031
    * - sginv2
      - typ
-     - 0.0391
-     - 0.503
-     - 0.0365
+     - 0.028
+     - 0.313
+     - 0.0318
      - 0.0253
      - 0.033
      - 0.0333
    * - sginv2
      - slow
-     - 0.0268
-     - 0.494
-     - 0.0321
+     - 0.0291
+     - 0.307
+     - 0.0325
      - 0.0272
      - 0.0334
      - 0.0334
    * - sginv2
      - fast
-     - 0.0549
-     - 0.515
-     - 0.0621
+     - 0.03
+     - 0.322
+     - 0.0383
      - 0.0233
      - 0.033
      - 0.0325
@@ -1972,76 +1972,76 @@ First-order copy of the document model (played at typ only)
      - second-order net delay
    * - sgbuf1
      - typ
-     - 0.103
-     - 0.276
-     - 0.167
-     - 0.0978
+     - 0.0839
+     - 0.0836
+     - 0.136
+     - 0.211
    * - sgbuf1
      - slow
      - not printed
      - not printed
      - not printed
-     - 0.096
+     - 0.205
    * - sgbuf1
      - fast
      - not printed
      - not printed
      - not printed
-     - 0.0998
+     - 0.218
    * - sgbuf4
      - typ
-     - 0.374
-     - 3.21
-     - 0.852
-     - 0.751
+     - 0.428
+     - 3.65
+     - 0.923
+     - 0.488
    * - sgbuf4
      - slow
      - not printed
      - not printed
      - not printed
-     - 0.741
+     - 0.481
    * - sgbuf4
      - fast
      - not printed
      - not printed
      - not printed
-     - 0.734
+     - 0.473
    * - sgbuf16
      - typ
-     - 1.97
-     - 3.11
-     - 2.13
-     - 1.6
+     - 1.82
+     - 2.81
+     - 2.76
+     - 0.478
    * - sgbuf16
      - slow
      - not printed
      - not printed
      - not printed
-     - 1.44
+     - 0.551
    * - sgbuf16
      - fast
      - not printed
      - not printed
      - not printed
-     - 1.67
+     - 0.5
    * - sginv2
      - typ
-     - 0.315
-     - 3.1
-     - 0.517
-     - 0.503
+     - 0.331
+     - 3.53
+     - 0.559
+     - 0.313
    * - sginv2
      - slow
      - not printed
      - not printed
      - not printed
-     - 0.494
+     - 0.307
    * - sginv2
      - fast
      - not printed
      - not printed
      - not printed
-     - 0.515
+     - 0.322
 
 Where the worst errors occurred (sample, sink node and edge)
 ------------------------------------------------------------
@@ -2060,9 +2060,9 @@ Where the worst errors occurred (sample, sink node and edge)
      - typ
      - factorial1 n15/rise
      - factorial1 n15/rise
-     - factorial1 n11/rise
+     - factorial5 n11/fall
      - factorial7 n21/rise
-     - factorial7 n21/rise
+     - factorial16 n15/rise
    * - sgbuf1
      - slow
      - factorial1 n15/rise
@@ -2075,71 +2075,71 @@ Where the worst errors occurred (sample, sink node and edge)
      - factorial1 n15/rise
      - factorial1 n15/rise
      - not printed
-     - factorial16 n25/rise
-     - factorial7 n21/fall
+     - factorial6 n15/rise
+     - factorial6 n21/rise
    * - sgbuf4
      - typ
-     - factorial1 n33/rise
+     - factorial1 n20/rise
      - factorial1 n12/fall
-     - factorial6 n38/rise
-     - factorial1 n33/fall
-     - factorial1 n38/fall
+     - factorial1 n23/rise
+     - factorial1 n20/fall
+     - factorial1 n23/fall
    * - sgbuf4
      - slow
-     - factorial1 n33/rise
+     - factorial1 n20/rise
      - factorial1 n12/rise
      - not printed
-     - factorial1 n33/fall
-     - factorial16 n23/rise
+     - factorial1 n23/fall
+     - factorial16 n20/rise
    * - sgbuf4
      - fast
-     - factorial1 n33/rise
+     - factorial1 n20/rise
      - factorial1 n23/fall
      - not printed
-     - factorial1 n33/fall
-     - factorial1 n30/fall
+     - factorial1 n20/fall
+     - factorial1 n23/fall
    * - sgbuf16
      - typ
-     - factorial1 n80/fall
+     - factorial1 n45/fall
      - factorial7 n34/rise
-     - factorial6 n57/fall
-     - factorial1 n80/fall
-     - factorial1 n150/fall
+     - factorial1 n153/fall
+     - factorial1 n45/fall
+     - factorial1 n19/fall
    * - sgbuf16
      - slow
-     - factorial1 n80/fall
+     - factorial16 n37/rise
      - factorial7 n34/rise
      - not printed
-     - factorial1 n80/fall
-     - factorial1 n153/fall
+     - factorial1 n45/fall
+     - factorial1 n34/fall
    * - sgbuf16
      - fast
-     - factorial1 n80/fall
+     - factorial1 n45/fall
      - factorial1 n143/rise
      - not printed
-     - factorial1 n80/fall
-     - factorial1 n153/fall
+     - factorial1 n45/fall
+     - factorial1 n19/fall
    * - sginv2
      - typ
-     - factorial1 n15/fall
      - factorial1 n11/fall
      - factorial1 n11/fall
-     - factorial6 n15/rise
-     - factorial16 n15/fall
+     - factorial1 n25/fall
+     - factorial7 n25/fall
+     - factorial7 n21/fall
    * - sginv2
      - slow
-     - factorial1 n15/fall
+     - factorial1 n11/fall
      - factorial1 n11/rise
      - not printed
-     - factorial16 n21/fall
+     - factorial7 n25/fall
      - factorial7 n21/rise
    * - sginv2
      - fast
-     - factorial1 n15/fall
+     - factorial1 n11/fall
      - factorial1 n11/rise
      - not printed
-     - factorial6 n15/rise
-     - factorial1 n21/rise
+     - factorial16 n11/fall
+     - factorial16 n11/rise
 
 Baselines
 ---------
@@ -2155,75 +2155,75 @@ Baselines
      - Elmore net delay
    * - sgbuf1
      - typ
-     - 0.0133
-     - 0.0654
-     - 0.0244
+     - 0.0266
+     - 0.26
+     - 0.0242
      - 0.0207
    * - sgbuf1
      - slow
-     - 0.0149
-     - 0.0635
-     - 0.025
+     - 0.018
+     - 0.243
+     - 0.0249
      - 0.012
    * - sgbuf1
      - fast
-     - 0.0124
-     - 0.0677
-     - 0.0231
+     - 0.042
+     - 0.279
+     - 0.0263
      - 0.0355
    * - sgbuf4
      - typ
-     - 0.127
-     - 1.15
-     - 0.175
+     - 0.0671
+     - 0.642
+     - 0.102
      - 1.33
    * - sgbuf4
      - slow
-     - 0.0718
-     - 1.1
-     - 0.0765
+     - 0.0447
+     - 0.629
+     - 0.0547
      - 0.786
    * - sgbuf4
      - fast
-     - 0.207
-     - 1.15
-     - 0.308
+     - 0.102
+     - 0.648
+     - 0.169
      - 1.86
    * - sgbuf16
      - typ
-     - 1.08
-     - 2.2
-     - 1.46
+     - 0.464
+     - 0.741
+     - 0.678
      - 5.04
    * - sgbuf16
      - slow
-     - 0.7
-     - 2.48
-     - 1.04
+     - 0.333
+     - 0.804
+     - 0.574
      - 2.87
    * - sgbuf16
      - fast
-     - 1.39
-     - 2.35
-     - 1.64
+     - 0.549
+     - 0.784
+     - 0.715
      - 5.92
    * - sginv2
      - typ
-     - 0.0399
-     - 0.636
-     - 0.0494
+     - 0.0336
+     - 0.51
+     - 0.0322
      - 0.702
    * - sginv2
      - slow
-     - 0.028
-     - 0.627
-     - 0.0317
+     - 0.0267
+     - 0.502
+     - 0.0321
      - 0.413
    * - sginv2
      - fast
-     - 0.0585
-     - 0.649
-     - 0.0876
+     - 0.045
+     - 0.522
+     - 0.0573
      - 1.17
 
 Dominant-pole errors of the shipped model
@@ -2238,52 +2238,52 @@ Dominant-pole errors of the shipped model
      - pole vertex %
    * - sgbuf1
      - typ
-     - 1.2
-     - 2.22
+     - 5.62
+     - 7.56
    * - sgbuf1
      - slow
-     - 1.18
-     - 2.2
+     - 5.63
+     - 7.56
    * - sgbuf1
      - fast
-     - 1.21
-     - 2.24
+     - 5.61
+     - 7.56
    * - sgbuf4
      - typ
-     - 1.71
-     - 2.53
+     - 1.25
+     - 1.7
    * - sgbuf4
      - slow
-     - 1.71
-     - 2.52
+     - 1.24
+     - 1.69
    * - sgbuf4
      - fast
+     - 1.25
      - 1.71
-     - 2.54
    * - sgbuf16
      - typ
-     - 0.118
-     - 0.154
+     - 1.66
+     - 2.32
    * - sgbuf16
      - slow
-     - 0.119
-     - 0.155
+     - 1.66
+     - 2.32
    * - sgbuf16
      - fast
-     - 0.117
-     - 0.152
+     - 1.66
+     - 2.33
    * - sginv2
      - typ
-     - 1.61
-     - 2.41
+     - 1.02
+     - 1.41
    * - sginv2
      - slow
-     - 1.61
-     - 2.4
+     - 1.02
+     - 1.4
    * - sginv2
      - fast
-     - 1.61
-     - 2.41
+     - 1.02
+     - 1.41
 
 SPEF and OpenSTA
 ----------------
@@ -2407,7 +2407,7 @@ Sink load and self-checks
      - 2.26
      - 2.22e-13
      - 1.08e-14
-     - 3.74e-16
+     - 3.28e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2419,7 +2419,7 @@ Sink load and self-checks
      - 2.12
      - 0
      - 1.08e-14
-     - 3.56e-16
+     - 3.5e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2431,7 +2431,7 @@ Sink load and self-checks
      - 2.45
      - 0
      - 1.08e-14
-     - 3.72e-16
+     - 3.52e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2443,7 +2443,7 @@ Sink load and self-checks
      - 2.26
      - 2.22e-13
      - 5.18e-14
-     - 4.5e-16
+     - 5.38e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2455,7 +2455,7 @@ Sink load and self-checks
      - 2.12
      - 0
      - 5.18e-14
-     - 4.94e-16
+     - 5.19e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2467,7 +2467,7 @@ Sink load and self-checks
      - 2.45
      - 0
      - 5.18e-14
-     - 4.08e-16
+     - 4.25e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2479,7 +2479,7 @@ Sink load and self-checks
      - 2.26
      - 2.22e-13
      - 3.97e-14
-     - 9.36e-16
+     - 1.41e-15
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2491,7 +2491,7 @@ Sink load and self-checks
      - 2.12
      - 0
      - 3.97e-14
-     - 8.9e-16
+     - 1.23e-15
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2503,7 +2503,7 @@ Sink load and self-checks
      - 2.45
      - 0
      - 3.97e-14
-     - 9.66e-16
+     - 1.61e-15
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2515,7 +2515,7 @@ Sink load and self-checks
      - 2.26
      - 2.22e-13
      - 9.43e-15
-     - 4.5e-16
+     - 4.69e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -2527,7 +2527,7 @@ Sink load and self-checks
      - 2.12
      - 0
      - 9.43e-15
-     - 6.65e-16
+     - 6.45e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -2539,7 +2539,7 @@ Sink load and self-checks
      - 2.45
      - 0
      - 9.43e-15
-     - 5.08e-16
+     - 5.19e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -2564,108 +2564,108 @@ Orders and time
    * - sgbuf1
      - typ
      - 53
-     - 17
+     - 9
      - 29
-     - 17
+     - 9
      - not printed
      - not printed
      - not printed
    * - sgbuf1
      - slow
      - 53
-     - 17
+     - 9
      - 29
-     - 17
+     - 9
      - not printed
      - not printed
      - not printed
    * - sgbuf1
      - fast
      - 53
-     - 17
+     - 9
      - 29
-     - 17
+     - 9
      - not printed
      - not printed
      - not printed
    * - sgbuf4
      - typ
      - 197
-     - 17
+     - 27
      - 29
-     - 17
+     - 27
      - not printed
      - not printed
      - not printed
    * - sgbuf4
      - slow
      - 197
-     - 17
+     - 27
      - 29
-     - 17
+     - 27
      - not printed
      - not printed
      - not printed
    * - sgbuf4
      - fast
      - 197
-     - 17
+     - 27
      - 29
-     - 17
+     - 27
      - not printed
      - not printed
      - not printed
    * - sgbuf16
      - typ
      - 662
-     - 17
      - 29
-     - 17
+     - 29
+     - 29
      - not printed
      - not printed
      - not printed
    * - sgbuf16
      - slow
      - 662
-     - 17
      - 29
-     - 17
+     - 29
+     - 29
      - not printed
      - not printed
      - not printed
    * - sgbuf16
      - fast
      - 662
-     - 17
      - 29
-     - 17
+     - 29
+     - 29
      - not printed
      - not printed
      - not printed
    * - sginv2
      - typ
      - 151
-     - 17
+     - 24
      - 28
-     - 17
+     - 24
      - not printed
      - not printed
      - not printed
    * - sginv2
      - slow
      - 151
-     - 17
+     - 24
      - 28
-     - 17
+     - 24
      - not printed
      - not printed
      - not printed
    * - sginv2
      - fast
      - 151
-     - 17
+     - 24
      - 28
-     - 17
+     - 24
      - not printed
      - not printed
      - not printed
