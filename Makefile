@@ -8,7 +8,7 @@ export PYTHONPATH := .
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: run test clean
+.PHONY: run test corners clean
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -44,6 +44,17 @@ test: $(VENV)/installed
 	$(PYTHON) -m adpole baseline check --corner typ
 	$(PYTHON) -m adpole baseline check --corner slow
 	$(PYTHON) -m adpole baseline check --corner fast
+
+# every corner that the kits ship a Liberty for, kept out of make test
+corners: $(VENV)/installed
+	$(PYTHON) -m adpole.characterise --corners all
+	$(PYTHON) -m adpole.characterise --kit ihp-sg13g2 --corners all
+	signoff run signoff/lpflow_corners.toml
+	signoff run signoff/sg13g2_corners.toml
+	$(PYTHON) -m adpole.liberty_report --corners all --signoff build/signoff/lpflow_corners --output build/reports/liberty_corners
+	$(PYTHON) -m adpole.liberty_report --kit ihp-sg13g2 --corners all --signoff build/signoff/sg13g2_corners --output build/reports/liberty_sg13g2_corners
+	$(PYTHON) -m adpole.synth --corners all
+	$(PYTHON) -m adpole.synth --kit ihp-sg13g2 --corners all
 
 clean:
 	rm -rf build

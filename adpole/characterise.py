@@ -668,6 +668,10 @@ def write_corner(corner, results, command, output=None, log=print, kit_name=kit.
                             f"{result['between']['where']}")
             continue
         written.append(cell_model(result, kitcorner))
+    measured = [result for result in results if "seconds" in result]
+    if measured:
+        log(f"corner {corner}: characterisation took {sum(result['seconds'] for result in measured):.1f} s, "
+            f"one core a cell, cells measured {len(measured)}")
     for line in left_out:
         log(f"left out {line}")
     for line in failed:
@@ -715,26 +719,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adpole.characterise")
     parser.add_argument("--kit", choices=list(LIBRARIES), default=kit.KIT)
     parser.add_argument("--corners", nargs="+", required=True,
-                        choices=[name for description in kit.KITS.values() for name in description.corner_table])
+                        help="CI corners (tt ss ff, typ slow fast), corners by the kit's own name, or all of them")
     parser.add_argument("--cells", nargs="+", choices=[cell for _, cells in LIBRARIES.values() for cell in cells])
     parser.add_argument("--no-cache", action="store_true")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--output", help="write the library here instead of build/lib/CORNER (one corner only)")
     args = parser.parse_args(argv)
-    description = kit.describe(args.kit)
     _, kit_cells = LIBRARIES[args.kit]
-    other = [corner for corner in args.corners if corner not in description.corner_table]
-    if other:
-        parser.error(f"corner {', '.join(other)} is not one of {', '.join(description.corner_table)} of kit {args.kit}")
+    try:
+        corners = kit.corner_names(args.kit, args.corners)
+    except kit.KitError as error:
+        parser.error(str(error))
     cells = args.cells or list(kit_cells)
     other = [cell for cell in cells if cell not in kit_cells]
     if other:
         parser.error(f"cell {', '.join(other)} is not one of the cells characterised for kit {args.kit}")
-    if args.output and len(args.corners) != 1:
+    if args.output and len(corners) != 1:
         parser.error("--output takes exactly one corner")
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
-    return run(args.corners, cells, not args.no_cache, args.jobs, args.output, kit_name=args.kit)
+    return run(corners, cells, not args.no_cache, args.jobs, args.output, kit_name=args.kit)
 
 
 if __name__ == "__main__":

@@ -56,16 +56,23 @@ class Kit:
     rc_corner_lefs: tuple = ()
     rcx_rules: tuple = ()
     rcx_metals: tuple = ()
+    corner_file: str = ""
+    sections: tuple = ()
 
     @property
     def corner_table(self) -> dict[str, Corner]:
         return {corner.name: corner for corner in self.corners}
 
-    def corner(self, name: str) -> Corner:
+    def corner(self, name: str, pdk_root: str | None = None) -> Corner:
+        """A CI corner by its short name, or a shipped corner by the kit's own name, read from its Liberty."""
         table = self.corner_table
-        if name not in table:
-            raise KitError(f"corner {name!r} is not one of {', '.join(table)} of kit {self.name}")
-        return table[name]
+        if name in table:
+            return table[name]
+        if self.corner_file:
+            shipped = shipped_table(self.name, pdk_root)
+            if name in shipped:
+                return shipped[name]
+        raise KitError(f"corner {name!r} is not one of {', '.join(table)} of kit {self.name}")
 
 
 SKY130 = Kit(
@@ -109,6 +116,10 @@ SKY130 = Kit(
         ("max", "libs.tech/openlane/rules.openrcx.sky130A.max.calibre"),
     ),
     rcx_metals=(("met2", 3), ("met3", 4), ("met4", 5)),
+    # a ccsnoise file adds noise models to a corner that has its own file, so it is read as a repeat and skipped
+    corner_file=r"sky130_fd_sc_hd__(?P<name>(?P<process>tt|ss|ff)_(?P<temperature>n?[0-9]+)C_(?P<voltage>[0-9]+v[0-9]+))"
+                r"(?P<repeat>_ccsnoise)?\.lib",
+    sections=(("tt", "tt"), ("ss", "ss"), ("ff", "ff")),
 )
 
 SG13G2 = Kit(
@@ -129,6 +140,8 @@ SG13G2 = Kit(
     supply_cell="sg13g2_buf_1",
     ground_pins=("VSS",),
     osdi=("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi"),
+    corner_file=r"sg13g2_stdcell_(?P<name>(?P<process>typ|slow|fast)_(?P<voltage>[0-9]+p[0-9]+)V_(?P<temperature>m?[0-9]+)C)\.lib",
+    sections=(("typ", "mos_tt"), ("slow", "mos_ss"), ("fast", "mos_ff")),
 )
 
 KITS = {description.name: description for description in (SKY130, SG13G2)}
@@ -703,6 +716,113 @@ def load_corner(name: str, cells: tuple[str, ...], kit: str = KIT, pdk_root: str
     return KitCorner(corner=corner, tech=tech, library=library, models=models, plain_netlist=plain_netlist,
                      kit=description, osdi=osdi, supplies=supplies, related_power=related_power,
                      related_ground=related_ground)
+
+
+# shipped corners
+
+def _name_number(text: str) -> float:
+    """1v28 and 1p20 as 1.28 and 1.20 volts, n40 and m40 as -40 degrees."""
+    sign = -1.0 if text[0] in "nm" else 1.0
+    return sign * float(re.sub(r"[vp]", ".", text.lstrip("nm")))
+
+
+def _liberty_header(path: Path) -> str:
+    """The text of a Liberty file up to its first cell group, read in pieces to spare the cell tables."""
+    first_cell = re.compile(FIRST_CELL.pattern.encode(), re.MULTILINE)
+    data = b""
+    try:
+        with path.open("rb") as handle:
+            while piece := handle.read(1 << 18):
+                data += piece
+                first = first_cell.search(data)
+                if first:
+                    return _decode(data[:first.start()], path)
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror}") from None
+    raise KitError(f"{path}: no cell group found, so the library header has no end")
+
+
+def read_corner(path, description: Kit) -> tuple[Corner, str]:
+    """The corner of one kit Liberty file, with the repeat suffix of its name ('' for a plain corner file).
+
+    The process word of the name chooses the models section, and the rail and temperature are read from the
+    header, which must agree with the name.
+    """
+    path = Path(path)
+    match = re.fullmatch(description.corner_file, path.name)
+    if not match:
+        raise KitError(f"{path}: the name is not a corner Liberty of kit {description.name}")
+    name = match.group("name")
+    sections = dict(description.sections)
+    text = _liberty_header(path)
+    library = _parse(text + "\n}\n", path, 1, "library header")
+    if library.group_name != "library":
+        raise KitError(f"{path}: top group is {library.group_name}, not library")
+    conditions = _operating_conditions(library, path)
+    voltage = _name_number(match.group("voltage"))
+    temperature = _name_number(match.group("temperature"))
+    stated = (
+        ("nom_voltage", _number(_single(library, "nom_voltage", path, "library"), "nom_voltage", path, "library"),
+         voltage),
+        ("nom_temperature", _number(_single(library, "nom_temperature", path, "library"), "nom_temperature", path,
+                                    "library", FINITE), temperature),
+        ("operating_conditions voltage", conditions["voltage"], voltage),
+        ("operating_conditions temperature", conditions["temperature"], temperature),
+    )
+    for attribute, found, named in stated:
+        if abs(found - named) > 1e-9 * max(1.0, abs(named)):
+            raise KitError(f"{path}: {attribute} is {found:g}, the file name {path.name} says {named:g}")
+    corner = Corner(name, sections[match.group("process")], voltage, temperature, path.name)
+    return corner, match.groupdict().get("repeat") or ""
+
+
+@functools.lru_cache(maxsize=8)
+def _shipped_table(kit: str, folder: Path, stamps: tuple) -> tuple[Corner, ...]:
+    description = describe(kit)
+    corners = {}
+    repeated = []
+    for path in sorted(folder.glob("*.lib")):
+        corner, repeat = read_corner(path, description)
+        if repeat:
+            repeated.append((path, corner))
+            continue
+        if corner.name in corners:
+            raise KitError(f"{path}: corner {corner.name} is also read from {corners[corner.name].liberty}")
+        corners[corner.name] = corner
+    for path, corner in repeated:
+        if corner.name not in corners:
+            raise KitError(f"{path}: skipped as a repeat, but no corner file {corner.name} is listed")
+    if not corners:
+        raise KitError(f"{folder}: no corner Liberty of kit {kit} found")
+    return tuple(corners.values())
+
+
+def shipped_corners(kit: str = KIT, pdk_root: str | None = None) -> tuple[Corner, ...]:
+    """Every corner that the kit ships a Liberty for, in the order of the file names."""
+    folder = kit_root(kit, pdk_root) / describe(kit).liberty_dir
+    return _shipped_table(kit, folder, tuple((path.name, _stamp(path)) for path in sorted(folder.glob("*.lib"))))
+
+
+def shipped_table(kit: str = KIT, pdk_root: str | None = None) -> dict[str, Corner]:
+    return {corner.name: corner for corner in shipped_corners(kit, pdk_root)}
+
+
+def corner_names(kit: str, words, pdk_root: str | None = None) -> list[str]:
+    """The corners named on a command line: CI short names or shipped names, or 'all' for every shipped corner."""
+    description = describe(kit)
+    words = list(words)
+    if "all" in words:
+        if len(words) != 1:
+            raise KitError("corner all takes no other corner beside it")
+        return list(shipped_table(kit, pdk_root))
+    for word in words:
+        if word not in description.corner_table and word not in shipped_table(kit, pdk_root):
+            raise KitError(f"corner {word} is not one of {', '.join(description.corner_table)} of kit {kit}, "
+                           "nor a corner of its Liberty files")
+    repeated = sorted({word for word in words if words.count(word) > 1})
+    if repeated:
+        raise KitError(f"corner {', '.join(repeated)} is named more than once")
+    return words
 
 
 def extrapolated(corner: Corner) -> bool:

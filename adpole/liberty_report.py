@@ -151,13 +151,12 @@ def main(argv=None):
                                           "(build/signoff/lpflow or build/signoff/sg13g2)")
     parser.add_argument("--output", help="folder of the histograms and summary.csv")
     parser.add_argument("--corners", nargs="+",
-                        choices=[name for description in kit.KITS.values() for name in description.corner_table])
+                        help="CI corners (the default), corners by the kit's own name, or all of them")
     args = parser.parse_args(argv)
-    table = kit.describe(args.kit).corner_table
-    corners = args.corners or list(table)
-    other = [corner for corner in corners if corner not in table]
-    if other:
-        parser.error(f"corner {', '.join(other)} is not one of {', '.join(table)} of kit {args.kit}")
+    try:
+        corners = kit.corner_names(args.kit, args.corners or kit.describe(args.kit).corner_table)
+    except kit.KitError as error:
+        parser.error(str(error))
     signoff = Path(args.signoff) if args.signoff else FOLDERS[args.kit][0]
     try:
         reference = {corner: reference_errors(signoff / "models" / f"reference.{corner}.csv") for corner in corners}

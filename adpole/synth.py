@@ -193,14 +193,13 @@ def main(argv=None):
                                      description="map the kit's clock design with each corner's written Liberty")
     parser.add_argument("--kit", choices=list(DESIGNS), default=kit.KIT)
     parser.add_argument("--corners", nargs="+",
-                        choices=[name for description in kit.KITS.values() for name in description.corner_table])
+                        help="CI corners (the default), corners by the kit's own name, or all of them")
     parser.add_argument("--liberty", help="another Liberty to map with, instead of the corner's written one")
     args = parser.parse_args(argv)
-    table = kit.describe(args.kit).corner_table
-    corners = args.corners or list(table)
-    other = [corner for corner in corners if corner not in table]
-    if other:
-        parser.error(f"corner {', '.join(other)} is not one of {', '.join(table)} of kit {args.kit}")
+    try:
+        corners = kit.corner_names(args.kit, args.corners or kit.describe(args.kit).corner_table)
+    except kit.KitError as error:
+        parser.error(str(error))
     if args.liberty and len(corners) != 1:
         parser.error("--liberty needs exactly one corner")
     design = DESIGNS[args.kit]
