@@ -816,11 +816,22 @@ def test_report_of_the_sg13g2_configuration_by_hand(tmp_path, capsys):
                         [(SG_BUFFER, table, "0 0", own, 100.0) for table in liberty.TIMING_TABLES])
     arcs_report(signoff / "report.json", [arc_item(f"{SG_BUFFER}/{corner}/delay/A-X/rise", 101.0, [100.0])
                                           for corner in ("typ", "slow", "fast")])
+    libraries = tmp_path / "lib"
+    for corner, seconds in (("typ", 41.5), ("slow", 52.0), ("fast", 38.25)):
+        (libraries / corner).mkdir(parents=True)
+        (libraries / corner / f"adpole_sg13g2_{corner}.lib").write_text(f'library (x) {{\n  cell ("{SG_BUFFER}") {{\n  }}\n}}\n')
+        (libraries / corner / "characterise.log").write_text(
+            f"corner {corner}: characterisation took {seconds} s, one core a cell, cells measured 1\n")
     output = tmp_path / "report"
-    assert liberty_report.main(["--kit", SG.name, "--signoff", str(signoff), "--output", str(output)]) == 0
+    assert liberty_report.main(["--kit", SG.name, "--signoff", str(signoff), "--output", str(output),
+                                "--libraries", str(libraries)]) == 0
     rows = (output / "summary.csv").read_text().splitlines()
     assert [row.split(",")[:3] for row in rows[1:]] == [[SG_BUFFER, "typ", "5.0"], [SG_BUFFER, "slow", "10.0"],
                                                          [SG_BUFFER, "fast", "2.0"]]
+    corners = (output / "corners.csv").read_text().splitlines()
+    assert [row.split(",")[0:2] + row.split(",")[6:7] + row.split(",")[-3:] for row in corners[1:]] == [
+        ["typ", "False", "5.0", "1", "1", "41.5"], ["slow", "False", "10.0", "1", "1", "52.0"],
+        ["fast", "False", "2.0", "1", "1", "38.25"]]
     assert sorted(path.name for path in output.glob("*.png")) == sorted(
         f"{table}_{corner}.png" for table in liberty.TIMING_TABLES for corner in ("typ", "slow", "fast"))
 
