@@ -34,6 +34,7 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | --- | --- |
 | `make run` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt |
 | `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the check of the committed shipped methods, the baseline check of every corner, the Yosys mapping, the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping, and the signoff configuration of the sg13g2 stages with their kit:sta, shipped-method and baseline checks |
+| `make corners` | characterises both Liberty sets at every corner that the kits ship a Liberty for (16 of sky130_fd_sc_hd, 6 of sg13g2), runs signoff/lpflow_corners.toml and signoff/sg13g2_corners.toml, draws the histograms per arc and maps the clock design of each kit with every corner's Liberty, outside `make test` (doc/liberty.rst) |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
 | `adpole run --stages … --corners … [--speed]` | runs benches side by side, one process each; `--speed` also times each model alone |
@@ -44,7 +45,8 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
 | `python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2` | characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 and writes build/lib/CORNER/adpole_sg13g2_CORNER.lib, judged by `signoff run signoff/sg13g2.toml` (doc/liberty.rst) |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report; `--kit ihp-sg13g2` with build/signoff/sg13g2_stages/report.json for the sg13g2 stages |
-| `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
+| `python -m adpole.characterise --kit KIT --corners all` | characterises the kit's cells at every shipped corner, named by the kit (tt_100C_1v80, slow_1p35V_125C), into build/lib/CORNER/, and one corner can be given by that name as well |
+| `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every CI corner, or of the corners given with `--corners` |
 | `python -m adpole.poles` | the pole study of every stage and corner and the sweep of the document method's orders |
 | `python -m adpole.celldelay table` | times each driver, plain and RC-extracted, against the kit's tables at one point |
 | `python -m adpole.pending signoff/pending` | fails on a pending row that names an accuracy check |
