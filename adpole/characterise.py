@@ -13,12 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from adpole import kit, liberty, measure, playback
+from adpole import kit, liberty, measure, pending, playback
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "decks" / "arc.sp"
 CACHE = ROOT / "build" / "cache"
 RUNS = ROOT / "build" / "runs" / "liberty"
+PENDING = ROOT / "signoff" / "pending"
 
 DRIVERS = (
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
@@ -636,8 +637,12 @@ def cell_model(result, kitcorner) -> liberty.CellModel:
     )
 
 
-def write_corner(corner, results, command, output=None, log=print, kit_name=kit.KIT):
-    """Write the library of one corner from the cells that were measured and met the between-point bound."""
+def write_corner(corner, results, command, output=None, log=print, kit_name=kit.KIT, listed=None):
+    """Write the library of one corner from the cells that were measured and met the between-point bound.
+
+    listed holds the pending rows of cells that signoff found to miss at this corner, which are left out too.
+    """
+    listed = listed or {}
     kitcorner = kit.load_corner(corner, cells=tuple(result["cell"] for result in results), kit=kit_name)
     header = liberty.kit_header(corner, kit_name)
     for line in corner_lines(kitcorner.corner):
@@ -667,6 +672,11 @@ def write_corner(corner, results, command, output=None, log=print, kit_name=kit.
             left_out.append(f"{cell}/{corner}: between-point error {result['between']['worst']:.3f} of the bound, "
                             f"{result['between']['where']}")
             continue
+        if cell in listed:
+            row = listed[cell]
+            left_out.append(f"{cell}/{corner}: listed in signoff/pending as {row.name}:{row.check}:{row.item}, "
+                            f"{row.reason}")
+            continue
         written.append(cell_model(result, kitcorner))
     measured = [result for result in results if "seconds" in result]
     if measured:
@@ -685,7 +695,7 @@ def write_corner(corner, results, command, output=None, log=print, kit_name=kit.
     return path, written, left_out, failed
 
 
-def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit.KIT):
+def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit.KIT, pending_rows=()):
     command = command or "python -m adpole.characterise " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     tasks = [(cell, corner, use_cache, kit_name) for corner in corners for cell in cells]
     context = multiprocessing.get_context("spawn")
@@ -705,7 +715,7 @@ def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit
             log(f"command: {command}")
             try:
                 _, _, _, failed = write_corner(corner, [result for result in results if result["corner"] == corner],
-                                               command, output, log, kit_name)
+                                               command, output, log, kit_name, pending.listed_cells(pending_rows, corner))
             except (kit.KitError, liberty.LibertyError) as error:
                 log(f"corner {corner}: {error}")
                 status = 1
@@ -724,6 +734,8 @@ def main(argv=None):
     parser.add_argument("--no-cache", action="store_true")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--output", help="write the library here instead of build/lib/CORNER (one corner only)")
+    parser.add_argument("--pending", default=str(PENDING),
+                        help="pending list whose NAME:liberty:CELL/CORNER/present rows name cells to leave out")
     args = parser.parse_args(argv)
     _, kit_cells = LIBRARIES[args.kit]
     try:
@@ -738,7 +750,13 @@ def main(argv=None):
         parser.error("--output takes exactly one corner")
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
-    return run(corners, cells, not args.no_cache, args.jobs, args.output, kit_name=args.kit)
+    try:
+        rows = pending.read(args.pending)
+    except OSError as error:
+        parser.error(f"cannot read the pending list {args.pending}: {error.strerror}")
+    except ValueError as error:
+        parser.error(str(error))
+    return run(corners, cells, not args.no_cache, args.jobs, args.output, kit_name=args.kit, pending_rows=rows)
 
 
 if __name__ == "__main__":

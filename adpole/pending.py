@@ -31,6 +31,16 @@ def read(path):
     return rows
 
 
+def listed_cells(rows, corner) -> dict:
+    """{cell: row} of the rows NAME:liberty:CELL/CORNER/present, the cells that a library of corner leaves out."""
+    found = {}
+    for row in rows:
+        parts = row.item.split("/")
+        if row.check == "liberty" and len(parts) == 3 and parts[1] == corner and parts[2] == "present" and parts[0]:
+            found[parts[0]] = row
+    return found
+
+
 def accuracy_rows(rows):
     return [row for row in rows if row.check in ACCURACY_CHECKS and row.name not in OWN_NAMES]
 

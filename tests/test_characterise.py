@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from adpole import characterise, kit, liberty, measure
+from adpole import characterise, kit, liberty, measure, pending
 
 ROOT = characterise.ROOT
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -466,6 +466,37 @@ def test_cell_past_the_between_bound_is_left_out(used, tmp_path):
     assert BUFFER in text and INVERTER not in text
     assert any(line.startswith("corner tt: models section tt") for line in lines)
     assert not any("extrapolated" in line for line in lines)
+
+
+def test_cell_listed_in_pending_is_left_out_at_its_corner_only(used, tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text(f"lpflow_corners:liberty:{INVERTER}/tt/present  made-up miss at tt\n"
+                       f"lpflow_corners:liberty:{BUFFER}/ss/present  made-up miss at ss\n"
+                       f"lpflow_corners:arcs:{BUFFER}/tt/delay  not a presence row\n")
+    rows = pending.read(listing)
+    assert list(pending.listed_cells(rows, "tt")) == [INVERTER]
+    assert list(pending.listed_cells(rows, "ss")) == [BUFFER]
+    assert pending.listed_cells(rows, "ff") == {}
+    lines = []
+    path, written, left_out, failed = characterise.write_corner(
+        "tt", [made_up_result(BUFFER, 0.7, used), made_up_result(INVERTER, 0.7, used)], "test",
+        output=tmp_path / "tt.lib", log=lines.append, listed=pending.listed_cells(rows, "tt"))
+    assert [cell.name for cell in written] == [BUFFER]
+    assert left_out == [f"{INVERTER}/tt: listed in signoff/pending as lpflow_corners:liberty:{INVERTER}/tt/present, "
+                        "made-up miss at tt"]
+    assert f"left out {left_out[0]}" in lines
+    assert INVERTER not in path.read_text()
+
+
+def test_command_line_refuses_a_missing_or_garbled_pending_list(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        characterise.main(["--corners", "tt", "--pending", str(tmp_path / "absent")])
+    assert "cannot read the pending list" in capsys.readouterr().err
+    garbled = tmp_path / "pending"
+    garbled.write_text("lpflow_corners-liberty  no check in the key\n")
+    with pytest.raises(SystemExit):
+        characterise.main(["--corners", "tt", "--pending", str(garbled)])
+    assert "is not NAME:CHECK or NAME:CHECK:ITEM" in capsys.readouterr().err
 
 
 def test_corner_with_no_cell_writes_no_library(used, tmp_path):
