@@ -80,6 +80,7 @@ Every bench log names the files it read with their sha256.
 | libs.tech/combined/sky130.lib.spice, sections tt, ss and ff | device models |
 | libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice | cell port order and the plain netlists of every deck |
 | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95}.lib | thresholds, slew derate, units, operating conditions, voltage_map, the index grids, the sink pin capacitance, and the kit's tables timed beside the project's Liberty |
+| every .lib of libs.ref/sky130_fd_sc_hd/lib | the corner table, from each file's name, nom_voltage, nom_temperature and operating_conditions, and under `make corners` the figures of the row above for each corner |
 
 | file under $PDK_ROOT/ihp-sg13g2 | used for |
 | --- | --- |
@@ -87,3 +88,4 @@ Every bench log names the files it read with their sha256.
 | libs.tech/ngspice/models/cornerMOSlv.lib, sections mos_tt, mos_ss and mos_ff, with libs.tech/ngspice/osdi/psp103.osdi and psp103_nqs.osdi | device models, the OSDI modules loaded before every circuit |
 | libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice | the cell netlists and the supply pins (VDD and VSS) |
 | libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C}.lib | thresholds, slew derate, units, operating conditions (the rail), the index grids and the kit's tables |
+| every .lib of libs.ref/sg13g2_stdcell/lib | the corner table, and under `make corners` the figures of the row above for each corner |
