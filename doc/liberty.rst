@@ -720,3 +720,284 @@ The figures come from these commands, run in this order on two cores (taskset -c
 - ``python -m adpole.liberty_report --kit ihp-sg13g2``
 
 A cell takes 5 to 14 s at a corner with the PSP models, for 135 to 327 transients, so the sg13g2 library costs less than half as much as the lpflow one.
+
+Every shipped corner
+====================
+
+A library release is characterised at every corner for which the kit ships a Liberty file: 16 corners of sky130_fd_sc_hd for the lpflow cells and 6 of sg13g2 for its buffers and inverters. CI keeps its sample of three corners a kit (tt, ss and ff, and typ, slow and fast), and ``make corners`` characterises and signs off the rest outside ``make test``. The method, the deck, the grid refinement and the writer are those of the sections above.
+
+Corner table
+------------
+
+The corners are read from the kit's own Liberty folder, libs.ref/sky130_fd_sc_hd/lib and libs.ref/sg13g2_stdcell/lib. The file name gives the corner's name, its process word and the rail and temperature that it claims, so sky130_fd_sc_hd__ss_n40C_1v28.lib is the corner ss_n40C_1v28 (ss, 1.28 V, −40 °C) and sg13g2_stdcell_slow_1p35V_125C.lib is slow_1p35V_125C (slow, 1.35 V, 125 °C). The process word chooses the models section. The rail and temperature are then read from the header's nom_voltage and nom_temperature and from the voltage and temperature of the operating_conditions group that default_operating_conditions names. Each of the four must equal the figure in the name to 1e-9 relative, and one that differs is an error that names the attribute, its value and the file name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - process word
+     - models section
+   * - sky130A
+     - tt, ss, ff
+     - tt, ss, ff of libs.tech/combined/sky130.lib.spice
+   * - ihp-sg13g2
+     - typ, slow, fast
+     - mos_tt, mos_ss, mos_ff of libs.tech/ngspice/models/cornerMOSlv.lib
+
+The two sky130 _ccsnoise files add noise models to corners that have a file of their own (ff_n40C_1v95 and ss_n40C_1v60), so they are read as repeats and skipped. A repeat whose own corner file is missing is an error, and so is a .lib file whose name fits no corner of the kit, so that a file added to the kit cannot pass unseen.
+
+The CI names are kept and name the same files as before: tt is tt_025C_1v80, ss is ss_100C_1v60, ff is ff_n40C_1v95, typ is typ_1p20V_25C, slow is slow_1p08V_125C and fast is fast_1p32V_m40C. A test checks each CI row against the row read from its file, and checks all 22 rows read from the installed kits. Every command that takes ``--corners`` accepts a CI name, a corner by the kit's own name, or ``all`` for every shipped corner of the kit.
+
+None of the 22 corners lies outside −40 to 125 °C. A corner that did would be flagged as extrapolated in the characterisation log, in the comment at the top of its library and in the output of ``python -m adpole.liberty_report``, and a test shows the flag on a copy of the tt header set to 150 °C.
+
+Grid
+----
+
+Each corner starts from the index values of its own kit Liberty, which differ by corner, and gains points between them as at the CI corners. For lpflow_clkbufkapwr_1 the largest index_1 is 1.5 ns at every tt and ff corner and at ss_n40C_1v76, 5 ns at ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v44 and ss_n40C_1v60, and 10 ns at ss_100C_1v40, ss_n40C_1v35 and ss_n40C_1v40. Its largest index_2 ranges from 0.066 pF at ss_n40C_1v28 to 0.398 pF at ss_100C_1v40. The sg13g2 grids are the same at all six corners (2.507 ns and 0.3 pF for sg13g2_buf_1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - result
+   * - ``python -m adpole.characterise --corners all``
+     - build/lib/CORNER/adpole_lpflow_CORNER.lib and characterise.log for the 16 sky130 corners
+   * - ``python -m adpole.characterise --kit ihp-sg13g2 --corners all``
+     - build/lib/CORNER/adpole_sg13g2_CORNER.lib and characterise.log for the 6 sg13g2 corners
+   * - ``signoff run signoff/lpflow_corners.toml``
+     - logic, liberty, arcs and reference checks of the 16 lpflow libraries, in build/signoff/lpflow_corners
+   * - ``signoff run signoff/sg13g2_corners.toml``
+     - the same checks of the 6 sg13g2 libraries, in build/signoff/sg13g2_corners
+   * - ``python -m adpole.liberty_report --corners all --signoff build/signoff/lpflow_corners --output build/reports/liberty_corners``
+     - the histograms per arc of every corner, summary.csv, and corners.csv and corners.rst with one row a corner (``--kit ihp-sg13g2`` and the sg13g2 folders for the other kit)
+   * - ``python -m adpole.synth --corners all``
+     - the kit's clock design mapped by Yosys with the library of every corner (``--kit ihp-sg13g2`` for the other kit)
+
+``make corners`` runs these commands in this order. The two limits files, signoff/lpflow_corners.limits.toml and signoff/sg13g2_corners.limits.toml, list every corner with its process, vdd and temp, and the project's configurations add the library paths and the cells. signoff's reference check finds the kit's table of a corner by its process word, nom_voltage and temperature.
+
+Cells left out
+--------------
+
+A cell that signoff finds to miss at a corner is left out of that corner's library and listed in signoff/pending as NAME:liberty:CELL/CORNER/present, with its measured error. The characteriser reads these rows from the pending list (``--pending``, signoff/pending by default) and writes the library without the cell, and its log names the row. A missing or unreadable pending list stops the run.
+
+lpflow_clkinvkapwr_4 is left out at ff_100C_1v95. signoff's arcs check read its cell_rise at the center of one grid rectangle (slew 863.1 ps, load 3.889 fF) as 53.19 ps against 56.27 ps from its own ngspice run, 1.10 of the bound of 2.81 ps. The project's run at the same point gave 54.27 ps. The difference comes from ngspice's compatibility mode. signoff writes ``set ngbehavior=hsa`` into the .spiceinit of its sky130 runs, as the kit's libs.tech/ngspice/spinit does, while the project's sessions run without it. signoff's deck for that point, run in ngspice on its own, gives 56.27 ps with that line and 54.34 ps without it. Whether the same mode difference explains the gap of up to 2.6% between the arcs check's runs and the tables at ff grid points, noted above, has not been measured.
+
+Results
+-------
+
+Every corner of both kits was characterised and written, and only lpflow_clkinvkapwr_4 is left out at ff_100C_1v95. ``signoff run signoff/lpflow_corners.toml`` ended with SIGNOFF OPEN, its one failing item being the listed row of that cell, with 2103 of 2103 arcs items, 159 logic items and 16 reference items passed. ``signoff run signoff/sg13g2_corners.toml`` ended with SIGNOFF PASS (780 arcs items). Yosys mapped the clock design of each kit with the library of every corner at the same area as the CI corners, with no warning.
+
+The medians are those of |own − kit| / |kit| over the entries of signoff's reference table of the corner, per table type and over all four, where the bound is 25% for a plain netlist. The all-tables column equals signoff's own kit_median_error figure of each corner to 0.05%. The worst arc is the delay or slew item of the arcs check with the largest error as a share of max(5%, 2 ps). The characterisation time is summed over the cells, each on one core. The table was written by ``python -m adpole.liberty_report`` with the arguments of ``make corners``, from one run of ``taskset -c 4,5 make corners`` on a clean build folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell_rise (%)
+     - cell_fall (%)
+     - rise_transition (%)
+     - fall_transition (%)
+     - all tables (%)
+     - worst arc (share of bound)
+     - cells written
+     - characterisation (s)
+   * - ff_100C_1v65
+     - 14.1
+     - 8.1
+     - 8.8
+     - 12.4
+     - 10.8
+     - 0.81
+     - 10 of 10
+     - 171
+   * - ff_100C_1v95
+     - 16.1
+     - 10.3
+     - 7.9
+     - 11.6
+     - 11.5
+     - 0.62
+     - 9 of 10
+     - 188
+   * - ff_n40C_1v56
+     - 9.4
+     - 7.4
+     - 7.3
+     - 13.8
+     - 9.4
+     - 0.63
+     - 10 of 10
+     - 212
+   * - ff_n40C_1v65
+     - 9.4
+     - 8.1
+     - 6.3
+     - 13.4
+     - 9.5
+     - 0.52
+     - 10 of 10
+     - 234
+   * - ff_n40C_1v76
+     - 9.7
+     - 8.0
+     - 6.7
+     - 12.7
+     - 9.5
+     - 0.48
+     - 10 of 10
+     - 235
+   * - ff_n40C_1v95
+     - 11.6
+     - 8.1
+     - 7.6
+     - 11.6
+     - 10.0
+     - 0.93
+     - 10 of 10
+     - 258
+   * - ss_100C_1v40
+     - 16.6
+     - 19.1
+     - 16.3
+     - 20.1
+     - 18.2
+     - 0.39
+     - 10 of 10
+     - 281
+   * - ss_100C_1v60
+     - 18.1
+     - 18.7
+     - 18.0
+     - 18.8
+     - 18.4
+     - 0.48
+     - 10 of 10
+     - 255
+   * - ss_n40C_1v28
+     - 13.6
+     - 20.0
+     - 20.1
+     - 24.5
+     - 19.9
+     - 0.24
+     - 10 of 10
+     - 179
+   * - ss_n40C_1v35
+     - 12.4
+     - 19.2
+     - 17.5
+     - 21.5
+     - 18.4
+     - 0.54
+     - 10 of 10
+     - 218
+   * - ss_n40C_1v40
+     - 13.8
+     - 18.3
+     - 18.2
+     - 20.4
+     - 18.2
+     - 0.54
+     - 10 of 10
+     - 220
+   * - ss_n40C_1v44
+     - 13.8
+     - 18.9
+     - 19.1
+     - 20.3
+     - 18.6
+     - 0.52
+     - 10 of 10
+     - 183
+   * - ss_n40C_1v60
+     - 14.5
+     - 17.1
+     - 19.5
+     - 17.5
+     - 17.4
+     - 0.53
+     - 10 of 10
+     - 214
+   * - ss_n40C_1v76
+     - 16.5
+     - 19.0
+     - 21.1
+     - 16.8
+     - 18.3
+     - 0.47
+     - 10 of 10
+     - 155
+   * - tt_025C_1v80
+     - 11.8
+     - 13.2
+     - 12.5
+     - 14.8
+     - 13.0
+     - 0.46
+     - 10 of 10
+     - 202
+   * - tt_100C_1v80
+     - 13.1
+     - 13.4
+     - 13.0
+     - 15.6
+     - 13.7
+     - 0.45
+     - 10 of 10
+     - 171
+   * - fast_1p32V_m40C
+     - 5.4
+     - 6.5
+     - 4.5
+     - 5.5
+     - 5.6
+     - 0.37
+     - 10 of 10
+     - 70
+   * - fast_1p65V_m40C
+     - 5.5
+     - 5.9
+     - 4.3
+     - 4.5
+     - 5.1
+     - 0.52
+     - 10 of 10
+     - 75
+   * - slow_1p08V_125C
+     - 5.6
+     - 6.5
+     - 4.8
+     - 6.1
+     - 5.8
+     - 0.45
+     - 10 of 10
+     - 67
+   * - slow_1p35V_125C
+     - 5.1
+     - 6.4
+     - 3.5
+     - 5.1
+     - 5.1
+     - 0.56
+     - 10 of 10
+     - 62
+   * - typ_1p20V_25C
+     - 5.7
+     - 6.9
+     - 5.7
+     - 7.3
+     - 6.3
+     - 0.56
+     - 10 of 10
+     - 79
+   * - typ_1p50V_25C
+     - 4.8
+     - 6.0
+     - 3.9
+     - 5.1
+     - 5.0
+     - 0.46
+     - 10 of 10
+     - 72
+
+The ff corners come nearest the arcs bound (0.93 at ff_n40C_1v95 and 0.81 at ff_100C_1v65), as the mode difference above would lead one to expect, while no ss, tt or sg13g2 corner passes 0.56.
