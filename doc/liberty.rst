@@ -1000,4 +1000,4 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - 10 of 10
      - 72
 
-The ff corners come nearest the arcs bound (0.93 at ff_n40C_1v95 and 0.81 at ff_100C_1v65), as the mode difference above would lead one to expect, while no ss, tt or sg13g2 corner passes 0.56.
+The ff corners come nearest the arcs bound (0.93 at ff_n40C_1v95 and 0.81 at ff_100C_1v65), while no ss, tt or sg13g2 corner passes 0.56.
