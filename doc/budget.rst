@@ -77,3 +77,28 @@ The order rule of doc/pole_study.rst is run by ``adpole select`` when the reduct
 The stage benches play the document model and PRIMA at the committed orders, which are higher than the former 17 on inv8 (31), sgbuf4 (27), sgbuf16 (29) and sginv2 (24) and lower on buf1, sgbuf1 (9) and inv2 (14). In this change ``signoff run signoff/stages.toml`` took 914 s on cores 2 and 3 (666 s of spec rows and 248 s of faults, against 633 and 190 s in the run above), and ``signoff run signoff/sg13g2_stages.toml`` took 600 s (529 and 70 s, against 337 and 73 s), while ``python -m adpole.poles --sweep`` shared the two cores for 133 s of it.
 
 A clean clone of this change at commit 67f71be, run as ``taskset -c 2,3 bash .ci/run`` with the cache empty, took 2405 s and ended with status 0 (987 tests passed and 5 expected failures, SIGNOFF PASS for all four configurations). Its signoff runs report the lock check as not applicable, because the clone did not sit beside the shared lock folder. The same configurations passed the lock check in the work tree.
+
+Every shipped corner
+--------------------
+
+``make corners`` stays out of ``make test``. It was run once on a clean build folder with ``taskset -c 4,5 make corners``, while other work held the remaining cores, and took 2230 s in all, with every output line stamped with the time it was printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - measured on 2 cores (s)
+   * - lpflow Liberty, ten cells at 16 corners
+     - 1815
+   * - sg13g2 Liberty, ten cells at 6 corners
+     - 248
+   * - signoff/lpflow_corners.toml
+     - 108
+   * - signoff/sg13g2_corners.toml
+     - 29
+   * - histograms per arc of both kits and the Yosys mappings of all 22 corners
+     - 30
+
+On eight cores the time of ``make corners`` has not been measured yet.
+
+The pytest suite on the same two cores took 416 s (982 passed, 5 expected failures).

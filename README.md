@@ -34,6 +34,7 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | --- | --- |
 | `make run [JOBS=N]` | creates .venv, installs the package, writes the project's Liberty at tt and plays back every stage at tt, N benches at a time (2 by default) |
 | `make test` | the same set-up, then pytest, the lpflow Liberty of tt, ss and ff, the signoff configurations of the lpflow Liberty and the stages, the kit:sta check, the order rule's check of buf1's committed row, the baseline check of every corner, the Yosys mapping, the sg13g2 Liberty of typ, slow and fast with its signoff configuration, report and mapping, and the signoff configuration of the sg13g2 stages with their kit:sta check, the order rule's check of sgbuf1's row and the baseline checks |
+| `make corners` | characterises both Liberty sets at every corner that the kits ship a Liberty for (16 of sky130_fd_sc_hd, 6 of sg13g2), runs signoff/lpflow_corners.toml and signoff/sg13g2_corners.toml, draws the histograms per arc and maps the clock design of each kit with every corner's Liberty, outside `make test` (doc/liberty.rst) |
 | `adpole nets` | writes the net cases under tests/cases with fixed seeds |
 | `adpole bench STAGE --corner C` | plays one stage back at one corner, runs the pole study and OpenSTA, and prints its figures as `name = value` lines; the log goes to build/runs/STAGE-C/bench.log |
 | `adpole run --stages … --corners … [--jobs N] [--speed]` | runs N benches side by side (by default as many as the cores it may use), each one process with one ngspice thread and its own run folder, and ends them when it is ended; `--speed` also times each model alone |
@@ -44,7 +45,8 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells, printing a line as each cell and corner finishes, and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
 | `python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2` | characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 and writes build/lib/CORNER/adpole_sg13g2_CORNER.lib, judged by `signoff run signoff/sg13g2.toml` (doc/liberty.rst) |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report; `--kit ihp-sg13g2` with build/signoff/sg13g2_stages/report.json for the sg13g2 stages |
-| `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
+| `python -m adpole.characterise --kit KIT --corners all` | characterises the kit's cells at every shipped corner, named by the kit (tt_100C_1v80, slow_1p35V_125C), into build/lib/CORNER/, and one corner can be given by that name as well |
+| `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every CI corner, or of the corners given with `--corners` |
 | `python -m adpole.poles` | the pole study of every stage and corner at the committed orders, the sweep of the document method's orders (`--sweep`) and the estimate beside playback (`--against`) |
 | `python -m adpole.celldelay table` | times each driver, plain and RC-extracted, against the kit's tables at one point |
 | `python -m adpole.pending signoff/pending` | fails on a pending row that names an accuracy check |
@@ -80,6 +82,7 @@ Every bench log names the files it read with their sha256.
 | libs.tech/combined/sky130.lib.spice, sections tt, ss and ff | device models |
 | libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice | cell port order and the plain netlists of every deck |
 | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95}.lib | thresholds, slew derate, units, operating conditions, voltage_map, the index grids, the sink pin capacitance, and the kit's tables timed beside the project's Liberty |
+| every .lib of libs.ref/sky130_fd_sc_hd/lib | the corner table, from each file's name, nom_voltage, nom_temperature and operating_conditions, and under `make corners` the figures of the row above for each corner |
 
 | file under $PDK_ROOT/ihp-sg13g2 | used for |
 | --- | --- |
@@ -87,3 +90,4 @@ Every bench log names the files it read with their sha256.
 | libs.tech/ngspice/models/cornerMOSlv.lib, sections mos_tt, mos_ss and mos_ff, with libs.tech/ngspice/osdi/psp103.osdi and psp103_nqs.osdi | device models, the OSDI modules loaded before every circuit |
 | libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice | the cell netlists and the supply pins (VDD and VSS) |
 | libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C}.lib | thresholds, slew derate, units, operating conditions (the rail), the index grids and the kit's tables |
+| every .lib of libs.ref/sg13g2_stdcell/lib | the corner table, and under `make corners` the figures of the row above for each corner |
