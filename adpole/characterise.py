@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import hashlib
 import json
 import math
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from adpole import kit, liberty, measure, playback
+from adpole import ccs, kit, liberty, measure, playback
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "decks" / "arc.sp"
@@ -225,7 +226,8 @@ def included_files(deck_text) -> dict:
 
 
 def measuring_source() -> dict:
-    return {name: (ROOT / "adpole" / name).read_text() for name in ("characterise.py", "measure.py", "ngspice.py")}
+    return {name: (ROOT / "adpole" / name).read_text()
+            for name in ("characterise.py", "measure.py", "ngspice.py", "ccs.py")}
 
 
 def cache_key(deck_text, files, used, facts) -> str:
@@ -306,6 +308,24 @@ def measure_point(vectors, dc, used, load, half, inverted):
     return result
 
 
+def point_vectors(vectors, used, slew, load, half, inverted) -> dict:
+    """{output edge: the output current vector of that edge, or the reason it is missing} of one transient."""
+    thresholds = levels(used)
+    found = {}
+    for input_edge, begin in (("rise", START), ("fall", START + half)):
+        input_rising = input_edge == "rise"
+        out = "rise" if input_rising != inverted else "fall"
+        try:
+            reference = measure.crossing(vectors["time"], vectors["v(a)"],
+                                         thresholds[f"input_threshold_pct_{input_edge}"], input_rising, begin)
+            vector = ccs.extract(vectors["time"], vectors["v(out)"], vectors["i(vload)"], begin, begin + half,
+                                 reference, thresholds["swing"], load, out, slew)
+            found[out] = dataclasses.asdict(vector)
+        except measure.MissingTime as error:
+            found[out] = {"missing": str(error)}
+    return found
+
+
 def leakage(dc, used, inverted):
     """Power drawn from the supplies at DC with A low and with A high, checking the output level of each."""
     swing = levels(used)["swing"]
@@ -381,13 +401,14 @@ class Runner:
         session.command("run")
         self.seconds += clock.perf_counter() - started
         self.simulated += 1
-        names = ["time", "v(a)", "v(out)", "i(vin)"] + [f"i({source})" for source in sources(self.used).values()]
+        names = ["time", "v(a)", "v(out)", "i(vin)", "i(vload)"] + [f"i({source})" for source in sources(self.used).values()]
         vectors = {name: session.vector(name) for name in names}
         dc = {name: session.vector(f"dc1.{name}") for name in dc_vectors(self.used)}
         session.command("destroy all")
         try:
             result = {"values": measure_point(vectors, dc, self.used, load, half, self.inverted),
-                      "leakage": leakage(dc, self.used, self.inverted)}
+                      "leakage": leakage(dc, self.used, self.inverted),
+                      "vectors": point_vectors(vectors, self.used, slew, load, half, self.inverted)}
         except measure.MissingTime as error:
             result = {"missing": str(error)}
         result |= {"slew": slew, "load": load, "half": half, "deck_sha256": hashlib.sha256(text.encode()).hexdigest()}
@@ -399,16 +420,18 @@ class Runner:
 
 
 def settle_time(runner, slews, loads):
-    """Half period that lets the slowest point of the grid settle, doubled from FIRST_SETTLE until it does."""
+    """Half period that lets the slowest point of the grid settle, its vectors included, doubled from FIRST_SETTLE
+    until it does."""
     slowest = max(ramps(max(slews), runner.used))
     settle = FIRST_SETTLE
     for _ in range(SETTLE_TRIES):
         # the deck writes nine digits, so the measurement's windows take the same rounded value
         half = float(f"{slowest + settle:.9g}")
         result = runner.run(max(slews), max(loads), half)
-        if "values" in result:
+        short = [found["missing"] for found in result.get("vectors", {}).values() if "missing" in found]
+        if "values" in result and not short:
             return half
-        runner.log(f"half period {half:.4g} s is too short: {result['missing']}")
+        runner.log(f"half period {half:.4g} s is too short: {result.get('missing') or short[0]}")
         settle *= 2
     raise measure.MissingTime(f"the slowest point did not settle within a half period of {half:.4g} s")
 
@@ -561,6 +584,8 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS, kit_name=kit.
               for name in TABLE_KEYS + liberty.POWER_TABLES}
     light = pin_capacitance(runner, kit_index_2, half)
     leak = points[(index_1[0], index_2[0])]["leakage"]
+    vectors, missing = grid_vectors(points, index_1, index_2)
+    stage_slew = runner.run(CAPACITANCE_SLEW, light["load"], half).get("vectors", {})
     log(f"A capacitance at slew {light['slew'] * 1e12:.6g} ps, load {light['load'] * 1e15:.4g} fF: "
         f"rise {light['rise_capacitance'] * 1e15:.4f} fF, fall {light['fall_capacitance'] * 1e15:.4f} fF")
     log(f"leakage: {leak['!A'] * 1e12:.4f} pW with !A, {leak['A'] * 1e12:.4f} pW with A")
@@ -578,6 +603,9 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS, kit_name=kit.
         "leakage": leak,
         "settings": runner.used,
         "between": rounds[-1],
+        "vectors": vectors,
+        "vectors_missing": missing,
+        "stage_slew_excursion": {edge: found.get("excursion") for edge, found in stage_slew.items()},
         "rounds": rounds,
         "half": half,
         "facts": runner.facts,
@@ -586,6 +614,26 @@ def characterise_cell(cell, corner, use_cache=True, run_root=RUNS, kit_name=kit.
         "seconds": clock.perf_counter() - started,
         "log": lines,
     }
+
+
+def grid_vectors(points, index_1, index_2):
+    """{edge: the vector of every grid point, row by row} of the arcs whose every point has one, and
+    {edge: the first reason} of those where a point has none."""
+    vectors, missing = {}, {}
+    for edge in ccs.EDGES:
+        found = []
+        for x in index_1:
+            for y in index_2:
+                vector = points[(x, y)].get("vectors", {}).get(edge, {"missing": "no vector was taken"})
+                if "missing" in vector:
+                    missing[edge] = f"at {x * 1e12:.4g} ps, {y * 1e15:.4g} fF: {vector['missing']}"
+                    break
+                found.append(vector)
+            if edge in missing:
+                break
+        else:
+            vectors[edge] = found
+    return vectors, missing
 
 
 def _task(arguments):
@@ -633,6 +681,7 @@ def cell_model(result, kitcorner) -> liberty.CellModel:
         settings=result["settings"],
         notes=[f"grid of {len(result['index_1'])} transitions by {len(result['index_2'])} loads; worst between-point "
                f"error {between['worst']:.3f} of max(5%, 2 ps), {between['where']}"],
+        vectors={edge: [ccs.Vector(**vector) for vector in found] for edge, found in result.get("vectors", {}).items()},
     )
 
 
@@ -674,11 +723,55 @@ def write_corner(corner, results, command, output=None, log=print, kit_name=kit.
         log(f"failed {line}")
     path = Path(output) if output else library_path(corner, kit_name)
     if written:
+        left_out += current_vectors(corner, results, written, header, command, kit_name, log)
         liberty.write_library(path, library_name(corner, kit_name), kitcorner.corner, header, written, command)
         log(f"wrote {path} with {', '.join(cell.name for cell in written)}")
     else:
         log(f"no cell was written, so {path} is not written")
     return path, written, left_out, failed
+
+
+def current_vectors(corner, results, written, header, command, kit_name, log) -> list:
+    """Check the output current vectors of every arc as the library text holds them, leave out the groups of
+    an arc that misses, and return those arcs as left-out lines with their errors."""
+    by_cell = {result["cell"]: result for result in results if "failed" not in result}
+    left_out = []
+    for cell in written:
+        result = by_cell[cell.name]
+        for edge, reason in result.get("vectors_missing", {}).items():
+            left_out.append(f"ccs:{cell.name}/{corner}/{edge}: {reason}")
+        stage = ", ".join(f"{edge} {value * 1e3:.2f} mV" for edge, value in
+                          sorted(result.get("stage_slew_excursion", {}).items()) if value is not None)
+        log(f"ccs {cell.name}/{corner}: excursion past the starting rail at the stage input's "
+            f"{CAPACITANCE_SLEW * 1e12:.6g} ps into the lightest load, {stage or 'none measured'}")
+    records = {(cell.name, edge): {(i, j): {"excursion": vector.excursion, "fidelity": vector.fidelity}
+                                   for (i, j), vector in zip(((i, j) for i in range(len(cell.index_1))
+                                                              for j in range(len(cell.index_2))), vectors)}
+               for cell in written for edge, vectors in cell.vectors.items()}
+    units = (header.unit("time_unit", "s"), header.capacitance_unit, header.unit("current_unit", "a"))
+    settings = written[0].settings
+    text = liberty.library_text(library_name(corner, kit_name), kit.describe(kit_name).corner(corner), header,
+                                written, command)
+    reports, misses = ccs.check_library(text, written, units, settings, levels(settings)["swing"], records)
+    for report in reports:
+        log(report.line(corner))
+    for (name, edge), found in sorted(misses.items()):
+        cell = next(cell for cell in written if cell.name == name)
+        cell.vectors.pop(edge, None)
+        shown = "; ".join(found[:3]) + (f" and {len(found) - 3} more" if len(found) > 3 else "")
+        left_out.append(f"ccs:{name}/{corner}/{edge}: {shown}")
+
+    # the text that is written must hold every vector group that was kept, each passing
+    if misses:
+        text = liberty.library_text(library_name(corner, kit_name), kit.describe(kit_name).corner(corner), header,
+                                    written, command)
+        _, again = ccs.check_library(text, written, units, settings, levels(settings)["swing"], records)
+        if again:
+            raise liberty.LibertyError(f"the vectors of {', '.join(f'{name} {edge}' for name, edge in again)} "
+                                       "miss after the missed arcs were left out")
+    for line in left_out:
+        log(f"left out {line}")
+    return left_out
 
 
 def run(corners, cells, use_cache, jobs, output=None, command=None, kit_name=kit.KIT):

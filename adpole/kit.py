@@ -56,6 +56,7 @@ class Kit:
     rc_corner_lefs: tuple = ()
     rcx_rules: tuple = ()
     rcx_metals: tuple = ()
+    vdd_from: str = ""
 
     @property
     def corner_table(self) -> dict[str, Corner]:
@@ -98,6 +99,8 @@ SKY130 = Kit(
     ),
     always_on=True,
     power_down_function="(!KAPWR+VGND)",
+    # ccs_ceff and prima look the rail up as VDD, which the kit's voltage_map does not name
+    vdd_from="KAPWR",
     # the RC-corner tech LEFs, read as thickness samples, and the OpenRCX rules with each layer's metal number
     rc_corner_lefs=(
         ("t_rcmin", "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef"),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from adpole import kit
+from adpole import ccs, kit
 
 LEF = kit.SKY130.cell_lef
 
@@ -305,6 +305,7 @@ class CellModel:
     leakage: dict
     settings: dict
     notes: list = field(default_factory=list)
+    vectors: dict = field(default_factory=dict)
 
     @property
     def output(self):
@@ -392,7 +393,10 @@ def supply_plan(header: Header, cells: list):
     supplies, related_power, related_ground = plans.pop()
     description = header.description
     if description.rails_from == "voltage_map":
-        return list(header.voltage_map), description.pg_pins, related_power, related_ground
+        voltage_map = list(header.voltage_map)
+        if description.vdd_from:
+            voltage_map.append(f'"VDD", {header.voltages[description.vdd_from]:.10f}')
+        return voltage_map, description.pg_pins, related_power, related_ground
     roles = _supply_roles(cells[0].settings)
     voltage_map = [f'"{pin}", {value:.10g}' for pin, value in supplies]
     pg_pins = tuple((pin, "primary_power" if roles[pin] == "rail" else "primary_ground", ()) for pin, _ in supplies)
@@ -409,6 +413,7 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
     time_unit = header.unit("time_unit", "s")
     capacitance_unit = header.capacitance_unit
     voltage_unit = header.unit("voltage_unit", "v")
+    current_unit = header.unit("current_unit", "a")
     leakage_unit = header.unit("leakage_power_unit", "w")
     energy_unit = capacitance_unit * voltage_unit ** 2
 
@@ -449,6 +454,8 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
                       f'        index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
                       f'        index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
                       "    }"]
+    if any(cell.vectors for cell in cells):
+        lines += ccs.template_lines()
 
     for cell in cells:
         shape = f"{len(cell.index_1)}x{len(cell.index_2)}"
@@ -494,6 +501,9 @@ def library_text(name, corner: kit.Corner, header: Header, cells: list, command:
         for kind in TIMING_TABLES:
             lines += _table(kind, f"delay_{shape}", cell.index_1, cell.index_2, cell.tables[kind],
                             time_unit, capacitance_unit, time_unit, 16)
+        for edge in ccs.EDGES:
+            if edge in cell.vectors:
+                lines += ccs.group_lines(edge, cell.vectors[edge], time_unit, capacitance_unit, current_unit)
         lines += ["            }", "            internal_power () {", '                related_pin : "A";']
         for kind in POWER_TABLES:
             lines += _table(kind, f"energy_{shape}", cell.index_1, cell.index_2, cell.tables[kind],

@@ -17,6 +17,9 @@ from adpole.stages import BUILT, SINK_CELL, SINK_PIN
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "stage.tcl"
 CALCULATORS = ("dmp_ceff_elmore", "arnoldi")
+CCS_CALCULATOR = "ccs_ceff"
+# only the project's Liberty carries output current vectors; on the kit's ccs_ceff hands every arc back
+PROJECT_CALCULATORS = CALCULATORS + (CCS_CALCULATOR,)
 SIGNOFF_CALCULATOR = "dmp_ceff_elmore"
 TIMEOUT_S = 600
 NS = 1e-9
@@ -29,6 +32,8 @@ _TIMING = re.compile(r"adpole timing (\S+) (\S+)")
 _ARRIVAL = re.compile(
     r"adpole arrival (\S+) (\S+) (\S+) (.*)")
 _VALUES = re.compile(r"r (\S+):(\S+) f (\S+):(\S+)")
+_CCS_CALL = re.compile(r"ccs_dcalc: (\S+) ([\^v])")
+_CCS_EDGES = {"^": "rise", "v": "fall"}
 
 
 class StaError(Exception):
@@ -142,11 +147,38 @@ def run(script, log_path, timeout=TIMEOUT_S):
     return done.stdout
 
 
+def ccs_calls(text) -> dict:
+    """{(label, cell, edge at the output): count} of the arcs that ccs_ceff timed with its vectors, read from the
+    ccs_dcalc lines that follow each `adpole timing LABEL ccs_ceff` line."""
+    calls = {}
+    timing = None
+    for line in text.splitlines():
+        named = _TIMING.fullmatch(line.strip())
+        if named:
+            timing = named.group(1) if named.group(2) == CCS_CALCULATOR else None
+            continue
+        if timing is not None and not line.startswith("adpole "):
+            match = _CCS_CALL.fullmatch(line.strip())
+            if match:
+                key = (timing, match.group(1), _CCS_EDGES[match.group(2)])
+                calls[key] = calls.get(key, 0) + 1
+    return calls
+
+
 def parse_arrivals(text, source="OpenSTA output"):
-    """Arrivals in seconds keyed (label, calculator, pin, edge at the pin); any other line raises StaError."""
+    """Arrivals in seconds keyed (label, calculator, pin, edge at the pin); any other line raises StaError.
+
+    The ccs_dcalc lines after an `adpole timing LABEL ccs_ceff` line are read by ccs_calls and skipped here.
+    """
     arrivals = {}
+    timing = None
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or _TIMING.fullmatch(line.strip()):
+        named = _TIMING.fullmatch(line.strip())
+        if named:
+            timing = named.group(2)
+        if not line.strip() or named:
+            continue
+        if timing == CCS_CALCULATOR and not line.startswith("adpole ") and _CCS_CALL.fullmatch(line.strip()):
             continue
         match = _ARRIVAL.fullmatch(line.strip())
         if not match:
@@ -205,7 +237,24 @@ def write_spef(stage, corner, case, netlist, ends, samples, root=ROOT):
     return paths
 
 
-def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta"):
+def check_ccs(arrivals, calls, driver, samples, inverting):
+    """Raise StaError where ccs_ceff did not time both output edges of the driver with its vectors in a sample,
+    or gave dmp_ceff_elmore's arrivals to every digit, which it does when it has no vectors."""
+    problems = []
+    for sample in samples:
+        for edge in ("rise", "fall"):
+            if calls.get((sample, driver, edge), 0) < 1:
+                problems.append(f"{sample}: the {edge} arc of {driver} fell back to dmp_ceff_elmore")
+        ccs = {key[2:]: value for key, value in arrivals.items() if key[:2] == (sample, CCS_CALCULATOR)}
+        dmp = {key[2:]: value for key, value in arrivals.items() if key[:2] == (sample, SIGNOFF_CALCULATOR)}
+        if ccs and ccs == dmp:
+            problems.append(f"{sample}: ccs_ceff gives dmp_ceff_elmore's arrivals at every sink to every digit")
+    if problems:
+        raise StaError("ccs_ceff did not time with the output current vectors: " + "; ".join(problems[:8])
+                       + (f" and {len(problems) - 8} more" if len(problems) > 8 else ""))
+
+
+def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta", calculators=CALCULATORS):
     """Arrival at every sink pin for both edges, each sample and each calculator, from one OpenSTA run."""
     liberty = _liberty(liberty)
     run_dir = Path(run_dir)
@@ -214,13 +263,16 @@ def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta"):
     verilog_path.write_text(verilog(stage.name, ends))
     pins = [f"{sink}/{ends.sink_pin}" for sink in ends.sinks]
     script = run_dir / f"{label}.tcl"
-    script.write_text(job(liberty, verilog_path, stage.name, pins, samples=list(spef_paths.items())))
+    script.write_text(job(liberty, verilog_path, stage.name, pins, samples=list(spef_paths.items()),
+                          calculators=calculators))
     started = clock.perf_counter()
     output = run(script, run_dir / f"{label}.log")
     seconds = clock.perf_counter() - started
     arrivals = parse_arrivals(output, str(run_dir / f"{label}.log"))
+    if CCS_CALCULATOR in calculators:
+        check_ccs(arrivals, ccs_calls(output), ends.driver_cell, list(spef_paths), stage.inverting)
     expected = [(sample, calculator, pin, edge)
-                for sample in spef_paths for calculator in CALCULATORS for pin in pins for edge in EDGES]
+                for sample in spef_paths for calculator in calculators for pin in pins for edge in EDGES]
     missing = [" ".join(key) for key in expected if key not in arrivals]
     if missing:
         raise StaError(f"OpenSTA reported no arrival for {', '.join(missing[:8])}"
@@ -406,13 +458,13 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
 
 # figures of the stage bench
 
-def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log, places):
-    timing = time_stage(stage, ends, liberty, spef_paths, run_dir, label)
+def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log, places, calculators):
+    timing = time_stage(stage, ends, liberty, spef_paths, run_dir, label, calculators)
     log(f"{label}: OpenSTA read {timing.liberty} sha256 {timing.liberty_sha256}, "
         f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
-    worst = compare(frame, timing.arrivals, stage.inverting, pins)
+    worst = compare(frame, timing.arrivals, stage.inverting, pins, calculators)
     figures = {}
-    for calculator in CALCULATORS:
+    for calculator in calculators:
         name = f"{prefix}sta_path_error_pct" if calculator == SIGNOFF_CALCULATOR else \
             f"{prefix}sta_path_error_{calculator}_pct"
         figures[name] = worst[calculator].value
@@ -446,11 +498,11 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
         log(f"spef: spef_readback_error_pct not printed: {error}")
 
     # timed paths on the project's Liberty and on the kit's
-    for liberty, label, prefix in ((project_liberty(corner, root, stage.kit), "sta", ""),
-                                   (library.path, "kit_sta", "kit_")):
+    for liberty, label, prefix, calculators in ((project_liberty(corner, root, stage.kit), "sta", "", PROJECT_CALCULATORS),
+                                                (library.path, "kit_sta", "kit_", CALCULATORS)):
         try:
             figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
-                                          log, places))
+                                          log, places, calculators))
         except StaError as error:
             log(f"{label}: {prefix}sta_path_error_pct not printed: {error}")
 
@@ -508,6 +560,7 @@ def figures_of_run(stage_name, corner, results, run_dir, root=ROOT):
 
 
 TABLE_COLUMNS = (("sta_path_error_pct", "project, dmp_ceff_elmore"), ("sta_path_error_arnoldi_pct", "project, arnoldi"),
+                 ("sta_path_error_ccs_ceff_pct", "project, ccs_ceff"),
                  ("kit_sta_path_error_pct", "kit, dmp_ceff_elmore"), ("kit_sta_path_error_arnoldi_pct", "kit, arnoldi"),
                  ("kit_cell_error_pct", "kit table at the lumped load"), ("spef_readback_error_pct", "SPEF readback"))
 
@@ -543,7 +596,7 @@ def table(stages, corners, workers, root=ROOT):
         figure_rows.append([stage, corner] + [f"{values[name]:.2f}" if name != "spef_readback_error_pct" and name in values
                                               else f"{values[name]:.1e}" if name in values else "not printed"
                                               for name, _ in TABLE_COLUMNS])
-        for name, _ in TABLE_COLUMNS[:5]:
+        for name, _ in TABLE_COLUMNS[:6]:
             if name in result["where"]:
                 place_rows.append([stage, corner, name, result["where"][name]])
     return (_rst(["stage", "corner", *(label for _, label in TABLE_COLUMNS)], figure_rows),

@@ -13,7 +13,10 @@
 * input A rises at start and falls one half period later
 VIN a 0 PWL(0 0 {start} 0 {start+ramp_rise} @SWING@ {start+half} @SWING@ {start+half+ramp_fall} 0)
 XDUT @CONNECTION@ @CELL@
-CLOAD out 0 {load}
+
+* the load current is read through a 0 V source for the output current vectors
+VLOAD out load 0
+CLOAD load 0 {load}
 
 @OPTIONS@
 @ANALYSIS@

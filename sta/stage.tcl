@@ -25,7 +25,13 @@ proc time_with {label calculators pins} {
         set_delay_calculator $calculator
         # names the sample and calculator of any delay-calculation line that follows
         puts "adpole timing $label $calculator"
+        # ccs_ceff names every arc it times with the output current vectors only under this flag, and hands
+        # any other arc to dmp_ceff_elmore without a word, so the bench counts the named arcs
+        if {$calculator == "ccs_ceff"} {
+            sta::set_debug ccs_dcalc 1
+        }
         sta::find_timing_cmd 1
+        sta::set_debug ccs_dcalc 0
         report_pins $label $calculator $pins
     }
 }
