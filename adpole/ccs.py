@@ -43,7 +43,6 @@ class Vector:
     fidelity: float = 0.0
 
 
-
 def polarity(edge) -> int:
     """Sign of the current written for an output edge: into the load on a rise, out of it on a fall."""
     return 1 if edge == "rise" else -1
