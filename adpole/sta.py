@@ -458,18 +458,27 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
 
 # figures of the stage bench
 
+def figure_name(prefix, calculator):
+    return f"{prefix}sta_path_error_pct" if calculator == SIGNOFF_CALCULATOR else \
+        f"{prefix}sta_path_error_{calculator}_pct"
+
+
 def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log, places, calculators):
-    timing = time_stage(stage, ends, liberty, spef_paths, run_dir, label, calculators)
-    log(f"{label}: OpenSTA read {timing.liberty} sha256 {timing.liberty_sha256}, "
-        f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
-    worst = compare(frame, timing.arrivals, stage.inverting, pins, calculators)
+    # one OpenSTA run a calculator, so that a failed solve of one leaves out its own figure only
     figures = {}
     for calculator in calculators:
-        name = f"{prefix}sta_path_error_pct" if calculator == SIGNOFF_CALCULATOR else \
-            f"{prefix}sta_path_error_{calculator}_pct"
-        figures[name] = worst[calculator].value
-        places[name] = worst[calculator].where
-        log(f"{label}: {name} {worst[calculator].value:.3f} with {calculator} at {worst[calculator].where}")
+        name = figure_name(prefix, calculator)
+        try:
+            timing = time_stage(stage, ends, liberty, spef_paths, run_dir, f"{label}_{calculator}", (calculator,))
+            worst = compare(frame, timing.arrivals, stage.inverting, pins, (calculator,))[calculator]
+        except StaError as error:
+            log(f"{label}: {name} not printed: {error}")
+            continue
+        log(f"{label}: OpenSTA with {calculator} read {timing.liberty} sha256 {timing.liberty_sha256}, "
+            f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
+        figures[name] = worst.value
+        places[name] = worst.where
+        log(f"{label}: {name} {worst.value:.3f} with {calculator} at {worst.where}")
     return figures
 
 
@@ -498,13 +507,16 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
         log(f"spef: spef_readback_error_pct not printed: {error}")
 
     # timed paths on the project's Liberty and on the kit's
-    for liberty, label, prefix, calculators in ((project_liberty(corner, root, stage.kit), "sta", "", PROJECT_CALCULATORS),
+    for liberty, label, prefix, calculators in ((project_liberty(corner, root, stage.kit), "sta", "",
+                                                 PROJECT_CALCULATORS),
                                                 (library.path, "kit_sta", "kit_", CALCULATORS)):
         try:
-            figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
-                                          log, places, calculators))
+            liberty = _liberty(liberty)
         except StaError as error:
             log(f"{label}: {prefix}sta_path_error_pct not printed: {error}")
+            continue
+        figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
+                                      log, places, calculators))
 
     # the kit table at the lumped load
     load = lumped_load(netlist)

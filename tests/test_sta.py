@@ -378,3 +378,19 @@ def test_failed_driver_solve_fails_the_run_and_names_its_sample(tmp_path, sginv8
     assert len(timing.arrivals) == 2 * 16 * 2
     with pytest.raises(StaError, match="factorial6 dmp_ceff_elmore: delay_calc: DMP failed"):
         sta.time_stage(stage, ends, SGINV8_TYP, paths, tmp_path / "both")
+
+
+def test_failed_solve_leaves_out_its_own_calculator_only(tmp_path, sginv8):
+    stage, case, netlist, ends, samples = sginv8
+    paths = {name: spef.write(tmp_path / f"{name}.spef", case, netlist, samples[name].p, ends, stage.name)
+             for name in ("nominal", "factorial6")}
+    first = sta.time_stage(stage, ends, SGINV8_TYP, paths, tmp_path / "arnoldi", calculators=("arnoldi",))
+    pins = {pin: node for node, pin in sta.sink_pins(netlist, ends).items()}
+    rows = [(sample, pins[pin], {"rise": "fall", "fall": "rise"}[edge], value / PS * 1.05)
+            for (sample, _, pin, edge), value in first.arrivals.items()]
+    lines, places = [], {}
+    figures = sta._timed_figures(stage, ends, SGINV8_TYP, paths, frame(rows), sta.sink_pins(netlist, ends),
+                                 tmp_path / "run", "sta", "", lines.append, places, sta.CALCULATORS)
+    assert list(figures) == ["sta_path_error_arnoldi_pct"]
+    assert figures["sta_path_error_arnoldi_pct"] == pytest.approx(5.0 / 1.05, rel=1e-6, abs=0)
+    assert any("sta_path_error_pct not printed" in line and "DMP failed" in line for line in lines)
