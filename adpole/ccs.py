@@ -101,13 +101,27 @@ def extract(time, voltage, current, begin, end, reference, swing, load, edge, sl
     dense_level = np.interp(dense_time, t, level)
     if below.size:
         dense_level[0] = 0.0
-    chosen, error = _choose(dense_time, dense_flow, dense_level, load, swing)
+    chosen = _choose(dense_time, dense_flow, dense_level, load, swing)
+
+    # a point on a brief reversal of the current, such as the kick of the input ramp's end, is dropped
+    # where it makes the rebuilt voltage step back, because OpenSTA looks times up by voltage
+    while True:
+        kept = _rebuild(dense_time[chosen], dense_flow[chosen], load)
+        back = np.nonzero(np.diff(kept) < 0)[0]
+        if not back.size:
+            break
+        pair = [index for index in (int(back[0]), int(back[0]) + 1) if 0 < index < len(chosen) - 1]
+        if not pair:
+            break
+        chosen.pop(min(pair, key=lambda index: dense_flow[chosen[index]]))
 
     # OpenSTA puts the last point on the rail, so the vector ends where its own voltage first comes within
     # SETTLED of the rail, which keeps that point from stepping back when the trapezoids gain charge
-    kept = _rebuild(dense_time[chosen], dense_flow[chosen], load)
     if kept[-1] > swing:
         chosen = chosen[:int(np.argmax(kept >= swing * (1 - SETTLED))) + 1]
+        kept = kept[:len(chosen)]
+    span = (dense_time >= dense_time[chosen[0]]) & (dense_time <= dense_time[chosen[-1]])
+    error = float(np.max(np.abs(np.interp(dense_time[span], dense_time[chosen], kept) - dense_level[span])))
     return Vector(edge=edge, slew=slew, load=load, reference_time=reference - begin,
                   times=(dense_time[chosen] - begin).tolist(), currents=(polarity(edge) * dense_flow[chosen]).tolist(),
                   swing=swing, excursion=excursion, fidelity=error / swing)
@@ -121,7 +135,7 @@ def _rebuild(times, flow, load):
 
 
 def _choose(times, flow, level, load, swing):
-    """Indices of the time points kept, and the largest error of the voltage they rebuild.
+    """Indices of the time points kept.
 
     The rebuilt voltage is straight between the points kept, as OpenSTA looks it up. Points are added until it
     is within SAMPLING of the swing and its last point within a share of SETTLED, or until MOST_POINTS are
@@ -134,7 +148,7 @@ def _choose(times, flow, level, load, swing):
         errors = np.abs(np.interp(times, times[chosen], kept) - level)
         error = float(np.max(errors))
         if (error <= SAMPLING * swing and errors[-1] <= END_SHARE * SETTLED * swing) or len(chosen) >= MOST_POINTS:
-            return chosen, error
+            return chosen
         signed = np.interp(times, times[chosen], kept) - level
         line = np.interp(times, times[chosen], flow[chosen])
         gap = np.abs(flow - line)
@@ -149,7 +163,7 @@ def _choose(times, flow, level, load, swing):
                 largest = max(charge, bend.max())
                 split = a + 1 + int(np.argmax(gap[a + 1:b] if charge >= bend.max() else bend))
         if split is None:
-            return chosen, error
+            return chosen
         chosen = sorted(chosen + [split])
 
 

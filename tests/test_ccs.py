@@ -96,6 +96,21 @@ def test_vector_that_starts_at_the_excursion_extreme_misses_the_delay():
     assert any("rebuilt delay" in miss for miss in figures["misses"])
 
 
+def test_kick_back_near_the_rail_is_left_between_points():
+    # a kick of the current against the edge, as the end of the input ramp gives a nearly settled output
+    time, voltage, current = edge_waves("fall")
+    kick = (time > LEAVES + 5 * TAU) & (time < LEAVES + 5 * TAU + 2 * PS)
+    current[kick] = 2e-5
+    vector = ccs.extract(time, voltage, current, BEGIN, 1.1e-9, REFERENCE, SWING, LOAD, "fall", 10 * PS)
+    assert ccs.monotonic(vector)
+    assert vector.fidelity <= ccs.FIDELITY
+
+    # the sampling alone puts a point on the kick, where the voltage it rebuilds steps back
+    inside = (time >= BEGIN + vector.times[0]) & (time <= BEGIN + vector.times[-1])
+    chosen = ccs._choose(time[inside], -current[inside], SWING - voltage[inside], LOAD, SWING)
+    assert not np.all(np.diff(ccs._rebuild(time[inside][chosen], -current[inside][chosen], LOAD)) >= 0)
+
+
 def test_output_that_never_settles_has_no_vector():
     with pytest.raises(measure.MissingTime, match="within 0.1% of its final rail"):
         extracted("rise", tau=200 * PS, stop=1.2e-9)
