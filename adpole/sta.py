@@ -210,6 +210,7 @@ class Timing:
     log: Path
     seconds: float
     spef: dict = field(default_factory=dict)
+    ccs_calls: dict = field(default_factory=dict)
 
 
 def _sha256(path):
@@ -237,21 +238,21 @@ def write_spef(stage, corner, case, netlist, ends, samples, root=ROOT):
     return paths
 
 
-def check_ccs(arrivals, calls, driver, samples, inverting):
-    """Raise StaError where ccs_ceff did not time both output edges of the driver with its vectors in a sample,
-    or gave dmp_ceff_elmore's arrivals to every digit, which it does when it has no vectors."""
-    problems = []
+def ccs_fallbacks(arrivals, calls, driver, samples, nldm=None):
+    """The arcs of the driver that ccs_ceff did not time with its vectors, one line each: an output edge of a
+    sample with no ccs_dcalc line, or a sample whose arrivals equal those of nldm, dmp_ceff_elmore's arrivals,
+    to every digit, which ccs_ceff gives when it has no vectors."""
+    found = []
     for sample in samples:
-        for edge in ("rise", "fall"):
+        for edge in EDGES:
             if calls.get((sample, driver, edge), 0) < 1:
-                problems.append(f"{sample}: the {edge} arc of {driver} fell back to dmp_ceff_elmore")
-        ccs = {key[2:]: value for key, value in arrivals.items() if key[:2] == (sample, CCS_CALCULATOR)}
-        dmp = {key[2:]: value for key, value in arrivals.items() if key[:2] == (sample, SIGNOFF_CALCULATOR)}
-        if ccs and ccs == dmp:
-            problems.append(f"{sample}: ccs_ceff gives dmp_ceff_elmore's arrivals at every sink to every digit")
-    if problems:
-        raise StaError("ccs_ceff did not time with the output current vectors: " + "; ".join(problems[:8])
-                       + (f" and {len(problems) - 8} more" if len(problems) > 8 else ""))
+                found.append(f"{sample}: the {edge} arc of {driver} fell back to dmp_ceff_elmore")
+        if nldm is not None:
+            ccs = {key[2:]: value for key, value in arrivals.items() if key[:2] == (sample, CCS_CALCULATOR)}
+            dmp = {key[2:]: value for key, value in nldm.items() if key[:2] == (sample, SIGNOFF_CALCULATOR)}
+            if ccs and ccs == dmp:
+                found.append(f"{sample}: ccs_ceff gives dmp_ceff_elmore's arrivals at every sink to every digit")
+    return found
 
 
 def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta", calculators=CALCULATORS):
@@ -269,15 +270,14 @@ def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta", calculato
     output = run(script, run_dir / f"{label}.log")
     seconds = clock.perf_counter() - started
     arrivals = parse_arrivals(output, str(run_dir / f"{label}.log"))
-    if CCS_CALCULATOR in calculators:
-        check_ccs(arrivals, ccs_calls(output), ends.driver_cell, list(spef_paths), stage.inverting)
     expected = [(sample, calculator, pin, edge)
                 for sample in spef_paths for calculator in calculators for pin in pins for edge in EDGES]
     missing = [" ".join(key) for key in expected if key not in arrivals]
     if missing:
         raise StaError(f"OpenSTA reported no arrival for {', '.join(missing[:8])}"
                        + (f" and {len(missing) - 8} more" if len(missing) > 8 else ""))
-    return Timing(arrivals, liberty, _sha256(liberty), run_dir / f"{label}.log", seconds, dict(spef_paths))
+    return Timing(arrivals, liberty, _sha256(liberty), run_dir / f"{label}.log", seconds, dict(spef_paths),
+                  ccs_calls(output))
 
 
 def lumped_arrivals(stage, ends, liberty, loads, run_dir, label="lumped"):
@@ -466,6 +466,7 @@ def figure_name(prefix, calculator):
 def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log, places, calculators):
     # one OpenSTA run a calculator, so that a failed solve of one leaves out its own figure only
     figures = {}
+    timings = {}
     for calculator in calculators:
         name = figure_name(prefix, calculator)
         try:
@@ -474,11 +475,26 @@ def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label
         except StaError as error:
             log(f"{label}: {name} not printed: {error}")
             continue
+        timings[calculator] = timing
         log(f"{label}: OpenSTA with {calculator} read {timing.liberty} sha256 {timing.liberty_sha256}, "
             f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
         figures[name] = worst.value
         places[name] = worst.where
         log(f"{label}: {name} {worst.value:.3f} with {calculator} at {worst.where}")
+
+    # an arc that ccs_ceff handed to dmp_ceff_elmore is counted, and its figure is not ccs_ceff's
+    if CCS_CALCULATOR in timings:
+        nldm = timings[SIGNOFF_CALCULATOR].arrivals if SIGNOFF_CALCULATOR in timings else None
+        fallbacks = ccs_fallbacks(timings[CCS_CALCULATOR].arrivals, timings[CCS_CALCULATOR].ccs_calls,
+                                  ends.driver_cell, list(spef_paths), nldm)
+        figures[f"{prefix}ccs_fallback_arcs"] = len(fallbacks)
+        log(f"{label}: {prefix}ccs_fallback_arcs {len(fallbacks)}")
+        if fallbacks:
+            name = figure_name(prefix, CCS_CALCULATOR)
+            figures.pop(name, None)
+            places.pop(name, None)
+            log(f"{label}: {name} not printed, because ccs_ceff did not time with the output current vectors: "
+                + "; ".join(fallbacks[:8]) + (f" and {len(fallbacks) - 8} more" if len(fallbacks) > 8 else ""))
     return figures
 
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -320,23 +321,56 @@ def test_ccs_calls_are_counted_per_sample_and_edge():
     assert sta.ccs_calls(CCS_RUN) == {("nominal", "drv_cell", "rise"): 2, ("nominal", "drv_cell", "fall"): 1}
     arrivals = sta.parse_arrivals(CCS_RUN)
     assert arrivals[("nominal", "ccs_ceff", "sink0/A", "fall")] / PS == pytest.approx(210.0, rel=1e-9, abs=0)
-    sta.check_ccs(arrivals, sta.ccs_calls(CCS_RUN), "drv_cell", ["nominal"], False)
+    assert sta.ccs_fallbacks(arrivals, sta.ccs_calls(CCS_RUN), "drv_cell", ["nominal"], arrivals) == []
 
 
 @pytest.mark.parametrize("edge", ["^", "v"])
-def test_arc_that_fell_back_fails(edge):
+def test_arc_that_fell_back_is_counted(edge):
     text = "\n".join(line for line in CCS_RUN.splitlines() if line != f"ccs_dcalc: drv_cell {edge}")
-    with pytest.raises(StaError, match=f"the {'rise' if edge == '^' else 'fall'} arc of drv_cell fell back"):
-        sta.check_ccs(sta.parse_arrivals(text), sta.ccs_calls(text), "drv_cell", ["nominal"], False)
+    found = sta.ccs_fallbacks(sta.parse_arrivals(text), sta.ccs_calls(text), "drv_cell", ["nominal"])
+    assert found == [f"nominal: the {'rise' if edge == '^' else 'fall'} arc of drv_cell fell back to dmp_ceff_elmore"]
 
 
-def test_ccs_arrivals_equal_to_dmp_fail():
+def test_sample_without_ccs_lines_counts_both_edges():
+    found = sta.ccs_fallbacks({}, sta.ccs_calls(CCS_RUN), "drv_cell", ["nominal", "factorial1"])
+    assert found == ["factorial1: the rise arc of drv_cell fell back to dmp_ceff_elmore",
+                     "factorial1: the fall arc of drv_cell fell back to dmp_ceff_elmore"]
+
+
+def test_ccs_arrivals_equal_to_dmp_are_counted():
     text = CCS_RUN.replace("r 0.11:0.11 f 0.21:0.21", "r 0.1:0.1 f 0.2:0.2")
-    with pytest.raises(StaError, match="gives dmp_ceff_elmore's arrivals"):
-        sta.check_ccs(sta.parse_arrivals(text), sta.ccs_calls(text), "drv_cell", ["nominal"], False)
+    arrivals = sta.parse_arrivals(text)
+    found = sta.ccs_fallbacks(arrivals, sta.ccs_calls(text), "drv_cell", ["nominal"], arrivals)
+    assert found == ["nominal: ccs_ceff gives dmp_ceff_elmore's arrivals at every sink to every digit"]
 
 
 def test_ccs_line_outside_a_ccs_timing_does_not_parse():
     text = CCS_RUN.replace("adpole timing nominal ccs_ceff\n", "")
     with pytest.raises(StaError, match="does not parse"):
         sta.parse_arrivals(text)
+
+
+def test_fallback_is_printed_and_the_ccs_figure_left_out(monkeypatch):
+    played = {("nominal", "n11", "rise"): 100.0}
+    timings = {
+        "dmp_ceff_elmore": ({("nominal", "dmp_ceff_elmore", "sink0/A", edge): 101 * PS for edge in ("rise", "fall")}, {}),
+        "ccs_ceff": ({("nominal", "ccs_ceff", "sink0/A", edge): 102 * PS for edge in ("rise", "fall")},
+                     {("nominal", "drv_cell", "rise"): 1}),
+    }
+
+    def timed(stage, ends, liberty, paths, run_dir, label, calculators):
+        arrivals, calls = timings[calculators[0]]
+        return sta.Timing(arrivals, liberty, "0" * 64, run_dir / f"{label}.log", 0.1, {}, calls)
+
+    def compared(frame, arrivals, inverting, pins, calculators):
+        return {calculators[0]: sta.Worst(2.0, "nominal")}
+
+    monkeypatch.setattr(sta, "time_stage", timed)
+    monkeypatch.setattr(sta, "compare", compared)
+    stage = type("Stage", (), {"inverting": False})()
+    ends = type("Ends", (), {"driver_cell": "drv_cell"})()
+    lines, places = [], {}
+    figures = sta._timed_figures(stage, ends, "lib", {"nominal": "x.spef"}, played, {}, Path("run"), "sta", "",
+                                 lines.append, places, ("dmp_ceff_elmore", "ccs_ceff"))
+    assert figures == {"sta_path_error_pct": 2.0, "ccs_fallback_arcs": 1}
+    assert any("the fall arc of drv_cell fell back" in line for line in lines)

@@ -162,3 +162,28 @@ def test_sign_slip_says_what_it_is_and_applies():
     done = subprocess.run(["patch", "-p1", "--dry-run", "--quiet", "-i", str(SIGN_SLIP)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def main():
+    import tempfile
+
+    for kit_name in CASES:
+        for label, patch in (("as written", None), ("falling vectors written positive", SIGN_SLIP)):
+            if patch is not None and kit_name != "sky130A":
+                continue
+            with tempfile.TemporaryDirectory() as folder:
+                root = ROOT
+                if patch is not None:
+                    root = Path(folder) / "copy"
+                    for name in ("adpole", "decks"):
+                        shutil.copytree(ROOT / name, root / name)
+                    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=root, check=True)
+                found, calls, timed, played = errors(root, kit_name, Path(folder))
+            corner, cell = CASES[kit_name]
+            for edge in ("rise", "fall"):
+                print(f"{cell} {corner} {label} {edge}: ccs_ceff {timed[edge] / PS:.2f} ps, ngspice "
+                      f"{played[edge] / PS:.2f} ps, {found[edge]:+.2f}%, {calls[edge]} CCS calls")
+
+
+if __name__ == "__main__":
+    main()

@@ -41,7 +41,7 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 | `adpole baseline check --corner C` | compares the results of corner C with baselines/C.csv and writes build/reports/drift_C.md; `adpole baseline record` rewrites the baseline (doc/watch.rst) |
 | `adpole baseline check --corner C --options … --tran …` | replays the stages under a changed option or analysis line with `adpole baseline play` and reports the drift; `adpole baseline listing DECK` prints the options ngspice holds for a deck |
 | `python -m adpole.report` | writes the tables of doc/figures.rst from build/results |
-| `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib |
+| `python -m adpole.characterise --corners tt ss ff --jobs 2` | characterises the lpflow clock cells and writes build/lib/CORNER/adpole_lpflow_CORNER.lib with the NLDM tables and the CCS vectors of every arc |
 | `python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2` | characterises sg13g2_buf_1 to _16 and sg13g2_inv_1 to _16 and writes build/lib/CORNER/adpole_sg13g2_CORNER.lib, judged by `signoff run signoff/sg13g2.toml` (doc/liberty.rst) |
 | `python -m adpole.kitsta build/signoff/stages/report.json signoff/pending` | checks the kit:sta rows of signoff/pending against signoff's report; `--kit ihp-sg13g2` with build/signoff/sg13g2_stages/report.json for the sg13g2 stages |
 | `python -m adpole.synth` | maps tests/cases/clock_tree.v with Yosys and the written Liberty of every corner |
@@ -52,7 +52,7 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 
 Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
 
-Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 that the project measures at each corner, with the characteriser's own run (the charge drawn from the input source over one ramp of the stage input's 0.1224740 ns transition, less the settled current, over the swing). The bench uses the mean of the rise and fall figures in the full and reduced nets and the pole study, and the project's Liberty carries the same rise and fall figures, so playback and OpenSTA load the sinks from one measurement. The kit Liberty's pin capacitance (2.097 fF at tt) is printed beside it and enters no model. The net generator sizes the wire of each case for its target load with the kit's figure, so the committed cases keep their geometry. OpenSTA's sign-off delay calculator is dmp_ceff_elmore, and the arnoldi figure is printed beside it and gates nothing. OpenSTA 3.1.0 reports a failed driver solve of dmp_ceff_elmore only under the dcalc_error debug flag, so sta/stage.tcl sets it and a line that says "failed" fails the timing run as a Warning or Error line does.
+Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 that the project measures at each corner, with the characteriser's own run (the charge drawn from the input source over one ramp of the stage input's 0.1224740 ns transition, less the settled current, over the swing). The bench uses the mean of the rise and fall figures in the full and reduced nets and the pole study, and the project's Liberty carries the same rise and fall figures, so playback and OpenSTA load the sinks from one measurement. The kit Liberty's pin capacitance (2.097 fF at tt) is printed beside it and enters no model. The net generator sizes the wire of each case for its target load with the kit's figure, so the committed cases keep their geometry. OpenSTA's sign-off delay calculator is dmp_ceff_elmore. The project's Liberty also carries CCS output current vectors of every arc, taken from the characterisation transients and checked against their own NLDM entries (doc/liberty.rst), so on that Liberty ccs_ceff is timed beside dmp_ceff_elmore and arnoldi, each in its own OpenSTA run. The arnoldi and ccs_ceff figures are printed and gate nothing, and a bench fails its ccs_ceff figure where an arc fell back to dmp_ceff_elmore. OpenSTA 3.1.0 reports a failed driver solve of dmp_ceff_elmore only under the dcalc_error debug flag, so sta/stage.tcl sets it and a line that says "failed" fails the timing run as a Warning or Error line does.
 
 | corner | sink pin, project (fF) | sink pin, kit Liberty (fF) |
 | --- | --- | --- |
