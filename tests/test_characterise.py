@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from adpole import characterise, kit, liberty, measure
+from adpole import ccs, characterise, kit, liberty, measure
 
 ROOT = characterise.ROOT
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -58,13 +58,13 @@ print("RESULT " + json.dumps(result))
 """
 
 
-def run_switch_cell(tmp_path, slew, load, half):
+def run_switch_cell(tmp_path, slew, load, half, cell=SWITCH_CELL):
     """One arc run of the switch-level inverter through the project's Runner, in its own process."""
     script = tmp_path / "child.py"
     script.write_text(CHILD)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT))
     completed = subprocess.run(
-        [sys.executable, str(script), str(tmp_path / "run"), SWITCH_CELL, INVERTER, repr(slew), repr(load), repr(half)],
+        [sys.executable, str(script), str(tmp_path / "run"), cell, INVERTER, repr(slew), repr(load), repr(half)],
         capture_output=True, text=True, timeout=120, cwd=tmp_path, env=environment,
     )
     assert completed.returncode == 0, completed.stderr[-3000:]
@@ -111,6 +111,51 @@ def test_leakage_of_both_states_by_hand(switch_run):
     leakage = switch_run["leakage"]
     assert leakage["!A"] * 1e9 == pytest.approx((high + rail) * 1e9, rel=1e-3, abs=0)
     assert leakage["A"] * 1e9 == pytest.approx(rail * 1e9, rel=1e-2, abs=0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_output_current_vectors_by_hand(switch_run, edge):
+    vector = ccs.Vector(**switch_run["vectors"][edge])
+    resistance = SWITCH["up"] if edge == "rise" else SWITCH["down"]
+    tau = resistance * (LOAD + SWITCH["inside"])
+
+    # the current through VLOAD charges the load alone, so the rebuilt voltage over the load is the output's
+    assert vector.load * 1e15 == pytest.approx(LOAD * 1e15, rel=1e-9, abs=0)
+    assert ccs.charge_error(vector) < 3e-3
+    assert ccs.monotonic(vector)
+    delay, slew = ccs.timing(vector, characterise.settings(kit.load_corner("tt", cells=(BUFFER,))))
+
+    # the switch closes at the input's midpoint; ngspice takes few time points on this cell, so the vector holds
+    # its fidelity bound rather than its sampling target, and the bound of the delay check applies
+    assert ccs.timing_ratio(delay, tau * math.log(2)) <= 1.0
+    assert ccs.timing_ratio(slew, tau * math.log(4)) <= 1.0
+    assert vector.fidelity <= ccs.FIDELITY
+    peak = max(abs(value) for value in vector.currents)
+    assert peak * 1e3 == pytest.approx(1.8 / resistance * LOAD / (LOAD + SWITCH["inside"]) * 1e3, rel=0.02, abs=0)
+
+
+# the switch cell with 5 fF from A to Y, which pushes Y past its rail while A ramps
+MILLER_CELL = SWITCH_CELL.replace("CIN A VGND 10f\n", "CIN A VGND 10f\nCMILLER A Y 5f\n")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_vector_leaves_out_the_miller_excursion(tmp_path_factory, edge):
+    result = miller_run(tmp_path_factory)
+    vector = ccs.Vector(**result["vectors"][edge])
+    assert 0.05 < vector.excursion < 0.2
+    figures = ccs.check(vector, result["values"][f"cell_{edge}"], result["values"][f"{edge}_transition"],
+                        characterise.settings(kit.load_corner("tt", cells=(BUFFER,))))
+    assert figures["misses"] == []
+    assert figures["charge"] < 3e-3
+
+
+_miller = {}
+
+
+def miller_run(tmp_path_factory):
+    if "run" not in _miller:
+        _miller["run"] = run_switch_cell(tmp_path_factory.mktemp("miller"), 20e-12, LOAD, HALF, MILLER_CELL)
+    return _miller["run"]
 
 
 def test_unsettled_point_is_missing(tmp_path):
