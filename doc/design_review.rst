@@ -331,3 +331,38 @@ These findings came from running the landed tree on nets it had not seen, on rea
      - wrong result
      - The points are read from RPERSQ alone, named t_rcmin and t_rcmax with vias and dielectric nominal, and played back as samples. Each bench also plays the full net with every figure of the corner LEF, vias included, and prints its worst sink delays beside the thickness sample's, and prints the thickness model's capacitance change beside the OpenRCX rules', whose sign is the opposite (met2: +3.8% and −3.1% in the model, −5.4% and +3.8% in the rules). None of these gates anything.
      - ``tests/test_netlist.py``: test_thickness_point_gives_the_corner_sheet_resistance. ``tests/test_rccorners.py``. doc/figures.rst, the kit-corner and OpenRCX tables.
+   * - R11
+     - ccs_ceff and prima stop with "VDD not defined in library" on the lpflow Liberty, whose voltage_map is the kit's and names no VDD, and without vectors they return dmp_ceff_elmore's figures to every digit.
+     - blocks a gate
+     - The lpflow Liberty adds ``voltage_map ("VDD", …)`` at the corner's KAPWR rail, the one statement of its header that is not the kit's. A bench counts as fallen back a sample whose ccs_ceff arrivals equal dmp_ceff_elmore's.
+     - ``tests/test_ccs.py``: test_ccs_arrivals_equal_to_dmp_are_counted. ``signoff run signoff/lpflow.toml``, and the rows STAGE_ccs_fallback.
+   * - R12
+     - At the first grid point the output is pushed past its starting rail through the Miller capacitance before it switches, by up to 279 mV on lpflow_clkbufkapwr_1 at tt, so a one-sign check of the current would leave every cell out.
+     - blocks a gate
+     - Each vector starts where the output last leaves its starting rail before it is half way, and the excursion before that point is left out and printed per cell and corner.
+     - ``tests/test_ccs.py``: test_first_grid_point_with_its_excursion. ``tests/test_characterise.py``: test_vector_leaves_out_the_miller_excursion.
+   * - R13
+     - A falling vector written positive passes the checks of the vectors, which share its convention, and makes ccs_ceff time the fall far too slow on an RC net.
+     - check that cannot fail
+     - One arc a kit and edge is timed by ccs_ceff into a small RC net from SPEF against ngspice of the same cell and RC, within 2%. With the sign slip the fall of lpflow_clkbufkapwr_4 at tt reads +69.5%.
+     - ``tests/test_ccs_timing.py``, with tests/faults/ccs/falling_vectors_positive.patch applied to a copy.
+   * - R14
+     - A vector cut at the first 1% of the swing holds 0.98 of C times the swing.
+     - minor
+     - Each vector ends within 0.1% of the final rail, and the charge check reads its charge against index_2 times the swing, within 1%.
+     - ``tests/test_ccs.py``: test_vector_cut_short_of_the_rail_fails_the_charge_check, test_charge_just_inside_and_past_the_bound.
+   * - R15
+     - OpenSTA 3.1.0 rebuilds a vector's voltage from zero at its first point and puts its last point on the rail, so a vector that keeps the Miller lobe, or begins at the lobe's extreme, rebuilds a voltage that steps back or is offset. Begun at the extreme, the rebuilt delay of lpflow_clkbufkapwr_1 at tt missed the NLDM entry by 1.4 to 5.5 times the bound below 8.1 fF.
+     - wrong result
+     - Each vector starts where the output leaves its starting rail, so that the voltage rebuilt from zero is the output's own, and ends where its own rebuilt voltage first comes within 0.1% of the rail. A point on a brief reversal of the current is dropped where the rebuilt voltage would step back. The rebuilt voltage is checked with the rail at its last point.
+     - ``tests/test_ccs.py``: test_vector_that_starts_at_the_excursion_extreme_misses_the_delay, test_rail_at_the_last_point_that_steps_back_is_not_monotonic, test_kick_back_near_the_rail_is_left_between_points.
+   * - R16
+     - prima in OpenSTA 3.1.0 was seen to give one arrival for both edges of an arc of sg13g2_inv_8 with vectors written outside the project.
+     - check that cannot fail
+     - prima is not a figure of the project.
+     - See doc/sta.rst, Calculators.
+   * - R17
+     - ccs_ceff hands an arc to dmp_ceff_elmore without a message when the slew, the π model's near capacitance or the load lies outside the vectors' axes, and always with a lumped set_load.
+     - check that cannot fail
+     - The vectors cover the whole grid of every arc, and each bench counts the arcs that ccs_ceff timed with its vectors under ``sta::set_debug ccs_dcalc 1`` and prints ccs_fallback_arcs, which the self-check rows STAGE_ccs_fallback hold at 0.
+     - ``tests/test_ccs.py``: test_arc_that_fell_back_is_counted, test_fallback_is_printed_and_the_ccs_figure_left_out. The rows STAGE_ccs_fallback of signoff/stages.toml and signoff/sg13g2_stages.toml.

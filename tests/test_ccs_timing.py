@@ -124,21 +124,37 @@ def characterised(root, kit_name, corner, cell, output):
     return done.stderr
 
 
-def errors(root, kit_name, tmp_path):
+def errors(root, kit_name, tmp_path, calculator="ccs_ceff"):
     corner, cell = CASES[kit_name]
     library = tmp_path / "lib" / f"{cell}.lib"
-    log = characterised(root, kit_name, corner, cell, library)
-    assert f"left out ccs:{cell}" not in log
+    if not library.is_file():
+        log = characterised(root, kit_name, corner, cell, library)
+        assert f"left out ccs:{cell}" not in log
     pin = characterise.output_pin(kit.load_corner(corner, cells=(cell,), kit=kit_name).library, cell)
-    timed, calls = opensta(library, cell, pin, tmp_path / "sta")
+    timed, calls = opensta(library, cell, pin, tmp_path / calculator, calculator)
     played = ngspice(kit_name, corner, cell, tmp_path / "ngspice")
     return {edge: (timed[edge] - played[edge]) / played[edge] * 100 for edge in ("rise", "fall")}, calls, timed, played
 
 
+@pytest.fixture(scope="module")
+def folders(tmp_path_factory):
+    return {kit_name: tmp_path_factory.mktemp(kit_name) for kit_name in CASES}
+
+
 @pytest.mark.parametrize("kit_name", list(CASES))
-def test_ccs_ceff_into_an_rc_net_against_ngspice(kit_name, tmp_path):
-    found, calls, timed, played = errors(ROOT, kit_name, tmp_path)
+def test_ccs_ceff_into_an_rc_net_against_ngspice(kit_name, folders):
+    found, calls, timed, played = errors(ROOT, kit_name, folders[kit_name])
     assert calls["rise"] >= 1 and calls["fall"] >= 1, calls
+    for edge, error in found.items():
+        assert abs(error) <= BOUND_PCT, (edge, timed, played)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:sta:prima: prima of OpenSTA 3.1.0 reads up to 5.42% off ngspice on this net")
+@pytest.mark.parametrize("kit_name", list(CASES))
+def test_prima_into_an_rc_net_against_ngspice(kit_name, folders):
+    # at review prima gave one arrival for both edges of an arc; with the project's vectors the edges differ
+    found, _, timed, played = errors(ROOT, kit_name, folders[kit_name], "prima")
+    assert timed["rise"] != timed["fall"]
     for edge, error in found.items():
         assert abs(error) <= BOUND_PCT, (edge, timed, played)
 
