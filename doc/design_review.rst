@@ -337,7 +337,7 @@ These findings came from running the landed tree on nets it had not seen, on rea
      - The lpflow Liberty adds ``voltage_map ("VDD", …)`` at the corner's KAPWR rail, the one statement of its header that is not the kit's. A bench counts as fallen back a sample whose ccs_ceff arrivals equal dmp_ceff_elmore's.
      - ``tests/test_ccs.py``: test_ccs_arrivals_equal_to_dmp_are_counted. ``signoff run signoff/lpflow.toml``, and the rows STAGE_ccs_fallback.
    * - R12
-     - At the first grid point the output is pushed past its starting rail through the Miller capacitance before it switches, by up to 279 mV on lpflow_clkbufkapwr_1 at tt, so a one-sign check of the current would leave every cell out.
+     - At the first grid point the output is pushed past its starting rail through the Miller capacitance before it switches, by 279 mV on lpflow_clkbufkapwr_1 and up to 439 mV on lpflow_clkinvkapwr_16 at tt, so a one-sign check of the current would leave every cell out.
      - blocks a gate
      - Each vector starts where the output last leaves its starting rail before it is half way, and the excursion before that point is left out and printed per cell and corner.
      - ``tests/test_ccs.py``: test_first_grid_point_with_its_excursion. ``tests/test_characterise.py``: test_vector_leaves_out_the_miller_excursion.
@@ -357,10 +357,10 @@ These findings came from running the landed tree on nets it had not seen, on rea
      - Each vector starts where the output leaves its starting rail, so that the voltage rebuilt from zero is the output's own, and ends where its own rebuilt voltage first comes within 0.1% of the rail. A point on a brief reversal of the current is dropped where the rebuilt voltage would step back. The rebuilt voltage is checked with the rail at its last point.
      - ``tests/test_ccs.py``: test_vector_that_starts_at_the_excursion_extreme_misses_the_delay, test_rail_at_the_last_point_that_steps_back_is_not_monotonic, test_kick_back_near_the_rail_is_left_between_points.
    * - R16
-     - prima in OpenSTA 3.1.0 was seen to give one arrival for both edges of an arc of sg13g2_inv_8 with vectors written outside the project.
+     - prima in OpenSTA 3.1.0 gave one arrival for both edges of an arc of sg13g2_inv_8 (76.02 ps into 0.05 pF) with vectors written outside the project.
      - check that cannot fail
-     - prima is not a figure of the project.
-     - See doc/sta.rst, Calculators.
+     - prima is not a figure of the project. With the project's vectors its two edges differ, but on the RC net of the second simulation it reads +2.36% (lpflow_clkbufkapwr_4 rise at tt) and −5.42% (sg13g2_inv_2 fall at typ) off ngspice, against 2%. An expected failure holds it to 2% and both edges apart, and stands as miss:sta:prima.
+     - ``tests/test_ccs_timing.py``: test_prima_into_an_rc_net_against_ngspice (strict expected failure).
    * - R17
      - ccs_ceff hands an arc to dmp_ceff_elmore without a message when the slew, the π model's near capacitance or the load lies outside the vectors' axes, and always with a lumped set_load.
      - check that cannot fail

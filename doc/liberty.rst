@@ -106,6 +106,167 @@ The library's default is the smallest of the cells' limits, so that it lies insi
 
 With lpflow_clkbufkapwr_1 at tt driving 1 pF from a 0.2 ns input, report_check_types -max_slew -max_capacitance finds X past both limits on the project's library (a slew of 13.22 ns against 1.5 ns, and 1 pF against 0.13093 pF), as it does on the kit's (11.37 ns against 1.5048 ns). The tests run that case, and 0.1% past and 0.1% inside each limit, on libraries written from made-up tables. Note that report_check_types -violators of the OpenSTA installed here (3.1.0) leaves out a max_capacitance excess below 1 fF, which the same report without -violators marks VIOLATED, so the tests read the listing of every checked pin (-max_count).
 
+Output current vectors
+----------------------
+
+Every timing group also holds a current-source (CCS) driver model of its arc, an output_current_rise and an output_current_fall group with one vector group at each point of the arc's grid. The NLDM tables stay in the group, so a reader without CCS support times the cell as before. The vectors come from the transients that write the tables, and no transient is added for them. decks/arc.sp loads the output through a 0 V source, VLOAD, in series with CLOAD, and the current through that source is the current that the output pin drives into the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - statement
+     - holds
+   * - ``output_current_template ("ccs_current")``
+     - variable_1 input_net_transition, variable_2 total_output_net_capacitance, variable_3 time, with no index of its own
+   * - ``vector ("ccs_current")``, index_1
+     - the input transition of the grid point
+   * - index_2
+     - the load of the grid point
+   * - index_3
+     - the sample times, counted from the start of the input ramp
+   * - reference_time
+     - the input's crossing of its delay threshold, on the origin of index_3
+   * - values
+     - the load current in the library's current unit (mA for sky130, µA for sg13g2), positive into the load on a rising output and negative on a falling one
+
+OpenSTA 3.1.0 rebuilds the voltage of a vector from zero at its first time point, by trapezoids of the current over index_2, sets the last point to the library's VDD and looks times up by voltage. The rebuilt voltage must therefore be the output's own and must never step back. At small transitions and loads the output is first pushed past its starting rail through the Miller capacitance before it switches. A vector that began at the extreme of that excursion would rebuild a voltage offset by the excursion, and on lpflow_clkbufkapwr_1 at tt, where the excursion reaches 279 mV at 0.01 ns into 0.5 fF, the rebuilt delay then missed the NLDM entry by 1.4 to 5.5 times the bound below 8.1 fF. Each vector therefore starts where the output last leaves its starting rail before it is half way, and the excursion before that point is left out and printed per cell and corner. A vector ends where the output comes within 0.1% of the swing from its final rail, or at the earlier point where its rebuilt voltage already does, so that the rail at the last point is never a step back.
+
+The sample times are the run's own time points. Intervals are split until the rebuilt voltage, straight between points as OpenSTA reads it, lies within 0.1% of the swing of the simulated output and its last point within 0.05%, or until the vector holds 40 points. A point on a brief reversal of the current near the rail, such as the kick that the end of the input ramp gives a settled output, is dropped where the rebuilt voltage would step back.
+
+ccs_ceff hands an arc to dmp_ceff_elmore without a message when the input slew, the near capacitance of the driver's π model or the total load lies outside the vectors' axes. The vectors of an arc therefore cover its whole grid, down to the smallest load, and an arc with a grid point that has no vector gets no CCS group. The half period of a cell is lengthened until the slowest point's output also comes within 0.1% of its rail, so that its vectors can end there.
+
+ccs_ceff and prima look up a supply named VDD and stop with "VDD not defined in library" where there is none. The kit's lpflow voltage_map names no VDD, so the lpflow Liberty adds ``voltage_map ("VDD", …)`` at the corner's KAPWR rail (kit.py, vdd_from). It is the one statement of the written header that is not the kit's. The sg13g2 Liberty writes its own voltage_map, which names VDD at the rail.
+
+Checks of the vectors
+~~~~~~~~~~~~~~~~~~~~~
+
+When a corner's library text has been built, adpole/characterise.py reads every vector group back from that text and checks each vector of each arc with adpole/ccs.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - bound
+   * - charge of the vector against index_2 times the swing, from the starting rail to the final one (a unit slip or a window cut short)
+     - 1%
+   * - delay from reference_time to the output threshold and slew between the slew thresholds, of the rebuilt voltage, against the NLDM entries of the same grid point
+     - 1% of the entry or 1 ps, whichever is larger
+   * - rebuilt voltage, with OpenSTA's rail at the last point, monotonic over the whole vector
+     - exact
+   * - rebuilt voltage against the simulated output between the vector's ends, recorded when the vector is taken
+     - 0.5% of the swing
+
+A group that does not parse, a vector whose template, indices or count of values do not fit, a grid point with no vector or with two, and a missing group of an arc that was kept each fail the arc. An arc that misses loses its group, is logged as ``left out ccs:CELL/CORNER/EDGE`` with its errors and is listed in signoff/pending. The text is then built and checked once more, and a miss at that stage fails the corner.
+
+A falling vector written positive passes these checks, because they read the vector under the writer's convention, and with a lumped load OpenSTA returns the NLDM figure. tests/test_ccs_timing.py therefore times one cell a kit with ccs_ceff into a small RC net read from SPEF (10 fF at the driver pin, 200 Ω, 20 fF at the far end) and compares the arrival at the far end with ngspice of the same cell and RC. The same test applies tests/faults/ccs/falling_vectors_positive.patch to a copy and must see the comparison fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - edge
+     - ccs_ceff (ps)
+     - ngspice (ps)
+     - error (%)
+   * - lpflow_clkbufkapwr_4, tt
+     - rise
+     - 172.91
+     - 173.57
+     - −0.38
+   * - lpflow_clkbufkapwr_4, tt
+     - fall
+     - 192.91
+     - 194.55
+     - −0.84
+   * - sg13g2_inv_2, typ
+     - rise
+     - 102.70
+     - 104.09
+     - −1.34
+   * - sg13g2_inv_2, typ
+     - fall
+     - 95.05
+     - 96.69
+     - −1.70
+   * - lpflow_clkbufkapwr_4, tt, falling vectors written positive
+     - fall
+     - 329.81
+     - 194.55
+     - +69.5
+
+The bound is 2%. The figures are printed by ``python tests/test_ccs_timing.py``, which runs the cases of the test.
+
+Every arc of both Liberty sets carries vectors at every corner of CI, and none was left out. The table gives the worst figure of each check over the corner's cells, arcs and grid points, as the lines of the characterisation log that begin with ``ccs`` print it per cell, corner and edge. Every rebuilt voltage was monotonic, and every vector holds at most 40 points. The last column is the excursion that the vector leaves out at the stage input's 0.1224740 ns transition into the lightest load of the kit's grid, over the cells and both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arcs
+     - vectors
+     - charge (%)
+     - delay (of the bound)
+     - slew (of the bound)
+     - rebuilt against simulated (% of the swing)
+     - largest excursion (mV)
+     - excursion at the stage input (mV)
+   * - tt
+     - 20
+     - 2234
+     - 0.304
+     - 0.347
+     - 0.441
+     - 0.314
+     - 439.2
+     - 28.6 to 142.6
+   * - ss
+     - 20
+     - 2706
+     - 0.230
+     - 0.522
+     - 0.448
+     - 0.358
+     - 524.2
+     - 60.1 to 177.8
+   * - ff
+     - 20
+     - 2606
+     - 0.221
+     - 0.362
+     - 0.484
+     - 0.271
+     - 379.2
+     - 16.3 to 117.7
+   * - typ
+     - 20
+     - 1960
+     - 0.208
+     - 0.780
+     - 0.720
+     - 0.379
+     - 131.1
+     - 10.6 to 59.1
+   * - slow
+     - 20
+     - 1874
+     - 0.192
+     - 0.640
+     - 0.582
+     - 0.384
+     - 165.8
+     - 17.5 to 75.2
+   * - fast
+     - 20
+     - 1854
+     - 0.276
+     - 0.785
+     - 0.886
+     - 0.386
+     - 129.4
+     - 7.1 to 43.3
+
+At every corner the largest excursion lies at the smallest transition and load of the grid (0.01 ns into 0.5 fF for the lpflow cells, 0.0186 ns into 1 fF for sg13g2) on a falling output. The figures come from ``python -m adpole.characterise --corners tt ss ff --jobs 2 --no-cache`` and ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache`` on two cores, and ``signoff run signoff/lpflow.toml`` and ``signoff run signoff/sg13g2.toml`` then ended with SIGNOFF PASS on the libraries with the vectors and the added voltage_map.
+
 Results
 -------
 
@@ -434,7 +595,7 @@ The header statements are copied from the kit's Liberty of the corner as for the
    * - related_power_pin, related_ground_pin
      - VDD and VSS on pin A and on the output pin
 
-The sg13g2 cells have no always_on and no power_down_function. The limits, tables, pin capacitances and leakage are written as for the lpflow cells. doc/samples/adpole_sg13g2_buf_1_typ.lib is one cell at typ, written by the command in its first line.
+The sg13g2 cells have no always_on and no power_down_function. The limits, tables, pin capacitances, leakage and output current vectors are written as for the lpflow cells. doc/samples/adpole_sg13g2_buf_1_typ.lib is one cell at typ, written by the command in its first line.
 
 The input pin capacitance at the stage input's transition into 1 fF, the smallest load of the kit's grid, is 2.798 fF for sg13g2_buf_1 at typ (2.654 fF at slow and 2.953 fF at fast), against 2.263 fF in the kit's Liberty. Rise and fall agree within 0.01%. This is the figure that the sg13g2 stages load their sinks with.
 
