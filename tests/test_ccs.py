@@ -374,3 +374,30 @@ def test_fallback_is_printed_and_the_ccs_figure_left_out(monkeypatch):
                                  lines.append, places, ("dmp_ceff_elmore", "ccs_ceff"))
     assert figures == {"sta_path_error_pct": 2.0, "ccs_fallback_arcs": 1}
     assert any("the fall arc of drv_cell fell back" in line for line in lines)
+
+
+# the committed samples
+
+SAMPLES = {"sky130_fd_sc_hd__lpflow_clkbufkapwr_1": "adpole_lpflow_clkbufkapwr_1_tt.lib",
+           "sg13g2_buf_1": "adpole_sg13g2_buf_1_typ.lib"}
+
+
+@pytest.mark.parametrize("cell", list(SAMPLES))
+def test_sample_vectors_read_back_and_pass(cell):
+    from liberty.parser import parse_liberty
+
+    text = (Path(__file__).resolve().parent.parent / "doc" / "samples" / SAMPLES[cell]).read_text()
+    library = parse_liberty(text)
+    swing = max(float(value) for _, value in library.get_attributes("voltage_map"))
+    assert [str(name).strip('"') for name, _ in library.get_attributes("voltage_map")].count("VDD") == 1
+    timing = library.get_groups("cell", cell)[0].get_groups("pin")[1].get_groups("timing")[0]
+    tables = {name: np.asarray(timing.get_groups(name)[0].get_array("values")) * 1e-9 for name in liberty.TIMING_TABLES}
+    axes = [[float(word) for word in str(timing.get_groups("cell_rise")[0].get_attributes(f"index_{number}")[0])
+             .strip('"[]').split(",")] for number in (1, 2)]
+    groups = ccs.read_groups(ccs.cell_texts(text)[cell], cell, UNITS if "lpflow" in cell else (1e-9, 1e-12, 1e-6),
+                             swing)
+    for edge in ("rise", "fall"):
+        report = ccs.check_arc(cell, edge, groups[edge], [value * 1e-9 for value in axes[0]],
+                               [value * 1e-12 for value in axes[1]], tables, THRESHOLDS)
+        assert report.points == len(axes[0]) * len(axes[1])
+        assert report.misses == [] and report.monotonic
