@@ -10,7 +10,9 @@ The SPEF of a sample holds the one net ``clk`` of the stage's full net at that s
 
 The stage's Verilog has one input port ``in``, the driver instance ``root`` and one instance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 for every sink pin of the case, named as in the case. OpenSTA therefore takes the sink load from the Liberty it reads.
 
-sta/stage.tcl reads one Liberty and the Verilog once, sets the input transition of 0.1224740 ns on ``in``, and then reads each sample's SPEF in turn. For every sample it reports the arrival of both edges at every sink pin with ``dmp_ceff_elmore`` and with ``arnoldi``. A log line with Warning or Error, a non-zero exit, a time-out and a report line that does not parse each fail the run, and a path that either side lacks fails the comparison with its name.
+sta/stage.tcl reads one Liberty and the Verilog once, sets the input transition of 0.1224740 ns on ``in``, and then reads each sample's SPEF in turn. For every sample it reports the arrival of both edges at every sink pin, under an ``adpole timing SAMPLE CALCULATOR`` line. The bench runs it once for each calculator, ``dmp_ceff_elmore``, ``arnoldi`` and, on the project's Liberty, ``ccs_ceff``, so that a failure of one calculator leaves out its own figure only. The kit's Liberty has no output current vectors and is timed with the first two. A log line with Warning or Error, a non-zero exit, a time-out and a report line that does not parse each fail the run, and a path that either side lacks fails the comparison with its name.
+
+ccs_ceff times an arc with the output current vectors of the project's Liberty (Liberty of the lpflow clock cells, Output current vectors) only where the input slew, the near capacitance of the driver's π model and the total load lie inside the vectors' axes, and hands any other arc to dmp_ceff_elmore without a message. sta/stage.tcl therefore sets ``sta::set_debug ccs_dcalc 1`` while ccs_ceff finds the timing, and OpenSTA then prints one ``ccs_dcalc: CELL ^`` or ``v`` line for every arc it times with the vectors. The bench counts those lines of the driver for each sample and output edge, and counts as fallen back every edge without one and every sample whose ccs_ceff arrivals equal dmp_ceff_elmore's to every digit. It prints the count as ccs_fallback_arcs, and leaves sta_path_error_ccs_ceff_pct out where the count is not 0.
 
 The timed path runs from ``in`` through the driver to one sink. Its error is ``|t_OpenSTA − t_ngspice| / t_ngspice``, where t_ngspice is the stage delay of the full net in playback for the same sample, sink and input edge. At an inverting stage the rising input is compared with the falling arrival at the sink.
 
@@ -26,6 +28,10 @@ Figures
      - worst path error on the project's Liberty with dmp_ceff_elmore, over the sinks, the seventeen samples and both edges, which signs off at 10% at most
    * - sta_path_error_arnoldi_pct
      - the same with arnoldi, printed beside it
+   * - sta_path_error_ccs_ceff_pct
+     - the same with ccs_ceff on the output current vectors, printed beside it
+   * - ccs_fallback_arcs
+     - output edges of the driver, over the samples, that ccs_ceff handed to dmp_ceff_elmore, held at 0 by the self-check rows STAGE_ccs_fallback
    * - kit_sta_path_error_pct
      - worst path error on the kit's Liberty with dmp_ceff_elmore
    * - kit_sta_path_error_arnoldi_pct
@@ -301,6 +307,52 @@ sginv8  fast   kit_cell_error_pct             481.026 fF, rise input: table 165.
 ======= ====== ============================== ============================================================================
 
 After the run, ``python -m adpole.kitsta build/signoff/sg13g2_stages/report.json signoff/pending --kit ihp-sg13g2`` checks the kit:sta rows of the sg13g2 stages and leaves those of the sky130 stages to the sky130 report.
+
+Calculators
+-----------
+
+Every stage is timed on the project's Liberty with dmp_ceff_elmore, arnoldi and ccs_ceff. The table gives each calculator's worst path error in percent over the samples, sinks and edges, as the stage benches printed it in ``signoff run signoff/stages.toml`` and ``signoff run signoff/sg13g2_stages.toml``, both of which ended with SIGNOFF PASS, and for sginv8 in ``adpole bench sginv8 --corner C`` at typ, slow and fast. The Liberty is the one written by ``python -m adpole.characterise`` with ``--no-cache`` at the three CI corners of each kit, with its output current vectors. ccs_ceff timed both arcs of every driver with the vectors at every sample, so ccs_fallback_arcs is 0 throughout.
+
+======= ====== ================ ======= ======== ==================
+stage   corner dmp_ceff_elmore  arnoldi ccs_ceff ccs_fallback_arcs
+======= ====== ================ ======= ======== ==================
+buf1    tt     0.02             0.27    0.10     0
+buf1    ss     0.37             0.42    0.32     0
+buf1    ff     0.02             0.33    0.10     0
+buf4    tt     0.16             2.05    0.24     0
+buf4    ss     0.17             1.34    0.08     0
+buf4    ff     0.25             2.48    0.38     0
+buf16   tt     2.00             10.62   1.68     0
+buf16   ss     1.26             7.20    0.76     0
+buf16   ff     3.17             12.72   2.27     0
+inv2    tt     0.17             1.70    0.11     0
+inv2    ss     0.25             1.07    0.04     0
+inv2    ff     0.13             2.32    0.17     0
+inv8    tt     2.34             11.74   0.44     0
+inv8    ss     0.85             7.40    0.27     0
+inv8    ff     3.40             15.63   1.92     0
+sgbuf1  typ    0.39             0.79    0.56     0
+sgbuf1  slow   0.18             0.53    0.26     0
+sgbuf1  fast   0.48             0.88    0.82     0
+sgbuf4  typ    2.76             0.94    1.97     0
+sgbuf4  slow   1.54             0.91    0.91     0
+sgbuf4  fast   4.09             1.96    3.81     0
+sgbuf16 typ    4.95             8.28    9.59     0
+sgbuf16 slow   4.81             9.64    7.63     0
+sgbuf16 fast   3.36             6.42    10.47    0
+sginv2  typ    1.40             8.89    0.76     0
+sginv2  slow   0.51             6.21    0.23     0
+sginv2  fast   1.63             1.48    1.54     0
+sginv8  typ    not printed      27.65   7.88     0
+sginv8  slow   6.20             28.06   4.87     0
+sginv8  fast   not printed      9.96    10.65    0
+======= ====== ================ ======= ======== ==================
+
+The gated row STAGE_sta stays on dmp_ceff_elmore for every stage of both kits. ccs_ceff would take the gate only where its worst path was no larger than dmp_ceff_elmore's at every stage and corner, and it is larger at 11 of the 28 stages and corners where both were printed, among them every corner of sgbuf1 and sgbuf16. Its worst is 10.47% on sgbuf16 at fast, past the 10% bound, against 4.09% for dmp_ceff_elmore over the signed-off stages (sgbuf4 at fast). ccs_ceff reads low at the far sinks of the all-minus sample factorial1, whose wires are the narrowest and thinnest (sgbuf16 at fast: 255.98 ps against 285.92 ps in ngspice at sink22), because it carries the driver's waveform to each sink through a one-pole model of the wire. On the sky130 stages its worst path is 2.27% (buf16 at ff), against 3.40% for dmp_ceff_elmore (inv8 at ff). arnoldi reaches 15.63% (inv8 at ff) and is printed only.
+
+On sginv8 the project's vectors give ccs_ceff with no fallback at 7.88% (typ), 4.87% (slow) and 10.65% (fast, factorial1, sink8), and arnoldi at 27.65%, 28.06% and 9.96%. dmp_ceff_elmore fails its driver solve at typ and fast and prints no figure there, and reads 6.20% at slow. Neither calculator times sginv8 within 10% at all three corners, so the stage stays out of sign-off.
+
+prima is not a figure of the project. On the RC net of tests/test_ccs_timing.py it reads +2.36% (lpflow_clkbufkapwr_4 rise at tt) and −5.42% (sg13g2_inv_2 fall at typ) off ngspice, where ccs_ceff reads −0.38% to −1.70%. The test keeps prima to 2% of ngspice and both edges apart as an expected failure (miss:sta:prima), so that an OpenSTA that mends it shows there. The one arrival for both edges that prima gave at review, with vectors of sg13g2_inv_8 written outside the project, did not recur with the project's vectors.
 
 Fault
 -----
