@@ -36,7 +36,7 @@ The grid starts from the kit's index_1 and index_2 of the cell's delay tables at
 Header and library
 ------------------
 
-adpole/liberty.py copies the header statements from the kit's Liberty of the corner as they are written there, namely technology, delay_model, the units, the thresholds and slew derate, nom_process, nom_voltage, nom_temperature, the default operating_conditions group and every voltage_map. Before a cell is written, the thresholds, derate, supplies and temperature that its decks used are compared with the header, and any difference is an error that names the setting, the value used and the value in the header. A corner whose temperature lies outside −40 to 125 °C is flagged as extrapolated in the characterisation log and in the comment at the top of the library.
+adpole/liberty.py copies the header statements from the kit's Liberty of the corner as they are written there, namely technology, delay_model, the units, the thresholds and slew derate, nom_process, nom_voltage, nom_temperature, the default operating_conditions group and every voltage_map. To these it adds one statement, ``voltage_map ("VDD", …)`` at the corner's KAPWR rail, which ccs_ceff needs (Output current vectors). Before a cell is written, the thresholds, derate, supplies and temperature that its decks used are compared with the header, and any difference is an error that names the setting, the value used and the value in the header. A corner whose temperature lies outside −40 to 125 °C is flagged as extrapolated in the characterisation log and in the comment at the top of the library.
 
 Each cell has its area from the kit's LEF, always_on, both leakage states and their mean, the five pg_pins, the A pin with its capacitances and max_transition, and the output pin with its function, power_down_function, limits, one combinational timing group (positive_unate for a buffer, negative_unate for an inverter) and one internal_power group. Every table holds its own index_1 and index_2, because the grids of the cells differ. Both pins have KAPWR as related_power_pin and VGND as related_ground_pin. The pin capacitances are written to 17 significant digits and the tables to 10. The stage testbench loads its sinks with the mean of the same rise and fall figures, and the two must agree to 1e-12 relative.
 

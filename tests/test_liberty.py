@@ -190,6 +190,13 @@ def test_written_header_is_the_kit_header(tt, header):
     assert "extrapolated" not in text
 
 
+def test_voltage_map_vdd_at_kapwr_is_the_one_addition_to_the_kit_header(tt, header):
+    text = liberty.library_text("adpole_lpflow_tt", tt.corner, header, [made_up_cell(characterise.settings(tt))], "test")
+    written = re.findall(r"^\s*voltage_map \((.*)\);$", text, re.MULTILINE)
+    assert written == list(header.voltage_map) + ['"VDD", 1.8000000000']
+    assert "VDD" not in header.voltages and header.voltages["KAPWR"] == 1.8
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda cell: cell.tables["cell_fall"].__setitem__((1, 2), np.nan), "missing or not finite"),
     (lambda cell: cell.tables["rise_transition"].__setitem__((0, 0), -1e-12), "transition of zero or less"),
