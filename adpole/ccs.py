@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from adpole import measure
+from adpole import kit, measure
 
 EDGES = ("rise", "fall")
 MOST_POINTS = 40
@@ -273,15 +273,11 @@ _VECTOR = re.compile(r"\bvector\s*\(\s*\"?(\w+)\"?\s*\)\s*\{([^{}]*)\}")
 
 
 def _closing(text, opening, where):
-    depth = 0
-    for index in range(opening, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return index
-    raise CcsError(f"{where} is not closed")
+    """Index of the brace that closes the group opened at text[opening]."""
+    try:
+        return kit._group_end(text, opening, "the library", where) - 1
+    except kit.KitError as error:
+        raise CcsError(str(error)) from None
 
 
 def _list(body, name, where):

@@ -275,6 +275,7 @@ def test_groups_read_back_as_written():
     (lambda text: text.replace('index_2 ("', 'index_2 ("0.01, ', 1), "index_1 and index_2 must hold one value each"),
     (lambda text: text.replace('vector ("ccs_current")', 'vector ("other")', 1), "names template other"),
     (lambda text: text.replace("output_current_fall", "output_current_rise"), "output_current_rise is written twice"),
+    (lambda text: text[:text.rindex("values")], "output_current_fall group is not closed"),
 ])
 def test_garbled_group_fails(damage, message):
     with pytest.raises(CcsError, match=message):
