@@ -40,3 +40,48 @@ Time budget
 The sg13g2 line was not trusted before one of its paired transients had been timed with the PSP models. With ``python -m adpole time DECK``, which loads a bench's stage.sp and times its transient alone on one thread (taskset -c 7), the paired deck of sgbuf16 at typ (the full net, the document, moment and PRIMA models and the first-order copy behind sg13g2_buf_16, with the OSDI modules psp103 and psp103_nqs loaded) took 3.59 and 3.83 s in two runs, against 5.06 and 5.53 s for the paired deck of buf16 at tt. The decks were the ones that ``signoff run signoff/sg13g2_stages.toml`` and ``signoff run signoff/stages.toml`` wrote, and the runs were made while the CI run above held cores 0 and 1. So the sg13g2 stages cost less a sample than the sky130 ones, as the estimate assumed.
 
 sginv8, the fifth sg13g2 stage, is left out of signoff/sg13g2_stages.toml (signoff/pending, miss:stage:sginv8), so its three benches are not in the measured time, and their time on two cores was not measured. The 21 minutes left under the limit are the room for them.
+
+Output current vectors
+----------------------
+
+The CCS vectors add no transient, since they are taken from the characterisation runs, but the sampling of each vector and the checks of the written text take Python time, and the Liberty files grow about eighteen times. The times below are those of ``python -m adpole.characterise --corners tt ss ff --jobs 2 --no-cache`` and ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache`` on two cores (taskset -c 6,7), run one after another on a quiet pair of cores, before at commit b5afc9d and after at the change that writes the vectors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characterisation, three corners
+     - before (s)
+     - after (s)
+   * - lpflow, tt, ss and ff
+     - 407
+     - 452
+   * - sg13g2, typ, slow and fast
+     - 123
+     - 175
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - before (bytes)
+     - after (bytes)
+   * - adpole_lpflow_tt.lib
+     - 163909
+     - 2929001
+   * - adpole_lpflow_ss.lib
+     - 187576
+     - 3514664
+   * - adpole_lpflow_ff.lib
+     - 183729
+     - 3405966
+   * - adpole_sg13g2_typ.lib
+     - 138926
+     - 2460231
+   * - adpole_sg13g2_slow.lib
+     - 133512
+     - 2335405
+   * - adpole_sg13g2_fast.lib
+     - 134015
+     - 2344777
+
+The stage benches time the project's Liberty once for each of the three calculators and the kit's once for each of two, so each reads its Liberty five times instead of two. ``signoff run signoff/stages.toml`` took 991 s and ``signoff run signoff/sg13g2_stages.toml`` 417 s on cores 6 and 7, against 824 s and 410 s in the CI run above, and tests/test_ccs_timing.py adds about two minutes to pytest, most of it the characterisation of one cell in a patched copy.
