@@ -736,10 +736,10 @@ def current_vectors(corner, results, written, header, command, kit_name, log) ->
     an arc that misses, and return those arcs as left-out lines with their errors."""
     by_cell = {result["cell"]: result for result in results if "failed" not in result}
     left_out = []
-    log(f"ccs: vectors of at most {ccs.MOST_POINTS} points sampled to {ccs.SAMPLING:.1%} of the swing, ending within "
-        f"{ccs.SETTLED:.1%} of the rail; bounds: charge {ccs.CHARGE_BOUND:.0%}, rebuilt delay and slew "
-        f"max({ccs.TIMING_RELATIVE:.0%}, {ccs.TIMING_FLOOR * 1e12:g} ps), rebuilt voltage {ccs.FIDELITY:.1%} of the swing, "
-        "monotonic")
+    log(f"ccs: vectors of at most {ccs.MOST_POINTS} points, sampled to {ccs.SAMPLING:.1%} of the swing and ending "
+        f"within {ccs.SETTLED:.1%} of the rail, against {ccs.CHARGE_BOUND:.0%} on charge, max({ccs.TIMING_RELATIVE:.0%}, "
+        f"{ccs.TIMING_FLOOR * 1e12:g} ps) on rebuilt delay and slew and {ccs.FIDELITY:.1%} of the swing on the rebuilt "
+        "voltage, which must be monotonic")
     for cell in written:
         result = by_cell[cell.name]
         for edge, reason in result.get("vectors_missing", {}).items():

@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "stage.tcl"
 CALCULATORS = ("dmp_ceff_elmore", "arnoldi")
 CCS_CALCULATOR = "ccs_ceff"
-# only the project's Liberty carries output current vectors; on the kit's ccs_ceff hands every arc back
+# ccs_ceff runs on the project's Liberty alone, because the kit's has no output current vectors and it would
+# hand every arc back
 PROJECT_CALCULATORS = CALCULATORS + (CCS_CALCULATOR,)
 SIGNOFF_CALCULATOR = "dmp_ceff_elmore"
 TIMEOUT_S = 600

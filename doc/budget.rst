@@ -44,7 +44,7 @@ sginv8, the fifth sg13g2 stage, is left out of signoff/sg13g2_stages.toml (signo
 Output current vectors
 ----------------------
 
-The CCS vectors add no transient, since they are taken from the characterisation runs, but the sampling of each vector and the checks of the written text take Python time, and the Liberty files grow about eighteen times. The times below are those of ``python -m adpole.characterise --corners tt ss ff --jobs 2 --no-cache`` and ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache`` on two cores (taskset -c 6,7), run one after another on a quiet pair of cores, before at commit b5afc9d and after at the change that writes the vectors.
+The CCS vectors add no transient, since they are taken from the characterisation runs, but the sampling of each vector and the checks of the written text take Python time, and the Liberty files grow about eighteen times. The times below are those of ``python -m adpole.characterise --corners tt ss ff --jobs 2 --no-cache`` and ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache`` on two cores (taskset -c 6,7), run one after another on the same pair of cores, before at commit b5afc9d and after at the change that writes the vectors.
 
 .. list-table::
    :header-rows: 1
