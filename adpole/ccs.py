@@ -75,7 +75,7 @@ def extract(time, voltage, current, begin, end, reference, swing, load, edge, sl
     if t.size < 3 or not (np.isfinite(level).all() and np.isfinite(flow).all()):
         raise measure.MissingTime(f"the {edge} window holds {t.size} points or a value that is not finite")
 
-    # first point: where the output last leaves its starting rail before the half swing
+    # start where the output last leaves its starting rail before the half swing
     half = np.nonzero(level >= swing / 2)[0]
     if half.size == 0 or half[0] == 0:
         raise measure.MissingTime(f"the output does not cross half its swing inside the {edge} window")
@@ -87,7 +87,7 @@ def extract(time, voltage, current, begin, end, reference, swing, load, edge, sl
     else:
         first, excursion = t[0], 0.0
 
-    # last point: within SETTLED of the final rail
+    # end within SETTLED of the final rail
     near = np.nonzero((level >= swing * (1 - SETTLED)) & (np.arange(t.size) >= half[0]))[0]
     if near.size == 0:
         raise measure.MissingTime(f"the output does not come within {SETTLED:.1%} of its final rail inside the "
@@ -212,7 +212,7 @@ def monotonic(vector: Vector) -> bool:
 
 
 def check(vector: Vector, delay, slew, thresholds) -> dict:
-    """Figures of the three checks against the NLDM delay and slew of the same grid point; misses name each."""
+    """Figures of the checks against the NLDM delay and slew of the same grid point, with a line for each miss."""
     figures = {"charge": charge_error(vector), "monotonic": monotonic(vector), "fidelity": vector.fidelity}
     try:
         found_delay, found_slew = timing(vector, thresholds)
@@ -223,7 +223,7 @@ def check(vector: Vector, delay, slew, thresholds) -> dict:
         figures["timing"] = str(error)
     misses = []
     if not figures["charge"] <= CHARGE_BOUND:
-        misses.append(f"charge {figures['charge']:.3%} off C times the span, bound {CHARGE_BOUND:.0%}")
+        misses.append(f"charge {figures['charge']:.3%} off the load times the swing, bound {CHARGE_BOUND:.0%}")
     for name in ("delay", "slew"):
         if not figures[name] <= 1.0:
             misses.append(f"rebuilt {name} {figures[name]:.3f} of max({TIMING_RELATIVE:.0%}, "
