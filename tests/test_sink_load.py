@@ -134,8 +134,9 @@ def written_typ(tmp_path_factory):
 def test_sg13g2_sink_pin_is_the_mean_of_the_written_liberty(written_typ):
     figures = pin_figures(written_typ, cell=SG_SINK)
     measured = characterise.sink_capacitance(SG_SINK, "typ", kit_name=SG)
-    assert measured["rise_capacitance"] == figures["rise_capacitance"]
-    assert measured["fall_capacitance"] == figures["fall_capacitance"]
+    # the Liberty holds 17 digits in pF, and a value scaled back to farads may differ from the run's in its last bit
+    for name in ("rise_capacitance", "fall_capacitance"):
+        assert measured[name] == pytest.approx(figures[name], rel=1e-12, abs=0)
     mean = (figures["rise_capacitance"] + figures["fall_capacitance"]) / 2.0
     assert measured["capacitance"] == pytest.approx(mean, rel=1e-12, abs=0)
     for value in figures.values():
