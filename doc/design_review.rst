@@ -352,7 +352,7 @@ These findings came from running the landed tree on nets it had not seen, on rea
      - Each vector ends within 0.1% of the final rail, and the charge check reads its charge against index_2 times the swing, within 1%.
      - ``tests/test_ccs.py``: test_vector_cut_short_of_the_rail_fails_the_charge_check, test_charge_just_inside_and_past_the_bound.
    * - R15
-     - OpenSTA 3.1.0 rebuilds a vector's voltage from zero at its first point and puts its last point on the rail, so a vector that keeps the Miller lobe, or begins at the lobe's extreme, rebuilds a voltage that steps back or is offset. Begun at the extreme, the rebuilt delay of lpflow_clkbufkapwr_1 at tt missed the NLDM entry by 1.4 to 5.5 times the bound below 8.1 fF.
+     - OpenSTA 3.1.0 rebuilds a vector's voltage from zero at its first point and puts its last point on the rail, so a vector that keeps the Miller lobe, or begins at the lobe's extreme, rebuilds a voltage that steps back or is offset. Begun at the extreme of a 0.3 V excursion, a vector of a 40 ps edge rebuilds a delay 11.5 times the bound off.
      - wrong result
      - Each vector starts where the output leaves its starting rail, so that the voltage rebuilt from zero is the output's own, and ends where its own rebuilt voltage first comes within 0.1% of the rail. A point on a brief reversal of the current is dropped where the rebuilt voltage would step back. The rebuilt voltage is checked with the rail at its last point.
      - ``tests/test_ccs.py``: test_vector_that_starts_at_the_excursion_extreme_misses_the_delay, test_rail_at_the_last_point_that_steps_back_is_not_monotonic, test_kick_back_near_the_rail_is_left_between_points.

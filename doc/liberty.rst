@@ -129,7 +129,7 @@ Every timing group also holds a current-source (CCS) driver model of its arc, an
    * - values
      - the load current in the library's current unit (mA for sky130, µA for sg13g2), positive into the load on a rising output and negative on a falling one
 
-OpenSTA 3.1.0 rebuilds the voltage of a vector from zero at its first time point, by trapezoids of the current over index_2, sets the last point to the library's VDD and looks times up by voltage. The rebuilt voltage must therefore be the output's own and must never step back. At small transitions and loads the output is first pushed past its starting rail through the Miller capacitance before it switches. A vector that began at the extreme of that excursion would rebuild a voltage offset by the excursion, and on lpflow_clkbufkapwr_1 at tt, where the excursion reaches 279 mV at 0.01 ns into 0.5 fF, the rebuilt delay then missed the NLDM entry by 1.4 to 5.5 times the bound below 8.1 fF. Each vector therefore starts where the output last leaves its starting rail before it is half way, and the excursion before that point is left out and printed per cell and corner. A vector ends where the output comes within 0.1% of the swing from its final rail, or at the earlier point where its rebuilt voltage already does, so that the rail at the last point is never a step back.
+OpenSTA 3.1.0 rebuilds the voltage of a vector from zero at its first time point, by trapezoids of the current over index_2, sets the last point to the library's VDD and looks times up by voltage. The rebuilt voltage must therefore be the output's own and must never step back. At small transitions and loads the output is first pushed past its starting rail through the Miller capacitance before it switches. A vector that began at the extreme of that excursion would rebuild a voltage offset by the excursion, which reaches 279 mV on lpflow_clkbufkapwr_1 at tt at 0.01 ns into 0.5 fF. On a 40 ps edge written by hand with a 0.3 V excursion (tests/test_ccs.py), such a vector rebuilds a delay 11.5 times the bound off the edge's own, against 0.02 times for a vector that begins where the output leaves its rail. Each vector therefore starts where the output last leaves its starting rail before it is half way, and the excursion before that point is left out and printed per cell and corner. A vector ends where the output comes within 0.1% of the swing from its final rail, or at the earlier point where its rebuilt voltage already does, so that the rail at the last point is never a step back.
 
 The sample times are the run's own time points. Intervals are split until the rebuilt voltage, straight between points as OpenSTA reads it, lies within 0.1% of the swing of the simulated output and its last point within 0.05%, or until the vector holds 40 points. A point on a brief reversal of the current near the rail, such as the kick that the end of the input ramp gives a settled output, is dropped where the rebuilt voltage would step back.
 
