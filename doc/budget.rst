@@ -84,4 +84,22 @@ The CCS vectors add no transient, since they are taken from the characterisation
      - 134015
      - 2344777
 
-The stage benches time the project's Liberty once for each of the three calculators and the kit's once for each of two, so each reads its Liberty five times instead of two. ``signoff run signoff/stages.toml`` took 991 s and ``signoff run signoff/sg13g2_stages.toml`` 417 s on cores 6 and 7, against 824 s and 410 s in the CI run above, and tests/test_ccs_timing.py adds about two minutes to pytest, most of it the characterisation of one cell in a patched copy.
+The stage benches time the project's Liberty once for each of the three calculators and the kit's once for each of two, so each reads its Liberty five times instead of two. A run of .ci/run on a clean clone of this change with an empty HOME, pinned to cores 6 and 7 (``taskset -c 6,7 bash .ci/run``) at commit 6d21b98, took 2347 s and ended with status 0 and SIGNOFF PASS for all four configurations, against 2379 s for the run of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - measured (s)
+   * - set-up of .venv and pytest (1018 passed, 7 expected failures)
+     - 27 and 503
+   * - lpflow Liberty of tt, ss and ff and signoff/lpflow.toml
+     - 420 and 19
+   * - signoff/stages.toml, spec rows and faults
+     - 779
+   * - sg13g2 Liberty of typ, slow and fast and signoff/sg13g2.toml
+     - 162 and 14
+   * - signoff/sg13g2_stages.toml, spec rows and fault
+     - 402
+
+tests/test_ccs_timing.py, which characterises one cell a kit and one cell in a patched copy, is part of the pytest row.
