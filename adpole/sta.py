@@ -18,6 +18,10 @@ from adpole.stages import BUILT, SINK_CELL, SINK_PIN
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "stage.tcl"
 CALCULATORS = ("dmp_ceff_elmore", "arnoldi")
+CCS_CALCULATOR = "ccs_ceff"
+# ccs_ceff runs on the project's Liberty alone, because the kit's has no output current vectors and it would
+# hand every arc back
+PROJECT_CALCULATORS = CALCULATORS + (CCS_CALCULATOR,)
 SIGNOFF_CALCULATOR = "dmp_ceff_elmore"
 TIMEOUT_S = 600
 NS = 1e-9
@@ -30,6 +34,8 @@ _TIMING = re.compile(r"adpole timing (\S+) (\S+)")
 _ARRIVAL = re.compile(
     r"adpole arrival (\S+) (\S+) (\S+) (.*)")
 _VALUES = re.compile(r"r (\S+):(\S+) f (\S+):(\S+)")
+_CCS_CALL = re.compile(r"ccs_dcalc: (\S+) ([\^v])")
+_CCS_EDGES = {"^": "rise", "v": "fall"}
 
 
 class StaError(Exception):
@@ -143,11 +149,38 @@ def run(script, log_path, timeout=TIMEOUT_S):
     return done.stdout
 
 
+def ccs_calls(text) -> dict:
+    """{(label, cell, edge at the output): count} of the arcs that ccs_ceff timed with its vectors, read from the
+    ccs_dcalc lines that follow each `adpole timing LABEL ccs_ceff` line."""
+    calls = {}
+    timing = None
+    for line in text.splitlines():
+        named = _TIMING.fullmatch(line.strip())
+        if named:
+            timing = named.group(1) if named.group(2) == CCS_CALCULATOR else None
+            continue
+        if timing is not None and not line.startswith("adpole "):
+            match = _CCS_CALL.fullmatch(line.strip())
+            if match:
+                key = (timing, match.group(1), _CCS_EDGES[match.group(2)])
+                calls[key] = calls.get(key, 0) + 1
+    return calls
+
+
 def parse_arrivals(text, source="OpenSTA output"):
-    """Arrivals in seconds keyed (label, calculator, pin, edge at the pin); any other line raises StaError."""
+    """Arrivals in seconds keyed (label, calculator, pin, edge at the pin); any other line raises StaError.
+
+    The ccs_dcalc lines after an `adpole timing LABEL ccs_ceff` line are read by ccs_calls and skipped here.
+    """
     arrivals = {}
+    timing = None
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or _TIMING.fullmatch(line.strip()):
+        named = _TIMING.fullmatch(line.strip())
+        if named:
+            timing = named.group(2)
+        if not line.strip() or named:
+            continue
+        if timing == CCS_CALCULATOR and not line.startswith("adpole ") and _CCS_CALL.fullmatch(line.strip()):
             continue
         match = _ARRIVAL.fullmatch(line.strip())
         if not match:
@@ -179,6 +212,7 @@ class Timing:
     log: Path
     seconds: float
     spef: dict = field(default_factory=dict)
+    ccs_calls: dict = field(default_factory=dict)
 
 
 def _sha256(path):
@@ -206,7 +240,24 @@ def write_spef(stage, corner, case, netlist, ends, samples, root=ROOT):
     return paths
 
 
-def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta"):
+def ccs_fallbacks(arrivals, calls, driver, samples, nldm=None):
+    """The arcs of the driver that ccs_ceff did not time with its vectors, one line each: an output edge of a
+    sample with no ccs_dcalc line, or a sample whose arrivals equal those of nldm, dmp_ceff_elmore's arrivals,
+    to every digit, which ccs_ceff gives when it has no vectors."""
+    found = []
+    for sample in samples:
+        for edge in EDGES:
+            if calls.get((sample, driver, edge), 0) < 1:
+                found.append(f"{sample}: the {edge} arc of {driver} fell back to dmp_ceff_elmore")
+        if nldm is not None:
+            ccs = {key[2:]: value for key, value in arrivals.items() if key[:2] == (sample, CCS_CALCULATOR)}
+            dmp = {key[2:]: value for key, value in nldm.items() if key[:2] == (sample, SIGNOFF_CALCULATOR)}
+            if ccs and ccs == dmp:
+                found.append(f"{sample}: ccs_ceff gives dmp_ceff_elmore's arrivals at every sink to every digit")
+    return found
+
+
+def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta", calculators=CALCULATORS):
     """Arrival at every sink pin for both edges, each sample and each calculator, from one OpenSTA run."""
     liberty = _liberty(liberty)
     run_dir = Path(run_dir)
@@ -215,18 +266,20 @@ def time_stage(stage, ends, liberty, spef_paths, run_dir, label="sta"):
     verilog_path.write_text(verilog(stage.name, ends))
     pins = [f"{sink}/{ends.sink_pin}" for sink in ends.sinks]
     script = run_dir / f"{label}.tcl"
-    script.write_text(job(liberty, verilog_path, stage.name, pins, samples=list(spef_paths.items())))
+    script.write_text(job(liberty, verilog_path, stage.name, pins, samples=list(spef_paths.items()),
+                          calculators=calculators))
     started = clock.perf_counter()
     output = run(script, run_dir / f"{label}.log")
     seconds = clock.perf_counter() - started
     arrivals = parse_arrivals(output, str(run_dir / f"{label}.log"))
     expected = [(sample, calculator, pin, edge)
-                for sample in spef_paths for calculator in CALCULATORS for pin in pins for edge in EDGES]
+                for sample in spef_paths for calculator in calculators for pin in pins for edge in EDGES]
     missing = [" ".join(key) for key in expected if key not in arrivals]
     if missing:
         raise StaError(f"OpenSTA reported no arrival for {', '.join(missing[:8])}"
                        + (f" and {len(missing) - 8} more" if len(missing) > 8 else ""))
-    return Timing(arrivals, liberty, _sha256(liberty), run_dir / f"{label}.log", seconds, dict(spef_paths))
+    return Timing(arrivals, liberty, _sha256(liberty), run_dir / f"{label}.log", seconds, dict(spef_paths),
+                  ccs_calls(output))
 
 
 def lumped_arrivals(stage, ends, liberty, loads, run_dir, label="lumped"):
@@ -407,18 +460,43 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
 
 # figures of the stage bench
 
-def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log, places):
-    timing = time_stage(stage, ends, liberty, spef_paths, run_dir, label)
-    log(f"{label}: OpenSTA read {timing.liberty} sha256 {timing.liberty_sha256}, "
-        f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
-    worst = compare(frame, timing.arrivals, stage.inverting, pins)
+def figure_name(prefix, calculator):
+    return f"{prefix}sta_path_error_pct" if calculator == SIGNOFF_CALCULATOR else \
+        f"{prefix}sta_path_error_{calculator}_pct"
+
+
+def _timed_figures(stage, ends, liberty, spef_paths, frame, pins, run_dir, label, prefix, log, places, calculators):
+    # one OpenSTA run a calculator, so that a failed solve of one leaves out its own figure only
     figures = {}
-    for calculator in CALCULATORS:
-        name = f"{prefix}sta_path_error_pct" if calculator == SIGNOFF_CALCULATOR else \
-            f"{prefix}sta_path_error_{calculator}_pct"
-        figures[name] = worst[calculator].value
-        places[name] = worst[calculator].where
-        log(f"{label}: {name} {worst[calculator].value:.3f} with {calculator} at {worst[calculator].where}")
+    timings = {}
+    for calculator in calculators:
+        name = figure_name(prefix, calculator)
+        try:
+            timing = time_stage(stage, ends, liberty, spef_paths, run_dir, f"{label}_{calculator}", (calculator,))
+            worst = compare(frame, timing.arrivals, stage.inverting, pins, (calculator,))[calculator]
+        except StaError as error:
+            log(f"{label}: {name} not printed: {error}")
+            continue
+        timings[calculator] = timing
+        log(f"{label}: OpenSTA with {calculator} read {timing.liberty} sha256 {timing.liberty_sha256}, "
+            f"{len(spef_paths)} SPEF files, {timing.seconds:.2f} s, log {timing.log}")
+        figures[name] = worst.value
+        places[name] = worst.where
+        log(f"{label}: {name} {worst.value:.3f} with {calculator} at {worst.where}")
+
+    # an arc that ccs_ceff handed to dmp_ceff_elmore is counted, and its figure is not ccs_ceff's
+    if CCS_CALCULATOR in timings:
+        nldm = timings[SIGNOFF_CALCULATOR].arrivals if SIGNOFF_CALCULATOR in timings else None
+        fallbacks = ccs_fallbacks(timings[CCS_CALCULATOR].arrivals, timings[CCS_CALCULATOR].ccs_calls,
+                                  ends.driver_cell, list(spef_paths), nldm)
+        figures[f"{prefix}ccs_fallback_arcs"] = len(fallbacks)
+        log(f"{label}: {prefix}ccs_fallback_arcs {len(fallbacks)}")
+        if fallbacks:
+            name = figure_name(prefix, CCS_CALCULATOR)
+            figures.pop(name, None)
+            places.pop(name, None)
+            log(f"{label}: {name} not printed, because ccs_ceff did not time with the output current vectors: "
+                + "; ".join(fallbacks[:8]) + (f" and {len(fallbacks) - 8} more" if len(fallbacks) > 8 else ""))
     return figures
 
 
@@ -447,13 +525,16 @@ def stage_figures(stage, corner, case, netlist, library, frame, samples, run_dir
         log(f"spef: spef_readback_error_pct not printed: {error}")
 
     # timed paths on the project's Liberty and on the kit's
-    for liberty, label, prefix in ((project_liberty(corner, root, stage.kit), "sta", ""),
-                                   (library.path, "kit_sta", "kit_")):
+    for liberty, label, prefix, calculators in ((project_liberty(corner, root, stage.kit), "sta", "",
+                                                 PROJECT_CALCULATORS),
+                                                (library.path, "kit_sta", "kit_", CALCULATORS)):
         try:
-            figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
-                                          log, places))
+            liberty = _liberty(liberty)
         except StaError as error:
             log(f"{label}: {prefix}sta_path_error_pct not printed: {error}")
+            continue
+        figures.update(_timed_figures(stage, ends, liberty, paths, frame, pins, run_dir / label, label, prefix,
+                                      log, places, calculators))
 
     # the kit table at the lumped load
     load = lumped_load(netlist)
@@ -509,6 +590,7 @@ def figures_of_run(stage_name, corner, results, run_dir, root=ROOT):
 
 
 TABLE_COLUMNS = (("sta_path_error_pct", "project, dmp_ceff_elmore"), ("sta_path_error_arnoldi_pct", "project, arnoldi"),
+                 ("sta_path_error_ccs_ceff_pct", "project, ccs_ceff"),
                  ("kit_sta_path_error_pct", "kit, dmp_ceff_elmore"), ("kit_sta_path_error_arnoldi_pct", "kit, arnoldi"),
                  ("kit_cell_error_pct", "kit table at the lumped load"), ("spef_readback_error_pct", "SPEF readback"))
 
@@ -544,7 +626,7 @@ def table(stages, corners, workers, root=ROOT):
         figure_rows.append([stage, corner] + [f"{values[name]:.2f}" if name != "spef_readback_error_pct" and name in values
                                               else f"{values[name]:.1e}" if name in values else "not printed"
                                               for name, _ in TABLE_COLUMNS])
-        for name, _ in TABLE_COLUMNS[:5]:
+        for name, _ in TABLE_COLUMNS[:6]:
             if name in result["where"]:
                 place_rows.append([stage, corner, name, result["where"][name]])
     return (_rst(["stage", "corner", *(label for _, label in TABLE_COLUMNS)], figure_rows),

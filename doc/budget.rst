@@ -102,3 +102,66 @@ Every shipped corner
 On eight cores the time of ``make corners`` has not been measured yet.
 
 The pytest suite on the same two cores took 416 s (982 passed, 5 expected failures).
+
+Output current vectors
+----------------------
+
+The CCS vectors add no transient, since they are taken from the characterisation runs, but the sampling of each vector and the checks of the written text take Python time, and the Liberty files grow about eighteen times. The times below are those of ``python -m adpole.characterise --corners tt ss ff --jobs 2 --no-cache`` and ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache`` on two cores (taskset -c 6,7), run one after another on the same pair of cores, before at commit b5afc9d and after at the change that writes the vectors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characterisation, three corners
+     - before (s)
+     - after (s)
+   * - lpflow, tt, ss and ff
+     - 407
+     - 452
+   * - sg13g2, typ, slow and fast
+     - 123
+     - 175
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - before (bytes)
+     - after (bytes)
+   * - adpole_lpflow_tt.lib
+     - 163909
+     - 2929001
+   * - adpole_lpflow_ss.lib
+     - 187576
+     - 3514664
+   * - adpole_lpflow_ff.lib
+     - 183729
+     - 3405966
+   * - adpole_sg13g2_typ.lib
+     - 138926
+     - 2460231
+   * - adpole_sg13g2_slow.lib
+     - 133512
+     - 2335405
+   * - adpole_sg13g2_fast.lib
+     - 134015
+     - 2344777
+
+The stage benches time the project's Liberty once for each of the three calculators and the kit's once for each of two, so each reads its Liberty five times instead of two. A run of .ci/run on a clean clone of this change with an empty HOME, pinned to cores 6 and 7 (``taskset -c 6,7 bash .ci/run``) at commit 6d21b98, took 2347 s and ended with status 0 and SIGNOFF PASS for all four configurations, against 2379 s for the run of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - measured (s)
+   * - set-up of .venv and pytest (1018 passed, 7 expected failures)
+     - 27 and 503
+   * - lpflow Liberty of tt, ss and ff and signoff/lpflow.toml
+     - 420 and 19
+   * - signoff/stages.toml, spec rows and faults
+     - 779
+   * - sg13g2 Liberty of typ, slow and fast and signoff/sg13g2.toml
+     - 162 and 14
+   * - signoff/sg13g2_stages.toml, spec rows and fault
+     - 402
+
+tests/test_ccs_timing.py, which characterises one cell a kit and one cell in a patched copy, is part of the pytest row.

@@ -355,7 +355,7 @@ These findings came from running the tree of step 11 on a clean clone, with a ne
      - doc/sta.rst put sginv8's failed driver solve down to the driver resistance. Swapping tables of the project's Liberty for the kit's showed that the falling transition against the delay near the effective load decides, and that a 5% scaling of either table flips the outcome.
      - wrong result
      - The failed solves are counted again by a committed probe, and doc/sta.rst and the miss:stage:sginv8 row are rewritten from its output. Step 15 gives the stage a driver model that needs no such solve.
-     - Step 12, the sginv8 solve probe, filled in when it lands. Step 15 for the stage's return.
+     - ``tests/test_solve_probe.py``, and the run of ``python tests/solve_probe.py`` in doc/sta.rst. Step 15 timed the stage with ccs_ceff and did not bring it back (miss:stage:sginv8).
    * - V3
      - A copy of the kit's tt Liberty cut in half (the lpflow cells lie in the first half) passed ``adpole bench``, ``adpole verdict``, ``adpole baseline check`` and the characterisation. Only OpenSTA reported the unterminated file.
      - bad input accepted
@@ -390,64 +390,64 @@ These findings came from running the tree of step 11 on a clean clone, with a ne
      - The document method's orders were kept at q = 4, r = 2 because no set met the pole-tail stretch row, which gates nothing, so the document model missed the net-delay gate on buf16, inv8 and sgbuf16. A probe of higher orders read the scored samples and so could not choose them.
      - wrong result
      - The orders are chosen per stage by one rule on training points that playback never scores, the smallest set at rank one whose linear-driver estimate is at most half the bound.
-     - Step 13, filled in when it lands.
+     - ``tests/test_order_rule.py``, and ``adpole select --check`` on buf1 and sgbuf1 in ``make test``.
    * - R11
-     - OpenSTA's ccs_ceff and prima stop with "VDD not defined in library" on the lpflow Liberty, and without CCS vectors they return dmp_ceff_elmore's figures to every digit.
+     - ccs_ceff and prima stop with "VDD not defined in library" on the lpflow Liberty, whose voltage_map is the kit's and names no VDD, and without vectors they return dmp_ceff_elmore's figures to every digit.
      - blocks a gate
-     - The lpflow Liberty adds a voltage_map VDD at the KAPWR rail, and a bench fails when ccs_ceff equals dmp_ceff_elmore exactly on an RC net.
-     - Step 15, filled in when it lands.
+     - The lpflow Liberty adds ``voltage_map ("VDD", …)`` at the corner's KAPWR rail, the one statement of its header that is not the kit's. A bench counts as fallen back a sample whose ccs_ceff arrivals equal dmp_ceff_elmore's.
+     - ``tests/test_ccs.py``: test_ccs_arrivals_equal_to_dmp_are_counted. ``signoff run signoff/lpflow.toml``, and the rows STAGE_ccs_fallback.
    * - R12
-     - At the first grid point (0.01 ns, 0.5 fF) the output is pushed past its rail through the Miller capacitance, an opposite-sign lobe of 9 to 34% of the main peak, so an exact one-sign check would leave every cell out.
+     - At the first grid point the output is pushed past its starting rail through the Miller capacitance before it switches, by 279 mV on lpflow_clkbufkapwr_1 and up to 439 mV on lpflow_clkinvkapwr_16 at tt, so a one-sign check of the current would leave every cell out.
      - blocks a gate
-     - Each vector starts at the extreme of the excursion, the monotonic check is exact over the whole vector, and the excursion left out is printed.
-     - Step 15, filled in when it lands.
+     - Each vector starts where the output last leaves its starting rail before it is half way, and the excursion before that point is left out and printed per cell and corner.
+     - ``tests/test_ccs.py``: test_first_grid_point_with_its_excursion. ``tests/test_characterise.py``: test_vector_leaves_out_the_miller_excursion.
    * - R13
-     - A falling vector written positive passes the charge, rebuilt-delay and monotonic checks, which share its sign convention, while ccs_ceff on an RC net times the fall 3.5 times too slow.
+     - A falling vector written positive passes the checks of the vectors, which share its convention, and makes ccs_ceff time the fall far too slow on an RC net.
      - check that cannot fail
-     - One arc per edge and kit is timed by ccs_ceff into a small RC net read from SPEF against ngspice of the same cell and RC, within 2%.
-     - Step 15, filled in when it lands.
+     - One arc a kit and edge is timed by ccs_ceff into a small RC net from SPEF against ngspice of the same cell and RC, within 2%. With the sign slip the fall of lpflow_clkbufkapwr_4 at tt reads +69.5%.
+     - ``tests/test_ccs_timing.py``, with tests/faults/ccs/falling_vectors_positive.patch applied to a copy.
    * - R14
-     - A vector cut at the first 1% of the swing holds 0.98 of C times the swing and moved ccs_ceff by 1.2 ps.
+     - A vector cut at the first 1% of the swing holds 0.98 of C times the swing.
      - minor
-     - Each vector starts before the first current and ends within 0.1% of the rail, and the charge check covers the units and the window.
-     - Step 15, filled in when it lands.
+     - Each vector ends within 0.1% of the final rail, and the charge check reads its charge against index_2 times the swing, within 1%.
+     - ``tests/test_ccs.py``: test_vector_cut_short_of_the_rail_fails_the_charge_check, test_charge_just_inside_and_past_the_bound.
    * - R15
-     - OpenSTA 3.1.0 rebuilds a vector's voltage from zero at its first time point, so a vector that keeps the opposite-sign lobe rebuilds a voltage that goes backwards and breaks the lookup.
+     - OpenSTA 3.1.0 rebuilds a vector's voltage from zero at its first point and puts its last point on the rail, so a vector that keeps the Miller lobe, or begins at the lobe's extreme, rebuilds a voltage that steps back or is offset. Begun at the extreme of a 0.3 V excursion, a vector of a 40 ps edge rebuilds a delay 11.5 times the bound off.
      - wrong result
-     - Each vector starts where the current takes the output's direction, and the charge check spans from the excursion's extreme to the final rail.
-     - Step 15, filled in when it lands.
+     - Each vector starts where the output leaves its starting rail, so that the voltage rebuilt from zero is the output's own, and ends where its own rebuilt voltage first comes within 0.1% of the rail. A point on a brief reversal of the current is dropped where the rebuilt voltage would step back. The rebuilt voltage is checked with the rail at its last point.
+     - ``tests/test_ccs.py``: test_vector_that_starts_at_the_excursion_extreme_misses_the_delay, test_rail_at_the_last_point_that_steps_back_is_not_monotonic, test_kick_back_near_the_rail_is_left_between_points.
    * - R16
-     - prima in OpenSTA 3.1.0 gives one arrival for both edges of an arc (76.02 ps into 0.05 pF for sg13g2_inv_8, against ccs_ceff's 69.98 and 66.34 ps).
+     - prima in OpenSTA 3.1.0 gave one arrival for both edges of an arc of sg13g2_inv_8 (76.02 ps into 0.05 pF) with vectors written outside the project.
      - check that cannot fail
-     - prima is not a figure of the project, and a test keeps the observation.
-     - Step 15, filled in when it lands.
+     - prima is not a figure of the project. With the project's vectors its two edges differ, but on the RC net of the second simulation it reads +2.36% (lpflow_clkbufkapwr_4 rise at tt) and −5.42% (sg13g2_inv_2 fall at typ) off ngspice, against 2%. An expected failure holds it to 2% and both edges apart, and stands as miss:sta:prima.
+     - ``tests/test_ccs_timing.py``: test_prima_into_an_rc_net_against_ngspice (strict expected failure).
    * - R17
-     - ccs_ceff hands an arc to dmp_ceff_elmore without a message when the slew, the near capacitance of the π model or the load lies outside the vectors' axes, and always with a lumped set_load.
+     - ccs_ceff hands an arc to dmp_ceff_elmore without a message when the slew, the π model's near capacitance or the load lies outside the vectors' axes, and always with a lumped set_load.
      - check that cannot fail
-     - The vectors span the whole grid, down to 0.001 pF, and the bench counts the CCS calls under the ccs_dcalc debug flag and fails on a fallback.
-     - Step 15, filled in when it lands.
+     - The vectors cover the whole grid of every arc, and each bench counts the arcs that ccs_ceff timed with its vectors under ``sta::set_debug ccs_dcalc 1`` and prints ccs_fallback_arcs, which the self-check rows STAGE_ccs_fallback hold at 0.
+     - ``tests/test_ccs.py``: test_arc_that_fell_back_is_counted, test_fallback_is_printed_and_the_ccs_figure_left_out. The rows STAGE_ccs_fallback of signoff/stages.toml and signoff/sg13g2_stages.toml.
    * - R18
      - The linear-driver estimate held driver resistances of the five sky130 stages only, so the rule stopped with a KeyError on every sg13g2 stage, and its choice rests on that number (sgbuf16 at q = 4, r = 4 reads 0.520 at 60 Ω and 0.434 at 240 Ω).
      - blocks a gate
      - Each stage's driver resistance is measured from the project's Liberty, a missing one is an error, and the training set is per kit.
-     - Step 13, filled in when it lands.
+     - ``tests/test_order_rule.py``, and ``adpole select --check`` on buf1 and sgbuf1 in ``make test``.
    * - R19
      - With the dropped-blocks patch every set misses half the bound on buf4, so a rule run at bench time would ship the moment model in the patched copy and the fault's row would pass.
      - check that cannot fail
      - The rule runs by command and its choice is committed in baselines/shipped.csv, which the bench reads, so the patched copy meets the committed document choice.
-     - Step 13, filled in when it lands.
+     - ``tests/test_order_rule.py``, and ``adpole select --check`` on buf1 and sgbuf1 in ``make test``.
    * - R20
      - A full sweep of 42 order sets costs 135 to 152 s a stage and corner on one core, about 26 minutes on two cores for eight stages at three corners.
      - budget overrun
      - Sets are tried in increasing order and the first that passes is taken, the training points are evaluated in one array pass, and CI runs the rule on one stage a kit.
-     - Step 13, filled in when it lands.
+     - ``tests/test_order_rule.py``, and ``adpole select --check`` on buf1 and sgbuf1 in ``make test``.
    * - R21
      - ``adpole select`` chose the shipped method from the bench's figures on the unseen samples, which then gate that same method.
      - wrong result
      - The rule on training points chooses, and playback only gates.
-     - Step 13, filled in when it lands.
+     - ``tests/test_order_rule.py``, and ``adpole select --check`` on buf1 and sgbuf1 in ``make test``.
    * - R22
      - doc/pole_study.rst's sweep table gives 0.379 as the worst estimate at q = 4, r = 2, while the same command prints 0.947 on buf16 and 1.016 on inv8.
      - minor
      - The table is regenerated, and a test reruns one row.
-     - Step 13, filled in when it lands.
+     - ``tests/test_order_rule.py``, and ``adpole select --check`` on buf1 and sgbuf1 in ``make test``.
