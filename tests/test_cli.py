@@ -20,7 +20,7 @@ BUF1_CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
 
 def project_copy(tmp_path):
     copy = tmp_path / "copy"
-    for folder in ("adpole", "decks", "tests/cases"):
+    for folder in ("adpole", "decks", "signoff", "tests/cases"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     return copy
 
@@ -599,7 +599,7 @@ def test_option_with_a_default_may_be_given_once(capsys):
     with pytest.raises(SystemExit):
         characterise.main(["--kit", "ihp-sg13g2", "--corners", "tt"])
     assert capsys.readouterr().err == ("python -m adpole.characterise: corner tt is not one of typ, slow, fast of kit "
-                                       "ihp-sg13g2\n")
+                                       "ihp-sg13g2, nor a corner of its Liberty files\n")
     with pytest.raises(SystemExit):
         characterise.main(["--kit", "ihp-sg13g2", "--kit", "ihp-sg13g2", "--corners", "typ"])
     assert capsys.readouterr().err == "python -m adpole.characterise: argument --kit: is given twice\n"
