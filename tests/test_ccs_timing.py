@@ -161,7 +161,7 @@ def test_prima_into_an_rc_net_against_ngspice(kit_name, folders):
 
 def test_falling_vectors_written_positive_fail_the_comparison(tmp_path):
     copy = tmp_path / "copy"
-    for folder in ("adpole", "decks"):
+    for folder in ("adpole", "decks", "signoff"):
         shutil.copytree(ROOT / folder, copy / folder)
     done = subprocess.run(["patch", "-p1", "--quiet", "-i", str(SIGN_SLIP)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
