@@ -75,8 +75,8 @@ def _floats(value, what):
     return values
 
 
-def read_tables(path, cell, output, related="A"):
-    """cell_rise and cell_fall of the arc related → output, in the Liberty's own units."""
+def read_tables(path, cell, output, related="A", names=TABLES):
+    """The named tables of the arc related → output, cell_rise and cell_fall by default, in the Liberty's own units."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -98,7 +98,7 @@ def read_tables(path, cell, output, related="A"):
     if len(arcs) != 1:
         raise CellDelayError(f"{path}: cell {cell} pin {output} has {len(arcs)} timing groups from {related}")
     tables = {}
-    for name in TABLES:
+    for name in names:
         found = arcs[0].get_groups(name)
         if len(found) != 1:
             raise CellDelayError(f"{path}: cell {cell} pin {output} has {len(found)} {name} tables")
