@@ -35,7 +35,7 @@ RULES = {
 }
 BOUND_TEXT = {"stage_delay": "0.5% or 0.5 ps", "slew": "1% or 0.5 ps", "pole": "0.1%", "order": "exact"}
 UNITS = {"stage_delay": "s", "slew": "s", "pole": "1/s", "order": "states"}
-HEADER_KEYS = ("corner", "ngspice", "analysis", "options", "models section")
+HEADER_KEYS = ("corner", "ngspice", "spinit", "analysis", "options", "models section")
 
 
 class BaselineError(Exception):
@@ -220,12 +220,12 @@ def listing_differences(line, listed):
     return differences
 
 
-def option_listing(deck):
+def option_listing(deck, init=()):
     """ngspice's `option` listing of a deck, in a session of its own."""
     from adpole.ngspice import Session
 
     deck = Path(deck)
-    session = Session(deck.parent)
+    session = Session(deck.parent, init=init)
     session.load(deck.read_text().splitlines())
 
     # ngspice applies the .options line when an analysis starts, so the listing follows an operating point
@@ -271,12 +271,16 @@ def file_name(path, stage, run_dir, models=None, bench_folders=()):
     return str(path)
 
 
-def run_facts(deck_text, section, version, shipped, stage, run_dir, models=None, bench_folders=()):
+def run_facts(deck_text, section, version, shipped, stage, run_dir, models=None, bench_folders=(), init=(),
+              spinit=None):
     files = {}
     for path, _ in playback.deck_files(deck_text):
         files[file_name(path, stage, run_dir, models, bench_folders)] = playback.file_digest(path)
+    if spinit:
+        files[file_name(spinit, stage, run_dir)] = playback.file_digest(spinit)
     return {
         "ngspice": version,
+        "spinit": "; ".join(init) if init else "none",
         "analysis": playback.ANALYSIS,
         "options": playback.OPTIONS,
         "models section": section,
@@ -423,7 +427,7 @@ def read_result(stage, corner, results=None):
     try:
         result = json.loads(path.read_text())
         missing = [key for key in ("stage", "corner", "figures", "times", "watch") if key not in result]
-        missing += [f"watch {key}" for key in ("ngspice", "analysis", "options", "models section", "files")
+        missing += [f"watch {key}" for key in (*HEADER_KEYS[1:], "files")
                     if key not in result.get("watch", {})]
         if missing:
             raise KeyError(", ".join(missing))
@@ -753,7 +757,7 @@ def replay(stages, corner, out, options=None, models=None, use_cache=True, main_
         if done.returncode != 0:
             return stage, f"exit {done.returncode}\n{done.stderr[-3000:]}"
         return stage, played_as_asked(out / "runs" / f"{stage}-{corner}" / "stage.sp", asked_options,
-                                      asked_analysis, environment)
+                                      asked_analysis, environment, corner)
 
     workers = max(1, len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -763,14 +767,14 @@ def replay(stages, corner, out, options=None, models=None, use_cache=True, main_
     return out / "results"
 
 
-def played_as_asked(deck, options, analysis, environment):
+def played_as_asked(deck, options, analysis, environment, corner):
     """None when the deck ran the analysis asked and ngspice lists every setting of the options as asked,
     otherwise what differs."""
     played = deck_analysis(deck.read_text())
     if played != analysis:
         return f"{deck} plays {shown_analysis(played)}, not {shown_analysis(analysis)}"
-    done = subprocess.run([sys.executable, "-m", "adpole", "baseline", "listing", str(deck)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "adpole", "baseline", "listing", str(deck), "--corner", corner],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
     if done.returncode != 0:
         return f"ngspice's option listing of {deck} failed, exit {done.returncode}\n{done.stderr[-3000:]}"
     try:
@@ -889,6 +893,7 @@ def add_arguments(parser):
 
     listing = actions.add_parser("listing", help="print ngspice's listing of the options in force for a deck")
     listing.add_argument("deck")
+    listing.add_argument("--corner", action=Once, help="the deck's corner, whose kit's init commands run first")
 
 
 def run(args):
@@ -905,7 +910,7 @@ def run(args):
     if args.action == "play":
         return play(args)
     if args.action == "listing":
-        for line in option_listing(args.deck):
+        for line in option_listing(args.deck, kit.kit_init(kit_of_corner(args.corner))[1] if args.corner else ()):
             print(line.removeprefix("stdout "))
         return 0
     try:

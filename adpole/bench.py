@@ -317,13 +317,12 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     # session
     from adpole.ngspice import Session
 
-    session = Session(run_dir, osdi=kitcorner.osdi)
-    facts = {"version": session.version, "library": session.library_sha256, "spiceinit": session.spiceinit}
-    # the OSDI modules join the cache key of a kit that has them, and leave the sky130 keys as they were
-    if session.osdi:
-        facts["osdi"] = session.osdi
+    session = Session(run_dir, osdi=kitcorner.osdi, init=kitcorner.init)
+    facts = session.facts
     for path, digest in session.osdi.items():
         log(f"session loads OSDI module {path} sha256 {digest}")
+    for command in session.init:
+        log(f"session runs '{command}' from {kitcorner.spinit}")
     log(f"ngspice {session.version} from {session.library_path} sha256 {session.library_sha256}")
     loaded = []
 
@@ -376,7 +375,7 @@ def play_stage(name, corner, header, cells, run_dir, use_cache, speed, sample_li
     # facts of the baseline header and the nominal poles the watch keeps
     given = [Path(path).parent for path in (header, cells) if path and Path(path) != kitcorner.plain_netlist]
     watch = baseline.run_facts(deck.text, kitcorner.corner.section, session.version, method, name, run_dir, models,
-                               given)
+                               given, session.init, kitcorner.spinit)
     watch["header_file"] = str(header) if header else None
     watch["cells_file"] = str(cells)
     if method is not None:
@@ -477,18 +476,19 @@ def time_model(stage, corner, kitcorner, header_lines, cells, models, run_dir, r
     path.write_text(deck.text)
     command = [sys.executable, "-m", "adpole", "time", str(path)]
     command += [word for module in kitcorner.osdi for word in ("--osdi", str(module))]
+    command += [word for line in kitcorner.init for word in ("--init", line)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"timing {path} failed:\n{done.stderr[-2000:]}")
     return float(done.stdout.split()[-1])
 
 
-def time_deck(path, osdi=()):
+def time_deck(path, osdi=(), init=()):
     """Seconds of one transient of a loaded deck, the load itself not counted."""
     from adpole.ngspice import Session
 
     path = Path(path)
-    session = Session(path.parent, osdi=osdi)
+    session = Session(path.parent, osdi=osdi, init=init)
     session.load(path.read_text().splitlines())
     started = clock.perf_counter()
     session.command("run")

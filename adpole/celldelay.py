@@ -224,7 +224,7 @@ def simulate(cell, corner, netlist_kind, transition, load, run_dir, folder=FOLDE
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "cell.sp").write_text(text)
-    session = Session(run_dir)
+    session = Session(run_dir, init=kitcorner.init)
     session.load(text.splitlines())
     session.command("run")
     thresholds = playback.Thresholds.from_library(kitcorner.library)

@@ -361,9 +361,8 @@ class Runner:
 
         from adpole.ngspice import Session
 
-        self.session = Session(self.run_dir, osdi=self.kitcorner.osdi)
-        self.facts = {"version": self.session.version, "library": self.session.library_sha256,
-                      "spiceinit": self.session.spiceinit, "osdi": self.session.osdi}
+        self.session = Session(self.run_dir, osdi=self.kitcorner.osdi, init=self.kitcorner.init)
+        self.facts = self.session.facts
 
     def deck(self, slew, load, half):
         return expand(self.cell, self.kitcorner, self.used, slew, load, half, self.netlist_text)
@@ -375,8 +374,10 @@ class Runner:
             self.files = included_files(text)
             for path, digest in sorted(self.files.items()):
                 self.log(f"deck reads {path} sha256 {digest}")
-            for path, digest in self.facts["osdi"].items():
+            for path, digest in self.session.osdi.items():
                 self.log(f"session loads OSDI module {path} sha256 {digest}")
+            for command in self.session.init:
+                self.log(f"session runs '{command}' from {self.kitcorner.spinit}")
         key = cache_key(text, self.files, self.used, self.facts)
         path = CACHE / f"{key}.json"
         if self.use_cache and path.exists():
@@ -389,7 +390,7 @@ class Runner:
         session = self.session
         parameters = point_parameters(text)
         if self.loaded is None:
-            (self.run_dir / "arc.sp").write_text(batch_deck(text, self.facts["osdi"]))
+            (self.run_dir / "arc.sp").write_text(batch_deck(text, self.session.osdi))
             session.load(text.splitlines())
         elif self.loaded != parameters["half"]:
             for name, value in parameters.items():

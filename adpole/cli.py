@@ -114,7 +114,7 @@ def command_bench(args):
 def command_time(args):
     from adpole import bench
 
-    print(f"{bench.time_deck(args.deck, args.osdi):.6f}")
+    print(f"{bench.time_deck(args.deck, args.osdi, args.init):.6f}")
     return 0
 
 
@@ -321,6 +321,7 @@ def main(argv=None):
     timing = commands.add_parser("time", help="time one transient of a deck")
     timing.add_argument("deck")
     timing.add_argument("--osdi", action="append", default=[], help="an OSDI module to load first")
+    timing.add_argument("--init", action="append", default=[], help="a set command of the kit's spinit to run first")
     timing.set_defaults(handler=command_time)
 
     run = commands.add_parser("run", help="play stages back at corners, one process each")

@@ -59,6 +59,7 @@ class Kit:
     corner_file: str = ""
     sections: tuple = ()
     vdd_from: str = ""
+    spinit: str = ""
 
     @property
     def corner_table(self) -> dict[str, Corner]:
@@ -123,6 +124,8 @@ SKY130 = Kit(
     corner_file=r"sky130_fd_sc_hd__(?P<name>(?P<process>tt|ss|ff)_(?P<temperature>n?[0-9]+)C_(?P<voltage>[0-9]+v[0-9]+))"
                 r"(?P<repeat>_ccsnoise)?\.lib",
     sections=(("tt", "tt"), ("ss", "ss"), ("ff", "ff")),
+    # the compatibility mode in which the kit's models are meant to be read
+    spinit="libs.tech/ngspice/spinit",
 )
 
 SG13G2 = Kit(
@@ -667,6 +670,8 @@ class KitCorner:
     supplies: tuple[Supply, ...] = ()
     related_power: str = ""
     related_ground: str = ""
+    spinit: Path | None = None
+    init: tuple[str, ...] = ()
 
     def files(self) -> list[tuple[str, str]]:
         found = [
@@ -675,7 +680,40 @@ class KitCorner:
             (str(self.models), _sha256_stamped(str(self.models), _stamp(self.models))),
             (str(self.plain_netlist), _sha256_stamped(str(self.plain_netlist), _stamp(self.plain_netlist))),
         ]
-        return found + [(str(path), _sha256_stamped(str(path), _stamp(path))) for path in self.osdi]
+        found += [(str(path), _sha256_stamped(str(path), _stamp(path))) for path in self.osdi]
+        if self.spinit:
+            found.append((str(self.spinit), _sha256_stamped(str(self.spinit), _stamp(self.spinit))))
+        return found
+
+
+_SET_COMMAND = re.compile(r"set\s+[A-Za-z_][A-Za-z0-9_]*(\s*=\s*\S+)?")
+
+
+def read_spinit(path) -> tuple[str, ...]:
+    """The set commands of a kit's ngspice init file, in order. A line that is neither a comment nor a set
+    command is an error, since the session could not tell what it changes."""
+    text = _decode(_read_bytes(path), path)
+    commands = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if not _SET_COMMAND.fullmatch(stripped):
+            raise KitError(f"{path}:{number}: {stripped!r} is not a set command")
+        commands.append(stripped)
+    if not commands:
+        raise KitError(f"{path}: holds no set command")
+    return tuple(commands)
+
+
+def kit_init(kit: str = KIT, pdk_root: str | None = None) -> tuple[Path | None, tuple[str, ...]]:
+    """The kit's ngspice init file and its set commands, which every session of the kit runs; none for a kit
+    whose set-up the project makes itself."""
+    description = describe(kit)
+    if not description.spinit:
+        return None, ()
+    spinit = kit_root(kit, pdk_root) / description.spinit
+    return spinit, read_spinit(spinit)
 
 
 def _check_section(models: Path, section: str):
@@ -743,9 +781,10 @@ def load_corner(name: str, cells: tuple[str, ...], kit: str = KIT, pdk_root: str
             raise KitError(f"{library.path}: {attribute} is {found:g}, corner {name} needs {expected:g}")
 
     supplies, related_power, related_ground = _supplies(description, library, plain_netlist)
+    spinit, init = kit_init(kit, pdk_root)
     return KitCorner(corner=corner, tech=tech, library=library, models=models, plain_netlist=plain_netlist,
                      kit=description, osdi=osdi, supplies=supplies, related_power=related_power,
-                     related_ground=related_ground)
+                     related_ground=related_ground, spinit=spinit, init=init)
 
 
 # shipped corners

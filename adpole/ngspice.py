@@ -106,7 +106,7 @@ def osdi_control(modules) -> list[str]:
 
 
 class Session:
-    def __init__(self, run_dir: Path, library: str | None = None, osdi=()):
+    def __init__(self, run_dir: Path, library: str | None = None, osdi=(), init=()):
         global _opened
         if _opened:
             raise NgspiceError(
@@ -152,6 +152,13 @@ class Session:
         self._checked("ngSpice_Init", lambda: self._lib.ngSpice_Init(*callbacks[:4], None, callbacks[4], None))
         self.version = self._read_version()
 
+        # the kit's compatibility mode decides how its model cards are read, so it is set before any circuit
+        self.init = tuple(init)
+        for command in self.init:
+            if command.split()[:1] != ["set"]:
+                raise NgspiceError(f"kit init command {command!r} is not a set command")
+            self.command(command)
+
         # ngspice built with OpenMP evaluates devices on two threads unless told otherwise
         self.command("set num_threads=1")
 
@@ -164,6 +171,17 @@ class Session:
                 raise NgspiceError(f"OSDI module {module}: ngspice's osdi command takes no path with white space")
             self.command(f"osdi {module}")
             self.osdi[str(module)] = hashlib.sha256(module.read_bytes()).hexdigest()
+
+    @property
+    def facts(self) -> dict:
+        """What the cache key holds of the simulator. The OSDI modules and the kit's init commands join it only
+        where a kit has them, so the keys of a kit without them stay as they were."""
+        found = {"version": self.version, "library": self.library_sha256, "spiceinit": self.spiceinit}
+        if self.osdi:
+            found["osdi"] = self.osdi
+        if self.init:
+            found["init"] = list(self.init)
+        return found
 
     def _declare(self):
         lib = self._lib

@@ -140,7 +140,7 @@ def _run(stage_name, corner, sink_cap, run_dir, header, cells):
     deck = playback.deck(stage, corner, kitcorner.library, header_lines, cells, models)
     (run_dir / "stage.sp").write_text(deck.text)
     thresholds = playback.Thresholds.from_library(kitcorner.library)
-    session = Session(run_dir)
+    session = Session(run_dir, init=kitcorner.init)
     session.load(deck.text.splitlines())
     session.command("run")
     names = ["time", "v(in)"] + [f"v({copy}_drv)" for copy in deck.copies]

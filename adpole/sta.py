@@ -439,7 +439,7 @@ def _lumped_run(stage_name, corner, load, run_dir, header, cells):
     (run_dir / "lumped_stage.sp").write_text(deck.text)
     thresholds = playback.Thresholds.from_library(kitcorner.library, playback.deck_swing(stage.kit, rails))
 
-    session = Session(run_dir, osdi=kitcorner.osdi)
+    session = Session(run_dir, osdi=kitcorner.osdi, init=kitcorner.init)
     session.load(deck.text.splitlines())
     session.command("run")
     time = session.vector("time")

@@ -21,10 +21,9 @@ def stage_deck(folder, corner, wiring=None):
     if wiring:
         deck.text = deck.text.replace(*wiring)
     thresholds = playback.Thresholds.from_library(kitcorner.library)
-    session = Session(folder / "run")
+    session = Session(folder / "run", init=kitcorner.init)
     session.load(deck.text.splitlines())
-    facts = {"version": session.version, "library": session.library_sha256, "spiceinit": session.spiceinit}
-    frame, charges, _ = playback.run_samples(session, deck, thresholds, playback.samples()[:1], facts,
+    frame, charges, _ = playback.run_samples(session, deck, thresholds, playback.samples()[:1], session.facts,
                                              folder / "cache", False, log)
     return kitcorner, netlist, frame, charges["nominal"]
 
@@ -53,7 +52,7 @@ def reference_deck(folder, corner):
         if value != 0.0:
             lines.append(f"C{node} n{node} 0 {float(value):.17g}")
     lines += [".options klu", f".tran 0.5p {fall_start + playback.HALF_PERIOD} 0 0.5p", ".end"]
-    session = Session(folder / "reference")
+    session = Session(folder / "reference", init=kitcorner.init)
     session.load(lines)
     session.command("run")
     time = session.vector("time")

@@ -108,6 +108,8 @@ def ngspice(kit_name, corner, cell, run):
     text = text.replace("\n.end", "\n" + "\n".join(measures) + "\n.end")
     deck = run / "rc.sp"
     deck.write_text(characterise.batch_deck(text, [str(module) for module in kitcorner.osdi]))
+    # batch ngspice reads .spiceinit from the folder it runs in, where the kit's init commands go
+    (run / ".spiceinit").write_text("".join(f"{command}\n" for command in (*kitcorner.init, "set num_threads=1")))
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=run)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     found = dict(re.findall(r"^delay_(rise|fall)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
@@ -191,7 +193,7 @@ def main():
                 root = ROOT
                 if patch is not None:
                     root = Path(folder) / "copy"
-                    for name in ("adpole", "decks"):
+                    for name in ("adpole", "decks", "signoff"):
                         shutil.copytree(ROOT / name, root / name)
                     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=root, check=True)
                 found, calls, timed, played = errors(root, kit_name, Path(folder))

@@ -240,8 +240,52 @@ def test_load_corner_tt(tt_library):
     corner = kit.load_corner("tt", (BUF, INV))
     assert corner.library.pin_capacitance == tt_library.pin_capacitance
     files = dict(corner.files())
-    assert list(files) == [str(TLEF), str(TT_LIBERTY), str(corner.models), str(corner.plain_netlist)]
+    assert list(files) == [str(TLEF), str(TT_LIBERTY), str(corner.models), str(corner.plain_netlist), str(SPINIT)]
     assert files[str(corner.models)] == kit.sha256(corner.models)
+    assert files[str(SPINIT)] == kit.sha256(SPINIT)
+    assert corner.init == ("set ngbehavior=hsa", "set ng_nomodcheck")
+
+
+# the kit's ngspice init file
+
+SPINIT = kit.kit_root() / "libs.tech" / "ngspice" / "spinit"
+
+
+def test_spinit_of_the_kit_is_its_set_commands_in_order():
+    assert kit.read_spinit(SPINIT) == ("set ngbehavior=hsa", "set ng_nomodcheck")
+    assert kit.kit_init() == (SPINIT, ("set ngbehavior=hsa", "set ng_nomodcheck"))
+
+
+def test_spinit_skips_comments_and_blank_lines(tmp_path):
+    path = tmp_path / "spinit"
+    path.write_text("* mode\n\n  set ngbehavior = hsa\n*set ngbehavior=ps\nset ng_nomodcheck\n")
+    assert kit.read_spinit(path) == ("set ngbehavior = hsa", "set ng_nomodcheck")
+
+
+@pytest.mark.parametrize("text, line", [
+    ("set ngbehavior=hsa\nsource more.spice\n", 2),
+    ("set ngbehavior=hsa extra\n", 1),
+    ("* mode\nset\n", 2),
+])
+def test_spinit_line_that_is_no_set_command_fails_naming_it(tmp_path, text, line):
+    path = tmp_path / "spinit"
+    path.write_text(text)
+    with pytest.raises(KitError, match=rf"spinit:{line}: .* is not a set command"):
+        kit.read_spinit(path)
+
+
+def test_spinit_without_a_set_command_fails(tmp_path):
+    path = tmp_path / "spinit"
+    path.write_text("* nothing to set\n")
+    with pytest.raises(KitError, match=r"spinit: holds no set command"):
+        kit.read_spinit(path)
+
+
+def test_corner_of_a_kit_without_its_spinit_fails_naming_it(tmp_path):
+    pdk_root = fake_kit(tmp_path, hand_liberty(tmp_path).read_text())
+    (tmp_path / "sky130A" / kit.SKY130.spinit).unlink()
+    with pytest.raises(KitError, match=r"cannot read .*sky130A/libs\.tech/ngspice/spinit"):
+        kit.load_corner("tt", ("cell_a",), pdk_root=pdk_root)
 
 
 def test_liberty_units(tmp_path):
@@ -337,6 +381,8 @@ def fake_kit(folder, liberty):
     shutil.copy(TLEF, root / kit.TECH_LEF)
     (root / kit.MODELS).write_text("* models\n.lib tt\n.endl tt\n")
     (root / kit.PLAIN_NETLIST).write_text("* cells\n")
+    (root / kit.SKY130.spinit).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPINIT, root / kit.SKY130.spinit)
     for corner in ("tt", "ss"):
         (root / kit.LIBERTY_DIR / kit.CORNERS[corner].liberty).write_text(liberty)
     return str(folder)
@@ -476,6 +522,7 @@ def test_sg13g2_files_name_the_osdi_modules():
     assert list(files)[-2:] == modules
     assert [files[module] for module in modules] == [kit.sha256(module) for module in modules]
     assert files[str(SG_LEF)] == kit.sha256(SG_LEF)
+    assert corner.spinit is None and corner.init == ()
 
 
 def test_liberty_without_operating_conditions_fails_with_its_name(tmp_path):

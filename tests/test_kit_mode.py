@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -5,16 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 from adpole import characterise, kit, liberty
 from adpole.celldelay import read_tables
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
 
-# the centre of a grid rectangle of the ff library, where the table was read 5.5% slow against a run in the
-# kit's compatibility mode
+# the centre of a grid rectangle of the ff library, where a table characterised without the kit's
+# compatibility mode reads 5.4% slow against a run in it
 CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_16"
 CORNER = "ff"
 SLEW = 1.288e-9
@@ -22,6 +21,23 @@ LOAD = 0.3447e-12
 HALF = 6e-9
 RELATIVE = 0.05
 FLOOR = 2 * PS
+
+# a grid point of lpflow_clkbufkapwr_8 at ff, where the rising output is 2.7% faster in the kit's mode
+GRID_CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+GRID_SLEW = 0.4665e-9
+GRID_LOAD = 0.3376e-12
+SAME = 1e-3
+MODE_SHARE = 0.01
+
+SESSION_RUN = """
+import json, sys
+from pathlib import Path
+from adpole import characterise, kit
+
+runner = characterise.Runner(sys.argv[1], sys.argv[2], False, Path(sys.argv[3]), lambda text: None)
+print(json.dumps({"init": list(runner.session.init),
+                  "values": runner.run(float(sys.argv[4]), float(sys.argv[5]), float(sys.argv[6]))["values"]}))
+"""
 
 
 def characterised(output):
@@ -44,13 +60,13 @@ def table_rise_transition(library):
     return value * time_unit
 
 
-def direct_rise_transition(run):
+def direct_rise_transition(run, cell=CELL, slew=SLEW, load=LOAD, spinit=True):
     """rise_transition of the arc deck at the point, run by ngspice in batch under the kit's own spinit."""
     run.mkdir(parents=True, exist_ok=True)
-    kitcorner = kit.load_corner(CORNER, cells=(CELL,))
+    kitcorner = kit.load_corner(CORNER, cells=(cell,))
     used = characterise.settings(kitcorner)
     levels = characterise.levels(used)
-    text = characterise.expand(CELL, kitcorner, used, SLEW, LOAD, HALF)
+    text = characterise.expand(cell, kitcorner, used, slew, load, HALF)
 
     # the DC sweep of the arc deck ends a batch run that saves no data
     text = text.replace(characterise.ANALYSIS[0] + "\n", "")
@@ -59,8 +75,8 @@ def direct_rise_transition(run):
     (run / "arc.sp").write_text(text.replace("\n.end", f"\n{measure}\n.end"))
 
     # batch ngspice reads .spiceinit from the folder it runs in, which is how the kit asks for its spinit
-    spinit = kit.kit_root() / "libs.tech" / "ngspice" / "spinit"
-    shutil.copyfile(spinit, run / ".spiceinit")
+    if spinit:
+        shutil.copyfile(kit.kit_root() / "libs.tech" / "ngspice" / "spinit", run / ".spiceinit")
     with open(run / ".spiceinit", "a") as handle:
         handle.write("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "arc.sp"], capture_output=True, text=True, timeout=600, cwd=run)
@@ -70,10 +86,30 @@ def direct_rise_transition(run):
     return float(found.group(1)) / used["slew_derate_from_library"]
 
 
-@pytest.mark.xfail(strict=True, reason="miss:liberty:kit_mode_ff in signoff/pending")
 def test_ff_table_between_points_against_a_run_in_the_kit_mode(tmp_path):
     table = table_rise_transition(characterised(tmp_path / "lib" / f"{CELL}.lib"))
     simulated = direct_rise_transition(tmp_path / "direct")
     error = abs(table - simulated)
     assert error <= max(RELATIVE * simulated, FLOOR), \
         f"table {table / PS:.2f} ps, ngspice {simulated / PS:.2f} ps, {(table - simulated) / simulated:+.2%}"
+
+
+def session_rise_transition(run):
+    """rise_transition of the same grid point from the characteriser's own session."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
+    done = subprocess.run([sys.executable, "-c", SESSION_RUN, GRID_CELL, CORNER, str(run), repr(GRID_SLEW),
+                           repr(GRID_LOAD), repr(HALF)], cwd=ROOT, capture_output=True, text=True, timeout=600,
+                          env=environment)
+    assert done.returncode == 0, done.stderr[-3000:]
+    found = json.loads(done.stdout.splitlines()[-1])
+    return found["init"], found["values"]["rise_transition"]
+
+
+def test_characteriser_session_runs_in_the_kit_mode(tmp_path):
+    init, session = session_rise_transition(tmp_path / "session")
+    in_mode = direct_rise_transition(tmp_path / "mode", GRID_CELL, GRID_SLEW, GRID_LOAD)
+    without = direct_rise_transition(tmp_path / "plain", GRID_CELL, GRID_SLEW, GRID_LOAD, spinit=False)
+    assert init == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+    assert abs(session - in_mode) <= SAME * in_mode, f"session {session / PS:.2f} ps, batch {in_mode / PS:.2f} ps"
+    assert abs(without - in_mode) > MODE_SHARE * in_mode, \
+        f"without the mode {without / PS:.2f} ps, in it {in_mode / PS:.2f} ps"

@@ -237,6 +237,40 @@ def test_session_facts(tmp_path):
     assert result["threads"] == "1"
 
 
+def test_kit_init_runs_before_the_circuit_and_joins_the_facts(tmp_path):
+    result = run_child(tmp_path, """
+        report({"plain": Session(RUN).facts})
+    """)
+    assert set(result["plain"]) == {"version", "library", "spiceinit"}
+    result = run_child(tmp_path, """
+        session = Session(RUN, init=["set ngbehavior=hsa", "set ng_nomodcheck"])
+        session.load(DECK)
+        start = len(session.log)
+        session.command("echo mode $ngbehavior")
+        report({"facts": session.facts, "echo": session.log[start:], "init": list(session.init)})
+    """)
+    assert result["facts"]["init"] == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+    assert result["init"] == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+    assert "stdout mode hsa" in result["echo"]
+
+
+def test_kit_init_that_is_no_set_command_fails(tmp_path):
+    result = run_child(tmp_path, """
+        report({"error": failure(lambda: Session(RUN, init=["source other.spice"]))})
+    """)
+    assert "'source other.spice' is not a set command" in result["error"]
+
+
+def test_kit_init_threads_stay_one(tmp_path):
+    result = run_child(tmp_path, """
+        session = Session(RUN, init=["set num_threads=4"])
+        start = len(session.log)
+        session.command("echo threads $num_threads")
+        report(session.log[start:])
+    """)
+    assert "stdout threads 1" in result
+
+
 def test_pytest_process_has_no_libngspice():
     with open("/proc/self/maps") as maps:
         assert "libngspice" not in maps.read()

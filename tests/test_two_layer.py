@@ -27,9 +27,9 @@ figures, reduction = bench.self_checks(netlist, log)
 models, _ = bench.write_models(stage, "tt", netlist, reduction, root=folder)
 deck = playback.deck(stage, "tt", kitcorner.library, playback.own_header(kitcorner), kitcorner.plain_netlist, models)
 thresholds = playback.Thresholds.from_library(kitcorner.library)
-session = Session(folder / "run")
+session = Session(folder / "run", init=kitcorner.init)
 session.load(deck.text.splitlines())
-facts = {"version": session.version, "library": session.library_sha256, "spiceinit": session.spiceinit}
+facts = session.facts
 drawn = playback.samples()
 chosen = [drawn[0], drawn[1], next(sample for sample in drawn if sample.name == "t_rcmin")]
 frame, _, _ = playback.run_samples(session, deck, thresholds, chosen, facts, folder / "cache", False, log)

@@ -102,7 +102,7 @@ def result(delays, slews, shipped="document", poles=None, orders=(17, 29, 17)):
                     times.append({"sample": sample.name, "copy": copy, "sink": sink, "edge": edge,
                                   "stage_delay": delays[sink], "net_delay": 1e-12, "slew": slews[sink]})
     figures = {f"{method}_order": order for method, order in zip(baseline.ORDERS, orders)}
-    watch = {"ngspice": "ngspice-45", "analysis": playback.ANALYSIS, "options": playback.OPTIONS,
+    watch = {"ngspice": "ngspice-45", "spinit": "set ngbehavior=hsa; set ng_nomodcheck", "analysis": playback.ANALYSIS, "options": playback.OPTIONS,
              "models section": "tt", "shipped": shipped, "files": {"libs.tech/a.spice": "0" * 64},
              "poles": poles or {"full": [-1e12, -4e12, -8e12], "shipped": [-1e12, -4e12, -8.1e12]}}
     return {"stage": "buf1", "corner": "tt", "figures": figures, "times": times, "watch": watch}
@@ -260,9 +260,10 @@ def test_options_line():
     with pytest.raises(ValueError, match="not NAME or NAME=VALUE"):
         baseline.options_line("reltol=")
     assert baseline.header_differences(
-        {"corner": "tt", "ngspice": "n", "analysis": "a", "options": playback.OPTIONS, "models section": "tt",
-         "shipped": {}, "files": {}},
-        {"corner": "tt", "ngspice": "n", "analysis": "a", "options": ".options method=trap reltol=1e-4 gmin=1e-6",
+        {"corner": "tt", "ngspice": "n", "spinit": "none", "analysis": "a", "options": playback.OPTIONS,
+         "models section": "tt", "shipped": {}, "files": {}},
+        {"corner": "tt", "ngspice": "n", "spinit": "none", "analysis": "a",
+         "options": ".options method=trap reltol=1e-4 gmin=1e-6",
          "models section": "tt", "shipped": {}, "files": {}}, ["buf1"]) == \
         ["klu (set) → (unset)", "method gear → trap", "gmin (unset) → 1e-6"]
 
@@ -459,12 +460,30 @@ def test_deck_analysis():
 
 
 def test_header_names_the_analysis_and_each_option():
-    header = {"corner": "tt", "ngspice": "n", "analysis": playback.ANALYSIS, "options": playback.OPTIONS,
-              "models section": "tt", "shipped": {}, "files": {}}
+    header = {"corner": "tt", "ngspice": "n", "spinit": "set ngbehavior=hsa", "analysis": playback.ANALYSIS,
+              "options": playback.OPTIONS, "models section": "tt", "shipped": {}, "files": {}}
     changed = dict(header, analysis=baseline.analysis_line(ERROR_CONTROLLED),
                    options=baseline.options_line("method=trap reltol=1e-3"))
     assert baseline.header_differences(header, changed, ["buf1"]) == [
         "analysis .tran 1p TSTOP 0 2p → .tran 1p TSTOP 0 1n", "method gear → trap", "reltol 1e-4 → 1e-3"]
+
+
+def test_header_names_a_change_of_the_kit_init():
+    header = {"corner": "tt", "ngspice": "n", "spinit": "set ngbehavior=hsa; set ng_nomodcheck",
+              "analysis": playback.ANALYSIS, "options": playback.OPTIONS, "models section": "tt", "shipped": {},
+              "files": {}}
+    assert baseline.header_differences(header, dict(header, spinit="none"), ["buf1"]) == [
+        "spinit set ngbehavior=hsa; set ng_nomodcheck → none"]
+
+
+def test_run_facts_hold_the_kit_init_and_its_file(tmp_path):
+    spinit = kit.kit_root() / kit.SKY130.spinit
+    deck = "* title\n.end\n"
+    facts = baseline.run_facts(deck, "tt", "ngspice-45", "document", "buf1", tmp_path, init=kit.read_spinit(spinit),
+                               spinit=spinit)
+    assert facts["spinit"] == "set ngbehavior=hsa; set ng_nomodcheck"
+    assert facts["files"] == {kit.SKY130.spinit: kit.sha256(spinit)}
+    assert baseline.run_facts(deck, "typ", "ngspice-45", "document", "sgbuf1", tmp_path)["spinit"] == "none"
 
 
 def facts_of_copy(folder, stage="buf1"):
