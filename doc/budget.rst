@@ -99,7 +99,7 @@ Every shipped corner
    * - histograms per arc of both kits and the Yosys mappings of all 22 corners
      - 30
 
-On eight cores the time of ``make corners`` has not been measured yet.
+With the output current vectors and the kit's compatibility mode in place, ``taskset -c 2-7 make corners`` took 2458 s on six cores, while two more runs held the other two cores, so the table above no longer describes its steps. On eight cores the time of ``make corners`` has not been measured yet.
 
 The pytest suite on the same two cores took 416 s (982 passed, 5 expected failures).
 

@@ -8,7 +8,7 @@ Method
 
 The point is the index_1 transition nearest the stage input transition of 0.1224740 ns and the index_2 load nearest the stage's target load on a logarithmic scale. At ss, 0.1224740 ns is not an index point, so 0.0793701 ns is used there.
 
-The deck reads the corner's models section and temperature, feeds KAPWR, VPWR and VPB from the kit Liberty's voltage_map with VGND and VNB at 0 V, and drives pin A with a straight ramp whose time between the slew thresholds, divided by slew_derate_from_library, equals the index_1 transition. The input rises at 0.1 ns and falls 6 ns later. The analysis and options are those of the stage decks (``.tran 1p 12.1n 0 2p``, ``.options klu method=gear reltol=1e-4``), with one libngspice session of one thread a run.
+The deck reads the corner's models section and temperature, feeds KAPWR, VPWR and VPB from the kit Liberty's voltage_map with VGND and VNB at 0 V, and drives pin A with a straight ramp whose time between the slew thresholds, divided by slew_derate_from_library, equals the index_1 transition. The input rises at 0.1 ns and falls 6 ns later. The analysis and options are those of the stage decks (``.tran 1p 12.1n 0 2p``, ``.options klu method=gear reltol=1e-4``), with one libngspice session of one thread a run, which runs the set commands of the kit's libs.tech/ngspice/spinit (``set ngbehavior=hsa``, ``set ng_nomodcheck``) before the deck is loaded.
 
 The delay runs from the input's crossing of input_threshold_pct to the output's crossing of output_threshold_pct. It is filed under the table of the output's own edge, so the rising input of an inverter is held against cell_fall. The output must have settled within 1% of its rail before the other input edge, or the run fails. The error is (t_ngspice − t_kit) / t_kit, so a positive error means the netlist is slower than the kit's table.
 

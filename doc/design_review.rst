@@ -241,6 +241,11 @@ Findings while building
      - wrong result
      - ``adpole select`` ships the moment model on buf16 and inv8, and both document misses stand in signoff/pending as miss:document_method rows. Under the dropped-blocks patch the document model scores 1.180 of the net-delay bound on buf4 and 1.046 on inv2 at tt, so the fault now aims at buf4_wire_delay.
      - The faults check of ``signoff run signoff/stages.toml``. baselines/shipped.csv and ``adpole select --check`` in ``make test``.
+   * - W5
+     - The sky130 sessions ran without the kit's compatibility mode, so the ff buffers rose about 2.7% slow and one table center missed by 5.4%.
+     - wrong result
+     - Every sky130 session runs the kit's spinit commands first.
+     - ``tests/test_kit_mode.py``.
 
 Findings of the review after the regression watch
 -------------------------------------------------

@@ -6,7 +6,7 @@ The project's Liberty describes the ten lpflow keep-alive clock cells of sky130_
 Characterisation
 ----------------
 
-Each cell is simulated at each corner in its own process, with one ngspice thread and a run folder under build/runs/liberty/CORNER/CELL. The deck, decks/arc.sp, loads the corner's section of libs.tech/combined/sky130.lib.spice and the plain cell netlist, supplies KAPWR, VPWR and VPB separately from the voltage_map of the kit's Liberty of that corner, and drives A with a straight ramp from VGND to KAPWR and back. One transient holds both input edges, half a period apart, so each run measures one rise and one fall at one input transition and one load. The ramp's rail-to-rail time is the index_1 transition times slew_derate_from_library over the span between the slew thresholds (a 0.1224740 ns transition is a 0.204 ns ramp with the kit's 20 and 80% and a derate of 1).
+Each cell is simulated at each corner in its own process, with one ngspice thread and a run folder under build/runs/liberty/CORNER/CELL. Before the deck is loaded, the session runs the set commands of the kit's libs.tech/ngspice/spinit, ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, so the model cards are read in the compatibility mode that the kit asks for, as in signoff's own sky130 runs. The deck, decks/arc.sp, loads the corner's section of libs.tech/combined/sky130.lib.spice and the plain cell netlist, supplies KAPWR, VPWR and VPB separately from the voltage_map of the kit's Liberty of that corner, and drives A with a straight ramp from VGND to KAPWR and back. One transient holds both input edges, half a period apart, so each run measures one rise and one fall at one input transition and one load. The ramp's rail-to-rail time is the index_1 transition times slew_derate_from_library over the span between the slew thresholds (a 0.1224740 ns transition is a 0.204 ns ramp with the kit's 20 and 80% and a derate of 1).
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ Each cell has its area from the kit's LEF, always_on, both leakage states and th
    * - ``python -m adpole.liberty_report``
      - build/reports/liberty/TABLE_CORNER.png for cell_rise, cell_fall, rise_transition and fall_transition at each corner, and build/reports/liberty/summary.csv
 
-Measured results are cached in build/cache under a key of the deck with each included file replaced by its sha256, the settings read from the kit's Liberty, the analysis, the measuring code and the ngspice version and library. ``--no-cache`` runs every point again. doc/samples/adpole_lpflow_clkbufkapwr_1_tt.lib is one cell at tt, written by the command in its first line.
+Measured results are cached in build/cache under a key of the deck with each included file replaced by its sha256, the settings read from the kit's Liberty, the analysis, the measuring code, the ngspice version and library, and the kit's init commands. ``--no-cache`` runs every point again. doc/samples/adpole_lpflow_clkbufkapwr_1_tt.lib is one cell at tt, written by the command in its first line.
 
 Power-aware attributes
 ----------------------
@@ -223,20 +223,20 @@ Every arc of both Liberty sets carries vectors at every corner of CI, and none w
      - 20
      - 2706
      - 0.230
-     - 0.522
-     - 0.448
-     - 0.358
-     - 524.2
-     - 60.1 to 177.8
+     - 0.505
+     - 0.426
+     - 0.381
+     - 524.6
+     - 60.1 to 178.1
    * - ff
      - 20
-     - 2606
-     - 0.221
-     - 0.362
-     - 0.484
-     - 0.271
-     - 379.2
-     - 16.3 to 117.7
+     - 2620
+     - 0.213
+     - 0.352
+     - 0.488
+     - 0.286
+     - 376.6
+     - 16.6 to 117.7
    * - typ
      - 20
      - 1960
@@ -265,12 +265,12 @@ Every arc of both Liberty sets carries vectors at every corner of CI, and none w
      - 129.4
      - 7.1 to 43.3
 
-At every corner the largest excursion lies at the smallest transition and load of the grid (0.01 ns into 0.5 fF for the lpflow cells, 0.0186 ns into 1 fF for sg13g2) on a falling output. The figures come from ``python -m adpole.characterise --corners tt ss ff --jobs 2 --no-cache`` and ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache`` on two cores, and ``signoff run signoff/lpflow.toml`` and ``signoff run signoff/sg13g2.toml`` then ended with SIGNOFF PASS on the libraries with the vectors and the added voltage_map.
+At every corner the largest excursion lies at the smallest transition and load of the grid (0.01 ns into 0.5 fF for the lpflow cells, 0.0186 ns into 1 fF for sg13g2) on a falling output. The sky130 figures come from ``python -m adpole.characterise --corners tt ss ff --jobs 5`` and the sg13g2 figures from ``python -m adpole.characterise --kit ihp-sg13g2 --corners typ slow fast --jobs 2 --no-cache``, and ``signoff run signoff/lpflow.toml`` and ``signoff run signoff/sg13g2.toml`` then ended with SIGNOFF PASS on the libraries with the vectors and the added voltage_map.
 
 Results
 -------
 
-All ten cells were written at all three corners and none was left out. ``signoff run signoff/lpflow.toml`` ended with SIGNOFF PASS: 390 of 390 arcs items, 30 logic items and 102 liberty items passed. The median error of the delay and slew tables against the kit's tables of the same corner was 12.99% at tt, 18.44% at ss and 9.96% at ff, against the bound of 25% for a plain netlist.
+All ten cells were written at all three corners and none was left out. ``signoff run signoff/lpflow.toml`` ended with SIGNOFF PASS: 390 of 390 arcs items, 30 logic items and 102 liberty items passed. The median error of the delay and slew tables against the kit's tables of the same corner was 12.99% at tt, 18.33% at ss and 9.93% at ff, against the bound of 25% for a plain netlist.
 
 In the table below, the grid is index_1 by index_2 points after refinement, and the between-point error is the worst center of the last round as a share of max(5%, 2 ps). The kit median is the median of |own − kit| / |kit| over the cell's entries in signoff's reference table. The worst arc is the delay or slew item of signoff's arcs check with the largest error as a share of max(5%, 2 ps), with its error in percent of ngspice (negative where the table is faster). Items marked between lie off the grid.
 
@@ -291,7 +291,7 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
      - 0.46
      - 12.3
      - 0.13
-     - -0.64
+     - -0.65
      - delay/A-X/rise/between at slew 38.09 ps, load 5.645 fF
    * - clkbufkapwr_2
      - tt
@@ -336,7 +336,7 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
    * - clkinvkapwr_2
      - tt
      - 12 × 13
-     - 0.57
+     - 0.56
      - 8.2
      - 0.14
      - -0.71
@@ -363,7 +363,7 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
      - 0.56
      - 20.0
      - 0.25
-     - -1.26
+     - -1.25
      - slew/A-Y/rise/between at slew 242.4 ps, load 74.05 fF
    * - clkbufkapwr_1
      - ss
@@ -377,33 +377,33 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
      - ss
      - 10 × 8
      - 0.50
-     - 16.8
-     - 0.14
-     - -0.69
+     - 16.6
+     - 0.08
+     - -0.39
      - slew/A-X/rise at slew 3387 ps, load 614.2 fF
    * - clkbufkapwr_4
      - ss
      - 10 × 7
      - 0.57
-     - 20.1
-     - 0.26
-     - -1.28
+     - 19.9
+     - 0.23
+     - -1.17
      - slew/A-X/rise/between at slew 528.4 ps, load 4.184 fF
    * - clkbufkapwr_8
      - ss
      - 10 × 7
      - 0.54
-     - 24.2
-     - 0.30
-     - -1.49
+     - 24.1
+     - 0.28
+     - -1.42
      - delay/A-X/rise/between at slew 325.2 ps, load 5.012 fF
    * - clkbufkapwr_16
      - ss
      - 10 × 8
      - 0.58
      - 27.4
-     - 0.32
-     - -1.60
+     - 0.31
+     - -1.53
      - delay/A-X/rise/between at slew 1489 ps, load 119 fF
    * - clkinvkapwr_1
      - ss
@@ -416,18 +416,18 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
    * - clkinvkapwr_2
      - ss
      - 14 × 15
-     - 0.54
-     - 14.1
-     - 0.24
-     - -1.20
-     - delay/A-Y/rise/between at slew 133.5 ps, load 2.683 fF
+     - 0.53
+     - 14.0
+     - 0.21
+     - -1.13
+     - slew/A-Y/rise/between at slew 133.5 ps, load 2.683 fF
    * - clkinvkapwr_4
      - ss
      - 12 × 16
      - 0.56
-     - 15.4
+     - 15.3
      - 0.12
-     - -0.61
+     - -0.62
      - delay/A-Y/fall/between at slew 1489 ps, load 213.6 fF
    * - clkinvkapwr_8
      - ss
@@ -435,13 +435,13 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
      - 0.53
      - 19.2
      - 0.24
-     - -1.21
+     - -1.22
      - slew/A-Y/fall/between at slew 1059 ps, load 12.49 fF
    * - clkinvkapwr_16
      - ss
      - 14 × 15
-     - 0.53
-     - 25.4
+     - 0.54
+     - 25.3
      - 0.37
      - -1.83
      - slew/A-Y/fall/between at slew 4194 ps, load 1536 fF
@@ -457,34 +457,34 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
      - ff
      - 10 × 9
      - 0.59
-     - 8.1
-     - 0.54
-     - +2.69
-     - slew/A-X/rise/between at slew 558.6 ps, load 80.82 fF
+     - 8.5
+     - 0.34
+     - -1.69
+     - delay/A-X/fall/between at slew 202.4 ps, load 3.747 fF
    * - clkbufkapwr_4
      - ff
      - 9 × 8
      - 0.58
-     - 8.9
-     - 0.45
-     - +2.27
+     - 7.9
+     - 0.35
+     - +1.76
      - slew/A-X/fall/between at slew 202.4 ps, load 40.09 fF
    * - clkbufkapwr_8
      - ff
-     - 9 × 7
-     - 0.60
-     - 9.1
-     - 0.81
-     - +4.04
-     - slew/A-X/rise/between at slew 863.1 ps, load 58.32 fF
+     - 10 × 7
+     - 0.58
+     - 9.8
+     - 0.46
+     - +2.32
+     - slew/A-X/rise/between at slew 558.6 ps, load 58.32 fF
    * - clkbufkapwr_16
      - ff
      - 10 × 8
-     - 0.55
-     - 15.0
-     - 0.49
-     - +2.45
-     - slew/A-X/rise at slew 122.5 ps, load 136.2 fF
+     - 0.56
+     - 16.2
+     - 0.33
+     - -1.63
+     - delay/A-X/rise/between at slew 162.4 ps, load 20.89 fF
    * - clkinvkapwr_1
      - ff
      - 12 × 14
@@ -496,45 +496,45 @@ In the table below, the grid is index_1 by index_2 points after refinement, and 
    * - clkinvkapwr_2
      - ff
      - 12 × 15
-     - 0.53
-     - 8.8
      - 0.52
-     - +2.59
-     - slew/A-Y/rise at slew 863.1 ps, load 0.5 fF
+     - 8.5
+     - 0.28
+     - -1.60
+     - delay/A-Y/fall/between at slew 162.4 ps, load 4.314 fF
    * - clkinvkapwr_4
      - ff
      - 12 × 16
      - 0.56
-     - 9.0
-     - 0.52
-     - +2.59
-     - slew/A-Y/rise at slew 122.5 ps, load 186.5 fF
+     - 8.5
+     - 0.14
+     - -0.70
+     - slew/A-Y/rise/between at slew 105.1 ps, load 12.55 fF
    * - clkinvkapwr_8
      - ff
      - 12 × 16
-     - 0.53
-     - 8.6
-     - 0.50
-     - +2.52
-     - slew/A-Y/rise at slew 650.7 ps, load 1199 fF
+     - 0.54
+     - 8.4
+     - 0.14
+     - -0.71
+     - slew/A-Y/rise/between at slew 969.2 ps, load 25.15 fF
    * - clkinvkapwr_16
      - ff
      - 11 × 16
      - 0.56
-     - 17.5
-     - 0.41
-     - -2.04
-     - delay/A-Y/rise/between at slew 374.4 ps, load 12.96 fF
+     - 17.7
+     - 0.19
+     - -0.94
+     - slew/A-Y/rise/between at slew 374.4 ps, load 12.96 fF
 
-The figures come from these commands, run in this order on two cores (taskset -c 4,5):
+The figures come from these commands, run in this order:
 
-- ``python -m adpole.characterise --corners tt ss ff --no-cache`` (6 min 50 s)
-- ``signoff run signoff/lpflow.toml`` (23 s)
+- ``python -m adpole.characterise --corners tt ss ff --jobs 5`` (1685 s of characterisation summed over the cells, one core a cell)
+- ``signoff run signoff/lpflow.toml``
 - ``python -m adpole.liberty_report``
 
-The inverters' cell_fall is negative at the largest input transitions into the smallest loads at tt and ff. The plain netlist switches below half the swing, so on a slow rising input the output crosses 50% before the input does. A DC sweep of the plain netlist at each corner's supply puts the switching point of clkinvkapwr_2 to _16 at 46.6% of KAPWR at tt, 49.1% at ss and 45.4% at ff, and that of clkinvkapwr_1 half a point higher. At 1.5 ns into 0.5 fF, the corner entry of the tables, cell_fall is −68 ps (clkinvkapwr_1) to −100 ps (clkinvkapwr_16) at ff. At tt it is −10 ps to −26 ps for clkinvkapwr_2 to _16, while clkinvkapwr_1 stays at +17 ps. At ss, where the switching point lies within one point of half the swing, no entry is negative. Of the buffers only clkbufkapwr_1 has a negative delay, its cell_rise at ff (−43 ps at the same entry). These figures are read from the libraries written by ``python -m adpole.characterise --corners tt ss ff``.
+The inverters' cell_fall is negative at the largest input transitions into the smallest loads at tt and ff. The plain netlist switches below half the swing, so on a slow rising input the output crosses 50% before the input does. A DC sweep of the plain netlist at each corner's supply, in the kit's compatibility mode, puts the switching point (where the output equals the input) of clkinvkapwr_2 to _16 at 46.6% of KAPWR at tt, 49.0% at ss and 45.3% at ff, and that of clkinvkapwr_1 half a point higher. At 1.5 ns into 0.5 fF, the corner entry of the tables, cell_fall is −68 ps (clkinvkapwr_1) to −101 ps (clkinvkapwr_16) at ff. At tt it is −10 ps to −26 ps for clkinvkapwr_2 to _16, while clkinvkapwr_1 stays at +17 ps. At ss, where the switching point lies within one point of half the swing, no entry is negative. Of the buffers only clkbufkapwr_1 has a negative delay, its cell_rise at ff (−43 ps at the same entry). These figures are read from the libraries written by ``python -m adpole.characterise --corners tt ss ff``.
 
-Note that at grid points the arcs check's runs differ from the tables by up to 2.6% at ff, against at most 0.85% at tt and ss. At one such point (lpflow_clkbufkapwr_2 at ff, rise at 23.05 ps into 40.42 fF) the table gives 176.7 ps and the arcs check 172.9 ps. The project's deck at that point gives 176.6 ps at reltol 1e-5 with ten times the time points, and the arcs check's deck, run in ngspice for that point alone and measured by .meas, gives 176.9 ps. The difference therefore comes from the arcs check's session or its reading of the waveforms, not from the table.
+At grid points the arcs check's runs differ from the tables by at most 0.60% at tt, 0.74% at ss and 0.44% at ff. Both run the kit's models in its compatibility mode. Without that mode the rising outputs of the buffers at ff are about 2.7% slower: at the grid point of lpflow_clkbufkapwr_8 at 0.4665 ns and 0.3376 pF, the arc deck run in batch gives a rise_transition of 414.66 ps without ``set ngbehavior=hsa`` and 403.53 ps with it, the characteriser's session gives 403.53 ps, and tests/test_kit_mode.py requires the session to agree with the batch run in the kit's mode to 0.1% there. The same test reads the ff table of lpflow_clkbufkapwr_16 at the center of a grid rectangle (1.288 ns into 0.3447 pF) against the batch run in the kit's mode, 219.61 ps against 213.64 ps (+2.79%), where the bound is 5%.
 
 Liberty of the sg13g2 buffers and inverters
 ===========================================
@@ -941,14 +941,14 @@ Cells left out
 
 A cell that signoff finds to miss at a corner is left out of that corner's library and listed in signoff/pending as NAME:liberty:CELL/CORNER/present, with its measured error. The characteriser reads these rows from the pending list (``--pending``, signoff/pending by default) and writes the library without the cell, and its log names the row. A missing or unreadable pending list stops the run.
 
-lpflow_clkinvkapwr_4 is left out at ff_100C_1v95. signoff's arcs check read its cell_rise at the center of one grid rectangle (slew 863.1 ps, load 3.889 fF) as 53.19 ps against 56.27 ps from its own ngspice run, 1.10 of the bound of 2.81 ps. The project's run at the same point gave 54.27 ps. The difference comes from ngspice's compatibility mode. signoff writes ``set ngbehavior=hsa`` into the .spiceinit of its sky130 runs, as the kit's libs.tech/ngspice/spinit does, while the project's sessions run without it. signoff's deck for that point, run in ngspice on its own, gives 56.27 ps with that line and 54.34 ps without it. Whether the same mode difference explains the gap of up to 2.6% between the arcs check's runs and the tables at ff grid points, noted above, has not been measured.
+No cell is left out at any shipped corner.
 
 Results
 -------
 
-Every corner of both kits was characterised and written, and only lpflow_clkinvkapwr_4 is left out at ff_100C_1v95. ``signoff run signoff/lpflow_corners.toml`` ended with SIGNOFF OPEN, its one failing item being the listed row of that cell, with 2103 of 2103 arcs items, 159 logic items and 16 reference items passed. ``signoff run signoff/sg13g2_corners.toml`` ended with SIGNOFF PASS (780 arcs items). Yosys mapped the clock design of each kit with the library of every corner at the same area as the CI corners, with no warning.
+Every corner of both kits was characterised and written with all ten cells. ``signoff run signoff/lpflow_corners.toml`` ended with SIGNOFF PASS, with 2122 of 2122 arcs items, 160 logic items, 544 liberty items and 16 reference items passed. ``signoff run signoff/sg13g2_corners.toml`` ended with SIGNOFF PASS (780 arcs items). Yosys mapped the clock design of each kit with the library of every corner at the same area as the CI corners, with no warning.
 
-The medians are those of |own − kit| / |kit| over the entries of signoff's reference table of the corner, per table type and over all four, where the bound is 25% for a plain netlist. The all-tables column equals signoff's own kit_median_error figure of each corner to 0.05%. The worst arc is the delay or slew item of the arcs check with the largest error as a share of max(5%, 2 ps). The characterisation time is summed over the cells, each on one core. The table was written by ``python -m adpole.liberty_report`` with the arguments of ``make corners``, from one run of ``taskset -c 4,5 make corners`` on a clean build folder.
+The medians are those of |own − kit| / |kit| over the entries of signoff's reference table of the corner, per table type and over all four, where the bound is 25% for a plain netlist. The all-tables column equals signoff's own kit_median_error figure of each corner to 0.05%. The worst arc is the delay or slew item of the arcs check with the largest error as a share of max(5%, 2 ps). The characterisation time is summed over the cells, each on one core. The table was written by ``python -m adpole.liberty_report`` with the arguments of ``make corners``, from one run of ``taskset -c 2-7 make corners``, while other runs held the remaining two cores.
 
 .. list-table::
    :header-rows: 1
@@ -963,77 +963,77 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - cells written
      - characterisation (s)
    * - ff_100C_1v65
-     - 14.1
-     - 8.1
+     - 13.0
+     - 8.3
      - 8.8
-     - 12.4
-     - 10.8
-     - 0.81
+     - 12.8
+     - 10.7
+     - 0.42
      - 10 of 10
-     - 171
+     - 643
    * - ff_100C_1v95
-     - 16.1
-     - 10.3
-     - 7.9
-     - 11.6
-     - 11.5
-     - 0.62
-     - 9 of 10
-     - 188
+     - 15.2
+     - 10.1
+     - 8.3
+     - 11.8
+     - 11.3
+     - 0.51
+     - 10 of 10
+     - 947
    * - ff_n40C_1v56
-     - 9.4
+     - 9.0
      - 7.4
-     - 7.3
-     - 13.8
-     - 9.4
-     - 0.63
+     - 7.7
+     - 14.2
+     - 9.5
+     - 0.49
      - 10 of 10
-     - 212
+     - 889
    * - ff_n40C_1v65
+     - 8.9
+     - 8.1
+     - 6.7
+     - 13.6
+     - 9.3
+     - 0.36
+     - 10 of 10
+     - 842
+   * - ff_n40C_1v76
      - 9.4
      - 8.1
-     - 6.3
-     - 13.4
+     - 6.6
+     - 12.9
      - 9.5
-     - 0.52
+     - 0.47
      - 10 of 10
-     - 234
-   * - ff_n40C_1v76
-     - 9.7
-     - 8.0
-     - 6.7
-     - 12.7
-     - 9.5
-     - 0.48
-     - 10 of 10
-     - 235
+     - 649
    * - ff_n40C_1v95
-     - 11.6
+     - 11.1
      - 8.1
-     - 7.6
-     - 11.6
-     - 10.0
-     - 0.93
+     - 7.2
+     - 11.9
+     - 9.9
+     - 0.49
      - 10 of 10
-     - 258
+     - 735
    * - ss_100C_1v40
-     - 16.6
-     - 19.1
-     - 16.3
+     - 16.2
+     - 19.0
+     - 16.1
      - 20.1
-     - 18.2
-     - 0.39
-     - 10 of 10
-     - 281
-   * - ss_100C_1v60
      - 18.1
-     - 18.7
-     - 18.0
-     - 18.8
-     - 18.4
-     - 0.48
+     - 0.41
      - 10 of 10
-     - 255
+     - 827
+   * - ss_100C_1v60
+     - 17.9
+     - 18.6
+     - 17.8
+     - 18.8
+     - 18.3
+     - 0.49
+     - 10 of 10
+     - 720
    * - ss_n40C_1v28
      - 13.6
      - 20.0
@@ -1042,52 +1042,52 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - 19.9
      - 0.24
      - 10 of 10
-     - 179
+     - 525
    * - ss_n40C_1v35
-     - 12.4
+     - 12.1
      - 19.2
-     - 17.5
+     - 17.1
      - 21.5
-     - 18.4
-     - 0.54
-     - 10 of 10
-     - 218
-   * - ss_n40C_1v40
-     - 13.8
      - 18.3
-     - 18.2
-     - 20.4
-     - 18.2
      - 0.54
      - 10 of 10
-     - 220
+     - 523
+   * - ss_n40C_1v40
+     - 13.4
+     - 18.3
+     - 18.1
+     - 20.4
+     - 18.1
+     - 0.55
+     - 10 of 10
+     - 619
    * - ss_n40C_1v44
-     - 13.8
-     - 18.9
-     - 19.1
+     - 14.0
+     - 18.8
+     - 19.2
      - 20.3
-     - 18.6
+     - 18.5
      - 0.52
      - 10 of 10
-     - 183
+     - 548
    * - ss_n40C_1v60
-     - 14.5
+     - 14.4
      - 17.1
-     - 19.5
+     - 19.4
      - 17.5
      - 17.4
-     - 0.53
+     - 0.52
      - 10 of 10
-     - 214
+     - 581
    * - ss_n40C_1v76
-     - 16.5
+     - 16.4
      - 19.0
-     - 21.1
+     - 21.0
      - 16.8
      - 18.3
      - 0.47
      - 10 of 10
-     - 155
+     - 365
    * - tt_025C_1v80
      - 11.8
      - 13.2
@@ -1096,7 +1096,7 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - 13.0
      - 0.46
      - 10 of 10
-     - 202
+     - 505
    * - tt_100C_1v80
      - 13.1
      - 13.4
@@ -1105,16 +1105,16 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - 13.7
      - 0.45
      - 10 of 10
-     - 171
+     - 485
    * - fast_1p32V_m40C
      - 5.4
      - 6.5
      - 4.5
      - 5.5
      - 5.6
-     - 0.37
+     - 0.36
      - 10 of 10
-     - 70
+     - 286
    * - fast_1p65V_m40C
      - 5.5
      - 5.9
@@ -1123,16 +1123,16 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - 5.1
      - 0.52
      - 10 of 10
-     - 75
+     - 277
    * - slow_1p08V_125C
      - 5.6
-     - 6.5
-     - 4.8
+     - 6.6
+     - 4.9
      - 6.1
      - 5.8
      - 0.45
      - 10 of 10
-     - 67
+     - 249
    * - slow_1p35V_125C
      - 5.1
      - 6.4
@@ -1141,16 +1141,16 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - 5.1
      - 0.56
      - 10 of 10
-     - 62
+     - 254
    * - typ_1p20V_25C
      - 5.7
      - 6.9
      - 5.7
      - 7.3
-     - 6.3
+     - 6.4
      - 0.56
      - 10 of 10
-     - 79
+     - 323
    * - typ_1p50V_25C
      - 4.8
      - 6.0
@@ -1159,6 +1159,8 @@ The medians are those of |own − kit| / |kit| over the entries of signoff's ref
      - 5.0
      - 0.46
      - 10 of 10
-     - 72
+     - 265
 
-The ff corners come nearest the arcs bound (0.93 at ff_n40C_1v95 and 0.81 at ff_100C_1v65), while no ss, tt or sg13g2 corner passes 0.56.
+No corner passes 0.56 of the arcs bound. The worst are typ_1p20V_25C (0.56, sg13g2_inv_1) and ss_n40C_1v40 (0.55), and no ff corner passes 0.51.
+
+Every arc of both Liberty sets carries output current vectors at every shipped corner, and none was left out. Over the 19 corners outside CI the largest charge error is 0.36% (sg13g2_inv_16 at slow_1p35V_125C), the largest rebuilt delay 0.98 of its bound (lpflow_clkinvkapwr_1 rise at ff_100C_1v95) and the largest rebuilt slew 0.98 of its bound (sg13g2_inv_8 fall at fast_1p65V_m40C), as the ``ccs`` lines of each corner's characterisation log print them, and every rebuilt voltage is monotonic.

@@ -127,11 +127,11 @@ The driver resistance is the slope of the driver's delay in load, read from the 
 =========== ======== ======== ======== ====================
 stage       typical  slow     fast     load at typical (fF)
 =========== ======== ======== ======== ====================
-buf1        6715     9750     5297     38.17
-buf4        1563     2340     1296     166.35
-buf16       390.8    584.6    322.8    565.39
-inv2        2515     3831     2016     128.17
-inv8        628.2    957.4    503.9    462.69
+buf1        6713     9750     5297     38.17
+buf4        1563     2344     1272     166.35
+buf16       390.8    586.0    316.8    565.39
+inv2        2513     3835     1984     128.17
+inv8        628.2    958.9    496.1    462.69
 sgbuf1      2482     4002     1610     42.14
 sgbuf4      621.2    1001.6   403.1    174.28
 sgbuf16     156.0    251.6    101.4    597.11
@@ -147,11 +147,11 @@ Chosen orders
 ================ ======== = = ===== ======== ====== ==== ============
 stage            method   q r order estimate corner sets time (s)
 ================ ======== = = ===== ======== ====== ==== ============
-buf1             document 2 1 9     0.0785   ff     1    30.9
-buf4             document 4 2 17    0.3031   ff     10   47.4
-buf16            moment   6 4 31    0.5149   ff     42   148.1
-inv2             document 7 1 14    0.3777   ff     6    34.7
-inv8             document 6 4 31    0.4566   ff     26   81.0
+buf1             document 2 1 9     0.0785   ff     1    113.8
+buf4             document 4 2 17    0.3034   ff     10   161.3
+buf16            moment   6 4 31    0.5155   ff     42   405.6
+inv2             document 7 1 14    0.3777   ff     6    116.6
+inv8             document 6 4 31    0.4570   ff     26   210.4
 sgbuf1           document 2 1 9     0.2257   fast   1    28.1
 sgbuf4           document 8 3 27    0.4952   slow   22   48.3
 sgbuf16          document 4 4 29    0.4978   fast   24   93.3
@@ -159,7 +159,7 @@ sginv2           document 5 3 24    0.3432   typ    18   37.3
 sginv8           document 6 4 30    0.4158   slow   26   75.2
 ================ ======== = = ===== ======== ====== ==== ============
 
-The estimate is the worst over the corners of the kit, at the corner named, and sets counts the sets tried. buf16 is the one stage where no set passes. Its estimate falls from 4.39 at q = 2, r = 1 to 0.67 at q = 4, r = 3, and every set from q = 4, r = 4 onward lies between 0.515 and 0.554, where deflation holds the order at 29 to 32. The least, 0.5149 at q = 6, r = 4 (order 31), is kept, and buf16 ships the moment model (signoff/pending, miss:document_method:buf16). sginv8, which is left out of sign-off, is run by the rule as well and keeps its row. The rows were written by ``adpole select --jobs 2`` and ``adpole select --kit ihp-sg13g2 --jobs 2``. The times were taken when ``adpole select --check --jobs 2`` and ``adpole select --kit ihp-sg13g2 --check --jobs 2`` ran the rule again on every stage under ``taskset -c 2,3``, one stage a process, and gave the committed rows. Each time includes the full net's delays at the 64 training points and three corners, which is most of it where few sets are tried.
+The estimate is the worst over the corners of the kit, at the corner named, and sets counts the sets tried. buf16 is the one stage where no set passes. Its estimate falls from 4.39 at q = 2, r = 1 to 0.67 at q = 4, r = 3, and every set from q = 4, r = 4 onward lies between 0.516 and 0.554, where deflation holds the order at 29 to 32. The least, 0.5155 at q = 6, r = 4 (order 31), is kept, and buf16 ships the moment model (signoff/pending, miss:document_method:buf16). sginv8, which is left out of sign-off, is run by the rule as well and keeps its row. The rows were written by ``adpole select --jobs 2`` and ``adpole select --kit ihp-sg13g2 --jobs 2``. The times were taken when ``adpole select --check --jobs 2`` and ``adpole select --kit ihp-sg13g2 --check --jobs 2`` ran the rule again on every stage under ``taskset -c 2,3``, one stage a process, and gave the committed rows. The sky130 times come from a run beside other work on the machine. Each time includes the full net's delays at the 64 training points and three corners, which is most of it where few sets are tried.
 
 The estimate beside playback
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -190,20 +190,20 @@ The sweep
 
 The sweep reduces the document model of each set at one corner and gives for every stage the dominant pole's tail and vertex worst in percent and the estimate on the training points, written tail / vertex / estimate to the four digits that the command prints. It covers the former default q = 4, r = 2 and the sets that the stages chose, at tt.
 
-=  =  ========  =========================  ========================  ======================  ========================  ======================
-q  r  order     buf1                       buf4                      buf16                   inv2                      inv8
-=  =  ========  =========================  ========================  ======================  ========================  ======================
-2  1  9         8.08 / 11.6 / 0.07801      11.92 / 19.2 / 1.217      13.94 / 22.11 / 4.346   12.26 / 19.77 / 0.8597    13.64 / 21.37 / 4.862
-7  1  14        2.403 / 4.515 / 0.034      6.093 / 9.75 / 0.5631     12.49 / 19.29 / 3.744   4.497 / 7.526 / 0.3759    9.313 / 14.82 / 3.44
-4  2  17        1.018 / 1.449 / 0.01285    1.644 / 2.586 / 0.2996    2.319 / 4.309 / 1.122   1.45 / 2.458 / 0.279      1.58 / 3.048 / 1.167
-8  2  21        0.8561 / 1.303 / 0.01053   1.464 / 2.03 / 0.2092     1.969 / 3.609 / 1.177   1.323 / 2.073 / 0.1606    1.348 / 2.269 / 0.5992
-4  3  23        0.7017 / 1.068 / 0.01101   1.406 / 1.945 / 0.2007    1.634 / 2.515 / 0.6639  1.336 / 2.09 / 0.1649     1.353 / 2.282 / 0.6135
-6  3  25        0.6105 / 0.9073 / 0.00967  1.398 / 1.943 / 0.2258    1.566 / 2.302 / 0.6233  0.9257 / 1.31 / 0.1186    1.317 / 2.112 / 0.5694
-4  4  29        0.339 / 0.5288 / 0.006141  1.102 / 1.509 / 0.1499    1.501 / 2.141 / 0.5106  0.8291 / 1.202 / 0.07544  1.246 / 1.943 / 0.558
-6  4  29 to 31  0.4234 / 0.6458 / 0.00685  0.8553 / 1.164 / 0.08766  1.499 / 2.141 / 0.5084  0.8033 / 1.176 / 0.07143  1.182 / 1.719 / 0.4506
-=  =  ========  =========================  ========================  ======================  ========================  ======================
+=  =  ========  ==========================  ========================  ======================  ========================  ======================
+q  r  order     buf1                        buf4                      buf16                   inv2                      inv8
+=  =  ========  ==========================  ========================  ======================  ========================  ======================
+2  1  9         8.08 / 11.6 / 0.07803       11.92 / 19.2 / 1.217      13.94 / 22.11 / 4.346   12.26 / 19.77 / 0.8597    13.64 / 21.37 / 4.862
+7  1  14        2.403 / 4.516 / 0.03401     6.093 / 9.75 / 0.5631     12.49 / 19.29 / 3.744   4.497 / 7.526 / 0.3758    9.313 / 14.82 / 3.44
+4  2  17        1.018 / 1.449 / 0.01285     1.644 / 2.586 / 0.2996    2.319 / 4.309 / 1.122   1.45 / 2.458 / 0.2789     1.58 / 3.048 / 1.167
+8  2  21        0.8561 / 1.303 / 0.01053    1.464 / 2.03 / 0.2092     1.969 / 3.609 / 1.177   1.323 / 2.073 / 0.1605    1.348 / 2.269 / 0.5992
+4  3  23        0.7017 / 1.068 / 0.01101    1.406 / 1.945 / 0.2007    1.634 / 2.515 / 0.6639  1.336 / 2.09 / 0.1648     1.353 / 2.282 / 0.6135
+6  3  25        0.6105 / 0.9073 / 0.009672  1.398 / 1.943 / 0.2258    1.566 / 2.302 / 0.6233  0.9257 / 1.31 / 0.1186    1.317 / 2.112 / 0.5694
+4  4  29        0.339 / 0.5288 / 0.006142   1.102 / 1.509 / 0.1499    1.501 / 2.141 / 0.5106  0.8291 / 1.202 / 0.07538  1.246 / 1.943 / 0.558
+6  4  29 to 31  0.4234 / 0.6458 / 0.006851  0.8553 / 1.164 / 0.08766  1.499 / 2.141 / 0.5084  0.8033 / 1.176 / 0.07145  1.182 / 1.719 / 0.4506
+=  =  ========  ==========================  ========================  ======================  ========================  ======================
 
-The former table gave 0.379 as the worst estimate over the five stages at q = 4, r = 2, with guessed driver resistances and on the playback's samples. At the measured resistances and on the training points the same set reads 1.12 on buf16 and 1.17 on inv8. The pole tail falls with the order on every stage, while the estimate need not (in the rule's log inv2 reads 0.814 at q = 3, r = 1 and 1.112 at q = 4, r = 1), so the rule reads the estimate and the tail chooses nothing. The table was made in 133 s on two processes by::
+The former table gave 0.379 as the worst estimate over the five stages at q = 4, r = 2, with guessed driver resistances and on the playback's samples. At the measured resistances and on the training points the same set reads 1.12 on buf16 and 1.17 on inv8. The pole tail falls with the order on every stage, while the estimate need not (in the rule's log inv2 reads 0.814 at q = 3, r = 1 and 1.112 at q = 4, r = 1), so the rule reads the estimate and the tail chooses nothing. The table was made in 215 s on two processes (``taskset -c 4,5``, with other runs on the machine) by::
 
     PYTHONPATH=. .venv/bin/python -m adpole.poles --corners tt --jobs 2 --sweep 2/1/1 7/1/1 4/2/1 8/2/1 4/3/1 6/3/1 4/4/1 6/4/1
 

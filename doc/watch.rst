@@ -41,7 +41,7 @@ The sg13g2 stages have baselines of their own corners, baselines/typ.csv, slow.c
 Header
 ------
 
-The lines above the table record the command that wrote the file, the corner, the ngspice version, the analysis line with its stop time written as ``{tstop}``, the .options line, the models section, the shipped method of each stage, and the sha256 of every file the stage decks read, each with the stages that read it. A file of the kit is named by its path below the kit root, a reduced or full net model by its path below build (models/CORNER/STAGE/METHOD.sp), and the header and cell netlist that signoff gives a bench by bench/STAGE/ and the file name. These names are the same on every machine and in every run folder. A file that does not parse as written, a bound that differs from the rule above, a unit other than the one in the table, a repeated item and a missing header line are all errors.
+The lines above the table record the command that wrote the file, the corner, the ngspice version, the set commands of the kit's spinit that every session ran first (``none`` for ihp-sg13g2), the analysis line with its stop time written as ``{tstop}``, the .options line, the models section, the shipped method of each stage, and the sha256 of every file the stage decks read and of the kit's spinit, each with the stages that read it. A file of the kit is named by its path below the kit root, a reduced or full net model by its path below build (models/CORNER/STAGE/METHOD.sp), and the header and cell netlist that signoff gives a bench by bench/STAGE/ and the file name. These names are the same on every machine and in every run folder. A file that does not parse as written, a bound that differs from the rule above, a unit other than the one in the table, a repeated item and a missing header line are all errors.
 
 Commands
 --------
@@ -110,7 +110,7 @@ Effect of option and model changes
 
 The shipped analysis ``.tran 1p TSTOP 0 2p`` bounds the time step at 2 ps. There reltol up to 1e-1, trap and abstol=1e-6 move no item by more than 0.07 of its bound, and gear of order 1 (maxord=1) moves a delay by 0.90 of its bound. When the step is left to ngspice's error control (``.tran 1p TSTOP 0 1n``), each of these settings moves delays or slews past their bounds. Changes of the circuit, such as gmin=1e-6 and the model edit, move the delays past their bounds at either analysis. The tables give, over the 216 time items of buf1 at tt, the delay item and the slew item with the largest share of their bound, the change of that item and its share, and the number of delay and slew items past their bound. The items are named without the stage.
 
-The figures were measured with the sink pin load that the bench log reports (1.640334 fF at tt, from the project's own characterisation of the sink pin), over the watch's samples as they stood before the thickness parameters were played, the nominal point and the eight corners of the width box (vertex1 is all widths −30%, vertex8 all +30%), so the tables name vertex items and count 216 time items. They were not measured again over the factorial points. The flagged-by-name tests of tests/test_watch.py run over the present samples and flag reltol 1e-4 → 1e-3 and gear → trap there. The absolute delays follow the sink load, so the shares are the figures to compare when the load changes. The baseline of the shipped analysis was recorded from ``adpole bench buf1 --corner tt --no-cache --out DIR`` and ``adpole baseline record --corner tt --stages buf1 --results DIR/results --baselines BASE``. That of the error-controlled analysis was recorded in the same way from ``adpole baseline play buf1 --corner tt --tran '.tran 1p TSTOP 0 1n' --no-cache --out DIR``. Each change was run as ``adpole baseline check --corner tt --stages buf1 --results DIR/results --baselines BASE --no-cache --options CHANGE`` (``--models PATH`` for the model edit), with ``--tran '.tran 1p TSTOP 0 1n'`` added for the second table.
+The figures were measured with the sink pin load that the bench log then reported (1.640334 fF at tt, from the project's own characterisation of the sink pin), before the sessions ran the kit's compatibility mode, which moves no delay or slew of the five stages at tt by more than 0.002 ps, and over the watch's samples as they stood before the thickness parameters were played, the nominal point and the eight corners of the width box (vertex1 is all widths −30%, vertex8 all +30%), so the tables name vertex items and count 216 time items. They were not measured again over the factorial points. The flagged-by-name tests of tests/test_watch.py run over the present samples and flag reltol 1e-4 → 1e-3 and gear → trap there. The absolute delays follow the sink load, so the shares are the figures to compare when the load changes. The baseline of the shipped analysis was recorded from ``adpole bench buf1 --corner tt --no-cache --out DIR`` and ``adpole baseline record --corner tt --stages buf1 --results DIR/results --baselines BASE``. That of the error-controlled analysis was recorded in the same way from ``adpole baseline play buf1 --corner tt --tran '.tran 1p TSTOP 0 1n' --no-cache --out DIR``. Each change was run as ``adpole baseline check --corner tt --stages buf1 --results DIR/results --baselines BASE --no-cache --options CHANGE`` (``--models PATH`` for the model edit), with ``--tran '.tran 1p TSTOP 0 1n'`` added for the second table.
 
 .. list-table:: Shipped analysis, ``.tran 1p TSTOP 0 2p``
    :header-rows: 1

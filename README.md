@@ -54,13 +54,13 @@ The sg13g2 sinks are the A pin of sg13g2_buf_1, with the capacitance the project
 
 From an empty build/, `make run` took 816 s on one core (`taskset -c 0 make run JOBS=1`) and 466 s on two (`taskset -c 0,1 make run`), with other work on the machine at the same time (doc/budget.rst).
 
-Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, and any .spiceinit. `--no-cache` forces fresh runs.
+Playback results are cached in build/cache, keyed by the contents of the deck and of every file it reads at any depth, the sample, the analysis and options, the thresholds, the measuring code, the libngspice version and library hash, the kit's init commands, and any .spiceinit. `--no-cache` forces fresh runs.
 
 Every sink is loaded with the A-pin capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 that the project measures at each corner, with the characteriser's own run (the charge drawn from the input source over one ramp of the stage input's 0.1224740 ns transition, less the settled current, over the swing). The bench uses the mean of the rise and fall figures in the full and reduced nets and the pole study, and the project's Liberty carries the same rise and fall figures, so playback and OpenSTA load the sinks from one measurement. The kit Liberty's pin capacitance (2.097 fF at tt) is printed beside it and enters no model. The net generator sizes the wire of each case for its target load with the kit's figure, so the committed cases keep their geometry. OpenSTA's sign-off delay calculator is dmp_ceff_elmore. The project's Liberty also carries CCS output current vectors of every arc, taken from the characterisation transients and checked against their own NLDM entries (doc/liberty.rst), so on that Liberty ccs_ceff is timed beside dmp_ceff_elmore and arnoldi, each in its own OpenSTA run. The arnoldi and ccs_ceff figures are printed and gate nothing, and a bench fails its ccs_ceff figure where an arc fell back to dmp_ceff_elmore. OpenSTA 3.1.0 reports a failed driver solve of dmp_ceff_elmore only under the dcalc_error debug flag, so sta/stage.tcl sets it and a line that says "failed" fails the timing run as a Warning or Error line does.
 
 | corner | sink pin, project (fF) | sink pin, kit Liberty (fF) |
 | --- | --- | --- |
-| tt | 1.6403 | 2.0970 |
+| tt | 1.6404 | 2.0970 |
 | ss | 1.5942 | 2.0550 |
 | ff | 1.6755 | 2.1580 |
 
@@ -80,6 +80,7 @@ Every bench log names the files it read with their sha256.
 | libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{min,max}.tlef | RPERSQ, read as the thickness samples t_rcmin and t_rcmax, and every figure for the full net at the kit's RC corners |
 | libs.tech/openlane/rules.openrcx.sky130A.{nom,min,max}.calibre | the lone-wire capacitance of each layer, compared with the thickness model |
 | libs.tech/combined/sky130.lib.spice, sections tt, ss and ff | device models |
+| libs.tech/ngspice/spinit | the set commands (`set ngbehavior=hsa`, the compatibility mode in which the kit's models are read, and `set ng_nomodcheck`) that every sky130 ngspice session runs before it loads a circuit |
 | libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice | cell port order and the plain netlists of every deck |
 | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95}.lib | thresholds, slew derate, units, operating conditions, voltage_map, the index grids, the sink pin capacitance, and the kit's tables timed beside the project's Liberty |
 | every .lib of libs.ref/sky130_fd_sc_hd/lib | the corner table, from each file's name, nom_voltage, nom_temperature and operating_conditions, and under `make corners` the figures of the row above for each corner |
