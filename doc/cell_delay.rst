@@ -38,27 +38,27 @@ lpflow_clkinvkapwr_8  tt     cell_rise 122.47          378.35    327.4    297.2 
 lpflow_clkinvkapwr_8  tt     cell_fall 122.47          378.35    343.4    299.3      -12.8     338.0          -1.6
 lpflow_clkbufkapwr_1  ss     cell_rise 79.37           33.60     551.7    516.2      -6.4      576.2          +4.4
 lpflow_clkbufkapwr_1  ss     cell_fall 79.37           33.60     414.2    320.1      -22.7     378.8          -8.6
-lpflow_clkbufkapwr_4  ss     cell_rise 79.37           311.39    1206.0   945.6      -21.6     1122.9         -6.9
-lpflow_clkbufkapwr_4  ss     cell_fall 79.37           311.39    1001.5   850.3      -15.1     961.8          -4.0
-lpflow_clkbufkapwr_16 ss     cell_rise 79.37           861.91    1019.3   702.2      -31.1     885.4          -13.1
-lpflow_clkbufkapwr_16 ss     cell_fall 79.37           861.91    858.4    645.6      -24.8     751.8          -12.4
-lpflow_clkinvkapwr_2  ss     cell_rise 79.37           217.15    867.5    785.7      -9.4      878.5          +1.3
+lpflow_clkbufkapwr_4  ss     cell_rise 79.37           311.39    1206.0   948.5      -21.4     1126.2         -6.6
+lpflow_clkbufkapwr_4  ss     cell_fall 79.37           311.39    1001.5   850.9      -15.0     962.5          -3.9
+lpflow_clkbufkapwr_16 ss     cell_rise 79.37           861.91    1019.3   704.2      -30.9     887.8          -12.9
+lpflow_clkbufkapwr_16 ss     cell_fall 79.37           861.91    858.4    646.1      -24.7     752.5          -12.3
+lpflow_clkinvkapwr_2  ss     cell_rise 79.37           217.15    867.5    788.4      -9.1      881.4          +1.6
 lpflow_clkinvkapwr_2  ss     cell_fall 79.37           217.15    1156.0   979.2      -15.3     1038.6         -10.2
-lpflow_clkinvkapwr_8  ss     cell_rise 79.37           669.42    785.2    617.3      -21.4     706.1          -10.1
+lpflow_clkinvkapwr_8  ss     cell_rise 79.37           669.42    785.2    619.4      -21.1     708.4          -9.8
 lpflow_clkinvkapwr_8  ss     cell_fall 79.37           669.42    923.9    766.6      -17.0     844.7          -8.6
 lpflow_clkbufkapwr_1  ff     cell_rise 122.47          24.82     190.6    231.3      +21.4     268.0          +40.6
 lpflow_clkbufkapwr_1  ff     cell_fall 122.47          24.82     156.5    151.5      -3.2      185.2          +18.3
-lpflow_clkbufkapwr_4  ff     cell_rise 122.47          205.50    408.4    434.5      +6.4      520.5          +27.5
-lpflow_clkbufkapwr_4  ff     cell_fall 122.47          205.50    328.1    316.9      -3.4      376.7          +14.8
-lpflow_clkbufkapwr_16 ff     cell_rise 122.47          553.26    351.5    320.2      -8.9      412.1          +17.2
-lpflow_clkbufkapwr_16 ff     cell_fall 122.47          553.26    308.9    257.6      -16.6     316.6          +2.5
-lpflow_clkinvkapwr_2  ff     cell_rise 122.47          175.51    369.5    454.0      +22.8     508.7          +37.7
+lpflow_clkbufkapwr_4  ff     cell_rise 122.47          205.50    408.4    424.8      +4.0      511.1          +25.2
+lpflow_clkbufkapwr_4  ff     cell_fall 122.47          205.50    328.1    315.7      -3.8      375.0          +14.3
+lpflow_clkbufkapwr_16 ff     cell_rise 122.47          553.26    351.5    313.7      -10.7     406.0          +15.5
+lpflow_clkbufkapwr_16 ff     cell_fall 122.47          553.26    308.9    256.4      -17.0     315.1          +2.0
+lpflow_clkinvkapwr_2  ff     cell_rise 122.47          175.51    369.5    443.5      +20.0     498.3          +34.8
 lpflow_clkinvkapwr_2  ff     cell_fall 122.47          175.51    379.0    356.0      -6.1      390.8          +3.1
-lpflow_clkinvkapwr_8  ff     cell_rise 122.47          483.81    310.1    330.3      +6.5      381.2          +23.0
+lpflow_clkinvkapwr_8  ff     cell_rise 122.47          483.81    310.1    323.3      +4.3      374.2          +20.7
 lpflow_clkinvkapwr_8  ff     cell_fall 122.47          483.81    303.2    259.8      -14.3     303.2          +0.0
 ===================== ====== ========= =============== ========= ======== ========== ========= ============== =============
 
-Neither netlist matches the kit's tables at every corner. The plain netlist lies between 31% faster (lpflow_clkbufkapwr_16 rising at ss) and 23% slower (lpflow_clkinvkapwr_2 rising at ff) than the tables. The RC extraction is within 3% of the tables for lpflow_clkbufkapwr_16 at tt and for several falling edges, but up to 41% slower on the rise of lpflow_clkbufkapwr_1 at ff and up to 13% faster at ss. Against the tables, both netlists are slowest at ff, where the rising outputs lie furthest, and fastest at ss.
+Neither netlist matches the kit's tables at every corner. The plain netlist lies between 31% faster (lpflow_clkbufkapwr_16 rising at ss) and 21% slower (lpflow_clkbufkapwr_1 rising at ff) than the tables. The RC extraction is within 3% of the tables for lpflow_clkbufkapwr_16 at tt and for several falling edges, but up to 41% slower on the rise of lpflow_clkbufkapwr_1 at ff and up to 13% faster at ss. Against the tables, both netlists are slowest at ff, where the rising outputs lie furthest, and fastest at ss.
 
 Cross-check
 -----------
