@@ -172,7 +172,7 @@ stage   corner q r sample     playback estimate estimate / playback
 buf1    tt     2 1 factorial1 0.0732   0.0735   1.004
 buf4    tt     4 2 factorial1 0.2345   0.2408   1.027
 buf16   tt     6 4 factorial1 0.4727   0.5005   1.059
-inv2    tt     7 1 factorial1 0.3088   0.3148   1.019
+inv2    tt     7 1 factorial1 0.3088   0.3149   1.019
 inv8    tt     6 4 factorial1 0.4331   0.4442   1.026
 sgbuf1  typ    2 1 factorial1 0.2109   0.2174   1.031
 sgbuf4  typ    8 3 factorial1 0.4882   0.3964   0.812

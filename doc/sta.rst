@@ -48,7 +48,7 @@ A stage and corner whose kit paths miss 10% is listed in signoff/pending as ``ki
 Sink load
 ---------
 
-Every sink is loaded with the A-pin capacitance of the sink cell that the project measures at each corner, with the characteriser's own run (the stage input's 0.1224740 ns transition into the smallest load of the kit's grid), and playback takes the mean of the rise and fall figures. The project's Liberty carries the same rise and fall figures, 1.6405 and 1.6401 fF at tt, so OpenSTA loads a sink with a figure within 0.03% of playback's. The kit's Liberty loads it with its own pin capacitance, 2.185 fF on a rising and 2.010 fF on a falling edge at tt, against a playback mean of 1.6403 fF (1.5942 fF at ss and 1.6755 fF at ff).
+Every sink is loaded with the A-pin capacitance of the sink cell that the project measures at each corner, with the characteriser's own run (the stage input's 0.1224740 ns transition into the smallest load of the kit's grid), and playback takes the mean of the rise and fall figures. The project's Liberty carries the same rise and fall figures, 1.6406 and 1.6402 fF at tt, so OpenSTA loads a sink with a figure within 0.03% of playback's. The kit's Liberty loads it with its own pin capacitance, 2.185 fF on a rising and 2.010 fF on a falling edge at tt, against a playback mean of 1.6404 fF (1.5942 fF at ss and 1.6755 fF at ff).
 
 The table below was made by::
 
@@ -59,134 +59,149 @@ Each Liberty is timed as written and with the sink pin's capacitance, rise_capac
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
 stage corner kit change (ps) kit change (%) kit error as written (%) kit error at the average (%) project change (ps) project change (%) project error as written (%) project error at the kit's average (%)
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
-buf1  tt     17.19           4.53           9.36                     8.26                         0.01                0.00               0.04                         0.04
+buf1  tt     17.19           4.53           9.36                     8.26                         0.01                0.00               0.02                         0.02
 buf1  ss     26.86           4.33           30.96                    27.38                        0.01                0.00               0.37                         0.37
 buf1  ff     13.43           5.02           16.20                    20.00                        0.00                0.00               0.02                         0.02
 buf4  tt     8.79            1.89           15.09                    12.92                        0.00                0.00               0.16                         0.16
-buf4  ss     13.33           1.78           32.22                    29.86                        0.01                0.00               0.17                         0.17
-buf4  ff     7.05            2.05           4.20                     5.11                         0.00                0.00               0.25                         0.25
+buf4  ss     13.33           1.78           31.87                    29.53                        0.01                0.00               0.16                         0.16
+buf4  ff     7.05            2.05           4.64                     3.62                         0.00                0.00               0.25                         0.25
 buf16 tt     10.72           2.21           30.25                    27.63                        0.00                0.00               2.00                         2.00
-buf16 ss     16.72           2.20           46.40                    43.59                        0.01                0.00               1.26                         1.26
-buf16 ff     9.51            2.49           22.25                    20.83                        0.00                0.00               3.17                         3.17
-inv2  tt     5.27            1.48           9.09                     7.95                         0.00                0.00               0.20                         0.20
-inv2  ss     8.07            1.17           19.80                    18.40                        0.00                0.00               0.25                         0.25
-inv2  ff     4.23            1.52           16.44                    17.56                        0.00                0.00               0.13                         0.13
+buf16 ss     16.72           2.20           46.03                    43.23                        0.01                0.00               1.26                         1.26
+buf16 ff     9.51            2.49           22.81                    21.38                        0.00                0.00               2.95                         2.95
+inv2  tt     5.27            1.48           9.09                     7.95                         0.00                0.00               0.17                         0.17
+inv2  ss     8.07            1.17           19.80                    18.40                        0.00                0.00               0.25                         0.24
+inv2  ff     4.23            1.52           14.57                    15.71                        0.00                0.00               0.14                         0.13
 inv8  tt     6.23            1.56           16.27                    14.98                        0.00                0.00               2.34                         2.34
-inv8  ss     9.44            1.65           27.42                    25.56                        0.01                0.00               0.85                         0.85
-inv8  ff     5.00            1.55           18.03                    16.79                        0.00                0.00               3.40                         3.40
+inv8  ss     9.44            1.65           27.03                    25.17                        0.01                0.00               0.85                         0.85
+inv8  ff     5.00            1.55           18.03                    16.79                        0.00                0.00               3.47                         3.47
 ===== ====== =============== ============== ======================== ============================ =================== ================== ============================ ======================================
 
 Results
 -------
 
-The figures below were computed from the playback results of ``adpole run --stages buf1 buf4 buf16 inv2 inv8 --corners tt ss ff --speed`` (build/runs/STAGE-CORNER/results.csv) and the Liberty written by ``python -m adpole.characterise --corners tt ss ff --jobs 2``, with sha256 1d8cc5f3… (tt), 4450d111… (ss) and bcd7dad0… (ff), by::
+The figures below were computed from the playback results of ``adpole run --stages buf1 buf4 buf16 inv2 inv8 --corners tt ss ff --speed`` (build/runs/STAGE-CORNER/results.csv) and the Liberty written by ``python -m adpole.characterise --corners tt ss ff --jobs 5``, with sha256 c7122f00… (tt), b5fe83bc… (ss) and 8891b51b… (ff), by::
 
     PYTHONPATH=. .venv/bin/python -m adpole.sta table -j 5
 
-which runs ``python -m adpole.sta figures STAGE --corner C`` for every stage and corner, calls the same function as the stage bench and logs to build/sta/STAGE-CORNER/sta.log. It took about a minute on five cores with OpenSTA 3.1.0.
+which runs ``python -m adpole.sta figures STAGE --corner C`` for every stage and corner, calls the same function as the stage bench and logs to build/sta/STAGE-CORNER/sta.log. It took 83 s on five cores with OpenSTA 3.1.0.
 
-===== ====== ======================== ================ ==================== ============ ============================ =============
-stage corner project, dmp_ceff_elmore project, arnoldi kit, dmp_ceff_elmore kit, arnoldi kit table at the lumped load SPEF readback
-===== ====== ======================== ================ ==================== ============ ============================ =============
-buf1  tt     0.04                     0.26             9.36                 9.62         7.95                         1.7e-10
-buf1  ss     0.37                     0.42             30.96                30.88        27.18                        1.7e-10
-buf1  ff     0.02                     0.33             16.20                16.23        19.80                        1.7e-10
-buf4  tt     0.16                     2.05             15.09                14.71        12.59                        3.2e-10
-buf4  ss     0.17                     1.34             32.22                31.82        29.49                        3.2e-10
-buf4  ff     0.25                     2.47             4.20                 6.44         4.92                         3.2e-10
-buf16 tt     2.00                     10.62            30.25                29.55        27.85                        1.8e-10
-buf16 ss     1.26                     7.21             46.40                45.73        43.76                        1.8e-10
-buf16 ff     3.17                     12.72            22.25                22.15        20.06                        1.8e-10
-inv2  tt     0.20                     1.70             9.09                 10.57        7.71                         3.8e-10
-inv2  ss     0.25                     1.08             19.80                20.74        18.33                        3.8e-10
-inv2  ff     0.13                     2.32             16.44                16.61        17.45                        3.8e-10
-inv8  tt     2.34                     11.74            16.27                13.81        14.72                        2.1e-10
-inv8  ss     0.85                     7.40             27.42                26.58        25.52                        2.1e-10
-inv8  ff     3.40                     15.62            18.03                17.57        16.60                        2.1e-10
-===== ====== ======================== ================ ==================== ============ ============================ =============
+===== ====== ======================== ================ ================= ==================== ============ ============================ =============
+stage corner project, dmp_ceff_elmore project, arnoldi project, ccs_ceff kit, dmp_ceff_elmore kit, arnoldi kit table at the lumped load SPEF readback
+===== ====== ======================== ================ ================= ==================== ============ ============================ =============
+buf1  tt     0.02                     0.27             0.10              9.36                 9.62         7.95                         1.7e-10
+buf1  ss     0.37                     0.42             0.32              30.96                30.88        27.18                        1.7e-10
+buf1  ff     0.02                     0.33             0.10              16.20                16.23        19.80                        1.7e-10
+buf4  tt     0.16                     2.05             0.24              15.09                14.71        12.59                        3.2e-10
+buf4  ss     0.16                     1.34             0.07              31.87                31.48        29.15                        3.2e-10
+buf4  ff     0.25                     2.49             0.37              4.64                 6.89         3.45                         3.2e-10
+buf16 tt     2.00                     10.62            1.69              30.25                29.55        27.85                        1.7e-10
+buf16 ss     1.26                     7.19             0.76              46.03                45.36        43.39                        1.7e-10
+buf16 ff     2.95                     12.80            2.25              22.81                22.72        20.63                        1.7e-10
+inv2  tt     0.17                     1.70             0.11              9.09                 10.57        7.71                         3.8e-10
+inv2  ss     0.25                     1.07             0.05              19.80                20.74        18.33                        3.8e-10
+inv2  ff     0.14                     2.32             0.16              14.57                14.74        15.62                        3.8e-10
+inv8  tt     2.34                     11.74            0.44              16.27                13.81        14.72                        2.1e-10
+inv8  ss     0.85                     7.40             0.24              27.03                26.19        25.12                        2.1e-10
+inv8  ff     3.47                     15.62            1.95              18.03                17.56        16.60                        2.1e-10
+===== ====== ======================== ================ ================= ==================== ============ ============================ =============
 
-Every path on the project's Liberty is within 10% with dmp_ceff_elmore over the 27 samples of the six parameters, at most 3.40% (inv8 at ff), and nine of the fifteen stages and corners are within 0.4%. Before the sinks were loaded with the project's own measurement the same figures were 1.17 to 4.30% over the width samples. With arnoldi, inv8 at ff reaches 15.6% and buf16 at ff 12.7%. That calculator gates nothing. On the kit's Liberty, twelve of the fifteen stages and corners miss 10%, and kit_cell_error_pct lies close to kit_sta_path_error_pct everywhere, so the kit's misses are mostly those of its cell tables at the stage's load. The rest is the kit's own pin capacitance on the sinks (Sink load).
+Every path on the project's Liberty is within 10% with dmp_ceff_elmore over the 27 samples of the six parameters, at most 3.47% (inv8 at ff), and nine of the fifteen stages and corners are within 0.4%. Before the sinks were loaded with the project's own measurement the same figures were 1.17 to 4.30% over the width samples. With arnoldi, inv8 at ff reaches 15.6% and buf16 at ff 12.8%. That calculator gates nothing. On the kit's Liberty, twelve of the fifteen stages and corners miss 10% with the sinks loaded as lumped pin capacitors, as in playback. With real lpflow_clkbufkapwr_1 cells on the sinks, buf1 and inv2 at tt miss 10% on the kit's Liberty too. kit_cell_error_pct lies close to kit_sta_path_error_pct everywhere, so the kit's misses are mostly those of its cell tables at the stage's load. The rest is the kit's own pin capacitance on the sinks (Sink load).
 
 The worst of each figure occurred at:
 
 ===== ====== ============================== ============================================================================
 stage corner figure                         worst at
 ===== ====== ============================== ============================================================================
-buf1  tt     sta_path_error_pct             factorial6 in to sink0/A, rise input: OpenSTA 416.77 ps, ngspice 416.59 ps
-buf1  tt     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 246.49 ps, ngspice 245.85 ps
+buf1  tt     sta_path_error_pct             factorial1 in to sink0/A, rise input: OpenSTA 391.46 ps, ngspice 391.37 ps
+buf1  tt     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 246.50 ps, ngspice 245.85 ps
+buf1  tt     sta_path_error_ccs_ceff_pct    factorial1 in to sink2/A, rise input: OpenSTA 391.83 ps, ngspice 391.43 ps
 buf1  tt     kit_sta_path_error_pct         factorial1 in to sink1/A, fall input: OpenSTA 268.87 ps, ngspice 245.86 ps
 buf1  tt     kit_sta_path_error_arnoldi_pct factorial1 in to sink0/A, fall input: OpenSTA 269.51 ps, ngspice 245.85 ps
 buf1  tt     kit_cell_error_pct             38.173 fF, rise input: table 382.53 ps, ngspice 415.56 ps
 buf1  ss     sta_path_error_pct             factorial1 in to sink1/A, rise input: OpenSTA 551.03 ps, ngspice 553.07 ps
 buf1  ss     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, rise input: OpenSTA 550.75 ps, ngspice 553.06 ps
+buf1  ss     sta_path_error_ccs_ceff_pct    factorial1 in to sink0/A, rise input: OpenSTA 551.27 ps, ngspice 553.06 ps
 buf1  ss     kit_sta_path_error_pct         factorial1 in to sink0/A, fall input: OpenSTA 461.96 ps, ngspice 352.74 ps
 buf1  ss     kit_sta_path_error_arnoldi_pct factorial1 in to sink0/A, fall input: OpenSTA 461.66 ps, ngspice 352.74 ps
 buf1  ss     kit_cell_error_pct             37.989 fF, fall input: table 469.91 ps, ngspice 369.48 ps
 buf1  ff     sta_path_error_pct             factorial14 in to sink2/A, fall input: OpenSTA 187.81 ps, ngspice 187.85 ps
 buf1  ff     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 183.78 ps, ngspice 183.17 ps
+buf1  ff     sta_path_error_ccs_ceff_pct    factorial16 in to sink2/A, rise input: OpenSTA 352.73 ps, ngspice 352.39 ps
 buf1  ff     kit_sta_path_error_pct         factorial16 in to sink0/A, rise input: OpenSTA 295.29 ps, ngspice 352.38 ps
 buf1  ff     kit_sta_path_error_arnoldi_pct factorial16 in to sink0/A, rise input: OpenSTA 295.20 ps, ngspice 352.38 ps
 buf1  ff     kit_cell_error_pct             38.314 fF, rise input: table 269.01 ps, ngspice 335.43 ps
 buf4  tt     sta_path_error_pct             factorial15 in to sink0/A, rise input: OpenSTA 430.24 ps, ngspice 429.56 ps
 buf4  tt     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 364.90 ps, ngspice 357.56 ps
+buf4  tt     sta_path_error_ccs_ceff_pct    factorial1 in to sink0/A, fall input: OpenSTA 356.71 ps, ngspice 357.56 ps
 buf4  tt     kit_sta_path_error_pct         factorial1 in to sink0/A, rise input: OpenSTA 465.24 ps, ngspice 404.23 ps
 buf4  tt     kit_sta_path_error_arnoldi_pct factorial7 in to sink0/A, rise input: OpenSTA 468.26 ps, ngspice 408.21 ps
 buf4  tt     kit_cell_error_pct             166.347 fF, rise input: table 477.22 ps, ngspice 423.86 ps
-buf4  ss     sta_path_error_pct             factorial6 in to sink0/A, rise input: OpenSTA 609.74 ps, ngspice 608.71 ps
-buf4  ss     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 544.05 ps, ngspice 536.84 ps
-buf4  ss     kit_sta_path_error_pct         factorial1 in to sink0/A, rise input: OpenSTA 748.53 ps, ngspice 566.14 ps
-buf4  ss     kit_sta_path_error_arnoldi_pct factorial7 in to sink0/A, rise input: OpenSTA 754.50 ps, ngspice 572.36 ps
-buf4  ss     kit_cell_error_pct             165.978 fF, rise input: table 770.61 ps, ngspice 595.11 ps
-buf4  ff     sta_path_error_pct             factorial1 in to sink6/A, fall input: OpenSTA 274.53 ps, ngspice 275.23 ps
-buf4  ff     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 281.70 ps, ngspice 274.90 ps
-buf4  ff     kit_sta_path_error_pct         factorial16 in to sink0/A, fall input: OpenSTA 305.87 ps, ngspice 293.54 ps
-buf4  ff     kit_sta_path_error_arnoldi_pct factorial6 in to sink0/A, fall input: OpenSTA 307.87 ps, ngspice 289.25 ps
-buf4  ff     kit_cell_error_pct             166.628 fF, rise input: table 350.27 ps, ngspice 368.40 ps
-buf16 tt     sta_path_error_pct             factorial1 in to sink3/A, fall input: OpenSTA 333.37 ps, ngspice 340.18 ps
+buf4  ss     sta_path_error_pct             random1 in to sink0/A, rise input: OpenSTA 597.77 ps, ngspice 596.81 ps
+buf4  ss     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 544.59 ps, ngspice 537.37 ps
+buf4  ss     sta_path_error_ccs_ceff_pct    factorial16 in to sink6/A, rise input: OpenSTA 625.95 ps, ngspice 625.52 ps
+buf4  ss     kit_sta_path_error_pct         factorial1 in to sink0/A, rise input: OpenSTA 748.53 ps, ngspice 567.61 ps
+buf4  ss     kit_sta_path_error_arnoldi_pct factorial7 in to sink0/A, rise input: OpenSTA 754.50 ps, ngspice 573.85 ps
+buf4  ss     kit_cell_error_pct             165.978 fF, rise input: table 770.61 ps, ngspice 596.70 ps
+buf4  ff     sta_path_error_pct             factorial1 in to sink6/A, fall input: OpenSTA 273.31 ps, ngspice 273.99 ps
+buf4  ff     sta_path_error_arnoldi_pct     factorial1 in to sink0/A, fall input: OpenSTA 280.48 ps, ngspice 273.66 ps
+buf4  ff     sta_path_error_ccs_ceff_pct    factorial1 in to sink0/A, fall input: OpenSTA 272.63 ps, ngspice 273.66 ps
+buf4  ff     kit_sta_path_error_pct         factorial16 in to sink0/A, fall input: OpenSTA 305.87 ps, ngspice 292.31 ps
+buf4  ff     kit_sta_path_error_arnoldi_pct factorial6 in to sink0/A, fall input: OpenSTA 307.87 ps, ngspice 288.01 ps
+buf4  ff     kit_cell_error_pct             166.628 fF, fall input: table 291.11 ps, ngspice 281.40 ps
+buf16 tt     sta_path_error_pct             factorial1 in to sink3/A, fall input: OpenSTA 333.38 ps, ngspice 340.18 ps
 buf16 tt     sta_path_error_arnoldi_pct     factorial1 in to sink13/A, fall input: OpenSTA 374.19 ps, ngspice 338.28 ps
+buf16 tt     sta_path_error_ccs_ceff_pct    factorial1 in to sink3/A, fall input: OpenSTA 334.44 ps, ngspice 340.18 ps
 buf16 tt     kit_sta_path_error_pct         factorial8 in to sink18/A, rise input: OpenSTA 499.56 ps, ngspice 383.54 ps
 buf16 tt     kit_sta_path_error_arnoldi_pct factorial16 in to sink18/A, rise input: OpenSTA 519.81 ps, ngspice 401.24 ps
 buf16 tt     kit_cell_error_pct             565.387 fF, rise input: table 483.01 ps, ngspice 377.79 ps
-buf16 ss     sta_path_error_pct             factorial1 in to sink3/A, fall input: OpenSTA 493.64 ps, ngspice 499.92 ps
-buf16 ss     sta_path_error_arnoldi_pct     factorial1 in to sink13/A, fall input: OpenSTA 533.92 ps, ngspice 498.03 ps
-buf16 ss     kit_sta_path_error_pct         factorial16 in to sink18/A, rise input: OpenSTA 820.79 ps, ngspice 560.64 ps
-buf16 ss     kit_sta_path_error_arnoldi_pct factorial16 in to sink18/A, rise input: OpenSTA 817.05 ps, ngspice 560.64 ps
-buf16 ss     kit_cell_error_pct             563.912 fF, rise input: table 764.25 ps, ngspice 531.61 ps
-buf16 ff     sta_path_error_pct             factorial1 in to sink3/A, rise input: OpenSTA 318.92 ps, ngspice 329.35 ps
-buf16 ff     sta_path_error_arnoldi_pct     factorial1 in to sink13/A, fall input: OpenSTA 300.39 ps, ngspice 266.50 ps
-buf16 ff     kit_sta_path_error_pct         factorial16 in to sink18/A, fall input: OpenSTA 335.30 ps, ngspice 274.27 ps
-buf16 ff     kit_sta_path_error_arnoldi_pct factorial9 in to sink13/A, fall input: OpenSTA 333.75 ps, ngspice 273.23 ps
-buf16 ff     kit_cell_error_pct             566.512 fF, fall input: table 312.83 ps, ngspice 260.56 ps
-inv2  tt     sta_path_error_pct             factorial10 in to sink1/A, fall input: OpenSTA 398.76 ps, ngspice 397.97 ps
-inv2  tt     sta_path_error_arnoldi_pct     factorial1 in to sink1/A, rise input: OpenSTA 369.07 ps, ngspice 362.88 ps
+buf16 ss     sta_path_error_pct             factorial1 in to sink3/A, fall input: OpenSTA 494.17 ps, ngspice 500.45 ps
+buf16 ss     sta_path_error_arnoldi_pct     factorial1 in to sink13/A, fall input: OpenSTA 534.41 ps, ngspice 498.56 ps
+buf16 ss     sta_path_error_ccs_ceff_pct    factorial9 in to sink13/A, fall input: OpenSTA 514.61 ps, ngspice 518.55 ps
+buf16 ss     kit_sta_path_error_pct         factorial16 in to sink18/A, rise input: OpenSTA 820.79 ps, ngspice 562.08 ps
+buf16 ss     kit_sta_path_error_arnoldi_pct factorial16 in to sink18/A, rise input: OpenSTA 817.05 ps, ngspice 562.08 ps
+buf16 ss     kit_cell_error_pct             563.912 fF, rise input: table 764.25 ps, ngspice 532.97 ps
+buf16 ff     sta_path_error_pct             factorial1 in to sink3/A, rise input: OpenSTA 313.57 ps, ngspice 323.11 ps
+buf16 ff     sta_path_error_arnoldi_pct     factorial1 in to sink13/A, fall input: OpenSTA 299.17 ps, ngspice 265.22 ps
+buf16 ff     sta_path_error_ccs_ceff_pct    factorial1 in to sink3/A, fall input: OpenSTA 261.15 ps, ngspice 267.15 ps
+buf16 ff     kit_sta_path_error_pct         factorial16 in to sink18/A, fall input: OpenSTA 335.30 ps, ngspice 273.02 ps
+buf16 ff     kit_sta_path_error_arnoldi_pct factorial9 in to sink13/A, fall input: OpenSTA 333.75 ps, ngspice 271.97 ps
+buf16 ff     kit_cell_error_pct             566.512 fF, fall input: table 312.83 ps, ngspice 259.33 ps
+inv2  tt     sta_path_error_pct             t_rcmax in to sink1/A, fall input: OpenSTA 372.72 ps, ngspice 372.07 ps
+inv2  tt     sta_path_error_arnoldi_pct     factorial1 in to sink1/A, rise input: OpenSTA 369.06 ps, ngspice 362.88 ps
+inv2  tt     sta_path_error_ccs_ceff_pct    factorial14 in to sink1/A, fall input: OpenSTA 372.31 ps, ngspice 372.71 ps
 inv2  tt     kit_sta_path_error_pct         factorial1 in to sink1/A, rise input: OpenSTA 395.88 ps, ngspice 362.88 ps
 inv2  tt     kit_sta_path_error_arnoldi_pct factorial1 in to sink1/A, rise input: OpenSTA 401.22 ps, ngspice 362.88 ps
 inv2  tt     kit_cell_error_pct             128.174 fF, rise input: table 415.32 ps, ngspice 385.59 ps
-inv2  ss     sta_path_error_pct             factorial6 in to sink1/A, fall input: OpenSTA 510.16 ps, ngspice 508.88 ps
-inv2  ss     sta_path_error_arnoldi_pct     factorial1 in to sink1/A, rise input: OpenSTA 583.48 ps, ngspice 577.27 ps
-inv2  ss     kit_sta_path_error_pct         factorial1 in to sink1/A, rise input: OpenSTA 691.57 ps, ngspice 577.27 ps
-inv2  ss     kit_sta_path_error_arnoldi_pct factorial1 in to sink1/A, rise input: OpenSTA 697.03 ps, ngspice 577.27 ps
+inv2  ss     sta_path_error_pct             factorial6 in to sink1/A, fall input: OpenSTA 511.74 ps, ngspice 510.49 ps
+inv2  ss     sta_path_error_arnoldi_pct     factorial1 in to sink1/A, rise input: OpenSTA 583.43 ps, ngspice 577.28 ps
+inv2  ss     sta_path_error_ccs_ceff_pct    factorial1 in to sink1/A, fall input: OpenSTA 476.58 ps, ngspice 476.81 ps
+inv2  ss     kit_sta_path_error_pct         factorial1 in to sink1/A, rise input: OpenSTA 691.57 ps, ngspice 577.28 ps
+inv2  ss     kit_sta_path_error_arnoldi_pct factorial1 in to sink1/A, rise input: OpenSTA 697.03 ps, ngspice 577.28 ps
 inv2  ss     kit_cell_error_pct             127.989 fF, rise input: table 730.47 ps, ngspice 617.31 ps
-inv2  ff     sta_path_error_pct             nominal in to sink1/A, fall input: OpenSTA 350.23 ps, ngspice 349.78 ps
-inv2  ff     sta_path_error_arnoldi_pct     factorial1 in to sink1/A, rise input: OpenSTA 264.48 ps, ngspice 258.49 ps
-inv2  ff     kit_sta_path_error_pct         factorial16 in to sink1/A, fall input: OpenSTA 307.36 ps, ngspice 367.83 ps
-inv2  ff     kit_sta_path_error_arnoldi_pct factorial16 in to sink1/A, fall input: OpenSTA 306.73 ps, ngspice 367.83 ps
-inv2  ff     kit_cell_error_pct             128.314 fF, fall input: table 286.44 ps, ngspice 346.99 ps
+inv2  ff     sta_path_error_pct             factorial15 in to sink1/A, fall input: OpenSTA 336.45 ps, ngspice 336.00 ps
+inv2  ff     sta_path_error_arnoldi_pct     factorial1 in to sink1/A, rise input: OpenSTA 264.50 ps, ngspice 258.50 ps
+inv2  ff     sta_path_error_ccs_ceff_pct    factorial14 in to sink1/A, fall input: OpenSTA 333.29 ps, ngspice 333.84 ps
+inv2  ff     kit_sta_path_error_pct         factorial16 in to sink1/A, fall input: OpenSTA 307.36 ps, ngspice 359.77 ps
+inv2  ff     kit_sta_path_error_arnoldi_pct factorial16 in to sink1/A, fall input: OpenSTA 306.73 ps, ngspice 359.77 ps
+inv2  ff     kit_cell_error_pct             128.314 fF, fall input: table 286.44 ps, ngspice 339.48 ps
 inv8  tt     sta_path_error_pct             factorial1 in to sink10/A, fall input: OpenSTA 342.09 ps, ngspice 350.29 ps
 inv8  tt     sta_path_error_arnoldi_pct     factorial1 in to sink3/A, rise input: OpenSTA 383.82 ps, ngspice 343.48 ps
+inv8  tt     sta_path_error_ccs_ceff_pct    factorial1 in to sink12/A, fall input: OpenSTA 347.25 ps, ngspice 348.78 ps
 inv8  tt     kit_sta_path_error_pct         factorial7 in to sink3/A, rise input: OpenSTA 398.45 ps, ngspice 342.68 ps
 inv8  tt     kit_sta_path_error_arnoldi_pct factorial16 in to sink3/A, rise input: OpenSTA 430.07 ps, ngspice 377.89 ps
-inv8  tt     kit_cell_error_pct             462.693 fF, rise input: table 405.51 ps, ngspice 353.48 ps
-inv8  ss     sta_path_error_pct             factorial1 in to sink10/A, fall input: OpenSTA 450.25 ps, ngspice 454.09 ps
+inv8  tt     kit_cell_error_pct             462.694 fF, rise input: table 405.51 ps, ngspice 353.48 ps
+inv8  ss     sta_path_error_pct             factorial1 in to sink10/A, fall input: OpenSTA 451.55 ps, ngspice 455.41 ps
 inv8  ss     sta_path_error_arnoldi_pct     factorial1 in to sink3/A, rise input: OpenSTA 578.62 ps, ngspice 538.75 ps
-inv8  ss     kit_sta_path_error_pct         factorial16 in to sink3/A, fall input: OpenSTA 631.60 ps, ngspice 495.67 ps
-inv8  ss     kit_sta_path_error_arnoldi_pct factorial16 in to sink3/A, fall input: OpenSTA 627.41 ps, ngspice 495.67 ps
-inv8  ss     kit_cell_error_pct             461.956 fF, fall input: table 581.65 ps, ngspice 463.40 ps
-inv8  ff     sta_path_error_pct             factorial1 in to sink10/A, fall input: OpenSTA 312.52 ps, ngspice 323.51 ps
-inv8  ff     sta_path_error_arnoldi_pct     factorial1 in to sink3/A, rise input: OpenSTA 288.52 ps, ngspice 249.53 ps
-inv8  ff     kit_sta_path_error_pct         factorial16 in to sink3/A, rise input: OpenSTA 318.22 ps, ngspice 269.60 ps
-inv8  ff     kit_sta_path_error_arnoldi_pct factorial1 in to sink3/A, rise input: OpenSTA 293.37 ps, ngspice 249.53 ps
-inv8  ff     kit_cell_error_pct             463.256 fF, rise input: table 292.35 ps, ngspice 250.72 ps
+inv8  ss     sta_path_error_ccs_ceff_pct    factorial14 in to sink3/A, fall input: OpenSTA 465.41 ps, ngspice 466.52 ps
+inv8  ss     kit_sta_path_error_pct         factorial16 in to sink3/A, fall input: OpenSTA 631.60 ps, ngspice 497.21 ps
+inv8  ss     kit_sta_path_error_arnoldi_pct factorial16 in to sink3/A, fall input: OpenSTA 627.41 ps, ngspice 497.21 ps
+inv8  ss     kit_cell_error_pct             461.956 fF, fall input: table 581.65 ps, ngspice 464.86 ps
+inv8  ff     sta_path_error_pct             factorial1 in to sink10/A, fall input: OpenSTA 306.20 ps, ngspice 317.20 ps
+inv8  ff     sta_path_error_arnoldi_pct     factorial1 in to sink3/A, rise input: OpenSTA 288.52 ps, ngspice 249.54 ps
+inv8  ff     sta_path_error_ccs_ceff_pct    factorial1 in to sink10/A, rise input: OpenSTA 247.88 ps, ngspice 252.82 ps
+inv8  ff     kit_sta_path_error_pct         factorial16 in to sink3/A, rise input: OpenSTA 318.22 ps, ngspice 269.61 ps
+inv8  ff     kit_sta_path_error_arnoldi_pct factorial1 in to sink3/A, rise input: OpenSTA 293.37 ps, ngspice 249.54 ps
+inv8  ff     kit_cell_error_pct             463.256 fF, rise input: table 292.35 ps, ngspice 250.73 ps
 ===== ====== ============================== ============================================================================
 
 The SPEF readback is within 4.1e-10% on every stage and corner, at the rounding of the written values.
@@ -341,17 +356,17 @@ buf1    tt     0.02             0.27    0.10     0
 buf1    ss     0.37             0.42    0.32     0
 buf1    ff     0.02             0.33    0.10     0
 buf4    tt     0.16             2.05    0.24     0
-buf4    ss     0.17             1.34    0.08     0
-buf4    ff     0.25             2.48    0.38     0
-buf16   tt     2.00             10.62   1.68     0
-buf16   ss     1.26             7.20    0.76     0
-buf16   ff     3.17             12.72   2.27     0
+buf4    ss     0.16             1.34    0.07     0
+buf4    ff     0.25             2.49    0.37     0
+buf16   tt     2.00             10.62   1.69     0
+buf16   ss     1.26             7.19    0.76     0
+buf16   ff     2.95             12.80   2.25     0
 inv2    tt     0.17             1.70    0.11     0
-inv2    ss     0.25             1.07    0.04     0
-inv2    ff     0.13             2.32    0.17     0
+inv2    ss     0.25             1.07    0.05     0
+inv2    ff     0.14             2.32    0.16     0
 inv8    tt     2.34             11.74   0.44     0
-inv8    ss     0.85             7.40    0.27     0
-inv8    ff     3.40             15.63   1.92     0
+inv8    ss     0.85             7.40    0.24     0
+inv8    ff     3.47             15.62   1.95     0
 sgbuf1  typ    0.39             0.79    0.56     0
 sgbuf1  slow   0.18             0.53    0.26     0
 sgbuf1  fast   0.48             0.88    0.82     0
@@ -369,7 +384,7 @@ sginv8  slow   6.20             28.06   4.87     0
 sginv8  fast   not printed      9.96    10.65    0
 ======= ====== ================ ======= ======== ==================
 
-The gated row STAGE_sta stays on dmp_ceff_elmore for every stage of both kits. ccs_ceff would take the gate only where its worst path was no larger than dmp_ceff_elmore's at every stage and corner, and it is larger at 11 of the 28 stages and corners where both were printed, among them every corner of sgbuf1 and sgbuf16. Its worst is 10.47% on sgbuf16 at fast, past the 10% bound, against 4.09% for dmp_ceff_elmore over the signed-off stages (sgbuf4 at fast). ccs_ceff reads low at the far sinks of the all-minus sample factorial1, whose wires are the narrowest and thinnest (sgbuf16 at fast: 255.98 ps against 285.92 ps in ngspice at sink22), because it carries the driver's waveform to each sink through a one-pole model of the wire. On the sky130 stages its worst path is 2.27% (buf16 at ff), against 3.40% for dmp_ceff_elmore (inv8 at ff). arnoldi reaches 15.63% (inv8 at ff) and is printed only.
+The gated row STAGE_sta stays on dmp_ceff_elmore for every stage of both kits. ccs_ceff would take the gate only where its worst path was no larger than dmp_ceff_elmore's at every stage and corner, and it is larger at 11 of the 28 stages and corners where both were printed, among them every corner of sgbuf1 and sgbuf16. Its worst is 10.47% on sgbuf16 at fast, past the 10% bound, against 4.09% for dmp_ceff_elmore over the signed-off stages (sgbuf4 at fast). ccs_ceff reads low at the far sinks of the all-minus sample factorial1, whose wires are the narrowest and thinnest (sgbuf16 at fast: 255.98 ps against 285.92 ps in ngspice at sink22), because it carries the driver's waveform to each sink through a one-pole model of the wire. On the sky130 stages its worst path is 2.25% (buf16 at ff), against 3.47% for dmp_ceff_elmore (inv8 at ff). arnoldi reaches 15.62% (inv8 at ff) and is printed only.
 
 On sginv8 the project's vectors give ccs_ceff with no fallback at 7.88% (typ), 4.87% (slow) and 10.65% (fast, factorial1, sink8), and arnoldi at 27.65%, 28.06% and 9.96%. dmp_ceff_elmore fails its driver solve at typ and fast and prints no figure there, and reads 6.20% at slow. Neither calculator times sginv8 within 10% at all three corners, so the stage stays out of sign-off.
 
