@@ -910,7 +910,8 @@ def run(args):
     if args.action == "play":
         return play(args)
     if args.action == "listing":
-        for line in option_listing(args.deck, kit.kit_init(kit_of_corner(args.corner))[1] if args.corner else ()):
+        init = kit.kit_init(kit_of_corner(args.corner))[1] if args.corner else ()
+        for line in option_listing(args.deck, init):
             print(line.removeprefix("stdout "))
         return 0
     try:

@@ -12,8 +12,8 @@ from adpole.celldelay import read_tables
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
 
-# the centre of a grid rectangle of the ff library, where a table characterised without the kit's
-# compatibility mode reads 5.4% slow against a run in it
+# the center of a grid rectangle of the ff library, among the points that move most with the kit's
+# compatibility mode
 CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_16"
 CORNER = "ff"
 SLEW = 1.288e-9
@@ -32,7 +32,7 @@ MODE_SHARE = 0.01
 SESSION_RUN = """
 import json, sys
 from pathlib import Path
-from adpole import characterise, kit
+from adpole import characterise
 
 runner = characterise.Runner(sys.argv[1], sys.argv[2], False, Path(sys.argv[3]), lambda text: None)
 print(json.dumps({"init": list(runner.session.init),
@@ -61,7 +61,8 @@ def table_rise_transition(library):
 
 
 def direct_rise_transition(run, cell=CELL, slew=SLEW, load=LOAD, spinit=True):
-    """rise_transition of the arc deck at the point, run by ngspice in batch under the kit's own spinit."""
+    """rise_transition of the arc deck at the point, run by ngspice in batch, under the kit's own spinit unless
+    spinit is false."""
     run.mkdir(parents=True, exist_ok=True)
     kitcorner = kit.load_corner(CORNER, cells=(cell,))
     used = characterise.settings(kitcorner)
