@@ -29,7 +29,7 @@ Error ratios of the reduced models
      - 0.0732
      - 0.0292
      - 0.0254
-     - 0.00118
+     - 0.00116
      - 0.0297
    * - buf1
      - ss
@@ -37,7 +37,7 @@ Error ratios of the reduced models
      - 0.0729
      - 0.0293
      - 0.0253
-     - 0.00117
+     - 0.00115
      - 0.0299
    * - buf1
      - ff
@@ -45,7 +45,7 @@ Error ratios of the reduced models
      - 0.0738
      - 0.0291
      - 0.0262
-     - 0.00118
+     - 0.00116
      - 0.0296
    * - buf4
      - tt
@@ -60,16 +60,16 @@ Error ratios of the reduced models
      - 0.0254
      - 0.232
      - 0.0323
-     - 0.0234
+     - 0.0235
      - 0.0129
      - 0.033
    * - buf4
      - ff
-     - 0.0279
-     - 0.236
-     - 0.0323
-     - 0.0256
-     - 0.013
+     - 0.0278
+     - 0.235
+     - 0.0324
+     - 0.0253
+     - 0.0129
      - 0.0332
    * - buf16
      - tt
@@ -83,17 +83,17 @@ Error ratios of the reduced models
      - ss
      - 0.0222
      - 0.467
-     - 0.0313
+     - 0.0312
      - 0.0222
      - 0.0332
      - 0.0325
    * - buf16
      - ff
-     - 0.0281
-     - 0.473
+     - 0.0283
+     - 0.474
      - 0.104
-     - 0.0246
-     - 0.0346
+     - 0.0244
+     - 0.0347
      - 0.0326
    * - inv2
      - tt
@@ -114,10 +114,10 @@ Error ratios of the reduced models
    * - inv2
      - ff
      - 0.032
-     - 0.311
+     - 0.31
      - 0.0337
-     - 0.0289
-     - 0.0114
+     - 0.0287
+     - 0.0115
      - 0.0346
    * - inv8
      - tt
@@ -133,14 +133,14 @@ Error ratios of the reduced models
      - 0.43
      - 0.0334
      - 0.0302
-     - 0.0346
+     - 0.0345
      - 0.0344
    * - inv8
      - ff
      - 0.0593
-     - 0.433
+     - 0.434
      - 0.0333
-     - 0.0287
+     - 0.0285
      - 0.0344
      - 0.0344
 
@@ -191,7 +191,7 @@ First-order copy of the document model (played at tt only)
      - not printed
      - not printed
      - not printed
-     - 0.236
+     - 0.235
    * - buf16
      - tt
      - 0.333
@@ -209,7 +209,7 @@ First-order copy of the document model (played at tt only)
      - not printed
      - not printed
      - not printed
-     - 0.473
+     - 0.474
    * - inv2
      - tt
      - 0.201
@@ -227,7 +227,7 @@ First-order copy of the document model (played at tt only)
      - not printed
      - not printed
      - not printed
-     - 0.311
+     - 0.31
    * - inv8
      - tt
      - 0.459
@@ -245,7 +245,7 @@ First-order copy of the document model (played at tt only)
      - not printed
      - not printed
      - not printed
-     - 0.433
+     - 0.434
 
 Where the worst errors occurred (sample, sink node and edge)
 ------------------------------------------------------------
@@ -291,13 +291,13 @@ Where the worst errors occurred (sample, sink node and edge)
    * - buf4
      - ss
      - factorial1 n12/rise
-     - factorial1 n38/fall
+     - factorial1 n38/rise
      - not printed
      - factorial1 n15/rise
      - factorial7 n12/rise
    * - buf4
      - ff
-     - factorial1 n12/fall
+     - factorial1 n12/rise
      - factorial1 n38/rise
      - not printed
      - factorial1 n15/rise
@@ -305,24 +305,24 @@ Where the worst errors occurred (sample, sink node and edge)
    * - buf16
      - tt
      - factorial1 n80/rise
-     - factorial1 n37/fall
+     - factorial1 n45/fall
      - factorial1 n24/rise
      - factorial16 n72/rise
      - factorial1 n27/fall
    * - buf16
      - ss
      - factorial1 n80/rise
-     - factorial1 n37/fall
+     - factorial1 n120/fall
      - not printed
      - factorial7 n97/rise
      - factorial7 n102/rise
    * - buf16
      - ff
      - factorial1 n80/rise
-     - factorial1 n37/fall
+     - factorial1 n123/fall
      - not printed
      - factorial16 n72/rise
-     - factorial1 n45/fall
+     - factorial1 n27/fall
    * - inv2
      - tt
      - factorial1 n21/fall
@@ -354,7 +354,7 @@ Where the worst errors occurred (sample, sink node and edge)
    * - inv8
      - ss
      - factorial1 n93/fall
-     - factorial1 n41/fall
+     - factorial1 n41/rise
      - not printed
      - factorial1 n29/rise
      - factorial7 n29/rise
@@ -406,14 +406,14 @@ Baselines
      - ss
      - 0.0229
      - 0.401
-     - 0.0323
-     - 0.0343
+     - 0.0322
+     - 0.034
    * - buf4
      - ff
-     - 0.0278
+     - 0.0279
      - 0.407
-     - 0.0322
-     - 0.058
+     - 0.0323
+     - 0.0591
    * - buf16
      - tt
      - 0.0666
@@ -422,16 +422,16 @@ Baselines
      - 0.837
    * - buf16
      - ss
-     - 0.0459
+     - 0.0457
      - 1.23
      - 0.0773
-     - 0.55
+     - 0.546
    * - buf16
      - ff
-     - 0.084
+     - 0.0844
      - 1.24
      - 0.214
-     - 0.891
+     - 0.921
    * - inv2
      - tt
      - 0.0278
@@ -443,13 +443,13 @@ Baselines
      - 0.0295
      - 0.289
      - 0.0338
-     - 0.0224
+     - 0.0221
    * - inv2
      - ff
-     - 0.0269
+     - 0.0267
      - 0.291
      - 0.0336
-     - 0.037
+     - 0.0382
    * - inv8
      - tt
      - 0.0901
@@ -458,16 +458,16 @@ Baselines
      - 0.826
    * - inv8
      - ss
-     - 0.0639
+     - 0.0636
      - 1.17
-     - 0.0623
-     - 0.549
+     - 0.0621
+     - 0.545
    * - inv8
      - ff
      - 0.106
      - 1.17
      - 0.116
-     - 0.873
+     - 0.903
 
 Dominant-pole errors of the shipped model
 -----------------------------------------
@@ -555,8 +555,8 @@ SPEF and OpenSTA
      - SPEF readback %
    * - buf1
      - tt
-     - 0.0429
-     - 0.263
+     - 0.022
+     - 0.267
      - 9.36
      - 7.95
      - 1.68e-10
@@ -569,8 +569,8 @@ SPEF and OpenSTA
      - 1.68e-10
    * - buf1
      - ff
-     - 0.0203
-     - 0.331
+     - 0.0209
+     - 0.33
      - 16.2
      - 19.8
      - 1.68e-10
@@ -583,17 +583,17 @@ SPEF and OpenSTA
      - 3.22e-10
    * - buf4
      - ss
-     - 0.169
+     - 0.162
      - 1.34
-     - 32.2
-     - 29.5
+     - 31.9
+     - 29.1
      - 3.22e-10
    * - buf4
      - ff
-     - 0.252
-     - 2.47
-     - 4.2
-     - 4.92
+     - 0.249
+     - 2.49
+     - 4.64
+     - 3.45
      - 3.22e-10
    * - buf16
      - tt
@@ -601,41 +601,41 @@ SPEF and OpenSTA
      - 10.6
      - 30.2
      - 27.8
-     - 1.76e-10
+     - 1.68e-10
    * - buf16
      - ss
      - 1.26
-     - 7.21
-     - 46.4
-     - 43.8
-     - 1.76e-10
+     - 7.19
+     - 46
+     - 43.4
+     - 1.68e-10
    * - buf16
      - ff
-     - 3.17
-     - 12.7
-     - 22.3
-     - 20.1
-     - 1.76e-10
+     - 2.95
+     - 12.8
+     - 22.8
+     - 20.6
+     - 1.68e-10
    * - inv2
      - tt
-     - 0.199
+     - 0.173
      - 1.7
      - 9.09
      - 7.71
      - 3.77e-10
    * - inv2
      - ss
-     - 0.251
-     - 1.08
+     - 0.245
+     - 1.07
      - 19.8
      - 18.3
      - 3.77e-10
    * - inv2
      - ff
-     - 0.127
+     - 0.135
      - 2.32
-     - 16.4
-     - 17.4
+     - 14.6
+     - 15.6
      - 3.77e-10
    * - inv8
      - tt
@@ -646,14 +646,14 @@ SPEF and OpenSTA
      - 2.13e-10
    * - inv8
      - ss
-     - 0.846
+     - 0.848
      - 7.4
-     - 27.4
-     - 25.5
+     - 27
+     - 25.1
      - 2.13e-10
    * - inv8
      - ff
-     - 3.4
+     - 3.47
      - 15.6
      - 18
      - 16.6
@@ -683,8 +683,8 @@ Sink load and self-checks
      - 2.1
      - 0
      - 1
-     - 3.12e-15
-     - 8.51e-16
+     - 5.53e-15
+     - 5e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -695,8 +695,8 @@ Sink load and self-checks
      - 2.05
      - 0
      - 1
-     - 3.12e-15
-     - 8.46e-16
+     - 5.53e-15
+     - 3.75e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -707,8 +707,8 @@ Sink load and self-checks
      - 2.16
      - 0
      - 1
-     - 3.12e-15
-     - 8.54e-16
+     - 5.53e-15
+     - 4.71e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -719,8 +719,8 @@ Sink load and self-checks
      - 2.1
      - 0
      - 1
-     - 3.26e-15
-     - 9.53e-16
+     - 7.18e-15
+     - 1.09e-15
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -731,8 +731,8 @@ Sink load and self-checks
      - 2.05
      - 0
      - 1
-     - 3.26e-15
-     - 9.85e-16
+     - 7.18e-15
+     - 9.62e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -743,8 +743,8 @@ Sink load and self-checks
      - 2.16
      - 0
      - 1
-     - 3.26e-15
-     - 9.68e-16
+     - 7.18e-15
+     - 9.59e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -755,8 +755,8 @@ Sink load and self-checks
      - 2.1
      - 0
      - 1
-     - 1.79e-14
-     - 8.61e-16
+     - 2.01e-14
+     - 7.75e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -767,10 +767,10 @@ Sink load and self-checks
      - 2.05
      - 0
      - 1
-     - 1.79e-14
-     - 8.16e-16
+     - 2.01e-14
+     - 7.85e-16
      - 2.31e-07
-     - 9.93e-09
+     - 9.92e-09
      - 0
      - 0
    * - buf16
@@ -779,10 +779,10 @@ Sink load and self-checks
      - 2.16
      - 0
      - 1
-     - 1.79e-14
-     - 8.07e-16
+     - 2.01e-14
+     - 7.62e-16
      - 2.31e-07
-     - 9.93e-09
+     - 9.92e-09
      - 0
      - 0
    * - inv2
@@ -791,8 +791,8 @@ Sink load and self-checks
      - 2.1
      - 0
      - 1
-     - 5.82e-15
-     - 5.85e-16
+     - 2.55e-15
+     - 4.94e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -803,8 +803,8 @@ Sink load and self-checks
      - 2.05
      - 0
      - 1
-     - 5.82e-15
-     - 5.88e-16
+     - 2.55e-15
+     - 5.06e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -815,8 +815,8 @@ Sink load and self-checks
      - 2.16
      - 0
      - 1
-     - 5.82e-15
-     - 5.8e-16
+     - 2.55e-15
+     - 5.32e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -827,8 +827,8 @@ Sink load and self-checks
      - 2.1
      - 0
      - 1
-     - 1.36e-14
-     - 9.16e-16
+     - 1.43e-14
+     - 8.41e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -839,8 +839,8 @@ Sink load and self-checks
      - 2.05
      - 0
      - 1
-     - 1.36e-14
-     - 9.44e-16
+     - 1.43e-14
+     - 8.42e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -851,8 +851,8 @@ Sink load and self-checks
      - 2.16
      - 0
      - 1
-     - 1.36e-14
-     - 8.4e-16
+     - 1.43e-14
+     - 9.35e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -920,20 +920,20 @@ Worst sink delays at the thickness samples and at every figure of the RC-corner 
      - 6.13
      - 10.2
      - 13.2
-     - 615
-     - 597
-     - 584
-     - 599
+     - 616
+     - 598
+     - 586
+     - 600
    * - buf4
      - ff
      - 8.18
      - 6.17
      - 10.3
      - 13.3
-     - 383
-     - 370
-     - 362
-     - 373
+     - 375
+     - 363
+     - 355
+     - 365
    * - buf16
      - tt
      - 37.7
@@ -949,21 +949,21 @@ Worst sink delays at the thickness samples and at every figure of the RC-corner 
      - 37.4
      - 29.6
      - 48.1
-     - 59.8
-     - 555
-     - 539
-     - 532
-     - 546
+     - 59.7
+     - 557
+     - 540
+     - 533
+     - 547
    * - buf16
      - ff
-     - 37.8
+     - 37.9
      - 30
      - 48.9
-     - 60.8
-     - 346
-     - 334
-     - 332
-     - 343
+     - 60.9
+     - 339
+     - 328
+     - 325
+     - 336
    * - inv2
      - tt
      - 6.94
@@ -977,7 +977,7 @@ Worst sink delays at the thickness samples and at every figure of the RC-corner 
    * - inv2
      - ss
      - 6.92
-     - 5.41
+     - 5.4
      - 8.78
      - 11
      - 642
@@ -990,10 +990,10 @@ Worst sink delays at the thickness samples and at every figure of the RC-corner 
      - 5.43
      - 8.82
      - 11.1
-     - 362
-     - 349
-     - 341
-     - 351
+     - 354
+     - 342
+     - 333
+     - 343
    * - inv8
      - tt
      - 40.2
@@ -1018,12 +1018,12 @@ Worst sink delays at the thickness samples and at every figure of the RC-corner 
      - ff
      - 40.3
      - 33.6
-     - 52.8
-     - 62.8
-     - 342
-     - 329
-     - 326
-     - 338
+     - 52.9
+     - 62.9
+     - 335
+     - 322
+     - 319
+     - 331
 
 Capacitance change of the thickness model against the OpenRCX rules
 -------------------------------------------------------------------
@@ -1412,135 +1412,135 @@ Orders and time
      - 9
      - 29
      - 9
-     - 0.102
-     - 0.0913
-     - 0.343
+     - 0.243
+     - 0.271
+     - 0.986
    * - buf1
      - ss
      - 60
      - 9
      - 29
      - 9
-     - 0.106
-     - 0.0927
-     - 0.365
+     - 0.276
+     - 0.251
+     - 0.994
    * - buf1
      - ff
      - 60
      - 9
      - 29
      - 9
-     - 0.0996
-     - 0.0877
-     - 0.34
+     - 0.205
+     - 0.269
+     - 0.647
    * - buf4
      - tt
      - 219
      - 17
      - 29
      - 17
-     - 0.324
-     - 0.261
-     - 0.492
+     - 0.785
+     - 0.66
+     - 1.11
    * - buf4
      - ss
      - 219
      - 17
      - 29
      - 17
-     - 0.358
-     - 0.277
-     - 0.51
+     - 1.18
+     - 0.545
+     - 1.12
    * - buf4
      - ff
      - 219
      - 17
      - 29
      - 17
-     - 0.406
-     - 0.26
-     - 0.467
+     - 0.635
+     - 0.432
+     - 0.97
    * - buf16
      - tt
      - 741
      - 31
      - 29
      - 31
-     - 1.27
-     - 1.34
-     - 1.46
+     - 3.73
+     - 3.73
+     - 2.91
    * - buf16
      - ss
      - 741
      - 31
      - 29
      - 31
-     - 1.27
+     - 2.77
+     - 4.45
+     - 3.44
+   * - buf16
+     - ff
+     - 741
+     - 31
+     - 29
+     - 31
+     - 2.47
+     - 2.58
+     - 2.7
+   * - inv2
+     - tt
+     - 173
+     - 14
+     - 29
+     - 14
+     - 0.609
+     - 0.341
+     - 0.803
+   * - inv2
+     - ss
+     - 173
+     - 14
+     - 29
+     - 14
+     - 0.371
+     - 0.238
+     - 0.672
+   * - inv2
+     - ff
+     - 173
+     - 14
+     - 29
+     - 14
+     - 0.401
+     - 0.224
+     - 0.711
+   * - inv8
+     - tt
+     - 620
+     - 31
+     - 29
+     - 31
+     - 1.86
+     - 1.63
      - 1.38
-     - 1.27
-   * - buf16
-     - ff
-     - 741
-     - 31
-     - 29
-     - 31
-     - 1.24
-     - 1.32
-     - 1.24
-   * - inv2
-     - tt
-     - 173
-     - 14
-     - 29
-     - 14
-     - 0.225
-     - 0.151
-     - 0.37
-   * - inv2
-     - ss
-     - 173
-     - 14
-     - 29
-     - 14
-     - 0.229
-     - 0.142
-     - 0.381
-   * - inv2
-     - ff
-     - 173
-     - 14
-     - 29
-     - 14
-     - 0.213
-     - 0.136
-     - 0.356
-   * - inv8
-     - tt
-     - 620
-     - 31
-     - 29
-     - 31
-     - 1.03
-     - 0.798
-     - 0.734
    * - inv8
      - ss
      - 620
      - 31
      - 29
      - 31
-     - 1.02
-     - 0.839
-     - 0.794
+     - 2.07
+     - 1.3
+     - 1.25
    * - inv8
      - ff
      - 620
      - 31
      - 29
      - 31
-     - 0.851
-     - 0.769
-     - 0.716
+     - 1.52
+     - 1.92
+     - 1.19
 
 Taylor table
 ------------
@@ -1834,18 +1834,18 @@ The tables hold the figures of the sg13g2 stages, with the drivers and sinks of 
 
 Runs:
 
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf1/fast``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf1/slow``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf1/typ``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf16/fast``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf16/slow``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf16/typ``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf4/fast``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf4/slow``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sgbuf4/typ``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sginv2/fast``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sginv2/slow``
-- ``signoff run, bench folder /work/orders/build/signoff/sg13g2_stages/spec/stage_sginv2/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf1/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf16/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sgbuf4/typ``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/fast``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/slow``
+- ``signoff run, bench folder /work/main/build/signoff/sg13g2_stages/spec/stage_sginv2/typ``
 
 Error ratios of the reduced models
 ----------------------------------
@@ -1891,7 +1891,7 @@ Error ratios of the reduced models
      - 0.488
      - 0.0577
      - 0.0171
-     - 0.0325
+     - 0.0326
      - 0.0309
    * - sgbuf4
      - slow
@@ -1907,32 +1907,32 @@ Error ratios of the reduced models
      - 0.473
      - 0.111
      - 0.0159
-     - 0.0333
-     - 0.0307
+     - 0.0335
+     - 0.0306
    * - sgbuf16
      - typ
      - 0.309
      - 0.478
      - 0.383
-     - 0.0225
+     - 0.0227
      - 0.0318
-     - 0.0312
+     - 0.0313
    * - sgbuf16
      - slow
      - 0.236
      - 0.551
      - 0.334
-     - 0.0217
+     - 0.0218
      - 0.0329
-     - 0.0312
+     - 0.0313
    * - sgbuf16
      - fast
      - 0.359
      - 0.5
      - 0.401
-     - 0.0235
+     - 0.0237
+     - 0.0314
      - 0.0311
-     - 0.031
    * - sginv2
      - typ
      - 0.028
@@ -2080,7 +2080,7 @@ Where the worst errors occurred (sample, sink node and edge)
    * - sgbuf4
      - typ
      - factorial1 n20/rise
-     - factorial1 n12/fall
+     - factorial1 n30/fall
      - factorial1 n23/rise
      - factorial1 n20/fall
      - factorial1 n23/fall
@@ -2094,7 +2094,7 @@ Where the worst errors occurred (sample, sink node and edge)
    * - sgbuf4
      - fast
      - factorial1 n20/rise
-     - factorial1 n23/fall
+     - factorial1 n30/fall
      - not printed
      - factorial1 n20/fall
      - factorial1 n23/fall
@@ -2115,7 +2115,7 @@ Where the worst errors occurred (sample, sink node and edge)
    * - sgbuf16
      - fast
      - factorial1 n45/fall
-     - factorial1 n143/rise
+     - factorial1 n143/fall
      - not printed
      - factorial1 n45/fall
      - factorial1 n19/fall
@@ -2300,42 +2300,42 @@ SPEF and OpenSTA
      - SPEF readback %
    * - sgbuf1
      - typ
-     - 0.39
-     - 0.793
+     - 0.392
+     - 0.794
      - 1.32
      - 3.08
      - 1.69e-10
    * - sgbuf1
      - slow
      - 0.183
-     - 0.53
+     - 0.529
      - 2.1
      - 4.11
      - 1.69e-10
    * - sgbuf1
      - fast
-     - 0.47
-     - 0.871
+     - 0.476
+     - 0.876
      - 1.12
      - 2.42
      - 1.69e-10
    * - sgbuf4
      - typ
      - 2.76
-     - 0.936
+     - 0.935
      - 8.66
      - 9.98
      - 3.54e-10
    * - sgbuf4
      - slow
      - 1.54
-     - 0.907
+     - 0.908
      - 9.93
      - 10.8
      - 3.54e-10
    * - sgbuf4
      - fast
-     - 4.1
+     - 4.09
      - 1.96
      - 7.06
      - 8.92
@@ -2346,21 +2346,21 @@ SPEF and OpenSTA
      - 8.28
      - 6.57
      - 12.5
-     - 2.25e-10
+     - 2.2e-10
    * - sgbuf16
      - slow
      - 4.81
      - 9.64
      - 7.55
      - 12.7
-     - 2.25e-10
+     - 2.2e-10
    * - sgbuf16
      - fast
      - 3.36
      - 6.42
      - 4.69
      - 11.8
-     - 2.25e-10
+     - 2.2e-10
    * - sginv2
      - typ
      - 1.4
@@ -2406,8 +2406,8 @@ Sink load and self-checks
      - 2.8
      - 2.26
      - 2.22e-13
-     - 1.08e-14
-     - 3.28e-16
+     - 1.09e-14
+     - 2.9e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2418,7 +2418,7 @@ Sink load and self-checks
      - 2.65
      - 2.12
      - 0
-     - 1.08e-14
+     - 1.09e-14
      - 3.5e-16
      - 2.31e-07
      - 9.92e-09
@@ -2430,8 +2430,8 @@ Sink load and self-checks
      - 2.95
      - 2.45
      - 0
-     - 1.08e-14
-     - 3.52e-16
+     - 1.09e-14
+     - 2.98e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2442,8 +2442,8 @@ Sink load and self-checks
      - 2.8
      - 2.26
      - 2.22e-13
-     - 5.18e-14
-     - 5.38e-16
+     - 3.85e-14
+     - 3.95e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2454,8 +2454,8 @@ Sink load and self-checks
      - 2.65
      - 2.12
      - 0
-     - 5.18e-14
-     - 5.19e-16
+     - 3.85e-14
+     - 4.2e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2466,8 +2466,8 @@ Sink load and self-checks
      - 2.95
      - 2.45
      - 0
-     - 5.18e-14
-     - 4.25e-16
+     - 3.85e-14
+     - 4.1e-16
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2478,8 +2478,8 @@ Sink load and self-checks
      - 2.8
      - 2.26
      - 2.22e-13
-     - 3.97e-14
-     - 1.41e-15
+     - 9.25e-14
+     - 1.23e-15
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2490,8 +2490,8 @@ Sink load and self-checks
      - 2.65
      - 2.12
      - 0
-     - 3.97e-14
-     - 1.23e-15
+     - 9.25e-14
+     - 1.13e-15
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2502,8 +2502,8 @@ Sink load and self-checks
      - 2.95
      - 2.45
      - 0
-     - 3.97e-14
-     - 1.61e-15
+     - 9.25e-14
+     - 1.27e-15
      - 2.31e-07
      - 9.92e-09
      - 0
@@ -2514,8 +2514,8 @@ Sink load and self-checks
      - 2.8
      - 2.26
      - 2.22e-13
-     - 9.43e-15
-     - 4.69e-16
+     - 1.19e-14
+     - 5.72e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -2526,8 +2526,8 @@ Sink load and self-checks
      - 2.65
      - 2.12
      - 0
-     - 9.43e-15
-     - 6.45e-16
+     - 1.19e-14
+     - 5.46e-16
      - 2.31e-07
      - 9.93e-09
      - 0
@@ -2538,8 +2538,8 @@ Sink load and self-checks
      - 2.95
      - 2.45
      - 0
-     - 9.43e-15
-     - 5.19e-16
+     - 1.19e-14
+     - 4.14e-16
      - 2.31e-07
      - 9.93e-09
      - 0
