@@ -6,7 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from adpole import characterise, kit, liberty
+import pytest
+
+from adpole import celldelay, characterise, kit, liberty, ngspice, rccorners, sta
 from adpole.celldelay import read_tables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,3 +116,31 @@ def test_characteriser_session_runs_in_the_kit_mode(tmp_path):
     assert abs(session - in_mode) <= SAME * in_mode, f"session {session / PS:.2f} ps, batch {in_mode / PS:.2f} ps"
     assert abs(without - in_mode) > MODE_SHARE * in_mode, \
         f"without the mode {without / PS:.2f} ps, in it {in_mode / PS:.2f} ps"
+
+
+# the sessions that the study and bench commands open, up to the point where one opens
+
+class Opened(Exception):
+    pass
+
+
+SESSIONS = {
+    "characterisation": lambda folder: characterise.Runner(CELL, CORNER, False, folder, lambda text: None),
+    "cell delay": lambda folder: celldelay.simulate(CELL, CORNER, "plain", SLEW, LOAD, folder),
+    "lumped load of the timed paths": lambda folder: sta._lumped_run("buf16", CORNER, LOAD, folder, None, None),
+    "RC-corner LEFs": lambda folder: rccorners._run("buf16", CORNER, 1.6e-15, folder, None, None),
+}
+
+
+@pytest.mark.parametrize("name", list(SESSIONS))
+def test_each_sky130_session_is_opened_with_the_kit_init(monkeypatch, tmp_path, name):
+    opened = []
+
+    def session(run_dir, library=None, osdi=(), init=()):
+        opened.append(tuple(init))
+        raise Opened
+
+    monkeypatch.setattr(ngspice, "Session", session)
+    with pytest.raises(Opened):
+        SESSIONS[name](tmp_path)
+    assert opened == [kit.kit_init()[1]]
