@@ -1,7 +1,7 @@
 Time budget
 ===========
 
-``make test`` must finish within 60 minutes on two cores. The table sets each step's estimate beside its time in one run of .ci/run on a clean clone with an empty HOME, pinned to two cores (``taskset -c 0,1 bash .ci/run``, each output line stamped with the time it was printed), at commit 78066ae. That run took 2379 s in all and ended with status 0. Each step's time runs from the line that make printed for it to the line of the next step.
+``make test`` must finish within 60 minutes on two cores. The table sets each step's estimate beside its time in one run of .ci/run on a clean clone with an empty HOME, pinned to two cores (``taskset -c 0,1 bash .ci/run``, each output line stamped with the time it was printed), at commit 18fedb8. That run took 7955 s in all and ended with status 0, with SIGNOFF PASS for all four configurations, so it missed the 60 minutes. Each step's time runs from the line that make printed for it to the line of the next step. A pytest run with ``--durations`` on two other cores shared the machine for the first 50 minutes of the run.
 
 .. list-table::
    :header-rows: 1
@@ -9,33 +9,35 @@ Time budget
    * - step
      - estimate (min)
      - measured (s)
-   * - set-up of .venv and pytest (946 passed, 5 expected failures)
+   * - set-up of .venv and pytest (1198 passed, 7 expected failures)
      - 5
-     - 29 and 489
+     - 66 and 1356
    * - lpflow Liberty of tt, ss and ff, signoff/lpflow.toml and its report
      - 5
-     - 438, 24 and 5
+     - 1122, 41 and 14
    * - signoff/stages.toml: the spec rows of five sky130 stages at three corners over 27 samples
      - 10
-     - 633 of its 824
+     - 2313 of its 3117
    * - signoff/stages.toml: its four faults
      - 7
-     - 190 of its 824
+     - 804 of its 3117
    * - kit:sta, shipped-method and baseline checks of the sky130 stages, Yosys mapping
      - (in the first row)
-     - 6
+     - 99
    * - sg13g2 Liberty of typ, slow and fast, signoff/sg13g2.toml, its report and mapping
      - 5
-     - 124, 14, 4 and 2
+     - 520, 33, 13 and 3
    * - signoff/sg13g2_stages.toml: the spec rows of four sg13g2 stages at three corners over 25 samples
      - 11 (for five stages)
-     - 337 of its 410
+     - 1338 of its 1465
    * - signoff/sg13g2_stages.toml: the low-VDD fault
      - (in the row above)
-     - 73 of its 410
+     - 126 of its 1465
    * - kit:sta, shipped-method and baseline checks of the sg13g2 stages
      - (in the first row)
-     - 5
+     - 106
+
+The Liberty and signoff steps took 2.2 to 4 times their time in the run at commit 6d21b98 (Output current vectors, below), and pytest, which holds 180 more tests, 2.7 times. The steps that the kit's compatibility mode does not reach slowed as much: the sg13g2 Liberty took 520 s against 162 s, and ``adpole select --kit ihp-sg13g2 --check --stages sgbuf1``, a numerical run on the sg13g2 Liberty, 94.0 s against the 28.3 s of the Order rule section below. The mode itself costs nothing measurable: lpflow_clkbufkapwr_4 at tt, characterised without the cache on one idle core each, took 34.3 s in the kit's mode and 37.6 s without it for the same 117 transients. Whether the two-core limit holds on a machine as fast as the one of the earlier runs is not measured in this change, and the miss stands in signoff/pending as miss:budget:ci_two_cores.
 
 The sg13g2 line was not trusted before one of its paired transients had been timed with the PSP models. With ``python -m adpole time DECK``, which loads a bench's stage.sp and times its transient alone on one thread (taskset -c 7), the paired deck of sgbuf16 at typ (the full net, the document, moment and PRIMA models and the first-order copy behind sg13g2_buf_16, with the OSDI modules psp103 and psp103_nqs loaded) took 3.59 and 3.83 s in two runs, against 5.06 and 5.53 s for the paired deck of buf16 at tt. The decks were the ones that ``signoff run signoff/sg13g2_stages.toml`` and ``signoff run signoff/stages.toml`` wrote, and the runs were made while the CI run above held cores 0 and 1. So the sg13g2 stages cost less a sample than the sky130 ones, as the estimate assumed.
 
