@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from adpole import celldelay, characterise, kit, liberty, ngspice, rccorners, sta
+from adpole import bench, celldelay, characterise, kit, liberty, ngspice, rccorners, sta
 from adpole.celldelay import read_tables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,6 +129,8 @@ SESSIONS = {
     "cell delay": lambda folder: celldelay.simulate(CELL, CORNER, "plain", SLEW, LOAD, folder),
     "lumped load of the timed paths": lambda folder: sta._lumped_run("buf16", CORNER, LOAD, folder, None, None),
     "RC-corner LEFs": lambda folder: rccorners._run("buf16", CORNER, 1.6e-15, folder, None, None),
+    "stage bench": lambda folder: bench.play_stage("buf1", CORNER, None, None, folder, False, False, None, None, None,
+                                                   None, None, lambda text: None),
 }
 
 
@@ -141,6 +143,8 @@ def test_each_sky130_session_is_opened_with_the_kit_init(monkeypatch, tmp_path, 
         raise Opened
 
     monkeypatch.setattr(ngspice, "Session", session)
+    # the stage bench measures its sink pin with a characterisation session of its own before it opens its deck's
+    monkeypatch.setattr(bench, "sink_load", lambda corner, kitcorner, log, use_cache=True: 1.6e-15)
     with pytest.raises(Opened):
         SESSIONS[name](tmp_path)
     assert opened == [kit.kit_init()[1]]
